@@ -1,0 +1,4 @@
+* pd: power-down current of Jeldix (en low), delivered into vdd and iref; see pd_body.inc
+.include ip/jeldix.sp
+.include benches/pd_body.inc
+.end

@@ -1,0 +1,44 @@
+* pd_body: the power-down measurement, shared by benches/pd.sp and its known-answer case
+* tests/cases/pd_resistor.sp (a 47 kohm resistor in place of the IP: 28.09 uA at 1.32 V).
+* en low through 1 kohm, RF and LO idle behind 50 ohm, IF into 50 ohm, iref from the bench
+* mirror. Currents delivered into vdd and into iref through zero-volt ammeters pointing into the
+* pins, averaged over the last 200 ns of a 2 us transient (a failed operating point must not
+* stand in for the sleep state). Each must be >= -0.1 uA, or the run fails: a pin that gives
+* current back means an ammeter or a sign is wrong. Prints i_pd_ua = I(vdd) + I(iref).
+.csparam vdd={vdd}
+.include benches/bench_iref.inc
+Vsup vsup 0 {vdd}
+Vam_vdd vsup pin_vdd 0
+Vrsup vrsup 0 {vdd}
+Xiref irefm vrsup bench_iref
+Vam_iref irefm pin_iref 0
+Ven ens 0 0
+Ren ens pin_en 1k
+Vrf rfs 0 0
+Rrf rfs pin_rf 50
+Vlo los 0 0
+Rlo los pin_lo 50
+Rload pin_ifout 0 50
+Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
+.save i(vam_vdd) i(vam_iref) v(pin_iref)
+.tran 1n 2u
+.control
+run
+meas tran i_vdd_a avg i(vam_vdd) from=1.8u to=2u
+meas tran i_iref_a avg i(vam_iref) from=1.8u to=2u
+meas tran iref_pin_v avg v(pin_iref) from=1.8u to=2u
+let i_vdd_ua = i_vdd_a * 1e6
+let i_iref_ua = i_iref_a * 1e6
+let i_pd_ua = i_vdd_ua + i_iref_ua
+echo "i_vdd_ua = $&i_vdd_ua"
+echo "i_iref_ua = $&i_iref_ua"
+if i_vdd_ua < -0.1
+  echo "pd: current delivered into vdd is negative: the run gives no figure"
+  quit 1
+end
+if i_iref_ua < -0.1
+  echo "pd: current delivered into iref is negative: the run gives no figure"
+  quit 1
+end
+echo "i_pd_ua = $&i_pd_ua"
+.endc

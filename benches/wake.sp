@@ -1,0 +1,4 @@
+* wake: wake-up time of Jeldix from en rising, against the .op with en high; see wake_body.inc
+.include ip/jeldix.sp
+.include benches/wake_body.inc
+.end
