@@ -50,16 +50,19 @@ Rload pin_ifout 0 50
 
 Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 
-.save v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref)
+.save v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref) i(vcomp)
 + v(xdut.dl_1) v(xdut.s2_1) v(xdut.dl_2) v(xdut.s2_2) v(xdut.dl_3) v(xdut.s2_3)
-.tran 2.5p 30n 0 2.5p
+* reltol 1e-3 and steps up to 5 ps read the IF within 0.02 dB of reltol 1e-4 at 2.5 ps (tt,
+* 7 GHz) in about half the time; the record is linearized at 2.5 ps for the FFT.
+.option method=trap reltol=1e-3
+.tran 2.5p 30n 0 5p
 
 .control
-* compliance of the bench mirror: the pin voltage where its current falls 2 % short
+* compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA
 dc vcomp 0 $&vdd 0.005
-meas dc i_comp0 find i(vcomp) at=0.2
-let i_comp_lim = 0.98 * i_comp0
+let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
+set v_comp = $&iref_compliance_v
 run
 * IF and supply record for py/ifpower.py
 linearize v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref)
@@ -92,9 +95,9 @@ end
 let iref_ua = iref_a * 1e6
 echo "vds2_min_v = $&vds2_min"
 echo "iref_pin_v = $&iref_pin_v"
-echo "iref_compliance_v = $&iref_compliance_v"
+echo "iref_compliance_v = $v_comp"
 echo "iref_ua = $&iref_ua"
-if iref_pin_v > iref_compliance_v
+if iref_pin_v > $v_comp
   echo "cg: the iref pin is above the bench mirror's compliance"
   quit 1
 end

@@ -21,6 +21,7 @@ Rlo los pin_lo 50
 Rload pin_ifout 0 50
 Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 .save i(vam_vdd) i(vam_iref) v(pin_iref)
+.option method=gear
 .tran 1n 2u
 .control
 run

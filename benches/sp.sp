@@ -31,9 +31,9 @@ Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 
 .control
 dc vcomp 0 $&vdd 0.005
-meas dc i_comp0 find i(vcomp) at=0.2
-let i_comp_lim = 0.98 * i_comp0
+let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
+set v_comp = $&iref_compliance_v
 op
 let iref_pin_v = v(pin_iref)
 let iref_ua = i(vam_iref) * 1e6
@@ -50,9 +50,9 @@ meas ac iso_lo_rf_db min iso from=5.35e9 to=7.85e9
 echo "rl_rf_db = $&rl_rf_db"
 echo "iso_lo_rf_db = $&iso_lo_rf_db"
 echo "iref_pin_v = $&iref_pin_v"
-echo "iref_compliance_v = $&iref_compliance_v"
+echo "iref_compliance_v = $v_comp"
 echo "iref_ua = $&iref_ua"
-if iref_pin_v > iref_compliance_v
+if iref_pin_v > $v_comp
   echo "sp: the iref pin is above the bench mirror's compliance"
   quit 1
 end

@@ -43,7 +43,7 @@ Ik1 0 xdut.d1_1 pulse(0 {kick1} {t_kick} 1p 1p 20p 1)
 Ik2 0 xdut.d1_2 pulse(0 {kick2} {t_kick} 1p 1p 20p 1)
 Ik3 0 xdut.d1_3 pulse(0 {kick3} {t_kick} 1p 1p 20p 1)
 
-.option method=trap
+.option method=trap reltol=1e-4
 .save v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3)
 .tran 2p 18.5n 0 2p
 

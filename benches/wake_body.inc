@@ -6,7 +6,7 @@
 * or any cell's RF gate (g1_k) or LO gate (g2_k) lies outside 2 % of settled.
 * The run gives no figure (exits non-zero) when:
 *   - the bench reference does not deliver its current into the iref pin at the settled point
-*     (within 5 % of what the same mirror gives into 0.2 V), or the pin is past the mirror's
+*     (within 5 % of its 50 uA), or the pin is past the mirror's
 *     compliance: the bias is then starved and "settled" means nothing;
 *   - over the last 200 ns of 3 us a signal is not within 0.2 % of settled (still moving, or
 *     settled somewhere else than the operating point).
@@ -28,15 +28,15 @@ Vlo los 0 0
 Rlo los pin_lo 50
 Rload pin_ifout 0 50
 Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
-.save i(vam_vdd) i(vam_iref) v(pin_iref) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3)
+.save i(vcomp) i(vam_vdd) i(vam_iref) v(pin_iref) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3)
 + v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3)
+.option method=gear
 .tran 0.1n 3u
 .control
 dc vcomp 0 $&vdd 0.005
-meas dc i_comp0 find i(vcomp) at=0.2
-let i_comp_lim = 0.98 * i_comp0
+let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
-set i_nom = $&i_comp0
+set i_nom = 50e-6
 set v_comp = $&iref_compliance_v
 * settled: the operating point with en high (Ven's dc value)
 op

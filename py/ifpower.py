@@ -36,6 +36,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runlog  # noqa: E402
+
 RF_ORDERS = 2          # |n| of the RF on the mixing grid: RF is small, its harmonics are far down
 MIN_POINTS = 256       # fewest samples accepted in a record
 
@@ -94,16 +97,6 @@ def read_wave(path):
     if not np.all(np.isfinite(data)):
         raise Refused(f"{path}: NaN or infinite samples")
     return names, {name: data[:, i] for i, name in enumerate(names)}
-
-
-def check_log(path):
-    """Refuse a run whose log shows the transient fallback for the operating point."""
-    if not os.path.isfile(path):
-        return
-    with open(path, errors="replace") as f:
-        text = f.read()
-    if "Transient op started" in text:
-        raise Refused(f"{path}: the operating point failed and ngspice fell back to a transient one")
 
 
 def take_record(t, v, t_start, t_stop):
@@ -209,11 +202,11 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        check_log(os.path.join(folder, "run.log"))
+        runlog.check(folder)
         meta = read_meta(os.path.join(folder, "cg_meta.txt"))
         names, cols = read_wave(os.path.join(folder, "cg_wave.txt"))
         res = analyse(meta, names, cols)
-    except Refused as e:
+    except (Refused, runlog.Refused) as e:
         print(f"ifpower: refused: {e}", file=sys.stderr)
         return 1
     for key in ("cg_db", "p_supply_mw", "if_dbm", "worst_offgrid_dbc"):

@@ -25,6 +25,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runlog  # noqa: E402
+
 BAND = (1e9, 40e9)
 WINDOWS = {"early": (0.2e-9, 1.2e-9), "late": (4e-9, 5e-9), "later": (14e-9, 15e-9)}
 FLOOR = 1e-4
@@ -125,21 +128,13 @@ def analyse(folder):
     return worst, runs
 
 
-def check_log(folder):
-    path = os.path.join(folder, "run.log")
-    if os.path.isfile(path):
-        with open(path, errors="replace") as f:
-            if "Transient op started" in f.read():
-                raise Refused("the operating point failed and ngspice fell back to a transient one")
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        check_log(folder)
+        runlog.check(folder)
         worst, runs = analyse(folder)
-    except Refused as e:
+    except (Refused, runlog.Refused) as e:
         print(f"ringdown: refused: {e}", file=sys.stderr)
         return 1
     for (lo, k), r in sorted(runs.items()):

@@ -19,6 +19,9 @@ DT = 5e-12          # sample step of the synthetic records (Nyquist 100 GHz)
 T_END = 30e-9
 
 
+CLEAN_LOG = "Circuit: * test record\nNo. of Data Rows : 6001\n"
+
+
 def write_meta(folder, meta):
     with open(os.path.join(folder, "cg_meta.txt"), "w") as f:
         for k, v in meta.items():
@@ -52,9 +55,8 @@ def write_case(folder, case):
     with open(os.path.join(folder, "cg_wave.txt"), "w") as f:
         f.write(" ".join(f"{n:>16}" for n in names) + "\n")
         np.savetxt(f, data, fmt="%.9e")
-    if "log" in mut:
-        with open(os.path.join(folder, "run.log"), "w") as f:
-            f.write(mut["log"])
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(mut.get("log", CLEAN_LOG))
 
 
 def run(folder):
@@ -99,6 +101,7 @@ def test_factor_two_is_six_db(tmp_path):
 
 
 def _files(tmp_path, wave_name, meta_name="meta_ok.txt"):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     shutil.copy(os.path.join(CASES, meta_name), tmp_path / "cg_meta.txt")
     if wave_name:
         shutil.copy(os.path.join(CASES, wave_name), tmp_path / "cg_wave.txt")
@@ -118,6 +121,7 @@ def test_broken_inputs_fail(tmp_path, wave, meta, word):
 
 
 def test_missing_meta_fails(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     shutil.copy(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "cg_wave.txt")
     rc, figs, err = run(str(tmp_path))
     assert rc != 0 and figs == {} and "missing metadata" in err

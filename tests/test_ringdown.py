@@ -13,6 +13,9 @@ CASES = os.path.join(ROOT, "tests", "cases", "ringdown")
 HEADER = " ".join(f"{n:>16}" for n in ("time", "v(xdut.d1_1)", "v(xdut.d1_2)", "v(xdut.d1_3)"))
 
 
+CLEAN_LOG = "Circuit: * test record\nNo. of Data Rows : 6001\n"
+
+
 def base_signal(t):
     """What both runs share: an LO-like tone at 6.35 GHz and a slow bias drift, per joint."""
     lo = 0.3 * np.sin(2 * np.pi * 6.35e9 * t)
@@ -50,9 +53,8 @@ def write_case(folder, c):
                 np.savetxt(f, np.column_stack([tt, x]), fmt="%.12e")
                 if mut.get("garble") == name:
                     f.write("1.0e-8 0.1 x 0.2\n")
-    if "log" in mut:
-        with open(os.path.join(folder, "run.log"), "w") as f:
-            f.write(mut["log"])
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(mut.get("log", CLEAN_LOG))
 
 
 def run(folder):

@@ -1,0 +1,102 @@
+* jeldix_core: the drawn core of Jeldix: three cascode cells, the DC blocks, the gate-line taps and
+* terminations, the bias feeds, the IF network and the enable pull-downs. Every inductor is in
+* jeldix_lines; here only kit devices (sg13_lv_nmos/pmos, cap_cmim, rppd, cparasitic).
+* Technique: Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback",
+* Sensors 2022: section 2.1 (cascode drain-mixer bias), 2.3 (feedback inductors, in jeldix_lines),
+* 2.4 (three cells on artificial gate lines, IF summed on a drain line, terminated gate lines,
+* gate bias fed through the terminations).
+* Capacitors: cap_cmim at 1.5 fF/um2 (plus 0.04 fF/um of edge); rppd: 260 ohm/sq plus about
+* 35 ohm um / w at its two heads, all with b=0 (one straight bar).
+.subckt jeldix_core rf lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en vdd vss
++ wtg=14u wtl=15u wcif=20.3u
+
+* --- the three cells: separate identical instances, one orientation (never m=3) ---
+Xc1 g1_1 d1_1 s2_1 g2_1 dl_1 vss jeldix_cell
+Xc2 g1_2 d1_2 s2_2 g2_2 dl_2 vss jeldix_cell
+Xc3 g1_3 d1_3 s2_3 g2_3 dl_3 vss jeldix_cell
+
+* --- RF input and RF gate line (section 2.4) ---
+* Crf: DC block, 4.0 pF (51.6 um square): 6.6 ohm at 6 GHz in series with the 50 ohm line
+XCrf rf rfa cap_cmim w=51.6u l=51.6u
+* RF taps: cap_cmim 14 um square (0.30 pF). With M1's gate (about 60 fF of Cgg, more through the
+* joint's Miller charge) and the wire, the tap totals about 0.4 pF, a line near 55 ohm, which
+* offsets the T section's image impedance falling toward the band top: S11 <= -20 dB from 6.0 to
+* 8.5 GHz at tt (the 0.41 pF first guess gave -13 dB at 8.5 GHz)
+XCg1 g1_1 vss cap_cmim w={wtg} l={wtg}
+XCg2 g1_2 vss cap_cmim w={wtg} l={wtg}
+XCg3 g1_3 vss cap_cmim w={wtg} l={wtg}
+* Rt: 50 ohm termination (rppd 4 x 0.5 um); Ct: 5.0 pF (57.7 um square) to vss, 5 ohm at 6 GHz,
+* so the line sees 50 ohm in band and the gate sits at vgg1 with no DC current
+XRtg rft rtj vss rppd w=4u l=0.5u b=0
+XCtg rtj vss cap_cmim w=57.7u l=57.7u
+* Bias feed: 5.2 kohm (rppd 0.5 x 10 um) from vgg1 into the termination's junction; far above
+* |Z| there, and 5.2 kohm x (Ct + line) = 34 ns keeps the wake-up short
+XRfg vgg1 rtj vss rppd w=0.5u l=10u b=0
+
+* --- LO input and LO gate line (section 2.4) ---
+* Clo: DC block, 4.0 pF, as Crf
+XClo lo loa cap_cmim w=51.6u l=51.6u
+* LO taps: cap_cmim 15 um square (0.34 pF). M2's gate (about 60 fF) behind Lp1 = 3 nH looks
+* larger (C / (1 - w^2 Lp1 C), about 100 fF at 7 GHz); this size gives the LO port the best
+* small-signal match over 5.35-7.85 GHz (about -20 dB) with the same 1.2 nH sections
+XCl1 lo_1 vss cap_cmim w={wtl} l={wtl}
+XCl2 lo_2 vss cap_cmim w={wtl} l={wtl}
+XCl3 lo_3 vss cap_cmim w={wtl} l={wtl}
+* Termination and bias feed as on the RF line; it also absorbs the LO that passed the three cells
+XRtl lot ltj vss rppd w=4u l=0.5u b=0
+XCtl ltj vss cap_cmim w=57.7u l=57.7u
+XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
+
+* --- IF network on dl_1 = ifn (provisional values, set by the IF-network sizing) ---
+* C_IF: with 3 x M2 drain (about 45 fF each), the drain-line wires, the drain-line end
+* termination (0.2 pF) and Cc's load (2 pF in series with the buffer's 0.95 pF input, about
+* 0.65 pF), ifn totals about 1.46 pF, which resonates Lch = 41 nH at 650 MHz (Z_IF peaks at
+* 650 MHz at tt); 20.3 um square = 0.62 pF. It also shunts the LO and RF on ifn (48 ohm at
+* 5.35 GHz, less above).
+XCif dl_1 vss cap_cmim w={wcif} l={wcif}
+* R_IF: 392 ohm to vdd (rppd 2 x 2.75 um) damps the IF resonance: with the choke's own loss
+* (Q about 4 at 650 MHz, about 720 ohm in parallel), the cells' output conductance and the
+* drain-line end termination it sets Z_IF = 200 ohm at 650 MHz, loaded Q = Z_IF / (w_IF Lch) = 1.2,
+* -3 dB from 440 to 930 MHz (the first guess, 280 ohm, gave 178 ohm)
+XRif dl_1 vdd vss rppd w=2u l=2.75u b=0
+* Cc: 2.0 pF (36.5 um square) from ifn to the buffer gate; with the buffer's 0.95 pF input it
+* passes 2 / 2.96 of ifn's IF voltage (-3.4 dB): the IF-network sizing may trade it against C_IF
+XCc dl_1 ifb cap_cmim w=36.5u l=36.5u
+* R_bg: 19.4 kohm (rppd 0.5 x 38 um) from vbg to the buffer gate; with Cc a 40 ns time constant,
+* a high-pass corner at 4 MHz, and a negligible load on ifn at 650 MHz
+XRbg vbg ifb vss rppd w=0.5u l=38u b=0
+
+* --- drain-line far end: small R-C termination for the RF and LO that the cells put on it ---
+* 100 ohm (rppd 2 x 0.5 um, about 100 ohm) with 0.2 pF (11.5 um square): 0.07 mS of loss at the IF
+XRde dle dlt vss rppd w=2u l=0.5u b=0
+XCde dlt vss cap_cmim w=11.5u l=11.5u
+
+* --- enable: pull vgg1, vgg2 and vbg to vss when en is low ---
+* Inverter of en (pmos 1 um, nmos 0.5 um, L 0.13 um): drives the three pull-down gates only
+XMip enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMin enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Pull-downs: 1 um x 0.13 um nMOS; on, each holds its node within 2 mV of vss against 1.3 uA of
+* leakage from the bias block (ff_hot); off, each leaks about 3 nA at ff_hot with 0.8 V across it
+* (a 0.26 um long one leaks 13 nA there: the short device's halo raises its threshold)
+XMs1 vgg1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs2 vgg2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMs3 vbg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* --- estimated wire loads (replaced by extraction once the core is drawn) ---
+* gate taps: about 60 um of 2 um wide metal from the line's tap pad to the cell's gate strap
+XWg1 g1_1 vss cparasitic c=10f
+XWg2 g1_2 vss cparasitic c=10f
+XWg3 g1_3 vss cparasitic c=10f
+XWl1 lo_1 vss cparasitic c=10f
+XWl2 lo_2 vss cparasitic c=10f
+XWl3 lo_3 vss cparasitic c=10f
+* drain-line taps: about 60 um of 4 um wide top metal from M2's drain strap to the line's pad
+XWd1 dl_1 vss cparasitic c=10f
+XWd2 dl_2 vss cparasitic c=10f
+XWd3 dl_3 vss cparasitic c=10f
+* ifn: the extra run from dl_1 to C_IF, R_IF, Cc and the choke's pad, about 100 um
+XWif dl_1 vss cparasitic c=20f
+* ifb: from Cc to the core's edge toward the buffer, about 60 um
+XWbg ifb vss cparasitic c=10f
+.ends jeldix_core
