@@ -29,7 +29,7 @@ biasmap: $(STAMP)
 
 feedback: $(STAMP)
 	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
-	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt docs/feedback.png
+	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
 
 ifnode: $(STAMP)
 	$(SIGNOFF) sim signoff/jeldix.toml ifnode --corner tt

@@ -4,16 +4,19 @@ Jeldix feedback bench: one cascode cell as an amplifier, with and without Lp1 an
 * M1's drain and M2's source each put a negative real term into the denominator of the cell's
 * transfer impedance, so the gain rises; too much inductance makes that term grow again and the
 * gain falls, so each has an optimum.
-* Result at tt (schematic, 1.2 V, 25 C): with both inductors the cell gains 0.3, 0.4 and 0.4 dB
-* more than without them at 6.0, 7.0 and 8.5 GHz (-7.6 dB against -7.9 dB at 7.0 GHz). Lp1 alone
-* gives 0.8, 1.1 and 1.7 dB, growing with frequency as section 2.3 predicts; Lp2 alone costs
-* 0.4-0.7 dB here, because at DC bias M1's triode conductance holds the joint and leaves Lp2's
-* negative term little to act on. In mixing the LO lifts M1 out of triode at each crest, and there
-* Lp2 earns its place: transient conversion runs of the whole core at tt gave +0.7, +1.2 and
-* +1.5 dB with both inductors against none at 6.0, 7.0 and 8.5 GHz, Lp2 = 1 nH adding 0.6 dB at
-* 6.0-7.0 GHz (2 nH costs 0.7 dB at 8.5 GHz).
+* Result (signoff sim signoff/jeldix.toml feedback --corner tt; schematic, 1.2 V, 25 C): with both
+* inductors the cell gains 0.58, 0.82 and 1.19 dB more than with neither at 6.0, 7.0 and 8.5 GHz
+* (-2.53 dB against -3.35 dB at 7.0 GHz), the lift growing with frequency as section 2.3 predicts.
+* At DC bias almost all of it is Lp1's (Lp1 alone: -2.56 dB at 7.0 GHz); Lp2 alone adds under
+* 0.1 dB, because at DC bias M1's triode conductance holds the joint and leaves Lp2's negative
+* term little to act on. In mixing the LO lifts M1 out of triode at each crest, and there Lp2
+* earns its place: transient conversion runs of the whole core at tt gave +0.7, +1.2 and +1.5 dB
+* with both inductors against none at 6.0, 7.0 and 8.5 GHz, Lp2 = 1 nH adding 0.6 dB at 6.0-7.0 GHz
+* (2 nH cost 0.7 dB at 8.5 GHz) (core runs at vgg1 0.76 V, vgg2 0.75 V, before the bias map's
+* point was taken; not repeated at the present bias).
 *
-* Four identical cells, each its own instance, at the core's DC bias (vgg1 = 0.76 V, vgg2 = 0.75 V):
+* Four identical cells, each its own instance, at the core's DC bias at tt (vgg1 = 0.72 V, vgg2 = 0.81 V,
+* what jeldix_bias gives):
 *   a: Lp1 and Lp2   b: Lp1 only   c: Lp2 only   d: neither ("without" joins the two nodes directly)
 * RF gate driven from a 50 ohm port (ac 1, so the available wave is 0.5 V); LO gate AC-grounded
 * through its own 50 ohm LO port at vgg2; M2's drain into a 50 ohm load returned to vdd (the load
@@ -24,8 +27,8 @@ Jeldix feedback bench: one cascode cell as an amplifier, with and without Lp1 an
 * writes the 1-14 GHz sweep of all four to feedback_ac.txt in the working directory
 * (py/plot_feedback.py draws it).
 
-.param vgg1 = 0.76
-.param vgg2 = 0.75
+.param vgg1 = 0.72
+.param vgg2 = 0.81
 
 Vdd vdd 0 {vdd}
 

@@ -37,6 +37,8 @@ set v_comp = $&iref_compliance_v
 op
 let iref_pin_v = v(pin_iref)
 let iref_ua = i(vam_iref) * 1e6
+set v_pin = $&iref_pin_v
+set i_ua = $&iref_ua
 * RF port driven: return loss
 ac lin 316 5.35e9 8.5e9
 let rl = -db(2 * v(pin_rf) - 1)
@@ -47,12 +49,10 @@ alter vlo ac = 1
 ac lin 316 5.35e9 8.5e9
 let iso = -db(2 * v(pin_rf))
 meas ac iso_lo_rf_db min iso from=5.35e9 to=7.85e9
-echo "rl_rf_db = $&rl_rf_db"
-echo "iso_lo_rf_db = $&iso_lo_rf_db"
-echo "iref_pin_v = $&iref_pin_v"
+echo "iref_pin_v = $v_pin"
 echo "iref_compliance_v = $v_comp"
-echo "iref_ua = $&iref_ua"
-if iref_pin_v > $v_comp
+echo "iref_ua = $i_ua"
+if $v_pin > $v_comp
   echo "sp: the iref pin is above the bench mirror's compliance"
   quit 1
 end

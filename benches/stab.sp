@@ -1,50 +1,80 @@
 * stab: stability of the inductive positive feedback (post: py/ringdown.py)
-* Kicked and unkicked runs with identical sources: a 20 ps current pulse of 1 mA into one cell's
-* joint (M1 drain, xdut.d1_k) at t = 3 ns, one joint per run, and a run with every kick at zero.
-* Both at DC bias (LO idle) and with the LO on (4 dBm at 6.35 GHz from 50 ohm, ramped over 1 ns:
-* at each LO crest M1 saturates and M2's gm peaks, where the feedback's negative resistance is
-* largest). RF idle behind 50 ohm, IF into 50 ohm, en high, iref from the bench mirror.
-* Time steps <= 2 ps, trapezoidal integration (no numerical damping to hide a ring). Each run
-* writes the three joints' voltages, linearized at 2 ps, to stab_<lo>_<k>.txt (lo = 0 at DC
-* bias, 1 with the LO on; k = 0: no kick);
-* py/ringdown.py takes kicked minus unkicked, band-passes it 1-40 GHz and prints
-*   ring_decay_db  the worst over kicks and states of 20 log(peak 0.2-1.2 ns / peak 4-5 ns)
-*   ring_late_db   the same against 14-15 ns after the kick
-*   ring_trend_db  20 log(peak 4-5 ns / peak 14-15 ns), worst: negative when the ring grows
+* Four copies of the whole mixer run side by side in one transient, so they share every time
+* step, with identical sources: copy 0 is not kicked, copy k (k = 1, 2, 3) gets a 20 ps, 1 mA
+* current pulse (20 fC) into cell k's joint (M1 drain, d1_k) at t = 3 ns: one joint a copy. The
+* difference of a kicked copy from copy 0 is then what the kick caused, free of the LO, of the
+* bias settling and of the time-step noise that separate runs would leave (about 0.3 mV with the
+* LO on, which read as a ring). Two runs: at DC bias (LO idle) and with the LO on (4 dBm at
+* 6.35 GHz from 50 ohm, ramped over 1 ns: at each LO crest M1 saturates and M2's gm peaks, where
+* the feedback's negative resistance is largest). RF idle behind 50 ohm, IF into 50 ohm, en high,
+* iref from a bench mirror per copy. Steps <= 2 ps, trapezoidal integration (no numerical damping
+* to hide a ring). Each run writes, for each copy k, the three joints' voltages linearized at
+* 2 ps to stab_<lo>_<k>.txt (lo = 0 at DC bias, 1 with the LO on); py/ringdown.py takes kicked
+* minus unkicked, band-passes it 1-40 GHz and prints, worst over kicks and runs,
+*   ring_decay_db  20 log(peak 0.2-1.2 ns / peak 4-5 ns after the kick)
+*   ring_late_db   the same against 14-15 ns
+*   ring_trend_db  20 log(peak 4-5 ns / peak 14-15 ns): negative when a ring grows
 .param flo=6.35e9
 .param plo_dbm=4
 .param vlo={2*sqrt(100*1e-3*10**(plo_dbm/10))}
 .param lo_on=0
-.param kick1=0
-.param kick2=0
-.param kick3=0
 .param t_kick=3n
-.csparam vdd={vdd}
 .csparam t_kick={t_kick}
 
 .include ip/jeldix.sp
 .include benches/bench_iref.inc
 
+* shared ideal sources; every copy has its own 50 ohm ports, en resistor, load and reference
 Vsup vsup 0 {vdd}
-Vam_vdd vsup pin_vdd 0
 Vrsup vrsup 0 {vdd}
-Xiref irefm vrsup bench_iref
-Vam_iref irefm pin_iref 0
 Ven ens 0 {vdd}
-Ren ens pin_en 1k
-Vrf rfs 0 0
-Rrf rfs pin_rf 50
 Blo los 0 v = {lo_on * vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
-Rlo los pin_lo 50
-Rload pin_ifout 0 50
-Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
-* the kicks: 20 ps, 1 mA (20 fC) into each joint, from vss
-Ik1 0 xdut.d1_1 pulse(0 {kick1} {t_kick} 1p 1p 20p 1)
-Ik2 0 xdut.d1_2 pulse(0 {kick2} {t_kick} 1p 1p 20p 1)
-Ik3 0 xdut.d1_3 pulse(0 {kick3} {t_kick} 1p 1p 20p 1)
+
+Vam_vdd0 vsup pin_vdd0 0
+Xiref0 irefm0 vrsup bench_iref
+Vam_iref0 irefm0 pin_iref0 0
+Ren0 ens pin_en0 1k
+Rrf0 pin_rf0 0 50
+Rlo0 los pin_lo0 50
+Rload0 pin_ifout0 0 50
+Xd0 pin_rf0 pin_lo0 pin_ifout0 pin_en0 pin_iref0 pin_vdd0 0 jeldix
+
+Vam_vdd1 vsup pin_vdd1 0
+Xiref1 irefm1 vrsup bench_iref
+Vam_iref1 irefm1 pin_iref1 0
+Ren1 ens pin_en1 1k
+Rrf1 pin_rf1 0 50
+Rlo1 los pin_lo1 50
+Rload1 pin_ifout1 0 50
+Xd1 pin_rf1 pin_lo1 pin_ifout1 pin_en1 pin_iref1 pin_vdd1 0 jeldix
+
+Vam_vdd2 vsup pin_vdd2 0
+Xiref2 irefm2 vrsup bench_iref
+Vam_iref2 irefm2 pin_iref2 0
+Ren2 ens pin_en2 1k
+Rrf2 pin_rf2 0 50
+Rlo2 los pin_lo2 50
+Rload2 pin_ifout2 0 50
+Xd2 pin_rf2 pin_lo2 pin_ifout2 pin_en2 pin_iref2 pin_vdd2 0 jeldix
+
+Vam_vdd3 vsup pin_vdd3 0
+Xiref3 irefm3 vrsup bench_iref
+Vam_iref3 irefm3 pin_iref3 0
+Ren3 ens pin_en3 1k
+Rrf3 pin_rf3 0 50
+Rlo3 los pin_lo3 50
+Rload3 pin_ifout3 0 50
+Xd3 pin_rf3 pin_lo3 pin_ifout3 pin_en3 pin_iref3 pin_vdd3 0 jeldix
+
+* the kicks, from vss into one joint of each copy; copy 0's pulse has zero height
+Ik0 0 xd0.d1_1 pulse(0 0 {t_kick} 1p 1p 20p 1)
+Ik1 0 xd1.d1_1 pulse(0 1m {t_kick} 1p 1p 20p 1)
+Ik2 0 xd2.d1_2 pulse(0 1m {t_kick} 1p 1p 20p 1)
+Ik3 0 xd3.d1_3 pulse(0 1m {t_kick} 1p 1p 20p 1)
 
 .option method=trap reltol=1e-4
-.save v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3)
+.save v(pin_iref0) v(xd0.d1_1) v(xd0.d1_2) v(xd0.d1_3) v(xd1.d1_1) v(xd1.d1_2) v(xd1.d1_3)
++ v(xd2.d1_1) v(xd2.d1_2) v(xd2.d1_3) v(xd3.d1_1) v(xd3.d1_2) v(xd3.d1_3)
 .tran 2p 18.5n 0 2p
 
 .control
@@ -52,31 +82,22 @@ set wr_singlescale
 set wr_vecnames
 echo "t_kick = $&t_kick" > stab_meta.txt
 op
-let iref_pin_v = v(pin_iref)
+let iref_pin_v = v(pin_iref0)
 echo "iref_pin_v = $&iref_pin_v"
-* DC bias (lo = 0), then the LO on (lo = 1); in each, no kick (k = 0) and a kick into each joint
+* DC bias (lo = 0), then the LO on (lo = 1)
 foreach lo 0 1
+  alterparam lo_on = $lo
+  reset
+  run
+  linearize
   foreach k 0 1 2 3
-    alterparam lo_on = $lo
-    alterparam kick1 = 0
-    alterparam kick2 = 0
-    alterparam kick3 = 0
-    if $k = 1
-      alterparam kick1 = 1m
-    end
-    if $k = 2
-      alterparam kick2 = 1m
-    end
-    if $k = 3
-      alterparam kick3 = 1m
-    end
-    reset
-    run
-    linearize v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3)
+    let d1_1 = v(xd{$k}.d1_1)
+    let d1_2 = v(xd{$k}.d1_2)
+    let d1_3 = v(xd{$k}.d1_3)
     set fn = stab_{$lo}_{$k}.txt
-    wrdata $fn v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3)
-    destroy all
+    wrdata $fn d1_1 d1_2 d1_3
   end
+  destroy all
 end
 .endc
 .end

@@ -67,7 +67,8 @@ set s4 = $&s4
 set s5 = $&s5
 set s6 = $&s6
 set s7 = $&s7
-echo "settled_ivdd_ma = $&s1"
+let s1_ma = s1 * 1e3
+echo "settled_ivdd_ma = $&s1_ma"
 run
 let late = time ge 2.8u
 let sig = i(vam_vdd)

@@ -36,8 +36,8 @@
 .subckt jeldix_bias iref en vgg1 vgg2 vbuf vbg vdd vss
 * ---- tuning parameters (set from the bias map and the cell's final sizes) ----
 .param nrep  = 10      $ replica scale 1:N of one mixer cell; nfc/nrep must be a whole number
-.param icell = 1.2m    $ rest current of one cell (bias map)
-.param vx    = 0.15    $ joint voltage Vx = M1's Vds1 (bias map)
+.param icell = 1.5m    $ rest current of one cell (py/biasmap.py --cell-ma 1.5)
+.param vx    = 0.13    $ joint voltage Vx = M1's Vds1: the bias map's ridge at 1.5 mA, tt
 .param vlift = 10m     $ M2r gate lift over vgg2 (M2 drain-voltage offset, see above); >= 6 mV
 .param nfc   = 20      $ fingers of the cell's M1, and of its M2
 .param wf    = 2u      $ cell unit finger width (M1 and M2)

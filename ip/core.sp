@@ -9,7 +9,7 @@
 * 35 ohm um / w at its two heads, all with b=0 (one straight bar).
 .subckt jeldix_core rf lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en vdd vss
-+ wtg=14u wtl=15u wcif=20.3u
++ wtg=14u wtl=15u wcif=13.17u
 
 * --- the three cells: separate identical instances, one orientation (never m=3) ---
 Xc1 g1_1 d1_1 s2_1 g2_1 dl_1 vss jeldix_cell
@@ -48,24 +48,29 @@ XRtl lot ltj vss rppd w=4u l=0.5u b=0
 XCtl ltj vss cap_cmim w=57.7u l=57.7u
 XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
 
-* --- IF network on dl_1 = ifn (provisional values, set by the IF-network sizing) ---
-* C_IF: with 3 x M2 drain (about 45 fF each), the drain-line wires, the drain-line end
-* termination (0.2 pF) and Cc's load (2 pF in series with the buffer's 0.95 pF input, about
-* 0.65 pF), ifn totals about 1.46 pF, which resonates Lch = 41 nH at 650 MHz (Z_IF peaks at
-* 650 MHz at tt); 20.3 um square = 0.62 pF. It also shunts the LO and RF on ifn (48 ohm at
-* 5.35 GHz, less above).
+* --- IF network on dl_1 = ifn ---
+* The node: 3 x M2 drain (about 45 fF each), the drain-line wires, the far-end termination
+* (0.2 pF), C_IF, and Cc's bottom plate; Cc (20 pF) puts the buffer's 0.95 pF input almost whole
+* on ifn. With Lch = 45 nH (jeldix_lines) it peaks at 616 MHz and reads 203 ohm at 650 MHz,
+* Z_IF / (w_IF Lch) = 1.1, -3 dB from 410 to 916 MHz at tt (signoff sim ... ifnode --corner tt,
+* schematic). The 400-900 MHz edges and Z_IF >= 200 ohm cannot both be met with these parts: the
+* 200 ohm that the gain budget asks for is kept, and the datasheet states 410-916 MHz.
+* C_IF: 0.26 pF (13.17 um square), the rest of the node's capacitance; it also shunts the LO and
+* RF that reach ifn.
 XCif dl_1 vss cap_cmim w={wcif} l={wcif}
-* R_IF: 392 ohm to vdd (rppd 2 x 2.75 um) damps the IF resonance: with the choke's own loss
-* (Q about 4 at 650 MHz, about 720 ohm in parallel), the cells' output conductance and the
-* drain-line end termination it sets Z_IF = 200 ohm at 650 MHz, loaded Q = Z_IF / (w_IF Lch) = 1.2,
-* -3 dB from 440 to 930 MHz (the first guess, 280 ohm, gave 178 ohm)
-XRif dl_1 vdd vss rppd w=2u l=2.75u b=0
-* Cc: 2.0 pF (36.5 um square) from ifn to the buffer gate; with the buffer's 0.95 pF input it
-* passes 2 / 2.96 of ifn's IF voltage (-3.4 dB): the IF-network sizing may trade it against C_IF
-XCc dl_1 ifb cap_cmim w=36.5u l=36.5u
-* R_bg: 19.4 kohm (rppd 0.5 x 38 um) from vbg to the buffer gate; with Cc a 40 ns time constant,
-* a high-pass corner at 4 MHz, and a negligible load on ifn at 650 MHz
-XRbg vbg ifb vss rppd w=0.5u l=38u b=0
+* R_IF: 450 ohm to vdd (rppd 2 x 3.21 um) damps the resonance: with the choke's own loss (Q about
+* 4 at 650 MHz, about 800 ohm in parallel), the cells' output conductance and the drain-line end
+* termination it sets Z_IF near 200 ohm, loaded Q = Z_IF / (w_IF Lch) near 1.1; it also carries a
+* share of the cells' DC, so the choke drops 0.25 V at 6 mA
+XRif dl_1 vdd vss rppd w=2u l=3.58u b=0
+* Cc: 20 pF (115.47 um square) from ifn to the buffer gate: against the follower's 0.95 pF input
+* it passes 95 % of ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn, where the
+* tank absorbs its plate capacitance; top plate on ifb.
+XCc ifb dl_1 cap_cmim w=115.47u l=115.47u
+* R_bg: 3.6 kohm (rppd 1 x 13.66 um) from vbg to the buffer gate: R_bg x (Cc + Cin) = 76 ns keeps
+* the wake-up inside the plan's 80 ns a network; 3.6 kohm is 18 times |Z_IF|, so it loads ifn by
+* under 0.5 dB
+XRbg vbg ifb vss rppd w=1u l=13.66u b=0
 
 * --- drain-line far end: small R-C termination for the RF and LO that the cells put on it ---
 * 100 ohm (rppd 2 x 0.5 um, about 100 ohm) with 0.2 pF (11.5 um square): 0.07 mS of loss at the IF

@@ -41,7 +41,7 @@ Rp m b {rp}
 * M2's gate (about 12 GHz) stays well above the LO band and the LO line's taps stay near 50 ohm.
 .subckt jeldix_lines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd
-+ lg=1.2n ll=1.2n lp1=3n lp2=1n ld=1n lch=41n
++ lg=1.2n ll=1.2n lp1=3n lp2=1n ld=1n lch=45n
 * RF gate line: half sections at both ends (mid-series image impedance near 50 ohm in band)
 XLg0 rfa g1_1 ind_q10 l={lg/2}
 XLg1 g1_1 g1_2 ind_q10 l={lg}
@@ -69,8 +69,8 @@ XLp2_3 d1_3 s2_3 ind_q10 l={lp2}
 XLd1 dl_1 dl_2 ind_q10 l={ld}
 XLd2 dl_2 dl_3 ind_q10 l={ld}
 XLd3 dl_3 dle ind_q10 l={ld/2}
-* Drain choke: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
-* Z_IF is about 1.2 w_IF Lch with the damping resistor; R_dc = 41 ohm drops 0.25 V at the 6 mA
-* budget (0.14 V at tt with the LO on, where R_IF carries part of the current)
+* Drain choke, 45 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
+* Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 45 ohm, in parallel with R_IF's
+* 450 ohm, drops 0.25 V at the 6 mA budget
 XLch dl_1 vdd ind_q10 l={lch}
 .ends jeldix_lines

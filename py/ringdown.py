@@ -2,8 +2,9 @@
 """Ring-down of the kicked joints (post of benches/stab.sp).
 
 benches/stab.sp writes, in its run folder, stab_<lo>_<k>.txt for lo = 0 (DC bias) and 1 (LO on)
-and k = 0 (no kick), 1, 2, 3 (a 20 ps current kick into joint k), each with the columns time,
-v(xdut.d1_1), v(xdut.d1_2), v(xdut.d1_3) on one uniform grid, and stab_meta.txt with t_kick.
+and k = 0 (the copy with no kick), 1, 2, 3 (the copy kicked at joint k), each with the columns
+time, d1_1, d1_2, d1_3 (the three joints' voltages) on one uniform grid, and stab_meta.txt with
+t_kick.
 For each kicked run this script takes kicked minus unkicked (identical sources, so the LO, the
 bias settling and everything the kick did not cause cancel), band-passes it 1-40 GHz (4th-order
 Butterworth, run forward and backward so it adds no delay), takes the norm over the three joints,
@@ -31,7 +32,7 @@ import runlog  # noqa: E402
 BAND = (1e9, 40e9)
 WINDOWS = {"early": (0.2e-9, 1.2e-9), "late": (4e-9, 5e-9), "later": (14e-9, 15e-9)}
 FLOOR = 1e-4
-JOINTS = ("v(xdut.d1_1)", "v(xdut.d1_2)", "v(xdut.d1_3)")
+JOINTS = ("d1_1", "d1_2", "d1_3")
 
 
 class Refused(Exception):

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "ringdown")
-HEADER = " ".join(f"{n:>16}" for n in ("time", "v(xdut.d1_1)", "v(xdut.d1_2)", "v(xdut.d1_3)"))
+HEADER = " ".join(f"{n:>16}" for n in ("time", "d1_1", "d1_2", "d1_3"))
 
 
 CLEAN_LOG = "Circuit: * test record\nNo. of Data Rows : 6001\n"
