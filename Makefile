@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test biasmap feedback ifnode ifbuf signoff pending clean
+.PHONY: run check deps test biasmap feedback ifnode ifbuf signoff plots pending clean
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -18,14 +18,14 @@ $(STAMP):
 deps: $(STAMP)
 
 run: $(STAMP)
-	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND)
+	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 biasmap: $(STAMP)
-	$(PYTHON) py/biasmap.py --out build/biasmap --png docs/biasmap.png
+	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
 
 feedback: $(STAMP)
 	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
@@ -44,7 +44,10 @@ pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"
 	@cat signoff/pending
 
-check: test biasmap feedback signoff pending
+plots: $(STAMP)
+	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png
+
+check: test biasmap feedback signoff plots pending
 
 clean:
 	rm -rf build

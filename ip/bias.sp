@@ -29,10 +29,12 @@
 *  - Sleep (en low): TG1 and TG2 open, nref and ndr pulled to vss (mirror gates emptied),
 *    pref pulled to vdd (all pMOS sources off), vgg1, vgg2, vbuf pulled to vss, vbg = 0.
 *
-* Schematic figures (ngspice 45, the core's loads on the outputs, 50 uA from a pMOS mirror):
-*   tt 1.2 V 25 C: vgg1 0.683 V, vgg2 0.801 V, vbuf 0.400 V, I(vdd) 0.343 mA, v(iref) 0.565 V;
-*   a 40u/40u cell on vgg1/vgg2 with its drain at 0.95 V carries 1.222 mA, joint 0.153 V.
-*   Sleep at ff_hot (1.32 V, 105 C): 0.17 uA from vdd, 0.06 uA into iref.
+* Schematic figures (ngspice 45):
+*   whole mixer at tt 1.2 V 25 C (.op of benches/ifnode.sp's circuit, icell 1.5 mA, vx 0.13 V):
+*   vgg1 0.723 V, vgg2 0.805 V, vbuf 0.400 V, cells' joints 0.135 V, v(iref) 0.566 V;
+*   block alone with the core's loads, at the first setting (icell 1.2 mA, vx 0.15 V): I(vdd)
+*   0.343 mA, a 40u/40u cell with its drain at 0.95 V carries 1.222 mA, joint 0.153 V; sleep at
+*   ff_hot (1.32 V, 105 C): 0.17 uA from vdd, 0.06 uA into iref.
 .subckt jeldix_bias iref en vgg1 vgg2 vbuf vbg vdd vss
 * ---- tuning parameters (set from the bias map and the cell's final sizes) ----
 .param nrep  = 10      $ replica scale 1:N of one mixer cell; nfc/nrep must be a whole number

@@ -9,16 +9,19 @@
 * M2 side of Lp2), g2 = M2 gate (behind Lp1), d2 = M2 drain (drain-line tap), vss = source and body.
 *
 * Unit finger: 2 um x 0.13 um for both devices; the replica bias copies this finger 1:N.
-* Bias (tt, 1.2 V, 25 C): vgg1 = 0.76 V, vgg2 = 0.75 V give 1.50 mA a cell at rest with the joint
-* (Vds1) at 0.090 V, and 1.49 mA a cell with the 4 dBm LO on. Along the 1.5 mA-a-cell contour the
-* conversion gain rises as the joint goes deeper into triode (Vds1 0.19 V: -1.1 dB, 0.13 V:
-* -0.7 dB, 0.065 V: +0.3 dB against this point), while the current with the LO on climbs from
-* 3.7 mA to 5.4 mA; this point keeps 1.5 mA of the 6 mA budget for the corners.
+* Bias: py/biasmap.py maps dgm/dVds of M1's finger at tt (docs/biasmap.png); at the budgeted
+* 1.5 mA a cell its ridge is Vgs1 = 0.72 V, Vds1 = 0.13 V, which jeldix_bias reproduces (vgg1
+* 0.72 V, vgg2 0.81 V, joint 0.135 V at tt, schematic). Transient sweeps with ideal gate biases
+* along the 1.5 mA contour (core alone, tt) found the conversion gain still rising as the joint
+* goes deeper into triode (Vds1 0.19 V: -1.1 dB, 0.13 V: -0.7 dB, 0.065 V: +0.3 dB against
+* 0.090 V) while the current with the LO on climbs from 3.7 to 5.4 mA: the map's point gives up
+* about 0.7 dB for current and margin.
 .subckt jeldix_cell g1 d1 s2 g2 d2 vss
 * M1: 20 x 2 um = 40 um. Conversion gain in triode scales with width; 40 um keeps the LO that
-* leaks back through its triode Cgd (about 0.55 fF/um) low: the three cells give 35.3 dB of
-* LO-to-RF isolation at tt once their leaks spread in phase on the RF line. rfmode=1 keeps the
-* gate resistance and substrate network; as=0 lets the model compute junction areas from w and ng.
+* leaks back through its triode Cgd (about 0.55 fF/um) low: the three cells give 34.4 dB of
+* LO-to-RF isolation at tt, 30.6 dB at ss_cold (benches/sp.sp, whole mixer, schematic). rfmode=1
+* keeps the gate resistance and substrate network; as=0 lets the model compute junction areas
+* from w and ng.
 XM1 d1 g1 vss vss sg13_lv_nmos w=40u l=0.13u ng=20 rfmode=1
 * M2: the same 20 x 2 um as M1, so both share one finger and one joint current; its gate
 * capacitance (about 60 fF) with Lp1 makes the series-resonant boost of the LO swing at g2

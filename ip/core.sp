@@ -58,10 +58,10 @@ XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
 * C_IF: 0.26 pF (13.17 um square), the rest of the node's capacitance; it also shunts the LO and
 * RF that reach ifn.
 XCif dl_1 vss cap_cmim w={wcif} l={wcif}
-* R_IF: 450 ohm to vdd (rppd 2 x 3.21 um) damps the resonance: with the choke's own loss (Q about
+* R_IF: 500 ohm to vdd (rppd 2 x 3.58 um) damps the resonance: with the choke's own loss (Q about
 * 4 at 650 MHz, about 800 ohm in parallel), the cells' output conductance and the drain-line end
-* termination it sets Z_IF near 200 ohm, loaded Q = Z_IF / (w_IF Lch) near 1.1; it also carries a
-* share of the cells' DC, so the choke drops 0.25 V at 6 mA
+* termination it sets Z_IF near 200 ohm (450 ohm gave 194 ohm at tt); it also carries a share of
+* the cells' DC, so the choke drops under 0.25 V at 6 mA
 XRif dl_1 vdd vss rppd w=2u l=3.58u b=0
 * Cc: 20 pF (115.47 um square) from ifn to the buffer gate: against the follower's 0.95 pF input
 * it passes 95 % of ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn, where the

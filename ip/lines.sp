@@ -71,6 +71,6 @@ XLd2 dl_2 dl_3 ind_q10 l={ld}
 XLd3 dl_3 dle ind_q10 l={ld/2}
 * Drain choke, 45 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
 * Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 45 ohm, in parallel with R_IF's
-* 450 ohm, drops 0.25 V at the 6 mA budget
+* 500 ohm, drops under 0.25 V at the 6 mA budget
 XLch dl_1 vdd ind_q10 l={lch}
 .ends jeldix_lines

@@ -11,7 +11,7 @@ ridge of the map along the contour of the budgeted current: of all the (Vgs, Vds
 finger carries I_cell / fingers, the one where dgm/dVds, taken over the joint's LO swing, gives
 the largest conversion transconductance (see analyse()).
 
-    python3 py/biasmap.py [--cell-ma 1.2] [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0]
+    python3 py/biasmap.py [--cell-ma 1.5] [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0]
                           [--out build/biasmap] [--png docs/biasmap.png]
 
 prints vgs1_v, vds1_v, dgm_dvds_ms_per_v and gc_cell_ms (of the whole cell), i_cell_ma; writes
@@ -179,7 +179,7 @@ def plot(res, i_budget, png, fingers):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cell-ma", type=float, default=1.2, help="budgeted cell current at rest (mA)")
+    ap.add_argument("--cell-ma", type=float, default=1.5, help="budgeted cell current at rest (mA)")
     ap.add_argument("--fingers", type=int, default=20, help="fingers of M1 in the cell")
     ap.add_argument("--finger-um", type=float, default=2.0, help="M1's unit finger width (um)")
     ap.add_argument("--swing-ratio", type=float, default=1.0,

@@ -33,3 +33,11 @@ def test_wake_refuses_a_starved_bias():
     rc, figs, out = sim("wake_starved", "tt")
     assert "t_wake_ns" not in figs, out
     assert "starved" in out or "exited" in out, out
+
+
+def test_ind_q10_q_and_rdc():
+    rc, figs, out = sim("ind_q10_check", "tt")
+    for k in ("q_1n_7g", "q_45n_7g", "rdc_1n_ohm", "rdc_45n_ohm"):
+        assert k in figs, out
+    assert abs(figs["q_1n_7g"] - 10.0) < 0.01 and abs(figs["q_45n_7g"] - 10.0) < 0.01, figs
+    assert abs(figs["rdc_1n_ohm"] - 1.0) < 1e-3 and abs(figs["rdc_45n_ohm"] - 45.0) < 0.05, figs

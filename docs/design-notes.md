@@ -23,3 +23,73 @@ SG13G2 models) unless they say otherwise.
    gate's pMOS is 0.18 um.
 6. **A 1:5 replica for matching** lowered the cell-current sigma only from 3.96 % to 3.31 % (20
    fixed seeds, tt) for +60 uA and a slower vgg2 (232 to 286 ns). Not taken: 1:10 stays.
+
+## Core, lines and feedback (ip/cell.sp, ip/core.sp, ip/lines.sp, benches/feedback.sp)
+
+7. **RF return loss 13 dB at 8.5 GHz.** A 0.41 pF RF tap capacitor (the line's 0.48 pF less an
+   estimated 70 fF of gate and wire) left the band top at -13 dB: the gate and wire add more than
+   estimated (M1's Miller charge through the joint), and the T section's image impedance falls
+   toward cut-off. Fix: 0.30 pF taps (14 um square); 20 dB at tt (benches/sp.sp).
+8. **Z_IF 178 ohm with R_IF = 280 ohm.** The cells' output conductance and the drain line's far-end
+   termination also load ifn. Fix: R_IF raised (392 ohm with the first buffer, 500 ohm with the
+   final IF network, which reads 203 ohm at 650 MHz: benches/ifnode.sp at tt; 450 ohm gave 194 ohm).
+9. **Enable pull-down leakage.** A 0.26 um pull-down leaked 13 nA at ff_hot against 2.7 nA at
+   0.13 um (the same halo effect as in the bias block): the pull-downs are 0.13 um.
+10. **C_IF sized for the wrong buffer.** C_IF was first set for a 0.2 pF follower gate; the real
+    0.95 pF would have pulled the IF resonance to about 570 MHz. Fix: C_IF re-sized with the final
+    buffer and Cc (0.26 pF).
+11. **A brick-wall band-pass showed false growth in the ring-down.** Its sinc tails carry the early
+    response into the late windows. Fix: a 4th-order Butterworth run forward and backward
+    (py/ringdown.py).
+
+## IF network and buffer (ip/ifbuf.sp, IF parts of ip/core.sp)
+
+12. **The sink's Cgd into vbuf cost 0.7 dB.** About a tenth of the follower's source swing coupled
+    onto the high-impedance vbuf node. 10 pF on vbuf helped but was 13.5 pF for the 50 uA
+    reference to charge at wake. Fix: a series nMOS switch between follower and sink (gate at vdd
+    when on) cascodes the sink: -2.52 dB from ifb at 7.2 mA instead of -3.14 dB at 8.1 mA.
+13. **Buffer sleep leakage 6.2 uA at ff_hot** (follower at Vgs = 0, Vds = 1.32 V). Pulling the
+    source to vdd gave 34 uA (the 1400 um sink leaks at 0.1 V); a pMOS header cost 0.1-0.4 dB.
+    Fix: the same series switch, off in sleep: three off devices in the stack, 0.28 uA.
+14. **A longer follower leaks more** (halo implant): 3.2 uA at L = 0.13 um, 6.2 uA at 0.2 um,
+    7.9 uA at 0.3 um, at ff_hot.
+15. **Cc = 2 pF against the follower's 0.95 pF input passed 68 % of ifn (-3.4 dB).** Fix: Cc =
+    20 pF (bottom plate on ifn), R_bg lowered to 3.6 kohm to keep R_bg x (Cc + Cin) at 76 ns.
+16. **An M2-only stand-in for the cells at the IF node was pessimistic** (source at AC ground:
+    0.5 mS a cell), so R_IF came out at 1.2 kohm and the real mixer read 275 ohm with too high a Q.
+    Fix: R_IF fitted on the whole mixer (benches/ifnode.sp).
+
+## Benches and measurement code
+
+17. **The bench mirror's compliance read 0.58 V at tt**, just above the pin: the first measure took
+    the point where the mirror falls 2 % short of its current into 0.2 V, and channel-length
+    modulation alone costs that much. Fix: compliance is where it falls 2 % short of its set
+    50 uA (0.86 V at tt).
+18. **.save hid the compliance sweep's current** (i(vcomp): no such vector) and the op's iref pin
+    voltage in stab; measures taken in one plot were echoed from another (sp). Fix: the swept
+    source is saved, values are carried across plots as control variables.
+19. **Separate kicked and unkicked stab runs left 0.3 mV of time-step noise with the LO on**,
+    which read as a 22 dB ring, 21 dB late and a -1 dB trend on a stable circuit. Fix: the four
+    copies (no kick, kick at joint 1, 2, 3) run side by side in one transient and share every
+    step: 64 dB worst decay at tt.
+20. **One cg run took 42 s** at reltol 1e-4 and 2.5 ps steps. reltol 1e-3, trapezoidal steps up to
+    5 ps and the record linearized at 2.5 ps read the IF within 0.02 dB of it in 18 s (tt, 7 GHz).
+21. **The bias map's first criterion had no ridge.** In this kit dgm/dVds rises monotonically
+    toward Vds = 0 and high Vgs, so its maximum along the current contour, and a conversion
+    transconductance for a joint swing fixed in volts, both pinned the choice to the lowest Vds
+    the sweep allows (0.04 V at Vgs 0.87 V), where M1's channel is too low an impedance for M2 to
+    swing. Fix: the joint swings about its rest voltage in proportion to it (from ground to twice
+    Vds1 at the LO's trough and crest), which gives an interior ridge: 0.72 V, 0.13 V at 1.5 mA.
+22. **The feedback bench found no ind_q10**: the tool supplies only the listed cells a bench uses,
+    and ind_q10 sits inside jeldix_lines' file. Fix: ind_q10 is listed as a cell of its own.
+
+## One-off runs (outside CI)
+
+- **DR-2, the gate lines' phase spread against a lumped line** (core at tt, schematic, .ac of
+  S(rf, lo) with 50 ohm ports, LO port at DC bias; the deck was a scratch copy with Lg and Ll
+  divided by 20, and was not kept). Worst LO-to-RF isolation over 5.35-7.85 GHz: 35.3 dB with the
+  real 60-degree sections; 34.0 dB with the lumped sections and the tap capacitors kept (but the RF
+  return loss then falls to 2.1 dB); 25.2 dB lumped without the tap capacitors. At 7 GHz the real
+  lines give 43.7 dB against about 34 dB lumped. So the phase spread cancels about 10 dB of the leak
+  mid-band, as the plan expected, but only 1.3 dB at the band's top edge, where the margin to the
+  20 dB row comes from M1's width (40 um) and the tap capacitors instead.
