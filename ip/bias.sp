@@ -103,17 +103,18 @@ XPD1 vgg1 enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down (5 pF behi
 
 * ---- vgg2 string: irep through Rl (M2r's lift), the M2-type diode and Rx (Vx) ----
 XMp2 vg2r pref vdd vdd sg13_lv_pmos w={wpu*nps} l={lp} ng={nps}  $ istr (= irep at the defaults)
-XRl  vg2r vgg2 vss rppd w={wrl} l={lrl} b=0          $ vlift/irep (83 ohm at the defaults)
+XRl  vg2r vgg2 vss rppd w={wrl} l={lrl} b=0          $ vlift/irep (67 ohm at icell 1.5 mA, N = 10)
 XM2d vgg2 vgg2 vxn vss sg13_lv_nmos w={wf*nstr} l={lc} ng={nstr}  $ M2's Vgs at the cell's density
-XRx  vxn  vss  vss rppd w={wrx} l={lrx} b=0          $ Vx/irep (1.25 kohm at the defaults)
+XRx  vxn  vss  vss rppd w={wrx} l={lrx} b=0          $ Vx/irep (867 ohm at vx 0.13 V, irep 150 uA)
 XPD2 vgg2 enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down
 
 * ---- vbuf: the reference copied 1:1 into the buffer's diode ----
 XMpb vbuf pref vdd vdd sg13_lv_pmos w={wpu*npi} l={lp} ng={npi}  $ iin, 1:1
 XMb  vbuf vbuf vss vss sg13_lv_nmos w=10u l=0.5u ng=5  $ the contract's diode
 XPDb vbuf enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down
-* No decoupling here: the buffer carries 10 pF on its sink's gate, 13.5 pF in all with the
-* sink's Cgs; with it vbuf settles within 2% in 125-190 ns after en rises.
+* No decoupling here: the buffer's switch shields its sink's gate from the IF swing, and the
+* sink's own 3.8 pF is the load; the whole mixer wakes in 301 ns at tt and 376 ns at ss_cold
+* (benches/wake.sp, the slowest signal being the supply current).
 
 * ---- estimated wire loads on the long nets (about 300 um of route each) ----
 XCw1 vgg1 vss cparasitic c=50f

@@ -73,7 +73,10 @@ Other figures at tt, schematic: IF node impedance 203 ohm at 650 MHz with -3 dB 
 916 MHz (`signoff sim signoff/jeldix.toml ifnode --corner tt`): the lower edge misses the 400 MHz
 target by 10 MHz, kept so to hold Z_IF at 200 ohm. IF buffer alone -2.52 dB from its gate into
 50 ohm at 7.25 mA (`... ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate with its drain
-at 0.13 V, 1.5 mA a cell at rest (`make biasmap`, docs/biasmap.png).
+at 0.13 V, 1.5 mA a cell at rest (`make biasmap`, docs/biasmap.png). At the IF output, from the
+cg run at 7 GHz, tt: IF -22.7 dBm, LO leak -18.6 dBm (6.35 GHz), its second harmonic -41.6 dBm,
+RF leak -57.4 dBm, into the 50 ohm load; the LO leak is above the IF, so a receiver that follows
+needs the low-pass that an IF stage normally has.
 
 ### The technique's justification
 

@@ -71,7 +71,7 @@ SG13G2 models) unless they say otherwise.
 19. **Separate kicked and unkicked stab runs left 0.3 mV of time-step noise with the LO on**,
     which read as a 22 dB ring, 21 dB late and a -1 dB trend on a stable circuit. Fix: the four
     copies (no kick, kick at joint 1, 2, 3) run side by side in one transient and share every
-    step: 64 dB worst decay at tt.
+    step: 61 dB at tt, 55 dB worst (ss_cold).
 20. **One cg run took 42 s** at reltol 1e-4 and 2.5 ps steps. reltol 1e-3, trapezoidal steps up to
     5 ps and the record linearized at 2.5 ps read the IF within 0.02 dB of it in 18 s (tt, 7 GHz).
 21. **The bias map's first criterion had no ridge.** In this kit dgm/dVds rises monotonically

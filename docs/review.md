@@ -18,7 +18,7 @@ otherwise, figures are from the schematic (the core is not drawn yet), from
 | DR-6 | Wake-up judged against an unchecked "settled" | wake at every corner (settled = the .op with en high; the last 200 ns within 0.2 %); tests/test_benches.py::test_wake_refuses_a_starved_bias (tests/cases/wake_starved.sp); py/runlog.py on every bench's log; tests/test_runlog.py | t_wake 376 ns worst (ss_cold), 301 ns at tt. The starved-bias run prints no figure. A log showing the transient fallback voids the run. Handled. |
 | DR-7 | The device model left out RF losses | ip/cell.sp read: both devices sg13_lv_nmos with rfmode=1, 2 um fingers; cg and sp run on it | Handled in the schematic; the layout's RF device is not drawn yet (pending: layout). |
 | DR-8 | The buffer's gain fights the power row | `signoff sim signoff/jeldix.toml ifbuf --corner tt` | -2.52 dB from the buffer gate, -2.93 dB from ifn through Cc, 7.25 mA, gm 101.9 mS at tt. The other corners were run once on a scratch copy while the buffer was designed (-2.27 to -2.84 dB from the gate, 6.2-8.2 mA), not by this bench in CI. p_supply 14.5 mW worst at tt. Handled. |
-| DR-9 | CI time | one cg run: `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 -j 1`; the whole CI: `.ci/run` on a clean clone | One cg run: 22.1 s wall (18.3 s in an earlier run), under 25 s, with reltol 1e-3, steps up to 5 ps and only the IF, supply and diagnostic nodes saved (docs/design-notes.md, item 20). `signoff run` alone: 245 s for the spec check. Whole CI: see below. |
+| DR-9 | CI time | one cg run: `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 -j 1`; the whole CI: `bash .ci/run` on a clean clone | One cg run: 22.1 s wall (18.3 s in an earlier run), under 25 s, with reltol 1e-3, steps up to 5 ps and only the IF, supply and diagnostic nodes saved (docs/design-notes.md, item 20). Whole CI: 373 s wall. Handled. |
 
 ## Second review of the plan
 
@@ -30,7 +30,7 @@ otherwise, figures are from the schematic (the core is not drawn yet), from
 
 - One cg run at tt: 22.1 s wall (`signoff sim ... cg --corner tt --at frf=7e9 --samples 0 -j 1`).
 - One stab run at tt (two transients of four copies): 124 s wall.
-- `signoff run signoff/jeldix.toml`: 245 s for its spec check (all benches, 5 corners, 8 mismatch
+- `signoff run signoff/jeldix.toml`: 245 s for its spec check alone, 326 s within CI (all benches, 5 corners, 8 mismatch
   samples), on this machine's cores.
-- Whole CI (`bash .ci/run` in a clean clone, empty HOME): see the line below, written from the
-  time that .ci/run printed.
+- Whole CI (`bash .ci/run` in a clean clone, empty HOME): 373 s wall as .ci/run printed it
+  (tests 33 s, the spec check 326 s), against the 30 minute aim.
