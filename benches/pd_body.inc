@@ -12,6 +12,8 @@ Vam_vdd vsup pin_vdd 0
 Vrsup vrsup 0 {vdd}
 Xiref irefm vrsup bench_iref
 Vam_iref irefm pin_iref 0
+Xirefc irefc vrsup bench_iref
+Vcomp irefc 0 0
 Ven ens 0 0
 Ren ens pin_en 1k
 Vrf rfs 0 0
@@ -20,10 +22,15 @@ Vlo los 0 0
 Rlo los pin_lo 50
 Rload pin_ifout 0 50
 Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
-.save i(vam_vdd) i(vam_iref) v(pin_iref)
+.save i(vcomp) i(vam_vdd) i(vam_iref) v(pin_iref)
 .option method=gear
 .tran 1n 2u
 .control
+* compliance of the bench mirror (printed only: asleep, the pin is cut and rises to the mirror's
+* supply, as it should)
+dc vcomp 0 $&vdd 0.005
+let i_comp_lim = 0.98 * 50e-6
+meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
 run
 meas tran i_vdd_a avg i(vam_vdd) from=1.8u to=2u
 meas tran i_iref_a avg i(vam_iref) from=1.8u to=2u

@@ -20,6 +20,7 @@
 .param lo_on=0
 .param t_kick=3n
 .csparam t_kick={t_kick}
+.csparam vdd={vdd}
 
 .include ip/jeldix.sp
 .include benches/bench_iref.inc
@@ -28,6 +29,9 @@
 Vsup vsup 0 {vdd}
 Vrsup vrsup 0 {vdd}
 Ven ens 0 {vdd}
+* a copy of the bench mirror into a swept voltage, for its compliance
+Xirefc irefc vrsup bench_iref
+Vcomp irefc 0 0
 Blo los 0 v = {lo_on * vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
 
 Vam_vdd0 vsup pin_vdd0 0
@@ -73,7 +77,7 @@ Ik2 0 xd2.d1_2 pulse(0 1m {t_kick} 1p 1p 20p 1)
 Ik3 0 xd3.d1_3 pulse(0 1m {t_kick} 1p 1p 20p 1)
 
 .option method=trap reltol=1e-4
-.save v(pin_iref0) v(xd0.d1_1) v(xd0.d1_2) v(xd0.d1_3) v(xd1.d1_1) v(xd1.d1_2) v(xd1.d1_3)
+.save i(vcomp) v(pin_iref0) v(xd0.d1_1) v(xd0.d1_2) v(xd0.d1_3) v(xd1.d1_1) v(xd1.d1_2) v(xd1.d1_3)
 + v(xd2.d1_1) v(xd2.d1_2) v(xd2.d1_3) v(xd3.d1_1) v(xd3.d1_2) v(xd3.d1_3)
 .tran 2p 18.5n 0 2p
 
@@ -81,9 +85,19 @@ Ik3 0 xd3.d1_3 pulse(0 1m {t_kick} 1p 1p 20p 1)
 set wr_singlescale
 set wr_vecnames
 echo "t_kick = $&t_kick" > stab_meta.txt
+* compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA
+dc vcomp 0 $&vdd 0.005
+let i_comp_lim = 0.98 * 50e-6
+meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
+set v_comp = $&iref_compliance_v
 op
 let iref_pin_v = v(pin_iref0)
 echo "iref_pin_v = $&iref_pin_v"
+echo "iref_compliance_v = $v_comp"
+if iref_pin_v > $v_comp
+  echo "stab: the iref pin is above the bench mirror's compliance"
+  quit 1
+end
 * DC bias (lo = 0), then the LO on (lo = 1)
 foreach lo 0 1
   alterparam lo_on = $lo
