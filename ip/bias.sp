@@ -27,7 +27,8 @@
 *    of M2's Vgs: M2r's drain is vgg1 (0.61-0.76 V), the cell's M2 drain is near 0.95 V, so
 *    the cell's joint would otherwise sit about 10 mV above the replica's (+2.7% current).
 *  - Sleep (en low): TG1 and TG2 open, nref and ndr pulled to vss (mirror gates emptied),
-*    pref pulled to vdd (all pMOS sources off), vgg1, vgg2, vbuf pulled to vss, vbg = 0.
+*    pref pulled to vdd (all pMOS sources off), vbg = 0. vgg1 and vgg2 are pulled to vss by the
+*    core's enable switches and vbuf by the buffer's, one pull-down a net.
 *
 * Schematic figures (ngspice 45):
 *   whole mixer at tt 1.2 V 25 C (.op of benches/ifnode.sp's circuit, icell 1.5 mA, vx 0.13 V):
@@ -99,19 +100,16 @@ XPUp pref ena  vdd vdd sg13_lv_pmos w=1u l=0.13u    $ sleep: turns every pMOS so
 XMp1 vgg1 pref vdd vdd sg13_lv_pmos w={wpu*npr} l={lp} ng={npr}  $ irep = icell/N
 XM2r vgg1 vg2r jr  vss sg13_lv_nmos w={wf*nfr} l={lc} ng={nfr}  $ cell's M2, 1:N
 XM1r jr   vgg1 vss vss sg13_lv_nmos w={wf*nfr} l={lc} ng={nfr}  $ cell's M1, 1:N, triode at Vx
-XPD1 vgg1 enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down (5 pF behind the feed)
 
 * ---- vgg2 string: irep through Rl (M2r's lift), the M2-type diode and Rx (Vx) ----
 XMp2 vg2r pref vdd vdd sg13_lv_pmos w={wpu*nps} l={lp} ng={nps}  $ istr (= irep at the defaults)
 XRl  vg2r vgg2 vss rppd w={wrl} l={lrl} b=0          $ vlift/irep (67 ohm at icell 1.5 mA, N = 10)
 XM2d vgg2 vgg2 vxn vss sg13_lv_nmos w={wf*nstr} l={lc} ng={nstr}  $ M2's Vgs at the cell's density
 XRx  vxn  vss  vss rppd w={wrx} l={lrx} b=0          $ Vx/irep (867 ohm at vx 0.13 V, irep 150 uA)
-XPD2 vgg2 enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down
 
 * ---- vbuf: the reference copied 1:1 into the buffer's diode ----
 XMpb vbuf pref vdd vdd sg13_lv_pmos w={wpu*npi} l={lp} ng={npi}  $ iin, 1:1
 XMb  vbuf vbuf vss vss sg13_lv_nmos w=10u l=0.5u ng=5  $ the contract's diode
-XPDb vbuf enb  vss vss sg13_lv_nmos w=1u l=0.13u    $ sleep pull-down
 * No decoupling here: the buffer's switch shields its sink's gate from the IF swing, and the
 * sink's own 3.8 pF is the load; the whole mixer wakes in 301 ns at tt and 376 ns at ss_cold
 * (benches/wake.sp, the slowest signal being the supply current).
