@@ -4,11 +4,12 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test biasmap feedback ifnode ifbuf signoff plots pending clean
+.PHONY: run check deps test layout biasmap feedback ifnode ifbuf signoff plots pending clean
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -20,6 +21,11 @@ deps: $(STAMP)
 run: $(STAMP)
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
+
+# The drawn core: build/gds/jeldix_cell.gds and build/gds/jeldix_core.gds from layout/core.py
+# (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)
+layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
