@@ -13,7 +13,9 @@ and this script prints
                  against the available RF power (-30 dBm from 50 ohm: 10 mV peak at a matched
                  input gives 0 dB for 10 mV peak across a 50 ohm load)
   p_supply_mw  = mean over the record of the power delivered into the DC pins (positive)
-  if_dbm, worst_offgrid_dbc: diagnostics.
+  if_dbm, worst_offgrid_dbc: diagnostics;
+  lo_ifout_dbm = the LO line at ifout (power into rload, dBm): the LO that the macro passes to
+                 the IF output, which a user's IF stage must reject.
 
 The record must be coherent: frf, flo and the IF on bins of 1/(t_stop - t_start), so a
 rectangular window leaks nothing (Comparative Study of Active and Passive Mixers at Sub 6 GHz
@@ -174,6 +176,7 @@ def analyse(meta, names, cols):
         raise Refused(f"a tone off the mixing grid at {worst_k * fbin / 1e9:.4g} GHz stands "
                       f"{20 * math.log10(worst / a_if):.1f} dB above the IF: oscillation suspected")
     p_if = a_if ** 2 / (2.0 * meta["rload"])
+    p_lo = amp[bins["flo"]] ** 2 / (2.0 * meta["rload"])
     p_av = 1e-3 * 10 ** (meta["prf_dbm"] / 10.0)
     # Supply: every pair v(pin_P), i(vam_P) in the file.
     pins = [n[len("i(vam_"):-1] for n in names if n.startswith("i(vam_") and n.endswith(")")]
@@ -195,6 +198,7 @@ def analyse(meta, names, cols):
         "p_supply_mw": p_supply * 1e3,
         "if_dbm": 10 * math.log10(p_if / 1e-3),
         "worst_offgrid_dbc": 20 * math.log10(worst / a_if) if worst > 0 else -300.0,
+        "lo_ifout_dbm": 10 * math.log10(p_lo / 1e-3) if p_lo > 0 else -300.0,
     }
 
 
@@ -209,7 +213,7 @@ def main(argv=None):
     except (Refused, runlog.Refused) as e:
         print(f"ifpower: refused: {e}", file=sys.stderr)
         return 1
-    for key in ("cg_db", "p_supply_mw", "if_dbm", "worst_offgrid_dbc"):
+    for key in ("cg_db", "p_supply_mw", "if_dbm", "worst_offgrid_dbc", "lo_ifout_dbm"):
         print(f"{key} = {res[key]:.4f}")
     return 0
 

@@ -82,7 +82,8 @@ def test_case(path, tmp_path):
         assert exp["refused"] in err, err
         return
     assert rc == 0, err
-    tol = {"cg_db": 0.05, "p_supply_mw": 0.01, "if_dbm": 0.05, "worst_offgrid_dbc": 0.1}
+    tol = {"cg_db": 0.05, "p_supply_mw": 0.01, "if_dbm": 0.05, "worst_offgrid_dbc": 0.1,
+           "lo_ifout_dbm": 0.05}
     for k, want in exp.items():
         assert abs(figs[k] - want) <= tol[k], f"{k} = {figs[k]}, expected {want}"
 

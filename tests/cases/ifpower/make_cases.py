@@ -27,8 +27,14 @@ def case(name, about, tones, expect, meta=None, supply=None, mutate=None):
         f.write("\n")
 
 
-case("if_10mv", "IF 10 mV peak into 50 ohm at -30 dBm available: 0 dB; 1.2 V x 10 mA = 12 mW",
-     [[6.5e8, 0.010]] + LO_RF, {"cg_db": 0.0, "p_supply_mw": 12.0, "if_dbm": -30.0})
+case("if_10mv", "IF 10 mV peak into 50 ohm at -30 dBm available: 0 dB; 1.2 V x 10 mA = 12 mW; "
+     "LO line 50 mV peak: -16.02 dBm", [[6.5e8, 0.010]] + LO_RF,
+     {"cg_db": 0.0, "p_supply_mw": 12.0, "if_dbm": -30.0, "lo_ifout_dbm": -16.0206})
+case("lo_leak_half", "the LO line at half of if_10mv's (25 mV peak): -22.04 dBm, 6.02 dB lower; "
+     "the RF line (1 mV) is not taken for it", [[6.5e8, 0.010], [6.35e9, 0.025], [7.0e9, 0.001]],
+     {"cg_db": 0.0, "lo_ifout_dbm": -22.0412})
+case("lo_leak_above_if", "the LO line (50 mV) above the IF (10 mV) is on the grid and accepted",
+     [[6.5e8, 0.010], [6.35e9, 0.05]], {"cg_db": 0.0, "lo_ifout_dbm": -16.0206})
 case("if_5mv", "IF 5 mV peak: -6.02 dB (half the amplitude must show as 6 dB, not 3 or 12)",
      [[6.5e8, 0.005]] + LO_RF, {"cg_db": -6.0206, "p_supply_mw": 12.0})
 case("if_20mv_8g5", "RF 8.5 GHz, LO 7.85 GHz, IF 20 mV peak: +6.02 dB",
