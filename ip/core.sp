@@ -63,10 +63,15 @@ XCif dl_1 vss cap_cmim w={wcif} l={wcif}
 * termination it sets Z_IF near 200 ohm (450 ohm gave 194 ohm at tt); it also carries a share of
 * the cells' DC, so the choke drops under 0.25 V at 6 mA
 XRif dl_1 vdd vss rppd w=2u l=3.58u b=0
-* Cc: 20 pF (115.47 um square) from ifn to the buffer gate: against the follower's 0.95 pF input
-* it passes 95 % of ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn, where the
-* tank absorbs its plate capacitance; top plate on ifb.
-XCc ifb dl_1 cap_cmim w=115.47u l=115.47u
+* Cc: 20 pF from ifn to the buffer gate: against the follower's 0.95 pF input it passes 95 % of
+* ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn, where the tank absorbs its
+* plate capacitance; top plate on ifb. Built as four equal 5.0 pF units (57.7 um square, as Ct),
+* here and in the layout alike: the kit's DRC limits one MIM device to 5625 um2 (MIM.g), and one
+* 115.47 um square (13,333 um2) breaks it; four instances so that LVS matches unit for unit
+XCc1 ifb dl_1 cap_cmim w=57.7u l=57.7u
+XCc2 ifb dl_1 cap_cmim w=57.7u l=57.7u
+XCc3 ifb dl_1 cap_cmim w=57.7u l=57.7u
+XCc4 ifb dl_1 cap_cmim w=57.7u l=57.7u
 * R_bg: 3.6 kohm (rppd 1 x 13.66 um) from vbg to the buffer gate: R_bg x (Cc + Cin) = 76 ns keeps
 * the wake-up inside the plan's 80 ns a network; 3.6 kohm is 18 times |Z_IF|, so it loads ifn by
 * under 0.5 dB
