@@ -107,6 +107,322 @@ def draw_cell():
 
 
 # ---------------------------------------------------------------------------------------------
+# Passive groups: the DC blocks, the gate-line taps, the line terminations with their bias feeds,
+# the IF network, the drain line's far end and the enable switches, each one subcell. Every
+# function returns (cell, terminals), terminals = {net: (metal, (x1, y1, x2, y2))} in the
+# subcell's um, its lower left corner at (0, 0). Top plates are on TopMetal1, bottom plates on
+# Metal5, bias, enable and supply nets on Metal2. No labels here: the core's top cell has them.
+# A group used more than once is drawn once and placed again (each call makes a new cell); its
+# terminals are named by role: DC block 'top' (rf, lo) and 'bot' (rfa, loa); tap 'tap' (g1_k,
+# lo_k) and 'vss'; termination 'end' (rft, lot), 'feed' (vgg1, vgg2) and 'vss'.
+# ---------------------------------------------------------------------------------------------
+M5_ENC = 0.6     # cmim: Metal5 (bottom plate) beyond the MIM (MIM.c)
+TAB = 2.0        # a plate's tab beyond its Metal5, the terminal that the core's wiring reaches
+INTO = 1.0       # how far a wire to a top plate reaches into the plate
+
+
+def mim(cell, side, x, y):
+    """A cap_cmim side x side um with its MIM's lower left corner at (x, y); returns its top plate's
+    box (TopMetal1, inside the MIM by 0.07 to 0.9 um, as the PCell's TopVia1 grid falls). The
+    bottom plate is the MIM plus 0.6 um on Metal5."""
+    c = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    place(cell, c, x, y)
+    b = c.dbbox_per_layer(L("TopMetal1"))
+    return (x + b.left, y + b.bottom, x + b.right, y + b.top)
+
+
+def extent(cell):
+    """A cell's bounding box in um."""
+    b = cell.dbbox()
+    return (b.left, b.bottom, b.right, b.top)
+
+
+def to_origin(cell, terms):
+    """Move a group's content so that its bounding box starts at (0, 0); the terminals follow."""
+    x1, y1, _, _ = extent(cell)
+    cell.transform(db.Trans(-um(x1), -um(y1)))
+    return cell, {n: (m, (a - x1, b - y1, c - x1, d - y1))
+                  for n, (m, (a, b, c, d)) in terms.items()}
+
+
+def draw_dcblock():
+    """Crf (rf to rfa) or Clo (lo to loa): cap_cmim 51.6 um square, 4.0 pF. Terminals: 'top' (rf or
+    lo) on TopMetal1, a tab off the top plate's left side; 'bot' (rfa or loa) on Metal5, a tab
+    off the bottom plate's right side, both 10 um wide at mid-height."""
+    cell = ly.create_cell("jeldix_dcblock")
+    s, t = 51.6, 10.0
+    plate = mim(cell, s, 0, 0)
+    ym = s / 2
+    top = (-M5_ENC - TAB, ym - t / 2, plate[0] + INTO, ym + t / 2)
+    bot = (s + M5_ENC - 0.1, ym - t / 2, s + M5_ENC + TAB, ym + t / 2)
+    box(cell, "TopMetal1", *top)
+    box(cell, "Metal5", *bot)
+    return to_origin(cell, {"top": ("TopMetal1", (top[0], top[1], -M5_ENC, top[3])),
+                            "bot": ("Metal5", (s + M5_ENC, bot[1], bot[2], bot[3]))})
+
+
+def draw_tap(side, name):
+    """One gate-line tap capacitor: cap_cmim side um square from the tap (top plate) to vss (bottom
+    plate), with its own stubs, so that every tap of a line is this one cell with the same
+    surroundings. Terminals: 'tap' (g1_k or lo_k) on TopMetal1, a 4 um tab off the top plate's
+    left side; 'vss' on Metal5, a 4 um tab off the bottom plate's right side."""
+    cell = ly.create_cell(name)
+    t = 4.0
+    plate = mim(cell, side, 0, 0)
+    ym = side / 2
+    top = (-M5_ENC - TAB, ym - t / 2, plate[0] + INTO, ym + t / 2)
+    bot = (side + M5_ENC - 0.1, ym - t / 2, side + M5_ENC + TAB, ym + t / 2)
+    box(cell, "TopMetal1", *top)
+    box(cell, "Metal5", *bot)
+    return to_origin(cell, {"tap": ("TopMetal1", (top[0], top[1], -M5_ENC, top[3])),
+                            "vss": ("Metal5", (side + M5_ENC, bot[1], bot[2], bot[3]))})
+
+
+def draw_tap_rf():
+    """RF tap: cap_cmim 14 um square (0.30 pF), g1_k to vss (ip/core.sp XCg1-3)."""
+    return draw_tap(14.0, "jeldix_tap_rf")
+
+
+def draw_tap_lo():
+    """LO tap: cap_cmim 15 um square (0.34 pF), lo_k to vss (ip/core.sp XCl1-3)."""
+    return draw_tap(15.0, "jeldix_tap_lo")
+
+
+RING_W = 0.6     # a substrate tie ring: P+ Activ with one row of contacts, under Metal1
+RING_GAP = 1.0   # from a ring's inner edge to the devices (EXTBlock, pSD, metal) inside it
+PAD = 2.0        # a resistor head's via pad, beyond the head (TopMetal1 needs 1.64 um)
+EXT = {"l": 0.61, "w": 0.2}   # rppd b=0: its EXTBlock beyond the body, along and across
+DROP = 1.0       # a short rppd's lower pad sits this far below its head: its TopMetal1 then keeps
+                 # 1.64 um (TM1.b) from the upper pad's
+
+
+def ptap_ring(cell, x1, y1, x2, y2, w=RING_W):
+    """A substrate tie ring (P+ Activ, contacts, Metal1) whose outer edge is the box; returns its
+    sides (bottom, right, top, left)."""
+    sides = [(x1, y1, x2, y1 + w), (x2 - w, y1 + w, x2, y2 - w),
+             (x1, y2 - w, x2, y2), (x1, y1 + w, x1 + w, y2 - w)]
+    for b in sides:
+        box(cell, "Activ", *b)
+        box(cell, "Metal1", *b)
+    m = 0.1
+    for b in [(x1 - m, y1 - m, x2 + m, y1 + w + m), (x2 - w - m, y1 - m, x2 + m, y2 + m),
+              (x1 - m, y2 - w - m, x2 + m, y2 + m), (x1 - m, y1 - m, x1 + w + m, y2 + m)]:
+        box(cell, "pSD", *b)
+    e = 0.07
+    for a, b, c, d in sides:
+        cuts(cell, "Cont", a + e, b + e, c - e, d - e, 0.16, 0.18)
+    return sides
+
+
+def rppd(cell, w, l, x, y):
+    """An rppd bar (b=0, one straight bar) w x l um, its body from (x, y) upward; returns its heads'
+    Metal1 (bottom, top)."""
+    place(cell, pcell("rppd", w=f"{w}u", l=f"{l}u", b="0"), x, y)
+    return ((x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
+            (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43))
+
+
+def rc_to_cap(cell, rw, rl, side, feed=None):
+    """A series rppd (rw x rl) into a cap_cmim (side um square) to vss, the resistor in a substrate
+    tie ring left of the capacitor; optionally a feed rppd (w, l) from the junction. Returns the
+    terminal boxes: the resistor's free end (TopMetal1), the feed's free end (Metal2) and vss
+    (Metal5, a tab off the bottom plate's right side); the capacitor's MIM is at (0, 0)."""
+    plate = mim(cell, side, 0, 0)
+    y0 = -M5_ENC                      # the ring's bottom, level with the bottom plate's
+    xr = -M5_ENC                      # the ring's right outer edge, on the bottom plate's edge
+    xin = xr - RING_W - RING_GAP      # the right edge of what the ring holds
+    ybot = y0 + RING_W + RING_GAP     # the bottom of what the ring holds
+    if feed:
+        fw, fl = feed
+        xf = xin - EXT["w"] - fw
+        yf = ybot + EXT["l"]
+        xt = xf - EXT["w"] - 1.0 - EXT["w"] - rw
+        yt = yf + fl - rl             # the two top heads level
+    else:
+        xt = xin - EXT["w"] - rw
+        yt = ybot + 0.13 + PAD + DROP
+    hb, ht = rppd(cell, rw, rl, xt, yt)
+    lo = (hb[0], hb[3] - DROP - PAD, hb[2], hb[3] - DROP)   # pad on the free end, below the head
+    hi = (ht[0], ht[1], ht[2], ht[1] + PAD)                 # pad on the junction, up from the head
+    box(cell, "Metal1", hb[0], lo[3] - 0.1, hb[2], hb[3])
+    via(cell, *lo, "Metal1", "TopMetal1")
+    via(cell, *hi, "Metal1", "TopMetal1")
+    ytop = hi[3] + RING_GAP + RING_W
+    xl = xt - EXT["w"] - RING_GAP - RING_W
+    sides = ptap_ring(cell, xl, y0, xr, ytop)
+    via(cell, *sides[1], "Metal1", "Metal5")     # the ring's right side joins the bottom plate
+    box(cell, "TopMetal1", hi[0], hi[1], plate[0] + INTO, hi[3])   # the junction to the top plate
+    terms = {"end": ("TopMetal1", (xl - TAB, lo[1], xl, lo[3]))}
+    box(cell, "TopMetal1", xl - TAB, lo[1], lo[2], lo[3])
+    if feed:
+        fb, ft = rppd(cell, fw, fl, xf, yf)
+        box(cell, "Metal1", hi[2] - 0.1, ft[1], ft[2], ft[3])   # feed's top head to the junction
+        via(cell, *fb, "Metal1", "Metal2")
+        m2 = (xl - TAB, fb[1] - 0.05, fb[2], fb[3] + 0.05)
+        box(cell, "Metal2", *m2)
+        terms["feed"] = ("Metal2", (xl - TAB, m2[1], xl, m2[3]))
+    t, ym = 10.0 if side > 30 else 4.0, side / 2
+    box(cell, "Metal5", side + M5_ENC - 0.1, ym - t / 2, side + M5_ENC + TAB, ym + t / 2)
+    terms["vss"] = ("Metal5", (side + M5_ENC, ym - t / 2, side + M5_ENC + TAB, ym + t / 2))
+    return terms
+
+
+def draw_term():
+    """Gate-line termination with its bias feed (ip/core.sp XRtg, XCtg, XRfg; XRtl, XCtl, XRfl):
+    Rt rppd 4 x 0.5 um from the line's end to the junction, Ct cap_cmim 57.7 um square from the
+    junction to vss, Rfeed rppd 0.5 x 10 um from the bias to the junction. Terminals: 'end' (rft or
+    lot) on TopMetal1, 'feed' (vgg1 or vgg2) on Metal2, both on the left; 'vss' on Metal5, right."""
+    cell = ly.create_cell("jeldix_term")
+    terms = rc_to_cap(cell, 4.0, 0.5, 57.7, feed=(0.5, 10.0))
+    return to_origin(cell, terms)
+
+
+def draw_dlend():
+    """The drain line's far-end termination (ip/core.sp XRde, XCde): Rde rppd 2 x 0.5 um from dle to
+    dlt, Cde cap_cmim 11.5 um square from dlt to vss. Terminals: 'dle' on TopMetal1 (left), 'vss'
+    on Metal5 (right)."""
+    cell = ly.create_cell("jeldix_dlend")
+    terms = rc_to_cap(cell, 2.0, 0.5, 11.5)
+    terms["dle"] = terms.pop("end")
+    return to_origin(cell, terms)
+
+
+def draw_ifnet(cc_units=4):
+    """The IF network on ifn = dl_1 (ip/core.sp XCif, XRif, XCc1-4, XRbg): Cc as cc_units equal
+    5.0 pF cap_cmim units, 57.7 um square, two a row (ifb on the top plates, dl_1 on one shared
+    bottom plate); C_IF cap_cmim 13.17 um square (dl_1 to vss) and, in a substrate tie ring under
+    it, R_IF rppd 2 x 3.58 um (dl_1 to vdd) and R_bg rppd 1 x 13.66 um (vbg to ifb), in a strip on
+    the left. cc_units = 2 gives the 10 pF variant. Terminals: 'dl_1' on Metal5 (right), 'ifb' on
+    TopMetal1 (top), 'vss' on Metal5 (top, off C_IF's bottom plate), 'vbg' on Metal2 (left), 'vdd'
+    on Metal2 (below the ring, reached from below)."""
+    assert cc_units % 2 == 0
+    cell = ly.create_cell("jeldix_ifnet" if cc_units == 4 else f"jeldix_ifnet{cc_units}")
+    s, g, rows = 57.7, 2 * M5_ENC, cc_units // 2
+    plates = [mim(cell, s, i * (s + g), j * (s + g)) for j in range(rows) for i in range(2)]
+    X, Y = 2 * s + g, rows * s + (rows - 1) * g
+    box(cell, "Metal5", -M5_ENC, -M5_ENC, X + M5_ENC, Y + M5_ENC)      # the shared bottom plate
+    px1, py1 = min(p[0] for p in plates), min(p[1] for p in plates)
+    px2, py2 = max(p[2] for p in plates), max(p[3] for p in plates)
+    box(cell, "TopMetal1", px1, py1, px2, py2)                          # the top plates joined
+    t = 10.0
+    terms = {"dl_1": ("Metal5", (X + M5_ENC, Y / 2 - t / 2, X + M5_ENC + TAB, Y / 2 + t / 2)),
+             "ifb": ("TopMetal1", (X / 2 - t / 2, Y + M5_ENC, X / 2 + t / 2, Y + M5_ENC + TAB))}
+    box(cell, "Metal5", X + M5_ENC - 0.1, Y / 2 - t / 2, X + M5_ENC + TAB, Y / 2 + t / 2)
+    box(cell, "TopMetal1", X / 2 - t / 2, py2 - INTO, X / 2 + t / 2, Y + M5_ENC + TAB)
+    # dl_1 reaches the strip on a Metal5 extension of the bottom plate, 3.9 um wide
+    xe = -M5_ENC - 3.9
+    # C_IF at the strip's top, its bottom plate (vss) 1 um from the extension
+    sc = 13.17
+    xc, yc = xe - 1.0 - M5_ENC - sc, Y - sc
+    cp = mim(cell, sc, xc, yc)
+    ym = yc + sc / 2
+    k = (xe + 0.1, ym - 1.3, -M5_ENC - 1.2, ym + 1.3)                   # C_IF's top plate to dl_1
+    via(cell, *k, "Metal5", "TopMetal1")
+    box(cell, "TopMetal1", cp[2] - INTO, k[1], k[2], k[3])
+    vt = (xc + sc / 2 - 2.0, yc + sc + M5_ENC, xc + sc / 2 + 2.0, yc + sc + M5_ENC + TAB)
+    terms["vss"] = ("Metal5", vt)
+    box(cell, "Metal5", vt[0], vt[1] - 0.1, vt[2], vt[3])
+    # the ring under C_IF: R_IF on the right, R_bg on the left, their upper heads level
+    xr, ytop = xc + sc + M5_ENC, yc - M5_ENC
+    xi = xr - RING_W - RING_GAP - EXT["w"] - 2.0
+    xb = xi - EXT["w"] - 1.0 - EXT["w"] - 1.0
+    yhead = ytop - RING_W - RING_GAP - PAD           # both upper heads' pads start here
+    yb = yhead - 0.13 - 13.66
+    yi = yhead - 0.13 - 3.58
+    bb, bt = rppd(cell, 1.0, 13.66, xb, yb)
+    ib, it = rppd(cell, 2.0, 3.58, xi, yi)
+    ybot = yb - EXT["l"] - RING_GAP - RING_W
+    xl = xb - EXT["w"] - RING_GAP - RING_W
+    sides = ptap_ring(cell, xl, ybot, xr, ytop)
+    via(cell, *sides[2], "Metal1", "Metal5")         # the ring's top side joins C_IF's bottom plate
+    # R_bg's upper head: ifb, up to TopMetal1 on a 1.8 um pad, over to the top plates
+    pb = (xb + 0.5 - 0.9, yhead, xb + 0.5 + 0.9, yhead + PAD)
+    box(cell, "Metal1", xb + 0.02, bt[1], xb + 0.98, yhead + 0.1)
+    via(cell, *pb, "Metal1", "TopMetal1")
+    box(cell, "TopMetal1", pb[0], pb[1], px1 + INTO, pb[3])
+    # R_IF's upper head: dl_1, up to Metal5 and over to the extension
+    pi = (it[0], yhead, it[2], yhead + PAD)
+    box(cell, "Metal1", it[0], it[1], it[2], yhead + 0.1)
+    via(cell, *pi, "Metal1", "Metal5")
+    box(cell, "Metal5", pi[0], pi[1], xe + 0.1, pi[3])
+    box(cell, "Metal5", xe, pi[1], -M5_ENC + 0.1, k[3])
+    # lower heads: vbg to the left edge, vdd down below the ring, both on Metal2
+    via(cell, *bb, "Metal1", "Metal2")
+    m2 = (xc - M5_ENC, bb[1] - 0.05, bb[2], bb[3] + 0.05)
+    box(cell, "Metal2", *m2)
+    terms["vbg"] = ("Metal2", (m2[0], m2[1], m2[0] + TAB, m2[3]))
+    via(cell, *ib, "Metal1", "Metal2")
+    v2 = (ib[0], ybot - TAB, ib[0] + 0.6, ib[3])
+    box(cell, "Metal2", *v2)
+    terms["vdd"] = ("Metal2", (v2[0], v2[1], v2[2], ybot))
+    return to_origin(cell, terms)
+
+
+def nmos_gate(cell, x, y, w, up=True):
+    """A 0.13 um nmos (ng=1, w um) at (x, y) with a gate contact above (up) its Activ, on a 0.30 um
+    poly pad; returns its source and drain Metal1 strips and the gate contact's Metal1 box."""
+    place(cell, pcell("nmos", w=f"{w}u", l="0.13u", ng="1"), x, y)
+    g0 = y + w + 0.18
+    box(cell, "GatPoly", x + 0.255, g0, x + 0.555, g0 + 0.43)
+    box(cell, "Cont", x + 0.325, g0 + 0.18, x + 0.485, g0 + 0.34)
+    return ((x + 0.07, y, x + 0.23, y + w), (x + 0.58, y, x + 0.74, y + w),
+            (x + 0.275, g0 + 0.13, x + 0.535, g0 + 0.39))
+
+
+def draw_enable():
+    """The enable switches (ip/core.sp XMip, XMin, XMs1-3): the inverter of en (pmos 1 um over nmos
+    0.5 um, L 0.13 um, one gate, output enb) and three nmos 1 um x 0.13 um pull-downs on vgg1,
+    vgg2 and vbg with their gates on enb and sources on vss; the pmos's NWell tied to vdd by an
+    n-tap, all in a substrate tie ring (vss). Terminals: 'en' on Metal2 (left), 'vdd' on Metal2
+    (top), 'vgg1', 'vgg2', 'vbg' on Metal2 (bottom), 'vss' on Metal5 (right)."""
+    cell = ly.create_cell("jeldix_enable")
+    # inverter: Min at (0, 0), Mip above at y = 1.6, one poly gate, contacted on the left
+    place(cell, pcell("nmos", w="0.5u", l="0.13u", ng="1"), 0, 0)
+    yp = 1.6
+    place(cell, pcell("pmos", w="1u", l="0.13u", ng="1"), 0, yp)
+    box(cell, "GatPoly", 0.34, 0.6, 0.47, yp - 0.1)
+    box(cell, "GatPoly", -0.5, 0.9, 0.47, 1.2)
+    box(cell, "Cont", -0.43, 0.97, -0.27, 1.13)
+    box(cell, "Metal1", -1.5, 0.92, -0.22, 1.18)                 # en
+    box(cell, "Metal1", 0.58, 0.0, 0.74, yp + 1.0)               # the drains: enb
+    # the n-tap above the pmos, its source up to it; NWell around both
+    box(cell, "Activ", -0.1, 3.2, 0.91, 3.7)
+    cuts(cell, "Cont", -0.03, 3.27, 0.84, 3.63, 0.16, 0.18)
+    box(cell, "Metal1", -0.1, 3.2, 0.91, 3.7)
+    box(cell, "Metal1", 0.07, yp + 1.0 - 0.1, 0.23, 3.3)
+    box(cell, "NWell", -0.5, 0.9, 1.3, 4.2)
+    # pull-downs: 1 um nmos on a 1.6 um pitch from x = 2.0, gates on one Metal1 bus (enb)
+    pitch, x0 = 1.6, 2.0
+    nets = ["vgg1", "vgg2", "vbg"]
+    devs = [nmos_gate(cell, x0 + k * pitch, 0, 1.0) for k in range(3)]
+    box(cell, "Metal1", 0.58, devs[0][2][1], devs[-1][2][2], devs[0][2][3])
+    # ring
+    xl, xr, yb, yt = -1.5 - RING_GAP - RING_W, x0 + 2 * pitch + 0.81 + RING_GAP + RING_W, \
+        -0.18 - RING_GAP - RING_W, 4.2 + RING_GAP + RING_W
+    sides = ptap_ring(cell, xl, yb, xr, yt)
+    via(cell, *sides[1], "Metal1", "Metal5")
+    terms = {"vss": ("Metal5", (xr, yb, xr + TAB, yt))}
+    box(cell, "Metal5", xr - 0.1, yb, xr + TAB, yt)
+    # sources down to the ring: the inverter's nmos and the pull-downs
+    box(cell, "Metal1", 0.07, yb + RING_W - 0.1, 0.23, 0.1)
+    for (src, drn, gate), net in zip(devs, nets):
+        box(cell, "Metal1", src[0], yb + RING_W - 0.1, src[2], src[1] + 0.1)
+        d = (drn[0] - 0.07, 0.2, drn[2] + 0.07, 0.8)
+        box(cell, "Metal1", *d)
+        via(cell, *d, "Metal1", "Metal2")
+        box(cell, "Metal2", d[0], yb - TAB, d[2], d[3])
+        terms[net] = ("Metal2", (d[0], yb - TAB, d[2], yb))
+    # en to the left edge, vdd to the top edge, on Metal2
+    via(cell, -1.5, 0.92, -1.0, 1.18, "Metal1", "Metal2")
+    box(cell, "Metal2", xl - TAB, 0.87, -1.0, 1.23)
+    terms["en"] = ("Metal2", (xl - TAB, 0.87, xl, 1.23))
+    via(cell, 0.2, 3.2, 0.7, 3.7, "Metal1", "Metal2")
+    box(cell, "Metal2", 0.2, 3.2, 0.7, yt + TAB)
+    terms["vdd"] = ("Metal2", (0.2, yt, 0.7, yt + TAB))
+    return to_origin(cell, terms)
+
+
+# ---------------------------------------------------------------------------------------------
 # The core's floorplan: the three cells in a row, the gate lines' taps and terminations, the
 # bias feeds, the IF network, the drain line's end and the enable switches.
 # ---------------------------------------------------------------------------------------------
