@@ -101,8 +101,131 @@ def pin(cell, metal, name, x1, y1, x2, y2):
 # ---------------------------------------------------------------------------------------------
 # The cell: M1 (RF gate) under M2 (LO gate), drawn once; ports g1 d1 s2 g2 d2 vss as ip/cell.sp.
 # ---------------------------------------------------------------------------------------------
+# Floorplan in cell coordinates (um), origin at the guard ring's outer south-west corner. The
+# core places this cell three times along x (the gate lines' direction) in this orientation.
+#   y  0.0- 1.0   ptap ring (south); g1 leaves south on Metal3 across it
+#   y  2.0- 2.74  M1's gate bus (GatPoly bar, contacts, Metal1), fed at its middle from g1
+#   y  3.0- 5.0   M1: 20 fingers of 2 um side by side along x. Sources (11 strips): Via1/Via2 in
+#                 the strips' south half up to the Metal3 vss bar over M1, which ties to the ring
+#                 at both ends. Drains (10 strips): Via1 in the north half, Metal2 north.
+#   y  5.4- 6.9   d1 bar (Metal2)   } the joint: both leave east and run north side by side,
+#   y  7.3- 8.8   s2 bar (Metal2)   } 0.4 um apart, to their pins
+#   y  9.2-11.2   M2: sources (10 strips) south into the s2 bar; drains (11 strips) north on
+#                 Metal2 over M2's gate bus into the d2 bar
+#   y 11.46-12.2  M2's gate bus (Metal1), fed at its west end from g2
+#   y 12.4-13.4   d2 bar (Metal2); y 13.8-14.8 ptap ring (north); g2, d2, s2, d1 leave north
+#                 on Metal3 across it
+# RF (g1) is south and all that carries LO (g2, the joint, d2) north, with the Metal3 vss bar over
+# M1 between them. Each net's vias sit in its own half of a finger, so no two nets' Metal2 run
+# side by side over a device: that keeps the joint's and the drain-to-source wiring capacitance
+# low. Current (EM limits of the kit, 11 years at 105 C: Metal2/3 2 mA/um, Via1/2 0.4 mA a cut,
+# Metal1 0.36 mA a strip under 0.36 um): the joint bars and runs are 1.5 um wide (3 mA), the vss
+# bar 2 um (4 mA), at least 20 Via1 on each of M1's and M2's terminals, against about 1.5 mA a
+# cell at rest and 5 mA peaks with the LO.
+CELL_W, CELL_H = 18.8, 14.8
+RING = 1.0                              # ptap ring width
+FINGERS, PITCH, FW = 20, 0.51, 2.0      # ip/cell.sp: w=40u ng=20 l=0.13u, 2 um fingers
+XD = 3.0                                # x of both devices' Activ (20 x 0.51 + 0.3 = 10.5 um)
+XC = XD + 5.25                          # device centre
+SD = [XD + 0.15 + PITCH * k for k in range(FINGERS + 1)]  # source/drain strip centres
+Y1, Y2 = 3.0, 9.2                       # y of M1's and M2's Activ
+JB = 1.5                                # joint bar and run width
+D1_Y, S2_Y = (5.4, 5.4 + JB), (7.3, 7.3 + JB)     # joint bars
+S2_X, D1_X = (14.0, 14.0 + JB), (15.9, 15.9 + JB) # joint runs north
+D2_Y = (12.4, 13.4)                     # d2 bar
+G2_X = (1.4, 2.4)                       # g2's via stack and run north
+# Ports: the metal rectangle that the core lands on, in cell coordinates (um); each carries its
+# label in the cell's own GDS.
+CELL_PINS = {
+    "g1": ("Metal3", (XC - 0.5, 0.0, XC + 0.5, 2.6)),               # south edge, middle
+    "vss": ("Metal3", (0.1, Y1, 0.9, Y1 + FW)),                     # west ring, end of the vss bar
+    "g2": ("Metal3", (G2_X[0], 11.46, G2_X[1], CELL_H)),            # north edge, west
+    "d2": ("Metal3", (XC - 1.0, D2_Y[0], XC + 1.0, CELL_H)),        # north edge, middle
+    "s2": ("Metal3", (S2_X[0], 13.4, S2_X[1], CELL_H)),             # north edge, east, beside d1
+    "d1": ("Metal3", (D1_X[0], 13.4, D1_X[1], CELL_H)),             # north edge, east
+}
+
+
+def sd_strips(cell, ks, ya, yb, m2=None, m3=False):
+    """Source/drain strips k in ks: the PCell's 0.16 um Metal1 widened to 0.21 um from ya to yb,
+    a column of Via1 there, Metal2 from m2[0] to m2[1] (default ya..yb), and with m3 a column of
+    Via2 to Metal3."""
+    y1, y2 = m2 if m2 else (ya, yb)
+    for k in ks:
+        x = SD[k]
+        box(cell, "Metal1", x - 0.105, ya, x + 0.105, yb)
+        cuts(cell, "Via1", x - 0.095, ya + 0.05, x + 0.095, yb - 0.05, 0.19, 0.22)
+        box(cell, "Metal2", x - 0.13, y1, x + 0.13, y2)
+        if m3:
+            cuts(cell, "Via2", x - 0.095, ya + 0.05, x + 0.095, yb - 0.05, 0.19, 0.22)
+
+
+def gate_bus(cell, y1, y2, m1_y1, m1_y2, x1, x2):
+    """A GatPoly bar y1..y2 across every finger's end with a row of contacts, and Metal1
+    m1_y1..m1_y2 over it from x1 to x2: each finger is contacted, the gate fed along its width."""
+    xa, xb = XD + 0.34, XD + 0.34 + PITCH * (FINGERS - 1) + 0.13
+    box(cell, "GatPoly", xa, y1, xb, y2)
+    ym = (y1 + y2) / 2
+    cuts(cell, "Cont", xa + 0.07, ym - 0.08, xb - 0.07, ym + 0.08, 0.16, 0.18)
+    box(cell, "Metal1", x1, m1_y1, x2, m1_y2)
+
+
 def draw_cell():
+    """jeldix_cell with its port labels. The core places this same cell: signoff's LVS flattens a
+    layout with the top cell's labels only, so the three cells' g1 ... labels join nothing (a
+    three-cell test top matched with its own labels g1_1 ..., and with cells 2 and 3 left
+    unlabelled their nets stayed apart)."""
     cell = ly.create_cell("jeldix_cell")
+    nmos = pcell("nmos", w="40u", l="0.13u", ng=FINGERS)
+    place(cell, nmos, XD, Y1)                                  # M1 (RF gate)
+    place(cell, nmos, XD, Y2)                                  # M2 (LO gate)
+    evens, odds = range(0, FINGERS + 1, 2), range(1, FINGERS + 1, 2)
+
+    # Guard ring: ptap1 bars south and north across the width, west and east between them
+    # (abutting, never overlapping, so their contact arrays keep their spacing), and Metal1 all
+    # round so that the ring is one strap.
+    we = pcell("ptap1", w=f"{RING}u", l=f"{CELL_H - 2 * RING}u")
+    sn = pcell("ptap1", w=f"{CELL_W}u", l=f"{RING}u")
+    place(cell, sn, 0, 0)
+    place(cell, sn, 0, CELL_H - RING)
+    place(cell, we, 0, RING)
+    place(cell, we, CELL_W - RING, RING)
+    e, w, h = 0.1, CELL_W - 0.1, CELL_H - 0.1       # Metal1 kept 0.1 um inside the ring's edge
+    for x1, y1, x2, y2 in [(e, e, w, RING), (e, CELL_H - RING, w, h),
+                           (e, e, RING, h), (CELL_W - RING, e, w, h)]:
+        box(cell, "Metal1", x1, y1, x2, y2)
+
+    # M1: gate bus south, fed at its middle straight from g1.
+    gate_bus(cell, Y1 - 0.60, Y1 - 0.18, Y1 - 1.0, Y1 - 0.26, XD + 0.2, XD + 10.3)
+    via(cell, XC - 0.5, 1.4, XC + 0.5, Y1 - 0.4, "Metal1", "Metal3")
+    # M1's sources: up to the Metal3 vss bar over M1, tied to the ring at both ends.
+    sd_strips(cell, evens, Y1, Y1 + 0.9, m3=True)
+    box(cell, "Metal3", 0.1, Y1, CELL_W - 0.1, Y1 + FW)
+    via(cell, 0.1, Y1, 0.9, Y1 + FW, "Metal1", "Metal3")
+    via(cell, CELL_W - 0.9, Y1, CELL_W - 0.1, Y1 + FW, "Metal1", "Metal3")
+    # M1's drains (d1): Metal2 north into the d1 bar, which leaves east and turns north.
+    sd_strips(cell, odds, Y1 + 1.1, Y1 + FW, m2=(Y1 + 1.1, D1_Y[1]))
+    box(cell, "Metal2", SD[1] - 0.13, D1_Y[0], D1_X[1], D1_Y[1])
+    box(cell, "Metal2", D1_X[0], D1_Y[0], D1_X[1], CELL_H)
+
+    # M2's sources (s2): Metal2 south into the s2 bar, which leaves east and turns north.
+    sd_strips(cell, odds, Y2, Y2 + 0.9, m2=(S2_Y[0], Y2 + 0.9))
+    box(cell, "Metal2", SD[1] - 0.13, S2_Y[0], S2_X[1], S2_Y[1])
+    box(cell, "Metal2", S2_X[0], S2_Y[0], S2_X[1], CELL_H)
+    # M2's drains (d2): Metal2 north over M2's gate bus into the d2 bar.
+    sd_strips(cell, evens, Y2 + 1.1, Y2 + FW, m2=(Y2 + 1.1, D2_Y[1]))
+    box(cell, "Metal2", SD[0] - 0.13, D2_Y[0], SD[-1] + 0.13, D2_Y[1])
+    # M2: gate bus north, fed at its west end from g2.
+    yg = Y2 + FW
+    gate_bus(cell, yg + 0.18, yg + 0.60, yg + 0.26, yg + 1.0, G2_X[0], XD + 10.3)
+    via(cell, G2_X[0], yg + 0.26, G2_X[1], yg + 1.0, "Metal1", "Metal3")
+
+    # Pins: Metal3 to the edges; Via2 from the d2 bar and from the joint runs' ends.
+    via(cell, XC - 1.0, D2_Y[0], XC + 1.0, D2_Y[1], "Metal2", "Metal3")
+    via(cell, S2_X[0], 13.4, S2_X[1], CELL_H - 0.1, "Metal2", "Metal3")
+    via(cell, D1_X[0], 13.4, D1_X[1], CELL_H - 0.1, "Metal2", "Metal3")
+    for name, (metal, (x1, y1, x2, y2)) in CELL_PINS.items():
+        pin(cell, metal, name, x1, y1, x2, y2)
     return cell
 
 
