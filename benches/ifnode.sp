@@ -6,6 +6,11 @@
 * the sweep fails its measure), and the loaded Q of the node, peak frequency / bandwidth.
 .csparam vdd={vdd}
 .include ip/jeldix.sp
+* the blocks that stay schematic, as plain subcircuits (the core configuration lists only the
+* drawn core; where a configuration lists them as cells, the tool supplies its own copies)
+.include ip/lines.sp
+.include ip/bias.sp
+.include ip/ifbuf.sp
 .include benches/bench_iref.inc
 Vsup vsup 0 {vdd}
 Vam_vdd vsup pin_vdd 0

@@ -1,6 +1,6 @@
 * jeldix_core: the drawn core of Jeldix: three cascode cells, the DC blocks, the gate-line taps and
 * terminations, the bias feeds, the IF network and the enable pull-downs. Every inductor is in
-* jeldix_lines; here only kit devices (sg13_lv_nmos/pmos, cap_cmim, rppd, cparasitic).
+* jeldix_lines; here only kit devices (sg13_lv_nmos/pmos, cap_cmim, rppd). Its wire loads come from the extracted layout (layout/core.py).
 * Technique: Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback",
 * Sensors 2022: section 2.1 (cascode drain-mixer bias), 2.3 (feedback inductors, in jeldix_lines),
 * 2.4 (three cells on artificial gate lines, IF summed on a drain line, terminated gate lines,
@@ -93,20 +93,4 @@ XMs1 vgg1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMs2 vgg2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMs3 vbg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* --- estimated wire loads (replaced by extraction once the core is drawn) ---
-* gate taps: about 60 um of 2 um wide metal from the line's tap pad to the cell's gate strap
-XWg1 g1_1 vss cparasitic c=10f
-XWg2 g1_2 vss cparasitic c=10f
-XWg3 g1_3 vss cparasitic c=10f
-XWl1 lo_1 vss cparasitic c=10f
-XWl2 lo_2 vss cparasitic c=10f
-XWl3 lo_3 vss cparasitic c=10f
-* drain-line taps: about 60 um of 4 um wide top metal from M2's drain strap to the line's pad
-XWd1 dl_1 vss cparasitic c=10f
-XWd2 dl_2 vss cparasitic c=10f
-XWd3 dl_3 vss cparasitic c=10f
-* ifn: the extra run from dl_1 to C_IF, R_IF, Cc and the choke's pad, about 100 um
-XWif dl_1 vss cparasitic c=20f
-* ifb: from Cc to the core's edge toward the buffer, about 60 um
-XWbg ifb vss cparasitic c=10f
 .ends jeldix_core

@@ -546,11 +546,280 @@ def draw_enable():
 
 
 # ---------------------------------------------------------------------------------------------
-# The core's floorplan: the three cells in a row, the gate lines' taps and terminations, the
-# bias feeds, the IF network, the drain line's end and the enable switches.
+# The core's floorplan (um, origin at the south-west corner; x runs along the gate lines):
+#
+#   N edge: ifb | lo loa | g2_k dl_k s2_k d1_k lo_k (k = 1, 2, 3) | dle | lot      (TopMetal2)
+#   +--------------+------+------------------------------------------+-----------+
+#   | IF network   | Clo  |  LO taps (one beside each cell)          | LO term   |
+#   | (C_IF, R_IF, |      |  ---------- vss strap ----------         | (mirrored)|
+#   |  Cc 4 units, | ifn ====> cell 1     cell 2     cell 3   dlend  |           |
+#   |  R_bg)       |      |  ---------- vss strap ----------         |           |
+#   | enable       | Crf  |  RF taps (under each cell)               | RF term   |
+#   +--------------+------+------------------------------------------+-----------+
+#   S edge: rf rfa | g1_1 g1_2 g1_3 | rft                                         (TopMetal2)
+#   W edge: vss vgg1 vgg2 vbg en vdd (Metal4, toward the bias block and the buffer)
+#
+# RF (south) and LO (north) sit on opposite sides of the cell row. The cells are one cell placed
+# three times at one pitch in one orientation; each has the same vss strap on its west and east
+# (a fourth strap past cell 3), the same RF tap under it and LO tap beside it, and reaches its
+# ports by the same wiring. A ptap ring runs round the core; vss straps (ptap, Metal1, Metal2)
+# form a ladder across the cell row. Signal wires run on TopMetal2 (the groups stop at TopMetal1);
+# ifn runs from the IF network to cell 1 on TopMetal1 between Crf and Clo. Bias and enable nets
+# run on Metal4 (along x) and Metal3 (along y).
 # ---------------------------------------------------------------------------------------------
-def draw_core(cell_body):
+RING_CORE = 3.0          # the core's ptap ring, Metal1 and Metal2
+H_CORE = 128.0           # the IF network's 119.8 um, the rings and clearances
+W_SIG = 3.0              # TopMetal2 signal wires (TM2.a needs 2.0 um)
+PITCH_CELL = 46.0        # cell pitch along the lines
+Y_CELL = 36.0            # cells' south edge
+Y_RFTAP, Y_LOTAP = 6.0, H_CORE - 4.0 - 16.2
+Y_VSS_RF, Y_VSS_LO = 24.0, 100.0     # the ladder's two rungs (3 um wide)
+STRAP = 3.0
+
+
+def at(terms, name, x, y, mirror=False):
+    """A group's terminal box in the core, for a group placed at (x, y) (mirrored about its x axis
+    and placed with its top at y, when mirror)."""
+    _, (a, b, c, d) = terms[name]
+    return (x + a, y - d, x + c, y - b) if mirror else (x + a, y + b, x + c, y + d)
+
+
+def strap(cell, x1, y1, x2, y2):
+    """A vss strap: ptap (Activ, pSD, contacts) under Metal1 and Metal2, joined by Via1."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    cuts(cell, "Cont", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.16, 0.20)   # Cnt.b1 in arrays
+    via(cell, x1, y1, x2, y2, "Metal1", "Metal2")
+
+
+def sig(cell, width, points, layer="TopMetal2"):
+    path(cell, layer, width, points)
+
+
+def draw_core(cell):
     core = ly.create_cell("jeldix_core")
+    dcb, t_dcb = draw_dcblock()
+    tap_rf, t_rf = draw_tap_rf()
+    tap_lo, t_lo = draw_tap_lo()
+    term, t_term = draw_term()
+    dlend, t_dle = draw_dlend()
+    ifnet, t_if = draw_ifnet(4)
+    enable, t_en = draw_enable()
+    R, H = RING_CORE, H_CORE
+    w_if = extent(ifnet)[2]
+    w_dcb, h_dcb = extent(dcb)[2:]
+    w_term, h_term = extent(term)[2:]
+
+    # ---- columns ----
+    xi, yi = R + 1.0, R + 1.0                    # IF network
+    bx = xi + w_if + 5.0                          # Crf (south) and Clo (north)
+    cx = [bx + w_dcb + 9.0 + k * PITCH_CELL for k in range(3)]   # the cells
+    dx = cx[2] + PITCH_CELL + 7.0                 # terminations, past the dle column
+    W = dx + w_term + 1.0 + R
+
+    # ---- core ring (ptap, Metal1, Metal2) ----
+    for b in [(0, 0, W, R), (0, H - R, W, H), (0, R, R, H - R), (W - R, R, W, H - R)]:
+        strap(core, *b)
+
+    # ---- IF network with the enable switches in its free corner ----
+    place(core, ifnet, xi, yi)
+    xe, ye = xi + 1.0, 40.0
+    place(core, enable, xe, ye)
+    t = at(t_if, "ifb", xi, yi)                   # ifb: up to the N edge, toward the buffer
+    via(core, *t, "TopMetal1", "TopMetal2")
+    box(core, "TopMetal2", t[0], t[1], t[2], H)
+    pin(core, "TopMetal2", "ifb", t[0], H - 2.5, t[2], H)
+
+    # ---- Crf, Clo ----
+    place(core, dcb, bx, yi)
+    yclo = H - R - 1.0 - h_dcb
+    place(core, dcb, bx, yclo)
+    rf_top, rf_bot = at(t_dcb, "top", bx, yi), at(t_dcb, "bot", bx, yi)
+    lo_top, lo_bot = at(t_dcb, "top", bx, yclo), at(t_dcb, "bot", bx, yclo)
+    # rf: the top plate's tab, down to the S edge;  lo: up to the N edge
+    for tab, y_edge, name in [(rf_top, 0.0, "rf"), (lo_top, H, "lo")]:
+        via(core, *tab, "TopMetal1", "TopMetal2")
+        xa = tab[0] - 1.0
+        box(core, "TopMetal2", xa, min(y_edge, tab[1]), xa + W_SIG, max(y_edge, tab[3]))
+        pin(core, "TopMetal2", name, xa, y_edge - 2.5 if y_edge else 0, xa + W_SIG, y_edge if y_edge else 2.5)
+    # rfa, loa: the bottom plate's tab, 2.5 um further out (TopMetal1 keeps TM1.b from the top
+    # plate), then up to TopMetal2 and to the edge
+    for tab, y_edge, name in [(rf_bot, 0.0, "rfa"), (lo_bot, H, "loa")]:
+        ext = (tab[2], tab[1], tab[2] + 3.5, tab[3])
+        box(core, "Metal5", tab[0], tab[1], ext[2], tab[3])
+        s = (ext[2] - W_SIG, tab[1], ext[2], tab[3])
+        via(core, *s, "Metal5", "TopMetal2")
+        box(core, "TopMetal2", s[0], min(y_edge, s[1]), s[2], max(y_edge, s[3]))
+        pin(core, "TopMetal2", name, s[0], y_edge - 2.5 if y_edge else 0, s[2], y_edge if y_edge else 2.5)
+
+    # ---- the cells, their taps and their wiring (one pattern, three times) ----
+    pins = CELL_PINS
+    top = Y_CELL + CELL_H
+    ys = (top + 0.5, top + 3.5)                   # the via stacks above the cell, Metal3 to TopMetal2
+    stacks = {"g2": (-1.0, 2.4), "d2": (6.7, 9.8), "s2": (12.4, 15.5), "d1": (17.6, 20.7)}
+    names = {"g2": "g2_{}", "d2": "dl_{}", "s2": "s2_{}", "d1": "d1_{}"}
+    x_lotap = 23.5
+    for k, x in enumerate(cx, 1):
+        place(core, cell, x, Y_CELL)
+        # north: g2, d2 (drain line), s2 and d1 (the joint), each up to its stack and the N edge
+        for p, (a, b) in stacks.items():
+            _, (p1, _, p2, p3) = pins[p]
+            box(core, "Metal3", x + min(a, p1), Y_CELL + p3 - 0.1, x + max(b, p2), ys[1])
+            via(core, x + a, ys[0], x + b, ys[1], "Metal3", "TopMetal2")
+            box(core, "TopMetal2", x + a, ys[0], x + b, H)
+            pin(core, "TopMetal2", names[p].format(k), x + a, H - 2.5, x + b, H)
+        # south: the RF tap under the cell, its tab up to TopMetal2, on to the cell's g1
+        xt = x - 0.2
+        place(core, tap_rf, xt, Y_RFTAP)
+        tab = at(t_rf, "tap", xt, Y_RFTAP)
+        via(core, *tab, "TopMetal1", "TopMetal2")
+        _, (g1, _, g2_, _) = pins["g1"]
+        ysg = (Y_CELL - 4.0, Y_CELL - 1.0)
+        box(core, "Metal3", x + g1, ysg[0], x + g2_, Y_CELL + 1.5)
+        via(core, x + g1 - 1.0, ysg[0], x + g2_ + 1.0, ysg[1], "Metal3", "TopMetal2")
+        xg = tab[0] - 1.0
+        box(core, "TopMetal2", xg, 0.0, xg + W_SIG, ysg[1])
+        box(core, "TopMetal2", xg, ysg[0], x + g2_ + 1.0, ysg[1])
+        pin(core, "TopMetal2", f"g1_{k}", xg, 0.0, xg + W_SIG, 2.5)
+        # the RF tap's vss: its bottom plate's tab up to the RF rung
+        v = at(t_rf, "vss", xt, Y_RFTAP)
+        box(core, "Metal5", v[0], v[1], v[2], Y_VSS_RF + STRAP)
+        via(core, v[0], Y_VSS_RF, v[2], Y_VSS_RF + STRAP, "Metal2", "Metal5")
+        # north: the LO tap beside the cell, its tab up to the N edge; its vss down to the LO rung
+        xl = x + x_lotap
+        place(core, tap_lo, xl, Y_LOTAP)
+        tab = at(t_lo, "tap", xl, Y_LOTAP)
+        via(core, *tab, "TopMetal1", "TopMetal2")
+        box(core, "TopMetal2", tab[0] - 0.5, tab[1], tab[0] - 0.5 + W_SIG, H)
+        pin(core, "TopMetal2", f"lo_{k}", tab[0] - 0.5, H - 2.5, tab[0] - 0.5 + W_SIG, H)
+        v = at(t_lo, "vss", xl, Y_LOTAP)
+        box(core, "Metal5", v[0], Y_VSS_LO, v[2], v[3])
+        via(core, v[0], Y_VSS_LO, v[2], Y_VSS_LO + STRAP, "Metal2", "Metal5")
+        # the cell's ring to the strap on its west, at the level of its vss pin
+        _, (_, q1, _, q2) = pins["vss"]
+        box(core, "Metal1", x - 1.5, Y_CELL + q1, x + 0.5, Y_CELL + q2)
+        box(core, "Metal2", x - 1.5, Y_CELL + q1, x + 0.5, Y_CELL + q2)
+        via(core, x + 0.1, Y_CELL + q1, x + 0.9, Y_CELL + q2, "Metal2", "Metal3")
+    # the vss ladder: a strap west of each cell and one past cell 3 (each cell sees the same), from
+    # ring to ring, and the two rungs across the row
+    # (pieces abut and never overlap, so that their contact and via arrays keep their spacing)
+    posts = [x - 4.0 for x in cx + [cx[2] + PITCH_CELL]]
+    for x in posts:
+        strap(core, x, R, x + STRAP, H - R)
+    for xa, xb in zip(posts, posts[1:]):
+        strap(core, xa + STRAP, Y_VSS_RF, xb, Y_VSS_RF + STRAP)
+        strap(core, xa + STRAP, Y_VSS_LO, xb, Y_VSS_LO + STRAP)
+
+    # ---- ifn (dl_1): the IF network's tab, across between Crf and Clo on TopMetal1, to cell 1's
+    # drain-line wire ----
+    t = at(t_if, "dl_1", xi, yi)
+    ext = (t[2], t[1], t[2] + 3.5, t[3])
+    box(core, "Metal5", t[0], t[1], ext[2], t[3])
+    via(core, ext[2] - W_SIG, t[1], ext[2], t[3], "Metal5", "TopMetal1")
+    a, b = stacks["d2"]
+    box(core, "TopMetal1", ext[2] - W_SIG, t[1], cx[0] + b, t[3])
+    via(core, cx[0] + a, t[1], cx[0] + b, t[3], "TopMetal1", "TopMetal2")
+    box(core, "TopMetal2", cx[0] + a, t[1], cx[0] + b, ys[1])
+
+    # ---- the drain line's far end, east of cell 3 (its capacitor over the last strap); dle runs
+    # east on TopMetal2 to a column of its own and up to the N edge ----
+    xd, yd = cx[2] + 23.5, Y_LOTAP - 30.0
+    place(core, dlend, xd, yd)
+    tab = at(t_dle, "dle", xd, yd)
+    via(core, *tab, "TopMetal1", "TopMetal2")
+    xc = cx[2] + PITCH_CELL + 1.0
+    box(core, "TopMetal2", tab[0] - 0.5, tab[1] - 0.5, xc + W_SIG, tab[3] + 0.5)
+    box(core, "TopMetal2", xc, tab[1] - 0.5, xc + W_SIG, H)
+    pin(core, "TopMetal2", "dle", xc, H - 2.5, xc + W_SIG, H)
+    v = at(t_dle, "vss", xd, yd)
+    xs = cx[2] + PITCH_CELL - 4.0
+    box(core, "Metal5", v[0], v[1], xs + STRAP, v[3])
+    via(core, xs, v[1], xs + STRAP, v[3], "Metal2", "Metal5")
+
+    # ---- terminations: RF south-east, LO north-east (mirrored) ----
+    place(core, term, dx, yi)
+    place(core, term, dx, H - R - 1.0, mirror=True)
+    ylt = H - R - 1.0
+    for y0, mir, y_edge, name in [(yi, False, 0.0, "rft"), (ylt, True, H, "lot")]:
+        tab = at(t_term, "end", dx, y0, mir)
+        via(core, *tab, "TopMetal1", "TopMetal2")
+        xa = tab[0] - 1.0
+        box(core, "TopMetal2", xa, min(y_edge, tab[1]), xa + W_SIG, max(y_edge, tab[3]))
+        pin(core, "TopMetal2", name, xa, y_edge - 2.5 if y_edge else 0, xa + W_SIG, y_edge if y_edge else 2.5)
+        v = at(t_term, "vss", dx, y0, mir)
+        box(core, "Metal5", v[0], v[1], W - 0.5, v[3])
+        via(core, W - R, v[1], W - 0.5, v[3], "Metal2", "Metal5")
+
+    # ---- bias and enable: Metal4 along x, Metal3 along y, pins on the W edge ----
+    def m2_to_m4(b):
+        via(core, *b, "Metal2", "Metal4")
+
+    f1 = at(t_term, "feed", dx, yi)
+    f2 = at(t_term, "feed", dx, ylt, True)
+    e = {n: at(t_en, n, xe, ye) for n in ("vgg1", "vgg2", "vbg", "en", "vdd", "vss")}
+    w4 = 0.4
+    # vgg1: W pin, along y = the RF feed's level, to the RF termination's feed; the pull-down's
+    # drain down to it on Metal3
+    y1 = (f1[1] + f1[3]) / 2
+    m2_to_m4(f1)
+    box(core, "Metal4", 0.0, y1 - w4 / 2, f1[2], y1 + w4 / 2)
+    pin(core, "Metal4", "vgg1", 0.0, y1 - w4 / 2, 2.0, y1 + w4 / 2)
+    b = e["vgg1"]
+    via(core, *b, "Metal2", "Metal3")
+    box(core, "Metal3", b[0], y1 - w4 / 2, b[2], b[3])
+    via(core, b[0], y1 - w4 / 2, b[2], y1 + w4 / 2, "Metal3", "Metal4")
+    # vgg2: the pull-down's drain down, west to x = 1.2, up to the LO feed's level, east to it
+    y2 = (f2[1] + f2[3]) / 2
+    b = e["vgg2"]
+    yj = y1 + 2.0
+    via(core, *b, "Metal2", "Metal3")
+    box(core, "Metal3", b[0], yj - w4 / 2, b[2], b[3])
+    via(core, b[0], yj - w4 / 2, b[2], yj + w4 / 2, "Metal3", "Metal4")
+    box(core, "Metal4", 1.0, yj - w4 / 2, b[2], yj + w4 / 2)
+    via(core, 1.0, yj - w4 / 2, 1.4, yj + w4 / 2, "Metal3", "Metal4")
+    box(core, "Metal3", 1.0, yj - w4 / 2, 1.4, y2 + w4 / 2)
+    via(core, 1.0, y2 - w4 / 2, 1.4, y2 + w4 / 2, "Metal3", "Metal4")
+    m2_to_m4(f2)
+    box(core, "Metal4", 0.0, y2 - w4 / 2, f2[2], y2 + w4 / 2)
+    pin(core, "Metal4", "vgg2", 0.0, y2 - w4 / 2, 2.0, y2 + w4 / 2)
+    # vbg: the pull-down's drain down, west to x = 2.2, up to the IF network's vbg tab, east to it
+    v = at(t_if, "vbg", xi, yi)
+    yb = (v[1] + v[3]) / 2
+    b = e["vbg"]
+    yk = y1 + 4.0
+    via(core, *b, "Metal2", "Metal3")
+    box(core, "Metal3", b[0], yk - w4 / 2, b[2], b[3])
+    via(core, b[0], yk - w4 / 2, b[2], yk + w4 / 2, "Metal3", "Metal4")
+    box(core, "Metal4", 2.0, yk - w4 / 2, b[2], yk + w4 / 2)
+    via(core, 2.0, yk - w4 / 2, 2.4, yk + w4 / 2, "Metal3", "Metal4")
+    box(core, "Metal3", 2.0, yk - w4 / 2, 2.4, yb + w4 / 2)
+    via(core, 2.0, yb - w4 / 2, 2.4, yb + w4 / 2, "Metal3", "Metal4")
+    m2_to_m4(v)
+    box(core, "Metal4", 0.0, yb - w4 / 2, v[2], yb + w4 / 2)
+    pin(core, "Metal4", "vbg", 0.0, yb - w4 / 2, 0.8, yb + w4 / 2)
+    # en: west to its pin
+    b = e["en"]
+    m2_to_m4(b)
+    box(core, "Metal4", 0.0, b[1], b[2], b[3])
+    pin(core, "Metal4", "en", 0.0, b[1], 2.0, b[3])
+    # vdd: the inverter's supply and R_IF's end, up on Metal3, and west to its pin
+    b, v = e["vdd"], at(t_if, "vdd", xi, yi)
+    via(core, *b, "Metal2", "Metal3")
+    via(core, *v, "Metal2", "Metal3")
+    box(core, "Metal3", b[0], b[1], b[2], v[1] + 0.5)
+    box(core, "Metal3", b[0], v[1], v[2], v[1] + 0.5)
+    yv = b[3] + 1.0
+    via(core, b[0], yv - 0.25, b[2], yv + 0.25, "Metal3", "Metal4")
+    box(core, "Metal4", 0.0, yv - 0.25, b[2], yv + 0.25)
+    pin(core, "Metal4", "vdd", 0.0, yv - 0.25, 2.0, yv + 0.25)
+    # the enable's vss down to the ring on Metal2; the IF network's vss up to the ring
+    b = e["vss"]
+    via(core, *b, "Metal2", "Metal5")
+    box(core, "Metal2", b[0], R - 0.5, b[2], b[1] + 0.5)
+    v = at(t_if, "vss", xi, yi)
+    box(core, "Metal5", v[0], v[1], v[2], H - 0.5)
+    via(core, v[0], H - R, v[2], H - 0.5, "Metal2", "Metal5")
+    pin(core, "Metal2", "vss", 0.0, 60.0, R, 66.0)
     return core
 
 
