@@ -1,5 +1,7 @@
 # Jeldix: make run   conversion gain across 6.0-8.5 GHz at the typical corner, as a table
 #         make check tests, bias map, feedback bench, every sign-off configuration, pending list
+# Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
+#         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
 
 PYTHON   ?= python3
@@ -9,7 +11,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test layout biasmap feedback ifnode ifbuf signoff plots pending clean
+.PHONY: run check deps test layout biasmap feedback ifnode ifbuf signoff plots pending clean \
+        crossings dr2 mismatch
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -54,6 +57,39 @@ plots: $(STAMP)
 	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png
 
 check: test biasmap feedback signoff plots pending
+
+# The crossings that the ranges allow, each block's shortest bench once (outside CI): (a) fast and
+# hot at low supply, the locked ff_hot corner at 1.08 V; (b) passives against transistors, the
+# four corners of tests/crossings/crossings.toml. Every run is recorded, failures too: its folder
+# under build/crossings/ holds the command and its exit status, and py/crossings.py writes
+# docs/crossings.md from them. The target fails after writing the table if any run failed.
+XBAND := 6.0e9,7.0e9,8.5e9
+XPV   := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+XCFG  := tests/crossings/crossings.toml
+XRUNS := a_cg a_rest b_cg b_rest
+crossings: $(STAMP)
+	rm -rf build/crossings && mkdir -p build/crossings
+	@run() { d=build/crossings/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
+	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
+	run a_cg   $(SIGNOFF) sim signoff/jeldix.toml cg --corner ff_hot --at vdd=1.08 --at frf=$(XBAND) --samples 0 -j 3; \
+	run a_rest $(SIGNOFF) sim signoff/jeldix.toml sp pd wake stab --corner ff_hot --at vdd=1.08 --samples 0 -j 3; \
+	run b_cg   $(SIGNOFF) sim $(XCFG) cg --corner $(XPV) --at frf=$(XBAND) --samples 0 -j 3; \
+	run b_rest $(SIGNOFF) sim $(XCFG) sp pd wake stab --corner $(XPV) --samples 0 -j 3
+	$(PYTHON) py/crossings.py $(addprefix build/crossings/,$(XRUNS)) > build/crossings/crossings.md
+	cp build/crossings/crossings.md docs/crossings.md
+	@for r in $(XRUNS); do test "$$(cat build/crossings/$$r/status)" = 0 || \
+	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (docs/crossings.md)"; exit 1; }; done
+
+# DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI)
+dr2:
+	$(SIGNOFF) sim signoff/jeldix.toml dr2 --corner tt
+
+# Mismatch where matching matters, 8 fixed-seed samples at tt (outside CI): the cells' rest
+# currents (the replica bias's spread), LO-to-RF isolation, and conversion gain at 7 GHz
+mismatch:
+	$(SIGNOFF) sim signoff/jeldix.toml rest --corner tt --samples 8 -j 3 --out build/mismatch/rest
+	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 8 -j 3 --out build/mismatch/sp
+	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8 -j 3 --out build/mismatch/cg
 
 clean:
 	rm -rf build
