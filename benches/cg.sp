@@ -52,10 +52,12 @@ Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 
 .save v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref) i(vcomp)
 + v(xdut.dl_1) v(xdut.s2_1) v(xdut.dl_2) v(xdut.s2_2) v(xdut.dl_3) v(xdut.s2_3)
-* reltol 1e-3 and steps up to 5 ps read the IF within 0.02 dB of reltol 1e-4 at 2.5 ps (tt,
-* 7 GHz) in about half the time; the record is linearized at 2.5 ps for the FFT.
+* reltol 1e-3 with steps up to 2.5 ps (trapezoidal: no numerical damping to hide an oscillation
+* from the off-grid guard). On the extracted core, steps up to 5 ps stopped at ss_cold, 8.5 GHz
+* with 'timestep too small' at 4.8 ns; 2.5 ps runs through, and reads 7.22 dB there against
+* 7.26 dB with gear and 7.24 dB at reltol 5e-4. The record is linearized at 2.5 ps for the FFT.
 .option method=trap reltol=1e-3
-.tran 2.5p 30n 0 5p
+.tran 2.5p 30n 0 2.5p
 
 .control
 * compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA

@@ -9,7 +9,7 @@
 * 35 ohm um / w at its two heads, all with b=0 (one straight bar).
 .subckt jeldix_core rf lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en vdd vss
-+ wtg=14u wtl=15u wcif=13.17u
++ wtg=14u wtl=15u wcif=11.0u
 
 * --- the three cells: separate identical instances, one orientation (never m=3) ---
 Xc1 g1_1 d1_1 s2_1 g2_1 dl_1 vss jeldix_cell
@@ -51,12 +51,15 @@ XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
 * --- IF network on dl_1 = ifn ---
 * The node: 3 x M2 drain (about 45 fF each), the drain-line wires, the far-end termination
 * (0.2 pF), C_IF, and Cc's bottom plate; Cc (20 pF) puts the buffer's 0.95 pF input almost whole
-* on ifn. With Lch = 45 nH (jeldix_lines) it peaks at 616 MHz and reads 203 ohm at 650 MHz,
-* Z_IF / (w_IF Lch) = 1.1, -3 dB from 410 to 916 MHz at tt (signoff sim ... ifnode --corner tt,
-* schematic). The 400-900 MHz edges and Z_IF >= 200 ohm cannot both be met with these parts: the
-* 200 ohm that the gain budget asks for is kept, and the datasheet states 410-916 MHz.
-* C_IF: 0.26 pF (13.17 um square), the rest of the node's capacitance; it also shunts the LO and
-* RF that reach ifn.
+* on ifn. With Lch = 45 nH (jeldix_lines) the extracted core peaks at 608 MHz and reads 200 ohm at
+* 650 MHz, -3 dB from 404 to 899 MHz at tt (188-209 ohm over tt, ss_cold and ff_hot:
+* signoff run signoff/jeldix_core.toml, row core_zif). The 400-900 MHz edges and Z_IF >= 200 ohm
+* cannot both be met with these parts: the 200 ohm that the gain budget asks for is kept, and the
+* datasheet states the edges.
+* C_IF: 0.18 pF (11.0 um square), the rest of the node's capacitance; it also shunts the LO and
+* RF that reach ifn. The schematic's 0.26 pF (13.17 um) peaked at 616 MHz with estimated wire
+* loads; drawn, Cc's bottom plate adds about 117 fF to ifn (the extraction), which pulled the
+* peak to 594 MHz and Z_IF to 196 ohm at tt, so C_IF came down by that much.
 XCif dl_1 vss cap_cmim w={wcif} l={wcif}
 * R_IF: 500 ohm to vdd (rppd 2 x 3.58 um) damps the resonance: with the choke's own loss (Q about
 * 4 at 650 MHz, about 800 ohm in parallel), the cells' output conductance and the drain-line end

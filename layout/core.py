@@ -413,7 +413,7 @@ def draw_dlend():
 def draw_ifnet(cc_units=4):
     """The IF network on ifn = dl_1 (ip/core.sp XCif, XRif, XCc1-4, XRbg): Cc as cc_units equal
     5.0 pF cap_cmim units, 57.7 um square, two a row (ifb on the top plates, dl_1 on one shared
-    bottom plate); C_IF cap_cmim 13.17 um square (dl_1 to vss) and, in a substrate tie ring under
+    bottom plate); C_IF cap_cmim 11.0 um square (dl_1 to vss) and, in a substrate tie ring under
     it, R_IF rppd 2 x 3.58 um (dl_1 to vdd) and R_bg rppd 1 x 13.66 um (vbg to ifb), in a strip on
     the left. cc_units = 2 gives the 10 pF variant. Terminals: 'dl_1' on Metal5 (right), 'ifb' on
     TopMetal1 (top), 'vss' on Metal5 (top, off C_IF's bottom plate), 'vbg' on Metal2 (left), 'vdd'
@@ -435,7 +435,7 @@ def draw_ifnet(cc_units=4):
     # dl_1 reaches the strip on a Metal5 extension of the bottom plate, 3.9 um wide
     xe = -M5_ENC - 3.9
     # C_IF at the strip's top, its bottom plate (vss) 1 um from the extension
-    sc = 13.17
+    sc = 11.0      # C_IF, 0.18 pF (ip/core.sp wcif)
     xc, yc = xe - 1.0 - M5_ENC - sc, Y - sc
     cp = mim(cell, sc, xc, yc)
     ym = yc + sc / 2

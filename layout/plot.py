@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Draws docs/core.png, a small picture of the drawn core, from build/gds/jeldix_core.gds (run
+`make layout` first): every layer in the kit's colours (sg13g2.lyp), the hierarchy flattened, so
+the three cells, the MIMs and the wiring show. Run by `make layout-png` with $PYTHON_EXE:
+
+    $PYTHON_EXE layout/plot.py build/gds/jeldix_core.gds docs/core.png
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+
+
+def main(argv):
+    gds, png = argv[1], argv[2]
+    if not os.path.isfile(gds):
+        raise SystemExit(f"plot: no layout {gds} (run make layout)")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(png, 1200, 360)
+    print(f"plot: wrote {png}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
