@@ -1,5 +1,6 @@
 # Jeldix: make run   conversion gain across 6.0-8.5 GHz at the typical corner, as a table
-#         make check tests, bias map, feedback bench, every sign-off configuration, pending list
+#         make check tests, the drawn core's GDS, bias map, feedback bench, every sign-off
+#                    configuration, plots, pending list
 # Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
@@ -11,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test layout biasmap feedback ifnode ifbuf signoff plots pending clean \
+.PHONY: run check deps test layout layout-png biasmap feedback ifnode ifbuf signoff plots pending clean \
         crossings dr2 mismatch
 
 $(STAMP):
@@ -21,7 +22,7 @@ $(STAMP):
 
 deps: $(STAMP)
 
-run: $(STAMP)
+run: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
 
@@ -30,33 +31,37 @@ run: $(STAMP)
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
 
-test: $(STAMP)
+# A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/jeldix_core.gds docs/core.png
+
+test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests
 
 biasmap: $(STAMP)
 	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
 
-feedback: $(STAMP)
+feedback: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
 	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
 
-ifnode: $(STAMP)
+ifnode: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml ifnode --corner tt
 
-ifbuf: $(STAMP)
+ifbuf: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"
 	@cat signoff/pending
 
-plots: $(STAMP)
+plots: $(STAMP) layout-png
 	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png
 
-check: test biasmap feedback signoff plots pending
+check: layout test biasmap feedback signoff plots pending
 
 # The crossings that the ranges allow, each block's shortest bench once (outside CI): (a) fast and
 # hot at low supply, the locked ff_hot corner at 1.08 V; (b) passives against transistors, the
@@ -67,7 +72,7 @@ XBAND := 6.0e9,7.0e9,8.5e9
 XPV   := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 XCFG  := tests/crossings/crossings.toml
 XRUNS := a_cg a_rest b_cg b_rest
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	@run() { d=build/crossings/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
 	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
@@ -81,12 +86,12 @@ crossings: $(STAMP)
 	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (docs/crossings.md)"; exit 1; }; done
 
 # DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI)
-dr2:
+dr2: layout
 	$(SIGNOFF) sim signoff/jeldix.toml dr2 --corner tt
 
 # Mismatch where matching matters, 8 fixed-seed samples at tt (outside CI): the cells' rest
 # currents (the replica bias's spread), LO-to-RF isolation, and conversion gain at 7 GHz
-mismatch:
+mismatch: layout
 	$(SIGNOFF) sim signoff/jeldix.toml rest --corner tt --samples 8 -j 3 --out build/mismatch/rest
 	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 8 -j 3 --out build/mismatch/sp
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8 -j 3 --out build/mismatch/cg
