@@ -85,9 +85,10 @@ crossings: $(STAMP) layout
 	@for r in $(XRUNS); do test "$$(cat build/crossings/$$r/status)" = 0 || \
 	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (docs/crossings.md)"; exit 1; }; done
 
-# DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI)
+# DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI);
+# on the schematic core, whose tap sizes the deck varies (an extracted core has them fixed)
 dr2: layout
-	$(SIGNOFF) sim signoff/jeldix.toml dr2 --corner tt
+	$(SIGNOFF) sim signoff/jeldix.toml dr2 --corner tt --schematic
 
 # Mismatch where matching matters, 8 fixed-seed samples at tt (outside CI): the cells' rest
 # currents (the replica bias's spread), LO-to-RF isolation, and conversion gain at 7 GHz

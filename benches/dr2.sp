@@ -14,7 +14,9 @@
 * each copy NAME: iso_NAME_db (worst 5.35-7.85 GHz), iso7_NAME_db (at 7 GHz), rl_NAME_db (worst
 * 6.0-8.5 GHz); and the cancellation by the lines' phase spread, real against lumped with the
 * same taps: cancel_edge_db (worst over the band) and cancel_7g_db (at 7 GHz).
-*   signoff sim signoff/jeldix.toml dr2 --corner tt          (make dr2)
+*   signoff sim signoff/jeldix.toml dr2 --corner tt --schematic   (make dr2)
+* It runs on the schematic core: the deck sets the tap sizes through jeldix_core's parameters,
+* which an extracted core does not have.
 .csparam vdd={vdd}
 .include benches/bench_iref.inc
 

@@ -37,17 +37,17 @@
 *   0.343 mA, a 40u/40u cell with its drain at 0.95 V carries 1.222 mA, joint 0.153 V; sleep at
 *   ff_hot (1.32 V, 105 C): 0.17 uA from vdd, 0.06 uA into iref.
 *
-* Mismatch (schematic, tt, fixed seeds; benches/rest.sp prints each cell's rest current, the DC
-* current of its Lp2): `signoff sim signoff/jeldix.toml rest --corner tt --samples 8` (make
-* mismatch) gives a cell-current sigma over the 8 samples of 3.58 %, 4.66 % and 3.92 % of the
-* 1.5 mA for cells 1, 2 and 3, and 3.96 % for the mean of the three (-4.9 % to +6.8 %). With
-* --samples 20: 3.49 %, 3.81 %, 2.97 %, and 3.28 % for the mean. The three cells move together
-* (largest minus least cell within a sample 0.6-4.3 % over the 8 samples; vgg1 sigma 6.6 mV), so
-* the spread is the replica's and its mirrors', not the cells' own. Its effect on conversion
-* gain at 7 GHz over the same 8 samples (`signoff sim signoff/jeldix.toml cg --corner tt --at
-* frf=7e9 --samples 8`): 6.95 to 7.48 dB, sigma 0.18 dB; the gain follows the cells' current
-* (least current, sample 1 at -4.9 %: 6.95 dB; most, sample 7 at +6.8 %: 7.48 dB), 9.9 dB over
-* the -3 dB row; supply power 13.8-14.7 mW.
+* Mismatch (tt, fixed seeds; benches/rest.sp prints each cell's rest current, the DC current of
+* its Lp2; `signoff sim signoff/jeldix.toml rest --corner tt --samples 8`, make mismatch):
+*   extracted core (signoff simulates its RF devices finger by finger): the cell-current
+*   sigma over 8 samples is 4.01 %, 4.06 % and 3.44 % of the 1.5 mA for cells 1, 2 and 3, and
+*   3.78 % for the mean of the three (-2.0 % to +6.6 %); the cells differ by 0.3-2.6 % within a
+*   sample and vgg1's sigma is 9.2 mV, so the spread is the replica's and its mirrors', not the
+*   cells' own. Its effect on conversion gain at 7 GHz over the same 8 samples (`signoff sim
+*   signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8`): 7.03 to 7.71 dB, sigma
+*   0.30 dB, 10.0 dB over the -3 dB row; supply power 13.1-14.2 mW.
+*   schematic core (before the core was drawn): 3.58 %, 4.66 %, 3.92 %, and 3.96 % for the mean
+*   over 8 samples (3.28 % over 20); cg 6.95 to 7.48 dB, sigma 0.18 dB.
 .subckt jeldix_bias iref en vgg1 vgg2 vbuf vbg vdd vss
 * ---- tuning parameters (set from the bias map and the cell's final sizes) ----
 .param nrep  = 10      $ replica scale 1:N of one mixer cell; nfc/nrep must be a whole number

@@ -58,12 +58,6 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(L(layer)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
-def path(cell, layer, width, points):
-    """A wire of the given width through points [(x, y), ...] with square ends."""
-    pts = [db.Point(um(x), um(y)) for x, y in points]
-    cell.shapes(L(layer)).insert(db.Path(pts, um(width), um(width / 2), um(width / 2)))
-
-
 def cuts(cell, layer, x1, y1, x2, y2, size, space):
     """As many cuts of one size as fit in the box, centred in it."""
     pitch = size + space
@@ -481,8 +475,8 @@ def draw_ifnet(cc_units=4):
     return to_origin(cell, terms)
 
 
-def nmos_gate(cell, x, y, w, up=True):
-    """A 0.13 um nmos (ng=1, w um) at (x, y) with a gate contact above (up) its Activ, on a 0.30 um
+def nmos_gate(cell, x, y, w):
+    """A 0.13 um nmos (ng=1, w um) at (x, y) with a gate contact above its Activ, on a 0.30 um
     poly pad; returns its source and drain Metal1 strips and the gate contact's Metal1 box."""
     place(cell, pcell("nmos", w=f"{w}u", l="0.13u", ng="1"), x, y)
     g0 = y + w + 0.18
@@ -590,10 +584,6 @@ def strap(cell, x1, y1, x2, y2):
     box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     cuts(cell, "Cont", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.16, 0.20)   # Cnt.b1 in arrays
     via(cell, x1, y1, x2, y2, "Metal1", "Metal2")
-
-
-def sig(cell, width, points, layer="TopMetal2"):
-    path(cell, layer, width, points)
 
 
 def draw_core(cell):
@@ -768,35 +758,25 @@ def draw_core(cell):
     via(core, *b, "Metal2", "Metal3")
     box(core, "Metal3", b[0], y1 - w4 / 2, b[2], b[3])
     via(core, b[0], y1 - w4 / 2, b[2], y1 + w4 / 2, "Metal3", "Metal4")
-    # vgg2: the pull-down's drain down, west to x = 1.2, up to the LO feed's level, east to it
-    y2 = (f2[1] + f2[3]) / 2
-    b = e["vgg2"]
-    yj = y1 + 2.0
-    via(core, *b, "Metal2", "Metal3")
-    box(core, "Metal3", b[0], yj - w4 / 2, b[2], b[3])
-    via(core, b[0], yj - w4 / 2, b[2], yj + w4 / 2, "Metal3", "Metal4")
-    box(core, "Metal4", 1.0, yj - w4 / 2, b[2], yj + w4 / 2)
-    via(core, 1.0, yj - w4 / 2, 1.4, yj + w4 / 2, "Metal3", "Metal4")
-    box(core, "Metal3", 1.0, yj - w4 / 2, 1.4, y2 + w4 / 2)
-    via(core, 1.0, y2 - w4 / 2, 1.4, y2 + w4 / 2, "Metal3", "Metal4")
-    m2_to_m4(f2)
-    box(core, "Metal4", 0.0, y2 - w4 / 2, f2[2], y2 + w4 / 2)
-    pin(core, "Metal4", "vgg2", 0.0, y2 - w4 / 2, 2.0, y2 + w4 / 2)
-    # vbg: the pull-down's drain down, west to x = 2.2, up to the IF network's vbg tab, east to it
-    v = at(t_if, "vbg", xi, yi)
-    yb = (v[1] + v[3]) / 2
-    b = e["vbg"]
-    yk = y1 + 4.0
-    via(core, *b, "Metal2", "Metal3")
-    box(core, "Metal3", b[0], yk - w4 / 2, b[2], b[3])
-    via(core, b[0], yk - w4 / 2, b[2], yk + w4 / 2, "Metal3", "Metal4")
-    box(core, "Metal4", 2.0, yk - w4 / 2, b[2], yk + w4 / 2)
-    via(core, 2.0, yk - w4 / 2, 2.4, yk + w4 / 2, "Metal3", "Metal4")
-    box(core, "Metal3", 2.0, yk - w4 / 2, 2.4, yb + w4 / 2)
-    via(core, 2.0, yb - w4 / 2, 2.4, yb + w4 / 2, "Metal3", "Metal4")
-    m2_to_m4(v)
-    box(core, "Metal4", 0.0, yb - w4 / 2, v[2], yb + w4 / 2)
-    pin(core, "Metal4", "vbg", 0.0, yb - w4 / 2, 0.8, yb + w4 / 2)
+    def down_west_up(b, y_run, x_col, target, pin_name, pin_w):
+        """From a pull-down's drain tab b: down on Metal3 to y_run, west on Metal4 to the column
+        x_col (over the core ring), up on Metal3 to the target tab's level, and on Metal4 from the
+        W edge (its pin) east to the target tab."""
+        yt = (target[1] + target[3]) / 2
+        via(core, *b, "Metal2", "Metal3")
+        box(core, "Metal3", b[0], y_run - w4 / 2, b[2], b[3])
+        via(core, b[0], y_run - w4 / 2, b[2], y_run + w4 / 2, "Metal3", "Metal4")
+        box(core, "Metal4", x_col, y_run - w4 / 2, b[2], y_run + w4 / 2)
+        via(core, x_col, y_run - w4 / 2, x_col + w4, y_run + w4 / 2, "Metal3", "Metal4")
+        box(core, "Metal3", x_col, y_run - w4 / 2, x_col + w4, yt + w4 / 2)
+        via(core, x_col, yt - w4 / 2, x_col + w4, yt + w4 / 2, "Metal3", "Metal4")
+        m2_to_m4(target)
+        box(core, "Metal4", 0.0, yt - w4 / 2, target[2], yt + w4 / 2)
+        pin(core, "Metal4", pin_name, 0.0, yt - w4 / 2, pin_w, yt + w4 / 2)
+
+    # vgg2: to the LO termination's feed;  vbg: to the IF network's vbg tab (R_bg)
+    down_west_up(e["vgg2"], y1 + 2.0, 1.0, f2, "vgg2", 2.0)
+    down_west_up(e["vbg"], y1 + 4.0, 2.0, at(t_if, "vbg", xi, yi), "vbg", 0.8)
     # en: west to its pin
     b = e["en"]
     m2_to_m4(b)

@@ -23,7 +23,7 @@ def test_known_table():
     assert p.returncode == 0, p.stderr
     assert table(p.stdout, "Runs") == [
         "| R1 | `signoff sim tests/cases/crossings/rows.toml cg sp --corner x_hot --at frf=6e9,7e9,8e9"
-        " --out build/x` | 1 |"]
+        " --out build/x` | x_core | 1 |"]
     log = "tests/cases/crossings/good/spec/cg/x_hot_frf_8e9/run.log"
     assert table(p.stdout, "Figures") == [
         "| R1 | x_hot frf=6e9 | gain | -7.5 dB | >= -6 dB | **misses** (schematic) |",

@@ -9,8 +9,11 @@ at each cell (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Ind
 Sensors 2022, sections 2.1-2.4), fed by a replica gate bias, with an IF network and a source-
 follower IF buffer.
 
-This is the first cut: every block as hand-written transistor-level SPICE on the kit's devices,
-simulated as schematics. The core is not drawn yet, and the Verilog-A model is not built
+Every block is hand-written transistor-level SPICE on the kit's devices. The core (the three cells,
+DC blocks, line taps and terminations, bias feeds, IF network and enable switches) is drawn by a
+klayout.db script (layout/core.py), clean in the kit's DRC and in LVS, and every locked row is
+simulated on its extracted netlist; the inductors (jeldix_lines), the bias block and the IF buffer
+stay schematic, as the specification has them. The Verilog-A model is not built yet
 (signoff/pending lists all that is open).
 
 ## Block diagram
@@ -29,12 +32,12 @@ simulated as schematics. The core is not drawn yet, and the Verilog-A model is n
 ```
 
 Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is in jeldix_lines
-(ind_q10: 1 ohm per nH in series, a shunt loss for Q = 10 at 7 GHz), outside the part to be drawn.
+(ind_q10: 1 ohm per nH in series, a shunt loss for Q = 10 at 7 GHz), outside the drawn core.
 
 | block | file | what it is |
 |---|---|---|
 | jeldix_cell | ip/cell.sp | M1 and M2, sg13_lv_nmos 20 x 2 um x 0.13 um each, rfmode=1 |
-| jeldix_core | ip/core.sp | three cells, DC blocks, line taps and terminations, bias feeds, IF network, enable pull-downs |
+| jeldix_core | ip/core.sp, layout/core.py | three cells, DC blocks, line taps and terminations, bias feeds, IF network (Cc as four 5 pF units), enable pull-downs; drawn, 434 x 128 um |
 | jeldix_lines | ip/lines.sp | 50 ohm, 60-degree artificial gate lines (1.2 nH), Lp1 = 3 nH, Lp2 = 1 nH, drain line, choke; ind_q10 |
 | jeldix_bias | ip/bias.sp | reference input through a transmission gate, 1:10 replica cell for vgg1 and vgg2, vbuf, vbg, enable decode |
 | jeldix_ifbuf | ip/ifbuf.sp | source follower (gm 102 mS at 7.25 mA), cascoded sink, 30 pF output capacitor |
@@ -43,40 +46,69 @@ Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is 
 ## Results
 
 Each figure is the worst over the five corners of the locked limits file (tt at 1.2 V, 25 C;
-ss at 1.08 V and ff at 1.32 V, each at -40 C and 105 C), from the **schematic** with estimated wire
-loads, made by `signoff run signoff/jeldix.toml` (the spec check). No figure is from an extracted
-layout yet, although the specification holds cg_band, rl_rf and iso_lo_rf on the extracted core.
+ss at 1.08 V and ff at 1.32 V, each at -40 C and 105 C), made by `signoff run signoff/jeldix.toml`
+(the spec check, run on this commit's tree, 283 s). Every row's bench simulates the **extracted
+core** (capacitance-only extraction of build/gds/jeldix_core.gds, 680 fF of wiring, the cells'
+RF transistors finger by finger with rfmode=1) with the lines, the bias block and the buffer as
+schematics. signoff's own table labels every row "met on the schematic", since it gives that
+label to any row whose bench holds a block without a layout, and the lines, bias and buffer have
+none by design; the rows that the specification holds on the extracted core (cg_band, rl_rf,
+iso_lo_rf) are met after extraction.
 
 | row | limit | figure | where | from |
 |---|---|---|---|---|
-| cg_band: conversion gain, 6.0-8.5 GHz, every corner | >= -6 dB | 4.81 dB | ss_hot, 6.0 GHz | schematic, signoff run |
-| cg_7g_typ: conversion gain at 7.0 GHz, tt | >= -3 dB | 7.28 dB | tt | schematic, signoff run |
-| cg_7g_mismatch: the same, 8 fixed-seed mismatch samples | >= -3 dB | 7.02 dB | tt, sample 1 | schematic, signoff run |
-| rl_rf: RF return loss, 6.0-8.5 GHz, LO at DC bias | >= 8 dB | 16.3 dB | ff_hot | schematic, signoff run |
-| iso_lo_rf: LO-to-RF isolation, 5.35-7.85 GHz | >= 20 dB | 30.6 dB | ss_cold | schematic, signoff run |
-| p_supply: supply power in operation, tt | <= 20 mW | 14.5 mW | tt, 8.5 GHz | schematic, signoff run |
-| p_supply_mismatch | <= 20 mW | 14.8 mW | tt, sample 8 | schematic, signoff run |
-| i_pd: power-down current, vdd and iref | <= 20 uA | 0.63 uA | ff_hot | schematic, signoff run |
-| t_wake: wake-up to 2 % of settled | <= 500 ns | 376 ns | ss_cold | schematic, signoff run |
-| stab_ring: ring after a kick, 0.2-1.2 ns against 4-5 ns | >= 20 dB | 55.4 dB | ss_cold | schematic, signoff run |
-| stab_late (own row): 0.2-1.2 ns against 14-15 ns | >= 40 dB | 91.0 dB | ff_cold | schematic, signoff run |
-| stab_trend (own row): 4-5 ns against 14-15 ns | >= 0 dB | 0 dB (both under the floor) | every corner | schematic, signoff run |
+| cg_band: conversion gain, 6.0-8.5 GHz, every corner | >= -6 dB | 4.69 dB | ss_hot, 6.0 GHz | extracted core, signoff run: met after extraction |
+| cg_7g_typ: conversion gain at 7.0 GHz, tt | >= -3 dB | 7.36 dB | tt | extracted core, signoff run |
+| cg_7g_mismatch: the same, 8 fixed-seed mismatch samples | >= -3 dB | 7.03 dB | tt, sample 3 | extracted core, signoff run |
+| rl_rf: RF return loss, 6.0-8.5 GHz, LO at DC bias | >= 8 dB | 13.8 dB | ff_hot | extracted core, signoff run: met after extraction |
+| iso_lo_rf: LO-to-RF isolation, 5.35-7.85 GHz | >= 20 dB | 30.4 dB | ss_cold | extracted core, signoff run: met after extraction |
+| iso_lo_rf_mismatch (own row): the same, 8 samples at tt | >= 20 dB | 33.6 dB | tt, sample 2 | extracted core, signoff run |
+| p_supply: supply power in operation, tt | <= 20 mW | 14.2 mW | tt, 8.5 GHz | extracted core, signoff run |
+| p_supply_mismatch | <= 20 mW | 14.2 mW | tt, sample 2 | extracted core, signoff run |
+| i_pd: power-down current, vdd and iref | <= 20 uA | 0.63 uA | ff_hot | extracted core, signoff run |
+| t_wake: wake-up to 2 % of settled | <= 500 ns | 378 ns | ss_cold | extracted core, signoff run |
+| stab_ring: ring after a kick, 0.2-1.2 ns against 4-5 ns | >= 20 dB | 57.5 dB | ss_cold | extracted core, signoff run |
+| stab_late (own row): 0.2-1.2 ns against 14-15 ns | >= 40 dB | 98.0 dB | ff_cold | extracted core, signoff run |
+| stab_trend (own row): 4-5 ns against 14-15 ns | >= 0 dB | 0 dB (both under the floor) | every corner | extracted core, signoff run |
 | model_cg_err: model against transistors at 7 GHz | <= 1 dB | not built | - | pending |
-| cg_6g5_typ (stretch): conversion gain at 6.5 GHz, tt | >= 0 dB | 7.05 dB | tt | schematic, signoff run |
-| ip1db_model (stretch), core_area (stretch) | - | not built | - | pending |
+| cg_6g5_typ (stretch): conversion gain at 6.5 GHz, tt | >= 0 dB | 6.94 dB | tt | extracted core, signoff run |
+| core_area (stretch): the drawn core's bounding box | - | 55,549 um2 (434 x 128 um) | - | layout, signoff run |
+| ip1db_model (stretch) | >= -15 dBm | not built | - | pending |
+
+The drawn core has a configuration of its own, `signoff run signoff/jeldix_core.toml` (kind
+analog): DRC in the kit's KLayout deck, no violation (density and antenna rules not run); LVS:
+34 devices and 32 ports match; one row on the core, the IF node's impedance at 650 MHz on the
+extracted core, core_zif >= 180 ohm: 188 ohm worst (ff_hot), 200 ohm at tt, 209 ohm at ss_cold;
+and the planted layout fault (tests/faults/rf_tap_size.patch) caught by LVS.
 
 ![Conversion gain against RF at each corner](docs/cg_band.png)
 
 docs/cg_band.png is drawn by py/plot_cg.py from the same run (`make plots`).
 
-Other figures at tt, schematic: IF node impedance 203 ohm at 650 MHz with -3 dB edges at 410 and
-916 MHz (`signoff sim signoff/jeldix.toml ifnode --corner tt`): the lower edge misses the 400 MHz
-target by 10 MHz, kept so to hold Z_IF at 200 ohm. IF buffer alone -2.52 dB from its gate into
-50 ohm at 7.25 mA (`... ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate with its drain
-at 0.13 V, 1.5 mA a cell at rest (`make biasmap`, docs/biasmap.png). At the IF output, from the
-cg run at 7 GHz, tt: IF -22.7 dBm, LO leak -18.6 dBm (6.35 GHz), its second harmonic -41.6 dBm,
-RF leak -57.4 dBm, into the 50 ohm load; the LO leak is above the IF, so a receiver that follows
-needs the low-pass that an IF stage normally has.
+![The drawn core](docs/core.png)
+
+docs/core.png is drawn by layout/plot.py from build/gds/jeldix_core.gds (`make layout-png`): from
+the west, the IF network (the four Cc units, C_IF, R_IF, R_bg) with the enable switches, Crf
+(south) under Clo (north), the three cells with their RF taps below and LO taps beside them in a
+vss ladder, the drain line's end, and the two terminations.
+
+Other figures at tt, extracted core unless they say otherwise: IF node impedance 200 ohm at 650 MHz,
+peak at 608 MHz, -3 dB edges at 404 and 899 MHz (`signoff run signoff/jeldix_core.toml`, row
+core_zif; the 400-900 MHz edges miss by 4 and 1 MHz, kept so to hold Z_IF at 200 ohm). IF buffer
+alone -2.52 dB from its gate into 50 ohm at 7.25 mA (schematic, `signoff sim signoff/jeldix.toml
+ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate with its drain at 0.13 V, 1.5 mA a
+cell at rest (schematic, `make biasmap`, docs/biasmap.png).
+
+The LO at the IF output: cg prints the LO line at ifout (lo_ifout_dbm, into the 50 ohm load). Over
+the band and the five corners of the same signoff run (each cg run's post.log under
+build/signoff/jeldix/spec/cg/), the worst is -15.4 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
+the IF is -22.1 dBm; at 7 GHz, tt, the LO line is -19.9 dBm against an IF of -22.6 dBm (one cg run,
+`signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9`). The LO leak at the IF output is
+above the IF: a receiver that follows needs the low-pass that an IF stage normally has.
+
+Crossings (`make crossings`, outside CI; docs/crossings.md, generated, lists every figure with its
+command): fast and hot at 1.08 V, and ss with best-case passives and ff with worst-case passives at
+-40 C and 105 C. No block stops working and no row is missed there.
 
 ### The technique's justification
 
@@ -101,12 +133,18 @@ adding about 0.6 dB at 6-7 GHz (core runs at an earlier bias point, noted in the
 ## Commands
 
 Both do all their own set-up on a fresh machine (they install numpy, scipy, matplotlib and pytest
-with pip); they need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
+with pip, and build the core's GDS from layout/core.py); they need ngspice 45, Magic and netgen
+(for signoff's LVS and extraction), the IHP SG13G2 kit under $PDK_ROOT, the EDA Python with the
+klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
 
     make run      # the main job: conversion gain across 6.0-8.5 GHz at the typical corner, as a table
-    make check    # tests, bias map, feedback bench, signoff run on each configuration, pending list
+    make check    # the drawn core's GDS, tests, bias map, feedback bench, signoff run on each
+                  # configuration, plots, pending list
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. Outside CI:
+`make crossings` (the range crossings, docs/crossings.md), `make dr2` (the gate lines against
+lumped sections), `make mismatch` (the cells' rest currents, isolation and gain over 8 samples),
+`make layout-png` (docs/core.png).
 
 ## Sign-off
 
@@ -114,18 +152,25 @@ The project needs the sign-off command `signoff` (see `signoff help`). It runs t
 every corner and mismatch sample, holds each figure to the locked limits in
 signoff/jeldix.limits.toml (an equal copy of the locked file, never edited), and prints a verdict
 as its last line. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
-failed is on signoff/pending, which lists every row, part and fault not yet met or built.
+failed is on signoff/pending, which lists every row, part and fault not yet met or built. Two
+configurations: signoff/jeldix.toml (kind models: every locked row, simulated with the extracted
+core) and signoff/jeldix_core.toml (kind analog: the drawn core's DRC, LVS, extraction, one row
+on the core, and the planted layout fault).
 
 ## Layout of the repository
 
 - ip/: the blocks, one subcircuit a file, each size with its reason beside it.
-- benches/: plain ngspice decks, one a bench (cg, sp, pd, wake, stab for the rows; feedback,
-  ifnode, ifbuf outside them).
+- benches/: plain ngspice decks, one a bench (cg, sp, pd, wake, stab for the rows; ifnode for the
+  core's row; feedback, ifbuf, dr2, rest outside them).
 - py/: the measurements (ifpower.py: the IF FFT; ringdown.py: the stability windows; biasmap.py;
   runlog.py: a run whose operating point fell back to a transient one gives no figure), the
   band table and the plots.
+- layout/: core.py, the drawn core (klayout.db with the kit's PCells; make layout writes
+  build/gds/jeldix_cell.gds and build/gds/jeldix_core.gds, never committed); plot.py, its picture.
 - tests/: pytest on known answers; test inputs written here are in tests/cases/ (the .json cases
-  are written by the make_cases.py beside them).
-- signoff/: the configuration, the locked limits, the pending list.
-- docs/: design notes (each failure, its cause and fix), the review table, plots (written by
-  py/biasmap.py, py/plot_feedback.py and py/plot_cg.py).
+  are written by the make_cases.py beside them); tests/faults/, planted faults (patches applied to
+  a copy by signoff); tests/crossings/, the crossings' corners.
+- signoff/: the two configurations, the locked limits, the pending list.
+- docs/: design notes (each failure, its cause and fix), the review table, the crossings table
+  (generated by py/crossings.py), plots (written by py/biasmap.py, py/plot_feedback.py,
+  py/plot_cg.py and layout/plot.py).

@@ -1,7 +1,8 @@
 # Design notes: what failed on the way, its cause, its fix
 
-Each entry names the block and the run that showed it. All runs are schematic (ngspice 45, IHP
-SG13G2 models) unless they say otherwise.
+Each entry names the block and the run that showed it. Items 1-22 are schematic runs (ngspice 45,
+IHP SG13G2 models), before the core was drawn; items 23 on say whether they are schematic or
+extracted.
 
 ## Bias (ip/bias.sp)
 
@@ -22,7 +23,11 @@ SG13G2 models) unless they say otherwise.
    against 25 nA/um at 0.5 um, so the switches and inverters stay at 0.13 um and the transmission
    gate's pMOS is 0.18 um.
 6. **A 1:5 replica for matching** lowered the cell-current sigma only from 3.96 % to 3.31 % (20
-   fixed seeds, tt) for +60 uA and a slower vgg2 (232 to 286 ns). Not taken: 1:10 stays.
+   fixed seeds, tt) for +60 uA and a slower vgg2 (232 to 286 ns). Not taken: 1:10 stays. How
+   that run was made was not kept. Re-measured with benches/rest.sp (`make mismatch`; schematic
+   core, 1:10 replica): the sigma of the mean of the three cells' rest currents is 3.96 % over 8
+   samples and 3.28 % over 20 (`signoff sim signoff/jeldix.toml rest --corner tt --samples 20`),
+   so the 3.96 % matches an 8-sample run rather than 20 seeds; ip/bias.sp's header states it.
 
 ## Core, lines and feedback (ip/cell.sp, ip/core.sp, ip/lines.sp, benches/feedback.sp)
 
@@ -83,13 +88,57 @@ SG13G2 models) unless they say otherwise.
 22. **The feedback bench found no ind_q10**: the tool supplies only the listed cells a bench uses,
     and ind_q10 sits inside jeldix_lines' file. Fix: ind_q10 is listed as a cell of its own.
 
-## One-off runs (outside CI)
+## Layout and extraction (layout/core.py, signoff/jeldix_core.toml)
 
-- **DR-2, the gate lines' phase spread against a lumped line** (core at tt, schematic, .ac of
-  S(rf, lo) with 50 ohm ports, LO port at DC bias; the deck was a scratch copy with Lg and Ll
-  divided by 20, and was not kept). Worst LO-to-RF isolation over 5.35-7.85 GHz: 35.3 dB with the
-  real 60-degree sections; 34.0 dB with the lumped sections and the tap capacitors kept (but the RF
-  return loss then falls to 2.1 dB); 25.2 dB lumped without the tap capacitors. At 7 GHz the real
-  lines give 43.7 dB against about 34 dB lumped. So the phase spread cancels about 10 dB of the leak
-  mid-band, as the plan expected, but only 1.3 dB at the band's top edge, where the margin to the
-  20 dB row comes from M1's width (40 um) and the tap capacitors instead.
+23. **The cell's joint and drain-to-source wiring loaded the feedback.** With Via1 and Metal2 straps
+    over each strip's full length, the cell's wiring was 47 fF (d1 to vss 16.5 fF, d2 to s2
+    14.3 fF): the two nets' Metal2 ran side by side 0.25 um apart over each device, with the vss
+    Metal3 bar over M1's drains. Fix: each net's vias in its own half of the finger: 27.6 fF;
+    29.6 fF once the wires were widened for current (`signoff extract` on the cell alone).
+24. **A MIM's top plate left unconnected.** LVS split the termination's junction: the cmim PCell
+    insets its TopMetal1 plate by 0.07-0.9 um as its TopVia1 grid falls (0.5 um at 57.7 um,
+    0.07 um at 14 um), so a wire that stopped at the MIM's edge plus 0.07 um missed it. Fix: the
+    plate's box is read from the PCell and wires reach 1 um into it.
+25. **TopMetal1 spacing (TM1.b, 1.64 um) on short resistors.** The two via pads of a 0.5 um long
+    rppd were 0.76 um apart. Fix: the lower pad sits 1 um below its head, joined by Metal1.
+26. **LVS refused the core's schematic**: its estimated wire loads (cparasitic) are ideal elements
+    that cannot be drawn. Fix: removed from ip/core.sp, as the plan has it once the core is
+    drawn; the extraction brings the wiring (680 fF over the core).
+27. **Overlapping strap pieces broke the contact and via arrays** (Cnt.b1, CntB.*, V1.*, M1.c1,
+    M2.c1 at the joints of the vss ladder): two arrays at different offsets merge into bars.
+    Fix: the ladder's pieces abut and never overlap, and arrays of more than 4 x 4 contacts use
+    the 0.20 um space of Cnt.b1.
+28. **The drawn cell was not what the models configuration simulated.** A layout key on
+    jeldix_cell alone changed nothing (cg 7.2841 dB, as the schematic): the listed parent
+    jeldix_core hides its child's layout. Fix: the models configuration gives jeldix_core its
+    layout key, so every row simulates the whole extracted core.
+29. **RF return loss fell from 20.4 to 15.8 dB at tt after extraction** (13.8 dB worst, ff_hot;
+    `signoff sim signoff/jeldix.toml sp --corner ...`). The cell alone, extracted, gave 19.9 dB,
+    so most of it is the RF fingers simulated one by one (about 20 % more gate capacitance) with
+    the taps' wiring. Resizing the RF tap capacitors made the worst corner worse (12 um: 11.1 dB,
+    13 um: 12.4 dB, 15 um: 12.1 dB, against 13.8 dB at 14 um, over tt, ss_cold and ff_hot), so
+    14 um stays; the row's limit is 8 dB.
+30. **The IF node's peak moved down to 594 MHz on the extracted core** (Z_IF 196 ohm at tt, 186 ohm
+    at ff_hot; row core_zif in signoff/jeldix_core.toml): Cc's bottom plate puts about 117 fF on
+    ifn, against the 30 fF of wire loads the schematic had estimated. Fix: C_IF from 0.26 pF
+    (13.17 um) to 0.18 pF (11.0 um): 608 MHz and 200 ohm at tt, 188-209 ohm over the core's
+    corners. At 9.5 um the IF network's layout shorted dl_1 to vss (its ring follows C_IF's size).
+31. **One extracted cg run stopped** at ss_cold, 8.5 GHz: 'timestep too small' at 4.8 ns, node
+    pin_rf, with trapezoidal steps up to 5 ps and reltol 1e-3. Steps up to 2.5 ps, gear, or reltol
+    5e-4 each ran through and agreed within 0.05 dB (7.22, 7.26, 7.24 dB). Fix: steps up to 2.5 ps
+    (trapezoidal, so no numerical damping hides an oscillation from ifpower's off-grid guard);
+    one cg run at tt takes 25.5 s instead of 22 s.
+
+## One-off runs and runs outside CI
+
+- **DR-2, the gate lines' phase spread against a lumped line.** An earlier scratch run (not kept)
+  had been quoted here; its deck is now benches/dr2.sp, run by `make dr2`
+  (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: the deck sets the tap sizes
+  through the schematic core's parameters). Four copies of the whole mixer side by side: the
+  design, lumped sections (Lg and Ll divided by 20) with the taps, lumped without the taps (the
+  kit's least MIM, about 2 fF), and real sections without the taps. Figures in docs/review.md
+  (DR-2 line). The phase spread cancels about 10 dB of the leak at 7 GHz but only about 2 dB at
+  7.85 GHz, where every case is worst; there the margin to the 20 dB row comes from M1's width
+  (40 um) and the tap capacitors.
+- **Crossings** (`make crossings`, docs/crossings.md): no block stopped working or missed a row at
+  fast and hot at 1.08 V or with the passives against the transistors.
