@@ -59,7 +59,7 @@ pending:
 	@cat signoff/pending
 
 plots: $(STAMP) layout-png
-	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png
+	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png signoff/jeldix.toml
 
 check: layout test biasmap feedback signoff plots pending
 

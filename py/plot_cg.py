@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Plots conversion gain against RF at each corner from a sign-off run's values.csv.
 
-    python3 py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png
+    python3 py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png signoff/jeldix.toml
 
 Reads the cg_band row (columns row, where, value, unit, netlist) and draws one curve a corner,
-with the -6 dB row and the -3 dB typical row at 7 GHz, labelled with the netlist that made it.
+with the -6 dB row and the -3 dB typical row at 7 GHz. The title names the blocks that the run
+simulated from their extracted layout (those with a layout in the configuration); signoff's
+netlist column reads 'schematic' whenever any block of the bench has none.
 """
 import csv
 import os
@@ -16,16 +18,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from crossings import config_of  # noqa: E402
 
-def main(folder, png):
+
+def main(folder, png, config):
+    drawn = sorted(config_of(config)[1])
     path = os.path.join(folder, "values.csv")
-    curves, nets = {}, set()
+    curves = {}
     with open(path, newline="") as f:
         for row in csv.DictReader(f):
             m = re.search(r"^(\S+) frf=([0-9.eE+]+)$", row["where"])
             if row["row"] == "cg_band" and m:
                 curves.setdefault(m.group(1), []).append((float(m.group(2)) / 1e9, float(row["value"])))
-                nets.add(row["netlist"])
     if not curves:
         raise SystemExit(f"plot_cg: no cg_band figures in {path}")
     fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=100)
@@ -38,7 +43,8 @@ def main(folder, png):
     ax.text(7.08, -2.9, "row: -3 dB at 7 GHz, tt", fontsize=7)
     ax.set_xlabel("RF (GHz), LO 650 MHz below")
     ax.set_ylabel("conversion gain (dB)")
-    ax.set_title(f"Jeldix conversion gain, {', '.join(sorted(nets))} (RF -30 dBm, LO 4 dBm)", fontsize=8)
+    made = f"extracted {', '.join(drawn)}, other blocks schematic" if drawn else "schematic"
+    ax.set_title(f"Jeldix conversion gain, {made} (RF -30 dBm, LO 4 dBm)", fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=5, loc="center")
     fig.tight_layout()
@@ -47,4 +53,6 @@ def main(folder, png):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_cg.py SPEC_FOLDER PNG CONFIG")
+    main(*sys.argv[1:4])
