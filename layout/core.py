@@ -546,26 +546,31 @@ def draw_enable():
 #   +--------------+------+------------------------------------------+-----------+
 #   | IF network   | Clo  |  LO taps (one beside each cell)          | LO term   |
 #   | (C_IF, R_IF, |      |  ---------- vss strap ----------         | (mirrored)|
-#   |  Cc 4 units, | ifn ====> cell 1     cell 2     cell 3   dlend  |           |
-#   |  R_bg)       |      |  ---------- vss strap ----------         |           |
+#   |  Cc 4 units, |      |  cell 1     cell 2     cell 3   dlend    |           |
+#   |  R_bg)      ifn ===>| (ifn up a column west of cell 1)         |           |
+#   |              |      |  ---------- vss strap ----------         |           |
 #   | enable       | Crf  |  RF taps (under each cell)               | RF term   |
 #   +--------------+------+------------------------------------------+-----------+
 #   S edge: rf rfa | g1_1 g1_2 g1_3 | rft                                         (TopMetal2)
-#   W edge: vss vgg1 vgg2 vbg en vdd (Metal4, toward the bias block and the buffer)
+#   W edge: vgg1 vgg2 vbg en vdd (Metal4) and vss (Metal2, on the ring), toward the bias block
+#           and the buffer
 #
 # RF (south) and LO (north) sit on opposite sides of the cell row. The cells are one cell placed
 # three times at one pitch in one orientation; each has the same vss strap on its west and east
 # (a fourth strap past cell 3), the same RF tap under it and LO tap beside it, and reaches its
 # ports by the same wiring. A ptap ring runs round the core; vss straps (ptap, Metal1, Metal2)
-# form a ladder across the cell row. Signal wires run on TopMetal2 (the groups stop at TopMetal1);
-# ifn runs from the IF network to cell 1 on TopMetal1 between Crf and Clo. Bias and enable nets
-# run on Metal4 (along x) and Metal3 (along y).
+# form a ladder across the cell row. Signal wires run on TopMetal2 (the groups stop at TopMetal1).
+# The cells sit near the N edge: the joint's runs from the cell to its pins are about 30 um of
+# TopMetal2 (the extraction is capacitance only, so their inductance, tens of pH against Lp2's
+# 1 nH, is not simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on
+# Metal4 (along x) and Metal3 (along y).
 # ---------------------------------------------------------------------------------------------
 RING_CORE = 3.0          # the core's ptap ring, Metal1 and Metal2
 H_CORE = 128.0           # the IF network's 119.8 um, the rings and clearances
 W_SIG = 3.0              # TopMetal2 signal wires (TM2.a needs 2.0 um)
 PITCH_CELL = 46.0        # cell pitch along the lines
-Y_CELL = 36.0            # cells' south edge
+Y_CELL = 78.0            # cells' south edge: near the N edge, so the joint's runs to its pins
+                         # (d1_k, s2_k, where the off-core Lp2 lands) are short
 Y_RFTAP, Y_LOTAP = 6.0, H_CORE - 4.0 - 16.2
 Y_VSS_RF, Y_VSS_LO = 24.0, 100.0     # the ladder's two rungs (3 um wide)
 STRAP = 3.0
@@ -603,7 +608,7 @@ def draw_core(cell):
     # ---- columns ----
     xi, yi = R + 1.0, R + 1.0                    # IF network
     bx = xi + w_if + 5.0                          # Crf (south) and Clo (north)
-    cx = [bx + w_dcb + 9.0 + k * PITCH_CELL for k in range(3)]   # the cells
+    cx = [bx + w_dcb + 18.0 + k * PITCH_CELL for k in range(3)]  # the cells, past ifn's column
     dx = cx[2] + PITCH_CELL + 7.0                 # terminations, past the dle column
     W = dx + w_term + 1.0 + R
 
@@ -700,16 +705,22 @@ def draw_core(cell):
         strap(core, xa + STRAP, Y_VSS_RF, xb, Y_VSS_RF + STRAP)
         strap(core, xa + STRAP, Y_VSS_LO, xb, Y_VSS_LO + STRAP)
 
-    # ---- ifn (dl_1): the IF network's tab, across between Crf and Clo on TopMetal1, to cell 1's
-    # drain-line wire ----
+    # ---- ifn (dl_1): from the IF network's tab across between Crf and Clo on TopMetal1, up a
+    # TopMetal2 column west of cell 1 to the N edge, and east on TopMetal1 into dl_1's wire there
+    # (so no wire passes cell 1 that cells 2 and 3 do not have) ----
     t = at(t_if, "dl_1", xi, yi)
     ext = (t[2], t[1], t[2] + 3.5, t[3])
     box(core, "Metal5", t[0], t[1], ext[2], t[3])
     via(core, ext[2] - W_SIG, t[1], ext[2], t[3], "Metal5", "TopMetal1")
+    xf = cx[0] - 11.0                             # ifn's column
+    box(core, "TopMetal1", ext[2] - W_SIG, t[1], xf + W_SIG, t[3])
+    via(core, xf, t[1], xf + W_SIG, t[3], "TopMetal1", "TopMetal2")
+    yj = (H - 3.5, H - 0.5)
+    box(core, "TopMetal2", xf, t[1], xf + W_SIG, yj[1])
+    via(core, xf, yj[0], xf + W_SIG, yj[1], "TopMetal1", "TopMetal2")
     a, b = stacks["d2"]
-    box(core, "TopMetal1", ext[2] - W_SIG, t[1], cx[0] + b, t[3])
-    via(core, cx[0] + a, t[1], cx[0] + b, t[3], "TopMetal1", "TopMetal2")
-    box(core, "TopMetal2", cx[0] + a, t[1], cx[0] + b, ys[1])
+    box(core, "TopMetal1", xf, yj[0], cx[0] + b, yj[1])
+    via(core, cx[0] + a, yj[0], cx[0] + b, yj[1], "TopMetal1", "TopMetal2")
 
     # ---- the drain line's far end, east of cell 3 (its capacitor over the last strap); dle runs
     # east on TopMetal2 to a column of its own and up to the N edge ----

@@ -129,6 +129,14 @@ extracted.
     (trapezoidal, so no numerical damping hides an oscillation from ifpower's off-grid guard);
     one cg run at tt takes 25.5 s instead of 22 s.
 
+32. **The joint's runs to its pins were about 74 um long.** With the cells just above the RF taps,
+    d1_k and s2_k ran about 74 um of TopMetal2 to the N edge, where the off-core Lp2 lands: about
+    0.06 nH a leg by the wire formula, some 10 % of Lp2, which a capacitance-only extraction does
+    not simulate. Fix: the cells moved up near the N edge (joint runs about 30 um) and g1's runs
+    from the RF taps grew to about 60 um instead (a shunt tap of a 50 ohm line, where tens of pH
+    matter little); ifn now reaches cell 1's drain-line wire up a column of its own west of
+    cell 1 and along the N edge, so that no wire passes cell 1 that cells 2 and 3 lack.
+
 ## One-off runs and runs outside CI
 
 - **DR-2, the gate lines' phase spread against a lumped line.** An earlier scratch run (not kept)
