@@ -52,7 +52,7 @@ XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
 * The node: 3 x M2 drain (about 45 fF each), the drain-line wires, the far-end termination
 * (0.2 pF), C_IF, and Cc's bottom plate; Cc (20 pF) puts the buffer's 0.95 pF input almost whole
 * on ifn. With Lch = 45 nH (jeldix_lines) the extracted core peaks at 608 MHz and reads 200 ohm at
-* 650 MHz, -3 dB from 404 to 899 MHz at tt (188-209 ohm over tt, ss_cold and ff_hot:
+* 650 MHz, -3 dB from 405 to 900 MHz at tt (189-210 ohm over tt, ss_cold and ff_hot:
 * signoff run signoff/jeldix_core.toml, row core_zif). The 400-900 MHz edges and Z_IF >= 200 ohm
 * cannot both be met with these parts: the 200 ohm that the gain budget asks for is kept, and the
 * datasheet states the edges.

@@ -262,37 +262,32 @@ def to_origin(cell, terms):
                   for n, (m, (a, b, c, d)) in terms.items()}
 
 
-def draw_dcblock():
-    """Crf (rf to rfa) or Clo (lo to loa): cap_cmim 51.6 um square, 4.0 pF. Terminals: 'top' (rf or
-    lo) on TopMetal1, a tab off the top plate's left side; 'bot' (rfa or loa) on Metal5, a tab
-    off the bottom plate's right side, both 10 um wide at mid-height."""
-    cell = ly.create_cell("jeldix_dcblock")
-    s, t = 51.6, 10.0
-    plate = mim(cell, s, 0, 0)
-    ym = s / 2
-    top = (-M5_ENC - TAB, ym - t / 2, plate[0] + INTO, ym + t / 2)
-    bot = (s + M5_ENC - 0.1, ym - t / 2, s + M5_ENC + TAB, ym + t / 2)
-    box(cell, "TopMetal1", *top)
-    box(cell, "Metal5", *bot)
-    return to_origin(cell, {"top": ("TopMetal1", (top[0], top[1], -M5_ENC, top[3])),
-                            "bot": ("Metal5", (s + M5_ENC, bot[1], bot[2], bot[3]))})
-
-
-def draw_tap(side, name):
-    """One gate-line tap capacitor: cap_cmim side um square from the tap (top plate) to vss (bottom
-    plate), with its own stubs, so that every tap of a line is this one cell with the same
-    surroundings. Terminals: 'tap' (g1_k or lo_k) on TopMetal1, a 4 um tab off the top plate's
-    left side; 'vss' on Metal5, a 4 um tab off the bottom plate's right side."""
+def plate_cap(name, side, t, top_name, bot_name):
+    """A cap_cmim side um square with two tabs t um wide at mid-height: the top plate's
+    (TopMetal1) off its left side, the bottom plate's (Metal5) off its right side. Terminals
+    top_name and bot_name."""
     cell = ly.create_cell(name)
-    t = 4.0
     plate = mim(cell, side, 0, 0)
     ym = side / 2
     top = (-M5_ENC - TAB, ym - t / 2, plate[0] + INTO, ym + t / 2)
     bot = (side + M5_ENC - 0.1, ym - t / 2, side + M5_ENC + TAB, ym + t / 2)
     box(cell, "TopMetal1", *top)
     box(cell, "Metal5", *bot)
-    return to_origin(cell, {"tap": ("TopMetal1", (top[0], top[1], -M5_ENC, top[3])),
-                            "vss": ("Metal5", (side + M5_ENC, bot[1], bot[2], bot[3]))})
+    return to_origin(cell, {top_name: ("TopMetal1", (top[0], top[1], -M5_ENC, top[3])),
+                            bot_name: ("Metal5", (side + M5_ENC, bot[1], bot[2], bot[3]))})
+
+
+def draw_dcblock():
+    """Crf (rf to rfa) or Clo (lo to loa): cap_cmim 51.6 um square, 4.0 pF. Terminals: 'top' (rf or
+    lo) on TopMetal1 and 'bot' (rfa or loa) on Metal5, 10 um wide."""
+    return plate_cap("jeldix_dcblock", 51.6, 10.0, "top", "bot")
+
+
+def draw_tap(side, name):
+    """One gate-line tap capacitor: cap_cmim side um square from the tap (top plate) to vss (bottom
+    plate), with its own stubs, so that every tap of a line is this one cell with the same
+    surroundings. Terminals: 'tap' (g1_k or lo_k) on TopMetal1 and 'vss' on Metal5, 4 um wide."""
+    return plate_cap(name, side, 4.0, "tap", "vss")
 
 
 def draw_tap_rf():

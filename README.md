@@ -37,7 +37,7 @@ Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is 
 | block | file | what it is |
 |---|---|---|
 | jeldix_cell | ip/cell.sp | M1 and M2, sg13_lv_nmos 20 x 2 um x 0.13 um each, rfmode=1 |
-| jeldix_core | ip/core.sp, layout/core.py | three cells, DC blocks, line taps and terminations, bias feeds, IF network (Cc as four 5 pF units), enable pull-downs; drawn, 434 x 128 um |
+| jeldix_core | ip/core.sp, layout/core.py | three cells, DC blocks, line taps and terminations, bias feeds, IF network (Cc as four 5 pF units), enable pull-downs; drawn, 443 x 128 um |
 | jeldix_lines | ip/lines.sp | 50 ohm, 60-degree artificial gate lines (1.2 nH), Lp1 = 3 nH, Lp2 = 1 nH, drain line, choke; ind_q10 |
 | jeldix_bias | ip/bias.sp | reference input through a transmission gate, 1:10 replica cell for vgg1 and vgg2, vbuf, vbg, enable decode |
 | jeldix_ifbuf | ip/ifbuf.sp | source follower (gm 102 mS at 7.25 mA), cascoded sink, 30 pF output capacitor |
@@ -47,8 +47,8 @@ Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is 
 
 Each figure is the worst over the five corners of the locked limits file (tt at 1.2 V, 25 C;
 ss at 1.08 V and ff at 1.32 V, each at -40 C and 105 C), made by `signoff run signoff/jeldix.toml`
-(the spec check, run on this commit's tree, 283 s). Every row's bench simulates the **extracted
-core** (capacitance-only extraction of build/gds/jeldix_core.gds, 680 fF of wiring, the cells'
+(the spec check, run on this commit's tree, 301 s). Every row's bench simulates the **extracted
+core** (capacitance-only extraction of build/gds/jeldix_core.gds, 661 fF of wiring, the cells'
 RF transistors finger by finger with rfmode=1) with the lines, the bias block and the buffer as
 schematics. signoff's own table labels every row "met on the schematic", since it gives that
 label to any row whose bench holds a block without a layout, and the lines, bias and buffer have
@@ -57,28 +57,28 @@ iso_lo_rf) are met after extraction.
 
 | row | limit | figure | where | from |
 |---|---|---|---|---|
-| cg_band: conversion gain, 6.0-8.5 GHz, every corner | >= -6 dB | 4.69 dB | ss_hot, 6.0 GHz | extracted core, signoff run: met after extraction |
-| cg_7g_typ: conversion gain at 7.0 GHz, tt | >= -3 dB | 7.36 dB | tt | extracted core, signoff run |
-| cg_7g_mismatch: the same, 8 fixed-seed mismatch samples | >= -3 dB | 7.03 dB | tt, sample 3 | extracted core, signoff run |
-| rl_rf: RF return loss, 6.0-8.5 GHz, LO at DC bias | >= 8 dB | 13.8 dB | ff_hot | extracted core, signoff run: met after extraction |
-| iso_lo_rf: LO-to-RF isolation, 5.35-7.85 GHz | >= 20 dB | 30.4 dB | ss_cold | extracted core, signoff run: met after extraction |
-| iso_lo_rf_mismatch (own row): the same, 8 samples at tt | >= 20 dB | 33.6 dB | tt, sample 2 | extracted core, signoff run |
-| p_supply: supply power in operation, tt | <= 20 mW | 14.2 mW | tt, 8.5 GHz | extracted core, signoff run |
+| cg_band: conversion gain, 6.0-8.5 GHz, every corner | >= -6 dB | 4.51 dB | ss_hot, 6.0 GHz | extracted core, signoff run: met after extraction |
+| cg_7g_typ: conversion gain at 7.0 GHz, tt | >= -3 dB | 7.15 dB | tt | extracted core, signoff run |
+| cg_7g_mismatch: the same, 8 fixed-seed mismatch samples | >= -3 dB | 6.75 dB | tt, sample 3 | extracted core, signoff run |
+| rl_rf: RF return loss, 6.0-8.5 GHz, LO at DC bias | >= 8 dB | 13.7 dB | ss_cold | extracted core, signoff run: met after extraction |
+| iso_lo_rf: LO-to-RF isolation, 5.35-7.85 GHz | >= 20 dB | 31.0 dB | ss_cold | extracted core, signoff run: met after extraction |
+| iso_lo_rf_mismatch (own row): the same, 8 samples at tt | >= 20 dB | 34.5 dB | tt, sample 2 | extracted core, signoff run |
+| p_supply: supply power in operation, tt | <= 20 mW | 14.1 mW | tt, 8.5 GHz | extracted core, signoff run |
 | p_supply_mismatch | <= 20 mW | 14.2 mW | tt, sample 2 | extracted core, signoff run |
 | i_pd: power-down current, vdd and iref | <= 20 uA | 0.63 uA | ff_hot | extracted core, signoff run |
 | t_wake: wake-up to 2 % of settled | <= 500 ns | 378 ns | ss_cold | extracted core, signoff run |
-| stab_ring: ring after a kick, 0.2-1.2 ns against 4-5 ns | >= 20 dB | 57.5 dB | ss_cold | extracted core, signoff run |
-| stab_late (own row): 0.2-1.2 ns against 14-15 ns | >= 40 dB | 98.0 dB | ff_cold | extracted core, signoff run |
+| stab_ring: ring after a kick, 0.2-1.2 ns against 4-5 ns | >= 20 dB | 58.3 dB | ss_cold | extracted core, signoff run |
+| stab_late (own row): 0.2-1.2 ns against 14-15 ns | >= 40 dB | 96.8 dB | ff_cold | extracted core, signoff run |
 | stab_trend (own row): 4-5 ns against 14-15 ns | >= 0 dB | 0 dB (both under the floor) | every corner | extracted core, signoff run |
 | model_cg_err: model against transistors at 7 GHz | <= 1 dB | not built | - | pending |
-| cg_6g5_typ (stretch): conversion gain at 6.5 GHz, tt | >= 0 dB | 6.94 dB | tt | extracted core, signoff run |
-| core_area (stretch): the drawn core's bounding box | - | 55,549 um2 (434 x 128 um) | - | layout, signoff run |
+| cg_6g5_typ (stretch): conversion gain at 6.5 GHz, tt | >= 0 dB | 6.80 dB | tt | extracted core, signoff run |
+| core_area (stretch): the drawn core's bounding box | - | 56,703 um2 (443 x 128 um) | - | layout, signoff run |
 | ip1db_model (stretch) | >= -15 dBm | not built | - | pending |
 
 The drawn core has a configuration of its own, `signoff run signoff/jeldix_core.toml` (kind
 analog): DRC in the kit's KLayout deck, no violation (density and antenna rules not run); LVS:
 34 devices and 32 ports match; one row on the core, the IF node's impedance at 650 MHz on the
-extracted core, core_zif >= 180 ohm: 188 ohm worst (ff_hot), 200 ohm at tt, 209 ohm at ss_cold;
+extracted core, core_zif >= 180 ohm: 189 ohm worst (ff_hot), 200 ohm at tt, 210 ohm at ss_cold;
 and the planted layout fault (tests/faults/rf_tap_size.patch) caught by LVS.
 
 ![Conversion gain against RF at each corner](docs/cg_band.png)
@@ -93,17 +93,16 @@ the west, the IF network (the four Cc units, C_IF, R_IF, R_bg) with the enable s
 vss ladder, the drain line's end, and the two terminations.
 
 Other figures at tt, extracted core unless they say otherwise: IF node impedance 200 ohm at 650 MHz,
-peak at 608 MHz, -3 dB edges at 404 and 899 MHz (`signoff run signoff/jeldix_core.toml`, row
-core_zif; the 400-900 MHz edges miss by 4 and 1 MHz, kept so to hold Z_IF at 200 ohm). IF buffer
+peak at 608 MHz, -3 dB edges at 405 and 900 MHz (`signoff run signoff/jeldix_core.toml`, row
+core_zif; the lower edge misses 400 MHz by 5 MHz, kept so to hold Z_IF at 200 ohm). IF buffer
 alone -2.52 dB from its gate into 50 ohm at 7.25 mA (schematic, `signoff sim signoff/jeldix.toml
 ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate with its drain at 0.13 V, 1.5 mA a
 cell at rest (schematic, `make biasmap`, docs/biasmap.png).
 
 The LO at the IF output: cg prints the LO line at ifout (lo_ifout_dbm, into the 50 ohm load). Over
 the band and the five corners of the same signoff run (each cg run's post.log under
-build/signoff/jeldix/spec/cg/), the worst is -15.4 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
-the IF is -22.1 dBm; at 7 GHz, tt, the LO line is -19.9 dBm against an IF of -22.6 dBm (one cg run,
-`signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9`). The LO leak at the IF output is
+build/signoff/jeldix/spec/cg/), the worst is -15.5 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
+the IF is -22.3 dBm; at 7 GHz, tt, the LO line is -19.4 dBm against an IF of -22.9 dBm. The LO leak at the IF output is
 above the IF: a receiver that follows needs the low-pass that an IF stage normally has.
 
 Crossings (`make crossings`, outside CI; docs/crossings.md, generated, lists every figure with its

@@ -103,7 +103,7 @@ extracted.
     rppd were 0.76 um apart. Fix: the lower pad sits 1 um below its head, joined by Metal1.
 26. **LVS refused the core's schematic**: its estimated wire loads (cparasitic) are ideal elements
     that cannot be drawn. Fix: removed from ip/core.sp, as the plan has it once the core is
-    drawn; the extraction brings the wiring (680 fF over the core).
+    drawn; the extraction brings the wiring (661 fF over the core).
 27. **Overlapping strap pieces broke the contact and via arrays** (Cnt.b1, CntB.*, V1.*, M1.c1,
     M2.c1 at the joints of the vss ladder): two arrays at different offsets merge into bars.
     Fix: the ladder's pieces abut and never overlap, and arrays of more than 4 x 4 contacts use
@@ -122,7 +122,8 @@ extracted.
     at ff_hot; row core_zif in signoff/jeldix_core.toml): Cc's bottom plate puts about 117 fF on
     ifn, against the 30 fF of wire loads the schematic had estimated. Fix: C_IF from 0.26 pF
     (13.17 um) to 0.18 pF (11.0 um): 608 MHz and 200 ohm at tt, 188-209 ohm over the core's
-    corners. At 9.5 um the IF network's layout shorted dl_1 to vss (its ring follows C_IF's size).
+    corners (189-210 ohm with the final floorplan, item 32). At 9.5 um the IF network's layout
+    shorted dl_1 to vss (its ring follows C_IF's size).
 31. **One extracted cg run stopped** at ss_cold, 8.5 GHz: 'timestep too small' at 4.8 ns, node
     pin_rf, with trapezoidal steps up to 5 ps and reltol 1e-3. Steps up to 2.5 ps, gear, or reltol
     5e-4 each ran through and agreed within 0.05 dB (7.22, 7.26, 7.24 dB). Fix: steps up to 2.5 ps

@@ -13,7 +13,7 @@ schematic or the extracted core.
 | id | finding | run or test | result |
 |---|---|---|---|
 | DR-1 | The IF load could not carry the gain | cg at every corner (ss_cold and ss_hot included), with the diagnostic vds2_min_v; `signoff sim ... ifnode --corner tt`; tests/test_benches.py::test_ind_q10_q_and_rdc | Conversion gain 4.81 dB worst (ss_hot, 6.0 GHz), 7.28 dB at 7 GHz tt. Least M2 drain-source voltage over the record at 7 GHz: 0.148 V at ss_cold, 0.176 V at ss_hot, 0.212 V at tt. Z_IF 202.6 ohm at 650 MHz, -3 dB edges 410-916 MHz, Z_IF/(w_IF Lch) 1.10 (tt). ind_q10: Q = 10.00 at 7 GHz for 1 nH and 45 nH, R_dc 1.000 and 45.00 ohm. Handled; the 400 MHz edge is missed by 10 MHz (docs/design-notes.md, IF network). |
-| DR-2 | LO leaks to the RF port through M1's triode Cgd | sp at every corner; benches/dr2.sp, `make dr2` (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: four copies of the mixer side by side, the deck setting the line inductance and the tap sizes; it replaces a one-off run whose deck was not kept) | Isolation 30.6 dB worst (ss_cold), 34.4 dB at tt (schematic); 30.4 dB worst (ss_cold) on the extracted core. make dr2 at tt (schematic core, without wire-load estimates): worst over 5.35-7.85 GHz 34.97 dB with the real lines, 32.19 dB lumped (Lg, Ll / 20) with the taps, 23.45 dB lumped without them, 20.85 dB real lines without taps (a 120 ohm line); at 7 GHz 43.02 against 32.53 dB lumped. The lines' phase spread cancels 10.5 dB at 7 GHz but 2.8 dB at the worst point of the band (7.85 GHz). Handled; the cancellation at the band edge is smaller than the plan expected, and the margin there comes from M1's width and the taps. |
+| DR-2 | LO leaks to the RF port through M1's triode Cgd | sp at every corner; benches/dr2.sp, `make dr2` (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: four copies of the mixer side by side, the deck setting the line inductance and the tap sizes; it replaces a one-off run whose deck was not kept) | Isolation 30.6 dB worst (ss_cold), 34.4 dB at tt (schematic); 31.0 dB worst (ss_cold) on the extracted core. make dr2 at tt (schematic core, without wire-load estimates): worst over 5.35-7.85 GHz 34.97 dB with the real lines, 32.19 dB lumped (Lg, Ll / 20) with the taps, 23.45 dB lumped without them, 20.85 dB real lines without taps (a 120 ohm line); at 7 GHz 43.02 against 32.53 dB lumped. The lines' phase spread cancels 10.5 dB at 7 GHz but 2.8 dB at the worst point of the band (7.85 GHz). Handled; the cancellation at the band edge is smaller than the plan expected, and the margin there comes from M1's width and the taps. |
 | DR-3 | The stability kick missed the risky state | stab at every corner (four side-by-side copies: no kick, kick at joint 1, 2, 3; DC bias and LO on); tests/test_ifpower.py case offgrid_above_if; tests/test_ringdown.py | ring_decay_db 55.4 dB worst (ss_cold), ring_late_db 91.0 dB worst (ff_cold), ring_trend_db 0 (quiet at both late windows) at every corner. ifpower refuses an off-grid tone 6 dB above the IF; ringdown's cases pass. Handled. |
 | DR-4 | The reference can't be cut by an nMOS switch | wake and pd at every corner; every bench prints iref_pin_v against iref_compliance_v and exits non-zero above it | Transmission gate plus pull-down in ip/bias.sp. Pin at 0.597 V against 0.685 V compliance at ss_cold, 0.635 V against 0.745 V at ss_hot, 0.544 V against 1.035 V at ff_hot; 49.5-51.4 uA delivered. Sleep current into iref 0.057 uA at ff_hot. Handled. |
 | DR-5 | Current signs let pd and p_supply pass falsely | tests/test_benches.py::test_pd_known_answer (tests/cases/pd_resistor.sp at ff_hot); tests/test_ifpower.py case supply_sign | 47 kohm at 1.32 V reads 28.09 uA (1.32 V / 47 kohm = 28.09 uA). pd exits with no figure if either pin's delivered current is under -0.1 uA; ifpower refuses negative delivered power. i_pd 0.63 uA worst (ff_hot). Handled. |
@@ -32,11 +32,11 @@ schematic or the extracted core.
 
 | id | finding | run or test | result |
 |---|---|---|---|
-| DR-10 | A core configuration whose bench lists an undrawn cell can never pass | signoff/jeldix_core.toml lists only jeldix_core (schematic ip/core.sp with its cell ip/cell.sp, layout build/gds/jeldix_core.gds); its row's bench, benches/ifnode.sp, .includes ip/lines.sp, ip/bias.sp and ip/ifbuf.sp as plain subcircuits (in signoff/jeldix.toml, where those blocks are cells, the tool supplies its own copies); `signoff run signoff/jeldix_core.toml` | SIGNOFF PASS: core_zif (IF node impedance at 650 MHz, at least 180 ohm) met after extraction at each of its corners: 200 ohm at tt, 209 ohm at ss_cold, 188 ohm at ff_hot. Handled. |
-| DR-11 | Cc breaks the kit's DRC, and the capacitors crowd the core | Cc as four equal 5.0 pF cap_cmim units (57.7 um square), in ip/core.sp (XCc1-4) and the layout alike; every other MIM is under 5625 um2 (Ct, 3329 um2, the largest); `signoff run signoff/jeldix_core.toml` (drc, lvs); `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` after the change | DRC: no violation in the kit's KLayout deck (density and antenna rules not run). LVS: 34 devices and 32 ports match, the four Cc units unit for unit. core_area 55,549 um2 (434 x 128 um) against the plan's 60,000. cg at tt, 7 GHz: 7.29 dB on the schematic with the four units (7.28 dB before); 7.36 dB on the extracted core (signoff run). Two units (10 pF) gave 7.10 dB on the schematic; the 20 pF fit the area, so 20 pF stays. Handled. |
+| DR-10 | A core configuration whose bench lists an undrawn cell can never pass | signoff/jeldix_core.toml lists only jeldix_core (schematic ip/core.sp with its cell ip/cell.sp, layout build/gds/jeldix_core.gds); its row's bench, benches/ifnode.sp, .includes ip/lines.sp, ip/bias.sp and ip/ifbuf.sp as plain subcircuits (in signoff/jeldix.toml, where those blocks are cells, the tool supplies its own copies); `signoff run signoff/jeldix_core.toml` | SIGNOFF PASS: core_zif (IF node impedance at 650 MHz, at least 180 ohm) met after extraction at each of its corners (signoff's netlist column: layout): 200 ohm at tt, 210 ohm at ss_cold, 189 ohm at ff_hot. Handled. |
+| DR-11 | Cc breaks the kit's DRC, and the capacitors crowd the core | Cc as four equal 5.0 pF cap_cmim units (57.7 um square), in ip/core.sp (XCc1-4) and the layout alike; every other MIM is under 5625 um2 (Ct, 3329 um2, the largest); `signoff run signoff/jeldix_core.toml` (drc, lvs); `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` after the change | DRC: no violation in the kit's KLayout deck (density and antenna rules not run). LVS: 34 devices and 32 ports match, the four Cc units unit for unit. core_area 56,703 um2 (443 x 128 um) against the plan's 60,000. cg at tt, 7 GHz: 7.29 dB on the schematic with the four units (7.28 dB before); 7.15 dB on the extracted core (signoff run). Two units (10 pF) gave 7.10 dB on the schematic; the 20 pF fit the area, so 20 pF stays. Handled. |
 | DR-12 | Circuit faults planted in the drawn core change nothing | Not this work's part beyond the layout: the models configuration simulates the extracted core (jeldix_core's layout key), and the planted layout fault is a patch to layout/core.py rebuilt by make layout. The circuit faults and the model come later (signoff/pending: faults, model). | Open (pending), as planned. |
 | DR-13 | model_cg_err cannot catch a circuit fault | Not this work's part: the model and its own row come later (signoff/pending: model, faults). | Open (pending), as planned. |
-| DR-14 | Crossings in signoff/, and CI time after extraction | The crossings' corners live in tests/crossings/crossings.toml (outside signoff/, run by make crossings only; it includes signoff/jeldix.toml, so it adds corners and no rows). Timings at tt on the extracted core, right after the first extraction: `time signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `... stab --corner tt --samples 0`. Faults: the layout fault is aimed at lvs. | One extracted cg run: 22.1 s wall with steps up to 5 ps, 25.5 s with the 2.5 ps steps now used (docs/design-notes.md, item 31); one extracted stab run: 135 s wall (two transients of four copies, each core with its 120 RF fingers). `signoff run signoff/jeldix.toml`: 283 s (all rows, 5 corners, 8 mismatch samples, on this machine's 8 cores); `signoff run signoff/jeldix_core.toml`: 19 s with its fault. CI's wall time: below. Nothing had to be brought back under 30 minutes; no row was dropped. |
+| DR-14 | Crossings in signoff/, and CI time after extraction | The crossings' corners live in tests/crossings/crossings.toml (outside signoff/, run by make crossings only; it includes signoff/jeldix.toml, so it adds corners and no rows). Timings at tt on the extracted core, right after the first extraction: `time signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `... stab --corner tt --samples 0`. Faults: the layout fault is aimed at lvs. | One extracted cg run: 22.1 s wall with steps up to 5 ps, 25.5 s with the 2.5 ps steps now used (docs/design-notes.md, item 31); one extracted stab run: 135 s wall (two transients of four copies, each core with its 120 RF fingers). `signoff run signoff/jeldix.toml`: 301 s (all rows, 5 corners, 8 mismatch samples, on this machine's 8 cores); `signoff run signoff/jeldix_core.toml`: 19 s with its fault. CI's wall time: below. Nothing had to be brought back under 30 minutes; no row was dropped. |
 
 ## Corners, mismatch and the drawn core
 
@@ -44,20 +44,30 @@ schematic or the extracted core.
 |---|---|---|
 | Crossings | `make crossings` (docs/crossings.md, generated by py/crossings.py with every figure and its command; tests/test_crossings.py): cg at 6.0, 7.0 and 8.5 GHz, sp, pd, wake and stab at (a) ff_hot at 1.08 V (`--at vdd=1.08` on the locked corner) and (b) ss with res and cap bcs, ff with res and cap wcs, at -40 C and 105 C (tests/crossings/crossings.toml) | Run first on the schematic core (before drawing), then again on the extracted core; docs/crossings.md holds the extracted runs. No block stopped working and no row was missed, so no crossing became a row or a corner. Worst, extracted: cg_band 4.99 dB (ss_bcs_hot, 6.0 GHz), rl_rf 13.6 dB and iso_lo_rf 29.7 dB (ff_wcs_cold), i_pd 0.63 uA, t_wake 355 ns (ff_wcs_hot), stab_ring 61.5 dB (ss_bcs_cold). `crossings` is off signoff/pending. |
 | Mismatch where matching matters | Row iso_lo_rf_mismatch (own, signoff/jeldix.toml): LO-to-RF isolation over the 8 fixed-seed samples at tt; benches/rest.sp (the cells' rest currents), `make mismatch` | iso_lo_rf_mismatch 33.6 dB worst (sample 2), extracted core, signoff run. Replica spread, stated in ip/bias.sp's header: the sigma of the mean cell current over 8 samples is 3.96 % on the schematic core and 3.78 % on the extracted core (`signoff sim signoff/jeldix.toml rest --corner tt --samples 8`); cg at 7 GHz over the 8 samples 7.03-7.71 dB (extracted, cg_7g_mismatch of the signoff run). |
-| The core drawn | layout/core.py (`make layout`: build/gds/jeldix_cell.gds and jeldix_core.gds, never committed); `signoff run signoff/jeldix_core.toml` | The cell drawn once (18.8 x 14.8 um, M1 south and M2 north, a ptap ring) and placed three times at a 46 um pitch in one orientation; each cell with the same vss strap on both sides, the same RF tap under it and LO tap beside it, the same wiring to its pins; RF pins on the south edge, LO, joint and drain-line pins on the north edge, bias pins on the west. DRC clean, LVS match, 680 fF of extracted wiring, core_area 55,549 um2. |
+| The core drawn | layout/core.py (`make layout`: build/gds/jeldix_cell.gds and jeldix_core.gds, never committed); `signoff run signoff/jeldix_core.toml` | The cell drawn once (18.8 x 14.8 um, M1 south and M2 north, a ptap ring) and placed three times at a 46 um pitch in one orientation; each cell with the same vss strap on both sides, the same RF tap under it and LO tap beside it, the same wiring to its pins; RF pins on the south edge, LO, joint and drain-line pins on the north edge, bias pins on the west. The cells sit near the LO edge, so the joint's runs to d1_k and s2_k are about 30 um (docs/design-notes.md, item 32). DRC clean, LVS match, 661 fF of extracted wiring, core_area 56,703 um2. |
 | rfmode=1 survives extraction | the extracted netlist read (DR-7 line) | All 120 RF fingers carry rfmode=1. |
-| Rows on the extracted core | `signoff run signoff/jeldix.toml` with jeldix_core's layout key (every row simulates the extracted core; the core lost its estimated wire loads) | cg_band 4.69 dB (ss_hot, 6.0 GHz), rl_rf 13.8 dB (ff_hot), iso_lo_rf 30.4 dB (ss_cold): met after extraction at every corner; every other row still met (README's table). signoff's own table labels them "met on the schematic" because the lines, bias and buffer, which stay schematic by design, have no layout. `layout` is off signoff/pending. |
+| Rows on the extracted core | `signoff run signoff/jeldix.toml` with jeldix_core's layout key (every row simulates the extracted core; the core lost its estimated wire loads) | cg_band 4.51 dB (ss_hot, 6.0 GHz), rl_rf 13.7 dB (ss_cold), iso_lo_rf 31.0 dB (ss_cold): met after extraction at every corner; every other row still met (README's table). signoff's own table labels them "met on the schematic" because the lines, bias and buffer, which stay schematic by design, have no layout. `layout` is off signoff/pending. |
 | The drawn core's picture | layout/plot.py (`make layout-png`) | docs/core.png, the layers in the kit's colours, the three cells visible. |
 | Planted layout fault | [[fault]] rf_tap_size in signoff/jeldix_core.toml: tests/faults/rf_tap_size.patch (its first lines say it is a deliberate test bug) draws the RF taps at the LO tap's 15 um; build = "make layout"; fails = "lvs" | Caught by lvs: "XCg1 is cap_cmim area=196 in the schematic and area=225 in the layout" (and XCg2, XCg3). The two circuit faults stay pending with the model's work. |
 | DR-2 deck kept | benches/dr2.sp, `make dr2` | Figures in the DR-2 line above; docs/design-notes.md quotes the deck instead of the lost run. |
-| LO at the IF output | cg prints lo_ifout_dbm (py/ifpower.py; known-tone cases if_10mv, lo_leak_half, lo_leak_above_if in tests/cases/ifpower/) | Worst over the band and the five corners of the signoff run: -15.4 dBm (ff_cold, RF 6.0 GHz), IF -22.1 dBm there; quoted in the README. No row was traded for it. |
+| LO at the IF output | cg prints lo_ifout_dbm (py/ifpower.py; known-tone cases if_10mv, lo_leak_half, lo_leak_above_if in tests/cases/ifpower/) | Worst over the band and the five corners of the signoff run: -15.5 dBm (ff_cold, RF 6.0 GHz), IF -22.3 dBm there; quoted in the README. No row was traded for it. |
 | README's table | README.md, Results | Each row says schematic or extracted, and names the run (`signoff run signoff/jeldix.toml`). |
 
 ## Times
 
+Schematic, before the core was drawn:
 - One cg run at tt: 22.1 s wall (`signoff sim ... cg --corner tt --at frf=7e9 --samples 0 -j 1`).
 - One stab run at tt (two transients of four copies): 124 s wall.
-- `signoff run signoff/jeldix.toml`: 245 s for its spec check alone, 326 s within CI (all benches, 5 corners, 8 mismatch
-  samples), on this machine's cores.
+- `signoff run signoff/jeldix.toml`: 245 s for its spec check alone, 326 s within CI (all benches,
+  5 corners, 8 mismatch samples), on this machine's cores.
 - Whole CI (`bash .ci/run` in a clean clone, empty HOME): 373 s wall as .ci/run printed it
   (tests 33 s, the spec check 326 s), against the 30 minute aim.
+
+Extracted core (DR-14):
+- One cg run at tt: 22.1 s wall right after the first extraction, 25.5 s with steps up to 2.5 ps;
+  one stab run at tt: 135 s wall (`time signoff sim signoff/jeldix.toml cg|stab --corner tt`).
+- `signoff run signoff/jeldix.toml`: 301 s; `signoff run signoff/jeldix_core.toml`: 19 s with its
+  fault.
+- Whole CI (`bash .ci/run` in a clean clone with a read-only copy of shared/ beside it, empty HOME):
+  359 s wall on the commit before the cells moved north (SIGNOFF OPEN for jeldix, on model_cg_err
+  alone; SIGNOFF PASS for jeldix_core); CI_FINAL on the final commit, against the 30 minute aim.
