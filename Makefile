@@ -24,7 +24,7 @@ deps: $(STAMP)
 
 run: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
-	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
+	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec signoff/jeldix.toml
 
 # The drawn core: build/gds/jeldix_cell.gds and build/gds/jeldix_core.gds from layout/core.py
 # (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)

@@ -6,12 +6,19 @@ its spec folder (columns row, where, value, unit, netlist) and prints, for each 
 the row cg_band, the conversion gain and the supply power, with the netlist they came from.
 Exits non-zero when the file is missing, a frequency has no gain, or a value does not parse.
 
-    python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec
+    python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec [signoff/jeldix.toml]
+
+With the configuration, a line under the table names the blocks that were simulated from their
+extracted layout (signoff's netlist column reads 'schematic' whenever any block of the bench has
+no layout, as the lines, bias and buffer never have).
 """
 import csv
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from crossings import config_of  # noqa: E402
 
 
 def table(folder):
@@ -44,3 +51,6 @@ def table(folder):
 
 if __name__ == "__main__":
     print(table(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jeldix.sim.cg/spec"))
+    if len(sys.argv) > 2:
+        drawn = sorted(config_of(sys.argv[2])[1])
+        print(f"\nFrom their extracted layout: {', '.join(drawn) or 'no block'}; the rest schematic.")

@@ -7,9 +7,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "cgtable")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "py", "cgtable.py"), folder],
-                          capture_output=True, text=True)
+def run(folder, *more):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "py", "cgtable.py"), folder, *more],
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 def test_table_rows_in_frequency_order():
@@ -24,3 +24,10 @@ def test_missing_and_garbled_fail(tmp_path):
     assert run(str(tmp_path)).returncode != 0
     p = run(os.path.join(CASES, "garbled"))
     assert p.returncode != 0 and "does not parse" in p.stderr
+
+
+def test_names_the_extracted_blocks():
+    """tests/cases/crossings/rows.toml lists x_core with a layout and x_lines without one."""
+    p = run(CASES, os.path.join("tests", "cases", "crossings", "rows.toml"))
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.rstrip().endswith("From their extracted layout: x_core; the rest schematic.")
