@@ -40,12 +40,12 @@
 * Mismatch (tt, fixed seeds; benches/rest.sp prints each cell's rest current, the DC current of
 * its Lp2; `signoff sim signoff/jeldix.toml rest --corner tt --samples 8`, make mismatch):
 *   extracted core (signoff simulates its RF devices finger by finger): the cell-current
-*   sigma over 8 samples is 4.01 %, 4.06 % and 3.44 % of the 1.5 mA for cells 1, 2 and 3, and
-*   3.78 % for the mean of the three (-2.0 % to +6.6 %); the cells differ by 0.3-2.6 % within a
+*   sigma over 8 samples is 3.80 %, 3.56 % and 3.60 % of the 1.5 mA for cells 1, 2 and 3, and
+*   3.60 % for the mean of the three (-2.4 % to +6.2 %); the cells differ by 0.8-2.1 % within a
 *   sample and vgg1's sigma is 9.2 mV, so the spread is the replica's and its mirrors', not the
 *   cells' own. Its effect on conversion gain at 7 GHz over the same 8 samples (`signoff sim
-*   signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8`): 7.03 to 7.71 dB, sigma
-*   0.30 dB, 10.0 dB over the -3 dB row; supply power 13.1-14.2 mW.
+*   signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8`): 6.75 to 7.51 dB, sigma
+*   0.31 dB, 9.7 dB over the -3 dB row; supply power 13.0-14.2 mW.
 *   schematic core (before the core was drawn): 3.58 %, 4.66 %, 3.92 %, and 3.96 % for the mean
 *   over 8 samples (3.28 % over 20); cg 6.95 to 7.48 dB, sigma 0.18 dB.
 .subckt jeldix_bias iref en vgg1 vgg2 vbuf vbg vdd vss
