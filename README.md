@@ -47,7 +47,7 @@ Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is 
 
 Each figure is the worst over the five corners of the locked limits file (tt at 1.2 V, 25 C;
 ss at 1.08 V and ff at 1.32 V, each at -40 C and 105 C), made by `signoff run signoff/jeldix.toml`
-(the spec check, run on this commit's tree, 301 s). Every row's bench simulates the **extracted
+(the spec check, 301 s on this machine's 8 cores). Every row's bench simulates the **extracted
 core** (capacitance-only extraction of build/gds/jeldix_core.gds, 661 fF of wiring, the cells'
 RF transistors finger by finger with rfmode=1) with the lines, the bias block and the buffer as
 schematics. signoff's own table labels every row "met on the schematic", since it gives that
@@ -102,8 +102,9 @@ cell at rest (schematic, `make biasmap`, docs/biasmap.png).
 The LO at the IF output: cg prints the LO line at ifout (lo_ifout_dbm, into the 50 ohm load). Over
 the band and the five corners of the same signoff run (each cg run's post.log under
 build/signoff/jeldix/spec/cg/), the worst is -15.5 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
-the IF is -22.3 dBm; at 7 GHz, tt, the LO line is -19.4 dBm against an IF of -22.9 dBm. The LO leak at the IF output is
-above the IF: a receiver that follows needs the low-pass that an IF stage normally has.
+the IF is -22.3 dBm; at 7 GHz, tt, the LO line is -19.4 dBm against an IF of -22.9 dBm. The LO
+leak at the IF output is above the IF: a receiver that follows needs the low-pass that an IF
+stage normally has.
 
 Crossings (`make crossings`, outside CI; docs/crossings.md, generated, lists every figure with its
 command): fast and hot at 1.08 V, and ss with best-case passives and ff with worst-case passives at

@@ -69,5 +69,6 @@ Extracted core (DR-14):
 - `signoff run signoff/jeldix.toml`: 301 s; `signoff run signoff/jeldix_core.toml`: 19 s with its
   fault.
 - Whole CI (`bash .ci/run` in a clean clone with a read-only copy of shared/ beside it, empty HOME):
-  359 s wall on the commit before the cells moved north (SIGNOFF OPEN for jeldix, on model_cg_err
-  alone; SIGNOFF PASS for jeldix_core); CI_FINAL on the final commit, against the 30 minute aim.
+  359 s wall on the commit before the cells moved north; 364 s on the final circuit and layout
+  (tests 23 s, the models spec check 313 s; SIGNOFF OPEN for jeldix, on model_cg_err alone, and
+  SIGNOFF PASS for jeldix_core, with figures equal to the README's), against the 30 minute aim.
