@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Writes the table of every sign-off row at each corner into the README and the datasheet.
+
+Reads values.csv that `signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/spec/
+(columns row, where, value, unit, netlist; where is "CORNER", "CORNER frf=F", "CORNER sample N" or
+both) and the rows of the configuration with its includes. For each row, in the configuration's
+order: its limit, the worst figure at each corner (the lowest for a 'min' row, the highest for a
+'max' row, over the row's frequencies and mismatch samples there), the worst of all with where it
+was found, and what it was simulated on. The table replaces the lines between the markers
+
+    <!-- rowtable: begin -->
+    <!-- rowtable: end -->
+
+in each file given with --into. Exits non-zero, writing nothing, when values.csv or a marker is
+missing, a value or a where does not parse, a row has no figure at all, or a figure belongs to no
+row of the configuration.
+
+    python3 py/rowtable.py build/signoff/jeldix/spec signoff/jeldix.toml --into README.md docs/datasheet.md
+"""
+import csv
+import os
+import re
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from crossings import config_of  # noqa: E402
+
+BEGIN, END = "<!-- rowtable: begin -->", "<!-- rowtable: end -->"
+WHERE = re.compile(r"^(\w+)(?: frf=([0-9.eE+]+))?(?: sample (\d+))?$")
+# What each bench simulates: the model bench fits and runs the Verilog-A model, and compares it
+# with the transistors; every other row's bench runs the transistors.
+SOURCE = {"model": "model (fitted from extracted-core block benches)"}
+
+
+def fail(msg):
+    raise SystemExit(f"rowtable: {msg}")
+
+
+def read_values(folder):
+    path = os.path.join(folder, "values.csv")
+    if not os.path.isfile(path):
+        fail(f"missing {path}")
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            fail(f"{path}: not a values file")
+        out = []
+        for r in reader:
+            m = WHERE.match(r["where"] or "")
+            if not m:
+                fail(f"{path}: where {r['where']!r} of {r['row']} does not parse")
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError):
+                fail(f"{path}: value {r['value']!r} of {r['row']} does not parse")
+            out.append((r["row"], m.group(1), m.group(2), m.group(3), v, r["unit"]))
+    return out
+
+
+def worse(row, a, b):
+    """The worse of two figures of a row: the lower against a minimum, else the higher."""
+    return min(a, b) if "min" in row else max(a, b)
+
+
+def place(corner, frf, sample):
+    parts = [corner]
+    if frf:
+        parts.append(f"{float(frf) / 1e9:g} GHz")
+    if sample:
+        parts.append(f"sample {sample}")
+    return ", ".join(parts)
+
+
+def corners_of(config):
+    """The corners' names in the order of the configuration and its includes."""
+    data = tomllib.loads(open(config).read())
+    inc = data.get("include", [])
+    names = [n for i in ([inc] if isinstance(inc, str) else inc) for n in corners_of(i)]
+    return names + [c["name"] for c in data.get("corner", [])]
+
+
+def table(folder, config):
+    rows, drawn = config_of(config)
+    values = read_values(folder)
+    corners = corners_of(config)
+    for name, corner, *_ in values:
+        if name not in rows:
+            fail(f"figure of {name!r}, which is no row of {config}")
+        if corner not in corners:
+            fail(f"figure of {name} at {corner!r}, which is no corner of {config}")
+    made = "extracted core" if "jeldix_core" in drawn else "schematic"
+    head = ["row", "limit"] + corners + ["worst", "where", "from"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, row in rows.items():
+        mine = [v for v in values if v[0] == name]
+        if not mine:
+            fail(f"row {name} has no figure in {folder}/values.csv")
+        unit = mine[0][5] or row.get("unit", "")
+        lim = " and ".join(t for t in (f">= {row['min']:g}" if "min" in row else "",
+                                       f"<= {row['max']:g}" if "max" in row else "") if t)
+        lim = f"{lim} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
+        per, worst = {}, None
+        for _, corner, frf, sample, v, _ in mine:
+            per[corner] = v if corner not in per else worse(row, per[corner], v)
+            if worst is None or worse(row, worst[0], v) != worst[0]:
+                worst = (v, place(corner, frf, sample))
+        bench = row["figure"].split(".")[0]
+        src = SOURCE.get(bench, made)
+        cells = [f"{per[c]:.4g}" if c in per else "-" for c in corners]
+        lines.append("| " + " | ".join([name, lim] + cells +
+                                       [f"{worst[0]:.4g} {unit}".strip(), worst[1], src]) + " |")
+    return "\n".join(lines)
+
+
+def fill(path, text):
+    with open(path) as f:
+        doc = f.read()
+    if doc.count(BEGIN) != 1 or doc.count(END) != 1 or doc.index(BEGIN) > doc.index(END):
+        fail(f"{path}: needs one '{BEGIN}' line before one '{END}' line")
+    head, rest = doc.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + text + "\n" + END + tail
+
+
+def main(argv):
+    if len(argv) < 2:
+        fail("usage: rowtable.py SPEC_FOLDER CONFIG [--into FILE ...]")
+    folder, config = argv[0], argv[1]
+    into = argv[argv.index("--into") + 1:] if "--into" in argv else []
+    text = table(folder, config)
+    new = {p: fill(p, text) for p in into}
+    for p, doc in new.items():
+        with open(p, "w") as f:
+            f.write(doc)
+    if not into:
+        print(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
