@@ -13,7 +13,7 @@ BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
 .PHONY: run check deps test layout layout-png biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 mismatch
+        crossings dr2 mismatch noise datasheet
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -61,6 +61,15 @@ pending:
 plots: $(STAMP) layout-png
 	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png signoff/jeldix.toml
 
+# The datasheet's plots, redrawn from the sign-off run's folder build/signoff/jeldix (make signoff
+# leaves it; this target does not start the run): docs/cg_band.png (py/plot_cg.py), docs/sp_band.png,
+# docs/wake.png and, once the model's bench has run, docs/model_band.png (py/plot_datasheet.py)
+DSRUN := build/signoff/jeldix
+datasheet: $(STAMP)
+	@test -d $(DSRUN)/spec || { echo "datasheet: no sign-off run in $(DSRUN) (run: signoff run signoff/jeldix.toml)"; exit 1; }
+	$(PYTHON) py/plot_cg.py $(DSRUN)/spec docs/cg_band.png signoff/jeldix.toml
+	$(PYTHON) py/plot_datasheet.py $(DSRUN) docs
+
 check: layout test biasmap feedback signoff plots pending
 
 # The crossings that the ranges allow, each block's shortest bench once (outside CI): (a) fast and
@@ -96,6 +105,23 @@ mismatch: layout
 	$(SIGNOFF) sim signoff/jeldix.toml rest --corner tt --samples 8 -j 3 --out build/mismatch/rest
 	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 8 -j 3 --out build/mismatch/sp
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8 -j 3 --out build/mismatch/cg
+
+# Noise figure at RF 7.0 GHz, tt: an estimate from .noise at frozen LO phases (outside CI, about
+# 3 minutes): the conversion gain of the signal and of the image sideband (cg deck with the LO above
+# the RF), the frozen-phase output noise (benches/noise.sp), then py/noise.py writes
+# build/noise/noise.txt with the commands that made it
+NZ := build/noise
+NZ_CG    := $(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 --out $(NZ)/cg
+NZ_IMAGE := $(SIGNOFF) sim signoff/jeldix.toml noise_image --corner tt --at frf=5.7e9 --at fif=-6.5e8 --samples 0 --out $(NZ)/image
+NZ_NOISE := $(SIGNOFF) sim signoff/jeldix.toml noise --corner tt --samples 0 --out $(NZ)/noise
+noise: $(STAMP) layout
+	rm -rf $(NZ) && mkdir -p $(NZ)
+	$(NZ_CG)
+	$(NZ_IMAGE)
+	$(NZ_NOISE)
+	$(PYTHON) py/noise.py reduce $(NZ)/noise/spec/noise/tt $$(ls -d $(NZ)/cg/spec/cg/tt_frf_*) \
+	  $$(ls -d $(NZ)/image/spec/noise_image/tt_*) --out $(NZ)/noise.txt \
+	  --command "$(NZ_CG)" --command "$(NZ_IMAGE)" --command "$(NZ_NOISE)" --command "python3 py/noise.py reduce ..."
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@
 *   S(rf, lo)   = 2 v(pin_rf)       with the LO source on;  iso_lo_rf_db = -20 log|S(rf, lo)|
 * Prints rl_rf_db (worst over 6.0-8.5 GHz), iso_lo_rf_db (worst over 5.35-7.85 GHz), and the
 * reference pin's voltage against the bench mirror's compliance (exits non-zero beyond it).
+* Writes sp_s11.txt and sp_iso.txt (frequency, then the quantity in dB: rl = -20 log|S11| and
+* iso = -20 log|S(rf, lo)| over 5.35-8.5 GHz) for the datasheet's plot (py/plot_datasheet.py).
 .csparam vdd={vdd}
 
 .include ip/jeldix.sp
@@ -43,12 +45,16 @@ set i_ua = $&iref_ua
 ac lin 316 5.35e9 8.5e9
 let rl = -db(2 * v(pin_rf) - 1)
 meas ac rl_rf_db min rl from=6.0e9 to=8.5e9
+set wr_singlescale
+set wr_vecnames
+wrdata sp_s11.txt rl
 * LO port driven, RF port terminated: LO-to-RF transmission
 alter vrf ac = 0
 alter vlo ac = 1
 ac lin 316 5.35e9 8.5e9
 let iso = -db(2 * v(pin_rf))
 meas ac iso_lo_rf_db min iso from=5.35e9 to=7.85e9
+wrdata sp_iso.txt iso
 echo "iref_pin_v = $v_pin"
 echo "iref_compliance_v = $v_comp"
 echo "iref_ua = $i_ua"

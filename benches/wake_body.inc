@@ -10,6 +10,8 @@
 *     compliance: the bias is then starved and "settled" means nothing;
 *   - over the last 200 ns of 3 us a signal is not within 0.2 % of settled (still moving, or
 *     settled somewhere else than the operating point).
+* Writes wake_wave.txt (time, the delivered supply current, the three RF gates and the three LO
+* gates, at the simulator's own time points) for the datasheet's plot (py/plot_datasheet.py).
 .param iref_set=50u
 .csparam vdd={vdd}
 .include benches/bench_iref.inc
@@ -70,6 +72,9 @@ set s7 = $&s7
 let s1_ma = s1 * 1e3
 echo "settled_ivdd_ma = $&s1_ma"
 run
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt i(vam_vdd) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3)
 let late = time ge 2.8u
 let sig = i(vam_vdd)
 let s = $s1

@@ -2,6 +2,7 @@
 
 - pd_resistor: a 47 kohm resistor in place of the IP at 1.32 V (ff_hot) reads 28.09 uA.
 - wake_starved: the wake bench with its reference cut must give no t_wake_ns.
+- rppd_noise: the kit's poly resistor makes 4 k T Re(Z) of noise in .noise.
 """
 import os
 import re
@@ -41,3 +42,14 @@ def test_ind_q10_q_and_rdc():
         assert k in figs, out
     assert abs(figs["q_1n_7g"] - 10.0) < 0.01 and abs(figs["q_45n_7g"] - 10.0) < 0.01, figs
     assert abs(figs["rdc_1n_ohm"] - 1.0) < 1e-3 and abs(figs["rdc_45n_ohm"] - 45.0) < 0.05, figs
+
+
+def test_rppd_makes_thermal_noise():
+    """The kit's rppd in .noise: S_v = 4 k T Re(Z) within 3 %, at 1 MHz and at the IF."""
+    rc, figs, out = sim("rppd_noise", "tt")
+    for k in ("rppd_r_ohm", "ref_kt_zj", "rppd_noise_ratio", "rppd_noise_ratio_650m"):
+        assert k in figs, out
+    assert abs(figs["ref_kt_zj"] - 1.380649e-2 * 298.15) < 0.01, figs  # 25 C
+    assert 4000 < figs["rppd_r_ohm"] < 6500, figs  # 0.5 x 10 um at 260 ohm/sq and its heads
+    assert abs(figs["rppd_noise_ratio"] - 1.0) < 0.03, figs
+    assert abs(figs["rppd_noise_ratio_650m"] - 1.0) < 0.03, figs

@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Noise-figure estimate of Jeldix from .noise at frozen LO phases (an estimate, no sign-off row).
+
+Two uses:
+
+    python3 py/noise.py image [FOLDER]
+        post of the noise_image bench (benches/cg.sp run with the LO above the RF: --at
+        frf=5.7e9 --at fif=-6.5e8): prints cg_image_db, the conversion gain of the image
+        sideband into the IF load, from the run's cg_meta.txt and cg_wave.txt (the same
+        coherent FFT as py/ifpower.py, whose readers it uses).
+
+    python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN [--out FILE] [--command TEXT ...]
+        NOISE_RUN holds noise_phases.txt (benches/noise.sp), CG_RUN and IMAGE_RUN the post.log of
+        the cg run at the signal (cg_db) and of the noise_image run (cg_image_db). Prints the
+        figures and writes them, with the commands given, to FILE.
+
+The reduction. noise_phases.txt has one line a frozen LO phase, equally spaced over one LO
+period: k, the three gate offsets (V), and at ifout, 650 MHz, the output noise density s_out and
+the shares of the bench's RF source resistor s_rrf, LO source resistor s_rlo and IF load s_rload
+(V^2/Hz). For white noise modulated by the LO, the time average of the frozen-phase densities is
+the cyclostationary average density, so each density is averaged arithmetically over the phases.
+The mixer's own noise at the output is s_mix = <s_out> - <s_rrf> - <s_rload> (the LO source's
+50 ohm stays in it, counted with the mixer), as power into the load N_mix = s_mix / R_load.
+The 50 ohm source at T0 = 290 K reaches the IF through the conversion of the signal sideband
+(gain G, the cg bench's cg_db) and of the image sideband (G_img, cg_image_db), so the
+single-sideband noise factor is
+
+    F = (N_mix + k T0 (G + G_img)) / (k T0 G),    NF = 10 log10 F.
+
+A noiseless mixer with equal sidebands gives F = 2 (3.01 dB). The RF source's own noise at the IF
+that reaches ifout without conversion (s_rrf) is left out of F and printed beside it
+(nf_ssb_with_rf_if_path_db: F with it counted). Device noise is simulated at the corner's
+temperature (tt: 25 C); the source term is at T0.
+
+Left out by the method: noise folded from the LO's harmonics through reactive paths (the frozen
+operating point is quasi-static), the correlation between the sidebands of cyclostationary noise,
+and the source's noise paths at the IF other than conversion (printed beside, not counted).
+
+Refuses, with a message and exit status 1 and no figure: a missing, empty or garbled phase file,
+fewer than MIN_PHASES phases, phase indices that are not 0..N-1 in order, a density that is
+negative, NaN or not a number, shares larger than the total, a missing or garbled cg_db or
+cg_image_db, a failed operating point in a run's log.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ifpower  # noqa: E402
+import runlog  # noqa: E402
+
+K_BOLTZ = 1.380649e-23
+T0 = 290.0
+R_LOAD = 50.0
+MIN_PHASES = 8
+COLUMNS = ["k", "v_ph1", "v_ph2", "v_ph3", "s_out", "s_rrf", "s_rlo", "s_rload"]
+
+
+class Refused(Exception):
+    """The reduction gives no figure."""
+
+
+def read_phases(path):
+    """Rows of noise_phases.txt as a dict of numpy arrays, one per column."""
+    if not os.path.isfile(path):
+        raise Refused(f"missing phase file {path}")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) != len(COLUMNS):
+                raise Refused(f"{path}:{n}: {len(parts)} fields where {len(COLUMNS)} are needed")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise Refused(f"{path}:{n}: unparsed line {line[:60]!r}")
+            if not all(math.isfinite(v) for v in vals):
+                raise Refused(f"{path}:{n}: NaN or infinite value")
+            rows.append(vals)
+    if not rows:
+        raise Refused(f"{path}: no phases")
+    if len(rows) < MIN_PHASES:
+        raise Refused(f"{path}: {len(rows)} phases where {MIN_PHASES} are needed")
+    data = np.array(rows)
+    cols = {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    if not np.array_equal(cols["k"], np.arange(len(rows))):
+        raise Refused(f"{path}: phase indices are not 0..{len(rows) - 1} in order")
+    for name in COLUMNS[4:]:
+        if np.any(cols[name] < 0):
+            raise Refused(f"{path}: negative density in {name}")
+    if np.any(cols["s_out"] <= 0):
+        raise Refused(f"{path}: an output density of zero (no noise in the run)")
+    shares = cols["s_rrf"] + cols["s_rload"] + cols["s_rlo"]
+    if np.any(shares > cols["s_out"] * (1 + 1e-6)):
+        raise Refused(f"{path}: the bench resistors' shares exceed the total output density")
+    return cols
+
+
+def read_figure(path, name):
+    """The value printed as 'name = number' in a post.log (exactly one line)."""
+    if not os.path.isfile(path):
+        raise Refused(f"missing {path}")
+    found = []
+    with open(path, errors="replace") as f:
+        for line in f:
+            if "=" in line and line.split("=", 1)[0].strip() == name:
+                val = line.split("=", 1)[1].strip()
+                try:
+                    found.append(float(val))
+                except ValueError:
+                    raise Refused(f"{path}: {name} is not a number: {val!r}")
+    if len(found) != 1:
+        raise Refused(f"{path}: {len(found)} lines give {name}, where one is needed")
+    if not math.isfinite(found[0]):
+        raise Refused(f"{path}: {name} is not finite")
+    return found[0]
+
+
+def noise_factor(s_mix, cg_db, cg_image_db, r_load=R_LOAD, t0=T0):
+    """SSB noise factor from the mixer's output density s_mix (V^2/Hz across r_load)."""
+    if s_mix < 0:
+        raise Refused("the mixer's own output density is negative")
+    g = 10 ** (cg_db / 10.0)
+    g_img = 10 ** (cg_image_db / 10.0)
+    kt0 = K_BOLTZ * t0
+    return (s_mix / r_load + kt0 * (g + g_img)) / (kt0 * g)
+
+
+def reduce(cols, cg_db, cg_image_db):
+    n = len(cols["s_out"])
+    avg = {name: float(np.mean(cols[name])) for name in ("s_out", "s_rrf", "s_rlo", "s_rload")}
+    s_mix = avg["s_out"] - avg["s_rrf"] - avg["s_rload"]
+    f = noise_factor(s_mix, cg_db, cg_image_db)
+    f_rf = noise_factor(s_mix + avg["s_rrf"], cg_db, cg_image_db)
+    swing = [float(np.max(cols[c]) - np.min(cols[c])) for c in ("v_ph1", "v_ph2", "v_ph3")]
+    return {
+        "phases": n,
+        "s_out_avg_v2hz": avg["s_out"],
+        "s_rrf_avg_v2hz": avg["s_rrf"],
+        "s_rlo_avg_v2hz": avg["s_rlo"],
+        "s_rload_avg_v2hz": avg["s_rload"],
+        "s_mix_avg_v2hz": s_mix,
+        "s_out_min_v2hz": float(np.min(cols["s_out"])),
+        "s_out_max_v2hz": float(np.max(cols["s_out"])),
+        "g2_swing_pp_v": swing,
+        "cg_db": cg_db,
+        "cg_image_db": cg_image_db,
+        "nf_ssb_db": 10 * math.log10(f),
+        "nf_ssb_with_rf_if_path_db": 10 * math.log10(f_rf),
+        "nf_source_only_db": 10 * math.log10(noise_factor(0.0, cg_db, cg_image_db)),
+    }
+
+
+def image_gain(meta, names, cols):
+    """Conversion gain of the image sideband (LO above the RF): IF line against P_avail."""
+    frf, flo = meta["frf"], meta["flo"]
+    if frf <= 0 or flo <= 0:
+        raise Refused("frf and flo must be positive")
+    if flo <= frf:
+        raise Refused(f"the LO ({flo:.6g} Hz) is not above the RF ({frf:.6g} Hz): an image run "
+                      "needs --at fif=-6.5e8 (LO = RF + 650 MHz)")
+    fbin = 1.0 / (meta["t_stop"] - meta["t_start"])
+    bins = {}
+    for name, f in (("frf", frf), ("flo", flo), ("IF", flo - frf)):
+        k = f / fbin
+        if abs(k - round(k)) > 1e-6:
+            raise Refused(f"{name} = {f:.6g} Hz is not on a {fbin:.6g} Hz bin: record not coherent")
+        bins[name] = int(round(k))
+    if "v(pin_ifout)" not in cols:
+        raise Refused("the waveform has no v(pin_ifout) column")
+    try:
+        x, _ = ifpower.take_record(cols["time"], cols["v(pin_ifout)"], meta["t_start"],
+                                   meta["t_stop"])
+    except ifpower.Refused as e:
+        raise Refused(str(e))
+    amp = ifpower.line_amplitudes(x)
+    if bins["flo"] >= len(amp):
+        raise Refused("sampling too coarse for the LO")
+    a_if = amp[bins["IF"]]
+    if not a_if > 0:
+        raise Refused("no IF line in the record")
+    on = ifpower.grid_bins(bins["flo"], bins["frf"], len(amp))
+    off = np.flatnonzero(~on)
+    if len(off) and np.max(amp[off]) > a_if:
+        raise Refused("a tone off the mixing grid stands above the IF: oscillation suspected")
+    p_if = a_if ** 2 / (2.0 * meta["rload"])
+    p_av = 1e-3 * 10 ** (meta["prf_dbm"] / 10.0)
+    return 10 * math.log10(p_if / p_av)
+
+
+def main_image(argv):
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        runlog.check(folder)
+        meta = ifpower.read_meta(os.path.join(folder, "cg_meta.txt"))
+        names, cols = ifpower.read_wave(os.path.join(folder, "cg_wave.txt"))
+        g = image_gain(meta, names, cols)
+    except (Refused, ifpower.Refused, runlog.Refused) as e:
+        print(f"noise: refused: {e}", file=sys.stderr)
+        return 1
+    print(f"cg_image_db = {g:.4f}")
+    return 0
+
+
+def report(res, commands):
+    lines = [
+        "# Jeldix noise figure at RF 7.0 GHz, LO 6.35 GHz, IF 650 MHz, tt: estimate from .noise",
+        "# (frozen LO phases; the core from its extracted layout, the other blocks schematic).",
+        "# Written by py/noise.py (make noise) from the runs of these commands:",
+    ]
+    lines += [f"#   {c}" for c in commands]
+    lines += [
+        f"nf_ssb_db = {res['nf_ssb_db']:.2f}   (estimate from .noise)",
+        f"nf_ssb_with_rf_if_path_db = {res['nf_ssb_with_rf_if_path_db']:.2f}   "
+        "(the RF source's own noise at the IF counted too)",
+        f"nf_source_only_db = {res['nf_source_only_db']:.2f}   (a noiseless mixer: the two sidebands)",
+        f"cg_db = {res['cg_db']:.3f}",
+        f"cg_image_db = {res['cg_image_db']:.3f}",
+        f"phases = {res['phases']}",
+        "g2_swing_pp_v = " + " ".join(f"{v:.3f}" for v in res["g2_swing_pp_v"]),
+    ]
+    for key in ("s_out_avg_v2hz", "s_mix_avg_v2hz", "s_rrf_avg_v2hz", "s_rlo_avg_v2hz",
+                "s_rload_avg_v2hz", "s_out_min_v2hz", "s_out_max_v2hz"):
+        lines.append(f"{key} = {res[key]:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def main_reduce(argv):
+    out, commands, pos = None, [], []
+    i = 0
+    while i < len(argv):
+        if argv[i] == "--out" and i + 1 < len(argv):
+            out = argv[i + 1]
+            i += 2
+        elif argv[i] == "--command" and i + 1 < len(argv):
+            commands.append(argv[i + 1])
+            i += 2
+        else:
+            pos.append(argv[i])
+            i += 1
+    if len(pos) != 3:
+        print("usage: noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN [--out FILE] [--command TEXT]",
+              file=sys.stderr)
+        return 2
+    noise_run, cg_run, image_run = pos
+    try:
+        for folder in pos:
+            if not os.path.isdir(folder):
+                raise Refused(f"missing run folder {folder}")
+            runlog.check(folder)
+        cols = read_phases(os.path.join(noise_run, "noise_phases.txt"))
+        cg_db = read_figure(os.path.join(cg_run, "post.log"), "cg_db")
+        cg_image_db = read_figure(os.path.join(image_run, "post.log"), "cg_image_db")
+        res = reduce(cols, cg_db, cg_image_db)
+    except (Refused, runlog.Refused) as e:
+        print(f"noise: refused: {e}", file=sys.stderr)
+        return 1
+    text = report(res, commands)
+    sys.stdout.write(text)
+    if out:
+        with open(out, "w") as f:
+            f.write(text)
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "image":
+        return main_image(argv[1:])
+    if argv and argv[0] == "reduce":
+        return main_reduce(argv[1:])
+    print("usage: noise.py image [FOLDER] | noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN ...",
+          file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

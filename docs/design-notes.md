@@ -151,3 +151,38 @@ extracted.
   (40 um) and the tap capacitors.
 - **Crossings** (`make crossings`, docs/crossings.md): no block stopped working or missed a row at
   fast and hot at 1.08 V or with the passives against the transistors.
+
+## Noise estimate and plots (benches/noise.sp, py/noise.py, py/plot_datasheet.py)
+
+The noise figure is an estimate from .noise at frozen LO phases (no periodic noise analysis in
+ngspice), at RF 7.0 GHz, tt, extracted core with the other blocks schematic (`make noise`).
+First, the kit's rppd does make thermal noise in .noise: S_v = 4 k T Re(Z) to 6 digits at 1 MHz
+and at 650 MHz for the 0.5 x 10 um bias-feed resistor (5217 ohm; `signoff sim signoff/jeldix.toml
+rppd_noise --corner tt`, tests/cases/rppd_noise.sp).
+
+33. **A DC voltage at the LO pin cannot freeze the LO.** Clo blocks DC, so a DC source at the pin
+    never reaches the cells. Fix: the noise deck writes out ip/jeldix.sp's top level with a DC
+    source between each LO-line tap's Lp1 (jeldix_lines' g2_k) and cell k's M2 gate, set at each
+    phase to that gate's LO swing sampled from a transient (1.40, 1.25, 1.20 V peak to peak on
+    cells 1-3 at 4 dBm, 6.35 GHz); a test holds the copy equal to ip/jeldix.sp.
+34. **.noise ran no analysis** ("no data saved for Noise analysis", then "Too many iterations
+    without convergence") while the deck had a `.save` of the three gate nodes for its transient.
+    Fix: the `.save` line removed (the deck saves everything of an 8 ns transient), and with it
+    the noise analyses ran; the same edit dropped an `alter` of the LO's B source that ngspice
+    refused (the source reads 0 V at an operating point anyway), so which of the two stopped
+    .noise was not isolated.
+35. **The phase loop lost its vectors after the first .noise**: each analysis makes its plot the
+    current one, where the loop counter and the phase values are not. Fix: the loop's values are
+    carried as control variables and the transient's plot is named from $curplot.
+36. **The cg post refuses an LO above the RF**, so it cannot read the image sideband's gain.
+    Fix: the noise_image bench runs benches/cg.sp with --at frf=5.7e9 --at fif=-6.5e8 (LO
+    6.35 GHz) and its own post, `py/noise.py image`, reads the IF line with ifpower's readers.
+    A first cg run for the signal gain without --samples 0 also ran the 8 mismatch samples; make
+    noise passes --samples 0.
+37. **Phases: 16 are enough.** 16 and 32 frozen phases give the same average output density within
+    0.01 % and the same 11.56 dB (`signoff sim signoff/jeldix.toml noise --corner tt --at nph=32`).
+
+The datasheet's plots: benches/sp.sp writes sp_s11.txt and sp_iso.txt, benches/wake_body.inc
+writes wake_wave.txt; neither changed a printed figure (tt, before and after: rl_rf 15.57541 dB,
+iso_lo_rf 35.02445 dB, t_wake 302.623 ns; `signoff sim signoff/jeldix.toml sp --corner tt
+--samples 0` and the same for wake).
