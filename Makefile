@@ -2,7 +2,9 @@
 #         make check tests, the drawn core's GDS, bias map, feedback bench, every sign-off
 #                    configuration, plots, pending list
 # Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
-#         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples)
+#         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
+#         make noise (the noise-figure estimate from .noise), make datasheet (the datasheet's plots
+#         from the signoff run's folder, which it does not start)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
 
 PYTHON   ?= python3

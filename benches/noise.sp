@@ -22,6 +22,9 @@
 * breaks .noise. Left out: noise folded from the LO's harmonics through the cells' reactive paths
 * (the frozen operating point is quasi-static), the RF source's noise reaching the IF by other
 * paths than conversion, and the correlation between sidebands of the cyclostationary noise.
+* Result at tt (make noise; extracted core, other blocks schematic): NF 11.56 dB single sideband,
+* estimate from .noise, with cg 7.148 dB and the image's 6.786 dB; 16 and 32 phases give the same
+* (signoff sim signoff/jeldix.toml noise --corner tt --at nph=32).
 .param flo=6.35e9
 .param fif=650e6
 .param plo_dbm=4

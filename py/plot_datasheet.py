@@ -160,8 +160,15 @@ def corner_runs(spec, bench, corners):
 
 # ---------------------------------------------------------------- plots
 
+def run_command(run):
+    """The command that made the folder: a sign-off run leaves report.json, signoff sim does not."""
+    if os.path.isfile(os.path.join(run, "report.json")):
+        return RUN_CMD
+    return "signoff sim, not a sign-off run"
+
+
 def caption(fig, name, **kw):
-    text = CAPTIONS[name].format(cmd=RUN_CMD, **kw)
+    text = CAPTIONS[name].format(cmd=run_command(kw["run"]), **kw)
     fig.text(0.01, 0.01, text, fontsize=6, wrap=True, va="bottom")
     return text
 

@@ -61,7 +61,8 @@ def test_draws_every_plot(tmp_path):
         w, h = int.from_bytes(head[16:20], "big"), int.from_bytes(head[20:24], "big")
         assert (w, h) == (700, 450), name
     # each caption names the run and what it shows
-    assert "ss_cold" in p.stdout and "signoff run signoff/jeldix.toml" in p.stdout
+    assert "ss_cold" in p.stdout and f"folder {CASE}" in p.stdout
+    assert "signoff sim, not a sign-off run" in p.stdout  # no report.json in the case
     assert p.stdout.count("extracted core") == 3 and "(model)" in p.stdout
 
 
