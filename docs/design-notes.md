@@ -151,3 +151,15 @@ extracted.
   (40 um) and the tap capacitors.
 - **Crossings** (`make crossings`, docs/crossings.md): no block stopped working or missed a row at
   fast and hot at 1.08 V or with the passives against the transistors.
+
+## Planted faults
+
+- **The faults check timed out on its first run.** `signoff run signoff/jeldix.toml --only faults
+  -j 2` stopped after 3619 s with "signoff had not finished after 60 minutes" for
+  rf_line_decimal. The faulted copy itself had failed rl_rf in 19 s (0.42 to 0.46 dB at the five
+  corners against the 8 dB limit; build/signoff/jeldix/faults/rf_line_decimal/run.log). The time
+  went to the clean copy: with --only faults, signoff reruns the whole spec on an unpatched copy
+  (every cg point, the 8 mismatch samples, stab at five corners), here on two cores of a machine
+  shared with other runs, where one stab run took about 9 minutes. Not fixed here: the fault is
+  aimed at the short sp bench as planned; whether a full run on all cores (which runs the spec
+  anyway) stays inside the time-out, or needs the configuration's patience, is open.
