@@ -186,3 +186,15 @@ The datasheet's plots: benches/sp.sp writes sp_s11.txt and sp_iso.txt, benches/w
 writes wake_wave.txt; neither changed a printed figure (tt, before and after: rl_rf 15.57541 dB,
 iso_lo_rf 35.02445 dB, t_wake 302.623 ns; `signoff sim signoff/jeldix.toml sp --corner tt
 --samples 0` and the same for wake).
+
+## Planted faults
+
+38. **The faults check timed out on its first run.** `signoff run signoff/jeldix.toml --only faults
+  -j 2` stopped after 3619 s with "signoff had not finished after 60 minutes" for
+   rf_line_decimal. The faulted copy itself had failed rl_rf in 19 s (0.42 to 0.46 dB at the five
+   corners against the 8 dB limit; build/signoff/jeldix/faults/rf_line_decimal/run.log). The time
+   went to the clean copy: with --only faults, signoff reruns the whole spec on an unpatched copy
+   (every cg point, the 8 mismatch samples, stab at five corners), here on two cores of a machine
+   shared with other runs, where one stab run took about 9 minutes. Not fixed here: the fault is
+   aimed at the short sp bench as planned; whether a full run on all cores (which runs the spec
+   anyway) stays inside the time-out, or needs the configuration's patience, is open.
