@@ -190,7 +190,7 @@ iso_lo_rf 35.02445 dB, t_wake 302.623 ns; `signoff sim signoff/jeldix.toml sp --
 ## Planted faults
 
 38. **The faults check timed out on its first run.** `signoff run signoff/jeldix.toml --only faults
-  -j 2` stopped after 3619 s with "signoff had not finished after 60 minutes" for
+   -j 2` stopped after 3619 s with "signoff had not finished after 60 minutes" for
    rf_line_decimal. The faulted copy itself had failed rl_rf in 19 s (0.42 to 0.46 dB at the five
    corners against the 8 dB limit; build/signoff/jeldix/faults/rf_line_decimal/run.log). The time
    went to the clean copy: with --only faults, signoff reruns the whole spec on an unpatched copy
