@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test layout layout-png biasmap feedback ifnode ifbuf signoff plots pending clean \
+.PHONY: run check deps test layout layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
         crossings dr2 mismatch
 
 $(STAMP):
@@ -30,6 +30,14 @@ run: $(STAMP) layout
 # (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
+
+# The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
+# signoff's bench `model` (py/modelbench.py) loads it.
+model: build/model/jeldix.osdi
+
+build/model/jeldix.osdi: model/jeldix.va
+	mkdir -p build/model
+	openvaf model/jeldix.va -o $@
 
 # A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours)
 layout-png: layout
@@ -51,7 +59,7 @@ ifnode: $(STAMP) layout
 ifbuf: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout model
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 pending:

@@ -1,86 +1,18 @@
 * cg: conversion gain and supply power of Jeldix at one RF frequency (post: py/ifpower.py)
-* RF -30 dBm and LO 4 dBm, each from a 50 ohm source and ramped on over 1 ns; LO on the low
-* side (f_LO = frf - 650 MHz); IF into a 50 ohm load; en high through 1 kohm; iref from the
-* bench's PMOS mirror. 10 ns settle, then a 20 ns record: frf, f_LO and the IF all sit on 50 MHz
-* bins, so the FFT in py/ifpower.py is coherent. The deck writes cg_wave.txt (IF voltage, pin
-* voltages and delivered pin currents, linearized at 2.5 ps) and cg_meta.txt; ifpower.py prints
-* cg_db and p_supply_mw. The deck prints the diagnostics vds2_min_v (least drain-source voltage
-* of any M2 over the record), iref_pin_v against iref_compliance_v, and iref_ua; it exits
-* non-zero when the reference pin runs out of the bench mirror's compliance.
-.param frf=7e9
-.param fif=650e6
-.param flo={frf-fif}
-.param prf_dbm=-30
-.param plo_dbm=4
-* open-circuit peak voltage of a 50 ohm source with P available: 2 sqrt(2 * 50 * P)
-.param vrf={2*sqrt(100*1e-3*10**(prf_dbm/10))}
-.param vlo={2*sqrt(100*1e-3*10**(plo_dbm/10))}
-.param t_start=10n
-.param t_stop=30n
-.csparam frf={frf}
-.csparam flo={flo}
-.csparam prf_dbm={prf_dbm}
-.csparam t_start={t_start}
-.csparam t_stop={t_stop}
-.csparam vdd={vdd}
-
+* The run itself (sources, load, record, reference compliance) is benches/cg_body.inc, which the
+* model's benches share: RF -30 dBm and LO 4 dBm from 50 ohm, LO on the low side, IF into 50 ohm,
+* 10 ns settle and a 20 ns coherent record written to cg_wave.txt and cg_meta.txt; ifpower.py
+* prints cg_db and p_supply_mw. This deck adds the diagnostic vds2_min_v (least drain-source
+* voltage of any M2 over the record). The run exits non-zero when the reference pin runs out of
+* the bench mirror's compliance.
 .include ip/jeldix.sp
-.include benches/bench_iref.inc
+.include benches/cg_body.inc
 
-* supply, delivered current through a zero-volt ammeter pointing into the pin
-Vsup vsup 0 {vdd}
-Vam_vdd vsup pin_vdd 0
-* reference: the bench mirror on its own supply, ammeter into the pin
-Vrsup vrsup 0 {vdd}
-Xiref irefm vrsup bench_iref
-Vam_iref irefm pin_iref 0
-* a copy of the bench mirror into a swept voltage, for its compliance
-Xirefc irefc vrsup bench_iref
-Vcomp irefc 0 0
-* enable high through 1 kohm
-Ven ens 0 {vdd}
-Ren ens pin_en 1k
-* RF and LO from 50 ohm, ramped on over the first ns
-Brf rfs 0 v = {vrf} * min(time / 1n, 1) * sin(2 * pi * {frf} * time)
-Rrf rfs pin_rf 50
-Blo los 0 v = {vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
-Rlo los pin_lo 50
-* IF load
-Rload pin_ifout 0 50
-
-Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
-
-.save v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref) i(vcomp)
-+ v(xdut.dl_1) v(xdut.s2_1) v(xdut.dl_2) v(xdut.s2_2) v(xdut.dl_3) v(xdut.s2_3)
-* reltol 1e-3 with steps up to 2.5 ps (trapezoidal: no numerical damping to hide an oscillation
-* from the off-grid guard). On the extracted core, steps up to 5 ps stopped at ss_cold, 8.5 GHz
-* with 'timestep too small' at 4.8 ns; 2.5 ps runs through, and reads 7.22 dB there against
-* 7.26 dB with gear and 7.24 dB at reltol 5e-4. The record is linearized at 2.5 ps for the FFT.
-.option method=trap reltol=1e-3
-.tran 2.5p 30n 0 2.5p
+.save v(xdut.dl_1) v(xdut.s2_1) v(xdut.dl_2) v(xdut.s2_2) v(xdut.dl_3) v(xdut.s2_3)
 
 .control
-* compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA
-dc vcomp 0 $&vdd 0.005
-let i_comp_lim = 0.98 * 50e-6
-meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
-set v_comp = $&iref_compliance_v
-run
-* IF and supply record for py/ifpower.py
-linearize v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref)
-set wr_singlescale
-set wr_vecnames
-wrdata cg_wave.txt v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref)
-echo "frf = $&frf" > cg_meta.txt
-echo "flo = $&flo" >> cg_meta.txt
-echo "t_start = $&t_start" >> cg_meta.txt
-echo "t_stop = $&t_stop" >> cg_meta.txt
-echo "rload = 50" >> cg_meta.txt
-echo "prf_dbm = $&prf_dbm" >> cg_meta.txt
+* diagnostics over the record (cg_body's control has run the transient; its plot is tran1)
 setplot tran1
-* diagnostics over the record
-meas tran iref_pin_v avg v(pin_iref) from=$&t_start to=$&t_stop
-meas tran iref_a avg i(vam_iref) from=$&t_start to=$&t_stop
 let vds2_1 = v(xdut.dl_1) - v(xdut.s2_1)
 let vds2_2 = v(xdut.dl_2) - v(xdut.s2_2)
 let vds2_3 = v(xdut.dl_3) - v(xdut.s2_3)
@@ -94,14 +26,6 @@ end
 if vds2_min_3 < vds2_min
   let vds2_min = vds2_min_3
 end
-let iref_ua = iref_a * 1e6
 echo "vds2_min_v = $&vds2_min"
-echo "iref_pin_v = $&iref_pin_v"
-echo "iref_compliance_v = $v_comp"
-echo "iref_ua = $&iref_ua"
-if iref_pin_v > $v_comp
-  echo "cg: the iref pin is above the bench mirror's compliance"
-  quit 1
-end
 .endc
 .end

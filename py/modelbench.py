@@ -1,0 +1,502 @@
+#!/usr/bin/env python3
+"""The model bench: block benches at one corner, the model's fit, and model against transistors.
+
+signoff runs it once a corner (the bench `model` in signoff/jeldix.toml) from the project's root
+with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the kit's corner models, .temp, .param vdd,
+.option seed) and SIGNOFF_NETLIST (the listed cells: jeldix_core extracted, jeldix_lines,
+jeldix_bias and jeldix_ifbuf from their schematics). Every ngspice run has a folder of its own
+under SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit that loads the
+kit's OSDI models and build/model/jeldix.osdi (make model).
+
+Block benches (transistors; the core is the extracted one, as the locked rows see it):
+  gc_6g0, gc_7g0, gc_8g5  benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
+                          at ifn, the RF and LO at the pins and the cells' gates, the LO leaking
+                          into ifn, the supply current with the LO on
+  gc_7g0_big              the same at 7.0 GHz and RF -10 dBm: the core's compression
+  ac                      benches/model/ac.sp: ports, IF node, buffer, supply and reference at rest
+  wake, pd                benches/wake_body.inc, benches/pd_body.inc on the whole mixer
+Model runs (model/jeldix.va with the fitted parameters in the IP's place):
+  cg at 7.0 GHz (benches/model/cg_model.sp: cg's own sources, record and FFT), the band
+  6.0-8.5 GHz, an RF power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp.
+The transistors' cg at 7.0 GHz: benches/cg.sp itself, through the header and the netlist.
+
+Prints 'name = value' lines (cg_err_db, ip1db_dbm, cg_model_db, cg_tr_db, the fitted parameters
+and the model's figures) and writes model_band.csv, model_p1db.csv and model_params.csv in
+SIGNOFF_DIR. Exits 1 with a message on stderr when a simulation, a measure or a fit fails.
+"""
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import ifpower  # noqa: E402
+import modelfit  # noqa: E402
+import runlog  # noqa: E402
+
+ROOT = os.path.dirname(HERE)
+OSDI = os.path.join(ROOT, "build", "model", "jeldix.osdi")
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+IP_INCLUDE = ".include ip/jeldix.sp"
+FIF = 650e6
+FBIN = 50e6                    # 1 / (20 ns record)
+BAND = [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9, 8.5e9]
+GC_FREQS = [6.0e9, 7.0e9, 8.5e9]
+TONE_BINS = (12, 14)           # gc.sp's tones at 600 and 700 MHz
+P_BIG = -10.0                  # dBm: the block bench's large-signal RF
+SWEEP = [-30, -25, -20, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
+MINUTES = 30                   # a run's time-out
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+_FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+
+
+def ghz(f):
+    """7.0e9 -> '7g0', for names."""
+    return f"{f / 1e9:.1f}".replace(".", "g")
+
+
+class Failed(Exception):
+    """A simulation, a measure or a fit failed: the bench gives no figure."""
+
+
+# ------------------------------------------------------------------------------- ngspice runs
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise Failed("PDK_ROOT is not set")
+    if not os.path.isfile(OSDI):
+        raise Failed(f"{OSDI} is missing: build the model first (make model)")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in KIT_OSDI:
+        path = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", name)
+        if not os.path.isfile(path):
+            raise Failed(f"the kit's {path} is missing")
+        lines.append(f"osdi {path}")
+    lines.append(f"osdi {OSDI}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def compose(src, header, netlist=None, swap=None, params=None):
+    """A deck from the bench file src: its title, then the corner's header and the netlist, its
+    body (with the IP's include line replaced by swap, when given), and params set last."""
+    with open(os.path.join(ROOT, src)) as f:
+        lines = f.read().rstrip().split("\n")
+    body = lines[1:]
+    if body and body[-1].strip().lower() == ".end":
+        body = body[:-1]
+    if swap is not None:
+        hits = [i for i, ln in enumerate(body) if ln.strip() == IP_INCLUDE]
+        if len(hits) != 1:
+            raise Failed(f"{src} does not include ip/jeldix.sp exactly once")
+        body[hits[0]] = swap
+    out = [lines[0], f'.include "{header}"']
+    if netlist:
+        out.append(f'.include "{netlist}"')
+    out += body
+    out += [f".param {k}={v}" for k, v in (params or {}).items()]
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def ngspice(folder, deck):
+    """Runs a deck in its own folder; returns the log's text. Raises Failed on any error, failed
+    measure, a non-zero exit or an operating point that fell back to a transient one."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=60 * MINUTES)
+    except subprocess.TimeoutExpired:
+        raise Failed(f"{folder}: ngspice ran out of its {MINUTES} minutes")
+    text = done.stdout + done.stderr
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(text)
+    where = os.path.relpath(folder, os.environ.get("SIGNOFF_DIR", ROOT))
+    if done.returncode != 0:
+        raise Failed(f"{where}: ngspice exited {done.returncode} (run.log)")
+    errs = [ln.strip() for ln in text.split("\n") if _ERROR.search(ln) and not _FAILED.match(ln)]
+    if errs:
+        raise Failed(f"{where}: ngspice: {errs[0][:160]}")
+    failed = [m[0] or m[1] for m in _FAILED.findall(text)]
+    if failed:
+        raise Failed(f"{where}: the measure {failed[0]} failed")
+    try:
+        runlog.check(folder)
+    except runlog.Refused as e:
+        raise Failed(str(e))
+    if "Doing analysis at TEMP" not in text and "No. of Data Rows" not in text:
+        raise Failed(f"{where}: the deck ran no analysis")
+    return text
+
+
+def values(text):
+    """{name: last value} of the 'name = number' lines of a log."""
+    out = {}
+    for name, val in _VALUE.findall(text):
+        try:
+            out[name.lower()] = float(val)
+        except ValueError:
+            pass
+    return out
+
+
+def need(vals, name, where):
+    if name not in vals or not math.isfinite(vals[name]):
+        raise Failed(f"{where}: no value for {name}")
+    return vals[name]
+
+
+def read_table(path, ncomplex=None):
+    """A wrdata file (wr_singlescale, wr_vecnames): returns (names, columns)."""
+    try:
+        names, cols = ifpower.read_wave(path)
+    except ifpower.Refused as e:
+        raise Failed(str(e))
+    return names, cols
+
+
+def read_ac(path, count):
+    """A wrdata file of `count` complex vectors: (f, [complex arrays])."""
+    if not os.path.isfile(path):
+        raise Failed(f"missing .ac result {path}")
+    with open(path) as f:
+        rows = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    if len(rows) < 3:
+        raise Failed(f"{path}: too few lines")
+    data = []
+    for n, r in enumerate(rows[1:], 2):
+        if len(r) != 1 + 2 * count:
+            raise Failed(f"{path}:{n}: {len(r)} fields where {1 + 2 * count} are needed")
+        try:
+            data.append([float(x) for x in r])
+        except ValueError:
+            raise Failed(f"{path}:{n}: unparsed line")
+    a = np.array(data)
+    if not np.all(np.isfinite(a)):
+        raise Failed(f"{path}: NaN in the data")
+    return a[:, 0], [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(count)]
+
+
+# ------------------------------------------------------------------------------- block benches
+def run_gc(base, header, netlist, frf, prf):
+    folder = os.path.join(base, f"gc_{ghz(frf)}_{prf:+.0f}dbm")
+    text = ngspice(folder, compose("benches/model/gc.sp", header, netlist,
+                                   params={"frf": f"{frf:.6g}", "prf_dbm": f"{prf:g}"}))
+    return read_gc(folder, text, frf, prf)
+
+
+def read_gc(folder, text, frf, prf):
+    """The figures of one gc run: tones of the IF short's current, the pins and the gates."""
+    names, cols = read_table(os.path.join(folder, "gc_wave.txt"))
+    t = cols["time"]
+    need_cols = ["i(vam_if)", "v(xdut.dl_1)", "v(pin_rf)", "v(pin_lo)", "i(vam_vdd)", "v(pin_vdd)"] + \
+        [f"v(xdut.g{g}_{k})" for g in (1, 2) for k in (1, 2, 3)]
+    for c in need_cols:
+        if c not in cols:
+            raise Failed(f"{folder}: gc_wave.txt has no column {c}")
+    rec = {}
+    try:
+        for c in need_cols:
+            rec[c], _ = ifpower.take_record(t, cols[c], 10e-9, 30e-9)
+    except ifpower.Refused as e:
+        raise Failed(f"{folder}: {e}")
+    k_rf, k_lo, k_if = (int(round(x / FBIN)) for x in (frf, frf - FIF, FIF))
+    r = {
+        "frf": frf, "flo": frf - FIF, "prf": prf,
+        "i_am": modelfit.phasor(rec["i(vam_if)"], k_if),
+        "v_if": modelfit.phasor(rec["v(xdut.dl_1)"], k_if),
+        "i_lo": modelfit.tone(rec["i(vam_if)"], k_lo),
+        "v_rf": modelfit.tone(rec["v(pin_rf)"], k_rf),
+        "v_lo": modelfit.tone(rec["v(pin_lo)"], k_lo),
+        "v_g1": float(np.mean([modelfit.tone(rec[f"v(xdut.g1_{k})"], k_rf) for k in (1, 2, 3)])),
+        "v_g2": float(np.mean([modelfit.tone(rec[f"v(xdut.g2_{k})"], k_lo) for k in (1, 2, 3)])),
+        "i_vdd": float(np.mean(rec["i(vam_vdd)"])),
+        # the node's admittance under the LO at the two tones: i(vam_if) flows out of ifn
+        "f_tone": [k * FBIN for k in TONE_BINS],
+        "y_pump": [-modelfit.phasor(rec["i(vam_if)"], k) / modelfit.phasor(rec["v(xdut.dl_1)"], k)
+                   for k in TONE_BINS],
+        "iref_ua": need(values(text), "iref_ua", folder),
+    }
+    # the cells' IF current: what reaches the short plus what the node draws of the IF voltage
+    # left on it (its admittance under the LO, interpolated between the tones)
+    y_if = 0.5 * (r["y_pump"][0] + r["y_pump"][1])
+    r["i_if"] = float(abs(r["i_am"] + y_if * r["v_if"]))
+    r["i_am"], r["v_if"] = float(abs(r["i_am"])), float(abs(r["v_if"]))
+    for key in ("i_if", "v_rf", "v_lo", "v_g2"):
+        if not r[key] > 0:
+            raise Failed(f"{folder}: no {key} line in the record")
+    return r
+
+
+def run_ac(base, header, netlist):
+    folder = os.path.join(base, "ac")
+    text = ngspice(folder, compose("benches/model/ac.sp", header, netlist))
+    return read_ac_run(folder, text)
+
+
+def read_ac_run(folder, text):
+    """The figures of the ac run: ports, IF node, buffer, supply and reference at rest."""
+    v = values(text)
+    out = {k: need(v, k, folder) for k in ("i_on_ma", "iref_pin_v", "iref_ua")}
+    f, (vrf,) = read_ac(os.path.join(folder, "ac_rf.txt"), 1)
+    out["f_port"] = f
+    s11 = 2 * vrf - 1
+    out["z_rf"] = 50 * (1 + s11) / (1 - s11)
+    f2, (vlo, vrf2) = read_ac(os.path.join(folder, "ac_lo.txt"), 2)
+    s22 = 2 * vlo - 1
+    out["z_lo"] = 50 * (1 + s22) / (1 - s22)
+    out["s_rf_lo"] = 2 * vrf2
+    fi, (zif, vout) = read_ac(os.path.join(folder, "ac_if.txt"), 2)
+    out["f_if"], out["z_if"], out["a_load"] = fi, zif, vout / zif
+    fo, (zo,) = read_ac(os.path.join(folder, "ac_out.txt"), 1)
+    if len(fo) != len(fi) or np.max(np.abs(fo - fi)) > 1e-6 * np.max(fi):
+        raise Failed("ac_out.txt and ac_if.txt differ in frequency")
+    out["z_out_load"] = zo
+    return out
+
+
+def run_body(base, header, netlist, name, body, keys):
+    folder = os.path.join(base, name)
+    deck = (f"* {name}: the whole mixer (benches/{body})\n.include \"{header}\"\n"
+            f".include \"{netlist}\"\n.include ip/jeldix.sp\n.include benches/{body}\n.end\n")
+    v = values(ngspice(folder, deck))
+    return {k: need(v, k, folder) for k in keys}
+
+
+# ------------------------------------------------------------------------------- the fit
+def fit(gc, big, ac, wake, pd):
+    """Model parameters from the block results; returns (params, rows for model_params.csv)."""
+    p, rows = {}, []
+
+    def put(name, value, unit, source, scale=1.0):
+        if not math.isfinite(value):
+            raise Failed(f"fit: {name} is not finite")
+        p[name] = value
+        rows.append((name, value / scale, unit, source))
+
+    try:
+        # ports (.ac at rest): R || C over the band
+        band = (ac["f_port"] >= 6.0e9) & (ac["f_port"] <= 8.5e9)
+        r, c = modelfit.fit_port(ac["f_port"][band], ac["z_rf"][band])
+        put("rin_rf", r, "ohm", "ac"); put("cin_rf", c, "fF", "ac", 1e-15)
+        lob = (ac["f_port"] >= 5.35e9) & (ac["f_port"] <= 7.85e9)
+        r, c = modelfit.fit_port(ac["f_port"][lob], ac["z_lo"][lob], max_err=0.15)
+        put("rin_lo", r, "ohm", "ac"); put("cin_lo", c, "fF", "ac", 1e-15)
+        # LO to RF: a coupling whose current into the RF port, 2 pi f c_lorf v_lo, gives the
+        # transistors' |S(rf, lo)| at their worst frequency in 5.35-7.85 GHz
+        f = ac["f_port"][lob]
+        s = np.abs(ac["s_rf_lo"][lob])
+        i = int(np.argmax(s))
+        zrf = 1.0 / (1.0 / p["rin_rf"] + 2j * np.pi * f[i] * p["cin_rf"])
+        zlo = 1.0 / (1.0 / p["rin_lo"] + 2j * np.pi * f[i] * p["cin_lo"])
+        # v_lo = 2 a zlo/(zlo+50) for an incident wave a; v_rf = -i (zrf || 50); S = 2 v_rf / (2 a)... with a = 0.5
+        v_lo = abs(zlo / (zlo + 50.0))
+        z_p = abs(zrf * 50.0 / (zrf + 50.0))
+        put("c_lorf", s[i] / (2.0 * v_lo * z_p * 2 * np.pi * f[i]), "fF", "ac", 1e-15)
+        # LO line: the cells' LO against the pin's at three LO frequencies
+        flo = np.array([g["flo"] for g in gc])
+        k, f0, q = modelfit.fit_section(flo, np.array([g["v_g2"] / g["v_lo"] for g in gc]))
+        put("k_lo", k, "", "gc"); put("f_lo", f0, "GHz", "gc", 1e9); put("q_lo", q, "", "gc")
+        a_loc = {g["frf"]: g["v_lo"] * abs(modelfit.section(g["flo"], k, f0, q)) for g in gc}
+        g7 = next(g for g in gc if g["frf"] == 7.0e9)
+        vl = 0.5 * a_loc[7.0e9]
+        put("vl", vl, "V", "gc")
+        put("a_lo", a_loc[7.0e9], "V", "gc")
+        # RF line and conversion: i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2
+        frf = np.array([g["frf"] for g in gc])
+        gmag = np.array([2 * g["i_if"] / (g["v_rf"] * modelfit.tanh_fundamental(a_loc[g["frf"]] / vl))
+                         for g in gc])
+        k, f0, q = modelfit.fit_section(frf, gmag)
+        put("gc", k, "mS", "gc", 1e-3); put("f_rf", f0, "GHz", "gc", 1e9); put("q_rf", q, "", "gc")
+        # compression: the RF at the cells of the small and the large run at 7 GHz
+        h7 = abs(modelfit.section(7.0e9, 1.0, f0, q))
+        ic = modelfit.fit_limit(g7["v_rf"] * h7, g7["i_if"], big["v_rf"] * h7, big["i_if"],
+                                a_loc[7.0e9], p["gc"], vl)
+        put("ic_max", min(ic, 1.0), "mA", "gc_big", 1e-3)
+        # IF node (.ac at rest, 0.1-2 GHz)
+        fi = ac["f_if"]
+        sel = fi <= 2.0e9
+        tk = list(modelfit.fit_tank(fi[sel], ac["z_if"][sel]))
+        # under the LO the cells load ifn otherwise than at rest: the admittance that gc.sp's two
+        # tones beside the IF find at 7 GHz, less the node's at rest (.ac, interpolated there),
+        # moves the shunt conductance and capacitance
+        dy = np.mean([y - 1.0 / (np.interp(ft, fi, ac["z_if"].real) + 1j * np.interp(ft, fi, ac["z_if"].imag))
+                      for ft, y in zip(g7["f_tone"], g7["y_pump"])])
+        put("g_pump", float(dy.real), "mS", "gc, ac", 1e-3)
+        put("b_pump", float(dy.imag), "mS", "gc, ac", 1e-3)
+        g_if = 1.0 / tk[0] + dy.real
+        if not g_if > 0:
+            raise Failed(f"fit: the pumped IF node's conductance {g_if:.4g} S is not positive")
+        tk[0] = 1.0 / g_if
+        tk[1] = tk[1] + dy.imag / (2 * np.pi * FIF)
+        if not tk[1] > 0:
+            raise Failed("fit: the pumped IF node's capacitance is not positive")
+        tk = tuple(tk)
+        for name, v, unit, sc, src in zip(("r_if", "c_if", "l_if", "r_ls", "r_c"), tk,
+                                          ("ohm", "pF", "nH", "ohm", "ohm"), (1, 1e-12, 1e-9, 1, 1),
+                                          ("ac, gc", "ac, gc", "ac", "ac", "ac")):
+            put(name, v, unit, src, sc)
+        # buffer: gain into 50 ohm and output impedance (0.1-8.5 GHz; exact at the IF)
+        bf = modelfit.fit_buffer(fi, ac["a_load"], ac["z_out_load"], f_if=FIF)
+        for name, v, unit, sc in zip(("a_oc", "tau_b", "r_out", "l_out", "c_out"), bf,
+                                     ("", "ps", "ohm", "nH", "pF"), (1, 1e-12, 1, 1e-9, 1e-12)):
+            put(name, v, unit, "ac", sc)
+        # LO into the IF node: the short-circuit LO current at 7 GHz, scaled so that the model's
+        # IF node and buffer pass it to ifout as the transistors' Z_IF and buffer gain at f_LO do
+        j = int(np.argmin(np.abs(fi - g7["flo"])))
+        tr = abs(ac["z_if"][j] * ac["a_load"][j])
+        mo = abs(modelfit.tank(fi[j], *tk) * modelfit.buffer_gain(fi[j], *bf))
+        put("g_lk", g7["i_lo"] / a_loc[7.0e9] * tr / mo, "mS", "gc, ac", 1e-3)
+        # supply and reference
+        put("i_on", ac["i_on_ma"] * 1e-3, "mA", "ac", 1e-3)
+        put("di_lo", g7["i_vdd"] - ac["i_on_ma"] * 1e-3, "mA", "gc", 1e-3)
+        put("i_sleep", max(pd["i_vdd_ua"], 0.0) * 1e-6, "uA", "pd", 1e-6)
+        put("r_ref", ac["iref_pin_v"] / (ac["iref_ua"] * 1e-6), "kohm", "ac", 1e3)
+        put("g_ref_off", max(pd["i_iref_ua"], 1e-6) * 1e-6 / 1.0, "nS", "pd", 1e-9)
+        # wake: first order, 2 % of the supply current's step
+        share = p["i_on"] / (p["i_on"] + p["i_sleep"])
+        put("tau_w", wake["t_wake_ns"] * 1e-9 / math.log(50.0 * share), "ns", "wake", 1e-9)
+    except modelfit.Refused as e:
+        raise Failed(f"fit: {e}")
+    return p, rows
+
+
+def model_card(p, path):
+    keys = sorted(p)
+    body = " ".join(f"{k}={p[k]:.8g}" for k in keys)
+    with open(path, "w") as f:
+        f.write("* jeldix_model: the Verilog-A model (model/jeldix.va) in the place of the IP, with\n"
+                "* the parameters fitted at this corner (written by py/modelbench.py)\n")
+        f.write(f".model jeldix_va jeldix {body}\n")
+        f.write(".subckt jeldix rf lo ifout en iref vdd vss\n")
+        f.write("N1 rf lo ifout en iref vdd vss jeldix_va\n")
+        f.write(".ends jeldix\n")
+
+
+# ------------------------------------------------------------------------------- model runs
+def cg_run(folder, deck):
+    ngspice(folder, deck)
+    try:
+        meta = ifpower.read_meta(os.path.join(folder, "cg_meta.txt"))
+        names, cols = ifpower.read_wave(os.path.join(folder, "cg_wave.txt"))
+        return ifpower.analyse(meta, names, cols)
+    except (ifpower.Refused, runlog.Refused) as e:
+        raise Failed(f"{folder}: {e}")
+
+
+def model_cg(base, header, card, frf, prf=-30.0):
+    folder = os.path.join(base, f"m_cg_{ghz(frf)}_{prf:+.0f}dbm")
+    os.makedirs(folder, exist_ok=True)
+    with open(card) as f:
+        text = f.read()
+    with open(os.path.join(folder, "jeldix_model.sp"), "w") as f:
+        f.write(text)
+    return cg_run(folder, compose("benches/model/cg_model.sp", header,
+                                  params={"frf": f"{frf:.6g}", "prf_dbm": f"{prf:g}"}))
+
+
+def model_deck(base, header, card, name, src, swap):
+    folder = os.path.join(base, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(card) as f:
+        text = f.read()
+    with open(os.path.join(folder, "jeldix_model.sp"), "w") as f:
+        f.write(text)
+    return values(ngspice(folder, compose(src, header, swap=swap)))
+
+
+def main():
+    base = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        for name, v in (("SIGNOFF_DIR", base), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+            if not v or not os.path.exists(v):
+                raise Failed(f"{name} is not set or does not exist")
+        base, header, netlist = (os.path.abspath(x) for x in (base, header, netlist))
+        if not os.path.isfile(OSDI):
+            raise Failed(f"{OSDI} is missing: run make model (openvaf model/jeldix.va)")
+        out = {}
+        # block benches (transistors)
+        ac = run_ac(base, header, netlist)
+        wake = run_body(base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"])
+        pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua"])
+        gc = [run_gc(base, header, netlist, f, -30.0) for f in GC_FREQS]
+        big = run_gc(base, header, netlist, 7.0e9, P_BIG)
+        params, rows = fit(gc, big, ac, wake, pd)
+        card = os.path.join(base, "jeldix_model.sp")
+        model_card(params, card)
+        with open(os.path.join(base, "model_params.csv"), "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["name", "value", "unit", "source"])
+            for r in rows:
+                w.writerow([r[0], f"{r[1]:.6g}", r[2], r[3]])
+        # the model
+        band = [(f, model_cg(base, header, card, f)) for f in BAND]
+        m7 = dict(band)[7.0e9]
+        with open(os.path.join(base, "model_band.csv"), "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["frf_hz", "cg_model_db"])
+            for fr, r in band:
+                w.writerow([f"{fr:.4g}", f"{r['cg_db']:.4f}"])
+        sweep = [(prf, m7 if prf == -30 else model_cg(base, header, card, 7.0e9, prf)) for prf in SWEEP]
+        with open(os.path.join(base, "model_p1db.csv"), "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["prf_dbm", "pout_dbm"])
+            for prf, r in sweep:
+                w.writerow([prf, f"{r['if_dbm']:.4f}"])
+        try:
+            ip1db = modelfit.p1db(np.array([s[0] for s in sweep], float),
+                                  np.array([s[1]["if_dbm"] for s in sweep]))
+        except modelfit.Refused as e:
+            raise Failed(f"p1db: {e}")
+        spm = model_deck(base, header, card, "m_sp", "benches/sp.sp", ".include jeldix_model.sp")
+        wkm = model_deck(base, header, card, "m_wake", "benches/model/wake_model.sp", None)
+        # the transistors' cg at 7 GHz: benches/cg.sp itself
+        tr = cg_run(os.path.join(base, "tr_cg_7g0"),
+                    compose("benches/cg.sp", header, netlist, params={"frf": "7e9"}))
+        out["cg_err_db"] = abs(m7["cg_db"] - tr["cg_db"])
+        out["ip1db_dbm"] = ip1db
+        out["cg_model_db"] = m7["cg_db"]
+        out["cg_tr_db"] = tr["cg_db"]
+        out["p_supply_model_mw"] = m7["p_supply_mw"]
+        out["p_supply_tr_mw"] = tr["p_supply_mw"]
+        out["lo_ifout_model_dbm"] = m7["lo_ifout_dbm"]
+        out["lo_ifout_tr_dbm"] = tr["lo_ifout_dbm"]
+        out["iso_lo_rf_model_db"] = need(spm, "iso_lo_rf_db", "m_sp")
+        out["rl_rf_model_db"] = need(spm, "rl_rf_db", "m_sp")
+        out["t_wake_model_ns"] = need(wkm, "t_wake_ns", "m_wake")
+        out["t_wake_tr_ns"] = wake["t_wake_ns"]
+        out["i_sleep_model_ua"] = need(wkm, "i_sleep_ua", "m_wake")
+        out["i_sleep_tr_ua"] = pd["i_vdd_ua"] + pd["i_iref_ua"]
+        for fr, r in band:
+            out[f"cg_model_{ghz(fr)}_db"] = r["cg_db"]
+        for g in gc:
+            out[f"gc_{ghz(g['frf'])}_ms"] = g["i_if"] / g["v_rf"] * 1e3
+    except Failed as e:
+        print(f"modelbench: failed: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.4f}")
+    for name, value, unit, source in rows:
+        key = f"fit_{name}" + (f"_{unit}" if unit else "")
+        print(f"{key} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

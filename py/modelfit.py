@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""Fits of the Jeldix model's parameters from block-bench results (py/modelbench.py runs them).
+
+Each fit takes arrays from a block bench and returns the parameters of one part of
+model/jeldix.va, and raises Refused when its input is missing, garbled or not what the part can
+describe (a residual above its bound): a poor fit gives no figure.
+
+  tone(x, k), phasor(x, k) peak amplitude (complex: with its phase) of bin k of a coherent
+                           record, linear trend removed
+  fit_port(f, z)           R || C to a port impedance
+  fit_section(f, mag)      k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or
+                           more frequencies (the gate lines' sections)
+  tanh_fundamental(x)      first Fourier coefficient of tanh(x cos t): the LO's switching function
+  fit_tank(f, z)           r_if || (r_c + c_if) || (l_if + r_ls) to the IF node's impedance
+  fit_buffer(f, a, zout)   open-circuit gain a_oc / (1 + j w tau_b) and output r_out + j w l_out +
+                           1/(j w c_out), from the gain into a 50 ohm load and the output
+                           impedance with the load in place
+  if_current(...)          the model's IF current for given RF and LO at the cells (numerical)
+  fit_limit(...)           ic_max that gives the model the compression measured at one large RF
+  p1db(prf, pout)          input 1 dB compression point of a power sweep
+"""
+import math
+
+import numpy as np
+from scipy import optimize
+
+RLOAD = 50.0
+
+
+class Refused(Exception):
+    """The fit gives no figure."""
+
+
+def _arrays(*xs):
+    out = []
+    for x in xs:
+        a = np.asarray(x)
+        if a.ndim != 1 or len(a) == 0:
+            raise Refused("an input is empty or not a 1-d array")
+        if not np.all(np.isfinite(a)):
+            raise Refused("an input holds NaN or infinite values")
+        out.append(a)
+    if len({len(a) for a in out}) != 1:
+        raise Refused("inputs of unequal length")
+    return out
+
+
+def phasor(x, k):
+    """Complex amplitude (peak, cosine phase) of bin k of a record that holds whole periods,
+    with a straight line removed first (see tone)."""
+    (x,) = _arrays(x)
+    n = len(x)
+    if not 0 < k < n // 2:
+        raise Refused(f"bin {k} is outside a record of {n} samples")
+    t = np.arange(n)
+    slope, icpt = np.polyfit(t, x, 1)
+    y = x - (slope * t + icpt)
+    return 2.0 * np.sum(y * np.exp(-2j * np.pi * k * t / n)) / n
+
+
+def tone(x, k):
+    """Peak amplitude of bin k of a record that holds whole periods (rectangular window).
+
+    A straight line is removed first: a slow settling of the DC (the IF short's 1 nF charging)
+    would otherwise leak into the low bins."""
+    return float(abs(phasor(x, k)))
+
+
+def fit_port(f, z, max_err=0.10):
+    """R and C in parallel, by least squares on the admittance. Returns (r, c)."""
+    f, z = _arrays(f, z)
+    y = 1.0 / z
+    w = 2 * np.pi * f
+    g = float(np.mean(y.real))
+    c = float(np.sum(y.imag * w) / np.sum(w * w))
+    if not g > 0:
+        raise Refused(f"port conductance {g:.4g} S is not positive")
+    zm = 1.0 / (g + 1j * w * c)
+    err = float(np.max(np.abs(zm - z) / np.abs(z)))
+    if err > max_err:
+        raise Refused(f"R || C misses the port impedance by {100 * err:.1f} % (bound "
+                      f"{100 * max_err:.0f} %)")
+    return 1.0 / g, c
+
+
+def section(f, k, f0, q):
+    """k / (1 - (f/f0)^2 + j f/(f0 q)): the model's second-order section."""
+    u = np.asarray(f) / f0
+    return k / (1.0 - u * u + 1j * u / q)
+
+
+def fit_section(f, mag, max_err_db=0.05):
+    """k, f0, q of a second-order section whose magnitude passes through mag at f."""
+    f, mag = _arrays(f, mag)
+    if len(f) < 3:
+        raise Refused("a second-order section needs magnitudes at three frequencies or more")
+    if np.any(mag <= 0):
+        raise Refused("a magnitude is not positive")
+    target = 20 * np.log10(mag)
+    fmax = float(np.max(f))
+
+    def resid(p):
+        k, f0, q = math.exp(p[0]), math.exp(p[1]), math.exp(p[2])
+        return 20 * np.log10(np.abs(section(f, k, f0, q))) - target
+
+    best = None
+    for f0 in (1.2 * fmax, 2 * fmax, 4 * fmax):
+        for q in (0.5, 0.8, 1.5, 3.0):
+            k0 = float(mag[np.argmin(f)] * abs(1 - (np.min(f) / f0) ** 2 + 1j * np.min(f) / f0 / q))
+            p0 = [math.log(k0), math.log(f0), math.log(q)]
+            try:
+                r = optimize.least_squares(resid, p0, bounds=([-30, math.log(0.5 * np.min(f)), math.log(0.1)],
+                                                               [30, math.log(100 * fmax), math.log(30)]))
+            except ValueError:
+                continue
+            if best is None or r.cost < best.cost:
+                best = r
+    if best is None:
+        raise Refused("the section's fit did not run")
+    err = float(np.max(np.abs(resid(best.x))))
+    if err > max_err_db:
+        raise Refused(f"the second-order section misses the data by {err:.3f} dB (bound {max_err_db} dB)")
+    k, f0, q = (math.exp(v) for v in best.x)
+    return k, f0, q
+
+
+def tanh_fundamental(x, n=4096):
+    """Peak of the fundamental of tanh(x cos t) (1 for x -> inf gives 4/pi)."""
+    t = 2 * np.pi * np.arange(n) / n
+    return float(2.0 * np.mean(np.tanh(x * np.cos(t)) * np.cos(t)))
+
+
+def tank(f, r, c, l, rs, rc):
+    """r || (rc + 1/(j w c)) || (rs + j w l): the model's IF node."""
+    w = 2 * np.pi * np.asarray(f)
+    return 1.0 / (1.0 / r + 1.0 / (rc + 1.0 / (1j * w * c)) + 1.0 / (rs + 1j * w * l))
+
+
+def fit_tank(f, z, max_err=0.05):
+    """r_if, c_if, l_if, r_ls, r_c of the IF node, by least squares on the relative complex
+    error: the damping r_if, the node's capacitance with its series loss r_c (the drain line and
+    the cells behind it), the choke with its series loss r_ls."""
+    f, z = _arrays(f, z)
+    if len(f) < 8:
+        raise Refused("too few points for the IF node's fit")
+    i = int(np.argmax(np.abs(z)))
+    f_pk, z_pk = float(f[i]), float(np.abs(z[i]))
+    if i == 0 or i == len(f) - 1:
+        raise Refused("the IF node's impedance has no peak inside the sweep")
+
+    def resid(p):
+        e = (tank(f, *np.exp(p)) - z) / np.abs(z)
+        return np.concatenate([e.real, e.imag])
+
+    best = None
+    for l0 in (20e-9, 45e-9, 100e-9):
+        for rs0 in (1.0, 10.0, 45.0):
+            c0 = 1.0 / ((2 * np.pi * f_pk) ** 2 * l0)
+            r = optimize.least_squares(resid, np.log([z_pk, c0, l0, rs0, 1.0]))
+            if best is None or r.cost < best.cost:
+                best = r
+    vals = tuple(float(v) for v in np.exp(best.x))
+    err = float(np.max(np.abs(tank(f, *vals) - z) / np.abs(z)))
+    if err > max_err:
+        raise Refused(f"the IF node's R-L-C misses its impedance by {100 * err:.1f} % "
+                      f"(bound {100 * max_err:.0f} %)")
+    return vals
+
+
+def buffer_gain(f, a_oc, tau_b, r_out, l_out, c_out, rload=RLOAD):
+    """The model's gain from the IF node into rload."""
+    w = 2 * np.pi * np.asarray(f)
+    zo = r_out + 1j * w * l_out + 1.0 / (1j * w * c_out)
+    return a_oc / (1 + 1j * w * tau_b) * rload / (rload + zo)
+
+
+def fit_buffer(f, a_load, z_meas, f_if=650e6, band=(0.1e9, 2.0e9), if_band=(0.3e9, 1.0e9),
+               max_err_db=0.3, max_err_z=0.15, rload=RLOAD):
+    """Buffer from its gain into rload (a_load = v(ifout)/v(ifn)) and the impedance seen at
+    ifout with the load in place (z_meas = Z_out || rload), over a sweep f.
+
+    Z_out = r_out + j w l_out + 1/(j w c_out) by least squares over `band` (the follower's 1/gm,
+    the inductive rise that its gate's source impedance gives it, and the output coupling
+    capacitor); tau_b from the open-circuit gain's magnitude over the whole sweep (one pole);
+    a_oc so that the gain into rload at f_if is the measured one. Refused when the gain misses by
+    more than max_err_db inside if_band. Returns (a_oc, tau_b, r_out, l_out, c_out)."""
+    f, a_load, z_meas = _arrays(f, a_load, z_meas)
+    y_out = 1.0 / z_meas - 1.0 / rload
+    if np.any(np.abs(y_out) == 0):
+        raise Refused("the output impedance is infinite")
+    z_out = 1.0 / y_out
+    w = 2 * np.pi * f
+    sel = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(sel) < 4:
+        raise Refused("too few points in the buffer's band")
+    ws, zs = w[sel], z_out[sel]
+    r_out = float(np.mean(zs.real))
+    w0 = float(np.sqrt(np.min(ws) * np.max(ws)))       # scales the columns to order 1
+    m = np.column_stack([ws / w0, -w0 / ws])
+    (x_l, x_c), *_ = np.linalg.lstsq(m, zs.imag, rcond=None)
+    l_out, inv_c = float(x_l) / w0, float(x_c) * w0
+    if not r_out > 0 or not inv_c > 0 or l_out < 0:
+        raise Refused(f"the output impedance (R {r_out:.4g} ohm, L {l_out:.4g} H, 1/C {inv_c:.4g}) "
+                      "is not a series R-L-C")
+    c_out = 1.0 / inv_c
+    zm = r_out + 1j * ws * l_out + 1.0 / (1j * ws * c_out)
+    # judged by what it does to the load's voltage: the error against |rload + Z_out|
+    err_z = float(np.max(np.abs(zm - zs) / np.abs(rload + zs)))
+    if err_z > max_err_z:
+        raise Refused(f"the series R-L-C misses the output impedance by {100 * err_z:.1f} % of "
+                      f"|{rload:g} ohm + Z_out| (bound {100 * max_err_z:.0f} %)")
+    mag = np.abs(a_load * (rload + z_out) / rload)
+
+    def resid(p):
+        return 20 * np.log10(np.abs(p[0] / (1 + 1j * w * math.exp(p[1])))) - 20 * np.log10(mag)
+
+    r = optimize.least_squares(resid, [float(np.median(mag)), math.log(10e-12)],
+                               bounds=([1e-3, math.log(1e-15)], [10, math.log(1e-8)]))
+    tau_b = math.exp(r.x[1])
+    i = int(np.argmin(np.abs(f - f_if)))
+    if abs(f[i] - f_if) > 0.02 * f_if:
+        raise Refused("the sweep has no point near the IF")
+    a0 = float(abs(a_load[i]) / abs(buffer_gain(f[i], 1.0, tau_b, r_out, l_out, c_out, rload)))
+    ib = (f >= if_band[0]) & (f <= if_band[1])
+    err = float(np.max(np.abs(20 * np.log10(np.abs(buffer_gain(f[ib], a0, tau_b, r_out, l_out, c_out, rload)))
+                              - 20 * np.log10(np.abs(a_load[ib])))))
+    if err > max_err_db:
+        raise Refused(f"the buffer's model misses its gain into the load by {err:.2f} dB over "
+                      f"{if_band[0] / 1e9:g}-{if_band[1] / 1e9:g} GHz (bound {max_err_db} dB)")
+    return a0, tau_b, r_out, l_out, c_out
+
+
+def if_current(v_rfc, a_loc, gc, vl, ic_max, n_rf=140, n_lo=127, n=8000):
+    """Peak IF current of i = ic_max tanh(gc v_rf(t) tanh(v_lo(t)/vl) / ic_max) over a coherent
+    record: RF of peak v_rfc on bin n_rf, LO of peak a_loc on bin n_lo (default: 7.0 and 6.35 GHz
+    on 50 MHz bins)."""
+    t = np.arange(n) / n
+    v = v_rfc * np.cos(2 * np.pi * n_rf * t)
+    s = np.tanh(a_loc * np.cos(2 * np.pi * n_lo * t) / vl)
+    i = ic_max * np.tanh(gc * v * s / ic_max) if math.isfinite(ic_max) else gc * v * s
+    return tone(i, n_rf - n_lo)
+
+
+def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl):
+    """ic_max such that the model's IF current from v_small to v_large (RF at the cells) grows
+    short of proportion by the same ratio as the block bench's (i_large / i_small against
+    v_large / v_small).
+    Returns inf where the block bench shows no compression."""
+    for name, v in (("v_small", v_small), ("i_small", i_small), ("v_large", v_large),
+                    ("i_large", i_large), ("a_loc", a_loc), ("gc", gc), ("vl", vl)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise Refused(f"{name} = {v!r} is not a positive number")
+    if not v_large > 2 * v_small:
+        raise Refused("the large-signal run is not larger than the small-signal one")
+    ratio = (i_large / v_large) / (i_small / v_small)
+    if ratio >= 0.999:
+        return math.inf
+
+    def gap(log_imax):
+        im = math.exp(log_imax)
+        return (if_current(v_large, a_loc, gc, vl, im) / v_large) / \
+            (if_current(v_small, a_loc, gc, vl, im) / v_small) - ratio
+
+    lo, hi = math.log(1e-7), math.log(1.0)
+    if gap(lo) > 0 or gap(hi) < 0:
+        raise Refused(f"no current limit gives a compression ratio of {ratio:.4f}")
+    return math.exp(optimize.brentq(gap, lo, hi, xtol=1e-6))
+
+
+def p1db(prf, pout):
+    """Input power at which the gain (pout - prf) falls 1 dB below its value at the lowest input
+    power, by linear interpolation between the sweep's points. The sweep must be increasing and
+    reach the point."""
+    prf, pout = _arrays(prf, pout)
+    if len(prf) < 3 or np.any(np.diff(prf) <= 0):
+        raise Refused("the power sweep must hold three or more increasing input powers")
+    g = pout - prf
+    drop = g[0] - g
+    over = np.flatnonzero(drop >= 1.0)
+    if len(over) == 0:
+        raise Refused(f"the gain falls only {np.max(drop):.2f} dB over the sweep: no 1 dB point")
+    j = int(over[0])
+    if j == 0:
+        raise Refused("the first point of the sweep is already compressed")
+    x0, x1, d0, d1 = prf[j - 1], prf[j], drop[j - 1], drop[j]
+    return float(x0 + (1.0 - d0) * (x1 - x0) / (d1 - d0))
