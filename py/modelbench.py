@@ -54,7 +54,8 @@ MINUTES = 30                   # a run's time-out
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
-                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                    r"unrecognized parameter|unknown subckt", re.M)
 _FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
 
@@ -219,7 +220,8 @@ def read_gc(folder, text, frf, prf):
         "frf": frf, "flo": frf - FIF, "prf": prf,
         "i_am": modelfit.phasor(rec["i(vam_if)"], k_if),
         "v_if": modelfit.phasor(rec["v(xdut.dl_1)"], k_if),
-        "i_lo": modelfit.tone(rec["i(vam_if)"], k_lo),
+        "i_am_lo": modelfit.phasor(rec["i(vam_if)"], k_lo),
+        "v_ifn_lo": modelfit.phasor(rec["v(xdut.dl_1)"], k_lo),
         "v_rf": modelfit.tone(rec["v(pin_rf)"], k_rf),
         "v_lo": modelfit.tone(rec["v(pin_lo)"], k_lo),
         "v_g1": float(np.mean([modelfit.tone(rec[f"v(xdut.g1_{k})"], k_rf) for k in (1, 2, 3)])),
@@ -282,10 +284,12 @@ def fit(gc, big, ac, wake, pd):
     """Model parameters from the block results; returns (params, rows for model_params.csv)."""
     p, rows = {}, []
 
-    def put(name, value, unit, source, scale=1.0):
+    def put(name, value, unit, source, scale=1.0, card=True):
+        """A fitted figure: a parameter of the model's card, or (card=False) one shown only."""
         if not math.isfinite(value):
             raise Failed(f"fit: {name} is not finite")
-        p[name] = value
+        if card:
+            p[name] = value
         rows.append((name, value / scale, unit, source))
 
     try:
@@ -336,8 +340,8 @@ def fit(gc, big, ac, wake, pd):
         # moves the shunt conductance and capacitance
         dy = np.mean([y - 1.0 / (np.interp(ft, fi, ac["z_if"].real) + 1j * np.interp(ft, fi, ac["z_if"].imag))
                       for ft, y in zip(g7["f_tone"], g7["y_pump"])])
-        put("g_pump", float(dy.real), "mS", "gc, ac", 1e-3)
-        put("b_pump", float(dy.imag), "mS", "gc, ac", 1e-3)
+        put("g_pump", float(dy.real), "mS", "gc, ac", 1e-3, card=False)
+        put("b_pump", float(dy.imag), "mS", "gc, ac", 1e-3, card=False)
         g_if = 1.0 / tk[0] + dy.real
         if not g_if > 0:
             raise Failed(f"fit: the pumped IF node's conductance {g_if:.4g} S is not positive")
@@ -355,12 +359,18 @@ def fit(gc, big, ac, wake, pd):
         for name, v, unit, sc in zip(("a_oc", "tau_b", "r_out", "l_out", "c_out"), bf,
                                      ("", "ps", "ohm", "nH", "pF"), (1, 1e-12, 1, 1e-9, 1e-12)):
             put(name, v, unit, "ac", sc)
-        # LO into the IF node: the short-circuit LO current at 7 GHz, scaled so that the model's
-        # IF node and buffer pass it to ifout as the transistors' Z_IF and buffer gain at f_LO do
-        j = int(np.argmin(np.abs(fi - g7["flo"])))
-        tr = abs(ac["z_if"][j] * ac["a_load"][j])
-        mo = abs(modelfit.tank(fi[j], *tk) * modelfit.buffer_gain(fi[j], *bf))
-        put("g_lk", g7["i_lo"] / a_loc[7.0e9] * tr / mo, "mS", "gc, ac", 1e-3)
+        # LO into the IF node at 7 GHz: the cells' LO current is what the node draws of its LO
+        # voltage (Z_IF at f_LO, .ac) plus what reaches the IF short's branch; g_lk is scaled so
+        # that the model's IF node and buffer pass it to ifout as the transistors' Z_IF and
+        # buffer gain at f_LO do
+        flo7 = g7["flo"]
+        z_lo = np.interp(flo7, fi, ac["z_if"].real) + 1j * np.interp(flo7, fi, ac["z_if"].imag)
+        a_lo_buf = np.interp(flo7, fi, ac["a_load"].real) + 1j * np.interp(flo7, fi, ac["a_load"].imag)
+        i_lo = abs(g7["i_am_lo"] + g7["v_ifn_lo"] / z_lo)
+        put("i_lo_if", i_lo, "mA", "gc, ac", 1e-3, card=False)
+        tr = abs(z_lo * a_lo_buf)
+        mo = abs(modelfit.tank(flo7, *tk) * modelfit.buffer_gain(flo7, *bf))
+        put("g_lk", i_lo / a_loc[7.0e9] * tr / mo, "mS", "gc, ac", 1e-3)
         # supply and reference
         put("i_on", ac["i_on_ma"] * 1e-3, "mA", "ac", 1e-3)
         put("di_lo", g7["i_vdd"] - ac["i_on_ma"] * 1e-3, "mA", "gc", 1e-3)
