@@ -17,6 +17,10 @@
 //   v_bo  = a_oc / (1 + s tau_b) v_ifn                              buffer, open circuit
 //   ifout = b v_bo behind r_out + s l_out + 1/(s c_out)              into the user's load
 //   b:      tau_w db/dt + b = e(en),  e = (1 + tanh((v_en - vdd/2) / ven_w)) / 2   (bias state)
+// vl is half the LO's amplitude at the cells at 7 GHz (a_lo / 2), so the LO switches the
+// conversion nearly fully; the block benches run at the nominal 4 dBm LO only, so how the gain
+// follows the LO's level is not fitted, and ven_w (the enable threshold's width) is the
+// model's own smoothing, not a figure of the circuit.
 //   I_vdd = i_sleep + b (i_on + di_lo (v_loc / a_lo)^2 * 2)
 //   I_iref = v_iref (e / r_ref + g_ref_off)
 `include "disciplines.vams"

@@ -15,6 +15,7 @@ Block benches (transistors; the core is the extracted one, as the locked rows se
   gc_7g0_big              the same at 7.0 GHz and RF -10 dBm: the core's compression
   ac                      benches/model/ac.sp: ports, IF node, buffer, supply and reference at rest
   wake, pd                benches/wake_body.inc, benches/pd_body.inc on the whole mixer
+  ifbuf_swing             benches/model/ifbuf_swing.sp: the buffer alone at rising IF amplitude
 Model runs (model/jeldix.va with the fitted parameters in the IP's place):
   cg at 7.0 GHz (benches/model/cg_model.sp: cg's own sources, record and FFT), the band
   6.0-8.5 GHz, an RF power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp.
@@ -47,6 +48,7 @@ FIF = 650e6
 FBIN = 50e6                    # 1 / (20 ns record)
 BAND = [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9, 8.5e9]
 GC_FREQS = [6.0e9, 7.0e9, 8.5e9]
+BUF_RUNS = 7                   # amplitudes in benches/model/ifbuf_swing.sp
 TONE_BINS = (12, 14)           # gc.sp's tones at 600 and 700 MHz
 P_BIG = -10.0                  # dBm: the block bench's large-signal RF
 SWEEP = [-30, -25, -20, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
@@ -271,6 +273,27 @@ def read_ac_run(folder, text):
     return out
 
 
+def run_buf(base, header, netlist):
+    """benches/model/ifbuf_swing.sp: the fundamental at ifn and at ifout for each amplitude."""
+    folder = os.path.join(base, "ifbuf_swing")
+    ngspice(folder, compose("benches/model/ifbuf_swing.sp", header, netlist))
+    v_in, v_out = [], []
+    for n in range(1, BUF_RUNS + 1):
+        names, cols = read_table(os.path.join(folder, f"ifbuf_{n}.txt"))
+        for c in ("v(ifn)", "v(ifout)"):
+            if c not in cols:
+                raise Failed(f"{folder}: ifbuf_{n}.txt has no column {c}")
+        try:
+            xi, _ = ifpower.take_record(cols["time"], cols["v(ifn)"], 10e-9, 30e-9)
+            xo, _ = ifpower.take_record(cols["time"], cols["v(ifout)"], 10e-9, 30e-9)
+        except ifpower.Refused as e:
+            raise Failed(f"{folder}: ifbuf_{n}.txt: {e}")
+        k = int(round(FIF / FBIN))
+        v_in.append(modelfit.tone(xi, k))
+        v_out.append(modelfit.tone(xo, k))
+    return np.array(v_in), np.array(v_out)
+
+
 def run_body(base, header, netlist, name, body, keys):
     folder = os.path.join(base, name)
     deck = (f"* {name}: the whole mixer (benches/{body})\n.include \"{header}\"\n"
@@ -280,7 +303,7 @@ def run_body(base, header, netlist, name, body, keys):
 
 
 # ------------------------------------------------------------------------------- the fit
-def fit(gc, big, ac, wake, pd):
+def fit(gc, big, ac, wake, pd, buf):
     """Model parameters from the block results; returns (params, rows for model_params.csv)."""
     p, rows = {}, []
 
@@ -359,6 +382,9 @@ def fit(gc, big, ac, wake, pd):
         for name, v, unit, sc in zip(("a_oc", "tau_b", "r_out", "l_out", "c_out"), bf,
                                      ("", "ps", "ohm", "nH", "pF"), (1, 1e-12, 1, 1e-9, 1e-12)):
             put(name, v, unit, "ac", sc)
+        # the buffer's swing: a tanh limit on its open-circuit voltage, from the buffer alone
+        vbo = modelfit.fit_swing(buf[0], buf[1], bf[0])
+        put("vbo_max", min(vbo, 10.0), "V", "ifbuf_swing")
         # LO into the IF node at 7 GHz: the cells' LO current is what the node draws of its LO
         # voltage (Z_IF at f_LO, .ac) plus what reaches the IF short's branch; g_lk is scaled so
         # that the model's IF node and buffer pass it to ifout as the transistors' Z_IF and
@@ -445,9 +471,10 @@ def main():
         ac = run_ac(base, header, netlist)
         wake = run_body(base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"])
         pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua"])
+        buf = run_buf(base, header, netlist)
         gc = [run_gc(base, header, netlist, f, -30.0) for f in GC_FREQS]
         big = run_gc(base, header, netlist, 7.0e9, P_BIG)
-        params, rows = fit(gc, big, ac, wake, pd)
+        params, rows = fit(gc, big, ac, wake, pd, buf)
         card = os.path.join(base, "jeldix_model.sp")
         model_card(params, card)
         with open(os.path.join(base, "model_params.csv"), "w", newline="") as f:

@@ -17,6 +17,7 @@ describe (a residual above its bound): a poor fit gives no figure.
                            impedance with the load in place
   if_current(...)          the model's IF current for given RF and LO at the cells (numerical)
   fit_limit(...)           ic_max that gives the model the compression measured at one large RF
+  fit_swing(v_in, v_out, a) vbo_max of the buffer's tanh limit from its gain at rising amplitudes
   p1db(prf, pout)          input 1 dB compression point of a power sweep
 """
 import math
@@ -265,6 +266,37 @@ def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl):
     if gap(lo) > 0 or gap(hi) < 0:
         raise Refused(f"no current limit gives a compression ratio of {ratio:.4f}")
     return math.exp(optimize.brentq(gap, lo, hi, xtol=1e-6))
+
+
+def fit_swing(v_in, v_out, a_oc, max_err_db=0.3):
+    """vbo_max of the buffer's limit vbo_max tanh(a_oc v / vbo_max) from the fundamental's gain
+    at rising input amplitudes v_in (the first one small): the gain's fall against the first
+    point is matched by least squares over the points that fall by 0.05 dB or more. Returns inf
+    where none does."""
+    v_in, v_out = _arrays(v_in, v_out)
+    if len(v_in) < 3 or np.any(np.diff(v_in) <= 0) or np.any(v_in <= 0) or np.any(v_out <= 0):
+        raise Refused("the swing sweep needs three or more rising, positive amplitudes")
+    if not (math.isfinite(a_oc) and a_oc > 0):
+        raise Refused(f"a_oc = {a_oc!r} is not a positive number")
+    drop = 20 * np.log10((v_out / v_in) / (v_out[0] / v_in[0]))
+    use = drop <= -0.05
+    if not np.any(use):
+        return math.inf
+
+    def model_db(vbo, v):
+        return np.array([20 * math.log10(vbo * tanh_fundamental(a_oc * x / vbo) / (a_oc * x))
+                         for x in v])
+
+    def resid(p):
+        return model_db(math.exp(p[0]), v_in[use]) - drop[use]
+
+    r = optimize.least_squares(resid, [math.log(a_oc * float(np.max(v_in)))])
+    vbo = math.exp(r.x[0])
+    err = float(np.max(np.abs(resid(r.x))))
+    if err > max_err_db:
+        raise Refused(f"the tanh limit misses the buffer's compression by {err:.2f} dB "
+                      f"(bound {max_err_db} dB)")
+    return vbo
 
 
 def p1db(prf, pout):

@@ -145,6 +145,18 @@ def test_fit_buffer_recovers_gain_and_output():
         assert close(g, t, 0.03)
 
 
+def test_fit_swing_recovers_the_limit():
+    a_oc, vbo = 0.89, 0.7
+    v_in = np.array([0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8])
+    v_out = np.array([vbo * modelfit.tanh_fundamental(a_oc * v / vbo) for v in v_in]) * 0.8
+    assert close(modelfit.fit_swing(v_in, v_out, a_oc), vbo, 0.01)
+    assert modelfit.fit_swing(v_in, 0.7 * v_in, a_oc) == math.inf      # no compression
+    with pytest.raises(modelfit.Refused):
+        modelfit.fit_swing(v_in[::-1], v_out[::-1], a_oc)
+    with pytest.raises(modelfit.Refused):
+        modelfit.fit_swing(v_in, v_out, float("nan"))
+
+
 # --- compression point ----------------------------------------------------------------------------
 def test_p1db_of_a_known_curve():
     prf = np.arange(-30.0, 2.0, 1.0)
@@ -203,3 +215,56 @@ def test_compose_needs_the_ip_include():
 def test_values_reads_last_value():
     text = "a = 1.5\nfoo bar\nb_c=  -2e-3 at= 4\na = 2.5\n"
     assert modelbench.values(text) == {"a": 2.5, "b_c": -2e-3}
+
+
+# --- one gc record with known tones ---------------------------------------------------------------
+def _gc_record(folder, drop=None):
+    """A gc_wave.txt as benches/model/gc.sp writes it, with known lines: RF 10 mV at 7 GHz,
+    LO 0.5 V at 6.35 GHz, an IF current of 150 uA into the short with 20 uV left on ifn, and
+    1 mV tones at 600 and 700 MHz on ifn drawing y = (4 + 1j) mS."""
+    t = np.arange(0, 30e-9 + 1e-15, 2.5e-12)
+    y = 4e-3 + 1e-3j
+
+    def line(amp, f):
+        return (amp * np.exp(2j * np.pi * f * t)).real
+
+    v_ifn = line(1e-3, 600e6) + line(1e-3, 700e6) + line(20e-6, 650e6) + line(0.05, 6.35e9)
+    i_am = line(150e-6, 650e6) - line(y * 1e-3, 600e6) - line(y * 1e-3, 700e6) + line(1e-4, 6.35e9)
+    cols = {
+        "i(vam_if)": i_am + 1e-4 * t / 30e-9,          # a slow ramp, as the short's settling
+        "v(xdut.dl_1)": v_ifn,
+        "v(pin_rf)": line(10e-3, 7e9), "v(pin_lo)": line(0.5, 6.35e9),
+        "v(xdut.g1_1)": line(9e-3, 7e9), "v(xdut.g1_2)": line(10e-3, 7e9), "v(xdut.g1_3)": line(11e-3, 7e9),
+        "v(xdut.g2_1)": line(0.6, 6.35e9), "v(xdut.g2_2)": line(0.6, 6.35e9), "v(xdut.g2_3)": line(0.6, 6.35e9),
+        "i(vam_vdd)": np.full_like(t, 11.5e-3), "v(pin_vdd)": np.full_like(t, 1.2),
+    }
+    if drop:
+        del cols[drop]
+    names = ["time"] + list(cols)
+    rows = np.column_stack([t] + [cols[n] for n in names[1:]])
+    with open(os.path.join(folder, "gc_wave.txt"), "w") as f:
+        f.write(" ".join(names) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{v:.12e}" for v in r) + "\n")
+
+
+def test_read_gc_known_tones(tmp_path):
+    _gc_record(str(tmp_path))
+    g = modelbench.read_gc(str(tmp_path), "iref_ua = 50.0\n", 7e9, -30.0)
+    assert g["v_rf"] == pytest.approx(10e-3, rel=1e-3)
+    assert g["v_lo"] == pytest.approx(0.5, rel=1e-3)
+    assert g["v_g1"] == pytest.approx(10e-3, rel=1e-3)
+    assert g["v_g2"] == pytest.approx(0.6, rel=1e-3)
+    for yp in g["y_pump"]:
+        assert yp == pytest.approx(4e-3 + 1e-3j, rel=1e-3)
+    # the IF current: 150 uA into the short plus y times the 20 uV left on ifn
+    assert g["i_if"] == pytest.approx(abs(150e-6 + (4e-3 + 1e-3j) * 20e-6), rel=1e-3)
+    assert g["i_vdd"] == pytest.approx(11.5e-3, rel=1e-6)
+
+
+def test_read_gc_refuses_missing_column(tmp_path):
+    _gc_record(str(tmp_path), drop="v(xdut.dl_1)")
+    with pytest.raises(modelbench.Failed):
+        modelbench.read_gc(str(tmp_path), "iref_ua = 50.0\n", 7e9, -30.0)
+    with pytest.raises(modelbench.Failed):
+        modelbench.read_gc(str(tmp_path / "nowhere"), "iref_ua = 50.0\n", 7e9, -30.0)

@@ -151,3 +151,55 @@ extracted.
   (40 um) and the tap capacitors.
 - **Crossings** (`make crossings`, docs/crossings.md): no block stopped working or missed a row at
   fast and hot at 1.08 V or with the passives against the transistors.
+
+## Model
+
+The Verilog-A model (model/jeldix.va, built by `make model`) and its bench `model` (py/modelbench.py
+with py/modelfit.py; block benches in benches/model/). Every figure here comes from
+`signoff sim signoff/jeldix.toml model --corner tt --samples 0 --out build/m_tt` (block benches on
+the extracted core with the other blocks as schematics; model runs on the model alone) unless it
+says otherwise.
+
+1. **The IF node as a parallel R-L-C missed its impedance by 21 %** over 0.1-2 GHz (.ac at rest,
+   benches/model/ac.sp): at 2 GHz the node reads 24 - 50j ohm, far more loss than a shunt R gives
+   there. Cause: the node's capacitance sits behind the drain line's sections and the cells, and
+   Cc leads to the buffer's gate: its branch has series loss. Fix: a series r_c with c_if
+   (13.8 ohm at tt): 1.5 % over 0.1-2 GHz, and 20.5 against 21.5 ohm at the LO's 6.35 GHz.
+2. **The buffer's output impedance is not a resistance behind a capacitor.** At 650 MHz it reads
+   12.6 + 0.8j ohm: the follower, driven from the 200 ohm node, has an inductive output that
+   cancels the 30 pF output capacitor's -8.2j. An R-C fit was refused, the first R-L-C least
+   squares (columns w and 1/w, ten orders apart) returned 1/C = 3e-29, and a one-pole gain over
+   0.1-2 GHz missed the gain into 50 ohm by 0.47 dB at 0.1 GHz (where Cout against the load
+   sets it). Fix: the R-L-C's columns scaled to order one (r_out 11.6 ohm, l_out 0.39 nH,
+   c_out 31.4 pF at tt), the pole from the open-circuit gain over 0.1-8.5 GHz, and a_oc set so
+   that the gain into 50 ohm at 650 MHz is the transistors' (0.716). The gain at the LO's
+   6.35 GHz is then 0.46 against 0.43; the LO leak's scale takes the rest (item 6).
+3. **The RF port as R || C misses its impedance by 7.3 %** over 6.0-8.5 GHz (the line's
+   resistance falls from 55 to 46 ohm across the band). The bound is 10 %: the model reads
+   15.42 dB of return loss against the transistors' 15.58 dB (benches/sp.sp on the model and on
+   the circuit at tt).
+4. **The compression fit took the small-signal run as linear.** Its synthetic test (a known
+   ic_max, tests/test_modelfit.py) came back 1.7 % high, since the -30 dBm point itself is
+   slightly compressed there. Fix: the model's ratio between the two drive levels is matched,
+   not its ratio to a linear gain.
+5. **A 1 nF short at the IF node took the LO away from the cells' drains.** The first cut shorted
+   ifn through 1 nF: the model read 6.59 dB at 7 GHz against the transistors' 7.15 dB (0.56 dB),
+   the supply current with the LO on read 12.13 mA against 11.52 mA in cg, and two 1 mV tones
+   at 600 and 700 MHz found the node 1.13 mS less conductive under the LO than at rest, which
+   would have put the model 1.5 dB above the transistors. Cause: in operation about 3.7 mA of LO
+   flows into ifn's 21 ohm at 6.35 GHz, some 80 mV at the drains, and the buffer's input carries
+   it; the short removed both. Fix: ifn is shorted at the IF alone by a series L-C tuned to
+   650 MHz (20 nH, 800 ohm at the LO), with the small IF voltage left on the node added back
+   through its admittance. The tones then find -0.40 mS under the LO (r_if 330 -> 380 ohm),
+   and the model reads 7.33 dB against 7.15 dB: 0.18 dB; supply power 13.82 against 13.82 mW.
+6. **The LO leak into ifn was first taken from the short's current.** With the L-C short the
+   branch carries only 0.1 mA of the LO, and the model's LO at ifout read -50.6 dBm against
+   -19.4 dBm. Fix: the cells' LO current is the node's LO voltage over Z_IF at f_LO (.ac) plus
+   the short's share (3.70 mA at tt), scaled by the transistors' Z_IF and buffer gain at f_LO
+   against the model's: -19.39 dBm against -19.43 dBm (cg's lo_ifout_dbm).
+7. **Unknown model parameters were ignored.** Two figures meant for the report only (g_pump,
+   b_pump) reached the .model card, and ngspice went on with a warning ('unrecognized parameter
+   ... ignored'). Fix: such figures stay off the card, and the driver fails on that warning
+   (a misspelt parameter would otherwise run with its default).
+8. **The model's wake deck first lacked the model** ('unknown subckt', the run failed as it
+   should). Fix: benches/model/wake_model.sp includes jeldix_model.sp as cg_model.sp does.
