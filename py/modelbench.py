@@ -50,6 +50,7 @@ BAND = [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9, 8.5e9]
 GC_FREQS = [6.0e9, 7.0e9, 8.5e9]
 BUF_RUNS = 7                   # amplitudes in benches/model/ifbuf_swing.sp
 TONE_BINS = (12, 14)           # gc.sp's tones at 600 and 700 MHz
+PLO = 4.0                      # dBm: cg's LO
 P_BIG = -10.0                  # dBm: the block bench's large-signal RF
 SWEEP = [-30, -25, -20, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
 MINUTES = 30                   # a run's time-out
@@ -321,8 +322,20 @@ def fit(gc, big, ac, wake, pd, buf):
         r, c = modelfit.fit_port(ac["f_port"][band], ac["z_rf"][band])
         put("rin_rf", r, "ohm", "ac"); put("cin_rf", c, "fF", "ac", 1e-15)
         lob = (ac["f_port"] >= 5.35e9) & (ac["f_port"] <= 7.85e9)
-        r, c = modelfit.fit_port(ac["f_port"][lob], ac["z_lo"][lob], max_err=0.15)
+        r, c = modelfit.fit_port(ac["f_port"][lob], ac["z_lo"][lob])
         put("rin_lo", r, "ohm", "ac"); put("cin_lo", c, "fF", "ac", 1e-15)
+
+        # the model's own pin voltages from 50 ohm sources (cg's: RF at the run's power, LO at
+        # 4 dBm): the sections below are referred to them, so that the model's conversion from
+        # a 50 ohm source is the transistors' at the fit's frequencies whatever its port misses
+        def pin_rf(f, prf):
+            zm = 1.0 / (1.0 / p["rin_rf"] + 2j * np.pi * f * p["cin_rf"])
+            return 2 * math.sqrt(100e-3 * 10 ** (prf / 10)) * float(modelfit.pin_ratio(zm))
+
+        def pin_lo(f):
+            zm = 1.0 / (1.0 / p["rin_lo"] + 2j * np.pi * f * p["cin_lo"])
+            return 2 * math.sqrt(100e-3 * 10 ** (PLO / 10)) * float(modelfit.pin_ratio(zm))
+
         # LO to RF: a coupling whose current into the RF port, 2 pi f c_lorf v_lo, gives the
         # transistors' |S(rf, lo)| at their worst frequency in 5.35-7.85 GHz
         f = ac["f_port"][lob]
@@ -336,23 +349,24 @@ def fit(gc, big, ac, wake, pd, buf):
         put("c_lorf", s[i] / (2.0 * v_lo * z_p * 2 * np.pi * f[i]), "fF", "ac", 1e-15)
         # LO line: the cells' LO against the pin's at three LO frequencies
         flo = np.array([g["flo"] for g in gc])
-        k, f0, q = modelfit.fit_section(flo, np.array([g["v_g2"] / g["v_lo"] for g in gc]))
+        k, f0, q = modelfit.fit_section(flo, np.array([g["v_g2"] / pin_lo(g["flo"]) for g in gc]))
         put("k_lo", k, "", "gc"); put("f_lo", f0, "GHz", "gc", 1e9); put("q_lo", q, "", "gc")
-        a_loc = {g["frf"]: g["v_lo"] * abs(modelfit.section(g["flo"], k, f0, q)) for g in gc}
+        a_loc = {g["frf"]: pin_lo(g["flo"]) * abs(modelfit.section(g["flo"], k, f0, q)) for g in gc}
         g7 = next(g for g in gc if g["frf"] == 7.0e9)
         vl = 0.5 * a_loc[7.0e9]
         put("vl", vl, "V", "gc")
         put("a_lo", a_loc[7.0e9], "V", "gc")
         # RF line and conversion: i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2
         frf = np.array([g["frf"] for g in gc])
-        gmag = np.array([2 * g["i_if"] / (g["v_rf"] * modelfit.tanh_fundamental(a_loc[g["frf"]] / vl))
+        gmag = np.array([2 * g["i_if"] / (pin_rf(g["frf"], g["prf"]) *
+                                          modelfit.tanh_fundamental(a_loc[g["frf"]] / vl))
                          for g in gc])
         k, f0, q = modelfit.fit_section(frf, gmag)
         put("gc", k, "mS", "gc", 1e-3); put("f_rf", f0, "GHz", "gc", 1e9); put("q_rf", q, "", "gc")
         # compression: the RF at the cells of the small and the large run at 7 GHz
         h7 = abs(modelfit.section(7.0e9, 1.0, f0, q))
-        ic = modelfit.fit_limit(g7["v_rf"] * h7, g7["i_if"], big["v_rf"] * h7, big["i_if"],
-                                a_loc[7.0e9], p["gc"], vl)
+        ic = modelfit.fit_limit(pin_rf(7.0e9, g7["prf"]) * h7, g7["i_if"],
+                                pin_rf(7.0e9, big["prf"]) * h7, big["i_if"], a_loc[7.0e9], p["gc"], vl)
         put("ic_max", min(ic, 1.0), "mA", "gc_big", 1e-3)
         # IF node (.ac at rest, 0.1-2 GHz)
         fi = ac["f_if"]
@@ -402,7 +416,7 @@ def fit(gc, big, ac, wake, pd, buf):
         put("di_lo", g7["i_vdd"] - ac["i_on_ma"] * 1e-3, "mA", "gc", 1e-3)
         put("i_sleep", max(pd["i_vdd_ua"], 0.0) * 1e-6, "uA", "pd", 1e-6)
         put("r_ref", ac["iref_pin_v"] / (ac["iref_ua"] * 1e-6), "kohm", "ac", 1e3)
-        put("g_ref_off", max(pd["i_iref_ua"], 1e-6) * 1e-6 / 1.0, "nS", "pd", 1e-9)
+        put("g_ref_off", max(pd["i_iref_ua"], 1e-6) * 1e-6 / pd["iref_pin_v"], "nS", "pd", 1e-9)
         # wake: first order, 2 % of the supply current's step
         share = p["i_on"] / (p["i_on"] + p["i_sleep"])
         put("tau_w", wake["t_wake_ns"] * 1e-9 / math.log(50.0 * share), "ns", "wake", 1e-9)
@@ -470,7 +484,7 @@ def main():
         # block benches (transistors)
         ac = run_ac(base, header, netlist)
         wake = run_body(base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"])
-        pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua"])
+        pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua", "iref_pin_v"])
         buf = run_buf(base, header, netlist)
         gc = [run_gc(base, header, netlist, f, -30.0) for f in GC_FREQS]
         big = run_gc(base, header, netlist, 7.0e9, P_BIG)

@@ -67,9 +67,18 @@ def tone(x, k):
     return float(abs(phasor(x, k)))
 
 
-def fit_port(f, z, max_err=0.10):
-    """R and C in parallel, by least squares on the admittance. Returns (r, c)."""
+def pin_ratio(z, rsrc=RLOAD):
+    """|z / (z + rsrc)|: the pin's voltage against a source's open-circuit voltage."""
+    return np.abs(z / (z + rsrc))
+
+
+def fit_port(f, z, max_err_db=1.0):
+    """R and C in parallel, by least squares on the admittance. Returns (r, c). Judged by what
+    it does to the pin's voltage from a 50 ohm source: refused when that misses by more than
+    max_err_db anywhere in the sweep."""
     f, z = _arrays(f, z)
+    if len(f) < 3:
+        raise Refused("too few points for a port's fit")
     y = 1.0 / z
     w = 2 * np.pi * f
     g = float(np.mean(y.real))
@@ -77,10 +86,9 @@ def fit_port(f, z, max_err=0.10):
     if not g > 0:
         raise Refused(f"port conductance {g:.4g} S is not positive")
     zm = 1.0 / (g + 1j * w * c)
-    err = float(np.max(np.abs(zm - z) / np.abs(z)))
-    if err > max_err:
-        raise Refused(f"R || C misses the port impedance by {100 * err:.1f} % (bound "
-                      f"{100 * max_err:.0f} %)")
+    err = float(np.max(np.abs(20 * np.log10(pin_ratio(zm) / pin_ratio(z)))))
+    if err > max_err_db:
+        raise Refused(f"R || C misses the pin's voltage by {err:.2f} dB (bound {max_err_db} dB)")
     return 1.0 / g, c
 
 

@@ -47,13 +47,13 @@ def test_fit_port_recovers_r_and_c():
     assert close(rf, r) and close(cf, c)
     # an inductive port is not a capacitance: the sign is kept
     z2 = 1.0 / (1.0 / r - 1j / (2 * np.pi * f * 2e-9))
-    rf2, cf2 = modelfit.fit_port(f, z2, max_err=1.0)
+    rf2, cf2 = modelfit.fit_port(f, z2, max_err_db=20.0)
     assert cf2 < 0
 
 
 def test_fit_port_refuses_poor_fit_and_garbage():
     f = np.linspace(6e9, 8.5e9, 30)
-    z = 50.0 + 2j * np.pi * f * 3e-9          # a series inductance: no R || C
+    z = 50.0 * (f / 7e9) ** 6 + 0j            # a port that no R || C follows
     with pytest.raises(modelfit.Refused):
         modelfit.fit_port(f, z)
     with pytest.raises(modelfit.Refused):

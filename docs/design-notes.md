@@ -203,3 +203,13 @@ says otherwise.
    (a misspelt parameter would otherwise run with its default).
 8. **The model's wake deck first lacked the model** ('unknown subckt', the run failed as it
    should). Fix: benches/model/wake_model.sp includes jeldix_model.sp as cg_model.sp does.
+9. **The model compressed in the core alone.** Without a limit on the buffer, the model's input
+   1 dB point at 7 GHz was -4.2 dBm, where its IF output is about 0.40 V peak into 50 ohm: more
+   than the follower's 7.2 mA sink can pull down (0.36 V). The buffer alone
+   (benches/model/ifbuf_swing.sp, the set-up of benches/ifbuf.sp, schematic) loses 0.33 dB at
+   0.4 V peak on ifn, 0.69 dB at 0.5 V and 1.3 dB at 0.6 V. Fix: a tanh limit on the buffer's
+   open-circuit voltage fitted to that (vbo_max 0.71 V at tt; the follower clips one side
+   first, which the symmetric tanh follows within 0.22 dB): the model's 1 dB point is then
+   -7.7 dBm, and its gain at -30 dBm falls by 0.04 dB, since the LO's 80 mV at ifn takes part
+   of the swing (a re-fit of build/m_tt's block results with the buffer bench added; the whole
+   bench then ran again at every corner, below).
