@@ -174,10 +174,19 @@ says otherwise.
    c_out 31.4 pF at tt), the pole from the open-circuit gain over 0.1-8.5 GHz, and a_oc set so
    that the gain into 50 ohm at 650 MHz is the transistors' (0.716). The gain at the LO's
    6.35 GHz is then 0.46 against 0.43; the LO leak's scale takes the rest (item 6).
-3. **The RF port as R || C misses its impedance by 7.3 %** over 6.0-8.5 GHz (the line's
-   resistance falls from 55 to 46 ohm across the band). The bound is 10 %: the model reads
-   15.42 dB of return loss against the transistors' 15.58 dB (benches/sp.sp on the model and on
-   the circuit at tt).
+3. **The RF port as R || C misses its impedance by 7.3 %** over 6.0-8.5 GHz at tt (the line's
+   resistance falls from 55 to 46 ohm across the band), and by 12.5 % at ss_hot and 14.9 % at
+   ss_cold (52 to 41 ohm), where a 10 % bound stopped the bench
+   (`signoff sim ... model --corner ss_hot,ss_cold,ff_hot,ff_cold -j 2`, first try). A series
+   resistance in front of the R || C did no better (10.5 and 13.3 %). Cause: the input is an
+   artificial line, whose ripple no two- or three-element network follows across the band; and
+   the conversion was referred to the transistors' pin voltage, so every error of the port's fit
+   went into the gain. Fix: the ports are judged by the pin's voltage from a 50 ohm source
+   (0.51 and 0.56 dB worst over the band at ss_hot and ss_cold, bound 1 dB), and the RF and LO
+   sections are fitted against the model's own pin voltages from cg's 50 ohm sources, so the
+   model's conversion from 50 ohm is the transistors' at 6.0, 7.0 and 8.5 GHz whatever the
+   port misses. At tt the model reads 15.42 dB of return loss against the transistors'
+   15.58 dB (benches/sp.sp on the model and on the circuit).
 4. **The compression fit took the small-signal run as linear.** Its synthetic test (a known
    ic_max, tests/test_modelfit.py) came back 1.7 % high, since the -30 dBm point itself is
    slightly compressed there. Fix: the model's ratio between the two drive levels is matched,
@@ -213,3 +222,23 @@ says otherwise.
    -7.7 dBm, and its gain at -30 dBm falls by 0.04 dB, since the LO's 80 mV at ifn takes part
    of the swing (a re-fit of build/m_tt's block results with the buffer bench added; the whole
    bench then ran again at every corner, below).
+10. **Where the first cut stands.** `signoff sim signoff/jeldix.toml model --corner
+    tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2 --samples 0 --out build/m_all` (block benches and the
+    transistors' cg on the extracted core with lines, bias and buffer as schematics; the other
+    figures from the model alone). Every corner ran through; 36 min wall for the five at -j 2,
+    the tt corner 12 min 6 s of it (beside one other corner and the other helpers' runs):
+
+    | corner | cg model / transistors at 7 GHz (dB) | cg_err_db | ip1db_dbm (model) | p_supply model / tr (mW) | lo_ifout model / tr (dBm) | t_wake model / tr (ns) | iso_lo_rf model (dB) |
+    |---|---|---|---|---|---|---|---|
+    | tt | 7.348 / 7.148 | 0.20 | -7.76 | 13.83 / 13.82 | -19.44 / -19.43 | 302.6 / 302.6 | 35.02 |
+    | ss_hot | 5.482 / 5.306 | 0.18 | -7.10 | 11.45 / 11.44 | -21.75 / -21.74 | 371.7 / 372.2 | 32.72 |
+    | ss_cold | 7.613 / 7.526 | 0.09 | -9.15 | 10.65 / 10.65 | -21.17 / -21.14 | 378.4 / 378.4 | 30.99 |
+    | ff_hot | 6.650 / 6.367 | 0.28 | -7.09 | 17.39 / 17.38 | -18.05 / -18.04 | 251.2 / 251.4 | 31.65 |
+    | ff_cold | 8.510 / 8.305 | 0.20 | -7.98 | 16.72 / 16.72 | -17.50 / -17.48 | 242.9 / 243.0 | 31.05 |
+
+    The model reads 0.09-0.28 dB above the transistors at every corner: the pumped node's
+    correction (item 5) is taken at 600 and 700 MHz and may overshoot a little at 650 MHz. The
+    supply power, the LO at ifout and the wake-up agree by construction of their fits; they are
+    shown as checks of the fits, not as independent agreement. The model's band (model_band.csv)
+    is compared with the transistors only at 7 GHz; its edges rest on the three-point section
+    fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band.
