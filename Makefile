@@ -3,8 +3,8 @@
 #                    configuration, plots, pending list
 # Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
-#         make noise (the noise-figure estimate from .noise), make datasheet (the datasheet's plots
-#         from the signoff run's folder, which it does not start)
+#         make noise (the noise-figure estimate from .noise); make datasheet redraws the datasheet's
+#         plots and row table from the signoff run's folder (make check does it after the run)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
 
 PYTHON   ?= python3
@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test layout layout-png biasmap feedback ifnode ifbuf signoff plots pending clean \
+.PHONY: run check deps test layout layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
         crossings dr2 mismatch noise datasheet
 
 $(STAMP):
@@ -32,6 +32,14 @@ run: $(STAMP) layout
 # (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
+
+# The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
+# signoff's bench `model` (py/modelbench.py) loads it.
+model: build/model/jeldix.osdi
+
+build/model/jeldix.osdi: model/jeldix.va
+	mkdir -p build/model
+	openvaf model/jeldix.va -o $@
 
 # A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours)
 layout-png: layout
@@ -53,24 +61,28 @@ ifnode: $(STAMP) layout
 ifbuf: $(STAMP) layout
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout model
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: nothing is pending)"; fi
 
-plots: $(STAMP) layout-png
-	$(PYTHON) py/plot_cg.py build/signoff/jeldix/spec docs/cg_band.png signoff/jeldix.toml
+# Every plot and generated table of the docs (after make signoff): the drawn core's picture and
+# the datasheet's curves and row table
+plots: layout-png datasheet
 
-# The datasheet's plots, redrawn from the sign-off run's folder build/signoff/jeldix (make signoff
-# leaves it; this target does not start the run): docs/cg_band.png (py/plot_cg.py), docs/sp_band.png,
-# docs/wake.png and, once the model's bench has run, docs/model_band.png (py/plot_datasheet.py)
+# The datasheet's plots and its row table, redrawn from the sign-off run's folder
+# build/signoff/jeldix (make signoff leaves it; this target does not start the run):
+# docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png
+# (py/plot_datasheet.py), and the table of every row at each corner in README.md and
+# docs/datasheet.md (py/rowtable.py, between its markers)
 DSRUN := build/signoff/jeldix
 datasheet: $(STAMP)
 	@test -d $(DSRUN)/spec || { echo "datasheet: no sign-off run in $(DSRUN) (run: signoff run signoff/jeldix.toml)"; exit 1; }
 	$(PYTHON) py/plot_cg.py $(DSRUN)/spec docs/cg_band.png signoff/jeldix.toml
 	$(PYTHON) py/plot_datasheet.py $(DSRUN) docs
+	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md docs/datasheet.md
 
 check: layout test biasmap feedback signoff plots pending
 

@@ -198,3 +198,94 @@ iso_lo_rf 35.02445 dB, t_wake 302.623 ns; `signoff sim signoff/jeldix.toml sp --
    shared with other runs, where one stab run took about 9 minutes. Not fixed here: the fault is
    aimed at the short sp bench as planned; whether a full run on all cores (which runs the spec
    anyway) stays inside the time-out, or needs the configuration's patience, is open.
+
+## Model
+
+The Verilog-A model (model/jeldix.va, built by `make model`) and its bench `model` (py/modelbench.py
+with py/modelfit.py; block benches in benches/model/). Every figure here comes from
+`signoff sim signoff/jeldix.toml model --corner tt --samples 0 --out build/m_tt` (block benches on
+the extracted core with the other blocks as schematics; model runs on the model alone) unless it
+says otherwise.
+
+39. **The IF node as a parallel R-L-C missed its impedance by 21 %** over 0.1-2 GHz (.ac at rest,
+   benches/model/ac.sp): at 2 GHz the node reads 24 - 50j ohm, far more loss than a shunt R gives
+   there. Cause: the node's capacitance sits behind the drain line's sections and the cells, and
+   Cc leads to the buffer's gate: its branch has series loss. Fix: a series r_c with c_if
+   (13.8 ohm at tt): 1.5 % over 0.1-2 GHz, and 20.5 against 21.5 ohm at the LO's 6.35 GHz.
+40. **The buffer's output impedance is not a resistance behind a capacitor.** At 650 MHz it reads
+   12.6 + 0.8j ohm: the follower, driven from the 200 ohm node, has an inductive output that
+   cancels the 30 pF output capacitor's -8.2j. An R-C fit was refused, the first R-L-C least
+   squares (columns w and 1/w, ten orders apart) returned 1/C = 3e-29, and a one-pole gain over
+   0.1-2 GHz missed the gain into 50 ohm by 0.47 dB at 0.1 GHz (where Cout against the load
+   sets it). Fix: the R-L-C's columns scaled to order one (r_out 11.6 ohm, l_out 0.39 nH,
+   c_out 31.4 pF at tt), the pole from the open-circuit gain over 0.1-8.5 GHz, and a_oc set so
+   that the gain into 50 ohm at 650 MHz is the transistors' (0.716). The gain at the LO's
+   6.35 GHz is then 0.46 against 0.43; the LO leak's scale takes the rest (item 44).
+41. **The RF port as R || C misses its impedance by 7.3 %** over 6.0-8.5 GHz at tt (the line's
+   resistance falls from 55 to 46 ohm across the band), and by 12.5 % at ss_hot and 14.9 % at
+   ss_cold (52 to 41 ohm), where a 10 % bound stopped the bench
+   (`signoff sim ... model --corner ss_hot,ss_cold,ff_hot,ff_cold -j 2`, first try). A series
+   resistance in front of the R || C did no better (10.5 and 13.3 %). Cause: the input is an
+   artificial line, whose ripple no two- or three-element network follows across the band; and
+   the conversion was referred to the transistors' pin voltage, so every error of the port's fit
+   went into the gain. Fix: the ports are judged by the pin's voltage from a 50 ohm source
+   (0.51 and 0.56 dB worst over the band at ss_hot and ss_cold, bound 1 dB), and the RF and LO
+   sections are fitted against the model's own pin voltages from cg's 50 ohm sources, so the
+   model's conversion from 50 ohm is the transistors' at 6.0, 7.0 and 8.5 GHz whatever the
+   port misses. At tt the model reads 15.42 dB of return loss against the transistors'
+   15.58 dB (benches/sp.sp on the model and on the circuit).
+42. **The compression fit took the small-signal run as linear.** Its synthetic test (a known
+   ic_max, tests/test_modelfit.py) came back 1.7 % high, since the -30 dBm point itself is
+   slightly compressed there. Fix: the model's ratio between the two drive levels is matched,
+   not its ratio to a linear gain.
+43. **A 1 nF short at the IF node took the LO away from the cells' drains.** The first cut shorted
+   ifn through 1 nF: the model read 6.59 dB at 7 GHz against the transistors' 7.15 dB (0.56 dB),
+   the supply current with the LO on read 12.13 mA against 11.52 mA in cg, and two 1 mV tones
+   at 600 and 700 MHz found the node 1.13 mS less conductive under the LO than at rest, which
+   would have put the model 1.5 dB above the transistors. Cause: in operation about 3.7 mA of LO
+   flows into ifn's 21 ohm at 6.35 GHz, some 80 mV at the drains, and the buffer's input carries
+   it; the short removed both. Fix: ifn is shorted at the IF alone by a series L-C tuned to
+   650 MHz (20 nH, 800 ohm at the LO), with the small IF voltage left on the node added back
+   through its admittance. The tones then find -0.40 mS under the LO (r_if 330 -> 380 ohm),
+   and the model reads 7.33 dB against 7.15 dB: 0.18 dB; supply power 13.82 against 13.82 mW.
+44. **The LO leak into ifn was first taken from the short's current.** With the L-C short the
+   branch carries only 0.1 mA of the LO, and the model's LO at ifout read -50.6 dBm against
+   -19.4 dBm. Fix: the cells' LO current is the node's LO voltage over Z_IF at f_LO (.ac) plus
+   the short's share (3.70 mA at tt), scaled by the transistors' Z_IF and buffer gain at f_LO
+   against the model's: -19.39 dBm against -19.43 dBm (cg's lo_ifout_dbm).
+45. **Unknown model parameters were ignored.** Two figures meant for the report only (g_pump,
+   b_pump) reached the .model card, and ngspice went on with a warning ('unrecognized parameter
+   ... ignored'). Fix: such figures stay off the card, and the driver fails on that warning
+   (a misspelt parameter would otherwise run with its default).
+46. **The model's wake deck first lacked the model** ('unknown subckt', the run failed as it
+   should). Fix: benches/model/wake_model.sp includes jeldix_model.sp as cg_model.sp does.
+47. **The model compressed in the core alone.** Without a limit on the buffer, the model's input
+   1 dB point at 7 GHz was -4.2 dBm, where its IF output is about 0.40 V peak into 50 ohm: more
+   than the follower's 7.2 mA sink can pull down (0.36 V). The buffer alone
+   (benches/model/ifbuf_swing.sp, the set-up of benches/ifbuf.sp, schematic) loses 0.33 dB at
+   0.4 V peak on ifn, 0.69 dB at 0.5 V and 1.3 dB at 0.6 V. Fix: a tanh limit on the buffer's
+   open-circuit voltage fitted to that (vbo_max 0.71 V at tt; the follower clips one side
+   first, which the symmetric tanh follows within 0.22 dB): the model's 1 dB point is then
+   -7.7 dBm, and its gain at -30 dBm falls by 0.04 dB, since the LO's 80 mV at ifn takes part
+   of the swing (a re-fit of build/m_tt's block results with the buffer bench added; the whole
+   bench then ran again at every corner, below).
+48. **Where the first cut stands.** `signoff sim signoff/jeldix.toml model --corner
+    tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2 --samples 0 --out build/m_all` (block benches and the
+    transistors' cg on the extracted core with lines, bias and buffer as schematics; the other
+    figures from the model alone). Every corner ran through; 36 min wall for the five at -j 2,
+    the tt corner 12 min 6 s of it (beside one other corner and the other helpers' runs):
+
+    | corner | cg model / transistors at 7 GHz (dB) | cg_err_db | ip1db_dbm (model) | p_supply model / tr (mW) | lo_ifout model / tr (dBm) | t_wake model / tr (ns) | iso_lo_rf model (dB) |
+    |---|---|---|---|---|---|---|---|
+    | tt | 7.348 / 7.148 | 0.20 | -7.76 | 13.83 / 13.82 | -19.44 / -19.43 | 302.6 / 302.6 | 35.02 |
+    | ss_hot | 5.482 / 5.306 | 0.18 | -7.10 | 11.45 / 11.44 | -21.75 / -21.74 | 371.7 / 372.2 | 32.72 |
+    | ss_cold | 7.613 / 7.526 | 0.09 | -9.15 | 10.65 / 10.65 | -21.17 / -21.14 | 378.4 / 378.4 | 30.99 |
+    | ff_hot | 6.650 / 6.367 | 0.28 | -7.09 | 17.39 / 17.38 | -18.05 / -18.04 | 251.2 / 251.4 | 31.65 |
+    | ff_cold | 8.510 / 8.305 | 0.20 | -7.98 | 16.72 / 16.72 | -17.50 / -17.48 | 242.9 / 243.0 | 31.05 |
+
+    The model reads 0.09-0.28 dB above the transistors at every corner: the pumped node's
+    correction (item 43) is taken at 600 and 700 MHz and may overshoot a little at 650 MHz. The
+    supply power, the LO at ifout and the wake-up agree by construction of their fits; they are
+    shown as checks of the fits, not as independent agreement. The model's band (model_band.csv)
+    is compared with the transistors only at 7 GHz; its edges rest on the three-point section
+    fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band.
