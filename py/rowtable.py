@@ -3,7 +3,7 @@
 
 Reads values.csv that `signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/spec/
 (columns row, where, value, unit, netlist; where is "CORNER", "CORNER frf=F", "CORNER sample N" or
-both) and the rows of the configuration with its includes. For each row, in the configuration's
+both, or "the bounding box of CELL" for a drawn cell's area, which has no corner) and the rows of the configuration with its includes. For each row, in the configuration's
 order: its limit, the worst figure at each corner (the lowest for a 'min' row, the highest for a
 'max' row, over the row's frequencies and mismatch samples there), the worst of all with where it
 was found, and what it was simulated on. The table replaces the lines between the markers
@@ -27,10 +27,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from crossings import config_of  # noqa: E402
 
 BEGIN, END = "<!-- rowtable: begin -->", "<!-- rowtable: end -->"
+LAYOUT = "the bounding box of "
 WHERE = re.compile(r"^(\w+)(?: frf=([0-9.eE+]+))?(?: sample (\d+))?$")
 # What each bench simulates: the model bench fits and runs the Verilog-A model, and compares it
 # with the transistors; every other row's bench runs the transistors.
-SOURCE = {"model": "model (fitted from extracted-core block benches)"}
+SOURCE = {"model": "model, fitted at the corner from block benches on the extracted core"}
 
 
 def fail(msg):
@@ -47,20 +48,29 @@ def read_values(folder):
             fail(f"{path}: not a values file")
         out = []
         for r in reader:
-            m = WHERE.match(r["where"] or "")
-            if not m:
-                fail(f"{path}: where {r['where']!r} of {r['row']} does not parse")
             try:
                 v = float(r["value"])
             except (TypeError, ValueError):
                 fail(f"{path}: value {r['value']!r} of {r['row']} does not parse")
-            out.append((r["row"], m.group(1), m.group(2), m.group(3), v, r["unit"]))
+            m = WHERE.match(r["where"] or "")
+            if m:
+                out.append((r["row"], m.group(1), m.group(2), m.group(3), v, r["unit"]))
+            elif (r["where"] or "").startswith(LAYOUT):
+                # a drawn cell's own figure (its area): no corner
+                out.append((r["row"], None, None, None, v, r["unit"], r["where"]))
+            else:
+                fail(f"{path}: where {r['where']!r} of {r['row']} does not parse")
     return out
 
 
 def worse(row, a, b):
     """The worse of two figures of a row: the lower against a minimum, else the higher."""
     return min(a, b) if "min" in row else max(a, b)
+
+
+def num(v):
+    """Four significant figures; whole numbers from 10,000 up (an area in um2)."""
+    return f"{v:.0f}" if abs(v) >= 1e4 else f"{v:.4g}"
 
 
 def place(corner, frf, sample):
@@ -87,7 +97,7 @@ def table(folder, config):
     for name, corner, *_ in values:
         if name not in rows:
             fail(f"figure of {name!r}, which is no row of {config}")
-        if corner not in corners:
+        if corner is not None and corner not in corners:
             fail(f"figure of {name} at {corner!r}, which is no corner of {config}")
     made = "extracted core" if "jeldix_core" in drawn else "schematic"
     head = ["row", "limit"] + corners + ["worst", "where", "from"]
@@ -99,17 +109,18 @@ def table(folder, config):
         unit = mine[0][5] or row.get("unit", "")
         lim = " and ".join(t for t in (f">= {row['min']:g}" if "min" in row else "",
                                        f"<= {row['max']:g}" if "max" in row else "") if t)
-        lim = f"{lim} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
+        lim = (f"{lim} {unit}" if lim else "no limit") + (" (stretch)" if row.get("stretch") else "")
         per, worst = {}, None
-        for _, corner, frf, sample, v, _ in mine:
-            per[corner] = v if corner not in per else worse(row, per[corner], v)
+        for _, corner, frf, sample, v, *text in mine:
+            if corner is not None:
+                per[corner] = v if corner not in per else worse(row, per[corner], v)
             if worst is None or worse(row, worst[0], v) != worst[0]:
-                worst = (v, place(corner, frf, sample))
+                worst = (v, text[1] if corner is None else place(corner, frf, sample))
         bench = row["figure"].split(".")[0]
-        src = SOURCE.get(bench, made)
-        cells = [f"{per[c]:.4g}" if c in per else "-" for c in corners]
+        src = "layout" if all(c is None for _, c, *_ in mine) else SOURCE.get(bench, made)
+        cells = [num(per[c]) if c in per else "-" for c in corners]
         lines.append("| " + " | ".join([name, lim] + cells +
-                                       [f"{worst[0]:.4g} {unit}".strip(), worst[1], src]) + " |")
+                                       [f"{num(worst[0])} {unit}".strip(), worst[1], src]) + " |")
     return "\n".join(lines)
 
 

@@ -29,6 +29,8 @@ def test_worst_per_corner_both_senses():
     assert t["power"][:5] == ["<= 20 mW", "15", "12", "15 mW", "tt, sample 2"]
     assert t["err"][0] == "<= 1 dB (stretch)" and t["err"][3:5] == ["0.4 dB", "ss_hot"]
     assert t["err"][5].startswith("model") and t["gain"][5] == "schematic"
+    # a drawn cell's area has no corner: '-' at each, the figure and its where, from the layout
+    assert t["area"] == ["no limit (stretch)", "-", "-", "56703 um2", "the bounding box of blk", "layout"]
 
 
 def test_fills_between_markers(tmp_path):
@@ -42,6 +44,11 @@ def test_fills_between_markers(tmp_path):
 def test_garbled_value_fails():
     with pytest.raises(SystemExit, match="does not parse"):
         rowtable.table(os.path.join(CASES, "garbled"), CONFIG)
+
+
+def test_garbled_where_fails():
+    with pytest.raises(SystemExit, match="where 'tt frf=six'"):
+        rowtable.table(os.path.join(CASES, "bad_where"), CONFIG)
 
 
 def test_missing_values_fails(tmp_path):

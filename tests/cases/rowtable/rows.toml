@@ -31,3 +31,9 @@ figure = "model.cg_err_db"
 max = 1.0
 unit = "dB"
 stretch = true
+
+[[spec]]
+name = "area"
+figure = "blk.area_um2"
+unit = "um2"
+stretch = true

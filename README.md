@@ -13,8 +13,9 @@ Every block is hand-written transistor-level SPICE on the kit's devices. The cor
 DC blocks, line taps and terminations, bias feeds, IF network and enable switches) is drawn by a
 klayout.db script (layout/core.py), clean in the kit's DRC and in LVS, and every locked row is
 simulated on its extracted netlist; the inductors (jeldix_lines), the bias block and the IF buffer
-stay schematic, as the specification has them. The Verilog-A model is not built yet
-(signoff/pending lists all that is open).
+stay schematic, as the specification has them. A Verilog-A model (model/jeldix.va), fitted at each
+corner from block benches on the extracted core, budgets the receiver and is held to the
+transistors. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -45,35 +46,70 @@ Square brackets are kit devices (cap_cmim, rppd) in the core; every inductor is 
 
 ## Results
 
-Each figure is the worst over the five corners of the locked limits file (tt at 1.2 V, 25 C;
-ss at 1.08 V and ff at 1.32 V, each at -40 C and 105 C), made by `signoff run signoff/jeldix.toml`
-(the spec check, 301 s on this machine's 8 cores). Every row's bench simulates the **extracted
-core** (capacitance-only extraction of build/gds/jeldix_core.gds, 661 fF of wiring, the cells'
-RF transistors finger by finger with rfmode=1) with the lines, the bias block and the buffer as
-schematics. signoff's own table labels every row "met on the schematic", since it gives that
-label to any row whose bench holds a block without a layout, and the lines, bias and buffer have
-none by design; the rows that the specification holds on the extracted core (cg_band, rl_rf,
-iso_lo_rf) are met after extraction.
+The table is generated (`make datasheet`, py/rowtable.py) from the values that
+`signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/spec/values.csv: each row's worst
+figure at each of the five corners of the locked limits file (tt at 1.2 V, 25 C; ss at 1.08 V and
+ff at 1.32 V, each at -40 C and 105 C), over its RF frequencies and, for the mismatch rows, the
+eight fixed-seed samples at tt. docs/datasheet.md carries the same table from the same run. Every
+transistor row's bench simulates the **extracted core** (capacitance-only extraction of
+build/gds/jeldix_core.gds, the cells' RF transistors finger by finger with rfmode=1) with the
+lines, the bias block and the buffer as schematics; the model rows come from the Verilog-A model
+fitted at the corner from block benches on the same extracted core. signoff's own table labels
+every row "met on the schematic", since it gives that label to any row whose bench holds a block
+without a layout, and the lines, bias and buffer have none by design; the rows that the
+specification holds on the extracted core (cg_band, rl_rf, iso_lo_rf) are met after extraction.
+Rows not in the locked file are the project's own: iso_lo_rf_mismatch, stab_late, stab_trend and
+cg_model_7g (the model's own gain at 7 GHz, the row that a fault in the blocks moves).
 
-| row | limit | figure | where | from |
-|---|---|---|---|---|
-| cg_band: conversion gain, 6.0-8.5 GHz, every corner | >= -6 dB | 4.51 dB | ss_hot, 6.0 GHz | extracted core, signoff run: met after extraction |
-| cg_7g_typ: conversion gain at 7.0 GHz, tt | >= -3 dB | 7.15 dB | tt | extracted core, signoff run |
-| cg_7g_mismatch: the same, 8 fixed-seed mismatch samples | >= -3 dB | 6.75 dB | tt, sample 3 | extracted core, signoff run |
-| rl_rf: RF return loss, 6.0-8.5 GHz, LO at DC bias | >= 8 dB | 13.7 dB | ss_cold | extracted core, signoff run: met after extraction |
-| iso_lo_rf: LO-to-RF isolation, 5.35-7.85 GHz | >= 20 dB | 31.0 dB | ss_cold | extracted core, signoff run: met after extraction |
-| iso_lo_rf_mismatch (own row): the same, 8 samples at tt | >= 20 dB | 34.5 dB | tt, sample 2 | extracted core, signoff run |
-| p_supply: supply power in operation, tt | <= 20 mW | 14.1 mW | tt, 8.5 GHz | extracted core, signoff run |
-| p_supply_mismatch | <= 20 mW | 14.2 mW | tt, sample 2 | extracted core, signoff run |
-| i_pd: power-down current, vdd and iref | <= 20 uA | 0.63 uA | ff_hot | extracted core, signoff run |
-| t_wake: wake-up to 2 % of settled | <= 500 ns | 378 ns | ss_cold | extracted core, signoff run |
-| stab_ring: ring after a kick, 0.2-1.2 ns against 4-5 ns | >= 20 dB | 58.3 dB | ss_cold | extracted core, signoff run |
-| stab_late (own row): 0.2-1.2 ns against 14-15 ns | >= 40 dB | 96.8 dB | ff_cold | extracted core, signoff run |
-| stab_trend (own row): 4-5 ns against 14-15 ns | >= 0 dB | 0 dB (both under the floor) | every corner | extracted core, signoff run |
-| model_cg_err: model against transistors at 7 GHz | <= 1 dB | not built | - | pending |
-| cg_6g5_typ (stretch): conversion gain at 6.5 GHz, tt | >= 0 dB | 6.80 dB | tt | extracted core, signoff run |
-| core_area (stretch): the drawn core's bounding box | - | 56,703 um2 (443 x 128 um) | - | layout, signoff run |
-| ip1db_model (stretch) | >= -15 dBm | not built | - | pending |
+<!-- rowtable: begin -->
+<!-- rowtable: end -->
+
+In that run (all figures from it): conversion gain at 7.0 GHz 7.15 dB at tt on the extracted
+core; worst over the band and corners 4.51 dB (ss_hot, 6.0 GHz). The model rows: the Verilog-A
+model's conversion gain at 7.0 GHz lies within 0.09-0.28 dB of the transistors' at every corner
+(model_cg_err, limit 1 dB), and its input 1 dB compression point at 7.0 GHz is -9.2 dBm at worst
+(ip1db_model, stretch, ss_cold; -7.8 dBm at tt), both **model**.
+
+**The model.** model/jeldix.va (built by `make model` with OpenVAF; the .osdi is never committed)
+is one continuous-time module with the top level's pins: the two ports' input impedance, the gate
+lines' gain against frequency as second-order ddt sections, conversion as the RF at the cells
+times a tanh of the LO there, with a tanh limit on the conversion current and on the buffer's
+swing, the IF node's resonance, the buffer's gain and output network, LO leakage to the RF port
+and into the IF node, and a first-order wake-up state that drives the supply, sleep and reference
+currents. The bench `model` (py/modelbench.py, fits in py/modelfit.py, tests in
+tests/test_modelfit.py) runs at each corner: block benches on the extracted core (the cells'
+conversion current into a short at the IF node at 6.0, 7.0 and 8.5 GHz and at -10 dBm, the ports,
+IF node and buffer by .ac, the buffer alone at rising amplitude, wake and sleep), fits the
+parameters, runs the model's cg with cg's own sources, record and FFT, and the transistors' cg at
+7.0 GHz (benches/cg.sp itself), and prints their difference. Each corner's fitted model is left in
+its run folder as a subcircuit `jeldix` (jeldix_model.sp) that takes the transistor netlist's
+place. What it leaves out is in docs/datasheet.md.
+
+**Planted faults.** Three, each a slip that a designer could make, each a patch that signoff
+applies to a copy (the first lines say it is a deliberate test bug):
+- rf_line_decimal (tests/faults/rf_line_decimal.patch, ip/lines.sp): the RF gate line's section
+  written 12 nH for 1.2 nH; caught by rl_rf on the sp bench (0.42-0.46 dB at the five corners
+  against at least 8 dB; `signoff sim` on a patched copy).
+- ifbuf_cout_decimal (tests/faults/ifbuf_cout_decimal.patch, ip/ifbuf.sp): the buffer's 30 pF
+  output capacitor drawn 100 times too small. A faithful model follows such a fault, so
+  model_cg_err stays met; the fault is aimed at the project's row cg_model_7g (the model's own
+  gain at 7 GHz, at least -3 dB). On a patched copy at ss_hot the model read -15.36 dB against the
+  transistors' -15.58 dB.
+- rf_tap_size (signoff/jeldix_core.toml, a patch to layout/core.py): the RF taps drawn at the LO
+  taps' size; caught by LVS.
+Circuit faults go into the blocks that stay schematic, since the core is simulated from its
+layout (design review DR-12). The IP has no logic (en is decoded by transistor inverters), so no
+logic fault, bench or flow applies.
+
+**Noise figure, estimate from .noise.** 11.6 dB single sideband at RF 7.0 GHz, tt (`make noise`,
+extracted core; the LO frozen at 16 phases, .noise at the IF, referred through the measured
+conversion gains of the signal and image sidebands). It is no row; its method and what it leaves
+out are in docs/datasheet.md.
+
+The datasheet, docs/datasheet.md, carries the pins and their levels, operating conditions, this
+table, the main curves (conversion gain against RF, S11 and isolation, the wake-up, the model
+against the transistors, the drawn core), the LO leak at the IF output, the IF bandwidth, power,
+sleep current, area, how to instantiate the netlist and the model, and what is not characterised.
 
 The drawn core has a configuration of its own, `signoff run signoff/jeldix_core.toml` (kind
 analog): DRC in the kit's KLayout deck, no violation (density and antenna rules not run); LVS:
@@ -83,7 +119,7 @@ and the planted layout fault (tests/faults/rf_tap_size.patch) caught by LVS.
 
 ![Conversion gain against RF at each corner](docs/cg_band.png)
 
-docs/cg_band.png is drawn by py/plot_cg.py from the same run (`make plots`).
+docs/cg_band.png is drawn by py/plot_cg.py from the same run (`make datasheet`, part of `make check`).
 
 ![The drawn core](docs/core.png)
 
@@ -133,18 +169,20 @@ adding about 0.6 dB at 6-7 GHz (core runs at an earlier bias point, noted in the
 ## Commands
 
 Both do all their own set-up on a fresh machine (they install numpy, scipy, matplotlib and pytest
-with pip, and build the core's GDS from layout/core.py); they need ngspice 45, Magic and netgen
-(for signoff's LVS and extraction), the IHP SG13G2 kit under $PDK_ROOT, the EDA Python with the
+with pip, build the core's GDS from layout/core.py and, for make check, the Verilog-A model with
+OpenVAF); they need ngspice 45, Magic and netgen (for signoff's LVS and extraction), OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, the EDA Python with the
 klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
 
     make run      # the main job: conversion gain across 6.0-8.5 GHz at the typical corner, as a table
-    make check    # the drawn core's GDS, tests, bias map, feedback bench, signoff run on each
-                  # configuration, plots, pending list
+    make check    # the drawn core's GDS, tests, bias map, feedback bench, the model's build,
+                  # signoff run on each configuration, the datasheet's plots and row table,
+                  # pending list
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make check`. Outside CI:
 `make crossings` (the range crossings, docs/crossings.md), `make dr2` (the gate lines against
 lumped sections), `make mismatch` (the cells' rest currents, isolation and gain over 8 samples),
-`make layout-png` (docs/core.png).
+`make layout-png` (docs/core.png), `make noise` (the noise-figure estimate, about 3 minutes on an
+idle machine), `make datasheet` (the datasheet's plots and table from the last sign-off run).
 
 ## Sign-off
 
@@ -161,16 +199,19 @@ on the core, and the planted layout fault).
 
 - ip/: the blocks, one subcircuit a file, each size with its reason beside it.
 - benches/: plain ngspice decks, one a bench (cg, sp, pd, wake, stab for the rows; ifnode for the
-  core's row; feedback, ifbuf, dr2, rest outside them).
+  core's row; feedback, ifbuf, dr2, rest, noise outside them; benches/model/, the model bench's
+  block decks and its model decks; cg_body.inc, the cg run shared by cg.sp and the model's cg).
 - py/: the measurements (ifpower.py: the IF FFT; ringdown.py: the stability windows; biasmap.py;
-  runlog.py: a run whose operating point fell back to a transient one gives no figure), the
-  band table and the plots.
+  runlog.py: a run whose operating point fell back to a transient one gives no figure;
+  modelbench.py and modelfit.py: the model bench and its fits; noise.py: the noise estimate's
+  reduction), the band table, the row table (rowtable.py) and the plots.
+- model/: jeldix.va, the receiver's Verilog-A model (make model builds build/model/jeldix.osdi).
 - layout/: core.py, the drawn core (klayout.db with the kit's PCells; make layout writes
   build/gds/jeldix_cell.gds and build/gds/jeldix_core.gds, never committed); plot.py, its picture.
 - tests/: pytest on known answers; test inputs written here are in tests/cases/ (the .json cases
   are written by the make_cases.py beside them); tests/faults/, planted faults (patches applied to
   a copy by signoff); tests/crossings/, the crossings' corners.
 - signoff/: the two configurations, the locked limits, the pending list.
-- docs/: design notes (each failure, its cause and fix), the review table, the crossings table
+- docs/: the datasheet (datasheet.md), design notes (each failure, its cause and fix), the review table, the crossings table
   (generated by py/crossings.py), plots (written by py/biasmap.py, py/plot_feedback.py,
   py/plot_cg.py and layout/plot.py).

@@ -289,3 +289,15 @@ says otherwise.
     shown as checks of the fits, not as independent agreement. The model's band (model_band.csv)
     is compared with the transistors only at 7 GHz; its edges rest on the three-point section
     fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band.
+
+## Integration
+
+49. **Runs took four to seven times longer than in the earlier work, and one stab run nearly hit
+    the 30 minute time-out.** One extracted cg run at tt took 171 s wall (`signoff sim
+    signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0`, beside two other ngspice runs)
+    against 25.5 s when the core was drawn, on the same circuit and decks; a plain Python loop
+    also ran about three times slower than usual, so the machine, not the design, had slowed.
+    In `signoff run signoff/jeldix.toml` on all cores the spec check took 2726 s (301 s before),
+    and the slowest stab run (tt) about 29 minutes against signoff's 30 minute default for a run.
+    Fix: `patience = 3` in signoff/jeldix.toml (every tool's time-out times three); no limit, row
+    or bench changed. CI's wall time is in docs/review.md.

@@ -1,7 +1,7 @@
 # Jeldix review table
 
 One line for each finding of the plan's design review (DR-1 to DR-14) and for each part of the
-work on corners and the drawn core, naming the run or test that shows it handled and its result.
+work on corners, the drawn core, the model, the faults, the noise estimate and the datasheet, naming the run or test that shows it handled and its result.
 The first table's figures are from the schematic, as they stood when the whole circuit was first
 built (`signoff run signoff/jeldix.toml` at the five corners of the locked file: tt; ss_hot,
 ss_cold at 1.08 V, 105 C and -40 C; ff_hot, ff_cold at 1.32 V); where a line has a later figure
@@ -34,8 +34,8 @@ schematic or the extracted core.
 |---|---|---|---|
 | DR-10 | A core configuration whose bench lists an undrawn cell can never pass | signoff/jeldix_core.toml lists only jeldix_core (schematic ip/core.sp with its cell ip/cell.sp, layout build/gds/jeldix_core.gds); its row's bench, benches/ifnode.sp, .includes ip/lines.sp, ip/bias.sp and ip/ifbuf.sp as plain subcircuits (in signoff/jeldix.toml, where those blocks are cells, the tool supplies its own copies); `signoff run signoff/jeldix_core.toml` | SIGNOFF PASS: core_zif (IF node impedance at 650 MHz, at least 180 ohm) met after extraction at each of its corners (signoff's netlist column: layout): 200 ohm at tt, 210 ohm at ss_cold, 189 ohm at ff_hot. Handled. |
 | DR-11 | Cc breaks the kit's DRC, and the capacitors crowd the core | Cc as four equal 5.0 pF cap_cmim units (57.7 um square), in ip/core.sp (XCc1-4) and the layout alike; every other MIM is under 5625 um2 (Ct, 3329 um2, the largest); `signoff run signoff/jeldix_core.toml` (drc, lvs); `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` after the change | DRC: no violation in the kit's KLayout deck (density and antenna rules not run). LVS: 34 devices and 32 ports match, the four Cc units unit for unit. core_area 56,703 um2 (443 x 128 um) against the plan's 60,000. cg at tt, 7 GHz: 7.29 dB on the schematic with the four units (7.28 dB before); 7.15 dB on the extracted core (signoff run). Two units (10 pF) gave 7.10 dB on the schematic; the 20 pF fit the area, so 20 pF stays. Handled. |
-| DR-12 | Circuit faults planted in the drawn core change nothing | Not this work's part beyond the layout: the models configuration simulates the extracted core (jeldix_core's layout key), and the planted layout fault is a patch to layout/core.py rebuilt by make layout. The circuit faults and the model come later (signoff/pending: faults, model). | Open (pending), as planned. |
-| DR-13 | model_cg_err cannot catch a circuit fault | Not this work's part: the model and its own row come later (signoff/pending: model, faults). | Open (pending), as planned. |
+| DR-12 | Circuit faults planted in the drawn core change nothing | The two circuit faults are slips in blocks that stay schematic: tests/faults/rf_line_decimal.patch (ip/lines.sp) and tests/faults/ifbuf_cout_decimal.patch (ip/ifbuf.sp); the slip inside the core is the layout fault (rf_tap_size, a patch to layout/core.py rebuilt by make layout). The model bench (py/modelbench.py) takes every core figure from block benches that simulate the extracted core: its `cell` lists jeldix_core, whose layout key makes signoff give the extracted netlist (the bench's header note: "Configured netlists"). `signoff run signoff/jeldix.toml` (faults check) and `signoff run signoff/jeldix_core.toml` | Each [[fault]] caught in its configuration's faults check (figures in the lines below). Handled. |
+| DR-13 | model_cg_err cannot catch a circuit fault | Row cg_model_7g of the project's own (model.cg_model_db >= -3 dB at every corner) and the fault ifbuf_cout_decimal aimed at it; the patched copy's model bench run alone at ss_hot, the corner where the buffer's transfer loses least under the fault: `signoff sim signoff/jeldix.toml model --corner ss_hot --samples 0` on a copy with the patch applied | On the patched copy: the model's cg at 7 GHz -15.36 dB against the transistors' -15.58 dB: model_cg_err stays met (0.21 dB) while cg_model_7g fails by 12 dB, as the finding predicts; the model's fit followed the fault (its buffer output capacitor fitted at 0.33 pF, against 35.0 pF on the clean design at ss_hot in the sign-off run). Caught by the faults check of the sign-off run. Handled. |
 | DR-14 | Crossings in signoff/, and CI time after extraction | The crossings' corners live in tests/crossings/crossings.toml (outside signoff/, run by make crossings only; it includes signoff/jeldix.toml, so it adds corners and no rows). Timings at tt on the extracted core, right after the first extraction: `time signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `... stab --corner tt --samples 0`. Faults: the layout fault is aimed at lvs. | One extracted cg run: 22.1 s wall with steps up to 5 ps, 25.5 s with the 2.5 ps steps now used (docs/design-notes.md, item 31); one extracted stab run: 135 s wall (two transients of four copies, each core with its 120 RF fingers). `signoff run signoff/jeldix.toml`: 301 s (all rows, 5 corners, 8 mismatch samples, on this machine's 8 cores); `signoff run signoff/jeldix_core.toml`: 19 s with its fault. CI's wall time: below. Nothing had to be brought back under 30 minutes; no row was dropped. |
 
 ## Corners, mismatch and the drawn core
@@ -52,6 +52,17 @@ schematic or the extracted core.
 | DR-2 deck kept | benches/dr2.sp, `make dr2` | Figures in the DR-2 line above; docs/design-notes.md quotes the deck instead of the lost run. |
 | LO at the IF output | cg prints lo_ifout_dbm (py/ifpower.py; known-tone cases if_10mv, lo_leak_half, lo_leak_above_if in tests/cases/ifpower/) | Worst over the band and the five corners of the signoff run: -15.5 dBm (ff_cold, RF 6.0 GHz), IF -22.3 dBm there; quoted in the README. No row was traded for it. |
 | README's table | README.md, Results | Each row says schematic or extracted, and names the run (`signoff run signoff/jeldix.toml`). |
+
+## The model, the circuit faults, the noise estimate and the datasheet
+
+| part | run or test | result |
+|---|---|---|
+| The model | model/jeldix.va (one module, the top level's pins; ddt sections and tanh only: no cross, timer, transition, idtmod or absdelay, read in the file), built by `make model` (OpenVAF) before `signoff run`; bench `model` (py/modelbench.py, cell = the core, lines, bias and buffer); `signoff run signoff/jeldix.toml` | Parameters from block benches at each corner, the core's on the extracted core (DR-12 line); never from the cg run it is compared with. model_cg_err 0.09-0.28 dB over the five corners (worst ff_hot: model 6.65 dB, transistors 6.37 dB), limit 1 dB: met; ip1db_model -9.2 dBm worst (ss_cold), stretch aim -15 dBm: met. The model bench takes 8 extracted transients a corner (docs/design-notes.md, item 48 for its first timings). `model` and model_cg_err are off signoff/pending. |
+| The fit is product code | tests/test_modelfit.py (27 tests; tests/cases/model/): fits on synthetic data recover the parameters that made them (a port's R and C, the second-order section from three points in either order, the conversion current's limit, the IF node, the buffer's gain and output, its swing limit, the 1 dB point of a known curve, known tones read from a waveform); a poor fit, garbage, broken .ac files, a garbled waveform, a missing column and a deck without the top level's include fail | Pass in `make test`. |
+| Fault in a circuit, on a locked row | [[fault]] rf_line_decimal (tests/faults/rf_line_decimal.patch: ip/lines.sp, lg=12n for 1.2n), fails = "spec:rl_rf"; `signoff sim signoff/jeldix.toml sp --corner C` on a patched copy at the five corners | rl_rf 0.42-0.46 dB under the fault against 13.7-15.6 dB clean (limit 8 dB). Caught in the faults check of the sign-off run. |
+| Fault in a circuit, moving a model figure | [[fault]] ifbuf_cout_decimal (tests/faults/ifbuf_cout_decimal.patch: ip/ifbuf.sp, Cout 0.3 pF for 30 pF), fails = "spec:cg_model_7g" (DR-13 line) | The model follows the fault and cg_model_7g fails (DR-13 line). Caught in the faults check of the sign-off run. With the layout fault rf_tap_size, all three planted faults are in place; the IP has no logic, so no logic fault applies. `faults` is off signoff/pending. |
+| Noise-figure estimate | tests/cases/rppd_noise.sp (tests/test_benches.py): one rppd against 4kTR; `make noise` (benches/noise.sp, py/noise.py with tests/test_noise.py) | rppd: within 1e-5 of 4kT Re(Z) at 1 MHz and 650 MHz. NF 11.6 dB single sideband at 7 GHz, tt, labelled "estimate from .noise" in the README and the datasheet (method and what it leaves out there); 16 and 32 frozen phases agree. No row. `noise` is off signoff/pending. |
+| Datasheet | docs/datasheet.md; `make datasheet` (in make check) redraws docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png (py/plot_datasheet.py, tests/test_plot_datasheet.py) from the sign-off run, and writes the table of every row at each corner into the README and the datasheet (py/rowtable.py, tests/test_rowtable.py) | The README's table and the datasheet's are one generated table from one run, so they agree. Each plot's caption names its run and says extracted core or model. `datasheet` is off signoff/pending, which is now empty. |
 
 ## Times
 
