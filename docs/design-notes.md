@@ -288,7 +288,10 @@ says otherwise.
     supply power, the LO at ifout and the wake-up agree by construction of their fits; they are
     shown as checks of the fits, not as independent agreement. The model's band (model_band.csv)
     is compared with the transistors only at 7 GHz; its edges rest on the three-point section
-    fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band.
+    fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band here. Later, in
+    the sign-off run (`signoff run signoff/jeldix.toml`, model_band.csv of each corner against
+    the cg_band figures, docs/model_band.png), the model's band lay within 0.41 dB of the
+    transistors' at every point (worst ff_hot, 6.0 GHz; the model high).
 
 ## Integration
 
