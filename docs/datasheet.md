@@ -54,6 +54,26 @@ its extracted layout with the lines, bias and buffer as schematics. Rows held at
 at the other corners; a stretch row gates nothing.
 
 <!-- rowtable: begin -->
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst | where | from |
+|---|---|---|---|---|---|---|---|---|---|
+| cg_band | >= -6 dB | 6.466 | 4.507 | 6.669 | 5.684 | 7.694 | 4.507 dB | ss_hot, 6 GHz | extracted core |
+| cg_7g_typ | >= -3 dB | 7.148 | - | - | - | - | 7.148 dB | tt, 7 GHz | extracted core |
+| cg_7g_mismatch | >= -3 dB | 6.745 | - | - | - | - | 6.745 dB | tt, 7 GHz, sample 3 | extracted core |
+| rl_rf | >= 8 dB | 15.58 | 14.37 | 13.73 | 13.84 | 14.63 | 13.73 dB | ss_cold | extracted core |
+| iso_lo_rf | >= 20 dB | 35.02 | 32.72 | 30.99 | 34.76 | 34.25 | 30.99 dB | ss_cold | extracted core |
+| p_supply | <= 20 mW | 14.11 | - | - | - | - | 14.11 mW | tt, 8.5 GHz | extracted core |
+| p_supply_mismatch | <= 20 mW | 14.17 | - | - | - | - | 14.17 mW | tt, 7 GHz, sample 2 | extracted core |
+| i_pd | <= 20 uA | 0.006004 | 0.03309 | 0.0001865 | 0.6263 | 0.006657 | 0.6263 uA | ff_hot | extracted core |
+| t_wake | <= 500 ns | 302.6 | 372.2 | 378.4 | 251.3 | 243 | 378.4 ns | ss_cold | extracted core |
+| stab_ring | >= 20 dB | 65.4 | 59.47 | 58.33 | 71.11 | 70.76 | 58.33 dB | ss_cold | extracted core |
+| model_cg_err | <= 1 dB | 0.2005 | 0.1754 | 0.0873 | 0.2837 | 0.2045 | 0.2837 dB | ff_hot | model, fitted at the corner from block benches on the extracted core |
+| ip1db_model | >= -15 dBm (stretch) | -7.76 | -7.097 | -9.15 | -7.09 | -7.982 | -9.15 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
+| cg_6g5_typ | >= 0 dB (stretch) | 6.798 | - | - | - | - | 6.798 dB | tt, 6.5 GHz | extracted core |
+| core_area | no limit (stretch) | - | - | - | - | - | 56703 um2 | the bounding box of jeldix_core | layout |
+| iso_lo_rf_mismatch | >= 20 dB | 34.46 | - | - | - | - | 34.46 dB | tt, sample 2 | extracted core |
+| stab_late | >= 40 dB | 98.62 | 101 | 98.91 | 98.54 | 96.79 | 96.79 dB | ff_cold | extracted core |
+| stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core |
+| cg_model_7g | >= -3 dB | 7.348 | 5.482 | 7.613 | 6.65 | 8.51 | 5.482 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
 <!-- rowtable: end -->
 
 ## Curves
