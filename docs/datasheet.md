@@ -15,7 +15,8 @@ Where each figure comes from is said beside it: **extracted core** (the drawn co
 its capacitance-only extraction, with the inductors, bias block and IF buffer as schematics, as
 every sign-off row sees it), **schematic**, or **model** (the Verilog-A model, fitted at each
 corner from block benches on the extracted core). The runs are named by their commands; "the
-sign-off run" is `signoff run signoff/jeldix.toml` on the commit that this file belongs to.
+sign-off run" is `signoff run signoff/jeldix.toml` (the committed plots and table come from such a
+run on this circuit, begun on commit 58fa70f: SIGNOFF PASS; `make check` redraws them).
 
 ## Pins
 

@@ -273,7 +273,7 @@ says otherwise.
     tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2 --samples 0 --out build/m_all` (block benches and the
     transistors' cg on the extracted core with lines, bias and buffer as schematics; the other
     figures from the model alone). Every corner ran through; 36 min wall for the five at -j 2,
-    the tt corner 12 min 6 s of it (beside one other corner and the other helpers' runs):
+    the tt corner 12 min 6 s of it (beside one other corner and other simulations on the machine):
 
     | corner | cg model / transistors at 7 GHz (dB) | cg_err_db | ip1db_dbm (model) | p_supply model / tr (mW) | lo_ifout model / tr (dBm) | t_wake model / tr (ns) | iso_lo_rf model (dB) |
     |---|---|---|---|---|---|---|---|

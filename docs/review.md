@@ -83,3 +83,20 @@ Extracted core (DR-14):
   359 s wall on the commit before the cells moved north; 364 s on the final circuit and layout
   (tests 23 s, the models spec check 313 s; SIGNOFF OPEN for jeldix, on model_cg_err alone, and
   SIGNOFF PASS for jeldix_core, with figures equal to the README's), against the 30 minute aim.
+
+With the model, the circuit faults and the datasheet (this machine ran four to seven times slower
+than in the runs above: docs/design-notes.md, item 49):
+- One extracted cg run at tt: 171 s wall beside two other ngspice runs (25.5 s before).
+- `signoff run signoff/jeldix.toml` started on commit 58fa70f (the circuit, benches and rows of
+  the final commit; later commits add patience = 3, docs and the row table's reading of the
+  core's area): 73 min 25 s wall; its spec check 2726 s (all rows, 5
+  corners, 8 mismatch samples, the model bench at 5 corners), its faults check 1678 s (the model
+  bench again at 5 corners under ifbuf_cout_decimal, sp under rf_line_decimal). SIGNOFF PASS.
+- Whole CI (`bash .ci/run` in a clean clone of commit 41ef5a5 with a read-only copy of shared/
+  beside it, empty HOME): green, 4353 s (73 min) wall as .ci/run printed it (tests 44 s, the
+  models configuration 2660 s spec and 1613 s faults, SIGNOFF PASS for both configurations, the
+  regenerated README table, datasheet table and plots equal to the committed ones), against the
+  30 minute aim: the aim is
+  missed on this machine. Nothing was dropped to meet it: every row, the model bench and both
+  circuit faults stay in CI.
+
