@@ -3,8 +3,10 @@
 #                    configuration, plots, pending list
 # Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
-#         make noise (the noise-figure estimate from .noise); make datasheet redraws the datasheet's
-#         plots and row table from the signoff run's folder (make check does it after the run)
+#         make noise (the noise-figure estimate from .noise, with its calibration), make feedthrough
+#         (the RF-to-IF feedthrough at the IF frequency, five corners); make datasheet redraws the
+#         datasheet's plots and row table from the signoff run's folder (make check does it after
+#         the run)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
 
 PYTHON   ?= python3
@@ -14,8 +16,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
-.PHONY: run check deps test layout layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 mismatch noise datasheet
+.PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
+        crossings dr2 dr21 mismatch noise feedthrough datasheet
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -24,7 +26,7 @@ $(STAMP):
 
 deps: $(STAMP)
 
-run: $(STAMP) layout
+run: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec signoff/jeldix.toml
 
@@ -32,6 +34,14 @@ run: $(STAMP) layout
 # (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
+
+# The netlist that every row of signoff/jeldix.toml simulates: Magic's capacitance-only extraction
+# of the drawn core (signoff extract on signoff/jeldix_core.toml, which names no `extracted` file,
+# so it gives Magic's own netlist in build/extracted/), with each RF transistor's 20 parallel
+# single fingers merged into the drawn 20-finger device (py/mergefingers.py; never committed)
+extracted: layout
+	$(SIGNOFF) extract signoff/jeldix_core.toml jeldix_core
+	$(PYTHON) py/mergefingers.py build/extracted/jeldix_core.spice build/merged/jeldix_core.spice
 
 # The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
 # signoff's bench `model` (py/modelbench.py) loads it.
@@ -45,23 +55,23 @@ build/model/jeldix.osdi: model/jeldix.va
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/jeldix_core.gds docs/core.png
 
-test: $(STAMP) layout
+test: $(STAMP) extracted
 	$(PYTHON) -m pytest -q tests
 
 biasmap: $(STAMP)
 	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
 
-feedback: $(STAMP) layout
+feedback: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
 	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
 
-ifnode: $(STAMP) layout
+ifnode: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifnode --corner tt
 
-ifbuf: $(STAMP) layout
+ifbuf: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
-signoff: $(STAMP) layout model
+signoff: $(STAMP) extracted model
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 pending:
@@ -75,16 +85,18 @@ plots: layout-png datasheet
 # The datasheet's plots and its row table, redrawn from the sign-off run's folder
 # build/signoff/jeldix (make signoff leaves it; this target does not start the run):
 # docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png
-# (py/plot_datasheet.py), and the table of every row at each corner in README.md and
-# docs/datasheet.md (py/rowtable.py, between its markers)
+# (py/plot_datasheet.py), the table of every row at each corner in README.md and
+# docs/datasheet.md (py/rowtable.py, between its markers), and the datasheet's table of the
+# model's figures at each corner (py/modeltable.py, between its markers)
 DSRUN := build/signoff/jeldix
 datasheet: $(STAMP)
 	@test -d $(DSRUN)/spec || { echo "datasheet: no sign-off run in $(DSRUN) (run: signoff run signoff/jeldix.toml)"; exit 1; }
 	$(PYTHON) py/plot_cg.py $(DSRUN)/spec docs/cg_band.png signoff/jeldix.toml
 	$(PYTHON) py/plot_datasheet.py $(DSRUN) docs
 	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md docs/datasheet.md
+	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into docs/datasheet.md
 
-check: layout test biasmap feedback signoff plots pending
+check: extracted test biasmap feedback signoff plots pending
 
 # The crossings that the ranges allow, each block's shortest bench once (outside CI): (a) fast and
 # hot at low supply, the locked ff_hot corner at 1.08 V; (b) passives against transistors, the
@@ -95,7 +107,7 @@ XBAND := 6.0e9,7.0e9,8.5e9
 XPV   := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 XCFG  := tests/crossings/crossings.toml
 XRUNS := a_cg a_rest b_cg b_rest
-crossings: $(STAMP) layout
+crossings: $(STAMP) extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	@run() { d=build/crossings/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
 	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
@@ -110,32 +122,73 @@ crossings: $(STAMP) layout
 
 # DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI);
 # on the schematic core, whose tap sizes the deck varies (an extracted core has them fixed)
-dr2: layout
+dr2: extracted
 	$(SIGNOFF) sim signoff/jeldix.toml dr2 --corner tt --schematic
+
+# DR-21: the core's RF transistors as signoff's finger-by-finger extraction gives them (20 single
+# fingers a device) against the merged extraction that the rows use, at tt (outside CI): cg at
+# 6.0, 7.0 and 8.5 GHz and sp on each; build/dr21/dr21.md (py/dr21.py). The finger-by-finger runs
+# use a copy of signoff/jeldix.toml without its `extracted` key.
+DR21 := build/dr21
+dr21: $(STAMP) extracted
+	rm -rf $(DR21) && mkdir -p $(DR21)
+	sed '/^extracted = /d' signoff/jeldix.toml > $(DR21)/jeldix.toml
+	$(SIGNOFF) sim $(DR21)/jeldix.toml cg --corner tt --at frf=6.0e9,7.0e9,8.5e9 --samples 0 -j 3 --out $(DR21)/fingers_cg
+	$(SIGNOFF) sim $(DR21)/jeldix.toml sp --corner tt --samples 0 --out $(DR21)/fingers_sp
+	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=6.0e9,7.0e9,8.5e9 --samples 0 -j 3 --out $(DR21)/merged_cg
+	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 0 --out $(DR21)/merged_sp
+	$(PYTHON) py/dr21.py $(addsuffix /spec,$(addprefix $(DR21)/,fingers_cg fingers_sp merged_cg merged_sp)) > $(DR21)/dr21.md
+	cat $(DR21)/dr21.md
 
 # Mismatch where matching matters, 8 fixed-seed samples at tt (outside CI): the cells' rest
 # currents (the replica bias's spread), LO-to-RF isolation, and conversion gain at 7 GHz
-mismatch: layout
+mismatch: extracted
 	$(SIGNOFF) sim signoff/jeldix.toml rest --corner tt --samples 8 -j 3 --out build/mismatch/rest
 	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 8 -j 3 --out build/mismatch/sp
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 8 -j 3 --out build/mismatch/cg
 
 # Noise figure at RF 7.0 GHz, tt: an estimate from .noise at frozen LO phases (outside CI, about
-# 3 minutes): the conversion gain of the signal and of the image sideband (cg deck with the LO above
-# the RF), the frozen-phase output noise (benches/noise.sp), then py/noise.py writes
-# build/noise/noise.txt with the commands that made it
+# 90 s): the power gains by which the 50 ohm RF source reaches ifout, from transients of the
+# cg deck (the signal; the image sideband, LO above the RF; the direct path, RF at the IF frequency
+# with the same LO), the frozen-phase output noise (benches/noise.sp), then py/noise.py writes
+# build/noise/noise.txt: the estimate, its calibration against the RF source (the gap quoted as
+# its uncertainty), what it leaves out, and the commands that made it
 NZ := build/noise
 NZ_CG    := $(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 --out $(NZ)/cg
 NZ_IMAGE := $(SIGNOFF) sim signoff/jeldix.toml noise_image --corner tt --at frf=5.7e9 --at fif=-6.5e8 --samples 0 --out $(NZ)/image
+NZ_FT    := $(SIGNOFF) sim signoff/jeldix.toml feedthrough --corner tt --at frf=6.5e8 --at fif=-5.7e9 --samples 0 --out $(NZ)/feedthrough
 NZ_NOISE := $(SIGNOFF) sim signoff/jeldix.toml noise --corner tt --samples 0 --out $(NZ)/noise
-noise: $(STAMP) layout
+noise: $(STAMP) extracted
 	rm -rf $(NZ) && mkdir -p $(NZ)
 	$(NZ_CG)
 	$(NZ_IMAGE)
+	$(NZ_FT)
 	$(NZ_NOISE)
 	$(PYTHON) py/noise.py reduce $(NZ)/noise/spec/noise/tt $$(ls -d $(NZ)/cg/spec/cg/tt_frf_*) \
-	  $$(ls -d $(NZ)/image/spec/noise_image/tt_*) --out $(NZ)/noise.txt \
-	  --command "$(NZ_CG)" --command "$(NZ_IMAGE)" --command "$(NZ_NOISE)" --command "python3 py/noise.py reduce ..."
+	  $$(ls -d $(NZ)/image/spec/noise_image/tt_*) $$(ls -d $(NZ)/feedthrough/spec/feedthrough/tt_*) \
+	  --out $(NZ)/noise.txt --command "$(NZ_CG)" --command "$(NZ_IMAGE)" --command "$(NZ_FT)" \
+	  --command "$(NZ_NOISE)" --command "python3 py/noise.py reduce ..."
+
+# RF-to-IF feedthrough at the IF frequency, the five corners (outside CI, about 2 minutes): the cg
+# deck with the RF at 650 MHz, -30 dBm, and the LO on at 6.35 GHz, 4 dBm; py/feedthrough.py reads
+# the line at 650 MHz at ifout against the available RF power and writes the table
+# build/feedthrough/feedthrough.md, copied to docs/feedthrough.md (generated; committed). Every
+# run is recorded, failures too: its folder under build/feedthrough/ holds the command and its
+# exit status. The target fails after writing the table if any run failed.
+FT         := build/feedthrough
+FT_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+feedthrough: $(STAMP) extracted
+	rm -rf $(FT) && mkdir -p $(FT)
+	@run() { d=$(FT)/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
+	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
+	for c in $(FT_CORNERS); do \
+	  run $$c $(SIGNOFF) sim signoff/jeldix.toml feedthrough --corner $$c --at frf=6.5e8 --at fif=-5.7e9 --samples 0; \
+	done
+	$(PYTHON) py/feedthrough.py table $(addprefix $(FT)/,$(FT_CORNERS)) --frf 6.5e8 --flo 6.35e9 \
+	  --out $(FT)/feedthrough.md
+	cp $(FT)/feedthrough.md docs/feedthrough.md
+	@for c in $(FT_CORNERS); do test "$$(cat $(FT)/$$c/status)" = 0 || \
+	  { echo "feedthrough: run $$c exited $$(cat $(FT)/$$c/status) ($(FT)/feedthrough.md)"; exit 1; }; done
 
 clean:
 	rm -rf build

@@ -19,12 +19,24 @@
 * resistor and IF load) and prints the average densities. The blocks come from the configuration
 * (the core from its extracted layout); iref is an ideal 50 uA source and en is held at vdd
 * directly, so the bench adds no noise but its three 50 ohm resistors. Default sparse solver: KLU
-* breaks .noise. Left out: noise folded from the LO's harmonics through the cells' reactive paths
-* (the frozen operating point is quasi-static), the RF source's noise reaching the IF by other
-* paths than conversion, and the correlation between sidebands of the cyclostationary noise.
-* Result at tt (make noise; extracted core, other blocks schematic): NF 11.56 dB single sideband,
-* estimate from .noise, with cg 7.148 dB and the image's 6.786 dB; 16 and 32 phases give the same
-* (signoff sim signoff/jeldix.toml noise --corner tt --at nph=32).
+* breaks .noise. It also prints temp_c, the temperature at which .noise simulates the resistors
+* (Btemp, an isolated node that reads ngspice's temper): py/noise.py refers the RF source
+* resistor's share to k T R at that temperature for its calibration against the transients.
+* What the frozen phases cannot see: the RF source and every source ahead of the cells (the gate
+* lines' losses, their terminations, M1's gate resistance) reach the IF mostly by conversion from
+* 7.0 and 5.7 GHz, where .noise here looks only at 650 MHz; noise folded from the LO's harmonics
+* through the cells' reactive paths (the frozen operating point is quasi-static); the correlation
+* between sidebands of the cyclostationary noise. py/noise.py counts the RF source from the
+* transients' gains (signal, image and the direct path at 650 MHz) and quotes how far the frozen
+* phases misread it as the estimate's uncertainty.
+* Result at tt (make noise, build/noise/noise.txt; core from its extraction with the fingers
+* merged): NF 13.72 dB single sideband +/- 2.01 dB, estimate from .noise, with cg 7.066 dB, the
+* image's 6.807 dB and the direct path's 8.104 dB; the frozen phases read the RF source as
+* 10.30 kTR at ifout against 16.34 kTR from the transients (-2.01 dB, the uncertainty quoted).
+* Finger by finger (the extraction that signoff makes itself) the same reduction gave 11.91 dB
+* +/- 2.21 dB: the merged devices' gate and substrate resistances add noise at the IF. 16 and 32
+* phases give the same on either (merged: 13.72 dB and -2.01 dB at 32; signoff sim
+* signoff/jeldix.toml noise --corner tt --at nph=32).
 .param flo=6.35e9
 .param fif=650e6
 .param plo_dbm=4
@@ -54,12 +66,16 @@ Rrf rfs pin_rf 50
 Blo los 0 v = {vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
 Rlo los pin_lo 50
 Rload pin_ifout 0 50
+* the simulation's temperature in C on an isolated node (no noise, no load on the circuit)
+Btemp tsim_c 0 v = temper
 
 .option method=trap reltol=1e-3
 .tran 2.5p 8n 0 2.5p
 
 .control
 run
+meas tran tsim avg v(tsim_c) from=0 to=8n
+echo "temp_c = $&tsim"
 let tper = 1 / $&flo
 let t1 = 8n - tper
 meas tran m1 avg v(g2_1) from=$&t1 to=8n

@@ -9,10 +9,12 @@ under SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit th
 kit's OSDI models and build/model/jeldix.osdi (make model).
 
 Block benches (transistors; the core is the extracted one, as the locked rows see it):
-  gc_6g0, gc_7g0, gc_8g5  benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
-                          at ifn, the RF and LO at the pins and the cells' gates, the LO leaking
-                          into ifn, the supply current with the LO on
-  gc_7g0_big              the same at 7.0 GHz and RF -10 dBm: the core's compression
+  gc_6g0, gc_6g5,         benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
+  gc_8g0, gc_8g5          at ifn, the RF and LO at the pins and the cells' gates, the LO leaking
+                          into ifn, the supply current with the LO on, the IF node's admittance
+                          under the LO (GC_FREQS: the fitted points)
+  gc_6g5_-10dbm           the same at 6.5 GHz (F_BIG, a fitted point) and RF -10 dBm: the core's
+                          compression
   ac                      benches/model/ac.sp: ports, IF node, buffer, supply and reference at rest
   wake, pd                benches/wake_body.inc, benches/pd_body.inc on the whole mixer
   ifbuf_swing             benches/model/ifbuf_swing.sp: the buffer alone at rising IF amplitude
@@ -21,8 +23,35 @@ Model runs (model/jeldix.va with the fitted parameters in the IP's place):
   6.0-8.5 GHz, an RF power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp.
 The transistors' cg at 7.0 GHz: benches/cg.sp itself, through the header and the netlist.
 
-Prints 'name = value' lines (cg_err_db, ip1db_dbm, cg_model_db, cg_tr_db, the fitted parameters
-and the model's figures) and writes model_band.csv, model_p1db.csv and model_params.csv in
+7.0 GHz (F_CHECK, RF 7.0 GHz, LO 6.35 GHz) is held out of every fit: no block bench runs there,
+so the model's cg at 7.0 GHz against the transistors' (cg_err_db) tests an interpolation. Which
+points feed which parameter:
+  rin_rf, cin_rf          ac: the RF port, 6.0-8.5 GHz (least squares)
+  rin_lo, cin_lo, c_lorf  ac: the LO port and S(rf, lo), 5.35-7.85 GHz
+  k_lo, f_lo, q_lo        the four gc runs' LO at the cells against the pin (LO 5.35, 5.85, 7.35,
+                          7.85 GHz), least squares, bound LO_BOUND_DB
+  a_lo, vl                the LO section above, read at 6.35 GHz (vl = a_lo / 2)
+  gc, f_rf, q_rf          the four gc runs' IF current (6.0, 6.5, 8.0, 8.5 GHz), least squares in
+                          dB; the bench fails when the worst residual exceeds CV_BOUND_DB
+  ic_max                  gc_6g5_-10dbm against gc_6g5 (-30 dBm)
+  r_if, c_if              ac (the node at rest, 0.1-2 GHz) moved by the pumped admittance, which
+                          the four gc runs give and a least-squares parabola over them gives at
+                          7.0 GHz (modelfit.interpolate)
+  l_if, r_ls, r_c         ac
+  a_oc, tau_b, r_out, l_out, c_out   ac (the buffer, 0.1-8.5 GHz)
+  vbo_max                 ifbuf_swing
+  g_lk                    the four gc runs' LO current into ifn, each referred through Z_IF and
+                          the buffer at its LO, interpolated to 6.35 GHz in dB (parabola)
+  di_lo                   the four gc runs' supply current against ac's i_on, referred to a_lo,
+                          interpolated to 7.0 GHz (parabola)
+  i_on, r_ref             ac;   i_sleep, g_ref_off  pd;   tau_w  wake
+
+Prints 'name = value' lines (cg_err_db, ip1db_dbm, cg_model_db, cg_tr_db, band_err_7g0_db (the
+model's band error, model less transistors, at the band point outside the fit where this bench
+runs the transistors' cg: 7.0 GHz; at 7.5 GHz, also outside the fit, the transistors' cg is the
+cg bench's in the same sign-off run, against cg_model_7g5_db here), the fitted parameters with
+the fits' residuals (fit_cv_res_*, fit_lo_res_max, fit_g_lk_res, fit_di_lo_res) and the model's
+figures) and writes model_band.csv, model_p1db.csv and model_params.csv in
 SIGNOFF_DIR. Exits 1 with a message on stderr when a simulation, a measure or a fit fails.
 """
 import csv
@@ -47,12 +76,26 @@ IP_INCLUDE = ".include ip/jeldix.sp"
 FIF = 650e6
 FBIN = 50e6                    # 1 / (20 ns record)
 BAND = [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9, 8.5e9]
-GC_FREQS = [6.0e9, 7.0e9, 8.5e9]
-BUF_RUNS = 7                   # amplitudes in benches/model/ifbuf_swing.sp
+F_CHECK = 7.0e9                # the model against the transistors (cg.sp): held out of every fit
+# the fitted points (gc.sp at -30 dBm): four, two either side of F_CHECK, so that the band's 7.0
+# and 7.5 GHz lie outside the fit; 8.0 GHz rather than 7.5 keeps the test at 7.0 GHz 1.5 GHz wide
+GC_FREQS = [6.0e9, 6.5e9, 8.0e9, 8.5e9]
+F_BIG = 6.5e9                  # the large-signal run: a fitted point, the nearest below F_CHECK
+# The conversion fit's bound on its worst residual: the five corners' worst residuals were 0.005
+# (ff_hot) to 0.028 dB (ss_cold), and one point moved by 1 dB leaves at least 0.2 dB (8.5 GHz; up
+# to 0.56 dB at 6.5 and 8.0 GHz), so 0.1 dB is 3.5 times the worst corner and half of what a 1 dB
+# slip at any one point leaves (tests/test_modelfit.py)
+CV_BOUND_DB = 0.1
+LO_BOUND_DB = 0.05             # the LO section's worst residual (0.003-0.012 dB at the corners)
+BUF_RUNS = 6                   # amplitudes in benches/model/ifbuf_swing.sp
 TONE_BINS = (12, 14)           # gc.sp's tones at 600 and 700 MHz
 PLO = 4.0                      # dBm: cg's LO
+P_SMALL = -30.0                # dBm: the block bench's small-signal RF (cg's)
 P_BIG = -10.0                  # dBm: the block bench's large-signal RF
-SWEEP = [-30, -25, -20, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
+# the model's RF power sweep at F_CHECK (dBm): -30 is the reference; p1db reads it and the two
+# points about the 1 dB drop. Nothing between -30 and -17 dBm (the gain falls there by less than
+# 0.08 dB at every corner): two runs fewer for CI time, two points fewer on the plot's straight part
+SWEEP = [-30, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
 MINUTES = 30                   # a run's time-out
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -307,6 +350,17 @@ def run_body(base, header, netlist, name, body, keys):
 def fit(gc, big, ac, wake, pd, buf):
     """Model parameters from the block results; returns (params, rows for model_params.csv)."""
     p, rows = {}, []
+    # the fit's points first: four or more RF frequencies, none at F_CHECK, and the large-signal
+    # run at one of them; a 7.0 GHz figure never enters a parameter
+    try:
+        frf = modelfit.check_points(np.array([g["frf"] for g in gc], float), F_CHECK)
+    except modelfit.Refused as e:
+        raise Failed(f"fit: {e}")
+    small = {g["frf"]: g for g in gc}
+    if any(g["prf"] > P_SMALL for g in gc):
+        raise Failed(f"fit: a fitted point is not a small-signal run (RF above {P_SMALL:g} dBm)")
+    if big["frf"] not in small or big["frf"] == F_CHECK:
+        raise Failed(f"fit: the large-signal run at {big['frf'] / 1e9:g} GHz is not at a fitted point")
 
     def put(name, value, unit, source, scale=1.0, card=True):
         """A fitted figure: a parameter of the model's card, or (card=False) one shown only."""
@@ -347,38 +401,55 @@ def fit(gc, big, ac, wake, pd, buf):
         v_lo = abs(zlo / (zlo + 50.0))
         z_p = abs(zrf * 50.0 / (zrf + 50.0))
         put("c_lorf", s[i] / (2.0 * v_lo * z_p * 2 * np.pi * f[i]), "fF", "ac", 1e-15)
-        # LO line: the cells' LO against the pin's at three LO frequencies
+        # LO line: the cells' LO against the pin's at the fitted points' LO frequencies (least
+        # squares); the LO at the cells at F_CHECK's LO is read off the fitted section
         flo = np.array([g["flo"] for g in gc])
-        k, f0, q = modelfit.fit_section(flo, np.array([g["v_g2"] / pin_lo(g["flo"]) for g in gc]))
+        lo_gain = np.array([g["v_g2"] / pin_lo(g["flo"]) for g in gc])
+        k, f0, q = modelfit.fit_section(flo, lo_gain, max_err_db=LO_BOUND_DB)
         put("k_lo", k, "", "gc"); put("f_lo", f0, "GHz", "gc", 1e9); put("q_lo", q, "", "gc")
-        a_loc = {g["frf"]: pin_lo(g["flo"]) * abs(modelfit.section(g["flo"], k, f0, q)) for g in gc}
-        g7 = next(g for g in gc if g["frf"] == 7.0e9)
-        vl = 0.5 * a_loc[7.0e9]
-        put("vl", vl, "V", "gc")
-        put("a_lo", a_loc[7.0e9], "V", "gc")
-        # RF line and conversion: i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2
-        frf = np.array([g["frf"] for g in gc])
-        gmag = np.array([2 * g["i_if"] / (pin_rf(g["frf"], g["prf"]) *
-                                          modelfit.tanh_fundamental(a_loc[g["frf"]] / vl))
-                         for g in gc])
-        k, f0, q = modelfit.fit_section(frf, gmag)
-        put("gc", k, "mS", "gc", 1e-3); put("f_rf", f0, "GHz", "gc", 1e9); put("q_rf", q, "", "gc")
-        # compression: the RF at the cells of the small and the large run at 7 GHz
-        h7 = abs(modelfit.section(7.0e9, 1.0, f0, q))
-        ic = modelfit.fit_limit(pin_rf(7.0e9, g7["prf"]) * h7, g7["i_if"],
-                                pin_rf(7.0e9, big["prf"]) * h7, big["i_if"], a_loc[7.0e9], p["gc"], vl)
-        put("ic_max", min(ic, 1.0), "mA", "gc_big", 1e-3)
+        lo_res = 20 * np.log10(np.abs(modelfit.section(flo, k, f0, q)) / lo_gain)
+        put("lo_res_max", float(np.max(np.abs(lo_res))), "dB", "gc", card=False)
+
+        def a_at(f_lo):
+            return pin_lo(f_lo) * abs(modelfit.section(f_lo, k, f0, q))
+
+        a_loc = {g["frf"]: a_at(g["flo"]) for g in gc}
+        a_lo = a_at(F_CHECK - FIF)
+        vl = 0.5 * a_lo
+        put("vl", vl, "V", "gc (LO section)")
+        put("a_lo", a_lo, "V", "gc (LO section)")
+        # RF line and conversion: i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2, least squares in dB
+        # over the fitted points; its worst residual is held to CV_BOUND_DB
+        gcv, f0, q, res = modelfit.fit_conversion(
+            frf, np.array([g["i_if"] for g in gc]), np.array([pin_rf(g["frf"], g["prf"]) for g in gc]),
+            np.array([a_loc[g["frf"]] for g in gc]), vl, held_out=F_CHECK, max_err_db=CV_BOUND_DB)
+        put("gc", gcv, "mS", "gc", 1e-3); put("f_rf", f0, "GHz", "gc", 1e9); put("q_rf", q, "", "gc")
+        for fr, e in zip(frf, res):
+            put(f"cv_res_{ghz(fr)}", float(e), "dB", "gc", card=False)
+        put("cv_res_max", float(np.max(np.abs(res))), "dB", "gc", card=False)
+        # compression: the RF at the cells of the small and the large run at F_BIG
+        fb = big["frf"]
+        hb = abs(modelfit.section(fb, 1.0, f0, q))
+        nb = (int(round(fb / FBIN)), int(round((fb - FIF) / FBIN)))
+        ic = modelfit.fit_limit(pin_rf(fb, small[fb]["prf"]) * hb, small[fb]["i_if"],
+                                pin_rf(fb, big["prf"]) * hb, big["i_if"], a_loc[fb], p["gc"], vl, *nb)
+        put("ic_max", min(ic, 1.0), "mA", f"gc_{ghz(fb)} at {big['prf']:g} and {small[fb]['prf']:g} dBm",
+            1e-3)
         # IF node (.ac at rest, 0.1-2 GHz)
         fi = ac["f_if"]
         sel = fi <= 2.0e9
         tk = list(modelfit.fit_tank(fi[sel], ac["z_if"][sel]))
         # under the LO the cells load ifn otherwise than at rest: the admittance that gc.sp's two
-        # tones beside the IF find at 7 GHz, less the node's at rest (.ac, interpolated there),
-        # moves the shunt conductance and capacitance
-        dy = np.mean([y - 1.0 / (np.interp(ft, fi, ac["z_if"].real) + 1j * np.interp(ft, fi, ac["z_if"].imag))
-                      for ft, y in zip(g7["f_tone"], g7["y_pump"])])
-        put("g_pump", float(dy.real), "mS", "gc, ac", 1e-3, card=False)
-        put("b_pump", float(dy.imag), "mS", "gc, ac", 1e-3, card=False)
+        # tones beside the IF find, less the node's at rest (.ac, interpolated there), moves the
+        # shunt conductance and capacitance. The model has one pumped node for the band: its
+        # value at F_CHECK, interpolated from the fitted points (modelfit.interpolate)
+        def z_at(ft):
+            return np.interp(ft, fi, ac["z_if"].real) + 1j * np.interp(ft, fi, ac["z_if"].imag)
+
+        dys = np.array([np.mean([y - 1.0 / z_at(ft) for ft, y in zip(g["f_tone"], g["y_pump"])])
+                        for g in gc])
+        dy = complex(modelfit.interpolate(frf, dys.real, F_CHECK)[0],
+                     modelfit.interpolate(frf, dys.imag, F_CHECK)[0])
         g_if = 1.0 / tk[0] + dy.real
         if not g_if > 0:
             raise Failed(f"fit: the pumped IF node's conductance {g_if:.4g} S is not positive")
@@ -399,21 +470,31 @@ def fit(gc, big, ac, wake, pd, buf):
         # the buffer's swing: a tanh limit on its open-circuit voltage, from the buffer alone
         vbo = modelfit.fit_swing(buf[0], buf[1], bf[0])
         put("vbo_max", min(vbo, 10.0), "V", "ifbuf_swing")
-        # LO into the IF node at 7 GHz: the cells' LO current is what the node draws of its LO
-        # voltage (Z_IF at f_LO, .ac) plus what reaches the IF short's branch; g_lk is scaled so
-        # that the model's IF node and buffer pass it to ifout as the transistors' Z_IF and
-        # buffer gain at f_LO do
-        flo7 = g7["flo"]
-        z_lo = np.interp(flo7, fi, ac["z_if"].real) + 1j * np.interp(flo7, fi, ac["z_if"].imag)
-        a_lo_buf = np.interp(flo7, fi, ac["a_load"].real) + 1j * np.interp(flo7, fi, ac["a_load"].imag)
-        i_lo = abs(g7["i_am_lo"] + g7["v_ifn_lo"] / z_lo)
-        put("i_lo_if", i_lo, "mA", "gc, ac", 1e-3, card=False)
-        tr = abs(z_lo * a_lo_buf)
-        mo = abs(modelfit.tank(flo7, *tk) * modelfit.buffer_gain(flo7, *bf))
-        put("g_lk", i_lo / a_loc[7.0e9] * tr / mo, "mS", "gc, ac", 1e-3)
-        # supply and reference
+        # LO into the IF node: at each fitted point the cells' LO current is what the node draws
+        # of its LO voltage (Z_IF at f_LO, .ac) plus what reaches the IF short's branch; g_lk
+        # scales it so that the model's IF node and buffer pass it to ifout as the transistors'
+        # Z_IF and buffer gain at f_LO do. It falls about 10 dB from the lowest fitted point to the
+        # highest, and the model has one g_lk: its value at F_CHECK's LO, interpolated from the
+        # fitted points in dB (modelfit.interpolate)
+        def g_lk_at(g):
+            fl = g["flo"]
+            z_lo = z_at(fl)
+            a_lo_buf = np.interp(fl, fi, ac["a_load"].real) + 1j * np.interp(fl, fi, ac["a_load"].imag)
+            i_lo = abs(g["i_am_lo"] + g["v_ifn_lo"] / z_lo)
+            mo = abs(modelfit.tank(fl, *tk) * modelfit.buffer_gain(fl, *bf))
+            return i_lo / a_loc[g["frf"]] * abs(z_lo * a_lo_buf) / mo
+
+        g_lk, e_lk = modelfit.interpolate(frf, np.array([g_lk_at(g) for g in gc]), F_CHECK, log=True)
+        put("g_lk", g_lk, "mS", "gc, ac", 1e-3)
+        put("g_lk_res", e_lk, "dB", "gc, ac", card=False)
+        # supply and reference; the supply's change with the LO on goes as the LO's square at the
+        # cells in the model, di_lo (a_loc / a_lo)^2: di_lo is its value at F_CHECK, interpolated
+        # from the fitted points' changes referred to a_lo
         put("i_on", ac["i_on_ma"] * 1e-3, "mA", "ac", 1e-3)
-        put("di_lo", g7["i_vdd"] - ac["i_on_ma"] * 1e-3, "mA", "gc", 1e-3)
+        di, e_di = modelfit.interpolate(frf, np.array([(g["i_vdd"] - ac["i_on_ma"] * 1e-3) /
+                                                       (a_loc[g["frf"]] / a_lo) ** 2 for g in gc]), F_CHECK)
+        put("di_lo", di, "mA", "gc, ac", 1e-3)
+        put("di_lo_res", e_di, "mA", "gc, ac", 1e-3, card=False)
         put("i_sleep", max(pd["i_vdd_ua"], 0.0) * 1e-6, "uA", "pd", 1e-6)
         put("r_ref", ac["iref_pin_v"] / (ac["iref_ua"] * 1e-6), "kohm", "ac", 1e3)
         put("g_ref_off", max(pd["i_iref_ua"], 1e-6) * 1e-6 / pd["iref_pin_v"], "nS", "pd", 1e-9)
@@ -486,8 +567,8 @@ def main():
         wake = run_body(base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"])
         pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua", "iref_pin_v"])
         buf = run_buf(base, header, netlist)
-        gc = [run_gc(base, header, netlist, f, -30.0) for f in GC_FREQS]
-        big = run_gc(base, header, netlist, 7.0e9, P_BIG)
+        gc = [run_gc(base, header, netlist, f, P_SMALL) for f in GC_FREQS]
+        big = run_gc(base, header, netlist, F_BIG, P_BIG)
         params, rows = fit(gc, big, ac, wake, pd, buf)
         card = os.path.join(base, "jeldix_model.sp")
         model_card(params, card)
@@ -498,13 +579,13 @@ def main():
                 w.writerow([r[0], f"{r[1]:.6g}", r[2], r[3]])
         # the model
         band = [(f, model_cg(base, header, card, f)) for f in BAND]
-        m7 = dict(band)[7.0e9]
+        m7 = dict(band)[F_CHECK]
         with open(os.path.join(base, "model_band.csv"), "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["frf_hz", "cg_model_db"])
             for fr, r in band:
                 w.writerow([f"{fr:.4g}", f"{r['cg_db']:.4f}"])
-        sweep = [(prf, m7 if prf == -30 else model_cg(base, header, card, 7.0e9, prf)) for prf in SWEEP]
+        sweep = [(prf, m7 if prf == -30 else model_cg(base, header, card, F_CHECK, prf)) for prf in SWEEP]
         with open(os.path.join(base, "model_p1db.csv"), "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["prf_dbm", "pout_dbm"])
@@ -518,9 +599,13 @@ def main():
         spm = model_deck(base, header, card, "m_sp", "benches/sp.sp", ".include jeldix_model.sp")
         wkm = model_deck(base, header, card, "m_wake", "benches/model/wake_model.sp", None)
         # the transistors' cg at 7 GHz: benches/cg.sp itself
-        tr = cg_run(os.path.join(base, "tr_cg_7g0"),
-                    compose("benches/cg.sp", header, netlist, params={"frf": "7e9"}))
+        tr = cg_run(os.path.join(base, f"tr_cg_{ghz(F_CHECK)}"),
+                    compose("benches/cg.sp", header, netlist, params={"frf": f"{F_CHECK:.6g}"}))
         out["cg_err_db"] = abs(m7["cg_db"] - tr["cg_db"])
+        # the model's band error, model less transistors, at each band point outside the fit
+        # where this bench has the transistors' cg (F_CHECK alone: the band's other points are
+        # the cg bench's, in the same sign-off run)
+        out[f"band_err_{ghz(F_CHECK)}_db"] = m7["cg_db"] - tr["cg_db"]
         out["ip1db_dbm"] = ip1db
         out["cg_model_db"] = m7["cg_db"]
         out["cg_tr_db"] = tr["cg_db"]

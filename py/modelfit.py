@@ -9,7 +9,14 @@ describe (a residual above its bound): a poor fit gives no figure.
                            record, linear trend removed
   fit_port(f, z)           R || C to a port impedance
   fit_section(f, mag)      k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or
-                           more frequencies (the gate lines' sections)
+                           more frequencies (the LO gate line's section)
+  check_points(f, held_out) the fit's frequencies: four or more, distinct, none at held_out
+  conversion(...)          the model's IF current at the cells' conversion for given RF and LO
+  fit_conversion(...)      gc, f_rf, q_rf of the conversion from four or more RF frequencies, none
+                           at the held-out comparison frequency, by least squares in dB, refused
+                           when its worst residual exceeds its bound
+  interpolate(f, y, f_at)  a band constant at f_at from the fitted points: a least-squares
+                           parabola in f, never extrapolated
   tanh_fundamental(x)      first Fourier coefficient of tanh(x cos t): the LO's switching function
   fit_tank(f, z)           r_if || (r_c + c_if) || (l_if + r_ls) to the IF node's impedance
   fit_buffer(f, a, zout)   open-circuit gain a_oc / (1 + j w tau_b) and output r_out + j w l_out +
@@ -98,11 +105,9 @@ def section(f, k, f0, q):
     return k / (1.0 - u * u + 1j * u / q)
 
 
-def fit_section(f, mag, max_err_db=0.05):
-    """k, f0, q of a second-order section whose magnitude passes through mag at f."""
-    f, mag = _arrays(f, mag)
-    if len(f) < 3:
-        raise Refused("a second-order section needs magnitudes at three frequencies or more")
+def _section_lsq(f, mag):
+    """Least squares in dB of a second-order section's magnitude to mag at f (several starts).
+    Returns ((k, f0, q), residuals in dB, model minus data)."""
     if np.any(mag <= 0):
         raise Refused("a magnitude is not positive")
     target = 20 * np.log10(mag)
@@ -126,11 +131,93 @@ def fit_section(f, mag, max_err_db=0.05):
                 best = r
     if best is None:
         raise Refused("the section's fit did not run")
-    err = float(np.max(np.abs(resid(best.x))))
+    return tuple(math.exp(v) for v in best.x), resid(best.x)
+
+
+def fit_section(f, mag, max_err_db=0.05):
+    """k, f0, q of a second-order section whose magnitude passes through mag at f."""
+    f, mag = _arrays(f, mag)
+    if len(f) < 3:
+        raise Refused("a second-order section needs magnitudes at three frequencies or more")
+    (k, f0, q), res = _section_lsq(f, mag)
+    err = float(np.max(np.abs(res)))
     if err > max_err_db:
         raise Refused(f"the second-order section misses the data by {err:.3f} dB (bound {max_err_db} dB)")
-    k, f0, q = (math.exp(v) for v in best.x)
     return k, f0, q
+
+
+def check_points(f, held_out, min_points=4, tol=25e6):
+    """Refuses a fit's frequencies unless there are min_points or more, all distinct (by more
+    than tol) and none within tol of held_out, the frequency at which the fitted model is
+    compared with the transistors (a point there would make the comparison a check of the fit)."""
+    (f,) = _arrays(f)
+    if len(f) < min_points:
+        raise Refused(f"{len(f)} points offered where the fit needs {min_points} or more "
+                      f"(three parameters through three points leave no residual)")
+    fs = np.sort(f)
+    if np.any(np.diff(fs) <= tol):
+        raise Refused("two of the fit's points are at one frequency")
+    near = f[np.abs(f - held_out) <= tol]
+    if len(near):
+        raise Refused(f"a point at {near[0] / 1e9:g} GHz is offered to the fit: {held_out / 1e9:g} GHz "
+                      "is held out of it for the comparison with the transistors")
+    return f
+
+
+def conversion(f, v_pin, a_loc, gc, f_rf, q_rf, vl):
+    """Peak IF current of the model's conversion, small signal: gc |H_rf(f)| v_pin c1(a_loc/vl) / 2,
+    with v_pin the RF's peak at the model's pin, a_loc the LO's peak at the cells and c1 the
+    fundamental of tanh(x cos t) (model/jeldix.va: i_c = gc v_rfc tanh(v_loc / vl))."""
+    f = np.atleast_1d(np.asarray(f, float))
+    v_pin = np.broadcast_to(np.asarray(v_pin, float), f.shape)
+    a_loc = np.broadcast_to(np.asarray(a_loc, float), f.shape)
+    c1 = np.array([tanh_fundamental(a / vl) for a in a_loc])
+    return gc * np.abs(section(f, 1.0, f_rf, q_rf)) * v_pin * c1 / 2
+
+
+def fit_conversion(f, i_if, v_pin, a_loc, vl, held_out=7.0e9, max_err_db=0.1):
+    """gc, f_rf, q_rf of the model's conversion (see conversion) from the cells' IF current i_if at
+    RF frequencies f, with the model's RF pin voltage v_pin and the LO at the cells a_loc there:
+    least squares in dB over four or more points, none at held_out. Refused when the worst
+    residual exceeds max_err_db. Returns (gc, f_rf, q_rf, residuals in dB, model minus data)."""
+    f, i_if, v_pin, a_loc = _arrays(f, i_if, v_pin, a_loc)
+    check_points(f, held_out)
+    for name, x in (("i_if", i_if), ("v_pin", v_pin), ("a_loc", a_loc)):
+        if np.any(x <= 0):
+            raise Refused(f"{name} is not positive at every point")
+    if not (math.isfinite(vl) and vl > 0):
+        raise Refused(f"vl = {vl!r} is not a positive number")
+    c1 = np.array([tanh_fundamental(a / vl) for a in a_loc])
+    mag = 2 * i_if / (v_pin * c1)
+    (gc, f_rf, q_rf), res = _section_lsq(f, mag)
+    i = int(np.argmax(np.abs(res)))
+    if abs(res[i]) > max_err_db:
+        raise Refused(f"the conversion's section misses the cells' IF current by {res[i]:+.3f} dB at "
+                      f"{f[i] / 1e9:g} GHz (least squares over {', '.join(f'{x / 1e9:g}' for x in f)} GHz; "
+                      f"bound {max_err_db} dB)")
+    return gc, f_rf, q_rf, res
+
+
+def interpolate(f, y, f_at, deg=2, log=False):
+    """y at f_at from its values at the points f: a least-squares polynomial of degree deg in f
+    (of log y when log), over deg + 2 or more points, so that it is a fit and not a curve
+    through every point. Refused when f_at lies outside the points' span. Returns (value, worst
+    residual at the points: in dB of y when log, else in y's unit)."""
+    f, y = _arrays(f, y)
+    if len(f) < deg + 2:
+        raise Refused(f"{len(f)} points for a degree-{deg} least-squares fit (it needs {deg + 2} or more)")
+    if not (math.isfinite(f_at) and np.min(f) < f_at < np.max(f)):
+        raise Refused(f"{f_at / 1e9:g} GHz is outside the points' span: no extrapolation")
+    if log and np.any(y <= 0):
+        raise Refused("a value to interpolate in log is not positive")
+    fs = float(np.max(f) - np.min(f))
+    u = (f - f_at) / fs                          # scaled about f_at: the value is the constant term
+    v = np.log(y) if log else y
+    c = np.polyfit(u, v, deg)
+    res = np.polyval(c, u) - v
+    if log:
+        return float(math.exp(c[-1])), float(np.max(np.abs(res)) * 20 / math.log(10))
+    return float(c[-1]), float(np.max(np.abs(res)))
 
 
 def tanh_fundamental(x, n=4096):
@@ -250,10 +337,11 @@ def if_current(v_rfc, a_loc, gc, vl, ic_max, n_rf=140, n_lo=127, n=8000):
     return tone(i, n_rf - n_lo)
 
 
-def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl):
+def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl, n_rf=140, n_lo=127):
     """ic_max such that the model's IF current from v_small to v_large (RF at the cells) grows
     short of proportion by the same ratio as the block bench's (i_large / i_small against
     v_large / v_small).
+    n_rf, n_lo: the RF's and LO's bins on 50 MHz (default 7.0 and 6.35 GHz).
     Returns inf where the block bench shows no compression."""
     for name, v in (("v_small", v_small), ("i_small", i_small), ("v_large", v_large),
                     ("i_large", i_large), ("a_loc", a_loc), ("gc", gc), ("vl", vl)):
@@ -267,8 +355,8 @@ def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl):
 
     def gap(log_imax):
         im = math.exp(log_imax)
-        return (if_current(v_large, a_loc, gc, vl, im) / v_large) / \
-            (if_current(v_small, a_loc, gc, vl, im) / v_small) - ratio
+        return (if_current(v_large, a_loc, gc, vl, im, n_rf, n_lo) / v_large) / \
+            (if_current(v_small, a_loc, gc, vl, im, n_rf, n_lo) / v_small) - ratio
 
     lo, hi = math.log(1e-7), math.log(1.0)
     if gap(lo) > 0 or gap(hi) < 0:

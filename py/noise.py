@@ -9,10 +9,12 @@ Two uses:
         sideband into the IF load, from the run's cg_meta.txt and cg_wave.txt (the same
         coherent FFT as py/ifpower.py, whose readers it uses).
 
-    python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN [--out FILE] [--command TEXT ...]
-        NOISE_RUN holds noise_phases.txt (benches/noise.sp), CG_RUN and IMAGE_RUN the post.log of
-        the cg run at the signal (cg_db) and of the noise_image run (cg_image_db). Prints the
-        figures and writes them, with the commands given, to FILE.
+    python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out FILE] [--command TEXT ...]
+        NOISE_RUN holds noise_phases.txt and the run.log (temp_c) of benches/noise.sp; CG_RUN,
+        IMAGE_RUN and FT_RUN the post.log of the cg run at the signal (cg_db), of the noise_image
+        run (cg_image_db) and of the feedthrough run, RF at the IF frequency with the same LO
+        (ft_db, py/feedthrough.py). Prints the figures and writes them, with the commands given
+        and what the estimate leaves out, to FILE.
 
 The reduction. noise_phases.txt has one line a frozen LO phase, equally spaced over one LO
 period: k, the three gate offsets (V), and at ifout, 650 MHz, the output noise density s_out and
@@ -21,25 +23,38 @@ the shares of the bench's RF source resistor s_rrf, LO source resistor s_rlo and
 the cyclostationary average density, so each density is averaged arithmetically over the phases.
 The mixer's own noise at the output is s_mix = <s_out> - <s_rrf> - <s_rload> (the LO source's
 50 ohm stays in it, counted with the mixer), as power into the load N_mix = s_mix / R_load.
-The 50 ohm source at T0 = 290 K reaches the IF through the conversion of the signal sideband
-(gain G, the cg bench's cg_db) and of the image sideband (G_img, cg_image_db), so the
-single-sideband noise factor is
 
-    F = (N_mix + k T0 (G + G_img)) / (k T0 G),    NF = 10 log10 F.
+The 50 ohm source at T0 = 290 K reaches ifout by three paths whose power gains the transients
+measure: conversion of the signal sideband (G, the cg bench's cg_db), conversion of the image
+sideband (G_img, cg_image_db) and the direct path of its own noise at the IF frequency (G_ft,
+ft_db). The single-sideband noise factor is
 
-A noiseless mixer with equal sidebands gives F = 2 (3.01 dB). The RF source's own noise at the IF
-that reaches ifout without conversion (s_rrf) is left out of F and printed beside it
-(nf_ssb_with_rf_if_path_db: F with it counted). Device noise is simulated at the corner's
-temperature (tt: 25 C); the source term is at T0.
+    F = (N_mix + k T0 (G + G_img + G_ft)) / (k T0 G),    NF = 10 log10 F.
 
-Left out by the method: noise folded from the LO's harmonics through reactive paths (the frozen
-operating point is quasi-static), the correlation between the sidebands of cyclostationary noise,
-and the source's noise paths at the IF other than conversion (printed beside, not counted).
+A noiseless mixer with equal sidebands and no direct path gives F = 2 (3.01 dB).
+
+Calibration. The RF source is the one source whose answer is known: at ifout it must give
+k T R_load (G + G_img + G_ft) V^2/Hz, T the temperature at which .noise simulates it (temp_c,
+printed by the deck; the reading and the answer are both taken in units of k T R_load, so T
+drops out of the comparison). The frozen phases read it as <s_rrf>; the gap
+10 log10(<s_rrf> / (k T R_load (G + G_img + G_ft))) in dB is how far the method misreads a known
+source, and is quoted as the estimate's uncertainty beside NF (negative: it reads low). Beside
+it, nf_ssb_scaled_db gives F with N_mix scaled by the same ratio, as if the method read the
+mixer's own noise as far off as it reads the source.
+
+Left out by the method (listed in FILE): the sources ahead of the cells (the gate lines' losses,
+their terminations, M1's gate resistance), which reach the IF mostly by conversion from 7.0 and
+5.7 GHz while the frozen-phase .noise sees them only at 650 MHz; noise folded from the LO's
+harmonics through reactive paths (the frozen operating point is quasi-static); the correlation
+between the sidebands of cyclostationary noise. Device noise is simulated at the corner's
+temperature (tt: 25 C); the source term of F is at T0.
 
 Refuses, with a message and exit status 1 and no figure: a missing, empty or garbled phase file,
 fewer than MIN_PHASES phases, phase indices that are not 0..N-1 in order, a density that is
-negative, NaN or not a number, shares larger than the total, a missing or garbled cg_db or
-cg_image_db, a failed operating point in a run's log.
+negative, NaN or not a number, shares larger than the total, a missing or garbled cg_db,
+cg_image_db, ft_db or temp_c, a temperature outside TEMP_RANGE_C, an RF source share of zero (no
+calibration), a feedthrough run at another RF or LO than FIF and FLO, a run whose folder is not at
+the noise run's corner, a failed operating point in a run's log.
 """
 import math
 import os
@@ -55,11 +70,38 @@ K_BOLTZ = 1.380649e-23
 T0 = 290.0
 R_LOAD = 50.0
 MIN_PHASES = 8
+TEMP_RANGE_C = (-60.0, 200.0)
+C_TO_K = 273.15
+FLO = 6.35e9           # the noise deck's LO (RF 7.0 GHz)
+FIF = 650e6            # the IF, where the feedthrough run puts its RF
+LEFT_OUT = [
+    "the upstream sources at 7.0 and 5.7 GHz: the RF and LO gate lines' losses (ind_q10), the "
+    "lines' terminations, M1's gate resistance; they reach the IF by conversion, and the "
+    "frozen-phase .noise, run at 650 MHz, sees them only at 650 MHz",
+    "noise folded from the LO's harmonics through the cells' reactive paths (the frozen "
+    "operating point is quasi-static)",
+    "the correlation between the sidebands of the cyclostationary noise",
+]
 COLUMNS = ["k", "v_ph1", "v_ph2", "v_ph3", "s_out", "s_rrf", "s_rlo", "s_rload"]
 
 
 class Refused(Exception):
     """The reduction gives no figure."""
+
+
+def corner_of(folder):
+    """The corner of a signoff run folder (spec/BENCH/CORNER or spec/BENCH/CORNER_name=...)."""
+    return os.path.basename(os.path.normpath(folder))
+
+
+def check_runs(noise_run, others):
+    """Every run at the noise run's corner: signoff names a run's folder CORNER, or CORNER_ and
+    its --at values."""
+    corner = corner_of(noise_run)
+    for folder in others:
+        name = corner_of(folder)
+        if name != corner and not name.startswith(corner + "_"):
+            raise Refused(f"{folder} is not a run at the noise run's corner {corner}")
 
 
 def read_phases(path):
@@ -121,22 +163,45 @@ def read_figure(path, name):
     return found[0]
 
 
-def noise_factor(s_mix, cg_db, cg_image_db, r_load=R_LOAD, t0=T0):
-    """SSB noise factor from the mixer's output density s_mix (V^2/Hz across r_load)."""
+def db_to_lin(db):
+    return 10 ** (db / 10.0)
+
+
+def noise_factor(s_mix, cg_db, cg_image_db, ft_db, r_load=R_LOAD, t0=T0):
+    """SSB noise factor from the mixer's output density s_mix (V^2/Hz across r_load), with the
+    source's noise by the signal, image and direct paths (power gains in dB)."""
     if s_mix < 0:
         raise Refused("the mixer's own output density is negative")
-    g = 10 ** (cg_db / 10.0)
-    g_img = 10 ** (cg_image_db / 10.0)
+    g = db_to_lin(cg_db)
+    src = g + db_to_lin(cg_image_db) + db_to_lin(ft_db)
     kt0 = K_BOLTZ * t0
-    return (s_mix / r_load + kt0 * (g + g_img)) / (kt0 * g)
+    return (s_mix / r_load + kt0 * src) / (kt0 * g)
 
 
-def reduce(cols, cg_db, cg_image_db):
+def calibration(s_rrf, cg_db, cg_image_db, ft_db, temp_c, r_load=R_LOAD):
+    """The frozen phases' reading of the RF source at ifout against the transients' answer, both
+    in units of k T R_load (T = temp_c, the temperature of the .noise run)."""
+    if not TEMP_RANGE_C[0] <= temp_c <= TEMP_RANGE_C[1]:
+        raise Refused(f"temperature {temp_c} C is outside {TEMP_RANGE_C[0]:g} to "
+                      f"{TEMP_RANGE_C[1]:g} C")
+    if not s_rrf > 0:
+        raise Refused("the RF source resistor's share is zero: nothing to calibrate against")
+    ktr = K_BOLTZ * (temp_c + C_TO_K) * r_load
+    parts = {"signal": db_to_lin(cg_db), "image": db_to_lin(cg_image_db),
+             "direct": db_to_lin(ft_db)}
+    known = sum(parts.values())
+    read = s_rrf / ktr
+    return {"read_ktr": read, "known_ktr": known, "parts_ktr": parts,
+            "gap_db": 10 * math.log10(read / known)}
+
+
+def estimate(cols, cg_db, cg_image_db, ft_db):
+    """The noise figure from the phases' averages and the transients' gains (no calibration)."""
     n = len(cols["s_out"])
     avg = {name: float(np.mean(cols[name])) for name in ("s_out", "s_rrf", "s_rlo", "s_rload")}
     s_mix = avg["s_out"] - avg["s_rrf"] - avg["s_rload"]
-    f = noise_factor(s_mix, cg_db, cg_image_db)
-    f_rf = noise_factor(s_mix + avg["s_rrf"], cg_db, cg_image_db)
+    f = noise_factor(s_mix, cg_db, cg_image_db, ft_db)
+    f_no_direct = noise_factor(s_mix, cg_db, cg_image_db, -math.inf)
     swing = [float(np.max(cols[c]) - np.min(cols[c])) for c in ("v_ph1", "v_ph2", "v_ph3")]
     return {
         "phases": n,
@@ -150,10 +215,25 @@ def reduce(cols, cg_db, cg_image_db):
         "g2_swing_pp_v": swing,
         "cg_db": cg_db,
         "cg_image_db": cg_image_db,
+        "ft_db": ft_db,
         "nf_ssb_db": 10 * math.log10(f),
-        "nf_ssb_with_rf_if_path_db": 10 * math.log10(f_rf),
-        "nf_source_only_db": 10 * math.log10(noise_factor(0.0, cg_db, cg_image_db)),
+        "nf_ssb_without_direct_db": 10 * math.log10(f_no_direct),
+        "nf_source_only_db": 10 * math.log10(noise_factor(0.0, cg_db, cg_image_db, ft_db)),
     }
+
+
+def reduce(cols, cg_db, cg_image_db, ft_db, temp_c):
+    """The estimate with its calibration: the uncertainty and the scaled figure."""
+    res = estimate(cols, cg_db, cg_image_db, ft_db)
+    cal = calibration(res["s_rrf_avg_v2hz"], cg_db, cg_image_db, ft_db, temp_c)
+    s_scaled = res["s_mix_avg_v2hz"] * cal["known_ktr"] / cal["read_ktr"]
+    res.update({
+        "temp_c": temp_c,
+        "calibration": cal,
+        "nf_uncertainty_db": abs(cal["gap_db"]),
+        "nf_ssb_scaled_db": 10 * math.log10(noise_factor(s_scaled, cg_db, cg_image_db, ft_db)),
+    })
+    return res
 
 
 def image_gain(meta, names, cols):
@@ -207,26 +287,48 @@ def main_image(argv):
     return 0
 
 
+def calibration_line(cal):
+    p = cal["parts_ktr"]
+    how = "low" if cal["gap_db"] < 0 else "high"
+    return (f"calibration: the frozen phases read the RF source's own noise at ifout as "
+            f"{cal['read_ktr']:.2f} kTR against {cal['known_ktr']:.2f} kTR known from the "
+            f"transients (signal {p['signal']:.2f} + image {p['image']:.2f} + direct "
+            f"{p['direct']:.2f}): {cal['gap_db']:+.2f} dB (reads {how})")
+
+
 def report(res, commands):
+    cal = res["calibration"]
     lines = [
-        "# Jeldix noise figure at RF 7.0 GHz, LO 6.35 GHz, IF 650 MHz, tt: estimate from .noise",
-        "# (frozen LO phases; the core from its extracted layout, the other blocks schematic).",
-        "# Written by py/noise.py (make noise) from the runs of these commands:",
+        f"# Jeldix noise figure at RF {(FLO + FIF) / 1e9:.1f} GHz, LO {FLO / 1e9:.2f} GHz, IF "
+        f"{FIF / 1e6:.0f} MHz, {res.get('corner', '?')}: estimate from .noise",
+        "# (frozen LO phases; the core from its extraction with each RF transistor's fingers merged,",
+        "# the other blocks schematic). Written by py/noise.py (make noise) from the runs of these",
+        "# commands:",
     ]
     lines += [f"#   {c}" for c in commands]
     lines += [
-        f"nf_ssb_db = {res['nf_ssb_db']:.2f}   (estimate from .noise)",
-        f"nf_ssb_with_rf_if_path_db = {res['nf_ssb_with_rf_if_path_db']:.2f}   "
-        "(the RF source's own noise at the IF counted too)",
-        f"nf_source_only_db = {res['nf_source_only_db']:.2f}   (a noiseless mixer: the two sidebands)",
+        f"nf_ssb_db = {res['nf_ssb_db']:.2f}   (estimate from .noise; uncertainty "
+        f"+/- {res['nf_uncertainty_db']:.2f} dB, the calibration's gap)",
+        calibration_line(cal),
+        f"calibration_gap_db = {cal['gap_db']:.2f}",
+        f"nf_uncertainty_db = {res['nf_uncertainty_db']:.2f}",
+        f"nf_ssb_scaled_db = {res['nf_ssb_scaled_db']:.2f}   (the mixer's own noise scaled by "
+        "the calibration's ratio, known / read)",
+        f"nf_ssb_without_direct_db = {res['nf_ssb_without_direct_db']:.2f}   (the RF source's "
+        "direct path at the IF not counted)",
+        f"nf_source_only_db = {res['nf_source_only_db']:.2f}   (a noiseless mixer: the source by "
+        "the signal, image and direct paths)",
         f"cg_db = {res['cg_db']:.3f}",
         f"cg_image_db = {res['cg_image_db']:.3f}",
+        f"ft_db = {res['ft_db']:.3f}",
+        f"temp_c = {res['temp_c']:.2f}",
         f"phases = {res['phases']}",
         "g2_swing_pp_v = " + " ".join(f"{v:.3f}" for v in res["g2_swing_pp_v"]),
     ]
     for key in ("s_out_avg_v2hz", "s_mix_avg_v2hz", "s_rrf_avg_v2hz", "s_rlo_avg_v2hz",
                 "s_rload_avg_v2hz", "s_out_min_v2hz", "s_out_max_v2hz"):
         lines.append(f"{key} = {res[key]:.4e}")
+    lines += [f"left out: {item}" for item in LEFT_OUT]
     return "\n".join(lines) + "\n"
 
 
@@ -243,11 +345,11 @@ def main_reduce(argv):
         else:
             pos.append(argv[i])
             i += 1
-    if len(pos) != 3:
-        print("usage: noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN [--out FILE] [--command TEXT]",
-              file=sys.stderr)
+    if len(pos) != 4:
+        print("usage: noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out FILE] "
+              "[--command TEXT]", file=sys.stderr)
         return 2
-    noise_run, cg_run, image_run = pos
+    noise_run, cg_run, image_run, ft_run = pos
     try:
         for folder in pos:
             if not os.path.isdir(folder):
@@ -256,7 +358,16 @@ def main_reduce(argv):
         cols = read_phases(os.path.join(noise_run, "noise_phases.txt"))
         cg_db = read_figure(os.path.join(cg_run, "post.log"), "cg_db")
         cg_image_db = read_figure(os.path.join(image_run, "post.log"), "cg_image_db")
-        res = reduce(cols, cg_db, cg_image_db)
+        ft_db = read_figure(os.path.join(ft_run, "post.log"), "ft_db")
+        temp_c = read_figure(os.path.join(noise_run, "run.log"), "temp_c")
+        check_runs(noise_run, [cg_run, image_run, ft_run])
+        for name, want in (("frf_ghz", FIF / 1e9), ("flo_ghz", FLO / 1e9)):
+            got = read_figure(os.path.join(ft_run, "post.log"), name)
+            if abs(got - want) > 1e-6 * want:
+                raise Refused(f"{ft_run}: the feedthrough run has {name} = {got:g}, where "
+                              f"{want:g} is needed (RF at the IF, the noise run's LO)")
+        res = reduce(cols, cg_db, cg_image_db, ft_db, temp_c)
+        res["corner"] = corner_of(noise_run)
     except (Refused, runlog.Refused) as e:
         print(f"noise: refused: {e}", file=sys.stderr)
         return 1
@@ -274,7 +385,7 @@ def main(argv=None):
         return main_image(argv[1:])
     if argv and argv[0] == "reduce":
         return main_reduce(argv[1:])
-    print("usage: noise.py image [FOLDER] | noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN ...",
+    print("usage: noise.py image [FOLDER] | noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN ...",
           file=sys.stderr)
     return 2
 

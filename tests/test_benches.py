@@ -3,6 +3,7 @@
 - pd_resistor: a 47 kohm resistor in place of the IP at 1.32 V (ff_hot) reads 28.09 uA.
 - wake_starved: the wake bench with its reference cut must give no t_wake_ns.
 - rppd_noise: the kit's poly resistor makes 4 k T Re(Z) of noise in .noise.
+- fingers_rc: the gate-admittance reading of benches/fingers.sp on two known series R-C.
 """
 import os
 import re
@@ -53,3 +54,13 @@ def test_rppd_makes_thermal_noise():
     assert 4000 < figs["rppd_r_ohm"] < 6500, figs  # 0.5 x 10 um at 260 ohm/sq and its heads
     assert abs(figs["rppd_noise_ratio"] - 1.0) < 0.03, figs
     assert abs(figs["rppd_noise_ratio_650m"] - 1.0) < 0.03, figs
+
+
+def test_fingers_reads_a_known_series_rc():
+    """40 ohm + 60 fF as "merged", 6 ohm + 90 fF as "fingers" (tests/cases/fingers_rc.sp)."""
+    rc, figs, out = sim("fingers_rc", "tt")
+    want = {"cgg_ff_merged": 60.0, "rg_ohm_merged": 40.0, "cgg_ff_fingers": 90.0,
+            "rg_ohm_fingers": 6.0, "cgg_ratio": 1.5, "rg_ratio": 40.0 / 6.0}
+    for k, v in want.items():
+        assert k in figs, out
+        assert abs(figs[k] - v) < 1e-3 * v, (k, figs)

@@ -5,7 +5,9 @@
 * tone of peak vin at the IF node, ramped on over 1 ns as cg's sources are; 10 ns settle and a
 * 20 ns record on 50 MHz bins, as cg's. One run for each vin in the list; each writes
 * ifbuf_N.txt (v(ifn), v(ifout), linearized at 5 ps) for py/modelbench.py, which reads the
-* fundamental's compression.
+* fundamental's compression against the first (smallest) run from the points that fall by
+* 0.05 dB or more. No run at 0.1 V: there the gain fell 0.012-0.020 dB at the five corners, so it
+* fed no figure (one run fewer for CI time).
 .param vin=0.05
 Vdd vdd 0 dc {vdd}
 Ven enr 0 dc {vdd}
@@ -24,7 +26,7 @@ Rl ifout 0 50
 set wr_singlescale
 set wr_vecnames
 let n = 0
-foreach v 0.02 0.1 0.2 0.3 0.4 0.5 0.6
+foreach v 0.02 0.2 0.3 0.4 0.5 0.6
   alterparam vin = $v
   reset
   run

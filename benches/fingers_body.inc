@@ -1,0 +1,20 @@
+* fingers_body: the gate admittance's reading of benches/fingers.sp, shared with its known-answer
+* case (tests/cases/fingers_rc.sp). Each gate is driven by a source Vg<name> of 1 V AC, with
+* name merged and fingers; as a series R-C, cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y).
+.control
+ac lin 1 7e9 7e9
+let w = 2*pi*7e9
+foreach dev merged fingers
+  let z = -1 / i(vg$dev)
+  let cgg = -1e15 / (w * imag(z))
+  let rg = real(z)
+  echo "cgg_ff_$dev = $&cgg"
+  echo "rg_ohm_$dev = $&rg"
+  let cgg_$dev = cgg
+  let rg_$dev = rg
+end
+let cgg_ratio = cgg_fingers / cgg_merged
+let rg_ratio = rg_merged / rg_fingers
+echo "cgg_ratio = $&cgg_ratio"
+echo "rg_ratio = $&rg_ratio"
+.endc

@@ -14,15 +14,20 @@ line, and an nMOS source follower drives the IF output.
 Where each figure comes from is said beside it: **extracted core** (the drawn core simulated from
 its capacitance-only extraction, with the inductors, bias block and IF buffer as schematics, as
 every sign-off row sees it), **schematic**, or **model** (the Verilog-A model, fitted at each
-corner from block benches on the extracted core). The runs are named by their commands; "the
-sign-off run" is `signoff run signoff/jeldix.toml` (the committed plots and table come from such a
-run on this circuit, begun on commit 58fa70f: SIGNOFF PASS; `make check` redraws them).
+corner from block benches on the extracted core). The extracted core is Magic's extraction with
+each RF transistor's 20 single-finger instances merged back into the drawn 20-finger device
+(py/mergefingers.py, `make extracted`; every wiring capacitor kept): the kit's model gives 20
+single fingers 36 % more gate capacitance and a seventh of the gate resistance of the drawn
+device (the comparison is below). The runs are named by their commands; "the sign-off run" is
+`signoff run signoff/jeldix.toml` on the merged extraction (the committed plots and tables come
+from such a run on this circuit: SIGNOFF PASS, 662 s; `make check` redraws them; docs/review.md
+names the run).
 
 ## Pins
 
 | pin | direction | level | notes |
 |---|---|---|---|
-| rf | in | RF 6.0-8.5 GHz, from 50 ohm; -30 dBm in the gain figures | AC-coupled inside (4 pF, Crf); no DC path into the macro: apply no DC. RF return loss at least 13 dB over the band (table) |
+| rf | in | RF 6.0-8.5 GHz, from 50 ohm; -30 dBm in the gain figures | AC-coupled inside (4 pF, Crf); no DC path into the macro: apply no DC. RF return loss at least 13 dB over the band (table). A signal at the IF frequency passes to ifout (RF-to-IF feedthrough, below) |
 | lo | in | LO 5.35-7.85 GHz (RF - 650 MHz, low side), 4 dBm from 50 ohm | AC-coupled inside (4 pF, Clo); no DC path: apply no DC. The gain is characterised at 4 dBm only |
 | ifout | out | 650 MHz IF into a 50 ohm load | AC-coupled inside (30 pF); no DC path. The LO leaks here too (below) |
 | en | in | static CMOS: vdd = on, vss = sleep | drives a few fF of inverter gates; the benches drive it through 1 kohm with 100 ps edges |
@@ -57,24 +62,24 @@ at the other corners; a stretch row gates nothing.
 <!-- rowtable: begin -->
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst | where | from |
 |---|---|---|---|---|---|---|---|---|---|
-| cg_band | >= -6 dB | 6.466 | 4.507 | 6.669 | 5.684 | 7.694 | 4.507 dB | ss_hot, 6 GHz | extracted core |
-| cg_7g_typ | >= -3 dB | 7.148 | - | - | - | - | 7.148 dB | tt, 7 GHz | extracted core |
-| cg_7g_mismatch | >= -3 dB | 6.745 | - | - | - | - | 6.745 dB | tt, 7 GHz, sample 3 | extracted core |
-| rl_rf | >= 8 dB | 15.58 | 14.37 | 13.73 | 13.84 | 14.63 | 13.73 dB | ss_cold | extracted core |
-| iso_lo_rf | >= 20 dB | 35.02 | 32.72 | 30.99 | 34.76 | 34.25 | 30.99 dB | ss_cold | extracted core |
-| p_supply | <= 20 mW | 14.11 | - | - | - | - | 14.11 mW | tt, 8.5 GHz | extracted core |
-| p_supply_mismatch | <= 20 mW | 14.17 | - | - | - | - | 14.17 mW | tt, 7 GHz, sample 2 | extracted core |
+| cg_band | >= -6 dB | 6.73 | 4.748 | 7.044 | 5.796 | 7.923 | 4.748 dB | ss_hot, 6 GHz | extracted core |
+| cg_7g_typ | >= -3 dB | 7.066 | - | - | - | - | 7.066 dB | tt, 7 GHz | extracted core |
+| cg_7g_mismatch | >= -3 dB | 6.777 | - | - | - | - | 6.777 dB | tt, 7 GHz, sample 8 | extracted core |
+| rl_rf | >= 8 dB | 16.1 | 15.47 | 14.99 | 13.19 | 13.9 | 13.19 dB | ff_hot | extracted core |
+| iso_lo_rf | >= 20 dB | 38.83 | 36.22 | 34.52 | 37.04 | 36.44 | 34.52 dB | ss_cold | extracted core |
+| p_supply | <= 20 mW | 14.43 | - | - | - | - | 14.43 mW | tt, 8.5 GHz | extracted core |
+| p_supply_mismatch | <= 20 mW | 14.7 | - | - | - | - | 14.7 mW | tt, 7 GHz, sample 6 | extracted core |
 | i_pd | <= 20 uA | 0.006004 | 0.03309 | 0.0001865 | 0.6263 | 0.006657 | 0.6263 uA | ff_hot | extracted core |
-| t_wake | <= 500 ns | 302.6 | 372.2 | 378.4 | 251.3 | 243 | 378.4 ns | ss_cold | extracted core |
-| stab_ring | >= 20 dB | 65.4 | 59.47 | 58.33 | 71.11 | 70.76 | 58.33 dB | ss_cold | extracted core |
-| model_cg_err | <= 1 dB | 0.2005 | 0.1754 | 0.0873 | 0.2837 | 0.2045 | 0.2837 dB | ff_hot | model, fitted at the corner from block benches on the extracted core |
-| ip1db_model | >= -15 dBm (stretch) | -7.76 | -7.097 | -9.15 | -7.09 | -7.982 | -9.15 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
-| cg_6g5_typ | >= 0 dB (stretch) | 6.798 | - | - | - | - | 6.798 dB | tt, 6.5 GHz | extracted core |
+| t_wake | <= 500 ns | 301.7 | 371.3 | 377.3 | 250.7 | 242.4 | 377.3 ns | ss_cold | extracted core |
+| stab_ring | >= 20 dB | 61.37 | 55.76 | 54.68 | 67.2 | 67.51 | 54.68 dB | ss_cold | extracted core |
+| model_cg_err | <= 1 dB | 0.2233 | 0.2344 | 0.1236 | 0.2665 | 0.2201 | 0.2665 dB | ff_hot | model, fitted at the corner from block benches on the extracted core |
+| ip1db_model | >= -15 dBm (stretch) | -7.388 | -6.689 | -8.701 | -6.879 | -7.899 | -8.701 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
+| cg_6g5_typ | >= 0 dB (stretch) | 6.897 | - | - | - | - | 6.897 dB | tt, 6.5 GHz | extracted core |
 | core_area | no limit (stretch) | - | - | - | - | - | 56703 um2 | the bounding box of jeldix_core | layout |
-| iso_lo_rf_mismatch | >= 20 dB | 34.46 | - | - | - | - | 34.46 dB | tt, sample 2 | extracted core |
-| stab_late | >= 40 dB | 98.62 | 101 | 98.91 | 98.54 | 96.79 | 96.79 dB | ff_cold | extracted core |
+| iso_lo_rf_mismatch | >= 20 dB | 37.94 | - | - | - | - | 37.94 dB | tt, sample 3 | extracted core |
+| stab_late | >= 40 dB | 96.45 | 99.4 | 97.13 | 95.84 | 93.63 | 93.63 dB | ff_cold | extracted core |
 | stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core |
-| cg_model_7g | >= -3 dB | 7.348 | 5.482 | 7.613 | 6.65 | 8.51 | 5.482 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
+| cg_model_7g | >= -3 dB | 7.289 | 5.275 | 7.517 | 6.456 | 8.557 | 5.275 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
 <!-- rowtable: end -->
 
 ## Curves
@@ -111,25 +116,34 @@ All from the sign-off run unless they say otherwise.
 
 | quantity | figure | where, from |
 |---|---|---|
-| conversion gain at 7.0 GHz | 7.15 dB at tt; 5.31 dB (ss_hot) to 8.31 dB (ff_cold) | cg bench, extracted core |
-| conversion gain over the band | 4.51 dB (ss_hot, 6.0 GHz) to 8.85 dB (ff_cold, 8.0 GHz); at every corner it rises from 6.0 GHz to 7.5-8.0 GHz and falls by under 0.15 dB to 8.5 GHz | cg bench, extracted core (cg_band.png) |
-| gain spread under mismatch | 6.75 to 7.51 dB at 7 GHz, tt, 8 fixed-seed samples | cg bench, extracted core |
-| supply power in operation | 13.8-14.1 mW at tt; 10.7 mW (ss_cold) to 17.7 mW (ff_hot, 8.5 GHz) | cg bench, extracted core: delivered into vdd, RF and LO applied |
+| conversion gain at 7.0 GHz | 7.07 dB at tt; 5.04 dB (ss_hot) to 8.34 dB (ff_cold) | cg bench, extracted core |
+| conversion gain over the band | 4.75 dB (ss_hot, 6.0 GHz) to 8.68 dB (ff_cold, 8.0 GHz); at every corner it rises from 6.0 GHz to 8.0 GHz and falls by under 0.12 dB to 8.5 GHz | cg bench, extracted core (cg_band.png) |
+| gain spread under mismatch | 6.78 to 7.28 dB at 7 GHz, tt, 8 fixed-seed samples | cg bench, extracted core |
+| supply power in operation | 14.1-14.4 mW at tt; 10.9 mW (ss_cold) to 18.0 mW (ff_hot, 8.5 GHz) | cg bench, extracted core: delivered into vdd, RF and LO applied |
 | sleep current (vdd and iref) | 0.63 uA worst (ff_hot); 0.006 uA at tt | pd bench, extracted core, mean of the last 200 ns of 2 us |
-| wake-up to 2 % of settled | 303 ns at tt; 378 ns worst (ss_cold) | wake bench, extracted core |
-| RF return loss, 6.0-8.5 GHz | 13.7 dB worst (ss_cold, 8.5 GHz) | sp bench, extracted core |
-| LO-to-RF isolation, 5.35-7.85 GHz | 31.0 dB worst (ss_cold, 7.85 GHz); 34.5 dB worst over 8 mismatch samples at tt | sp bench, extracted core |
-| LO at the IF output | -15.5 dBm worst (ff_cold, RF 6.0 GHz, LO 5.35 GHz, where the IF is -22.3 dBm); -19.4 dBm at 7 GHz tt against an IF of -22.9 dBm | cg bench (lo_ifout_dbm in each cg run's post.log), extracted core |
-| IF node impedance at 650 MHz | 200 ohm at tt; 189 ohm (ff_hot) to 210 ohm (ss_cold) | `signoff run signoff/jeldix_core.toml`, row core_zif, extracted core |
-| IF bandwidth (the IF node's -3 dB edges) | 405-900 MHz at tt, peak at 608 MHz | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted core |
-| stability of the feedback | ring after a kick falls 58.3 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold); no ring stands at 14-15 ns | stab bench, extracted core |
-| input 1 dB compression at 7.0 GHz | -7.8 dBm at tt; -9.2 dBm worst (ss_cold) | model bench, **model** |
-| model against transistors, conversion gain | within 0.09-0.28 dB at 7.0 GHz at every corner (the row); within 0.41 dB over 6.0-8.5 GHz (worst ff_hot, 6.0 GHz); the model reads high | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted core |
-| single-sideband noise figure at 7.0 GHz, tt | 11.6 dB, **estimate from .noise** (below) | `make noise`, extracted core |
+| wake-up to 2 % of settled | 302 ns at tt; 377 ns worst (ss_cold) | wake bench, extracted core |
+| RF return loss, 6.0-8.5 GHz | 13.2 dB worst (ff_hot, 6.0 GHz) | sp bench, extracted core |
+| LO-to-RF isolation, 5.35-7.85 GHz | 34.5 dB worst (ss_cold, 7.85 GHz); 37.9 dB worst over 8 mismatch samples at tt | sp bench, extracted core |
+| LO at the IF output | -14.8 dBm worst (ff_cold, RF 6.0 GHz, LO 5.35 GHz, where the IF is -22.1 dBm); -19.1 dBm at 7 GHz tt against an IF of -22.9 dBm | cg bench (lo_ifout_dbm in each cg run's post.log), extracted core |
+| RF-to-IF feedthrough at 650 MHz | +8.1 dB at tt; +6.7 dB (ss_hot) to +8.8 dB (ss_cold), above the conversion gain (below) | `make feedthrough`, extracted core |
+| IF node impedance at 650 MHz | 200 ohm at tt; 189 ohm (ff_hot) to 210 ohm (ss_cold) | `signoff run signoff/jeldix_core.toml`, row core_zif, on Magic's extraction (RF fingers one by one; 199.5 ohm at tt on the merged one, ifnode bench below) |
+| IF bandwidth (the IF node's -3 dB edges) | 403-895 MHz at tt, peak at 606 MHz | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted core |
+| stability of the feedback | ring after a kick falls 54.7 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold); no ring stands at 14-15 ns | stab bench, extracted core |
+| input 1 dB compression at 7.0 GHz | -7.4 dBm at tt; -8.7 dBm worst (ss_cold) | model bench, **model** |
+| model against transistors, conversion gain | 0.12-0.27 dB high at 7.0 GHz at every corner (the row; 7.0 GHz is outside the fit); 0.02-0.24 dB high at 7.5 GHz, also outside it; at most 0.25 dB at the fitted points (model table below) | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted core |
+| single-sideband noise figure at 7.0 GHz, tt | 13.7 dB +/- 2.0 dB, **estimate from .noise** (below) | `make noise`, extracted core |
 | core area | 443 x 128 um = 56,703 um2 (bounding box) | layout/core.py, `signoff run signoff/jeldix_core.toml` |
 
 The LO leak at the IF output lies above the IF at the band's low end: a receiver that follows
 needs the low-pass filtering that an IF stage normally has.
+
+**RF-to-IF feedthrough.** An RF signal at the IF frequency passes straight to ifout: RF at
+650 MHz, -30 dBm from 50 ohm, with the LO on at 6.35 GHz, 4 dBm (the LO that receives RF 7 GHz),
+reaches ifout with +8.1 dB of gain at tt and +6.7 dB (ss_hot) to +8.8 dB (ss_cold) over the five
+corners, at least as much as the conversion gain (`make feedthrough`, extracted core; the table
+with its runs is docs/feedthrough.md, generated by py/feedthrough.py). An interferer at 650 MHz
+at the RF pin is not rejected: a system that meets one there needs a high-pass ahead of the RF
+port. The model has no such path (below).
 
 **Noise figure (estimate from .noise).** ngspice has no periodic noise analysis, and its devices
 are silent in transient. The estimate (`make noise`: benches/noise.sp and py/noise.py) freezes the
@@ -137,27 +151,70 @@ LO: at 16 phases over one LO period (LO 6.35 GHz, 4 dBm, for RF 7.0 GHz at tt), 
 held at the voltage that a transient with the LO alone gives it at that instant, and .noise finds
 the output noise density at ifout at 650 MHz; for white device noise modulated by the LO, the
 average of these densities is the time-averaged density. It is referred to the input through the
-conversion gains measured by the cg bench: 7.15 dB for the signal and 6.79 dB for the image
-sideband (the cg deck with the LO above the RF), counting the 50 ohm source's noise in both
-sidebands: F = (N_mixer + kT0 (G + G_image)) / (kT0 G). Result: 11.6 dB single sideband (2.8 dB of
-it is the image's share that a noiseless mixer would have); 12.1 dB if the RF source's own noise
-reaching the IF by other paths is counted too. Left out: noise folded from the LO's harmonics
-through the cells' reactive paths, the correlation between sidebands. The kit's rppd was first
-shown to make thermal noise in .noise (one resistor within 1e-5 of 4kTR, tests/cases/rppd_noise.sp).
-Only tt was run.
+power gains by which the 50 ohm RF source reaches ifout, each from a transient of the cg deck:
+the signal (7.07 dB conversion gain), the image sideband (6.81 dB, the LO above the RF) and the
+direct path at 650 MHz (+8.10 dB, the feedthrough above): F = (N_mixer + kT0 (G + G_image +
+G_direct)) / (kT0 G). Result: **13.7 dB single sideband, +/- 2.0 dB** at RF 7.0 GHz, tt (extracted
+core, `make noise`, build/noise/noise.txt); 13.5 dB if the direct path were not counted. The
+uncertainty is the method's error on the one source whose answer is known: the frozen phases
+read the RF source's own noise at ifout as 10.3 kT0R, where the three transient gains give
+16.3 kT0R (signal 5.09 + image 4.79 + direct 6.46): 2.0 dB low. Scaling the mixer's own noise by
+that ratio would give 15.5 dB. Left out: the upstream sources at 7.0 and 5.7 GHz (the gate lines'
+losses, the lines' terminations, M1's gate resistance), which reach the IF by conversion and
+which the frozen-phase .noise, run at 650 MHz, sees only at 650 MHz; noise folded from the LO's
+harmonics through the cells' reactive paths; the correlation between sidebands. The kit's rppd
+was first shown to make thermal noise in .noise (one resistor within 1e-5 of 4kTR,
+tests/cases/rppd_noise.sp). Only tt was run. On signoff's finger-by-finger extraction the same
+method gives 11.9 +/- 2.2 dB: single fingers carry a seventh of the drawn device's gate
+resistance, and the three M1s' gate and substrate resistances make most of the difference
+(a single-phase breakdown of the .noise contributions at tt).
 
-**Model figures.** The Verilog-A model's figures at each corner (model bench of the sign-off run;
-p_supply, LO at ifout and wake-up are fitted from block benches that measure them, so their
-agreement checks the fits and is not independent):
+**Fingers merged against finger by finger (tt).** signoff's own extraction simulates each RF
+transistor as 20 single-finger instances; the kit's model adds length to a device under three
+fingers and a gate-resistance offset per instance, so M1 at its rest point reads 86.6 fF and
+6.0 ohm of gate resistance at 7 GHz that way against 63.6 fF and 43.5 ohm as the drawn 20-finger
+device (benches/fingers.sp, `signoff sim signoff/jeldix.toml fingers --corner tt`, a series R-C
+from the gate admittance). Every row
+here is simulated with the fingers merged (`make dr21`: the cg and sp benches at tt on both
+netlists, extracted core, all wiring capacitors the same):
 
-| tt | 7.35 / 7.15 | 0.20 | -7.8 | 35.0 | 15.4 | -19.4 / -19.4 | 13.8 / 13.8 | 303 / 303 | 0.006 |
-| ss_hot | 5.48 / 5.31 | 0.18 | -7.1 | 32.7 | 15.5 | -21.7 / -21.7 | 11.4 / 11.4 | 372 / 372 | 0.033 |
-| ss_cold | 7.61 / 7.53 | 0.09 | -9.2 | 31.0 | 15.3 | -21.2 / -21.1 | 10.7 / 10.7 | 378 / 378 | 0.000 |
-| ff_hot | 6.65 / 6.37 | 0.28 | -7.1 | 31.6 | 14.4 | -18.0 / -18.0 | 17.4 / 17.4 | 251 / 251 | 0.626 |
-| ff_cold | 8.51 / 8.31 | 0.20 | -8.0 | 31.0 | 14.8 | -17.5 / -17.5 | 16.7 / 16.7 | 243 / 243 | 0.007 |
+| figure at tt | fingers (20 x 1 a device) | merged (1 x 20), as signed off | merged - fingers |
+|---|---|---|---|
+| cg at 6.0 GHz | 6.47 dB | 6.73 dB | +0.26 dB |
+| cg at 7.0 GHz | 7.15 dB | 7.07 dB | -0.08 dB |
+| cg at 8.5 GHz | 7.61 dB | 7.36 dB | -0.26 dB |
+| rl_rf | 15.58 dB | 16.10 dB | +0.53 dB |
+| iso_lo_rf | 35.02 dB | 38.83 dB | +3.81 dB |
+| stab_ring (ring_decay) | 65.4 dB | 61.4 dB | -4.0 dB |
+| noise figure estimate | 11.9 +/- 2.2 dB | 13.7 +/- 2.0 dB | +1.8 dB |
 
-The model's RF return loss comes from its port, a resistance and a capacitance fitted over 6.0-8.5 GHz, so
-it reads 1-2 dB better than the transistors' worst over the band (the table above); its LO-to-RF
+The stab line is from `signoff sim` of the stab bench at tt on each netlist, the noise line from
+`make noise` and the same four runs on the finger-by-finger netlist. No row flips between the two;
+the band is flatter with the fingers merged, and isolation 3.8 dB better.
+
+**Model figures.** The Verilog-A model's figures at each corner, beside the transistors' where
+the model bench runs both (generated by `make datasheet`, py/modeltable.py, from the model and cg
+benches of the sign-off run). The conversion section is fitted through the cells' IF current at
+6.0, 6.5, 8.0 and 8.5 GHz only (least squares; worst residual 0.005-0.028 dB over the corners,
+bound 0.1 dB, beyond which the bench fails); no block bench runs at 7.0 GHz, so the LO amplitude,
+LO leak, LO supply current and pumped IF node are interpolated to it from the four points, and
+cg at 7.0 GHz (the row model_cg_err) and at 7.5 GHz test the model between its fit points. Supply
+power, LO at ifout and wake-up are fitted from block benches that measure them, so their
+agreement checks the fits and is not independent:
+
+<!-- modeltable: begin -->
+| corner | cg at 7.0 GHz, model / transistors (dB) | cg_err (dB) | worst band error outside the fit (7, 7.5 GHz), model - transistors (dB) | worst band error at the fitted points (6, 6.5, 8, 8.5 GHz) (dB) | input 1 dB compression, model (dBm) | LO-to-RF isolation, model (dB) | RF return loss, model (dB) | LO at ifout, model / transistors (dBm) | supply power, model / transistors (mW) | wake-up, model / transistors (ns) | sleep current, model (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.29 / 7.07 | 0.22 | +0.22 at 7 GHz | +0.19 at 8.5 GHz | -7.4 | 38.8 | 15.5 | -19.1 / -19.1 | 14.1 / 14.1 | 302 / 302 | 0.006 |
+| ss_hot | 5.27 / 5.04 | 0.23 | +0.23 at 7 GHz | +0.22 at 8.5 GHz | -6.7 | 36.2 | 16.0 | -21.3 / -21.4 | 11.7 / 11.7 | 371 / 371 | 0.033 |
+| ss_cold | 7.52 / 7.39 | 0.12 | +0.12 at 7 GHz | +0.23 at 8.5 GHz | -8.7 | 34.5 | 16.0 | -20.7 / -20.7 | 10.9 / 10.9 | 376 / 377 | 0.000 |
+| ff_hot | 6.46 / 6.19 | 0.27 | +0.27 at 7 GHz | +0.25 at 6.5 GHz | -6.9 | 34.1 | 14.1 | -17.7 / -17.8 | 17.7 / 17.7 | 250 / 251 | 0.626 |
+| ff_cold | 8.56 / 8.34 | 0.22 | +0.22 at 7 GHz | +0.18 at 6.5 GHz | -7.9 | 33.2 | 14.5 | -17.1 / -17.1 | 17.1 / 17.1 | 242 / 242 | 0.007 |
+<!-- modeltable: end -->
+
+The model's RF return loss comes from its port, a resistance and a capacitance fitted over
+6.0-8.5 GHz, so it differs from the transistors' worst over the band (the row table) by up to
+0.9 dB either way (15.5 against 16.1 dB at tt, 14.1 against 13.2 dB at ff_hot); its LO-to-RF
 isolation is fitted on the LO band.
 
 
@@ -182,9 +239,9 @@ level ip/jeldix.sp:
     Xmix rf lo ifout en iref vdd vss jeldix
 
 with the kit's OSDI models loaded (psp103, r3_cmc, mosvar; the kit's .spiceinit does it). To
-simulate the core as drawn, take its extracted netlist (`signoff extract`, or the netlist that
-`signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/netlists/jeldix_core.spice) in
-place of ip/cell.sp and ip/core.sp. benches/cg.sp shows a complete test set-up (sources from
+simulate the core as drawn, take its extracted netlist with the RF fingers merged (`make
+extracted` writes build/merged/jeldix_core.spice; it is what `signoff run signoff/jeldix.toml`
+simulates) in place of ip/cell.sp and ip/core.sp. benches/cg.sp shows a complete test set-up (sources from
 50 ohm, the reference from a pMOS mirror with real compliance, en through 1 kohm).
 
 ### Verilog-A model
@@ -202,9 +259,10 @@ model covers: the two ports' input impedance, the gate lines' gain against frequ
 through a smooth switching function with a limit on the conversion current and on the buffer's
 swing, the IF node's resonance, the buffer's gain and output network, LO leakage to the RF port
 and into the IF node, and the wake-up with its supply, sleep and reference currents. It does not
-cover: the gain's dependence on LO level (fitted at 4 dBm only), noise, mismatch, the band away
-from 6.0, 7.0 and 8.5 GHz beyond its second-order sections, or supply and temperature between
-the corners.
+cover: the gain's dependence on LO level (fitted at 4 dBm only), noise, mismatch, the RF-to-IF
+feedthrough at the IF frequency (its switching function is odd, so an RF tone at 650 MHz gives no
+IF; the transistors pass it with +6.7 to +8.8 dB, above), the band beyond its second-order
+sections (fitted at 6.0, 6.5, 8.0 and 8.5 GHz), or supply and temperature between the corners.
 
 ## Not characterised
 

@@ -304,3 +304,83 @@ says otherwise.
     and the slowest stab run (tt) about 29 minutes against signoff's 30 minute default for a run.
     Fix: `patience = 3` in signoff/jeldix.toml (every tool's time-out times three); no limit, row
     or bench changed. CI's wall time is in docs/review.md.
+
+## CI time, the merged extraction, the model's fit points, feedthrough and noise
+
+Each figure below is from the extracted core; "merged" is the extraction with each RF
+transistor's fingers merged (py/mergefingers.py, `make extracted`), "finger by finger" is
+signoff's own (each 20-finger device as 20 single-finger instances).
+
+50. **CI took 152 minutes, past the 120 minutes in which a run must land.** A clean clone of
+    88e585d ran 9130 s: cg 38 runs of up to 14 minutes under load, stab up to 41 minutes a run,
+    the model bench up to 29 minutes, and the faults check the whole model bench again. Cause: the
+    finger-by-finger netlist. Side by side at tt on this machine (run folders' times): cg at
+    7.0 GHz 120 s finger by finger against 16 s merged, at 8.5 GHz 162 s against 27 s, stab 911 s
+    against 85 s (`make dr21` and `signoff sim` of stab on each netlist). It is also the wrong
+    device: M1 at rest reads 86.6 fF and 6.0 ohm of gate resistance at 7 GHz as 20 single fingers
+    against 63.6 fF and 43.5 ohm as the drawn 20-finger device (benches/fingers.sp,
+    `signoff sim signoff/jeldix.toml fingers --corner tt`): the kit's model adds length to a
+    device under three fingers and a gate-resistance offset per instance. Fix: py/mergefingers.py
+    merges each device's exactly parallel single fingers (same model, gate and bulk, the same
+    source/drain pair either way round, the same w, l and flags) into one instance with w and ng
+    summed, as/ad/ps/pd left to the kit, the source on the net with the larger summed diffusion;
+    every wiring capacitor and every other device is kept as extracted. `make extracted` builds
+    it from Magic's netlist of the analog configuration (which names no `extracted` file), and
+    signoff/jeldix.toml names it as the core's `extracted`. The sign-off run then took 662 s
+    (spec 348 s, faults 314 s), SIGNOFF PASS; CI's time is in docs/review.md.
+51. **signoff took i_pd at tt for a figure without its unit prefix** ("row i_pd, not measured:
+    i_pd_ua is 0.0060036 against at most 20 uA, so it seems not to be printed in uA"), the first
+    time the pd bench ran in this work (`signoff sim signoff/jeldix.toml stab sp pd wake --corner
+    tt`; signoff 1.6c), on the same figure that earlier runs had passed. Cause: the sleep current
+    is 6 nA at tt, more than three decades under its limit. Fix: the pd bench lists the figure in
+    `as_printed`; the figure is in uA as printed (tests/cases/pd_resistor.sp reads 28.09 uA for a
+    47 kohm resistor at 1.32 V).
+52. **The long benches listed first did not start first.** The model bench and stab were moved to
+    the head of the bench list so that signoff would start them before the 38 short cg runs. The
+    sign-off run's folders show the runs started in the order of the rows (cg, sp, pd, wake,
+    stab, model): the model bench started 97-176 s into the spec check and ended it at 341 s.
+    Cause: signoff schedules by row, and the locked rows come first. The list was put back in its
+    order; the spec check stays at 348 s.
+53. **The model's conversion fit could not fail, and 7.0 GHz was one of its points** (three
+    parameters through 6.0, 7.0 and 8.5 GHz, so model_cg_err at 7.0 GHz saw only the IF node's
+    and the buffer's fits). Fix: the conversion is fitted by least squares through 6.0, 6.5, 8.0
+    and 8.5 GHz and the bench fails beyond a 0.1 dB residual (worst 0.005-0.028 dB at the five
+    corners; any one point moved by 1 dB leaves at least 0.2 dB); the large-signal run moved to
+    6.5 GHz; no block bench runs at 7.0 GHz. In the sign-off run the model reads 0.12-0.27 dB high
+    at 7.0 GHz and 0.02-0.24 dB high at 7.5 GHz, both outside the fit (docs/datasheet.md, model
+    table). Item 48's three-point fit is the one replaced here.
+54. **One band-wide LO leak missed the transistors' LO at ifout by 2.7 dB** (-21.78 against
+    -19.07 dBm at tt, `signoff sim signoff/jeldix.toml model --corner tt`). Cause: the cells'
+    LO current into the IF node falls 14 dB from LO 5.35 to 7.85 GHz, so a mean over the four fit
+    points fits no frequency; the LO's share of the supply current (14.33 against 14.11 mW) the
+    same. Fix: both, and the pumped IF node, are interpolated to 7.0 GHz by a least-squares
+    parabola through the four points (py/modelfit.py interpolate, which refuses to extrapolate):
+    -19.06 against -19.07 dBm and 14.14 against 14.11 mW.
+55. **The four-point fit made the model bench 11.7 % slower** (a fifth gc run, and 8.0 GHz runs
+    slower than 7.0 GHz; the old and new bench side by side at tt, 133 against 149 s). Fix: the
+    model's power sweep drops -25 and -20 dBm (the gain moves under 0.08 dB there at every
+    corner; the 1 dB point is read around its crossing) and the buffer's swing bench its 0.1 V
+    run (0.012-0.020 dB of compression, which fed no parameter): +5 to +7 % side by side.
+56. **A planned miss of the residual bound passed** (a 0.5 dB move at 8.5 GHz, expected to slip
+    under the bound by a linear estimate, leaves 0.165 dB and fails it). Fix: 0.5 dB moves are
+    cases that must fail at every point; the listed miss is a 0.3 dB move at 8.5 GHz (0.07 dB of
+    residual), a strict xfail in tests/test_modelfit.py.
+57. **The noise estimate read its one known source 2.2 dB low and left out the source's direct
+    path** (finger by finger: 9.75 against 16.21 kT0R at ifout; signal 5.19 + image 4.77 +
+    direct at 650 MHz 6.25 from transients). Cause: the frozen-phase .noise runs only at 650 MHz,
+    so it sees the RF source through its 650 MHz transfers, not through conversion from 7.0 and
+    5.7 GHz. Fix: the source's three power gains come from transients (the direct one from the
+    cg deck with the RF at 650 MHz and the LO on), all three are counted, and the gap to the
+    known answer is printed as the estimate's uncertainty: 13.7 +/- 2.0 dB merged (10.30
+    against 16.34 kT0R), `make noise`.
+58. **On the merged netlist the noise estimate rose from 11.9 to 13.7 dB.** Cause: the drawn
+    20-finger device's gate resistance and substrate network: at one frozen phase at tt the
+    three M1s' gate resistances give 9.4e-18 V2/Hz at ifout against 1.0e-18 finger by finger, and
+    their substrate resistances 7.5e-18 against 0.4e-18, together about 96 % of the difference
+    (trial decks of benches/noise.sp at one phase, not kept). No change to the circuit here: the
+    figure is stated as it is, and a lower gate resistance (more, shorter fingers or gate contacts
+    at both ends) is the lever for a later revision.
+59. **The RF-to-IF feedthrough at 650 MHz exceeds the conversion gain** (+6.7 to +8.8 dB over the
+    five corners against 5.0-8.3 dB of cg at 7 GHz; `make feedthrough`). Cause: nothing on the
+    RF side rejects the IF frequency; M1 amplifies it onto the drain line. It is stated in the
+    datasheet; an RF high-pass is beyond the specification.

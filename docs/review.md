@@ -1,7 +1,9 @@
 # Jeldix review table
 
-One line for each finding of the plan's design review (DR-1 to DR-14) and for each part of the
-work on corners, the drawn core, the model, the faults, the noise estimate and the datasheet, naming the run or test that shows it handled and its result.
+One line for each finding of the plan's design review (DR-1 to DR-14, and DR-15 to DR-17, DR-21
+and DR-24 of the third round) and for each part of the work on corners, the drawn core, the
+model, the faults, the noise estimate, the datasheet and CI time, naming the run or test that
+shows it handled and its result.
 The first table's figures are from the schematic, as they stood when the whole circuit was first
 built (`signoff run signoff/jeldix.toml` at the five corners of the locked file: tt; ss_hot,
 ss_cold at 1.08 V, 105 C and -40 C; ff_hot, ff_cold at 1.32 V); where a line has a later figure
@@ -63,6 +65,36 @@ schematic or the extracted core.
 | Fault in a circuit, moving a model figure | [[fault]] ifbuf_cout_decimal (tests/faults/ifbuf_cout_decimal.patch: ip/ifbuf.sp, Cout 0.3 pF for 30 pF), fails = "spec:cg_model_7g" (DR-13 line) | The model follows the fault and cg_model_7g fails (DR-13 line). Caught in the faults check of the sign-off run. With the layout fault rf_tap_size, all three planted faults are in place; the IP has no logic, so no logic fault applies. `faults` is off signoff/pending. |
 | Noise-figure estimate | tests/cases/rppd_noise.sp (tests/test_benches.py): one rppd against 4kTR; `make noise` (benches/noise.sp, py/noise.py with tests/test_noise.py) | rppd: within 1e-5 of 4kT Re(Z) at 1 MHz and 650 MHz. NF 11.6 dB single sideband at 7 GHz, tt, labelled "estimate from .noise" in the README and the datasheet (method and what it leaves out there); 16 and 32 frozen phases agree. No row. `noise` is off signoff/pending. |
 | Datasheet | docs/datasheet.md; `make datasheet` (in make check) redraws docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png (py/plot_datasheet.py, tests/test_plot_datasheet.py) from the sign-off run, and writes the table of every row at each corner into the README and the datasheet (py/rowtable.py, tests/test_rowtable.py) | The README's table and the datasheet's are one generated table from one run, so they agree. Each plot's caption names its run and says extracted core or model. `datasheet` is off signoff/pending, which is now empty. |
+
+## CI time, the merged extraction, the model held off its fit points, feedthrough and noise
+
+Figures from the extracted core. "The sign-off run" here is `signoff run signoff/jeldix.toml` on
+the merged extraction (SIGNOFF PASS, 662 s), whose values the README's and the datasheet's tables
+hold.
+
+| part or finding | run or test | result |
+|---|---|---|
+| 1. The merged extraction | py/mergefingers.py with tests/test_mergefingers.py (tests/cases/merge/: a made-up extraction whose known result is worked by hand; fingers on another drain net, length, width, model or flag stay apart; the source pick the same with the fingers in reverse order; ten garbled netlists and a missing one refused; the core as built has six 20-finger RF devices and every one of Magic's 162 wiring capacitors); `make extracted` (signoff extract on signoff/jeldix_core.toml, then the merge; in make check before the tests and every signoff run, never committed); signoff/jeldix.toml names build/merged/jeldix_core.spice as jeldix_core's `extracted` | 120 fingers into 6 devices (w=40u ng=20 rfmode=1 pre_layout=0). The sign-off run accepted it and passed every row (README's table). The layout fault rf_tap_size, in signoff/jeldix_core.toml, which keeps Magic's own netlist, is still caught by lvs (`signoff run signoff/jeldix_core.toml`: faults 1 of 1). |
+| 2. CI time | the sign-off run's folders (each run's start and end) and `bash .ci/run` on a clean clone; the table below | The sign-off run: 662 s (spec 348 s, faults 314 s), against a spec check of 5532 s and a faults check of 3411 s in the CI run of 88e585d (finger by finger); every row, corner, mismatch sample and fault kept; no limit or solver setting changed. Two cuts in the model bench's own sweep (item 55 of docs/design-notes.md) have their before/after there. CI's wall time: below. |
+| DR-15, the model held off its fit points | py/modelbench.py and py/modelfit.py (conversion fitted by least squares at 6.0, 6.5, 8.0 and 8.5 GHz, bound 0.1 dB; compression at 6.5 GHz; the LO's figures interpolated to 7.0 GHz); tests/test_modelfit.py (67 tests and one listed miss: known parameters recovered from synthetic points; a point moved by 0.5 or 1 dB fails the bound; three points, a 7.0 GHz point, NaN or garbled records refused); the sign-off run's model bench; py/modeltable.py (tests/test_modeltable.py) writes the datasheet's model table | model_cg_err 0.12-0.27 dB at the five corners with 7.0 GHz outside the fit (worst ff_hot: model 6.46 dB, transistors 6.19 dB); at 7.5 GHz, also outside it, 0.02-0.24 dB; at the fitted points at most 0.25 dB; the model always reads high. Fit residuals 0.005-0.028 dB. The datasheet states the band error at the unfitted points. Handled. |
+| DR-16, RF-to-IF feedthrough | `make feedthrough` (outside CI; the cg deck with the RF at 650 MHz, -30 dBm, LO 6.35 GHz, 4 dBm, at the five corners; py/feedthrough.py with tests/test_feedthrough.py; every run recorded with its command and exit status in docs/feedthrough.md, generated) | +8.10 dB at tt, +6.66 (ss_hot) to +8.84 dB (ss_cold): above the conversion gain. Stated in the datasheet and the README; the model lists it under what it leaves out. No RF high-pass was added (beyond the specification). Handled by statement. |
+| DR-17, the noise estimate calibrated | `make noise` (outside CI): the RF source's signal, image and direct power gains from transients (the direct one from the feedthrough bench at tt), the calibration line, the left-out list; tests/test_noise.py (known calibration arithmetic to 1e-3 dB; six deliberate slips each caught; missing, garbled or mismatched runs refused) | 13.7 dB SSB +/- 2.0 dB at 7 GHz, tt, merged: the frozen phases read the RF source as 10.30 kT0R against 16.34 kT0R known (signal 5.09 + image 4.79 + direct 6.46), 2.0 dB low, quoted as the uncertainty; 13.5 dB without the direct path. On the finger-by-finger netlist the same method gives 11.9 +/- 2.2 dB (9.75 against 16.21 kT0R), the earlier 11.6 dB without the direct path. Upstream sources listed as left out. Handled. |
+| DR-21, fingers against merged | `make dr21` (cg at 6.0, 7.0, 8.5 GHz and sp at tt on both netlists, py/dr21.py with tests/test_dr21.py); the stab bench at tt on each; benches/fingers.sp (`signoff sim signoff/jeldix.toml fingers --corner tt`; its reading checked on two known series R-C, tests/cases/fingers_rc.sp) | cg 6.47 / 7.15 / 7.61 dB finger by finger against 6.73 / 7.07 / 7.36 dB merged; rl_rf 15.58 against 16.10 dB; iso_lo_rf 35.02 against 38.83 dB; ring_decay 65.4 against 61.4 dB; M1's gate at rest, 7 GHz: 86.6 fF and 6.0 ohm against 63.6 fF and 43.5 ohm. No row flips. The table is in docs/design-notes.md (item 50) and the datasheet; the rows are now signed off on the merged netlist, the drawn device. Handled. |
+| DR-24, the model table's header | py/modeltable.py writes the datasheet's model table with its header, between markers, from the sign-off run (`make datasheet`, in make check) | The table has its header row; its figures come from the same run as the row table. Handled. |
+| Own rows | signoff/pending | Empty: no figure is unmet. |
+
+Bench and CI times on this machine's 8 cores, before (finger by finger, from the CI run of 88e585d
+and from runs side by side at tt) and after (merged):
+
+| what | finger by finger | merged |
+|---|---|---|
+| one cg run at tt, 7.0 GHz (side by side, `make dr21`) | 120 s | 16 s |
+| one cg run at tt, 8.5 GHz (side by side) | 162 s | 27 s |
+| one stab run at tt (`signoff sim ... stab --corner tt`) | 911 s | 85 s |
+| one model bench at tt | up to 29 min in CI | 140-169 s in the sign-off run |
+| the sign-off run's spec check (38 cg, 5 stab, 5 model, sp, pd, wake) | 5532 s | 348 s |
+| the sign-off run's faults check (sp and the model bench at 5 corners) | 3411 s | 314 s |
+| `bash .ci/run` on a clean clone, wall | 9130 s | (below) |
 
 ## Times
 
