@@ -75,7 +75,7 @@ hold.
 | part or finding | run or test | result |
 |---|---|---|
 | 1. The merged extraction | py/mergefingers.py with tests/test_mergefingers.py (tests/cases/merge/: a made-up extraction whose known result is worked by hand; fingers on another drain net, length, width, model or flag stay apart; the source pick the same with the fingers in reverse order; ten garbled netlists and a missing one refused; the core as built has six 20-finger RF devices and every one of Magic's 162 wiring capacitors); `make extracted` (signoff extract on signoff/jeldix_core.toml, then the merge; in make check before the tests and every signoff run, never committed); signoff/jeldix.toml names build/merged/jeldix_core.spice as jeldix_core's `extracted` | 120 fingers into 6 devices (w=40u ng=20 rfmode=1 pre_layout=0). The sign-off run accepted it and passed every row (README's table). The layout fault rf_tap_size, in signoff/jeldix_core.toml, which keeps Magic's own netlist, is still caught by lvs (`signoff run signoff/jeldix_core.toml`: faults 1 of 1). |
-| 2. CI time | the sign-off run's folders (each run's start and end) and `bash .ci/run` on a clean clone; the table below | The sign-off run: 662 s (spec 348 s, faults 314 s), against a spec check of 5532 s and a faults check of 3411 s in the CI run of 88e585d (finger by finger); every row, corner, mismatch sample and fault kept; no limit or solver setting changed. Two cuts in the model bench's own sweep (item 55 of docs/design-notes.md) have their before/after there. CI's wall time: below. |
+| 2. CI time | the sign-off run's folders (each run's start and end) and `bash .ci/run` on a clean clone (.ci/run now prints each configuration's check times); the table below | The sign-off run: 662 s (spec 348 s, faults 314 s), against a spec check of 5532 s and a faults check of 3411 s in the CI run of 88e585d (finger by finger); every row, corner, mismatch sample and fault kept; no limit or solver setting changed. Two cuts in the model bench's own sweep (item 55 of docs/design-notes.md) have their before/after there. CI on a clean clone: 718 s wall (below), under the 25 minute bound and the 20 minute aim. The faults check still reruns the whole model bench (no shorter bench was needed). |
 | DR-15, the model held off its fit points | py/modelbench.py and py/modelfit.py (conversion fitted by least squares at 6.0, 6.5, 8.0 and 8.5 GHz, bound 0.1 dB; compression at 6.5 GHz; the LO's figures interpolated to 7.0 GHz); tests/test_modelfit.py (67 tests and one listed miss: known parameters recovered from synthetic points; a point moved by 0.5 or 1 dB fails the bound; three points, a 7.0 GHz point, NaN or garbled records refused); the sign-off run's model bench; py/modeltable.py (tests/test_modeltable.py) writes the datasheet's model table | model_cg_err 0.12-0.27 dB at the five corners with 7.0 GHz outside the fit (worst ff_hot: model 6.46 dB, transistors 6.19 dB); at 7.5 GHz, also outside it, 0.02-0.24 dB; at the fitted points at most 0.25 dB; the model always reads high. Fit residuals 0.005-0.028 dB. The datasheet states the band error at the unfitted points. Handled. |
 | DR-16, RF-to-IF feedthrough | `make feedthrough` (outside CI; the cg deck with the RF at 650 MHz, -30 dBm, LO 6.35 GHz, 4 dBm, at the five corners; py/feedthrough.py with tests/test_feedthrough.py; every run recorded with its command and exit status in docs/feedthrough.md, generated) | +8.10 dB at tt, +6.66 (ss_hot) to +8.84 dB (ss_cold): above the conversion gain. Stated in the datasheet and the README; the model lists it under what it leaves out. No RF high-pass was added (beyond the specification). Handled by statement. |
 | DR-17, the noise estimate calibrated | `make noise` (outside CI): the RF source's signal, image and direct power gains from transients (the direct one from the feedthrough bench at tt), the calibration line, the left-out list; tests/test_noise.py (known calibration arithmetic to 1e-3 dB; six deliberate slips each caught; missing, garbled or mismatched runs refused) | 13.7 dB SSB +/- 2.0 dB at 7 GHz, tt, merged: the frozen phases read the RF source as 10.30 kT0R against 16.34 kT0R known (signal 5.09 + image 4.79 + direct 6.46), 2.0 dB low, quoted as the uncertainty; 13.5 dB without the direct path. On the finger-by-finger netlist the same method gives 11.9 +/- 2.2 dB (9.75 against 16.21 kT0R), the earlier 11.6 dB without the direct path. Upstream sources listed as left out. Handled. |
@@ -94,7 +94,16 @@ and from runs side by side at tt) and after (merged):
 | one model bench at tt | up to 29 min in CI | 140-169 s in the sign-off run |
 | the sign-off run's spec check (38 cg, 5 stab, 5 model, sp, pd, wake) | 5532 s | 348 s |
 | the sign-off run's faults check (sp and the model bench at 5 corners) | 3411 s | 314 s |
-| `bash .ci/run` on a clean clone, wall | 9130 s | (below) |
+| `bash .ci/run` on a clean clone, wall | 9130 s | 718 s |
+
+CI after the change: `bash .ci/run` in a clean clone of 55cd0a0 with a read-only copy of shared/
+beside it and an empty HOME, on this machine's 8 cores: green, 718 s wall as .ci/run printed it
+(tests 43 s, 236 passed and the one listed miss; signoff/jeldix.toml spec 345 s and faults 289 s,
+SIGNOFF PASS; signoff/jeldix_core.toml drc 11 s, lvs 7 s, pex 7 s, spec 9 s, faults 8 s, SIGNOFF
+PASS; pending printed empty). The README's and the datasheet's tables and the four datasheet
+plots that it regenerated are identical to the committed ones. Against the aim of 20 minutes and
+the bound of 25: met. Every row, corner, mismatch sample and fault is kept; no limit was eased
+and no solver setting changed.
 
 ## Times
 
