@@ -115,10 +115,7 @@ def analyse(meta, names, cols):
 def main_post(argv):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        runlog.check(folder)
-        meta = ifpower.read_meta(os.path.join(folder, "cg_meta.txt"))
-        names, cols = ifpower.read_wave(os.path.join(folder, "cg_wave.txt"))
-        res = analyse(meta, names, cols)
+        res = analyse(*ifpower.read_run(folder))
     except (Refused, ifpower.Refused, runlog.Refused) as e:
         print(f"feedthrough: refused: {e}", file=sys.stderr)
         return 1

@@ -202,14 +202,20 @@ def analyse(meta, names, cols):
     }
 
 
+def read_run(folder):
+    """A run of the cg deck: its log checked (py/runlog.py), then (meta, names, columns).
+    Raises runlog.Refused or Refused. The cg, image and feedthrough posts all read it so."""
+    runlog.check(folder)
+    meta = read_meta(os.path.join(folder, "cg_meta.txt"))
+    names, cols = read_wave(os.path.join(folder, "cg_wave.txt"))
+    return meta, names, cols
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        runlog.check(folder)
-        meta = read_meta(os.path.join(folder, "cg_meta.txt"))
-        names, cols = read_wave(os.path.join(folder, "cg_wave.txt"))
-        res = analyse(meta, names, cols)
+        res = analyse(*read_run(folder))
     except (Refused, runlog.Refused) as e:
         print(f"ifpower: refused: {e}", file=sys.stderr)
         return 1

@@ -276,10 +276,7 @@ def image_gain(meta, names, cols):
 def main_image(argv):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        runlog.check(folder)
-        meta = ifpower.read_meta(os.path.join(folder, "cg_meta.txt"))
-        names, cols = ifpower.read_wave(os.path.join(folder, "cg_wave.txt"))
-        g = image_gain(meta, names, cols)
+        g = image_gain(*ifpower.read_run(folder))
     except (Refused, ifpower.Refused, runlog.Refused) as e:
         print(f"noise: refused: {e}", file=sys.stderr)
         return 1
