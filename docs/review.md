@@ -104,6 +104,10 @@ PASS; pending printed empty). The README's and the datasheet's tables and the fo
 plots that it regenerated are identical to the committed ones. Against the aim of 20 minutes and
 the bound of 25: met. Every row, corner, mismatch sample and fault is kept; no limit was eased
 and no solver setting changed.
+After the posts' shared reading of a cg run (py/ifpower.py read_run, dbd3962; cg and ft at tt
+read the same to the last digit before and after), `bash .ci/run` the same way on a clean clone of
+dbd3962: green, 729 s wall (jeldix spec 347 s, faults 283 s; jeldix_core as above), SIGNOFF PASS
+on both, pending empty, regenerated tables and plots identical to the committed ones.
 
 ## Times
 
