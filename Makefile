@@ -21,7 +21,7 @@ STAMP    := build/.deps
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
-	  numpy scipy matplotlib pytest
+	  numpy scipy matplotlib pytest klayout
 	mkdir -p build && touch $@
 
 deps: $(STAMP)
