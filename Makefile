@@ -4,7 +4,8 @@
 # Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
 #         make noise (the noise-figure estimate from .noise, with its calibration), make feedthrough
-#         (the RF-to-IF feedthrough at the IF frequency, five corners); make datasheet redraws the
+#         (the RF-to-IF feedthrough at the IF frequency, five corners), make ground (isolation and
+#         return loss with vss behind ground leads, five corners); make datasheet redraws the
 #         datasheet's plots and row table from the signoff run's folder (make check does it after
 #         the run)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
@@ -17,7 +18,7 @@ BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
 .PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 dr21 mismatch noise feedthrough datasheet
+        crossings dr2 dr21 mismatch noise feedthrough ground datasheet
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -192,3 +193,30 @@ feedthrough: $(STAMP) extracted
 
 clean:
 	rm -rf build
+
+# LO-to-RF isolation and RF return loss with the macro's vss behind ground leads, the five corners
+# (outside CI, about 3 minutes): benches/ground.sp with one series L + R lead per vss pin of the
+# drawn core (the count read from its GDS by py/gdspins.py), at each lead inductance below with
+# 2 ohm, and benches/sp.sp on the ideal ground as the reference; py/ground.py writes the table
+# build/ground/ground.md with the largest lead for which both rows hold at every corner. Every
+# run is recorded, failures too: its folder under build/ground/ holds the command and its exit
+# status. The target fails after writing the table if any run failed.
+GR         := build/ground
+GR_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+GR_LEADS   := 0 50 100 150 200 400 800 1600
+GR_OHM     := 2
+ground: $(STAMP) extracted
+	rm -rf $(GR) && mkdir -p $(GR)
+	$(PYTHON) py/gdspins.py build/gds/jeldix_core.gds --count vss > $(GR)/vss_pins
+	@n=$$(cat $(GR)/vss_pins); \
+	run() { d=$(GR)/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
+	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
+	run ideal $(SIGNOFF) sim signoff/jeldix.toml sp --corner $(GR_CORNERS) --samples 0 -j 2; \
+	for l in $(GR_LEADS); do \
+	  run lead_$$l $(SIGNOFF) sim signoff/jeldix.toml ground --corner $(GR_CORNERS) \
+	    --at lead_ph=$$l --at lead_ohm=$(GR_OHM) --at n_leads=$$n --samples 0 -j 2; \
+	done
+	$(PYTHON) py/ground.py $(GR)/ideal $(addprefix $(GR)/lead_,$(GR_LEADS)) --config signoff/jeldix.toml \
+	  --pins $$(cat $(GR)/vss_pins) --out $(GR)/ground.md
+	@for r in ideal $(addprefix lead_,$(GR_LEADS)); do test "$$(cat $(GR)/$$r/status)" = 0 || \
+	  { echo "ground: run $$r exited $$(cat $(GR)/$$r/status) ($(GR)/ground.md)"; exit 1; }; done

@@ -226,7 +226,8 @@ def judge(runs, corners, mins, pins):
     ohm = tested[0][0][1]
     count = f"{pins} vss pin" + ("s" if pins != 1 else "")
     if undecided:
-        return lines, "undecided: " + "; ".join(undecided)
+        more = f"; {len(undecided) - 3} more below" if len(undecided) > 3 else ""
+        return lines, "undecided: " + "; ".join(undecided[:3]) + more
     largest, broke = None, False
     for ln in tested:
         if not ln[5]:
@@ -315,7 +316,7 @@ def table(runs, corners, mins, pins):
         *cmds,
     ]
     if why:
-        text += ["", "Runs that gave no figure:", "", *why]
+        text += ["", "Leads and corners that gave no figure:", "", *why]
     return "\n".join(text) + "\n", ok
 
 
