@@ -30,10 +30,18 @@ run: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec signoff/jeldix.toml
 
-# The drawn core: build/gds/jeldix_cell.gds and build/gds/jeldix_core.gds from layout/core.py
-# (klayout.db with the kit's PCells; the kit's Python caches go under build/, not the kit's tree)
+# The drawn core: layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the
+# kit's Python caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler
+# on it into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies
+# for extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
+# layout/lef.py writes its abstract build/lef/jeldix_core.lef
+GDS := build/gds
 layout:
-	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/gds
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $(GDS)/drawn
+	cp $(GDS)/drawn/jeldix_cell.gds $(GDS)/jeldix_cell.gds
+	$(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_core.gds $(GDS)/jeldix_core.gds \
+	  --floating $(GDS)/floating/jeldix_core.gds --unfilled $(GDS)/unfilled/jeldix_core.gds
+	$(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_core.gds build/lef/jeldix_core.lef
 
 # The netlist that every row of signoff/jeldix.toml simulates: Magic's capacitance-only extraction
 # of the drawn core (signoff extract on signoff/jeldix_core.toml, which names no `extracted` file,

@@ -295,9 +295,24 @@ def draw_tap_rf():
     return draw_tap(14.0, "jeldix_tap_rf")
 
 
+LO_TAB = (11.0, 14.0)   # the LO tap's north tab across x, from the MIM's west edge
+LO_VIA = 3.0            # the north tab's length beyond the bottom plate (a TopVia2 row)
+
+
 def draw_tap_lo():
-    """LO tap: cap_cmim 15 um square (0.34 pF), lo_k to vss (ip/core.sp XCl1-3)."""
-    return draw_tap(15.0, "jeldix_tap_lo")
+    """LO tap: cap_cmim 15 um square (0.34 pF), lo_k to vss (ip/core.sp XCl1-3). Its tabs leave
+    north (lo_k, near the plate's east side, so that the lo_k pin lands beside g2_k) and south
+    (vss, at mid-width, down to the LO rung). Terminals: 'tap' on TopMetal1 beyond the bottom
+    plate, 'vss' on Metal5, 4 um wide; the MIM is at (0, 0), not moved to the origin."""
+    cell = ly.create_cell("jeldix_tap_lo")
+    side = 15.0
+    plate = mim(cell, side, 0, 0)
+    y_out = side + M5_ENC
+    box(cell, "TopMetal1", LO_TAB[0], plate[3] - INTO, LO_TAB[1], y_out + LO_VIA)
+    vss = (side / 2 - 2.0, -M5_ENC - TAB, side / 2 + 2.0, -M5_ENC)
+    box(cell, "Metal5", vss[0], vss[1], vss[2], vss[3] + 0.1)
+    return cell, {"tap": ("TopMetal1", (LO_TAB[0], y_out, LO_TAB[1], y_out + LO_VIA)),
+                  "vss": ("Metal5", vss)}
 
 
 RING_W = 0.6     # a substrate tie ring: P+ Activ with one row of contacts, under Metal1
@@ -537,28 +552,41 @@ def draw_enable():
 # ---------------------------------------------------------------------------------------------
 # The core's floorplan (um, origin at the south-west corner; x runs along the gate lines):
 #
-#   N edge: ifb | lo loa | g2_k dl_k s2_k d1_k lo_k (k = 1, 2, 3) | dle | lot      (TopMetal2)
-#   +--------------+------+------------------------------------------+-----------+
-#   | IF network   | Clo  |  LO taps (one beside each cell)          | LO term   |
-#   | (C_IF, R_IF, |      |  ---------- vss strap ----------         | (mirrored)|
-#   |  Cc 4 units, |      |  cell 1     cell 2     cell 3   dlend    |           |
-#   |  R_bg)      ifn ===>| (ifn up a column west of cell 1)         |           |
-#   |              |      |  ---------- vss strap ----------         |           |
-#   | enable       | Crf  |  RF taps (under each cell)               | RF term   |
-#   +--------------+------+------------------------------------------+-----------+
-#   S edge: rf rfa | g1_1 g1_2 g1_3 | rft                                         (TopMetal2)
+#   N edge: ifb | G lo G  loa | per cell k: G lo_k g2_k dl_k s2_k d1_k | G dle | G lot G | G  (TopMetal2)
+#   +--------------+------+---------------------------------------------+-----------+
+#   | IF network   | Clo  | G  LO tap k (west of cell k)                | LO term   |
+#   | (C_IF, R_IF, |      | G  ====== LO rung: vss band (TopMetal1) ====| (mirrored)|
+#   |  Cc 4 units, |      | G         cell 1     cell 2     cell 3  dlend|           G
+#   |  R_bg)      ifn --->| ifn (Metal4) under the G column of cell 1   |           G
+#   |              |      | G  ====== RF rung: vss band (TopMetal1) ====|           |
+#   | enable       | Crf  | G  RF tap k (under cell k)                  | RF term   |
+#   +--------------+------+---------------------------------------------+-----------+
+#   S edge: G rf G  rfa | per cell k: G g1_k | G | G rft G | G                        (TopMetal2)
 #   W edge: vgg1 vgg2 vbg en vdd (Metal4) and vss (Metal2, on the ring), toward the bias block
-#           and the buffer
+#           and the buffer.  G: a vss pin on TopMetal2.
 #
-# RF (south) and LO (north) sit on opposite sides of the cell row. The cells are one cell placed
-# three times at one pitch in one orientation; each has the same vss strap on its west and east
-# (a fourth strap past cell 3), the same RF tap under it and LO tap beside it, and reaches its
-# ports by the same wiring. A ptap ring runs round the core; vss straps (ptap, Metal1, Metal2)
-# form a ladder across the cell row. Signal wires run on TopMetal2 (the groups stop at TopMetal1).
-# The cells sit near the N edge: the joint's runs from the cell to its pins are about 30 um of
-# TopMetal2 (the extraction is capacitance only, so their inductance, tens of pH against Lp2's
-# 1 nH, is not simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on
-# Metal4 (along x) and Metal3 (along y).
+# Every pin of cell k lies in its own 46 um window (x_k - 23 to x_k + 23) in the same order: on the
+# N edge vss, lo_k, g2_k (Lp1's ends side by side), dl_k, s2_k, d1_k (Lp2's ends side by side); on
+# the S edge vss and g1_k. The cells are one cell placed three times at one pitch in one
+# orientation; each has the same RF tap under it, LO tap west of it, strap post west of it and
+# the same wiring.
+#
+# Ground: the ptap ring and the strap posts and rungs (Metal1, Metal2) are tied to a thick-metal
+# mesh: four TopMetal1 bands along x (over the S and N ring sides and over the RF and LO rungs),
+# a 4 um TopMetal2 column from the S to the N edge in every cell window (west of the LO tap) and
+# one past cell 3, and one on the E edge over the terminations' ground tabs. Each column ends in a
+# vss pin at both long edges; rf, lo, rft and lot have a vss pin on each side. The RF taps' ground
+# tabs rise into the RF band, the LO taps' fall into the LO band.
+#
+# ifn (dl_1) leaves the IF network on Metal4 between Crf and Clo, rises under the TopMetal2 ground
+# column west of cell 1 and runs east under the LO band (TopMetal1, vss) into dl_1's via stack,
+# so no gate column of cell 1 sees it. Cells 2 and 3 carry the same Metal4 stub from dl_k, so the
+# three cells' drain taps see the same wiring.
+#
+# The cells sit near the N edge: the joint's runs to their pins are about 30 um of TopMetal2 (the
+# extraction is capacitance only, so their inductance, tens of pH against Lp2's 1 nH, is not
+# simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on Metal4
+# (along x) and Metal3 (along y).
 # ---------------------------------------------------------------------------------------------
 RING_CORE = 3.0          # the core's ptap ring, Metal1 and Metal2
 H_CORE = 128.0           # the IF network's 119.8 um, the rings and clearances
@@ -566,9 +594,20 @@ W_SIG = 3.0              # TopMetal2 signal wires (TM2.a needs 2.0 um)
 PITCH_CELL = 46.0        # cell pitch along the lines
 Y_CELL = 78.0            # cells' south edge: near the N edge, so the joint's runs to its pins
                          # (d1_k, s2_k, where the off-core Lp2 lands) are short
-Y_RFTAP, Y_LOTAP = 6.0, H_CORE - 4.0 - 16.2
+Y_RFTAP, Y_LOTAP = 6.0, 105.0
+X_LOTAP = -17.0          # the LO tap's MIM from the cell's west edge: its tab lands at x -6..-3
 Y_VSS_RF, Y_VSS_LO = 24.0, 100.0     # the ladder's two rungs (3 um wide)
 STRAP = 3.0
+
+# ground mesh: TopMetal1 bands (y) and TopMetal2 columns (x from the cell's west edge)
+BAND_S, BAND_N = (0.5, 2.5), (125.5, 127.5)
+BAND_RF, BAND_LO = (Y_VSS_RF, Y_VSS_RF + STRAP), (99.5, 102.0)
+COL_VSS = (-22.3, -18.3)
+PIN_LEN = 2.5
+# ifn's Metal4 stub in every cell window: along the LO band, then down beside dl_k's stack
+IFN_RUN = (100.25, 101.25)
+IFN_DROP = (4.0, 5.0)
+IFN_WEST = -22.0
 
 
 def at(terms, name, x, y, mirror=False):
@@ -584,6 +623,38 @@ def strap(cell, x1, y1, x2, y2):
     box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     cuts(cell, "Cont", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.16, 0.20)   # Cnt.b1 in arrays
     via(cell, x1, y1, x2, y2, "Metal1", "Metal2")
+
+
+def edge_pin(cell, name, x1, x2, y_from, y_edge):
+    """A TopMetal2 column from y_from to the edge at y_edge (0 or the core's height), with its pin
+    there."""
+    box(cell, "TopMetal2", x1, min(y_from, y_edge), x2, max(y_from, y_edge))
+    if y_edge == 0.0:
+        pin(cell, "TopMetal2", name, x1, 0.0, x2, PIN_LEN)
+    else:
+        pin(cell, "TopMetal2", name, x1, y_edge - PIN_LEN, x2, y_edge)
+
+
+def vss_stub(cell, x1, y_edge, H):
+    """A vss pin on TopMetal2 at an edge, 3 um wide, on the TopMetal1 band there."""
+    band = BAND_S if y_edge == 0.0 else BAND_N
+    y1, y2 = (0.0, 3.0) if y_edge == 0.0 else (H - 3.0, H)
+    box(cell, "TopMetal2", x1, y1, x1 + W_SIG, y2)
+    via(cell, x1, band[0], x1 + W_SIG, band[1], "TopMetal1", "TopMetal2")
+    pin(cell, "TopMetal2", "vss", x1, 0.0 if y_edge == 0.0 else H - PIN_LEN, x1 + W_SIG,
+        PIN_LEN if y_edge == 0.0 else H)
+
+
+def keep_out(cell, x1, y1, x2, y2, layers):
+    """A fill keep-out: the kit's nofill layer (datatype 23) of each named layer over the box."""
+    for name in layers:
+        cell.shapes(ly.layer(LAYER[name][0], 23)).insert(
+            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+FEOL = ["Activ", "GatPoly"]
+# Metal1-4 stay filled under the runs (the core needs 35 % of each); Metal5 is never filled
+RUN_LAYERS = ["TopMetal1", "TopMetal2"]
 
 
 def draw_core(cell):
@@ -603,12 +674,17 @@ def draw_core(cell):
     # ---- columns ----
     xi, yi = R + 1.0, R + 1.0                    # IF network
     bx = xi + w_if + 5.0                          # Crf (south) and Clo (north)
-    cx = [bx + w_dcb + 18.0 + k * PITCH_CELL for k in range(3)]  # the cells, past ifn's column
-    dx = cx[2] + PITCH_CELL + 7.0                 # terminations, past the dle column
+    cx = [bx + w_dcb + 32.0 + k * PITCH_CELL for k in range(3)]   # the cells, past ifn's rise
+    x4 = cx[2] + PITCH_CELL                       # the window past cell 3 (its post and column)
+    xd = x4 - 15.0                                # the drain line's far end
+    dx = x4 + 12.0                                # terminations
     W = dx + w_term + 1.0 + R
 
-    # ---- core ring (ptap, Metal1, Metal2) ----
-    for b in [(0, 0, W, R), (0, H - R, W, H), (0, R, R, H - R), (W - R, R, W, H - R)]:
+    # ---- boundary and core ring (ptap, Metal1, Metal2) ----
+    core.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, um(W), um(H)))
+    # (0.1 um inside the boundary: the ring's pSD reaches 0.1 um beyond its Activ)
+    e = 0.1
+    for b in [(e, e, W - e, R), (e, H - R, W - e, H - e), (e, R, R, H - R), (W - R, R, W - e, H - R)]:
         strap(core, *b)
 
     # ---- IF network with the enable switches in its free corner ----
@@ -618,7 +694,7 @@ def draw_core(cell):
     t = at(t_if, "ifb", xi, yi)                   # ifb: up to the N edge, toward the buffer
     via(core, *t, "TopMetal1", "TopMetal2")
     box(core, "TopMetal2", t[0], t[1], t[2], H)
-    pin(core, "TopMetal2", "ifb", t[0], H - 2.5, t[2], H)
+    pin(core, "TopMetal2", "ifb", t[0], H - PIN_LEN, t[2], H)
 
     # ---- Crf, Clo ----
     place(core, dcb, bx, yi)
@@ -626,12 +702,13 @@ def draw_core(cell):
     place(core, dcb, bx, yclo)
     rf_top, rf_bot = at(t_dcb, "top", bx, yi), at(t_dcb, "bot", bx, yi)
     lo_top, lo_bot = at(t_dcb, "top", bx, yclo), at(t_dcb, "bot", bx, yclo)
-    # rf: the top plate's tab, down to the S edge;  lo: up to the N edge
+    # rf: the top plate's tab, down to the S edge;  lo: up to the N edge; a vss pin each side
     for tab, y_edge, name in [(rf_top, 0.0, "rf"), (lo_top, H, "lo")]:
         via(core, *tab, "TopMetal1", "TopMetal2")
         xa = tab[0] - 1.0
-        box(core, "TopMetal2", xa, min(y_edge, tab[1]), xa + W_SIG, max(y_edge, tab[3]))
-        pin(core, "TopMetal2", name, xa, y_edge - 2.5 if y_edge else 0, xa + W_SIG, y_edge if y_edge else 2.5)
+        edge_pin(core, name, xa, xa + W_SIG, tab[3] if y_edge == 0.0 else tab[1], y_edge)
+        vss_stub(core, xa - 2.0 - W_SIG, y_edge, H)
+        vss_stub(core, xa + W_SIG + 2.0, y_edge, H)
     # rfa, loa: the bottom plate's tab, 2.5 um further out (TopMetal1 keeps TM1.b from the top
     # plate), then up to TopMetal2 and to the edge
     for tab, y_edge, name in [(rf_bot, 0.0, "rfa"), (lo_bot, H, "loa")]:
@@ -639,8 +716,7 @@ def draw_core(cell):
         box(core, "Metal5", tab[0], tab[1], ext[2], tab[3])
         s = (ext[2] - W_SIG, tab[1], ext[2], tab[3])
         via(core, *s, "Metal5", "TopMetal2")
-        box(core, "TopMetal2", s[0], min(y_edge, s[1]), s[2], max(y_edge, s[3]))
-        pin(core, "TopMetal2", name, s[0], y_edge - 2.5 if y_edge else 0, s[2], y_edge if y_edge else 2.5)
+        edge_pin(core, name, s[0], s[2], s[3] if y_edge == 0.0 else s[1], y_edge)
 
     # ---- the cells, their taps and their wiring (one pattern, three times) ----
     pins = CELL_PINS
@@ -648,7 +724,6 @@ def draw_core(cell):
     ys = (top + 0.5, top + 3.5)                   # the via stacks above the cell, Metal3 to TopMetal2
     stacks = {"g2": (-1.0, 2.4), "d2": (6.7, 9.8), "s2": (12.4, 15.5), "d1": (17.6, 20.7)}
     names = {"g2": "g2_{}", "d2": "dl_{}", "s2": "s2_{}", "d1": "d1_{}"}
-    x_lotap = 23.5
     for k, x in enumerate(cx, 1):
         place(core, cell, x, Y_CELL)
         # north: g2, d2 (drain line), s2 and d1 (the joint), each up to its stack and the N edge
@@ -656,8 +731,13 @@ def draw_core(cell):
             _, (p1, _, p2, p3) = pins[p]
             box(core, "Metal3", x + min(a, p1), Y_CELL + p3 - 0.1, x + max(b, p2), ys[1])
             via(core, x + a, ys[0], x + b, ys[1], "Metal3", "TopMetal2")
-            box(core, "TopMetal2", x + a, ys[0], x + b, H)
-            pin(core, "TopMetal2", names[p].format(k), x + a, H - 2.5, x + b, H)
+            edge_pin(core, names[p].format(k), x + a, x + b, ys[0], H)
+        # the drain tap's Metal4 stub: west under the LO band to the window's ground column (for
+        # cell 1 this is ifn's route)
+        a, _ = stacks["d2"]
+        box(core, "Metal4", x + IFN_DROP[0], ys[0] + 1.0, x + a, ys[0] + 2.0)
+        box(core, "Metal4", x + IFN_DROP[0], ys[0] + 1.0, x + IFN_DROP[1], IFN_RUN[1])
+        box(core, "Metal4", x + IFN_WEST, IFN_RUN[0], x + IFN_DROP[1], IFN_RUN[1])
         # south: the RF tap under the cell, its tab up to TopMetal2, on to the cell's g1
         xt = x - 0.2
         place(core, tap_rf, xt, Y_RFTAP)
@@ -668,71 +748,108 @@ def draw_core(cell):
         box(core, "Metal3", x + g1, ysg[0], x + g2_, Y_CELL + 1.5)
         via(core, x + g1 - 1.0, ysg[0], x + g2_ + 1.0, ysg[1], "Metal3", "TopMetal2")
         xg = tab[0] - 1.0
-        box(core, "TopMetal2", xg, 0.0, xg + W_SIG, ysg[1])
+        edge_pin(core, f"g1_{k}", xg, xg + W_SIG, ysg[1], 0.0)
         box(core, "TopMetal2", xg, ysg[0], x + g2_ + 1.0, ysg[1])
-        pin(core, "TopMetal2", f"g1_{k}", xg, 0.0, xg + W_SIG, 2.5)
-        # the RF tap's vss: its bottom plate's tab up to the RF rung
+        # the RF tap's vss: its bottom plate's tab up into the RF rung and band
         v = at(t_rf, "vss", xt, Y_RFTAP)
-        box(core, "Metal5", v[0], v[1], v[2], Y_VSS_RF + STRAP)
-        via(core, v[0], Y_VSS_RF, v[2], Y_VSS_RF + STRAP, "Metal2", "Metal5")
-        # north: the LO tap beside the cell, its tab up to the N edge; its vss down to the LO rung
-        xl = x + x_lotap
+        box(core, "Metal5", v[0], v[1], v[2], BAND_RF[1])
+        via(core, v[0], BAND_RF[0], v[2], BAND_RF[1], "Metal2", "TopMetal1")
+        # north: the LO tap west of the cell, its tab up to the N edge beside g2; its vss down
+        # into the LO band
+        xl = x + X_LOTAP
         place(core, tap_lo, xl, Y_LOTAP)
         tab = at(t_lo, "tap", xl, Y_LOTAP)
         via(core, *tab, "TopMetal1", "TopMetal2")
-        box(core, "TopMetal2", tab[0] - 0.5, tab[1], tab[0] - 0.5 + W_SIG, H)
-        pin(core, "TopMetal2", f"lo_{k}", tab[0] - 0.5, H - 2.5, tab[0] - 0.5 + W_SIG, H)
+        edge_pin(core, f"lo_{k}", tab[0], tab[2], tab[1], H)
         v = at(t_lo, "vss", xl, Y_LOTAP)
-        box(core, "Metal5", v[0], Y_VSS_LO, v[2], v[3])
-        via(core, v[0], Y_VSS_LO, v[2], Y_VSS_LO + STRAP, "Metal2", "Metal5")
+        box(core, "Metal5", v[0], BAND_LO[0], v[2], v[3])
+        via(core, v[0], BAND_LO[0], v[2], BAND_LO[1], "Metal5", "TopMetal1")
         # the cell's ring to the strap on its west, at the level of its vss pin
         _, (_, q1, _, q2) = pins["vss"]
         box(core, "Metal1", x - 1.5, Y_CELL + q1, x + 0.5, Y_CELL + q2)
         box(core, "Metal2", x - 1.5, Y_CELL + q1, x + 0.5, Y_CELL + q2)
         via(core, x + 0.1, Y_CELL + q1, x + 0.9, Y_CELL + q2, "Metal2", "Metal3")
-    # the vss ladder: a strap west of each cell and one past cell 3 (each cell sees the same), from
-    # ring to ring, and the two rungs across the row
+        # fill keep-outs: the cell and its stacks (every layer); the runs north of it with the LO
+        # tap, g1's run and the RF tap (the top metals beside and under the runs)
+        keep_out(core, x - 3.0, Y_CELL - 5.0, x + 22.0, ys[1] + 1.0, FEOL + METALS)
+        keep_out(core, x - 19.0, ys[1] + 1.0, x + 22.7, H, RUN_LAYERS)
+        keep_out(core, xg - 3.0, 0.0, xg + W_SIG + 3.0, Y_CELL - 5.0, RUN_LAYERS)
+        keep_out(core, xg - 3.0, ysg[0] - 3.0, x + g2_ + 4.0, Y_CELL - 5.0, RUN_LAYERS)
+        keep_out(core, xt - 0.5, Y_RFTAP - 0.5, xt + 19.7, Y_RFTAP + 15.7, RUN_LAYERS)
+
+    # ---- ifn (dl_1): from the IF network's tab on Metal4 between Crf and Clo, up under cell 1's
+    # ground column into the stub above ----
+    t = at(t_if, "dl_1", xi, yi)
+    box(core, "Metal5", t[0], t[1], t[2] + 3.5, t[3])
+    via(core, t[2] + 0.5, t[1], t[2] + 3.5, t[3], "Metal4", "Metal5")
+    ym = (t[1] + t[3]) / 2
+    xf = cx[0] + IFN_WEST
+    box(core, "Metal4", t[2] + 0.5, ym - 1.0, xf + 2.0, ym + 1.0)
+    box(core, "Metal4", xf, ym - 1.0, xf + 2.0, IFN_RUN[1])
+
+    # ---- the vss ladder: a strap west of each cell and one past cell 3 (each cell sees the
+    # same), from ring to ring, and the two rungs across the row ----
     # (pieces abut and never overlap, so that their contact and via arrays keep their spacing)
-    posts = [x - 4.0 for x in cx + [cx[2] + PITCH_CELL]]
+    posts = [x - 4.0 for x in cx + [x4]]
     for x in posts:
         strap(core, x, R, x + STRAP, H - R)
     for xa, xb in zip(posts, posts[1:]):
         strap(core, xa + STRAP, Y_VSS_RF, xb, Y_VSS_RF + STRAP)
         strap(core, xa + STRAP, Y_VSS_LO, xb, Y_VSS_LO + STRAP)
 
-    # ---- ifn (dl_1): from the IF network's tab across between Crf and Clo on TopMetal1, up a
-    # TopMetal2 column west of cell 1 to the N edge, and east on TopMetal1 into dl_1's wire there
-    # (so no wire passes cell 1 that cells 2 and 3 do not have) ----
-    t = at(t_if, "dl_1", xi, yi)
-    ext = (t[2], t[1], t[2] + 3.5, t[3])
-    box(core, "Metal5", t[0], t[1], ext[2], t[3])
-    via(core, ext[2] - W_SIG, t[1], ext[2], t[3], "Metal5", "TopMetal1")
-    xf = cx[0] - 11.0                             # ifn's column
-    box(core, "TopMetal1", ext[2] - W_SIG, t[1], xf + W_SIG, t[3])
-    via(core, xf, t[1], xf + W_SIG, t[3], "TopMetal1", "TopMetal2")
-    yj = (H - 3.5, H - 0.5)
-    box(core, "TopMetal2", xf, t[1], xf + W_SIG, yj[1])
-    via(core, xf, yj[0], xf + W_SIG, yj[1], "TopMetal1", "TopMetal2")
-    a, b = stacks["d2"]
-    box(core, "TopMetal1", xf, yj[0], cx[0] + b, yj[1])
-    via(core, cx[0] + a, yj[0], cx[0] + b, yj[1], "TopMetal1", "TopMetal2")
+    # ---- the ground mesh ----
+    # TopMetal1 bands: along the S and N ring sides the whole width, over the rungs across the
+    # cell row
+    xw = cx[0] + COL_VSS[0] - 0.7
+    box(core, "TopMetal1", R + 0.5, BAND_S[0], W - 0.5, BAND_S[1])
+    box(core, "TopMetal1", R + 0.5, BAND_N[0], W - 0.5, BAND_N[1])
+    box(core, "TopMetal1", xw, BAND_RF[0], x4 - 1.0, BAND_RF[1])
+    box(core, "TopMetal1", xw, BAND_LO[0], x4 - 1.0, BAND_LO[1])
+    # the ring into the edge bands, about every 20 um from x = 20 (clear of the IF network's
+    # ground stack) to the E column
+    x_first, x_last = 20.0, W - 8.0
+    n = int((x_last - x_first) // 20.0)
+    for i in range(n + 1):
+        xs = round(x_first + i * (x_last - x_first) / n, 1)
+        for band in (BAND_S, BAND_N):
+            via(core, xs, band[0], xs + 3.0, band[1], "Metal2", "TopMetal1")
+    # the posts into the RF band; the LO rung into the LO band between the cells (ifn's stub
+    # passes over the posts there)
+    for x in posts:
+        via(core, x, BAND_RF[0], x + STRAP, BAND_RF[1], "Metal2", "TopMetal1")
+    for x in cx:
+        via(core, x + 21.0, BAND_LO[0], x + 23.0, BAND_LO[1], "Metal2", "TopMetal1")
+    # TopMetal2 columns: one in every cell window and one past cell 3, S edge to N edge, on each
+    # band; a vss pin at each end
+    for x in cx + [x4]:
+        c1, c2 = x + COL_VSS[0], x + COL_VSS[1]
+        box(core, "TopMetal2", c1, 0.0, c2, H)
+        for band in (BAND_S, BAND_RF, BAND_LO, BAND_N):
+            via(core, c1, band[0], c2, band[1], "TopMetal1", "TopMetal2")
+        pin(core, "TopMetal2", "vss", c1, 0.0, c2, PIN_LEN)
+        pin(core, "TopMetal2", "vss", c1, H - PIN_LEN, c2, H)
+    # and one on the E edge, over the ring and the terminations' ground tabs
+    ce = (W - 3.5, W - 0.5)
+    box(core, "TopMetal2", ce[0], 0.0, ce[1], H)
+    for band in (BAND_S, BAND_N):
+        via(core, ce[0], band[0], ce[1], band[1], "TopMetal1", "TopMetal2")
+    pin(core, "TopMetal2", "vss", ce[0], 0.0, ce[1], PIN_LEN)
+    pin(core, "TopMetal2", "vss", ce[0], H - PIN_LEN, ce[1], H)
 
-    # ---- the drain line's far end, east of cell 3 (its capacitor over the last strap); dle runs
-    # east on TopMetal2 to a column of its own and up to the N edge ----
-    xd, yd = cx[2] + 23.5, Y_LOTAP - 30.0
+    # ---- the drain line's far end, east of cell 3 (its capacitor over the last post); dle up to
+    # the N edge from its tab ----
+    yd = 77.8
     place(core, dlend, xd, yd)
     tab = at(t_dle, "dle", xd, yd)
     via(core, *tab, "TopMetal1", "TopMetal2")
-    xc = cx[2] + PITCH_CELL + 1.0
-    box(core, "TopMetal2", tab[0] - 0.5, tab[1] - 0.5, xc + W_SIG, tab[3] + 0.5)
-    box(core, "TopMetal2", xc, tab[1] - 0.5, xc + W_SIG, H)
-    pin(core, "TopMetal2", "dle", xc, H - 2.5, xc + W_SIG, H)
+    edge_pin(core, "dle", tab[0] - 0.5, tab[2] + 0.5, tab[1] - 0.5, H)
     v = at(t_dle, "vss", xd, yd)
-    xs = cx[2] + PITCH_CELL - 4.0
-    box(core, "Metal5", v[0], v[1], xs + STRAP, v[3])
+    xs = x4 - 4.0
+    box(core, "Metal5", xs, v[1], v[2], v[3])
     via(core, xs, v[1], xs + STRAP, v[3], "Metal2", "Metal5")
 
-    # ---- terminations: RF south-east, LO north-east (mirrored) ----
+    # ---- terminations: RF south-east, LO north-east (mirrored); a vss pin each side of rft and
+    # lot; the ground tabs into the E column ----
     place(core, term, dx, yi)
     place(core, term, dx, H - R - 1.0, mirror=True)
     ylt = H - R - 1.0
@@ -740,11 +857,21 @@ def draw_core(cell):
         tab = at(t_term, "end", dx, y0, mir)
         via(core, *tab, "TopMetal1", "TopMetal2")
         xa = tab[0] - 1.0
-        box(core, "TopMetal2", xa, min(y_edge, tab[1]), xa + W_SIG, max(y_edge, tab[3]))
-        pin(core, "TopMetal2", name, xa, y_edge - 2.5 if y_edge else 0, xa + W_SIG, y_edge if y_edge else 2.5)
+        edge_pin(core, name, xa, xa + W_SIG, tab[3] if y_edge == 0.0 else tab[1], y_edge)
+        vss_stub(core, xa - 2.0 - W_SIG, y_edge, H)
+        vss_stub(core, xa + W_SIG + 2.0, y_edge, H)
+        keep_out(core, xa - 2.0, min(y_edge, tab[1]), xa + W_SIG + 2.0, max(y_edge, tab[3]),
+                 RUN_LAYERS)
         v = at(t_term, "vss", dx, y0, mir)
         box(core, "Metal5", v[0], v[1], W - 0.5, v[3])
         via(core, W - R, v[1], W - 0.5, v[3], "Metal2", "Metal5")
+        via(core, ce[0], v[1], ce[1], v[3], "Metal5", "TopMetal2")
+
+    # ---- fill keep-outs over the RF and LO inputs' runs ----
+    for tab, (y1, y2) in [(rf_top, (0.0, rf_top[3])), (lo_top, (lo_top[1], H)),
+                          (rf_bot, (0.0, rf_bot[3])), (lo_bot, (lo_bot[1], H))]:
+        xa = tab[0] - 1.0 if tab in (rf_top, lo_top) else tab[2] + 3.5 - W_SIG
+        keep_out(core, xa - 2.0, y1, xa + W_SIG + 2.0, y2, RUN_LAYERS)
 
     # ---- bias and enable: Metal4 along x, Metal3 along y, pins on the W edge ----
     def m2_to_m4(b):
@@ -806,6 +933,9 @@ def draw_core(cell):
     box(core, "Metal5", v[0], v[1], v[2], H - 0.5)
     via(core, v[0], H - R, v[2], H - 0.5, "Metal2", "Metal5")
     pin(core, "Metal2", "vss", 0.0, 60.0, R, 66.0)
+
+    # ---- Metal5 is not filled: the MIM bottom plates alone hold it near 50 % (at most 60 %) ----
+    keep_out(core, 0.0, 0.0, W, H, ["Metal5"])
     return core
 
 
