@@ -17,7 +17,7 @@ BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
 .PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 dr21 mismatch noise feedthrough datasheet
+        crossings dr2 dr19 dr21 mismatch noise feedthrough datasheet
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -43,13 +43,23 @@ layout:
 	  --floating $(GDS)/floating/jeldix_core.gds --unfilled $(GDS)/unfilled/jeldix_core.gds
 	$(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_core.gds build/lef/jeldix_core.lef
 
-# The netlist that every row of signoff/jeldix.toml simulates: Magic's capacitance-only extraction
-# of the drawn core (signoff extract on signoff/jeldix_core.toml, which names no `extracted` file,
-# so it gives Magic's own netlist in build/extracted/), with each RF transistor's 20 parallel
-# single fingers merged into the drawn 20-finger device (py/mergefingers.py; never committed)
+# The netlists that the rows simulate. Magic's capacitance-only extraction of the filled core
+# with its metal fill drawn as floating metal (build/gds/floating/, from make layout: signoff
+# extract on a copy of signoff/jeldix_core.toml that names that GDS and no `extracted` file, so
+# it gives Magic's own netlist in build/extracted/); the fill's 8,500 floating nets folded into
+# the nets' capacitances (py/foldfloat.py, exact for capacitors) into build/folded/, which
+# signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single fingers
+# merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/, which
+# signoff/jeldix.toml simulates. None is committed.
+EXTRACT_CFG := build/extract/jeldix_core.toml
 extracted: layout
-	$(SIGNOFF) extract signoff/jeldix_core.toml jeldix_core
-	$(PYTHON) py/mergefingers.py build/extracted/jeldix_core.spice build/merged/jeldix_core.spice
+	mkdir -p build/extract
+	sed -e 's#^layout = .*#layout = "$(GDS)/floating/jeldix_core.gds"#' -e '/^extracted = /d' \
+	  -e '/^lef = /d' -e '/^density = /d' signoff/jeldix_core.toml > $(EXTRACT_CFG)
+	$(SIGNOFF) extract $(EXTRACT_CFG) jeldix_core
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
+	  build/extracted/jeldix_core.spice build/folded/jeldix_core.spice
+	$(PYTHON) py/mergefingers.py build/folded/jeldix_core.spice build/merged/jeldix_core.spice
 
 # The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
 # signoff's bench `model` (py/modelbench.py) loads it.
@@ -147,6 +157,30 @@ dr21: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml sp --corner tt --samples 0 --out $(DR21)/merged_sp
 	$(PYTHON) py/dr21.py $(addsuffix /spec,$(addprefix $(DR21)/,fingers_cg fingers_sp merged_cg merged_sp)) > $(DR21)/dr21.md
 	cat $(DR21)/dr21.md
+
+# DR-19: the fill's effect at tt (outside CI): the rows' netlist (the filled core, make extracted)
+# against the same extraction of the core unfilled (build/gds/unfilled/ from make layout; folded
+# and merged the same way): cg at 6.0, 7.0 and 8.5 GHz and sp on each, their run times in the
+# logs. The unfilled extraction passes through build/extracted/, so make extracted runs again
+# at the end.
+DR19 := build/dr19
+dr19: $(STAMP) extracted
+	rm -rf $(DR19) && mkdir -p $(DR19)
+	sed -e 's#^layout = .*#layout = "$(GDS)/unfilled/jeldix_core.gds"#' -e '/^extracted = /d' \
+	  -e '/^lef = /d' -e '/^density = /d' signoff/jeldix_core.toml > $(DR19)/jeldix_core.toml
+	$(SIGNOFF) extract $(DR19)/jeldix_core.toml jeldix_core
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
+	  build/extracted/jeldix_core.spice $(DR19)/unfilled/folded.spice
+	$(PYTHON) py/mergefingers.py $(DR19)/unfilled/folded.spice $(DR19)/unfilled/merged.spice
+	sed 's#^extracted = .*#extracted = "$(DR19)/unfilled/merged.spice"#' signoff/jeldix.toml \
+	  > $(DR19)/jeldix.toml
+	$(MAKE) extracted
+	for c in $(DR19)/jeldix.toml:unfilled signoff/jeldix.toml:filled; do cfg=$${c%%:*}; v=$${c##*:}; \
+	  ( time $(SIGNOFF) sim $$cfg cg --corner tt --at frf=6.0e9,7.0e9,8.5e9 --samples 0 -j 2 \
+	      --out $(DR19)/$$v/cg ) > $(DR19)/$$v.cg.log 2>&1 || exit 1; \
+	  ( time $(SIGNOFF) sim $$cfg sp --corner tt --samples 0 --out $(DR19)/$$v/sp ) \
+	    > $(DR19)/$$v.sp.log 2>&1 || exit 1; done
+	grep -h 'row \|elapsed' $(DR19)/*.log
 
 # Mismatch where matching matters, 8 fixed-seed samples at tt (outside CI): the cells' rest
 # currents (the replica bias's spread), LO-to-RF isolation, and conversion gain at 7 GHz

@@ -16,14 +16,18 @@ FILLER = os.path.join(KIT, "libs.tech", "klayout", "tech", "scripts", "filler.py
 BOUNDARY = (189, 4)
 EDGE_SEAL = (39, 0)
 FRAME = 5.0                        # um of EdgeSeal outside the boundary
-FILL = 22
-# Magic reads Activ's and GatPoly's keep-outs (1/23, 5/23) as obstructions on the planes that it
-# classifies devices by, and then loses the cells' gates, so they are taken out after the fill
-FEOL_KEEP_OUTS = [(1, 23), (5, 23)]
-# Magic reads metal fill (datatype 22) as fill types that carry no capacitance of their own and
-# yet shield the wiring under them; the floating copy puts the metal fill on the drawing layers,
-# so that extraction sees each square as a floating conductor
+FILL, KEEP_OUT = 22, 23
+NO_METAL_FILL = (160, 0)           # the kit's NoMetFiller
 METALS = (8, 10, 30, 50, 67, 126, 134)
+FEOL = (1, 5)                      # Activ, GatPoly
+
+# The per-layer keep-outs (datatype 23) are the filler's instructions and are not kept: Magic
+# reads them as obstructions that shield the wiring under them from its capacitance (and over a
+# device it loses the gates). The filled core carries NoMetFiller over its boundary instead, so
+# that no fill is added over it later. In the floating copy (for extraction) the metal fill is
+# drawn metal, each square a floating conductor, since Magic reads fill (datatype 22) as types
+# that carry no capacitance and yet shield the wiring under them; Activ and GatPoly fill is left
+# out of it.
 
 
 class FillError(Exception):
@@ -68,16 +72,23 @@ def run_filler(framed, filled, log):
         raise FillError(f"the kit's filler failed (exit {done.returncode}), see {log}")
 
 
+def clear(layout, datatype, numbers=None):
+    for index in list(layout.layer_indexes()):
+        info = layout.get_info(index)
+        if info.datatype == datatype and (numbers is None or info.layer in numbers):
+            layout.clear_layer(index)
+
+
 def finish(filled, out):
-    """The filled copy without its frame and FEOL keep-outs; every fill shape inside the boundary."""
+    """The filled copy without its frame and keep-outs, NoMetFiller over its boundary; every fill
+    shape inside the boundary."""
     layout = db.Layout()
     layout.read(filled)
     cell = top_cell(layout, filled)
     edge = boundary(layout, cell, filled)
-    for number, datatype in [EDGE_SEAL] + FEOL_KEEP_OUTS:
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            layout.clear_layer(index)
+    clear(layout, EDGE_SEAL[1], (EDGE_SEAL[0],))
+    clear(layout, KEEP_OUT)
+    cell.shapes(layout.layer(*NO_METAL_FILL)).insert(edge)
     count = 0
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -94,10 +105,12 @@ def finish(filled, out):
 
 
 def floating_copy(filled, out):
-    """The filled core with its metal fill on the drawing layers (for extraction only)."""
+    """The filled core with its metal fill on the drawing layers, without Activ and GatPoly fill
+    (for extraction only)."""
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout = db.Layout()
     layout.read(filled)
+    clear(layout, FILL, FEOL)
     for number in METALS:
         index = layout.find_layer(number, FILL)
         if index is not None:
@@ -106,14 +119,11 @@ def floating_copy(filled, out):
 
 
 def unfilled_copy(drawn, out):
-    """The drawn core without its FEOL keep-outs and without fill (for comparisons)."""
+    """The drawn core without keep-outs and without fill (for comparisons)."""
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout = db.Layout()
     layout.read(drawn)
-    for number, datatype in FEOL_KEEP_OUTS:
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            layout.clear_layer(index)
+    clear(layout, KEEP_OUT)
     layout.write(out)
 
 
