@@ -101,8 +101,9 @@ def test_missing_netlist_is_refused(tmp_path):
 
 def test_the_core_as_built():
     """The merged core (make extracted, which make test depends on): six 20-finger RF devices,
-    every wiring capacitor of Magic's netlist, every other device unchanged."""
-    magic = os.path.join(ROOT, "build", "extracted", "jeldix_core.spice")
+    every wiring capacitor of the netlist it merges (Magic's, its fill folded into the nets),
+    every other device unchanged."""
+    magic = os.path.join(ROOT, "build", "folded", "jeldix_core.spice")
     merged = os.path.join(ROOT, "build", "merged", "jeldix_core.spice")
     for path in (magic, merged):
         assert os.path.isfile(path), f"{path} is missing: run make extracted"
