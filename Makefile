@@ -69,9 +69,10 @@ build/model/jeldix.osdi: model/jeldix.va
 	mkdir -p build/model
 	openvaf model/jeldix.va -o $@
 
-# A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours)
+# A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours), without
+# its fill, which would hide the floorplan
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/jeldix_core.gds docs/core.png
+	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds docs/core.png
 
 test: $(STAMP) extracted
 	$(PYTHON) -m pytest -q tests
