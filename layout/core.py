@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """jeldix_core: the drawn core of the Jeldix mixer, in klayout.db with IHP SG13G2's PCells.
 
-Run by `make layout` as   $PYTHON_EXE layout/core.py [OUTDIR]   (default build/gds). It writes
+Run by `make layout` as   $PYTHON_EXE layout/core.py [OUTDIR]   (build/gds/drawn). It writes
 OUTDIR/jeldix_cell.gds (the cascode cell alone) and OUTDIR/jeldix_core.gds (the core: the cell
 drawn once and placed three times, the passives, the feeds, the IF network and the enable
-switches, every port a labelled pin on metal). Units are um; the database unit is 1 nm.
+switches, the ground mesh, every port a labelled pin on metal, its prBoundary and the fill
+keep-outs, unfilled; layout/fill.py fills it). Units are um; the database unit is 1 nm.
 """
 import os
 import sys
@@ -646,7 +647,8 @@ def vss_stub(cell, x1, y_edge, H):
 
 
 def keep_out(cell, x1, y1, x2, y2, layers):
-    """A fill keep-out: the kit's nofill layer (datatype 23) of each named layer over the box."""
+    """A fill keep-out: the kit's nofill layer (datatype 23) of each named layer over the box, read
+    by the kit's filler (layout/fill.py removes them from the filled core)."""
     for name in layers:
         cell.shapes(ly.layer(LAYER[name][0], 23)).insert(
             db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
@@ -947,7 +949,7 @@ def write(cell, path):
 
 
 def main(argv):
-    out = argv[1] if len(argv) > 1 else "build/gds"
+    out = argv[1] if len(argv) > 1 else "build/gds/drawn"
     os.makedirs(out, exist_ok=True)
     cell = draw_cell()
     core = draw_core(cell)
