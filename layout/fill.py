@@ -66,8 +66,13 @@ def run_filler(framed, filled, log):
                KLAYOUT_PATH=os.path.join(KIT, "libs.tech", "klayout"))
     command = ["klayout", "-n", "sg13g2", "-zz", "-r", FILLER, "-rd", f"output_file={filled}",
                framed]
+    if not os.path.isfile(FILLER):
+        raise FillError(f"the kit's filler is not at {FILLER}")
     with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
+        try:
+            done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
+        except FileNotFoundError:
+            raise FillError("no klayout on PATH (the kit's filler runs in KLayout)") from None
     if done.returncode != 0 or not os.path.isfile(filled):
         raise FillError(f"the kit's filler failed (exit {done.returncode}), see {log}")
 
