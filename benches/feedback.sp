@@ -37,8 +37,8 @@ Vrfa rfsa 0 dc {vgg1} ac 1
 Rrfa rfsa g1a 50
 Vloa losa 0 dc {vgg2}
 Rloa losa loa 50
-XLp1a loa g2a ind_q10 l=3n
-XLp2a d1a s2a ind_q10 l=1n
+XLp1a loa g2a 0 ind_q10 l=3n
+XLp2a d1a s2a 0 ind_q10 l=1n
 Xa g1a d1a s2a g2a d2a 0 jeldix_cell
 Rla d2a vdd 50
 
@@ -47,7 +47,7 @@ Vrfb rfsb 0 dc {vgg1} ac 1
 Rrfb rfsb g1b 50
 Vlob losb 0 dc {vgg2}
 Rlob losb lob 50
-XLp1b lob g2b ind_q10 l=3n
+XLp1b lob g2b 0 ind_q10 l=3n
 Xb g1b jb jb g2b d2b 0 jeldix_cell
 Rlb d2b vdd 50
 
@@ -56,7 +56,7 @@ Vrfc rfsc 0 dc {vgg1} ac 1
 Rrfc rfsc g1c 50
 Vloc losc 0 dc {vgg2}
 Rloc losc g2c 50
-XLp2c d1c s2c ind_q10 l=1n
+XLp2c d1c s2c 0 ind_q10 l=1n
 Xc g1c d1c s2c g2c d2c 0 jeldix_cell
 Rlc d2c vdd 50
 

@@ -8,6 +8,7 @@
 .include ip/jeldix.sp
 * the blocks that stay schematic, as plain subcircuits (the core configuration lists only the
 * drawn core; where a configuration lists them as cells, the tool supplies its own copies)
+.include ip/leads.sp
 .include ip/lines.sp
 .include ip/bias.sp
 .include ip/ifbuf.sp

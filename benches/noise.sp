@@ -6,8 +6,9 @@
 * LO gives it at that instant, and .noise finds the output density at ifout at 650 MHz about that
 * operating point. The DC block Clo keeps any DC at the LO pin off the cells, so the LO's value is
 * applied where it acts: the top level of ip/jeldix.sp is written out here with one DC source in
-* series between each LO-line tap behind Lp1 (g2l_k, jeldix_lines) and cell k's M2 gate (g2_k,
-* jeldix_core). At 0 V the circuit is ip/jeldix.sp's; a series source is no AC element.
+* series between each LO-line tap behind Lp1 (g2l_k, jeldix_lines) and the far end of the lead to
+* cell k's M2 gate (g2_k_far; the lead, jeldix_leads, reaches g2_k of jeldix_core). At 0 V the
+* circuit is ip/jeldix.sp's; a series source is no AC element.
 * 1. A transient with the LO alone (4 dBm at 6.35 GHz from 50 ohm, the LO for RF 7.0 GHz; RF port
 *    terminated) gives each cell's gate waveform; over its last LO period the deck samples
 *    v(g2_k) - mean(v(g2_k)) at NPH equal steps: each cell's own amplitude and line delay.
@@ -48,15 +49,23 @@
 .csparam vdd={vdd}
 
 * ip/jeldix.sp's top level, with g2_k split by the frozen-LO sources Vph1-3
-Xcore pin_rf pin_lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
-+ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg pin_en pin_vdd 0 jeldix_core
-Xlines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2l_1 g2l_2 g2l_3
-+ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle pin_vdd jeldix_lines
-Xbias pin_iref pin_en vgg1 vgg2 vbuf vbg pin_vdd 0 jeldix_bias
-Xbuf ifb vbuf pin_en pin_ifout pin_vdd 0 jeldix_ifbuf
-Vph1 g2_1 g2l_1 dc 0
-Vph2 g2_2 g2l_2 dc 0
-Vph3 g2_3 g2l_3 dc 0
+Xcore pin_rf_core pin_lo_core rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg pin_en_core pin_vdd_core 0
++ jeldix_core
+Xleads pin_rf_core pin_lo_core rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg pin_en_core pin_vdd_core
++ pin_rf pin_lo rfa_far g1_1_far g1_2_far g1_3_far rft_far loa_far lo_1_far lo_2_far lo_3_far
++ lot_far g2_1_far g2_2_far g2_3_far d1_1_far s2_1_far d1_2_far s2_2_far d1_3_far s2_3_far
++ dl_1_far dl_2_far dl_3_far dle_far ifb_far vgg1_far vgg2_far vbg_far pin_en pin_vdd 0
++ jeldix_leads
+Xlines rfa_far g1_1_far g1_2_far g1_3_far rft_far loa_far lo_1_far lo_2_far lo_3_far lot_far
++ g2l_1 g2l_2 g2l_3 d1_1_far s2_1_far d1_2_far s2_2_far d1_3_far s2_3_far
++ dl_1_far dl_2_far dl_3_far dle_far pin_vdd 0 jeldix_lines
+Xbias pin_iref pin_en vgg1_far vgg2_far vbuf vbg_far pin_vdd 0 jeldix_bias
+Xbuf ifb_far vbuf pin_en pin_ifout pin_vdd 0 jeldix_ifbuf
+Vph1 g2_1_far g2l_1 dc 0
+Vph2 g2_2_far g2l_2 dc 0
+Vph3 g2_3_far g2l_3 dc 0
 
 Vsup pin_vdd 0 {vdd}
 Iref 0 pin_iref dc 50u

@@ -8,18 +8,48 @@
 * Rp solves Q(w0) = 10 exactly for R_dc + (jX || Rp), X = w0 L:
 *   Rp = (10 X^2 + sqrt(100 X^4 + 40 R_dc X^2 (X - 10 R_dc))) / (2 (X - 10 R_dc)),
 * which tends to the first-order form Rp = X^2 / (X/10 - R_dc) (about 569 ohm per nH) when Rp >> X.
-.subckt ind_q10 a b l=1n
-.param rdc = {1.0*l/1e-9}
-.param xl0 = {2*3.141592653589793*7e9*l}
-.param rp = {(10*xl0*xl0 + sqrt(100*xl0**4 + 40*rdc*xl0*xl0*(xl0 - 10*rdc))) / (2*(xl0 - 10*rdc))}
+*
+* Each end also carries the spiral's capacitance to the substrate, C_end to vss, as in the
+* physical pi model of a planar spiral (Yue and Wong, "Physical Modeling of Spiral Inductors on
+* Silicon", IEEE Transactions on Electron Devices 2000, the section on the physical model:
+* C_ox = l w eps_ox / t_ox, half at each port). The substrate's own R and C behind C_ox are left
+* out, which keeps the whole of C_ox on the node.
+* The geometry is an octagonal spiral as the kit's inductor PCells draw it, in TopMetal2 lines w wide
+* (8 um unless set) at the PCells' 2.1 um space (pitch p = w + 2.1 um), filled to rho = (d_out - d_in)/(d_out + d_in)
+* = 0.5 with d_out - d_in = 2 n p. Its turns follow from the modified Wheeler formula (Mohan et
+* al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State
+* Circuits 1999, the section on the modified Wheeler formula, octagon: K1 = 2.25, K2 = 3.55):
+* L = K1 mu0 n^2 d_avg / (1 + K2 rho) with d_avg = n p / rho, so
+* n = (L rho (1 + K2 rho) / (K1 mu0 p))^(1/3), and the trace is n octagons of 8 tan(22.5 deg) d_avg.
+* At 1 nH: n = 3.65, d_out = 111 um, 891 um of trace (1.23 ohm at TopMetal2's 11 mohm/sq, near the
+* R_dc above). C_ox: the kit's stack (libs.tech/parasitics/itf/sg13g2_typ.itf) puts TopMetal2 on
+* 11.6 um of dielectrics, sum(t/eps_r) = 2.784 um, so 3.18 aF/um2 (Magic's extraction rules give
+* 3.233); plus the fringe of the spiral's outer and inner edges at Magic's TopMetal2-to-substrate
+* 31.175 aF/um (ihp-sg13g2-extract.tech), the edges between turns being shielded by their
+* neighbours. C_end: 13.2 fF at 0.5 nH, 18.9 fF at 1 nH, 20.9 fF at 1.2 nH, 34.6 fF at 3 nH,
+* 171 fF at 45 nH (39 fF at 40 nH in 2 um lines, as the choke is drawn). The kit's cparasitic
+* carries it, so the cap corners scale it. The underpass's few fF across the spiral (about 10 fF
+* for the choke) are left out.
+.subckt ind_q10 a b vss l=1n w=8u
+.param rdc   = {1.0*l/1e-9}
+.param xl0   = {2*3.141592653589793*7e9*l}
+.param rp    = {(10*xl0*xl0 + sqrt(100*xl0**4 + 40*rdc*xl0*xl0*(xl0 - 10*rdc))) / (2*(xl0 - 10*rdc))}
+* spiral geometry
+.param pitch = {w + 2.1e-6}
+.param turns = {(l*0.5*(1 + 3.55*0.5) / (2.25*1.2566371e-6*pitch))**(1/3)}
+.param davg  = {turns*pitch/0.5}
+.param trace = {turns*3.3137085*davg}
+.param cend  = {0.5*(3.18e-6*trace*w + 31.175e-12*3.3137085*2*davg)}
 Rdc a m {rdc}
 L1 m b {l}
 Rp m b {rp}
+XCa a vss cparasitic c={cend}
+XCb b vss cparasitic c={cend}
 .ends ind_q10
 
 * jeldix_lines: the gate lines, the feedback inductors, the drain line and the drain choke.
-* Every element is an ind_q10 (R_dc = 1 ohm/nH, Q = 10 at 7 GHz); the capacitance of each section
-* is the devices' own plus the tap cap_cmim in jeldix_core.
+* Every element is an ind_q10 (R_dc = 1 ohm/nH, Q = 10 at 7 GHz, its ends' substrate capacitance);
+* the capacitance of each section is that, the devices' own and the tap cap_cmim in jeldix_core.
 *
 * Gate lines (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback",
 * Sensors 2022, section 2.4: RF and LO fed to the three cells along artificial
@@ -40,37 +70,41 @@ Rp m b {rp}
 * highest worst-case gain over 6.0-8.5 GHz. Lp1 stops at 3 nH so that its series resonance with
 * M2's gate (about 12 GHz) stays well above the LO band and the LO line's taps stay near 50 ohm.
 .subckt jeldix_lines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
-+ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd
-+ lg=1.2n ll=1.2n lp1=3n lp2=1n ld=1n lch=45n
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd vss
++ lg=1.2n ll=1.2n lp1=3n lp2=1n ld=1n lch=40n
 * RF gate line: half sections at both ends (mid-series image impedance near 50 ohm in band)
-XLg0 rfa g1_1 ind_q10 l={lg/2}
-XLg1 g1_1 g1_2 ind_q10 l={lg}
-XLg2 g1_2 g1_3 ind_q10 l={lg}
-XLg3 g1_3 rft ind_q10 l={lg/2}
+XLg0 rfa g1_1 vss ind_q10 l={lg/2}
+XLg1 g1_1 g1_2 vss ind_q10 l={lg}
+XLg2 g1_2 g1_3 vss ind_q10 l={lg}
+XLg3 g1_3 rft vss ind_q10 l={lg/2}
 * LO gate line: the same 50 ohm, 60 degree sections, so the LO reaches each cell with the RF's delay
-XLl0 loa lo_1 ind_q10 l={ll/2}
-XLl1 lo_1 lo_2 ind_q10 l={ll}
-XLl2 lo_2 lo_3 ind_q10 l={ll}
-XLl3 lo_3 lot ind_q10 l={ll/2}
+XLl0 loa lo_1 vss ind_q10 l={ll/2}
+XLl1 lo_1 lo_2 vss ind_q10 l={ll}
+XLl2 lo_2 lo_3 vss ind_q10 l={ll}
+XLl3 lo_3 lot vss ind_q10 l={ll/2}
 * Lp1: series with M2's gate (section 2.3, first feedback); it also resonates M2's gate capacitance
 * above the band and raises the LO swing at g2
-XLp1_1 lo_1 g2_1 ind_q10 l={lp1}
-XLp1_2 lo_2 g2_2 ind_q10 l={lp1}
-XLp1_3 lo_3 g2_3 ind_q10 l={lp1}
+XLp1_1 lo_1 g2_1 vss ind_q10 l={lp1}
+XLp1_2 lo_2 g2_2 vss ind_q10 l={lp1}
+XLp1_3 lo_3 g2_3 vss ind_q10 l={lp1}
 * Lp2: between M1's drain and M2's source (section 2.3, second feedback); it carries the cell's
 * DC, R_dc = 1 ohm/nH costs under 2 mV
-XLp2_1 d1_1 s2_1 ind_q10 l={lp2}
-XLp2_2 d1_2 s2_2 ind_q10 l={lp2}
-XLp2_3 d1_3 s2_3 ind_q10 l={lp2}
+XLp2_1 d1_1 s2_1 vss ind_q10 l={lp2}
+XLp2_2 d1_2 s2_2 vss ind_q10 l={lp2}
+XLp2_3 d1_3 s2_3 vss ind_q10 l={lp2}
 * Drain line: Ld = 1 nH sections. At the IF each is 4 ohm, so the three IF currents meet at dl_1
 * (= ifn); at RF and LO the sections with the drains' capacitance spread the phases with which the
 * three cells' LO and RF reach dl_1. Ld from 0.5 to 3 nH moved the conversion gain by under 0.5 dB
 * and the LO on ifn between 20 and 85 mV; 1 nH gave the highest gain.
-XLd1 dl_1 dl_2 ind_q10 l={ld}
-XLd2 dl_2 dl_3 ind_q10 l={ld}
-XLd3 dl_3 dle ind_q10 l={ld/2}
-* Drain choke, 45 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
-* Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 45 ohm, in parallel with R_IF's
-* 500 ohm, drops under 0.25 V at the 6 mA budget
-XLch dl_1 vdd ind_q10 l={lch}
+XLd1 dl_1 dl_2 vss ind_q10 l={ld}
+XLd2 dl_2 dl_3 vss ind_q10 l={ld}
+XLd3 dl_3 dle vss ind_q10 l={ld/2}
+* Drain choke, 40 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
+* Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 40 ohm, in parallel with R_IF's
+* 500 ohm, drops under 0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance
+* and the budgeted leads put about 0.23 pF more on the drain line (ifn peaked at 566 MHz, 178 ohm
+* at 650 MHz at ff_hot); 40 nH brings the peak back to 600 MHz at tt.
+* Drawn in 2 um lines: 17 turns, 207 um across, whose 7.7 mm of trace is about the 40 ohm of R_dc
+* (in 8 um lines it would be 378 um across with 158 fF at each end, all of it on ifn)
+XLch dl_1 vdd vss ind_q10 l={lch} w=2u
 .ends jeldix_lines

@@ -4,7 +4,9 @@
 - wake_starved: the wake bench with its reference cut must give no t_wake_ns.
 - rppd_noise: the kit's poly resistor makes 4 k T Re(Z) of noise in .noise.
 - fingers_rc: the gate-admittance reading of benches/fingers.sp on two known series R-C.
+- ind_q10_check: the inductor model's Q, R_dc and end capacitance.
 """
+import math
 import os
 import re
 import subprocess
@@ -37,12 +39,27 @@ def test_wake_refuses_a_starved_bias():
     assert "starved" in out or "exited" in out, out
 
 
-def test_ind_q10_q_and_rdc():
+def spiral_end_ff(l):
+    """An octagonal spiral's substrate capacitance at each end, as ip/lines.sp states it."""
+    pitch, rho = 10.1e-6, 0.5
+    turns = (l * rho * (1 + 3.55 * rho) / (2.25 * 4e-7 * math.pi * pitch)) ** (1 / 3)
+    d_avg = turns * pitch / rho
+    side = 8 * math.tan(math.pi / 8)
+    trace = turns * side * d_avg
+    return 0.5 * (3.18e-6 * trace * 8e-6 + 31.175e-12 * side * 2 * d_avg) * 1e15
+
+
+def test_ind_q10_q_rdc_and_end_capacitance():
+    """Q and R_dc of the series branch alone (the ends' capacitance moves neither); each end's
+    capacitance against the spiral geometry, computed here independently."""
     rc, figs, out = sim("ind_q10_check", "tt")
-    for k in ("q_1n_7g", "q_45n_7g", "rdc_1n_ohm", "rdc_45n_ohm"):
+    for k in ("q_1n_7g", "q_45n_7g", "rdc_1n_ohm", "rdc_45n_ohm", "cend_1n_ff", "cend_45n_ff"):
         assert k in figs, out
     assert abs(figs["q_1n_7g"] - 10.0) < 0.01 and abs(figs["q_45n_7g"] - 10.0) < 0.01, figs
     assert abs(figs["rdc_1n_ohm"] - 1.0) < 1e-3 and abs(figs["rdc_45n_ohm"] - 45.0) < 0.05, figs
+    assert abs(spiral_end_ff(1e-9) - 18.95) < 0.05
+    assert abs(figs["cend_1n_ff"] - spiral_end_ff(1e-9)) < 0.005 * spiral_end_ff(1e-9), figs
+    assert abs(figs["cend_45n_ff"] - spiral_end_ff(45e-9)) < 0.005 * spiral_end_ff(45e-9), figs
 
 
 def test_rppd_makes_thermal_noise():
