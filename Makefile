@@ -17,7 +17,7 @@ BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
 
 .PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 dr21 mismatch noise feedthrough datasheet
+        crossings dr2 dr21 mismatch noise feedthrough datasheet lp2
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -192,3 +192,22 @@ feedthrough: $(STAMP) extracted
 
 clean:
 	rm -rf build
+
+# ---- Lp2 sweep ------------------------------------------------------------------------------
+# Lp2 from 0.5 to 2 nH on the extracted core with the budgeted leads, at tt and ss_hot over the
+# band (outside CI, about 45 minutes at -j 2): benches/lp2.sp, cg's run with jeldix_lines' Lp2
+# set. Every run is recorded, failures too: its folder under build/lp2/ holds the command and
+# its exit status. py/lp2sweep.py writes build/lp2/lp2.md, the gain at each point, the band's
+# weakest point and the Lp2 that lifts it most over both corners; the target fails after writing
+# the table if any run failed or left a point without a figure.
+LP2        := build/lp2
+LP2_VALUES := 0.5e-9 0.75e-9 1.0e-9 1.25e-9 1.5e-9 1.75e-9 2.0e-9
+lp2: $(STAMP) extracted
+	rm -rf $(LP2) && mkdir -p $(LP2)
+	@run() { d=$(LP2)/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
+	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
+	for v in $(LP2_VALUES); do \
+	  run lp2_$$v $(SIGNOFF) sim signoff/jeldix.toml lp2 --corner tt,ss_hot --at lp2_swept=$$v \
+	    --at frf=$(BAND) --samples 0 -j 2; \
+	done
+	$(PYTHON) py/lp2sweep.py $(addprefix $(LP2)/lp2_,$(LP2_VALUES)) --out $(LP2)/lp2.md
