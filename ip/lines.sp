@@ -64,14 +64,19 @@ XCb b vss cparasitic c={cend}
 * Feedback (Kim, Sensors 2022, section 2.3): Lp1 in series with M2's gate and Lp2 between M1's
 * drain and M2's source each add a negative real part to the cell's transfer denominator, which
 * raises the cell's gain; past their optimum the gain falls again. Kim's 120 pH and 30 pH serve
-* 60 GHz; here Lp1 = 3 nH and Lp2 = 1 nH come from sweeps of Lp1 (0-6 nH) and Lp2 (0-4 nH) on the
-* cell's gain (benches/feedback.sp) and the core's conversion gain. Both inductors together add
-* 0.7-1.5 dB of conversion gain across the band at tt; of 0.5, 1 and 2 nH, Lp2 = 1 nH gives the
-* highest worst-case gain over 6.0-8.5 GHz. Lp1 stops at 3 nH so that its series resonance with
-* M2's gate (about 12 GHz) stays well above the LO band and the LO line's taps stay near 50 ohm.
+* 60 GHz. Lp1 was 3 nH from sweeps of Lp1 (0-6 nH) on the cell's gain (benches/feedback.sp) and
+* the core's conversion gain, with its series resonance with M2's gate near 12 GHz. The spiral's
+* own capacitance and the budgeted lead at g2 bring that resonance down to about 9 GHz, where the
+* LO at 7.85 GHz swung M2's gate from -0.47 to 2.1 V and cg at 8.5 GHz stopped with a time step
+* too small at ss_cold. Lp1 = 2 nH puts it back near 11 GHz (cg at 8.5 GHz: 5.66 dB at ss_cold,
+* 3.32 dB at ss_hot, 5.97 dB at tt with Lp2 = 0.5 nH).
+* Lp2 = 0.5 nH is the value of make lp2 (Lp2 0.5-2 nH on the extracted core with the budgeted
+* leads, tt and ss_hot over the band): the band's weakest point, ss_hot at 8.5 GHz, reads 3.32 dB
+* at 0.5 nH, 2.38 dB at 1 nH and -0.10 dB at 2 nH, still rising at 0.5 nH. With the two 0.15 nH
+* joint leads the joint holds 0.8 nH in all.
 .subckt jeldix_lines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd vss
-+ lg=1.2n ll=1.2n lp1=3n lp2=1n ld=1n lch=40n
++ lg=1.2n ll=1.2n lp1=2n lp2=0.5n ld=1n lch=40n
 * RF gate line: half sections at both ends (mid-series image impedance near 50 ohm in band)
 XLg0 rfa g1_1 vss ind_q10 l={lg/2}
 XLg1 g1_1 g1_2 vss ind_q10 l={lg}
@@ -88,7 +93,7 @@ XLp1_1 lo_1 g2_1 vss ind_q10 l={lp1}
 XLp1_2 lo_2 g2_2 vss ind_q10 l={lp1}
 XLp1_3 lo_3 g2_3 vss ind_q10 l={lp1}
 * Lp2: between M1's drain and M2's source (section 2.3, second feedback); it carries the cell's
-* DC, R_dc = 1 ohm/nH costs under 2 mV
+* DC, R_dc = 1 ohm/nH costs under 1 mV
 XLp2_1 d1_1 s2_1 vss ind_q10 l={lp2}
 XLp2_2 d1_2 s2_2 vss ind_q10 l={lp2}
 XLp2_3 d1_3 s2_3 vss ind_q10 l={lp2}

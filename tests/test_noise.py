@@ -266,17 +266,19 @@ def instances(path, names):
 
 
 def test_noise_deck_top_level_is_ip_jeldix():
-    """benches/noise.sp writes out ip/jeldix.sp's top level with g2_k split: the same otherwise."""
-    names = {"Xcore", "Xlines", "Xbias", "Xbuf"}
+    """benches/noise.sp writes out ip/jeldix.sp's top level with g2_k split: the same otherwise,
+    the leads included."""
+    names = {"Xcore", "Xleads", "Xlines", "Xbias", "Xbuf"}
     ref = instances(os.path.join(ROOT, "ip", "jeldix.sp"), names)
     deck = instances(os.path.join(ROOT, "benches", "noise.sp"), names)
     assert set(ref) == names and set(deck) == names
     pins = {"pin_rf": "rf", "pin_lo": "lo", "pin_ifout": "ifout", "pin_en": "en",
-            "pin_iref": "iref", "pin_vdd": "vdd", "0": "vss",
-            "g2l_1": "g2_1", "g2l_2": "g2_2", "g2l_3": "g2_3"}
+            "pin_iref": "iref", "pin_vdd": "vdd", "0": "vss", "pin_rf_core": "rf_core",
+            "pin_lo_core": "lo_core", "pin_en_core": "en_core", "pin_vdd_core": "vdd_core",
+            "g2l_1": "g2_1_far", "g2l_2": "g2_2_far", "g2l_3": "g2_3_far"}
     for name in names:
         assert [pins.get(t, t) for t in deck[name]] == ref[name], name
     # the split is in Xlines only, and each half is joined by its frozen-LO source
-    assert "g2l_1" in deck["Xlines"] and "g2_1" in deck["Xcore"]
+    assert "g2l_1" in deck["Xlines"] and "g2_1_far" in deck["Xleads"]
     src = instances(os.path.join(ROOT, "benches", "noise.sp"), {"Vph1", "Vph2", "Vph3"})
-    assert src == {f"Vph{k}": [f"g2_{k}", f"g2l_{k}", "dc", "0"] for k in (1, 2, 3)}
+    assert src == {f"Vph{k}": [f"g2_{k}_far", f"g2l_{k}", "dc", "0"] for k in (1, 2, 3)}
