@@ -107,8 +107,8 @@ XLd3 dl_3 dle vss ind_q10 l={ld/2}
 * Drain choke, 40 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
 * Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 40 ohm, in parallel with R_IF's
 * 500 ohm, drops under 0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance
-* and the budgeted leads put about 0.23 pF more on the drain line (ifn peaked at 566 MHz, 178 ohm
-* at 650 MHz at ff_hot); 40 nH brings the peak back to 600 MHz at tt.
+* and the budgeted leads put about 0.2 pF more on the drain line (ifn then peaked at 566 MHz at tt
+* and read 178 ohm at 650 MHz at ff_hot); 40 nH brings the peak back to 602 MHz at tt.
 * Drawn in 2 um lines: 17 turns, 207 um across, whose 7.7 mm of trace is about the 40 ohm of R_dc
 * (in 8 um lines it would be 378 um across with 158 fF at each end, all of it on ifn)
 XLch dl_1 vdd vss ind_q10 l={lch} w=2u
