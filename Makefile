@@ -16,6 +16,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND     := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP    := build/.deps
+JOBS     ?= 2
 
 .PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
         crossings dr2 dr19 dr21 mismatch noise feedthrough ground datasheet lp2
@@ -254,10 +255,10 @@ ground: $(STAMP) extracted
 	@n=$$(cat $(GR)/vss_pins); \
 	run() { d=$(GR)/$$1; shift; set -- "$$@" --out $$d; echo "== $$*"; mkdir -p $$d; \
 	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
-	run ideal $(SIGNOFF) sim signoff/jeldix.toml sp --corner $(GR_CORNERS) --samples 0 -j 2; \
+	run ideal $(SIGNOFF) sim signoff/jeldix.toml sp --corner $(GR_CORNERS) --samples 0 -j $(JOBS); \
 	for l in $(GR_LEADS); do \
 	  run lead_$$l $(SIGNOFF) sim signoff/jeldix.toml ground --corner $(GR_CORNERS) \
-	    --at lead_ph=$$l --at lead_ohm=$(GR_OHM) --at n_leads=$$n --samples 0 -j 2; \
+	    --at lead_ph=$$l --at lead_ohm=$(GR_OHM) --at n_leads=$$n --samples 0 -j $(JOBS); \
 	done
 	$(PYTHON) py/ground.py $(GR)/ideal $(addprefix $(GR)/lead_,$(GR_LEADS)) --config signoff/jeldix.toml \
 	  --pins $$(cat $(GR)/vss_pins) --out $(GR)/ground.md
@@ -266,7 +267,7 @@ ground: $(STAMP) extracted
 
 # ---- Lp2 sweep ------------------------------------------------------------------------------
 # Lp2 from 0.5 to 2 nH on the extracted core with the budgeted leads, at tt and ss_hot over the
-# band (outside CI, about 45 minutes at -j 2): benches/lp2.sp, cg's run with jeldix_lines' Lp2
+# band (outside CI, about 45 minutes at the default JOBS = 2): benches/lp2.sp, cg's run with jeldix_lines' Lp2
 # set. Every run is recorded, failures too: its folder under build/lp2/ holds the command and
 # its exit status. py/lp2sweep.py writes build/lp2/lp2.md, the gain at each point, the band's
 # weakest point and the Lp2 that lifts it most over both corners; the target fails after writing
@@ -279,6 +280,6 @@ lp2: $(STAMP) extracted
 	  "$$@"; rc=$$?; printf '%s\n' "$$*" > $$d/command; echo $$rc > $$d/status; }; \
 	for v in $(LP2_VALUES); do \
 	  run lp2_$$v $(SIGNOFF) sim signoff/jeldix.toml lp2 --corner tt,ss_hot --at lp2_swept=$$v \
-	    --at frf=$(BAND) --samples 0 -j 2; \
+	    --at frf=$(BAND) --samples 0 -j $(JOBS); \
 	done
 	$(PYTHON) py/lp2sweep.py $(addprefix $(LP2)/lp2_,$(LP2_VALUES)) --out $(LP2)/lp2.md

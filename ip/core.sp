@@ -9,7 +9,7 @@
 * 35 ohm um / w at its two heads, all with b=0 (one straight bar).
 .subckt jeldix_core rf lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en vdd vss
-+ wtg=14u wtl=15u wcif=11.0u
++ wtg=12.0u wtl=11.0u wcif=11.0u
 
 * --- the three cells: separate identical instances, one orientation (never m=3) ---
 Xc1 g1_1 d1_1 s2_1 g2_1 dl_1 vss jeldix_cell
@@ -19,10 +19,12 @@ Xc3 g1_3 d1_3 s2_3 g2_3 dl_3 vss jeldix_cell
 * --- RF input and RF gate line (section 2.4) ---
 * Crf: DC block, 4.0 pF (51.6 um square): 6.6 ohm at 6 GHz in series with the 50 ohm line
 XCrf rf rfa cap_cmim w=51.6u l=51.6u
-* RF taps: cap_cmim 14 um square (0.30 pF). With M1's gate (about 60 fF of Cgg, more through the
-* joint's Miller charge) and the wire, the tap totals about 0.4 pF, a line near 55 ohm, which
-* offsets the T section's image impedance falling toward the band top: S11 <= -20 dB from 6.0 to
-* 8.5 GHz at tt (the 0.41 pF first guess gave -13 dB at 8.5 GHz)
+* RF taps: cap_cmim 12 um square (0.22 pF). With M1's gate (about 60 fF, more through the joint's
+* Miller charge), the wire and the fill, the core's side of a tap holds about 0.35 pF; behind the
+* pin's 0.15 nH lead it looks larger toward the band top (C / (1 - w^2 L C)), and the spirals' own
+* ends add about 40 fF, so the line stays near 50 ohm: 41-54 ohm at the RF pin from 6.0 to 8.5 GHz
+* at tt, ss_cold and ff_hot. At 14 um (0.30 pF, chosen before the leads) the pin read 30 ohm at
+* 8.5 GHz at ss_cold.
 XCg1 g1_1 vss cap_cmim w={wtg} l={wtg}
 XCg2 g1_2 vss cap_cmim w={wtg} l={wtg}
 XCg3 g1_3 vss cap_cmim w={wtg} l={wtg}
@@ -37,9 +39,10 @@ XRfg vgg1 rtj vss rppd w=0.5u l=10u b=0
 * --- LO input and LO gate line (section 2.4) ---
 * Clo: DC block, 4.0 pF, as Crf
 XClo lo loa cap_cmim w=51.6u l=51.6u
-* LO taps: cap_cmim 15 um square (0.34 pF). M2's gate (about 60 fF) behind Lp1 = 3 nH looks
-* larger (C / (1 - w^2 Lp1 C), about 100 fF at 7 GHz); this size gives the LO port the best
-* small-signal match over 5.35-7.85 GHz (about -20 dB) with the same 1.2 nH sections
+* LO taps: cap_cmim 11 um square (0.18 pF). M2's gate behind Lp1 and the leads looks larger than
+* its 60 fF near the band top, as do the taps behind their leads; this size keeps the LO pin at
+* 42-60 ohm over 5.35-7.85 GHz with the same 1.2 nH sections (15 um gave 24 ohm at 7.85 GHz,
+* ss_cold, once the leads were in).
 XCl1 lo_1 vss cap_cmim w={wtl} l={wtl}
 XCl2 lo_2 vss cap_cmim w={wtl} l={wtl}
 XCl3 lo_3 vss cap_cmim w={wtl} l={wtl}
@@ -50,22 +53,25 @@ XRfl vgg2 ltj vss rppd w=0.5u l=10u b=0
 
 * --- IF network on dl_1 = ifn ---
 * The node: 3 x M2 drain (about 45 fF each), the drain-line wires, the far-end termination
-* (0.2 pF), C_IF, and Cc's bottom plate; Cc (20 pF) puts the buffer's 0.95 pF input almost whole
-* on ifn. With Lch = 45 nH (jeldix_lines) the extracted core peaks at 608 MHz and reads 200 ohm at
-* 650 MHz, -3 dB from 405 to 900 MHz at tt (189-210 ohm over tt, ss_cold and ff_hot:
-* signoff run signoff/jeldix_core.toml, row core_zif). The 400-900 MHz edges and Z_IF >= 200 ohm
-* cannot both be met with these parts: the 200 ohm that the gain budget asks for is kept, and the
-* datasheet states the edges.
+* (0.2 pF), C_IF, Cc's bottom plate with the fill under it, the choke's and the drain-line spirals'
+* own ends and their leads; Cc (20 pF) puts the buffer's 0.95 pF input almost whole on ifn. With
+* Lch = 35 nH (jeldix_lines) the extracted core peaks at 614 MHz and reads 201 ohm at 650 MHz,
+* -3 dB from 442 to 842 MHz at tt (192-207 ohm over tt, ss_cold and ff_hot: `signoff sim
+* signoff/jeldix.toml ifnode`). The 400-900 MHz edges and Z_IF >= 200 ohm cannot both be met with
+* these parts: the 200 ohm that the gain budget asks for is kept, and the datasheet states the
+* edges.
 * C_IF: 0.18 pF (11.0 um square), the rest of the node's capacitance; it also shunts the LO and
 * RF that reach ifn. The schematic's 0.26 pF (13.17 um) peaked at 616 MHz with estimated wire
 * loads; drawn, Cc's bottom plate adds about 117 fF to ifn (the extraction), which pulled the
-* peak to 594 MHz and Z_IF to 196 ohm at tt, so C_IF came down by that much.
+* peak to 594 MHz and Z_IF to 196 ohm at tt, so C_IF came down by that much. The fill under Cc
+* later added 145 fF and the spirals and leads about 0.23 pF more; the choke came down instead.
 XCif dl_1 vss cap_cmim w={wcif} l={wcif}
-* R_IF: 500 ohm to vdd (rppd 2 x 3.58 um) damps the resonance: with the choke's own loss (Q about
-* 4 at 650 MHz, about 800 ohm in parallel), the cells' output conductance and the drain-line end
-* termination it sets Z_IF near 200 ohm (450 ohm gave 194 ohm at tt); it also carries a share of
-* the cells' DC, so the choke drops under 0.25 V at 6 mA
-XRif dl_1 vdd vss rppd w=2u l=3.58u b=0
+* R_IF: 630 ohm to vdd (rppd 2 x 4.6 um) damps the resonance: with the choke's own loss (Q about
+* 4 at 650 MHz), the cells' output conductance and the drain-line end termination it sets Z_IF
+* near 200 ohm. It was 500 ohm (2 x 3.58 um) with the 45 nH choke; with 35 nH the choke's own
+* loss is lower in ohms, and 500 ohm left ff_hot at 177 ohm. It also carries a share of the
+* cells' DC, so the choke drops under 0.25 V at 6 mA.
+XRif dl_1 vdd vss rppd w=2u l=4.6u b=0
 * Cc: 20 pF from ifn to the buffer gate: against the follower's 0.95 pF input it passes 95 % of
 * ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn, where the tank absorbs its
 * plate capacitance; top plate on ifb. Built as four equal 5.0 pF units (57.7 um square, as Ct),

@@ -27,7 +27,7 @@
 * 3.233); plus the fringe of the spiral's outer and inner edges at Magic's TopMetal2-to-substrate
 * 31.175 aF/um (ihp-sg13g2-extract.tech), the edges between turns being shielded by their
 * neighbours. C_end: 13.2 fF at 0.5 nH, 18.9 fF at 1 nH, 20.9 fF at 1.2 nH, 34.6 fF at 3 nH,
-* 171 fF at 45 nH (39 fF at 40 nH in 2 um lines, as the choke is drawn). The kit's cparasitic
+* 171 fF at 45 nH (36 fF at 35 nH in 2 um lines, as the choke is drawn). The kit's cparasitic
 * carries it, so the cap corners scale it. The underpass's few fF across the spiral (about 10 fF
 * for the choke) are left out.
 .subckt ind_q10 a b vss l=1n w=8u
@@ -76,7 +76,7 @@ XCb b vss cparasitic c={cend}
 * joint leads the joint holds 0.8 nH in all.
 .subckt jeldix_lines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd vss
-+ lg=1.2n ll=1.2n lp1=2n lp2=0.5n ld=1n lch=40n
++ lg=1.2n ll=1.2n lp1=2n lp2=0.5n ld=1n lch=35n
 * RF gate line: half sections at both ends (mid-series image impedance near 50 ohm in band)
 XLg0 rfa g1_1 vss ind_q10 l={lg/2}
 XLg1 g1_1 g1_2 vss ind_q10 l={lg}
@@ -104,12 +104,12 @@ XLp2_3 d1_3 s2_3 vss ind_q10 l={lp2}
 XLd1 dl_1 dl_2 vss ind_q10 l={ld}
 XLd2 dl_2 dl_3 vss ind_q10 l={ld}
 XLd3 dl_3 dle vss ind_q10 l={ld/2}
-* Drain choke, 40 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
-* Z_IF is about 1.1 w_IF Lch with the damping resistor; R_dc = 40 ohm, in parallel with R_IF's
-* 500 ohm, drops under 0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance
-* and the budgeted leads put about 0.2 pF more on the drain line (ifn then peaked at 566 MHz at tt
-* and read 178 ohm at 650 MHz at ff_hot); 40 nH brings the peak back to 602 MHz at tt.
-* Drawn in 2 um lines: 17 turns, 207 um across, whose 7.7 mm of trace is about the 40 ohm of R_dc
-* (in 8 um lines it would be 378 um across with 158 fF at each end, all of it on ifn)
+* Drain choke, 35 nH: feeds the cells' DC from vdd and resonates ifn's capacitance near 650 MHz;
+* R_dc = 35 ohm, in parallel with R_IF's 630 ohm, drops under 0.25 V at the 6 mA budget. It was
+* 45 nH until the spirals' own capacitance, the budgeted leads and the fill under Cc put about
+* 0.37 pF more on the drain line (ifn then peaked at 578 MHz at tt and read 174 ohm at 650 MHz at
+* ff_hot with 40 nH); 35 nH brings the peak back to 614 MHz at tt, with R_IF raised to 630 ohm.
+* Drawn in 2 um lines: 16 turns, 198 um across, whose 7.1 mm of trace is about the 35 ohm of R_dc
+* (in 8 um lines it would be about 360 um across with some 150 fF at each end, all of it on ifn)
 XLch dl_1 vdd vss ind_q10 l={lch} w=2u
 .ends jeldix_lines

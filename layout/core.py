@@ -291,26 +291,33 @@ def draw_tap(side, name):
     return plate_cap(name, side, 4.0, "tap", "vss")
 
 
+RF_SIDE = 12.0          # the RF tap's MIM (ip/core.sp wtg)
+LO_SIDE = 11.0          # the LO tap's MIM (ip/core.sp wtl)
+
+
 def draw_tap_rf():
-    """RF tap: cap_cmim 14 um square (0.30 pF), g1_k to vss (ip/core.sp XCg1-3)."""
-    return draw_tap(14.0, "jeldix_tap_rf")
+    """RF tap: cap_cmim 12 um square (0.22 pF), g1_k to vss (ip/core.sp XCg1-3)."""
+    return draw_tap(RF_SIDE, "jeldix_tap_rf")
 
 
-LO_TAB = (11.0, 14.0)   # the LO tap's north tab across x, from the MIM's west edge
+LO_EAST = 15.0          # the MIM's east edge, fixed, so the tab and lo_k keep their place
+LO_TAB = (11.0, 14.0)   # the LO tap's north tab across x
 LO_VIA = 3.0            # the north tab's length beyond the bottom plate (a TopVia2 row)
 
 
 def draw_tap_lo():
-    """LO tap: cap_cmim 15 um square (0.34 pF), lo_k to vss (ip/core.sp XCl1-3). Its tabs leave
+    """LO tap: cap_cmim 11 um square (0.18 pF), lo_k to vss (ip/core.sp XCl1-3). Its tabs leave
     north (lo_k, near the plate's east side, so that the lo_k pin lands beside g2_k) and south
     (vss, at mid-width, down to the LO rung). Terminals: 'tap' on TopMetal1 beyond the bottom
-    plate, 'vss' on Metal5, 4 um wide; the MIM is at (0, 0), not moved to the origin."""
+    plate, 'vss' on Metal5, 4 um wide; the MIM's east edge is at x = LO_EAST, not moved to the
+    origin."""
     cell = ly.create_cell("jeldix_tap_lo")
-    side = 15.0
-    plate = mim(cell, side, 0, 0)
+    side = LO_SIDE
+    x0 = LO_EAST - side
+    plate = mim(cell, side, x0, 0)
     y_out = side + M5_ENC
     box(cell, "TopMetal1", LO_TAB[0], plate[3] - INTO, LO_TAB[1], y_out + LO_VIA)
-    vss = (side / 2 - 2.0, -M5_ENC - TAB, side / 2 + 2.0, -M5_ENC)
+    vss = (x0 + side / 2 - 2.0, -M5_ENC - TAB, x0 + side / 2 + 2.0, -M5_ENC)
     box(cell, "Metal5", vss[0], vss[1], vss[2], vss[3] + 0.1)
     return cell, {"tap": ("TopMetal1", (LO_TAB[0], y_out, LO_TAB[1], y_out + LO_VIA)),
                   "vss": ("Metal5", vss)}
@@ -415,11 +422,14 @@ def draw_dlend():
     return to_origin(cell, terms)
 
 
+RIF_L = 4.6     # R_IF's length (ip/core.sp XRif)
+
+
 def draw_ifnet(cc_units=4):
     """The IF network on ifn = dl_1 (ip/core.sp XCif, XRif, XCc1-4, XRbg): Cc as cc_units equal
     5.0 pF cap_cmim units, 57.7 um square, two a row (ifb on the top plates, dl_1 on one shared
     bottom plate); C_IF cap_cmim 11.0 um square (dl_1 to vss) and, in a substrate tie ring under
-    it, R_IF rppd 2 x 3.58 um (dl_1 to vdd) and R_bg rppd 1 x 13.66 um (vbg to ifb), in a strip on
+    it, R_IF rppd 2 x 4.6 um (dl_1 to vdd) and R_bg rppd 1 x 13.66 um (vbg to ifb), in a strip on
     the left. cc_units = 2 gives the 10 pF variant. Terminals: 'dl_1' on Metal5 (right), 'ifb' on
     TopMetal1 (top), 'vss' on Metal5 (top, off C_IF's bottom plate), 'vbg' on Metal2 (left), 'vdd'
     on Metal2 (below the ring, reached from below)."""
@@ -456,9 +466,9 @@ def draw_ifnet(cc_units=4):
     xb = xi - EXT["w"] - 1.0 - EXT["w"] - 1.0
     yhead = ytop - RING_W - RING_GAP - PAD           # both upper heads' pads start here
     yb = yhead - 0.13 - 13.66
-    yi = yhead - 0.13 - 3.58
+    yi = yhead - 0.13 - RIF_L
     bb, bt = rppd(cell, 1.0, 13.66, xb, yb)
-    ib, it = rppd(cell, 2.0, 3.58, xi, yi)
+    ib, it = rppd(cell, 2.0, RIF_L, xi, yi)
     ybot = yb - EXT["l"] - RING_GAP - RING_W
     xl = xb - EXT["w"] - RING_GAP - RING_W
     sides = ptap_ring(cell, xl, ybot, xr, ytop)
