@@ -108,7 +108,8 @@ plots: layout-png datasheet
 # docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png
 # (py/plot_datasheet.py), the table of every row at each corner in README.md and
 # docs/datasheet.md (py/rowtable.py, between its markers), and the datasheet's table of the
-# model's figures at each corner (py/modeltable.py, between its markers)
+# model's figures at each corner (py/modeltable.py, between its markers), and the core's pin table
+# with each pin's lead budget (py/pintable.py, from build/gds/jeldix_core.gds and ip/leads.sp)
 DSRUN := build/signoff/jeldix
 datasheet: $(STAMP)
 	@test -d $(DSRUN)/spec || { echo "datasheet: no sign-off run in $(DSRUN) (run: signoff run signoff/jeldix.toml)"; exit 1; }
@@ -116,6 +117,7 @@ datasheet: $(STAMP)
 	$(PYTHON) py/plot_datasheet.py $(DSRUN) docs
 	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md docs/datasheet.md
 	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into docs/datasheet.md
+	$(PYTHON) py/pintable.py build/gds/jeldix_core.gds --into docs/datasheet.md
 
 check: extracted test biasmap feedback signoff plots pending
 

@@ -3,10 +3,10 @@
 * lines are real artificial lines so that the three cells' leaks return with spread phases and
 * partly cancel. Four copies of the whole mixer run side by side, identical but for the gate lines
 * (jeldix_lines' lg and ll) and the line-tap capacitors (jeldix_core's wtg and wtl):
-*   copy 1  real:         lg = ll = 1.2 nH, taps 14 / 15 um square (the design)
+*   copy 1  real:         lg = ll = 1.2 nH, taps 12 / 11 um square (the design)
 *   copy 2  lumped:       lg = ll = 60 pH (1.2 nH / 20: a few degrees a section), taps kept
 *   copy 3  lumped_notap: lg = ll = 60 pH, taps at the kit's least MIM (1.14 um square, MIM.a:
-*                         about 2 fF against 0.30 / 0.34 pF), i.e. the three gates side by side
+*                         about 2 fF against 0.22 / 0.18 pF), i.e. the three gates side by side
 *   copy 4  real_notap:   lg = ll = 1.2 nH, least taps (a 120 ohm line, not the design's 50 ohm)
 * The bench is sp's (benches/sp.sp): 50 ohm ports, the LO port at DC bias with no LO signal, en
 * high through 1 kohm, iref from the bench mirror, IF into 50 ohm. Two .ac runs, 5.35-8.5 GHz:
@@ -16,29 +16,25 @@
 * same taps: cancel_edge_db (worst over the band) and cancel_7g_db (at 7 GHz).
 *   signoff sim signoff/jeldix.toml dr2 --corner tt --schematic   (make dr2)
 * It runs on the schematic core: the deck sets the tap sizes through jeldix_core's parameters,
-* which an extracted core does not have.
+* which an extracted core does not have. The leads of the top level (ip/leads.sp) are left out:
+* a 0.15 nH lead on a tap outweighs a lumped copy's 60 pH section, so the comparison would no
+* longer be between lines and lumped sections.
 .csparam vdd={vdd}
 .include benches/bench_iref.inc
 
 * the top level of ip/jeldix.sp, with the gate-line inductance and tap sizes brought out
-.subckt dr2_mixer rf lo ifout en iref vdd vss lg=1.2n wtg=14u wtl=15u
-Xcore rf_core lo_core rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
-+ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en_core vdd_core vss
-+ jeldix_core wtg={wtg} wtl={wtl}
-Xleads rf_core lo_core rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
-+ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en_core vdd_core
-+ rf lo rfa_far g1_1_far g1_2_far g1_3_far rft_far loa_far lo_1_far lo_2_far lo_3_far
-+ lot_far g2_1_far g2_2_far g2_3_far d1_1_far s2_1_far d1_2_far s2_2_far d1_3_far s2_3_far
-+ dl_1_far dl_2_far dl_3_far dle_far ifb_far vgg1_far vgg2_far vbg_far en vdd vss jeldix_leads
-Xlines rfa_far g1_1_far g1_2_far g1_3_far rft_far loa_far lo_1_far lo_2_far lo_3_far lot_far
-+ g2_1_far g2_2_far g2_3_far d1_1_far s2_1_far d1_2_far s2_2_far d1_3_far s2_3_far
-+ dl_1_far dl_2_far dl_3_far dle_far vdd vss jeldix_lines lg={lg} ll={lg}
-Xbias iref en vgg1_far vgg2_far vbuf vbg_far vdd vss jeldix_bias
-Xbuf ifb_far vbuf en ifout vdd vss jeldix_ifbuf
+.subckt dr2_mixer rf lo ifout en iref vdd vss lg=1.2n wtg=12u wtl=11u
+Xcore rf lo rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle ifb vgg1 vgg2 vbg en vdd vss jeldix_core
++ wtg={wtg} wtl={wtl}
+Xlines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
++ d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd vss jeldix_lines lg={lg} ll={lg}
+Xbias iref en vgg1 vgg2 vbuf vbg vdd vss jeldix_bias
+Xbuf ifb vbuf en ifout vdd vss jeldix_ifbuf
 .ends dr2_mixer
 
 * one copy: its own 50 ohm ports, en resistor, IF load and bench mirror
-.subckt dr2_copy vsup vrsup ens rfs los lg=1.2n wtg=14u wtl=15u
+.subckt dr2_copy vsup vrsup ens rfs los lg=1.2n wtg=12u wtl=11u
 Xiref irefm vrsup bench_iref
 Vam_iref irefm pin_iref 0
 Ren ens pin_en 1k
@@ -61,8 +57,8 @@ Vrf3 rfs3 0 dc 0 ac 1
 Vlo3 los3 0 dc 0 ac 0
 Vrf4 rfs4 0 dc 0 ac 1
 Vlo4 los4 0 dc 0 ac 0
-X1 vsup vrsup ens rfs1 los1 dr2_copy lg=1.2n wtg=14u wtl=15u
-X2 vsup vrsup ens rfs2 los2 dr2_copy lg=60p wtg=14u wtl=15u
+X1 vsup vrsup ens rfs1 los1 dr2_copy lg=1.2n wtg=12u wtl=11u
+X2 vsup vrsup ens rfs2 los2 dr2_copy lg=60p wtg=12u wtl=11u
 X3 vsup vrsup ens rfs3 los3 dr2_copy lg=60p wtg=1.14u wtl=1.14u
 X4 vsup vrsup ens rfs4 los4 dr2_copy lg=1.2n wtg=1.14u wtl=1.14u
 

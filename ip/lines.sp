@@ -68,11 +68,11 @@ XCb b vss cparasitic c={cend}
 * the core's conversion gain, with its series resonance with M2's gate near 12 GHz. The spiral's
 * own capacitance and the budgeted lead at g2 bring that resonance down to about 9 GHz, where the
 * LO at 7.85 GHz swung M2's gate from -0.47 to 2.1 V and cg at 8.5 GHz stopped with a time step
-* too small at ss_cold. Lp1 = 2 nH puts it back near 11 GHz (cg at 8.5 GHz: 5.66 dB at ss_cold,
-* 3.32 dB at ss_hot, 5.97 dB at tt with Lp2 = 0.5 nH).
+* too small at ss_cold. Lp1 = 2 nH puts it back near 11 GHz (cg at 8.5 GHz with Lp2 = 0.5 nH:
+* 5.99 dB at tt, 3.17 dB at ss_hot, make lp2).
 * Lp2 = 0.5 nH is the value of make lp2 (Lp2 0.5-2 nH on the extracted core with the budgeted
-* leads, tt and ss_hot over the band): the band's weakest point, ss_hot at 8.5 GHz, reads 3.32 dB
-* at 0.5 nH, 2.38 dB at 1 nH and -0.10 dB at 2 nH, still rising at 0.5 nH. With the two 0.15 nH
+* leads, tt and ss_hot over the band): the band's weakest point, ss_hot at 8.5 GHz, reads 3.17 dB
+* at 0.5 nH, 2.04 dB at 1 nH and -0.14 dB at 2 nH, still rising at 0.5 nH. With the two 0.15 nH
 * joint leads the joint holds 0.8 nH in all.
 .subckt jeldix_lines rfa g1_1 g1_2 g1_3 rft loa lo_1 lo_2 lo_3 lot g2_1 g2_2 g2_3
 + d1_1 s2_1 d1_2 s2_2 d1_3 s2_3 dl_1 dl_2 dl_3 dle vdd vss

@@ -384,3 +384,95 @@ signoff's own (each 20-finger device as 20 single-finger instances).
     five corners against 5.0-8.3 dB of cg at 7 GHz; `make feedthrough`). Cause: nothing on the
     RF side rejects the IF frequency; M1 amplifies it onto the drain line. It is stated in the
     datasheet; an RF high-pass is beyond the specification.
+
+## Integration: ground, pins, leads, spirals, Lp2, fill and LEF
+
+"Merged" is the rows' extraction (`make extracted`); "finger by finger" is Magic's netlist as
+signoff gives it. Every run below is on the extracted core, with the lines, leads, bias and
+buffer as schematics, unless it says otherwise.
+
+60. **With one vss pin, a 200 pH + 2 ohm ground lead broke the isolation row** (18.63 dB at
+    ss_hot, 19.29 dB at tt against 20 dB; `make ground` on the layout of commit 7441f5d, merged,
+    one vss pin). Cause: every return of the macro, the RF and LO taps' among them, shared one
+    Metal2 pin and its lead, so the LO current drove the lead and the RF port saw it; the lead's
+    2 ohm alone cost 7.9 dB at tt. Fix: 18 more vss pins on TopMetal2 (beside rf, lo, rft and lot,
+    along both long edges) and a TopMetal1/TopMetal2 ground mesh; `make ground` after the change
+    is in docs/datasheet.md, section "Ground connection".
+61. **The review's 35.0 dB at tt did not match the ground bench at 0 pH + 2 ohm.** Cause: it is
+    the ideal ground on the finger-by-finger netlist (35.02 dB there); 0 pH + 2 ohm reads
+    29.21 dB finger by finger and 30.98 dB merged. Fix: the ground table carries the ideal ground
+    as its own line.
+62. **The ground reduction's test of a failed run failed at first.** Cause: the case writer wrote
+    the failed run over a good one, and the good run's post.log stayed behind. Fix:
+    tests/cases/ground/make_runs.py writes each run folder afresh.
+63. **Fill keep-outs over the cells broke LVS** (124 single-finger devices against 10, `signoff
+    run signoff/jeldix_core.toml --only drc,lvs`). Cause: Magic reads the Activ and GatPoly
+    keep-outs (datatype 23) as obstruction types on the planes by which it recognises devices.
+    Fix: the keep-outs are the filler's input only; layout/fill.py removes them after the fill.
+64. **The metal keep-outs shielded the wiring from Magic's extraction** (465 fF of wiring against
+    698 fF without them; d1_1 1.8 fF against 18.7 fF). Cause: Magic paints them as obstruction
+    types that shield like metal and carry no capacitance. Fix: removed after the fill; the filled
+    core carries NoMetFiller (160/0) over its boundary instead, which Magic keeps on a plane of
+    its own (698 fF with and without it).
+65. **Magic's netlist of the filled core lost capacitance** (390 fF of wiring against 690 fF
+    unfilled; dl_1 52 fF against 192 fF). Cause: Magic reads the fill (datatype 22) as fill types
+    with no capacitance that still shield the wiring under them. Fix: make layout also writes a
+    copy with the metal fill on the drawing layers, and make extracted extracts that copy.
+66. **Floating fill stalled ngspice.** 8,543 floating nets and 56,681 capacitors: one cg point at
+    tt had not finished after 23 minutes against 37 s unfilled. Fix: py/foldfloat.py removes the
+    floating nets from the capacitance matrix (Kron reduction, exact for a network of capacitors),
+    leaving 192 capacitors between the circuit's nets; cg then ran as fast as on the unfilled core
+    (71 s against 70 s for three points, `make dr19`).
+67. **Metal3 and Metal4 under 35 % with keep-outs on every upper metal** (33.2 % and 31.4 %).
+    Fix: the keep-outs over the runs hold TopMetal1 and TopMetal2 only; Metal1-4 are filled under
+    the runs (38.9 % and 36.1 %), and every layer stays out over the cells.
+68. **The fill lowered the gain by 0.5 dB and pulled the IF node down** (`make dr19` at tt: cg
+    6.28 / 6.61 / 6.79 dB at 6.0 / 7.0 / 8.5 GHz against 6.75 / 7.09 / 7.29 dB unfilled, rl_rf
+    14.38 against 16.04 dB; core_zif 181.8 ohm at ff_hot). Cause: Metal1-4 fill under the MIM
+    bottom plates that are signal nets adds 145 fF to ifn (Cc), 32 fF to rfa and 31 fF to loa.
+    Keeping Metal4 fill out from under them takes Metal4 under 35 %. Fix: the IF node and the line
+    taps were retuned with the leads (items 74 and 75).
+69. **Off-grid vias in the ring stitching** (3,072 Via2-Via4 and 384 TopVia1 cuts off the 5 nm
+    grid). Fix: the stacks' positions rounded to 0.1 um.
+70. **The LEF boundary was smaller than the layout.** The ring's pSD reached 0.1 um past the
+    prBoundary. Fix: the ring is drawn 0.1 um inside the boundary.
+71. **The spirals' capacitance and the first leads pulled the IF node to 528 MHz** (166 ohm at
+    650 MHz at tt, cg 3.80 dB at 7 GHz, `signoff sim signoff/jeldix.toml ifnode cg --corner tt`).
+    Cause: about 0.5 pF more on ifn: the choke's 171 fF in 8 um lines, the drain-line spirals'
+    102 fF and four long drain-line leads' 235 fF. Fix: the choke drawn in 2 um lines (its trace
+    then is the model's 1 ohm per nH, 36-41 fF an end) and the leads held to their budget.
+72. **Long leads to M2's gate made each cell's LO path resonate in the LO band.** With 0.60 nH
+    on g2_k, cg at 8.5 GHz stopped with "timestep too small" at tt (M2's gate swung from -0.47 to
+    2.15 V); with 0.20 nH and 20 fF on every pin it still stopped; with the LO taps' leads at
+    0.65 nH cg at 8.5 GHz read -7.3 dB. Fix: every lead's budget is 0.15 nH and 15 fF (0.10 nH and
+    10 fF on the bias pins), what the rows tolerate.
+73. **Lp1 = 3 nH left M2's gate resonant at ss_cold** (cg at 8.5 GHz stopped with a time step too
+    small; M2's gate from -0.47 to 2.12 V). Cause: the spiral's own capacitance and the g2 lead
+    put Lp1's resonance with M2's gate near 9 GHz. Fix: Lp1 = 2 nH (about 11 GHz).
+74. **The gate lines fell to 24-35 ohm at the band top with the leads** (RF pin 30 ohm at
+    8.5 GHz and LO pin 24 ohm at 7.85 GHz, ss_cold; rl_rf 11.9 dB; the model bench stopped:
+    "R || C misses the pin's voltage by 2.11 dB (bound 1.0 dB)" on the LO port). Cause: a tap
+    behind its 0.15 nH lead looks larger toward the band top (C / (1 - w^2 L C), +20 % at
+    8.5 GHz), and the spirals' ends add about 40 fF a tap, so each section's capacitance rose and
+    the lines' cut-off came down. Raising the sections to 1.5 nH left the LO port 1.29 dB off.
+    Fix: smaller taps, RF 14 to 12 um (0.30 to 0.22 pF) and LO 15 to 11 um (0.34 to 0.18 pF), in
+    ip/core.sp and the layout alike: the RF pin then reads 41-54 ohm over 6.0-8.5 GHz and the LO
+    pin 42-60 ohm over 5.35-7.85 GHz at tt, ss_cold and ff_hot (a scratch .ac of both ports), and
+    the model bench runs (cg_err 0.38 dB at tt).
+75. **The IF node peaked at 578 MHz and read 174 ohm at ff_hot** once the fill and the leads were
+    both in (`signoff sim signoff/jeldix.toml ifnode --corner tt,ss_cold,ff_hot`, Lch 40 nH),
+    under core_zif's 180 ohm. C_IF could give back only about 30 fF: at 9 um and below the IF
+    network's layout shorted dl_1 to vss. Fix: Lch 35 nH (peak 614 MHz) and R_IF 500 to 630 ohm
+    (rppd 2 x 3.58 to 2 x 4.6 um), which restore Z_IF: 201 / 207 / 192 ohm at tt / ss_cold /
+    ff_hot. The -3 dB edges narrow to 442-842 MHz at tt (loaded Q 1.5).
+76. **Lp2's sweep no longer favours feedback at the joint.** With the leads, make lp2 finds the
+    band's weakest point (ss_hot, 8.5 GHz) highest at the sweep's smallest value, 0.5 nH, and lower
+    for every larger one (docs/datasheet.md, section on Lp2). The two joint leads already put
+    0.3 nH at the joint; no run here separated the cause further. Kept: 0.5 nH, the sweep's best;
+    a smaller Lp2 lies outside the swept range and was not run.
+77. **Runs slowed with the leads.** One extracted cg run at tt, 7 GHz: 37.5 s against 27.5 s with
+    the leads replaced by shorts and 32.7 s without the spirals' capacitance (ngspice rusage:
+    16,364 against 13,488 time points); stab at tt 5 min against 89 s before. A shunt loss across
+    each lead's inductance (Q = 10 at 7 GHz) did not speed stab (5 min 3 s against 5 min 7 s), so
+    the cost is the larger circuit, not a lightly damped lead. Kept: CI's time is in
+    docs/review.md.
