@@ -6,7 +6,8 @@ with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the kit's corner models, .tem
 .option seed) and SIGNOFF_NETLIST (the listed cells: jeldix_core extracted, jeldix_lines,
 jeldix_bias and jeldix_ifbuf from their schematics). Every ngspice run has a folder of its own
 under SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit that loads the
-kit's OSDI models and build/model/jeldix.osdi (make model).
+kit's OSDI models and build/model/jeldix.osdi (make model). Up to WORKERS (4) runs go side by
+side, each one ngspice thread: first the block benches and the transistors' cg, then the model's.
 
 Block benches (transistors; the core is the extracted one, as the locked rows see it):
   gc_6g0, gc_6g5,         benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
@@ -60,6 +61,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -97,6 +99,7 @@ P_BIG = -10.0                  # dBm: the block bench's large-signal RF
 # 0.08 dB at every corner): two runs fewer for CI time, two points fewer on the plot's straight part
 SWEEP = [-30, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
 MINUTES = 30                   # a run's time-out
+WORKERS = 4                    # ngspice runs side by side, each single-threaded in its own folder
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -236,6 +239,14 @@ def read_ac(path, count):
     if not np.all(np.isfinite(a)):
         raise Failed(f"{path}: NaN in the data")
     return a[:, 0], [a[:, 1 + 2 * i] + 1j * a[:, 2 + 2 * i] for i in range(count)]
+
+
+def side_by_side(calls):
+    """{key: function(*args)} for calls {key: (function, *args)}, WORKERS at a time. Every call
+    ends before the first Failed (in the calls' order) is raised."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(call[0], *call[1:]) for key, call in calls.items()}
+    return {key: future.result() for key, future in futures.items()}
 
 
 # ------------------------------------------------------------------------------- block benches
@@ -562,13 +573,26 @@ def main():
         if not os.path.isfile(OSDI):
             raise Failed(f"{OSDI} is missing: run make model (openvaf model/jeldix.va)")
         out = {}
-        # block benches (transistors)
-        ac = run_ac(base, header, netlist)
-        wake = run_body(base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"])
-        pd = run_body(base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua", "iref_pin_v"])
-        buf = run_buf(base, header, netlist)
-        gc = [run_gc(base, header, netlist, f, P_SMALL) for f in GC_FREQS]
-        big = run_gc(base, header, netlist, F_BIG, P_BIG)
+        # block benches and the transistors' cg at 7 GHz (benches/cg.sp itself), side by side,
+        # the longest first (at tt: gc at 8.5 and 8.0 GHz about 65 s, wake 40 s, the -10 dBm gc
+        # and cg 35 s, gc at 6.5 and 6.0 GHz 25-30 s, the rest 15 s together)
+        down = sorted(GC_FREQS, reverse=True)
+        runs = {f"gc_{f:g}": (run_gc, base, header, netlist, f, P_SMALL) for f in down[:2]}
+        runs |= {
+            "wake": (run_body, base, header, netlist, "wake", "wake_body.inc", ["t_wake_ns"]),
+            "big": (run_gc, base, header, netlist, F_BIG, P_BIG),
+            "tr": (cg_run, os.path.join(base, f"tr_cg_{ghz(F_CHECK)}"),
+                   compose("benches/cg.sp", header, netlist, params={"frf": f"{F_CHECK:.6g}"})),
+        }
+        runs |= {f"gc_{f:g}": (run_gc, base, header, netlist, f, P_SMALL) for f in down[2:]}
+        runs |= {
+            "buf": (run_buf, base, header, netlist),
+            "pd": (run_body, base, header, netlist, "pd", "pd_body.inc", ["i_vdd_ua", "i_iref_ua", "iref_pin_v"]),
+            "ac": (run_ac, base, header, netlist),
+        }
+        got = side_by_side(runs)
+        ac, wake, pd, buf, big, tr = (got[k] for k in ("ac", "wake", "pd", "buf", "big", "tr"))
+        gc = [got[f"gc_{f:g}"] for f in GC_FREQS]
         params, rows = fit(gc, big, ac, wake, pd, buf)
         card = os.path.join(base, "jeldix_model.sp")
         model_card(params, card)
@@ -577,15 +601,20 @@ def main():
             w.writerow(["name", "value", "unit", "source"])
             for r in rows:
                 w.writerow([r[0], f"{r[1]:.6g}", r[2], r[3]])
-        # the model
-        band = [(f, model_cg(base, header, card, f)) for f in BAND]
+        # the model: the band, the RF power sweep at 7 GHz, the sp bench and the wake bench
+        runs = {("band", f): (model_cg, base, header, card, f) for f in BAND}
+        runs |= {("sweep", p): (model_cg, base, header, card, F_CHECK, p) for p in SWEEP if p != -30}
+        runs |= {"sp": (model_deck, base, header, card, "m_sp", "benches/sp.sp", ".include jeldix_model.sp"),
+                 "wake": (model_deck, base, header, card, "m_wake", "benches/model/wake_model.sp", None)}
+        got = side_by_side(runs)
+        band = [(f, got["band", f]) for f in BAND]
         m7 = dict(band)[F_CHECK]
         with open(os.path.join(base, "model_band.csv"), "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["frf_hz", "cg_model_db"])
             for fr, r in band:
                 w.writerow([f"{fr:.4g}", f"{r['cg_db']:.4f}"])
-        sweep = [(prf, m7 if prf == -30 else model_cg(base, header, card, F_CHECK, prf)) for prf in SWEEP]
+        sweep = [(prf, m7 if prf == -30 else got["sweep", prf]) for prf in SWEEP]
         with open(os.path.join(base, "model_p1db.csv"), "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["prf_dbm", "pout_dbm"])
@@ -596,11 +625,7 @@ def main():
                                   np.array([s[1]["if_dbm"] for s in sweep]))
         except modelfit.Refused as e:
             raise Failed(f"p1db: {e}")
-        spm = model_deck(base, header, card, "m_sp", "benches/sp.sp", ".include jeldix_model.sp")
-        wkm = model_deck(base, header, card, "m_wake", "benches/model/wake_model.sp", None)
-        # the transistors' cg at 7 GHz: benches/cg.sp itself
-        tr = cg_run(os.path.join(base, f"tr_cg_{ghz(F_CHECK)}"),
-                    compose("benches/cg.sp", header, netlist, params={"frf": f"{F_CHECK:.6g}"}))
+        spm, wkm = got["sp"], got["wake"]
         out["cg_err_db"] = abs(m7["cg_db"] - tr["cg_db"])
         # the model's band error, model less transistors, at each band point outside the fit
         # where this bench has the transistors' cg (F_CHECK alone: the band's other points are
