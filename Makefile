@@ -5,9 +5,9 @@
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
 #         make noise (the noise-figure estimate from .noise, with its calibration), make feedthrough
 #         (the RF-to-IF feedthrough at the IF frequency, five corners), make ground (isolation and
-#         return loss with vss behind ground leads, five corners); make datasheet redraws the
-#         datasheet's plots and row table from the signoff run's folder (make check does it after
-#         the run)
+#         return loss with vss behind ground leads, five corners), make lp2 (Lp2 swept at tt and
+#         ss_hot), make dr19 (the fill's effect at tt); make datasheet redraws the datasheet's
+#         plots and tables from the signoff run's folder (make check does it after the run)
 # Both install the Python packages they use. The sign-off command `signoff` must be on PATH.
 
 PYTHON   ?= python3

@@ -15,7 +15,8 @@
 * resonates near the top of the LO band, M2's gate swings past 2 V and cg at 8.5 GHz stops with a
 * time step too small (tt); with the runs below cg at 8.5 GHz reads -7.3 dB at tt.
 *
-* Floorplan estimate of the runs, for the pins as they are drawn (core 443 x 128 um, spirals as
+* Floorplan estimate of the runs, for the pins as they are drawn (made on the 443 x 128 um core
+* with Lp1 = 3 nH and a 45 nH choke, before the ground pins widened the core to 461 um; spirals as
 * ind_q10 sizes them, 88-118 um across for 0.5-1.2 nH and 160 um for 3 nH, the choke 207 um; 20 um
 * between spirals and from the core; a spiral's two terminals side by side on its face toward the
 * core; a pin's run reaches the farthest spiral terminal on its net):

@@ -23,76 +23,76 @@ cap wcs) are passives against transistors (tests/crossings/crossings.toml).
 
 | run | where | row | figure | limit | result |
 |---|---|---|---|---|---|
-| R1 | ff_hot frf=6000000000.0 vdd=1.08 | cg_band | 5.161 dB | >= -6 dB | meets (schematic) |
-| R1 | ff_hot frf=6000000000.0 vdd=1.08 | p_supply | 13.06 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R1 | ff_hot frf=7000000000.0 vdd=1.08 | cg_band | 6.173 dB | >= -6 dB | meets (schematic) |
-| R1 | ff_hot frf=7000000000.0 vdd=1.08 | cg_7g_typ | 6.173 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
-| R1 | ff_hot frf=7000000000.0 vdd=1.08 | p_supply | 13 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R1 | ff_hot frf=8500000000.0 vdd=1.08 | cg_band | 6.308 dB | >= -6 dB | meets (schematic) |
-| R1 | ff_hot frf=8500000000.0 vdd=1.08 | p_supply | 13.27 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R1 | ff_hot frf=6000000000.0 vdd=1.08 | cg_band | 5.62 dB | >= -6 dB | meets (schematic) |
+| R1 | ff_hot frf=6000000000.0 vdd=1.08 | p_supply | 13.34 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R1 | ff_hot frf=7000000000.0 vdd=1.08 | cg_band | 5.358 dB | >= -6 dB | meets (schematic) |
+| R1 | ff_hot frf=7000000000.0 vdd=1.08 | cg_7g_typ | 5.358 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
+| R1 | ff_hot frf=7000000000.0 vdd=1.08 | p_supply | 13.67 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R1 | ff_hot frf=8500000000.0 vdd=1.08 | cg_band | 4.26 dB | >= -6 dB | meets (schematic) |
+| R1 | ff_hot frf=8500000000.0 vdd=1.08 | p_supply | 14.16 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
 | R2 | ff_hot vdd=1.08 | i_pd | 0.5901 uA | <= 20 uA | meets (schematic) |
-| R2 | ff_hot vdd=1.08 | rl_rf | 13.83 dB | >= 8 dB | meets (schematic) |
-| R2 | ff_hot vdd=1.08 | iso_lo_rf | 35.01 dB | >= 20 dB | meets (schematic) |
-| R2 | ff_hot vdd=1.08 | stab_ring | 62.09 dB | >= 20 dB | meets (schematic) |
-| R2 | ff_hot vdd=1.08 | stab_late | 94.47 dB | >= 40 dB | meets (schematic) |
+| R2 | ff_hot vdd=1.08 | rl_rf | 14.79 dB | >= 8 dB | meets (schematic) |
+| R2 | ff_hot vdd=1.08 | iso_lo_rf | 34.71 dB | >= 20 dB | meets (schematic) |
+| R2 | ff_hot vdd=1.08 | stab_ring | 52.02 dB | >= 20 dB | meets (schematic) |
+| R2 | ff_hot vdd=1.08 | stab_late | 91.89 dB | >= 40 dB | meets (schematic) |
 | R2 | ff_hot vdd=1.08 | stab_trend | 0 dB | >= 0 dB | meets (schematic) |
-| R2 | ff_hot vdd=1.08 | t_wake | 252.4 ns | <= 500 ns | meets (schematic) |
-| R3 | ff_wcs_cold frf=6000000000.0 | cg_band | 7.363 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_cold frf=6000000000.0 | p_supply | 16.71 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_cold frf=7000000000.0 | cg_band | 8.087 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_cold frf=7000000000.0 | cg_7g_typ | 8.087 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_cold frf=7000000000.0 | p_supply | 16.52 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_cold frf=8500000000.0 | cg_band | 8.558 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_cold frf=8500000000.0 | p_supply | 16.82 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_hot frf=6000000000.0 | cg_band | 5.334 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_hot frf=6000000000.0 | p_supply | 17.31 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_hot frf=7000000000.0 | cg_band | 5.996 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_hot frf=7000000000.0 | cg_7g_typ | 5.996 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_hot frf=7000000000.0 | p_supply | 17.14 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ff_wcs_hot frf=8500000000.0 | cg_band | 6.57 dB | >= -6 dB | meets (schematic) |
-| R3 | ff_wcs_hot frf=8500000000.0 | p_supply | 17.32 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_cold frf=6000000000.0 | cg_band | 6.926 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_cold frf=6000000000.0 | p_supply | 10.9 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_cold frf=7000000000.0 | cg_band | 7.678 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_cold frf=7000000000.0 | cg_7g_typ | 7.678 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_cold frf=7000000000.0 | p_supply | 10.82 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_cold frf=8500000000.0 | cg_band | 7.891 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_cold frf=8500000000.0 | p_supply | 11.17 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_hot frf=6000000000.0 | cg_band | 4.775 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_hot frf=6000000000.0 | p_supply | 11.71 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_hot frf=7000000000.0 | cg_band | 5.595 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_hot frf=7000000000.0 | cg_7g_typ | 5.595 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_hot frf=7000000000.0 | p_supply | 11.63 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
-| R3 | ss_bcs_hot frf=8500000000.0 | cg_band | 5.799 dB | >= -6 dB | meets (schematic) |
-| R3 | ss_bcs_hot frf=8500000000.0 | p_supply | 11.9 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R2 | ff_hot vdd=1.08 | t_wake | 251.6 ns | <= 500 ns | meets (schematic) |
+| R3 | ff_wcs_cold frf=6000000000.0 | cg_band | 8.078 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_cold frf=6000000000.0 | p_supply | 17.26 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_cold frf=7000000000.0 | cg_band | 8.217 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_cold frf=7000000000.0 | cg_7g_typ | 8.217 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_cold frf=7000000000.0 | p_supply | 17.82 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_cold frf=8500000000.0 | cg_band | 7.265 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_cold frf=8500000000.0 | p_supply | 19 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_hot frf=6000000000.0 | cg_band | 5.827 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_hot frf=6000000000.0 | p_supply | 17.73 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_hot frf=7000000000.0 | cg_band | 5.93 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_hot frf=7000000000.0 | cg_7g_typ | 5.93 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_hot frf=7000000000.0 | p_supply | 18.17 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ff_wcs_hot frf=8500000000.0 | cg_band | 5.106 dB | >= -6 dB | meets (schematic) |
+| R3 | ff_wcs_hot frf=8500000000.0 | p_supply | 19.15 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_cold frf=6000000000.0 | cg_band | 7.354 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_cold frf=6000000000.0 | p_supply | 11.28 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_cold frf=7000000000.0 | cg_band | 7.219 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_cold frf=7000000000.0 | cg_7g_typ | 7.219 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_cold frf=7000000000.0 | p_supply | 11.7 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_cold frf=8500000000.0 | cg_band | 6.001 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_cold frf=8500000000.0 | p_supply | 12.28 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_hot frf=6000000000.0 | cg_band | 5.21 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_hot frf=6000000000.0 | p_supply | 11.99 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_hot frf=7000000000.0 | cg_band | 4.93 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_hot frf=7000000000.0 | cg_7g_typ | 4.93 dB | >= -3 dB | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_hot frf=7000000000.0 | p_supply | 12.32 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
+| R3 | ss_bcs_hot frf=8500000000.0 | cg_band | 3.807 dB | >= -6 dB | meets (schematic) |
+| R3 | ss_bcs_hot frf=8500000000.0 | p_supply | 12.8 mW | <= 20 mW | not held here: the row holds at tt only (schematic) |
 | R4 | ff_wcs_cold | i_pd | 0.006657 uA | <= 20 uA | meets (schematic) |
 | R4 | ff_wcs_hot | i_pd | 0.6263 uA | <= 20 uA | meets (schematic) |
 | R4 | ss_bcs_cold | i_pd | 0.0001865 uA | <= 20 uA | meets (schematic) |
 | R4 | ss_bcs_hot | i_pd | 0.03309 uA | <= 20 uA | meets (schematic) |
-| R4 | ff_wcs_cold | rl_rf | 13.43 dB | >= 8 dB | meets (schematic) |
-| R4 | ff_wcs_cold | iso_lo_rf | 30.35 dB | >= 20 dB | meets (schematic) |
-| R4 | ff_wcs_hot | rl_rf | 14.14 dB | >= 8 dB | meets (schematic) |
-| R4 | ff_wcs_hot | iso_lo_rf | 32.05 dB | >= 20 dB | meets (schematic) |
-| R4 | ss_bcs_cold | rl_rf | 14.44 dB | >= 8 dB | meets (schematic) |
-| R4 | ss_bcs_cold | iso_lo_rf | 34.95 dB | >= 20 dB | meets (schematic) |
-| R4 | ss_bcs_hot | rl_rf | 13.69 dB | >= 8 dB | meets (schematic) |
-| R4 | ss_bcs_hot | iso_lo_rf | 35.44 dB | >= 20 dB | meets (schematic) |
-| R4 | ff_wcs_cold | stab_ring | 68.46 dB | >= 20 dB | meets (schematic) |
-| R4 | ff_wcs_cold | stab_late | 98.43 dB | >= 40 dB | meets (schematic) |
+| R4 | ff_wcs_cold | rl_rf | 17.31 dB | >= 8 dB | meets (schematic) |
+| R4 | ff_wcs_cold | iso_lo_rf | 28.24 dB | >= 20 dB | meets (schematic) |
+| R4 | ff_wcs_hot | rl_rf | 18.64 dB | >= 8 dB | meets (schematic) |
+| R4 | ff_wcs_hot | iso_lo_rf | 30.28 dB | >= 20 dB | meets (schematic) |
+| R4 | ss_bcs_cold | rl_rf | 15.37 dB | >= 8 dB | meets (schematic) |
+| R4 | ss_bcs_cold | iso_lo_rf | 34.72 dB | >= 20 dB | meets (schematic) |
+| R4 | ss_bcs_hot | rl_rf | 14.54 dB | >= 8 dB | meets (schematic) |
+| R4 | ss_bcs_hot | iso_lo_rf | 35.29 dB | >= 20 dB | meets (schematic) |
+| R4 | ff_wcs_cold | stab_ring | 49.22 dB | >= 20 dB | meets (schematic) |
+| R4 | ff_wcs_cold | stab_late | 97.11 dB | >= 40 dB | meets (schematic) |
 | R4 | ff_wcs_cold | stab_trend | 0 dB | >= 0 dB | meets (schematic) |
-| R4 | ff_wcs_hot | stab_ring | 68.42 dB | >= 20 dB | meets (schematic) |
-| R4 | ff_wcs_hot | stab_late | 101.2 dB | >= 40 dB | meets (schematic) |
+| R4 | ff_wcs_hot | stab_ring | 49.97 dB | >= 20 dB | meets (schematic) |
+| R4 | ff_wcs_hot | stab_late | 99.17 dB | >= 40 dB | meets (schematic) |
 | R4 | ff_wcs_hot | stab_trend | 0 dB | >= 0 dB | meets (schematic) |
-| R4 | ss_bcs_cold | stab_ring | 61.8 dB | >= 20 dB | meets (schematic) |
-| R4 | ss_bcs_cold | stab_late | 96.01 dB | >= 40 dB | meets (schematic) |
+| R4 | ss_bcs_cold | stab_ring | 50.39 dB | >= 20 dB | meets (schematic) |
+| R4 | ss_bcs_cold | stab_late | 91.21 dB | >= 40 dB | meets (schematic) |
 | R4 | ss_bcs_cold | stab_trend | 0 dB | >= 0 dB | meets (schematic) |
-| R4 | ss_bcs_hot | stab_ring | 63 dB | >= 20 dB | meets (schematic) |
-| R4 | ss_bcs_hot | stab_late | 97.55 dB | >= 40 dB | meets (schematic) |
+| R4 | ss_bcs_hot | stab_ring | 50.99 dB | >= 20 dB | meets (schematic) |
+| R4 | ss_bcs_hot | stab_late | 93.87 dB | >= 40 dB | meets (schematic) |
 | R4 | ss_bcs_hot | stab_trend | 0 dB | >= 0 dB | meets (schematic) |
-| R4 | ff_wcs_cold | t_wake | 345.9 ns | <= 500 ns | meets (schematic) |
-| R4 | ff_wcs_hot | t_wake | 354.6 ns | <= 500 ns | meets (schematic) |
-| R4 | ss_bcs_cold | t_wake | 268.5 ns | <= 500 ns | meets (schematic) |
-| R4 | ss_bcs_hot | t_wake | 265.3 ns | <= 500 ns | meets (schematic) |
+| R4 | ff_wcs_cold | t_wake | 344.2 ns | <= 500 ns | meets (schematic) |
+| R4 | ff_wcs_hot | t_wake | 353.4 ns | <= 500 ns | meets (schematic) |
+| R4 | ss_bcs_cold | t_wake | 267.3 ns | <= 500 ns | meets (schematic) |
+| R4 | ss_bcs_hot | t_wake | 264.1 ns | <= 500 ns | meets (schematic) |
 
 ## Diagnostics
 
@@ -101,25 +101,25 @@ compliance (pd: asleep, the pin is cut and rises to the mirror's supply, as it s
 
 | run | bench | where | vds2_min_v | iref_pin_v | iref_compliance_v | iref_ua |
 |---|---|---|---|---|---|---|
-| R1 | cg | ff_hot frf=6000000000.0 vdd=1.08 | 0.1978 | 0.5419 | 0.7946 | 50.43 |
-| R1 | cg | ff_hot frf=7000000000.0 vdd=1.08 | 0.168 | 0.5419 | 0.7946 | 50.43 |
-| R1 | cg | ff_hot frf=8500000000.0 vdd=1.08 | 0.122 | 0.5419 | 0.7946 | 50.43 |
+| R1 | cg | ff_hot frf=6000000000.0 vdd=1.08 | 0.1879 | 0.5419 | 0.7946 | 50.43 |
+| R1 | cg | ff_hot frf=7000000000.0 vdd=1.08 | 0.1281 | 0.5419 | 0.7946 | 50.43 |
+| R1 | cg | ff_hot frf=8500000000.0 vdd=1.08 | 0.1054 | 0.5419 | 0.7946 | 50.43 |
 | R2 | pd | ff_hot vdd=1.08 | - | 1.08 | 0.7946 | - |
 | R2 | sp | ff_hot vdd=1.08 | - | 0.5419 | 0.7946 | 50.43 |
 | R2 | stab | ff_hot vdd=1.08 | - | 0.5419 | 0.7946 | - |
 | R2 | wake | ff_hot vdd=1.08 | - | 0.5419 | 0.7946 | 50.43 |
-| R3 | cg | ff_wcs_cold frf=6000000000.0 | 0.3356 | 0.5079 | 0.985 | 51.36 |
-| R3 | cg | ff_wcs_cold frf=7000000000.0 | 0.2781 | 0.5079 | 0.985 | 51.36 |
-| R3 | cg | ff_wcs_cold frf=8500000000.0 | 0.2203 | 0.5079 | 0.985 | 51.36 |
-| R3 | cg | ff_wcs_hot frf=6000000000.0 | 0.3617 | 0.5445 | 1.035 | 51.13 |
-| R3 | cg | ff_wcs_hot frf=7000000000.0 | 0.3071 | 0.5445 | 1.035 | 51.13 |
-| R3 | cg | ff_wcs_hot frf=8500000000.0 | 0.2481 | 0.5445 | 1.035 | 51.13 |
-| R3 | cg | ss_bcs_cold frf=6000000000.0 | 0.187 | 0.5972 | 0.6853 | 49.54 |
-| R3 | cg | ss_bcs_cold frf=7000000000.0 | 0.1537 | 0.5972 | 0.6853 | 49.54 |
-| R3 | cg | ss_bcs_cold frf=8500000000.0 | 0.1076 | 0.5972 | 0.6853 | 49.54 |
-| R3 | cg | ss_bcs_hot frf=6000000000.0 | 0.218 | 0.6354 | 0.7453 | 49.63 |
-| R3 | cg | ss_bcs_hot frf=7000000000.0 | 0.1814 | 0.6354 | 0.7453 | 49.63 |
-| R3 | cg | ss_bcs_hot frf=8500000000.0 | 0.1302 | 0.6354 | 0.7453 | 49.63 |
+| R3 | cg | ff_wcs_cold frf=6000000000.0 | 0.2817 | 0.5079 | 0.985 | 51.36 |
+| R3 | cg | ff_wcs_cold frf=7000000000.0 | 0.1838 | 0.5079 | 0.985 | 51.36 |
+| R3 | cg | ff_wcs_cold frf=8500000000.0 | 0.1463 | 0.5079 | 0.985 | 51.36 |
+| R3 | cg | ff_wcs_hot frf=6000000000.0 | 0.3202 | 0.5445 | 1.035 | 51.13 |
+| R3 | cg | ff_wcs_hot frf=7000000000.0 | 0.222 | 0.5445 | 1.035 | 51.13 |
+| R3 | cg | ff_wcs_hot frf=8500000000.0 | 0.1841 | 0.5445 | 1.035 | 51.13 |
+| R3 | cg | ss_bcs_cold frf=6000000000.0 | 0.1676 | 0.5972 | 0.6853 | 49.54 |
+| R3 | cg | ss_bcs_cold frf=7000000000.0 | 0.1073 | 0.5972 | 0.6853 | 49.54 |
+| R3 | cg | ss_bcs_cold frf=8500000000.0 | 0.08244 | 0.5972 | 0.6853 | 49.54 |
+| R3 | cg | ss_bcs_hot frf=6000000000.0 | 0.2032 | 0.6354 | 0.7453 | 49.63 |
+| R3 | cg | ss_bcs_hot frf=7000000000.0 | 0.1372 | 0.6354 | 0.7453 | 49.63 |
+| R3 | cg | ss_bcs_hot frf=8500000000.0 | 0.1076 | 0.6354 | 0.7453 | 49.63 |
 | R4 | pd | ff_wcs_cold | - | 1.32 | 0.985 | - |
 | R4 | pd | ff_wcs_hot | - | 1.32 | 1.035 | - |
 | R4 | pd | ss_bcs_cold | - | 1.08 | 0.6853 | - |

@@ -8,7 +8,7 @@ on a drain line, and each cell has inductive positive feedback (Lp1 in series wi
 transistor's gate, Lp2 between the two transistors) that raises its gain toward the band top
 (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022,
 sections 2.1-2.4). A replica bias sets the cells' gate voltages from a 50 uA reference, an IF
-network (a 45 nH choke resonating the drain line's capacitance near 650 MHz) loads the drain
+network (a 35 nH choke resonating the drain line's capacitance near 650 MHz) loads the drain
 line, and an nMOS source follower drives the IF output.
 
 Where each figure comes from is said beside it: **extracted core** (the drawn core simulated from
@@ -20,20 +20,215 @@ each RF transistor's 20 single-finger instances merged back into the drawn 20-fi
 single fingers 36 % more gate capacitance and a seventh of the gate resistance of the drawn
 device (the comparison is below). The runs are named by their commands; "the sign-off run" is
 `signoff run signoff/jeldix.toml` on the merged extraction (the committed plots and tables come
-from such a run on this circuit: SIGNOFF PASS, 662 s; `make check` redraws them; docs/review.md
+from such a run on this circuit, within `bash .ci/run`: SIGNOFF PASS, spec check 736 s; `make check`
+redraws them; docs/review.md
 names the run).
 
 ## Pins
 
 | pin | direction | level | notes |
 |---|---|---|---|
-| rf | in | RF 6.0-8.5 GHz, from 50 ohm; -30 dBm in the gain figures | AC-coupled inside (4 pF, Crf); no DC path into the macro: apply no DC. RF return loss at least 13 dB over the band (table). A signal at the IF frequency passes to ifout (RF-to-IF feedthrough, below) |
+| rf | in | RF 6.0-8.5 GHz, from 50 ohm; -30 dBm in the gain figures | AC-coupled inside (4 pF, Crf); no DC path into the macro: apply no DC. RF return loss at least 14.8 dB over the band (table). A signal at the IF frequency passes to ifout (RF-to-IF feedthrough, below) |
 | lo | in | LO 5.35-7.85 GHz (RF - 650 MHz, low side), 4 dBm from 50 ohm | AC-coupled inside (4 pF, Clo); no DC path: apply no DC. The gain is characterised at 4 dBm only |
 | ifout | out | 650 MHz IF into a 50 ohm load | AC-coupled inside (30 pF); no DC path. The LO leaks here too (below) |
 | en | in | static CMOS: vdd = on, vss = sleep | drives a few fF of inverter gates; the benches drive it through 1 kohm with 100 ps edges |
 | iref | in (sunk) | 50 uA into the pin from a source with compliance | the pin sits at one nMOS gate-source voltage, 0.51 V (ff_cold) to 0.64 V (ss_hot) with 50 uA (the sign-off run's sp benches, extracted core), and takes no current in sleep; the source must comply above that: the benches' pMOS mirror keeps 98 % of 50 uA up to 0.69 V at ss_cold and 0.75 V at ss_hot |
 | vdd | supply | 1.08-1.32 V | one supply for the whole macro |
-| vss | ground | 0 V | substrate and ground of the macro |
+| vss | ground | 0 V | substrate and ground of the macro; every one of the core's 19 vss pins connected (Ground connection, below) |
+
+## Core pins and lead budgets
+
+The drawn core is 461.1 x 128 um (59,021 um2) inside a prBoundary at its origin. Its RF, LO,
+joint and drain-line pins are on TopMetal2, 3 um wide and 2.5 um deep, on the north and south
+edges, and its bias and enable pins are on Metal4 on the west edge. Each cell k owns a 46 um
+window with the same pins in the same order: vss, lo_k, g2_k, dl_k, s2_k and d1_k on the north
+edge, vss and g1_k on the south edge. The two ends of each feedback inductor are neighbours,
+5.2 um apart (lo_k and g2_k for Lp1, s2_k and d1_k for Lp2), and the gate-line and drain-line
+sections run between the same pins of neighbouring windows. The LEF abstract
+(build/lef/jeldix_core.lef, written by `make layout` with layout/lef.py and judged by signoff's
+lef check) carries every pin on its own metal and obstructions over the rest of the boundary.
+
+Every figure of this datasheet was simulated with a lead on each core pin but vss: a TopMetal2 run
+lumped as a pi, its inductance and its metal's resistance in series and half its capacitance to
+vss at each end (ip/leads.sp). The table below lists each pin with what connects there and the
+lead that the figures include, which is the budget that an assembly must hold. It is generated
+by py/pintable.py from build/gds/jeldix_core.gds and ip/leads.sp (`make datasheet`).
+
+<!-- pintable: begin -->
+| pin | layer | edge | position (um) | connects to | lead L (nH) | lead C (fF) |
+|---|---|---|---|---|---|---|
+| ifb | TopMetal2 | N | 80.0 | jeldix_ifbuf ifb | 0.15 | 15 |
+| lo | TopMetal2 | N | 146.4 | macro pin lo | 0.15 | 15 |
+| loa | TopMetal2 | N | 204.7 | Ll0 0.6 nH | 0.15 | 15 |
+| lo_1 | TopMetal2 | N | 230.2 | Ll0 0.6 nH, Ll1 1.2 nH, Lp1_1 2 nH | 0.15 | 15 |
+| g2_1 | TopMetal2 | N | 235.4 | Lp1_1 2 nH | 0.15 | 15 |
+| dl_1 | TopMetal2 | N | 242.9 | Ld1 1 nH, Lch 35 nH | 0.15 | 15 |
+| s2_1 | TopMetal2 | N | 248.7 | Lp2_1 0.5 nH | 0.15 | 15 |
+| d1_1 | TopMetal2 | N | 253.9 | Lp2_1 0.5 nH | 0.15 | 15 |
+| lo_2 | TopMetal2 | N | 276.2 | Ll1 1.2 nH, Ll2 1.2 nH, Lp1_2 2 nH | 0.15 | 15 |
+| g2_2 | TopMetal2 | N | 281.4 | Lp1_2 2 nH | 0.15 | 15 |
+| dl_2 | TopMetal2 | N | 289.0 | Ld1 1 nH, Ld2 1 nH | 0.15 | 15 |
+| s2_2 | TopMetal2 | N | 294.6 | Lp2_2 0.5 nH | 0.15 | 15 |
+| d1_2 | TopMetal2 | N | 299.9 | Lp2_2 0.5 nH | 0.15 | 15 |
+| lo_3 | TopMetal2 | N | 322.2 | Ll2 1.2 nH, Ll3 0.6 nH, Lp1_3 2 nH | 0.15 | 15 |
+| g2_3 | TopMetal2 | N | 327.4 | Lp1_3 2 nH | 0.15 | 15 |
+| dl_3 | TopMetal2 | N | 335.0 | Ld2 1 nH, Ld3 0.5 nH | 0.15 | 15 |
+| s2_3 | TopMetal2 | N | 340.6 | Lp2_3 0.5 nH | 0.15 | 15 |
+| d1_3 | TopMetal2 | N | 345.9 | Lp2_3 0.5 nH | 0.15 | 15 |
+| dle | TopMetal2 | N | 358.7 | Ld3 0.5 nH | 0.15 | 15 |
+| lot | TopMetal2 | N | 385.2 | Ll3 0.6 nH | 0.15 | 15 |
+| rf | TopMetal2 | S | 146.4 | macro pin rf | 0.15 | 15 |
+| rfa | TopMetal2 | S | 204.7 | Lg0 0.6 nH | 0.15 | 15 |
+| g1_1 | TopMetal2 | S | 235.0 | Lg0 0.6 nH, Lg1 1.2 nH | 0.15 | 15 |
+| g1_2 | TopMetal2 | S | 281.0 | Lg1 1.2 nH, Lg2 1.2 nH | 0.15 | 15 |
+| g1_3 | TopMetal2 | S | 327.0 | Lg2 1.2 nH, Lg3 0.6 nH | 0.15 | 15 |
+| rft | TopMetal2 | S | 385.2 | Lg3 0.6 nH | 0.15 | 15 |
+| vgg1 | Metal4 | W | 6.0 | jeldix_bias vgg1 | 0.10 | 10 |
+| en | Metal4 | W | 44.8 | macro pin en; jeldix_bias en; jeldix_ifbuf en | 0.15 | 15 |
+| vdd | Metal4 | W | 52.6 | macro pin vdd; Lch 35 nH; jeldix_bias vdd; jeldix_ifbuf vdd | 0.15 | 15 |
+| vbg | Metal4 | W | 91.9 | jeldix_bias vbg | 0.10 | 10 |
+| vgg2 | Metal4 | W | 122.0 | jeldix_bias vgg2 | 0.10 | 10 |
+| vss (19 pins) | Metal2, TopMetal2 | N, S, W | 141.4, 151.4, 214.4, 260.4, 306.4, 352.4, 380.2, 390.2, 459.1, 141.4, 151.4, 214.4, 260.4, 306.4, 352.4, 380.2, 390.2, 459.1, 63.0 | macro pin vss | none (ideal) | none |
+<!-- pintable: end -->
+
+The budget is 0.15 nH and 15 fF a pin (about 150 um of 8 um TopMetal2), and 0.10 nH and 10 fF on
+the three bias pins. Longer leads break rows: with 0.20 nH and 20 fF on every pin, cg at 8.5 GHz
+stopped with M2's gate resonating with Lp1 and its lead near the LO band, and with 0.65 nH on the
+LO taps it read -7.3 dB (docs/design-notes.md, items 72 and 73). A first floorplan estimate, with
+the 13 spirals that the north edge feeds (Lp1, Lp2, the LO line, the drain line and the choke,
+88-198 um across) in rows beyond that edge, gives runs of 250-560 um there, so the assembly of
+the whole macro must place them closer than such rows would. Each spiral's own capacitance to the
+substrate is part of ind_q10: 13 fF an end at 0.5 nH, 21 fF at 1.2 nH, 28 fF at 2 nH and 36 fF
+for the 35 nH choke, which is drawn in 2 um lines (ip/lines.sp gives the geometry and sources).
+
+## Ground connection
+
+Every row is signed off with the macro's vss on an ideal ground. In a package each vss pin reaches
+the board's ground through a lead, and the common impedance couples the LO into the RF port. The
+core's vss leaves through 19 pins: 18 on TopMetal2 (one on each side of rf, lo, rft and lot, one
+at both long edges in every cell window and past cell 3, and the east corners) and one on Metal2
+on the west edge. They are tied by a TopMetal1/TopMetal2 mesh (four TopMetal1 bands along the
+core, a TopMetal2 column in every cell window and over the terminations) to the RF and LO taps'
+grounds, the terminations, the cells' straps and the substrate ring.
+
+The table below gives LO-to-RF isolation and RF return loss at their worst corner with each of the
+19 vss pins behind a series lead of the stated inductance and 2 ohm (`make ground`, extracted
+core; build/ground/ground.md holds every corner). The leads are taken as identical and uncoupled
+and the mesh as ideal, so the 19 leads act as one of a nineteenth of each.
+
+| lead on each vss pin | iso_lo_rf, worst (dB) | rl_rf, worst (dB) |
+|---|---|---|
+| ideal ground | 29.59 (ss_cold) | 14.84 (ff_hot) |
+| 0 pH + 2 ohm | 29.36 (ss_cold) | 14.85 (ff_hot) |
+| 100 pH + 2 ohm | 29.86 (ss_cold) | 14.91 (ff_hot) |
+| 200 pH + 2 ohm | 30.32 (ss_cold) | 14.98 (ff_hot) |
+| 400 pH + 2 ohm | 31.05 (ss_cold) | 15.11 (ff_hot) |
+| 800 pH + 2 ohm | 30.96 (ss_cold) | 15.39 (ff_hot) |
+| 1600 pH + 2 ohm | 26.14 (tt) | 16.02 (ff_hot) |
+
+Both rows (iso_lo_rf at least 20 dB, rl_rf at least 8 dB) hold at every corner with each vss pin
+behind up to 1.6 nH and 2 ohm, the largest lead run. Every vss pin must be connected, since fewer
+pins raise the lead that the macro sees in proportion. With the single vss pin of the earlier
+layout the largest such lead was 150 pH + 2 ohm (18.63 dB at ss_hot behind 200 pH + 2 ohm).
+
+## Feedback inductors and the Lp2 sweep
+
+Lp1 is 2 nH and Lp2 0.5 nH. Lp2 was swept from 0.5 to 2 nH on the extracted core with the leads in
+place, at tt and ss_hot over the band (`make lp2`, py/lp2sweep.py). The table below gives the
+conversion gain in dB at each point; the kept value is the one that lifts the band's weakest point
+over both corners, which is ss_hot at 8.5 GHz for every value.
+
+| Lp2 (nH) | corner | 6.0 GHz | 6.5 GHz | 7.0 GHz | 7.5 GHz | 8.0 GHz | 8.5 GHz |
+|---|---|---|---|---|---|---|---|
+| 0.50 | tt | 6.98 | 7.15 | 7.03 | 6.75 | 6.42 | 5.99 |
+| 0.50 | ss_hot | 4.69 | 4.70 | 4.47 | 4.11 | 3.68 | 3.17 |
+| 0.75 | tt | 6.90 | 7.01 | 6.79 | 6.47 | 6.09 | 5.56 |
+| 0.75 | ss_hot | 4.56 | 4.50 | 4.19 | 3.78 | 3.27 | 2.64 |
+| 1.00 | tt | 6.83 | 6.84 | 6.56 | 6.20 | 5.74 | 5.05 |
+| 1.00 | ss_hot | 4.44 | 4.29 | 3.93 | 3.46 | 2.84 | 2.04 |
+| 1.25 | tt | 6.75 | 6.68 | 6.37 | 5.93 | 5.33 | 4.48 |
+| 1.25 | ss_hot | 4.32 | 4.10 | 3.67 | 3.10 | 2.34 | 1.37 |
+| 1.50 | tt | 6.67 | 6.55 | 6.15 | 5.57 | 4.84 | 3.91 |
+| 1.50 | ss_hot | 4.21 | 3.90 | 3.37 | 2.65 | 1.75 | 0.71 |
+| 1.75 | tt | 6.60 | 6.37 | 5.82 | 5.12 | 4.33 | 3.44 |
+| 1.75 | ss_hot | 4.08 | 3.64 | 2.96 | 2.13 | 1.18 | 0.20 |
+| 2.00 | tt | 6.49 | 6.11 | 5.41 | 4.63 | 3.88 | 3.10 |
+| 2.00 | ss_hot | 3.89 | 3.28 | 2.47 | 1.59 | 0.67 | -0.14 |
+
+The weakest point falls from 3.17 dB at 0.5 nH to -0.14 dB at 2 nH, so 0.5 nH is kept. Note that
+the gain still rises toward the sweep's lower end: the two joint leads already hold 0.3 nH, and a
+smaller Lp2 was not run. Before the leads and the spirals' capacitance were budgeted, runs at tt
+on the finger-by-finger netlist had 1.5 nH lift the band's weakest point, which was then at
+6.0 GHz (6.85 dB against 6.47 dB at 1 nH). Lp1 came down from 3 to 2 nH because the spiral's own capacitance and its lead pulled
+its resonance with M2's gate to about 9 GHz, where the LO drove M2's gate past 2 V at ss_cold.
+
+## Fill and density
+
+The core carries its own fill, drawn by the kit's filler in `make layout` (layout/fill.py): every
+layer is kept off the cells, and TopMetal1 and TopMetal2 are kept off the RF, LO and joint runs
+and the taps. Metal5 is not filled, since the MIM plates already hold it at 49.5 %. The filled
+core carries the kit's NoMetFiller layer over its boundary, so that fill at chip level adds no
+metal over it. The kit's density deck, as signoff runs it (`density = true` in
+signoff/jeldix_core.toml), finds every rule met. The densities are listed below (the kit's
+run_drc.py --density_only on build/gds/jeldix_core.gds and on the unfilled copy).
+
+| layer | rule (%) | unfilled | filled |
+|---|---|---|---|
+| Activ | 35-55 | 10.3 | 44.1 |
+| GatPoly | at least 15 | 0.13 | 20.6 |
+| Metal1 | 35-60 | 10.3 | 46.7 |
+| Metal2 | 35-60 | 10.3 | 46.6 |
+| Metal3 | 35-60 | 1.7 | 38.9 |
+| Metal4 | 35-60 | 2.2 | 36.1 |
+| Metal5 | 35-60 | 49.5 | 49.5 |
+| TopMetal1 | 25-70 | 50.6 | 55.3 |
+| TopMetal2 | 25-70 | 9.1 | 36.1 |
+
+The extraction that every row simulates holds the fill's capacitance. Magic's own netlist of the
+filled GDS does not: it reads the fill as types that carry no capacitance yet shield the wiring
+under them (390 fF of wiring against 690 fF unfilled). `make extracted` therefore extracts a copy
+with the metal fill drawn as floating metal and folds its 8,543 floating nets into the
+capacitances between the circuit's nets (py/foldfloat.py, exact for a network of capacitors).
+Activ and GatPoly fill are not in that copy. The fill's effect at tt is shown below, on the final
+circuit (`make dr19`: the same extraction of the unfilled core against the filled one, fingers
+merged, with the leads).
+
+| figure at tt | unfilled | filled, as signed off |
+|---|---|---|
+| cg at 6.0 / 7.0 / 8.5 GHz | 7.33 / 7.38 / 6.28 dB | 6.98 / 7.03 / 5.99 dB |
+| rl_rf | 21.17 dB | 18.69 dB |
+| iso_lo_rf | 34.04 dB | 33.95 dB |
+
+Most of the loss is the Metal1-4 fill under the MIM bottom plates that carry signals: it adds
+145 fF to ifn (under Cc), 32 fF to rfa and 31 fF to loa. Keeping Metal4 fill out from under them
+would take Metal4 under its 35 % minimum, so the IF node and the line taps were retuned with the
+fill in place.
+
+## The three cells' gate parasitics
+
+The three cells are drawn alike and fed alike, so their gates see the same wiring. The table
+below is printed by `python3 py/coupling.py build/folded/jeldix_core.spice` (the extraction of the
+filled core that every row simulates, before its fingers are merged; py/coupling.py with
+tests/test_coupling.py): each gate's capacitance to the drain line, to its own drain tap, to ifn,
+to ifb, to its own gate line (for g2 the LO line, lo_k), to the other line, and in all. ifn is
+cell 1's own drain tap, so its column is not compared. A difference under 0.05 fF is judged
+absolutely, a larger one against 10 % of the larger value.
+
+| gate | cell | drain line (fF) | own tap (fF) | ifn (fF) | ifb (fF) | own line (fF) | other line (fF) | total (fF) |
+|---|---|---|---|---|---|---|---|---|
+| g1 | 1 | 0.006 | 0.006 | 0.006 | 0.000 | 0.001 | 0.012 | 17.872 |
+| g1 | 2 | 0.002 | 0.002 | 0.000 | 0.000 | 0.001 | 0.012 | 17.774 |
+| g1 | 3 | 0.002 | 0.002 | 0.000 | 0.000 | 0.001 | 0.012 | 17.752 |
+| g1 | spread | < 0.05 fF | < 0.05 fF | - | < 0.05 fF | < 0.05 fF | < 0.05 fF | 0.7 % |
+| g2 | 1 | 3.522 | 3.522 | 3.522 | 0.000 | 1.068 | 0.012 | 12.778 |
+| g2 | 2 | 3.526 | 3.526 | 0.000 | 0.000 | 1.062 | 0.012 | 12.849 |
+| g2 | 3 | 3.516 | 3.516 | 0.000 | 0.000 | 1.064 | 0.012 | 12.834 |
+| g2 | spread | 0.3 % | 0.3 % | - | < 0.05 fF | 0.5 % | < 0.05 fF | 0.6 % |
+
+Every compared column agrees within 0.7 %. On the earlier layout (one vss pin, ifn on runs beside
+cell 1's gate columns; the same command on its unfilled extraction) g2_1 saw 4.57 fF of the
+drain line against 3.30 fF for cells 2 and 3 (27.8 %), and g1_1 0.52 fF of ifn against 0.002 fF.
+ifn now reaches dl_1 on Metal4 under the LO ground band, and cells 2 and 3 carry the same stub.
 
 ## Operating conditions
 
@@ -62,24 +257,24 @@ at the other corners; a stretch row gates nothing.
 <!-- rowtable: begin -->
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst | where | from |
 |---|---|---|---|---|---|---|---|---|---|
-| cg_band | >= -6 dB | 6.73 | 4.748 | 7.044 | 5.796 | 7.923 | 4.748 dB | ss_hot, 6 GHz | extracted core |
-| cg_7g_typ | >= -3 dB | 7.066 | - | - | - | - | 7.066 dB | tt, 7 GHz | extracted core |
-| cg_7g_mismatch | >= -3 dB | 6.777 | - | - | - | - | 6.777 dB | tt, 7 GHz, sample 8 | extracted core |
-| rl_rf | >= 8 dB | 16.1 | 15.47 | 14.99 | 13.19 | 13.9 | 13.19 dB | ff_hot | extracted core |
-| iso_lo_rf | >= 20 dB | 38.83 | 36.22 | 34.52 | 37.04 | 36.44 | 34.52 dB | ss_cold | extracted core |
-| p_supply | <= 20 mW | 14.43 | - | - | - | - | 14.43 mW | tt, 8.5 GHz | extracted core |
-| p_supply_mismatch | <= 20 mW | 14.7 | - | - | - | - | 14.7 mW | tt, 7 GHz, sample 6 | extracted core |
+| cg_band | >= -6 dB | 5.992 | 3.166 | 5.297 | 5.684 | 7.927 | 3.166 dB | ss_hot, 8.5 GHz | extracted core |
+| cg_7g_typ | >= -3 dB | 7.025 | - | - | - | - | 7.025 dB | tt, 7 GHz | extracted core |
+| cg_7g_mismatch | >= -3 dB | 6.671 | - | - | - | - | 6.671 dB | tt, 7 GHz, sample 8 | extracted core |
+| rl_rf | >= 8 dB | 18.69 | 19.21 | 18.03 | 14.84 | 15.77 | 14.84 dB | ff_hot | extracted core |
+| iso_lo_rf | >= 20 dB | 33.95 | 31.58 | 29.59 | 34.32 | 33.71 | 29.59 dB | ss_cold | extracted core |
+| p_supply | <= 20 mW | 15.61 | - | - | - | - | 15.61 mW | tt, 8.5 GHz | extracted core |
+| p_supply_mismatch | <= 20 mW | 15.36 | - | - | - | - | 15.36 mW | tt, 7 GHz, sample 6 | extracted core |
 | i_pd | <= 20 uA | 0.006004 | 0.03309 | 0.0001865 | 0.6263 | 0.006657 | 0.6263 uA | ff_hot | extracted core |
-| t_wake | <= 500 ns | 301.7 | 371.3 | 377.3 | 250.7 | 242.4 | 377.3 ns | ss_cold | extracted core |
-| stab_ring | >= 20 dB | 61.37 | 55.76 | 54.68 | 67.2 | 67.51 | 54.68 dB | ss_cold | extracted core |
-| model_cg_err | <= 1 dB | 0.2233 | 0.2344 | 0.1236 | 0.2665 | 0.2201 | 0.2665 dB | ff_hot | model, fitted at the corner from block benches on the extracted core |
-| ip1db_model | >= -15 dBm (stretch) | -7.388 | -6.689 | -8.701 | -6.879 | -7.899 | -8.701 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
-| cg_6g5_typ | >= 0 dB (stretch) | 6.897 | - | - | - | - | 6.897 dB | tt, 6.5 GHz | extracted core |
-| core_area | no limit (stretch) | - | - | - | - | - | 56703 um2 | the bounding box of jeldix_core | layout |
-| iso_lo_rf_mismatch | >= 20 dB | 37.94 | - | - | - | - | 37.94 dB | tt, sample 3 | extracted core |
-| stab_late | >= 40 dB | 96.45 | 99.4 | 97.13 | 95.84 | 93.63 | 93.63 dB | ff_cold | extracted core |
+| t_wake | <= 500 ns | 301.3 | 370.4 | 376.2 | 250.5 | 242.1 | 376.2 ns | ss_cold | extracted core |
+| stab_ring | >= 20 dB | 49 | 46.91 | 46.04 | 53.97 | 53.04 | 46.04 dB | ss_cold | extracted core |
+| model_cg_err | <= 1 dB | 0.3807 | 0.2598 | 0.4424 | 0.2563 | 0.4743 | 0.4743 dB | ff_cold | model, fitted at the corner from block benches on the extracted core |
+| ip1db_model | >= -15 dBm (stretch) | -7.838 | -6.754 | -8.511 | -7.04 | -8.494 | -8.511 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
+| cg_6g5_typ | >= 0 dB (stretch) | 7.155 | - | - | - | - | 7.155 dB | tt, 6.5 GHz | extracted core |
+| core_area | no limit (stretch) | - | - | - | - | - | 59021 um2 | the bounding box of jeldix_core | layout |
+| iso_lo_rf_mismatch | >= 20 dB | 33.2 | - | - | - | - | 33.2 dB | tt, sample 2 | extracted core |
+| stab_late | >= 40 dB | 94.97 | 97.72 | 95.73 | 95.44 | 92.61 | 92.61 dB | ff_cold | extracted core |
 | stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core |
-| cg_model_7g | >= -3 dB | 7.289 | 5.275 | 7.517 | 6.456 | 8.557 | 5.275 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
+| cg_model_7g | >= -3 dB | 6.645 | 4.209 | 6.35 | 6.179 | 8.207 | 4.209 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
 <!-- rowtable: end -->
 
 ## Curves
@@ -108,7 +303,7 @@ the sign-off run's model and cg benches.
 
 ![The drawn core](core.png)
 
-The drawn core, 443 x 128 um (layout/plot.py from build/gds/jeldix_core.gds, `make layout-png`).
+The drawn core, 461.1 x 128 um, shown without its fill (layout/plot.py from build/gds/jeldix_core.gds, `make layout-png`).
 
 ## Further figures
 
@@ -116,31 +311,32 @@ All from the sign-off run unless they say otherwise.
 
 | quantity | figure | where, from |
 |---|---|---|
-| conversion gain at 7.0 GHz | 7.07 dB at tt; 5.04 dB (ss_hot) to 8.34 dB (ff_cold) | cg bench, extracted core |
-| conversion gain over the band | 4.75 dB (ss_hot, 6.0 GHz) to 8.68 dB (ff_cold, 8.0 GHz); at every corner it rises from 6.0 GHz to 8.0 GHz and falls by under 0.12 dB to 8.5 GHz | cg bench, extracted core (cg_band.png) |
-| gain spread under mismatch | 6.78 to 7.28 dB at 7 GHz, tt, 8 fixed-seed samples | cg bench, extracted core |
-| supply power in operation | 14.1-14.4 mW at tt; 10.9 mW (ss_cold) to 18.0 mW (ff_hot, 8.5 GHz) | cg bench, extracted core: delivered into vdd, RF and LO applied |
+| conversion gain at 7.0 GHz | 7.03 dB at tt; 4.47 dB (ss_hot) to 8.68 dB (ff_cold) | cg bench, extracted core |
+| conversion gain over the band | 3.17 dB (ss_hot, 8.5 GHz) to 8.69 dB (ff_cold, 6.5 GHz); at every corner it peaks at 6.5-7.0 GHz and falls toward 8.5 GHz, by 0.75 dB (ff_hot) to 1.75 dB (ss_cold) | cg bench, extracted core (cg_band.png) |
+| gain spread under mismatch | 6.67 to 7.20 dB at 7 GHz, tt, 8 fixed-seed samples | cg bench, extracted core |
+| the cells' rest current under mismatch | 1.41-1.60 mA a cell over 8 fixed-seed samples at tt (-6.2 % to +6.5 % of the 1.5 mA that the bias sets); largest less smallest cell 0.8-3.9 % of 1.5 mA in each sample | `make mismatch` (benches/rest.sp), extracted core |
+| supply power in operation | 14.4-15.6 mW at tt; 11.2 mW (ss_cold, 6.0 GHz) to 19.0 mW (ff_hot, 8.5 GHz) | cg bench, extracted core: delivered into vdd, RF and LO applied |
 | sleep current (vdd and iref) | 0.63 uA worst (ff_hot); 0.006 uA at tt | pd bench, extracted core, mean of the last 200 ns of 2 us |
-| wake-up to 2 % of settled | 302 ns at tt; 377 ns worst (ss_cold) | wake bench, extracted core |
-| RF return loss, 6.0-8.5 GHz | 13.2 dB worst (ff_hot, 6.0 GHz) | sp bench, extracted core |
-| LO-to-RF isolation, 5.35-7.85 GHz | 34.5 dB worst (ss_cold, 7.85 GHz); 37.9 dB worst over 8 mismatch samples at tt | sp bench, extracted core |
-| LO at the IF output | -14.8 dBm worst (ff_cold, RF 6.0 GHz, LO 5.35 GHz, where the IF is -22.1 dBm); -19.1 dBm at 7 GHz tt against an IF of -22.9 dBm | cg bench (lo_ifout_dbm in each cg run's post.log), extracted core |
-| RF-to-IF feedthrough at 650 MHz | +8.1 dB at tt; +6.7 dB (ss_hot) to +8.8 dB (ss_cold), above the conversion gain (below) | `make feedthrough`, extracted core |
-| IF node impedance at 650 MHz | 200 ohm at tt; 189 ohm (ff_hot) to 210 ohm (ss_cold) | `signoff run signoff/jeldix_core.toml`, row core_zif, on Magic's extraction (RF fingers one by one; 199.5 ohm at tt on the merged one, ifnode bench below) |
-| IF bandwidth (the IF node's -3 dB edges) | 403-895 MHz at tt, peak at 606 MHz | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted core |
-| stability of the feedback | ring after a kick falls 54.7 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold); no ring stands at 14-15 ns | stab bench, extracted core |
-| input 1 dB compression at 7.0 GHz | -7.4 dBm at tt; -8.7 dBm worst (ss_cold) | model bench, **model** |
-| model against transistors, conversion gain | 0.12-0.27 dB high at 7.0 GHz at every corner (the row; 7.0 GHz is outside the fit); 0.02-0.24 dB high at 7.5 GHz, also outside it; at most 0.25 dB at the fitted points (model table below) | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted core |
-| single-sideband noise figure at 7.0 GHz, tt | 13.7 dB +/- 2.0 dB, **estimate from .noise** (below) | `make noise`, extracted core |
-| core area | 443 x 128 um = 56,703 um2 (bounding box) | layout/core.py, `signoff run signoff/jeldix_core.toml` |
+| wake-up to 2 % of settled | 301 ns at tt; 376 ns worst (ss_cold) | wake bench, extracted core |
+| RF return loss, 6.0-8.5 GHz | 14.8 dB worst (ff_hot, 6.0 GHz); 18.7 dB at tt | sp bench, extracted core |
+| LO-to-RF isolation, 5.35-7.85 GHz | 29.6 dB worst (ss_cold, 7.85 GHz); 34.0 dB at tt; 33.2 dB worst over 8 mismatch samples at tt | sp bench, extracted core |
+| LO at the IF output | -14.3 dBm worst (ff_cold, RF 6.0 GHz, LO 5.35 GHz, where the IF is -21.6 dBm); -20.9 dBm at 7 GHz tt against an IF of -23.0 dBm | cg bench (lo_ifout_dbm in each cg run's post.log), extracted core |
+| RF-to-IF feedthrough at 650 MHz | +6.6 dB at tt; +4.5 dB (ss_hot) to +7.8 dB (ff_cold), about as large as the conversion gain (below) | `make feedthrough`, extracted core |
+| IF node impedance at 650 MHz | 201.8 ohm at tt; 192.4 ohm (ff_hot) to 208.2 ohm (ss_cold) | `signoff run signoff/jeldix_core.toml`, row core_zif, on Magic's extraction (RF fingers one by one; 201 ohm at tt on the merged one, ifnode bench below) |
+| IF bandwidth (the IF node's -3 dB edges) | 442-842 MHz at tt, peak at 614 MHz: inside the 499.2 MHz channel's 400-900 MHz by 42 and 58 MHz (below) | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted core |
+| stability of the feedback | ring after a kick falls 46.0 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold); at least 92.6 dB by 14-15 ns; no ring grows | stab bench, extracted core |
+| input 1 dB compression at 7.0 GHz | -7.8 dBm at tt; -8.5 dBm worst (ss_cold) | model bench, **model** |
+| model against transistors, conversion gain | 0.26-0.47 dB low at 7.0 GHz at every corner (the row; 7.0 GHz is outside the fit); -0.20 to +0.12 dB at 7.5 GHz, also outside it; -0.84 dB (ss_cold, 6.0 GHz) to +1.13 dB (ss_cold, 8.5 GHz) at the fitted points (model table below) | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted core |
+| single-sideband noise figure at 7.0 GHz, tt | 13.9 dB +/- 1.0 dB, **estimate from .noise** (below) | `make noise`, extracted core |
+| core area | 461.1 x 128 um = 59,021 um2 (bounding box) | layout/core.py, `signoff run signoff/jeldix_core.toml` |
 
 The LO leak at the IF output lies above the IF at the band's low end: a receiver that follows
 needs the low-pass filtering that an IF stage normally has.
 
 **RF-to-IF feedthrough.** An RF signal at the IF frequency passes straight to ifout: RF at
 650 MHz, -30 dBm from 50 ohm, with the LO on at 6.35 GHz, 4 dBm (the LO that receives RF 7 GHz),
-reaches ifout with +8.1 dB of gain at tt and +6.7 dB (ss_hot) to +8.8 dB (ss_cold) over the five
-corners, at least as much as the conversion gain (`make feedthrough`, extracted core; the table
+reaches ifout with +6.6 dB of gain at tt and +4.5 dB (ss_hot) to +7.8 dB (ff_cold) over the five
+corners, about as much as the conversion gain (`make feedthrough`, extracted core; the table
 with its runs is docs/feedthrough.md, generated by py/feedthrough.py). An interferer at 650 MHz
 at the RF pin is not rejected: a system that meets one there needs a high-pass ahead of the RF
 port. The model has no such path (below).
@@ -152,20 +348,21 @@ held at the voltage that a transient with the LO alone gives it at that instant,
 the output noise density at ifout at 650 MHz; for white device noise modulated by the LO, the
 average of these densities is the time-averaged density. It is referred to the input through the
 power gains by which the 50 ohm RF source reaches ifout, each from a transient of the cg deck:
-the signal (7.07 dB conversion gain), the image sideband (6.81 dB, the LO above the RF) and the
-direct path at 650 MHz (+8.10 dB, the feedthrough above): F = (N_mixer + kT0 (G + G_image +
-G_direct)) / (kT0 G). Result: **13.7 dB single sideband, +/- 2.0 dB** at RF 7.0 GHz, tt (extracted
-core, `make noise`, build/noise/noise.txt); 13.5 dB if the direct path were not counted. The
+the signal (7.03 dB conversion gain), the image sideband (6.65 dB, the LO above the RF) and the
+direct path at 650 MHz (+6.61 dB, the feedthrough above): F = (N_mixer + kT0 (G + G_image +
+G_direct)) / (kT0 G). Result: **13.9 dB single sideband, +/- 1.0 dB** at RF 7.0 GHz, tt (extracted
+core, `make noise`, build/noise/noise.txt); 13.7 dB if the direct path were not counted. The
 uncertainty is the method's error on the one source whose answer is known: the frozen phases
-read the RF source's own noise at ifout as 10.3 kT0R, where the three transient gains give
-16.3 kT0R (signal 5.09 + image 4.79 + direct 6.46): 2.0 dB low. Scaling the mixer's own noise by
-that ratio would give 15.5 dB. Left out: the upstream sources at 7.0 and 5.7 GHz (the gate lines'
+read the RF source's own noise at ifout as 11.4 kT0R, where the three transient gains give
+14.2 kT0R (signal 5.04 + image 4.62 + direct 4.58): 0.96 dB low. Scaling the mixer's own noise by
+that ratio would give 14.8 dB. Left out: the upstream sources at 7.0 and 5.7 GHz (the gate lines'
 losses, the lines' terminations, M1's gate resistance), which reach the IF by conversion and
 which the frozen-phase .noise, run at 650 MHz, sees only at 650 MHz; noise folded from the LO's
 harmonics through the cells' reactive paths; the correlation between sidebands. The kit's rppd
 was first shown to make thermal noise in .noise (one resistor within 1e-5 of 4kTR,
-tests/cases/rppd_noise.sp). Only tt was run. On signoff's finger-by-finger extraction the same
-method gives 11.9 +/- 2.2 dB: single fingers carry a seventh of the drawn device's gate
+tests/cases/rppd_noise.sp). Only tt was run. On signoff's finger-by-finger extraction of the
+earlier core (before the leads, the spirals' capacitance and the fill; 13.7 +/- 2.0 dB merged then)
+the same method gave 11.9 +/- 2.2 dB: single fingers carry a seventh of the drawn device's gate
 resistance, and the three M1s' gate and substrate resistances make most of the difference
 (a single-phase breakdown of the .noise contributions at tt).
 
@@ -180,17 +377,18 @@ netlists, extracted core, all wiring capacitors the same):
 
 | figure at tt | fingers (20 x 1 a device) | merged (1 x 20), as signed off | merged - fingers |
 |---|---|---|---|
-| cg at 6.0 GHz | 6.47 dB | 6.73 dB | +0.26 dB |
-| cg at 7.0 GHz | 7.15 dB | 7.07 dB | -0.08 dB |
-| cg at 8.5 GHz | 7.61 dB | 7.36 dB | -0.26 dB |
-| rl_rf | 15.58 dB | 16.10 dB | +0.53 dB |
-| iso_lo_rf | 35.02 dB | 38.83 dB | +3.81 dB |
-| stab_ring (ring_decay) | 65.4 dB | 61.4 dB | -4.0 dB |
-| noise figure estimate | 11.9 +/- 2.2 dB | 13.7 +/- 2.0 dB | +1.8 dB |
+| cg at 6.0 GHz | 7.32 dB | 6.98 dB | -0.34 dB |
+| cg at 7.0 GHz | 7.64 dB | 7.03 dB | -0.61 dB |
+| cg at 8.5 GHz | 6.46 dB | 5.99 dB | -0.46 dB |
+| rl_rf | 26.90 dB | 18.69 dB | -8.22 dB |
+| iso_lo_rf | 29.72 dB | 33.95 dB | +4.23 dB |
 
-The stab line is from `signoff sim` of the stab bench at tt on each netlist, the noise line from
-`make noise` and the same four runs on the finger-by-finger netlist. No row flips between the two;
-the band is flatter with the fingers merged, and isolation 3.8 dB better.
+(`make dr21`, build/dr21/dr21.md, on the final circuit with the leads and the fill.) No row flips
+between the two. The merged device reads 0.3-0.6 dB less gain, 8.2 dB less return loss (still
+10.7 dB above its row's limit; the cause was not separated) and 4.2 dB more isolation. On
+the earlier core (before the leads, the spirals' capacitance and the fill) the stab bench at tt
+read ring_decay 65.4 dB finger by finger against 61.4 dB merged, and the noise estimate 11.9 +/-
+2.2 dB against 13.7 +/- 2.0 dB; neither was rerun finger by finger on the final circuit.
 
 **Model figures.** The Verilog-A model's figures at each corner, beside the transistors' where
 the model bench runs both (generated by `make datasheet`, py/modeltable.py, from the model and cg
@@ -205,17 +403,20 @@ agreement checks the fits and is not independent:
 <!-- modeltable: begin -->
 | corner | cg at 7.0 GHz, model / transistors (dB) | cg_err (dB) | worst band error outside the fit (7, 7.5 GHz), model - transistors (dB) | worst band error at the fitted points (6, 6.5, 8, 8.5 GHz) (dB) | input 1 dB compression, model (dBm) | LO-to-RF isolation, model (dB) | RF return loss, model (dB) | LO at ifout, model / transistors (dBm) | supply power, model / transistors (mW) | wake-up, model / transistors (ns) | sleep current, model (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.29 / 7.07 | 0.22 | +0.22 at 7 GHz | +0.19 at 8.5 GHz | -7.4 | 38.8 | 15.5 | -19.1 / -19.1 | 14.1 / 14.1 | 302 / 302 | 0.006 |
-| ss_hot | 5.27 / 5.04 | 0.23 | +0.23 at 7 GHz | +0.22 at 8.5 GHz | -6.7 | 36.2 | 16.0 | -21.3 / -21.4 | 11.7 / 11.7 | 371 / 371 | 0.033 |
-| ss_cold | 7.52 / 7.39 | 0.12 | +0.12 at 7 GHz | +0.23 at 8.5 GHz | -8.7 | 34.5 | 16.0 | -20.7 / -20.7 | 10.9 / 10.9 | 376 / 377 | 0.000 |
-| ff_hot | 6.46 / 6.19 | 0.27 | +0.27 at 7 GHz | +0.25 at 6.5 GHz | -6.9 | 34.1 | 14.1 | -17.7 / -17.8 | 17.7 / 17.7 | 250 / 251 | 0.626 |
-| ff_cold | 8.56 / 8.34 | 0.22 | +0.22 at 7 GHz | +0.18 at 6.5 GHz | -7.9 | 33.2 | 14.5 | -17.1 / -17.1 | 17.1 / 17.1 | 242 / 242 | 0.007 |
+| tt | 6.64 / 7.03 | 0.38 | -0.38 at 7 GHz | -0.60 at 6.5 GHz | -7.8 | 34.0 | 20.9 | -22.9 / -20.9 | 14.8 / 14.8 | 301 / 301 | 0.006 |
+| ss_hot | 4.21 / 4.47 | 0.26 | -0.26 at 7 GHz | +1.06 at 8.5 GHz | -6.8 | 31.6 | 20.9 | -26.0 / -24.2 | 12.2 / 12.2 | 370 / 370 | 0.033 |
+| ss_cold | 6.35 / 6.79 | 0.44 | -0.44 at 7 GHz | +1.13 at 8.5 GHz | -8.5 | 29.6 | 20.4 | -24.8 / -23.2 | 11.6 / 11.6 | 375 / 376 | 0.000 |
+| ff_hot | 6.18 / 6.43 | 0.26 | -0.26 at 7 GHz | +0.35 at 8.5 GHz | -7.0 | 31.3 | 19.6 | -20.4 / -19.1 | 18.3 / 18.3 | 250 / 250 | 0.626 |
+| ff_cold | 8.21 / 8.68 | 0.47 | -0.47 at 7 GHz | -0.62 at 6.5 GHz | -8.5 | 30.4 | 19.8 | -19.4 / -18.3 | 17.9 / 17.9 | 242 / 242 | 0.007 |
 <!-- modeltable: end -->
 
 The model's RF return loss comes from its port, a resistance and a capacitance fitted over
-6.0-8.5 GHz, so it differs from the transistors' worst over the band (the row table) by up to
-0.9 dB either way (15.5 against 16.1 dB at tt, 14.1 against 13.2 dB at ff_hot); its LO-to-RF
-isolation is fitted on the LO band.
+6.0-8.5 GHz, so it differs from the transistors' worst over the band (the row table): it reads
+better by 2.2 dB at tt (20.9 against 18.7 dB) and by 4.8 dB at ff_hot (19.6 against 14.8 dB),
+as a parallel R-C fitted over the band does not follow the port's frequency dependence (the cause
+was not separated further); its LO-to-RF isolation is fitted on the LO band. Its conversion gain falls too little across the band: it reads 0.3-0.8 dB
+low at 6.0-7.0 GHz and up to 1.1 dB high at 8.5 GHz (ss_hot, ss_cold), where the transistors'
+gain now falls by 1.5-1.75 dB from its peak.
 
 
 ## Using the macro
@@ -271,10 +472,14 @@ sections (fitted at 6.0, 6.5, 8.0 and 8.5 GHz), or supply and temperature betwee
   (ip1db_model); no two-tone or blocker run on transistors.
 - LO levels other than 4 dBm, IF loads other than 50 ohm, RF above -10 dBm on transistors.
 - Inductors: no layout and no electromagnetic simulation; every inductor is ind_q10 (1 ohm per nH
-  in series, Q = 10 at 7 GHz). The extraction is capacitance only, so wire inductance and
-  resistance in the core (tens of pH on the longest runs) are not simulated.
-- The bias block, IF buffer and inductors have no layout; their wiring loads are estimates.
-- The drawn core's DRC was run without the density and antenna rules.
+  in series, Q = 10 at 7 GHz, each end's capacitance to the substrate from its estimated size).
+  The extraction is capacitance only, so wire inductance and resistance in the core (tens of pH
+  on the longest runs) and the ground mesh's own impedance are not simulated.
+- The leads between the core's pins and the inductors, the bias block and the buffer are budgets
+  (a lumped pi a pin, ip/leads.sp), not drawn runs, and have no mutual inductance; the bias
+  block, IF buffer and inductors have no layout, and their wiring loads are estimates.
+- The drawn core's DRC was run with the kit's density rules and without its antenna rules. The
+  Activ and GatPoly fill are not in the extraction (its metal fill is).
 - Electrostatic discharge, latch-up, ageing, substrate coupling from neighbouring blocks, package
   and bond wires.
 - Mismatch: eight fixed-seed samples at tt only (cg, supply power, isolation, the cells' rest

@@ -476,3 +476,24 @@ buffer as schematics, unless it says otherwise.
     each lead's inductance (Q = 10 at 7 GHz) did not speed stab (5 min 3 s against 5 min 7 s), so
     the cost is the larger circuit, not a lightly damped lead. Kept: CI's time is in
     docs/review.md.
+78. **CI failed on the planted fault rf_line_decimal** (`.ci/run` on edf7443: "patch exited with
+    1: 1 out of 1 hunk FAILED" on ip/lines.sp). Cause: the patch's context line still carried
+    Lch = 40 nH after the choke's retune to 35 nH (item 75). Fix: the patch follows ip/lines.sp;
+    on a patched copy `signoff sim signoff/jeldix.toml sp --corner tt` gives rl_rf 0.40 dB
+    against 18.69 dB clean, so the fault still breaks its row.
+79. **CI ran 1816 s, past its 25 minute bound** (the same run: the models configuration's spec
+    check 906 s and faults check 731 s, against 347 s and 283 s before the leads). Cause: with the
+    leads, the spirals' capacitance and the fill, the model bench took 5 min 31 s at tt with its
+    28 ngspice runs one after another (`time signoff sim signoff/jeldix.toml model --corner tt`),
+    and it was the longest chain of both checks; the faults check reruns it at five corners.
+    Fix: py/modelbench.py runs its block benches and the transistors' cg four side by side (the
+    longest first), then the model's runs the same way: 2 min 06 s at tt, every printed figure
+    equal to the last digit. No run, corner, sample, tolerance or step was cut.
+80. **The IF node's -3 dB edges moved inside 400-900 MHz** (442 and 842 MHz at tt, merged,
+    `signoff sim signoff/jeldix.toml ifnode --corner tt`; 403 and 895 MHz before the fill and the
+    spirals' capacitance). Cause: the fill under Cc (145 fF) and the choke's and drain line's
+    ends raised the node's capacitance to about 2 pF; at a fixed Z_IF the bandwidth is
+    1/(2 pi Z_IF C). Widening it to 500 MHz at this capacitance takes Z_IF down to about 160 ohm,
+    under core_zif's 180 ohm and about 2 dB of conversion gain. Kept: Z_IF near 200 ohm, the
+    bandwidth stated in the datasheet; the capacitance that the fill adds under Cc is the lever
+    for a later layout (Metal4 fill there is what holds Metal4 above its 35 % minimum).

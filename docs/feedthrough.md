@@ -9,11 +9,11 @@ power into 50 ohm, against the available RF power (py/feedthrough.py post).
 
 | corner | feedthrough gain (dB) | ifout at the RF frequency (dBm) | LO at ifout (dBm) | note | run |
 |---|---|---|---|---|---|
-| tt | +8.10 | -21.90 | -19.07 |  | R1 |
-| ss_hot | +6.66 | -23.34 | -21.37 |  | R2 |
-| ss_cold | +8.84 | -21.16 | -20.68 |  | R3 |
-| ff_hot | +6.69 | -23.31 | -17.78 |  | R4 |
-| ff_cold | +8.77 | -21.23 | -17.13 |  | R5 |
+| tt | +6.60 | -23.40 | -20.94 |  | R1 |
+| ss_hot | +4.53 | -25.47 | -24.17 |  | R2 |
+| ss_cold | +6.67 | -23.33 | -23.24 |  | R3 |
+| ff_hot | +5.69 | -24.31 | -19.14 |  | R4 |
+| ff_cold | +7.84 | -22.16 | -18.26 |  | R5 |
 
 ## Runs
 

@@ -109,6 +109,25 @@ read the same to the last digit before and after), `bash .ci/run` the same way o
 dbd3962: green, 729 s wall (jeldix spec 347 s, faults 283 s; jeldix_core as above), SIGNOFF PASS
 on both, pending empty, regenerated tables and plots identical to the committed ones.
 
+## Integration of the drawn core (DR-18 to DR-23)
+
+Figures from the extracted core, filled and merged, with the budgeted leads (ip/leads.sp) and the
+spirals' capacitance in place, on the final circuit (Lp1 2 nH, Lp2 0.5 nH, Lch 35 nH, RF taps
+0.22 pF, LO taps 0.18 pF) unless a line says otherwise.
+
+| finding | run or test | result |
+|---|---|---|
+| DR-18, one vss pin | `make ground` (outside CI): the sp measurement with every vss pin behind its own lead of 0-1600 pH + 2 ohm at the five corners (benches/ground.sp, py/ground.py with tests/test_ground.py; the pin count read from the GDS by py/gdspins.py with tests/test_gdspins.py), before and after the ground was drawn | Before (the layout of 7441f5d, one Metal2 vss pin): worst iso_lo_rf 34.52 dB on the ideal ground, 24.02 dB behind 100 pH + 2 ohm, 18.63 dB (ss_hot) behind 200 pH + 2 ohm; largest lead that holds both rows 150 pH + 2 ohm. After (19 vss pins, 18 on TopMetal2 beside rf, lo, rft and lot, in every cell window on both long edges and at the east corners, tied by a TopMetal1/TopMetal2 mesh to the taps, terminations, cell straps and substrate ring): 29.59 dB ideal, 29.86 dB behind 100 pH, 30.32 dB behind 200 pH, 26.14 dB (tt) behind 1600 pH + 2 ohm a pin; rl_rf at least 14.84 dB throughout; both rows hold up to the largest lead run. The mesh's own impedance and the leads' mutual inductance are not simulated (capacitance-only extraction). The aim (20 dB behind 200 pH + 2 ohm) is met. Handled. |
+| DR-19, density and fill | `signoff run signoff/jeldix_core.toml` with `density = true` (the kit's density deck); layout/fill.py (the kit's filler in make layout, keep-outs over the cells, RF, LO and joint runs and taps); `make extracted` (the fill drawn as floating metal and folded, py/foldfloat.py with tests/test_foldfloat.py); `make dr19` (filled against unfilled at tt) | Density: every rule met (Activ 44.1 %, GatPoly 20.6 %, Metal1-4 36.1-46.7 %, Metal5 49.5 %, TopMetal1 55.3 %, TopMetal2 36.1 %; before, on the earlier layout, DR-19's seven failed rules: Activ 10.7 %, GatPoly 0.13 %, Metal1-4 1.2-10.8 %, TopMetal2 5.7 %; the present layout unfilled: Activ 10.3 %, Metal3 1.7 %, Metal4 2.2 %, TopMetal2 9.1 %). The extraction holds the fill's capacitance (8,543 floating nets folded). At tt, unfilled against filled: cg 7.33 / 7.38 / 6.28 against 6.98 / 7.03 / 5.99 dB at 6.0 / 7.0 / 8.5 GHz, rl_rf 21.17 against 18.69 dB, iso_lo_rf 34.04 against 33.95 dB; the IF node and the line taps were retuned with the fill in (design notes, items 74 and 75). Handled. |
+| DR-20, pins, leads and LEF | layout/core.py (pins per cell window); py/pintable.py with tests/test_pintable.py (the datasheet's pin table, `make datasheet`); ip/leads.sp in ip/jeldix.sp, so every bench and row runs with the leads; ind_q10's end capacitance (ip/lines.sp, from the spiral's modified-Wheeler size and the kit's TopMetal2 capacitance rules); layout/lef.py and signoff's lef check | Each cell's window holds vss, lo_k, g2_k, dl_k, s2_k, d1_k (north) and vss, g1_k (south); each feedback inductor's ends are neighbours, 5.2 um apart. Lead budget 0.15 nH and 15 fF a pin (0.10 nH and 10 fF on the bias pins); every row of the sign-off run below carries it. The LEF (CLASS BLOCK, 461.1 x 128 um, its 32 pins with vss on its 19 ports, each on its own metal, obstructions over the rest) passes signoff's lef check (3 of 3). The floorplan estimate of the north-edge runs (250-560 um) exceeds the budget: the datasheet states the budget as a condition on the macro's assembly, which is not drawn yet. Handled for the core; the assembly's runs stay to be drawn. |
+| DR-22, Lp2 retuned | `make lp2` (outside CI): Lp2 0.5-2 nH on the extracted core with the leads, tt and ss_hot over the band (py/lp2sweep.py with tests/test_lp2sweep.py); all 7 runs (84 points) exited 0 | The band's weakest point (ss_hot, 8.5 GHz) reads 3.17 / 2.64 / 2.04 / 1.37 / 0.71 / 0.20 / -0.14 dB for Lp2 = 0.5 / 0.75 / 1.0 / 1.25 / 1.5 / 1.75 / 2.0 nH: 0.5 nH kept (it was 1 nH). Lp1 came down from 3 to 2 nH (design notes, item 73). The gain still rises at the sweep's lower end; a smaller Lp2 was not run. Handled. |
+| DR-23, cell 1's parasitics | py/coupling.py with tests/test_coupling.py on build/folded/jeldix_core.spice (each cell's gate couplings) | g2_k to the drain line 3.522 / 3.526 / 3.516 fF (spread 0.3 %; before 4.57 / 3.30 / 3.30 fF); g1_k to ifn 0.006 / 0.002 / 0.002 fF (before 0.516 / 0.002 / 0.002 fF); every tabled coupling of the three cells within 0.7 % (bound 10 %): ifn now reaches the drain line without passing cell 1's gate columns. Handled. |
+| The planted faults | signoff's faults checks | rf_line_decimal (rl_rf 0.39-0.42 dB at the five corners in the faults check of the CI run below; 0.40 dB on a patched copy at tt against 18.69 dB clean) and ifbuf_cout_decimal (cg_model_7g -16.9 to -14.9 dB) in signoff/jeldix.toml; rf_tap_size, now a slip in draw_tap's argument, caught by lvs in signoff/jeldix_core.toml. |
+| The noise estimate after integration | `make noise` (tt, merged, with the leads and the fill) | 13.9 dB +/- 1.0 dB SSB at 7 GHz (build/noise/noise.txt): the frozen phases read the RF source as 11.41 kT0R against 14.24 kT0R known (signal 5.04 + image 4.62 + direct 4.58), 0.96 dB low; 13.7 dB without the direct path. Before: 13.7 +/- 2.0 dB. |
+| Found on the way: IF bandwidth | `signoff sim signoff/jeldix.toml ifnode --corner tt` (merged); row core_zif in `signoff run signoff/jeldix_core.toml` | The IF node's -3 dB edges moved from 403-895 MHz to 442-842 MHz at tt: the fill under Cc and the spirals' ends add capacitance at ifn, and Z_IF was held at 200 ohm (201 ohm at tt, core_zif 192.4 ohm worst, ff_hot) for the gain (design notes, item 80). Stated in the datasheet; not handled in the circuit. |
+| Found on the way: the model's band | the sign-off run's model bench against its cg bench at every band point | The model's cg at 7.0 GHz stays within 0.26-0.47 dB of the transistors' (the row, limit 1 dB), now below them; over the band its error runs from -0.84 dB (ss_cold, 6.0 GHz) to +1.13 dB (ss_cold, 8.5 GHz), against at most 0.25 dB before the leads: the transistors' gain now falls 0.75-1.75 dB from 6.5 to 8.5 GHz and the model's falls less. Its RF return loss reads up to 4.8 dB better than the transistors' (ff_hot). Stated in the datasheet; the model is not refitted. |
+| CI time | `bash .ci/run` on a clean clone (below) | Before (edf7443, the CI run on record): 1816 s wall, past the 25 minute bound, and red: the models configuration's spec check 906 s, its faults check 731 s, rf_line_decimal's patch no longer applying (design notes, items 78 and 79). The model bench now runs its ngspice runs four side by side (5 min 31 s to 2 min 06 s at tt, the same figures). `bash .ci/run` on a clean clone of 04a2a06 with a read-only shared/ beside it and an empty HOME: 1252 s wall; jeldix spec 736 s, faults 289 s, SIGNOFF PASS; jeldix_core drc 27 s (density judged), lvs 17 s, pex 16 s, lef 2 s, spec 22 s, faults 26 s, SIGNOFF PASS; it then stopped in make datasheet, as that commit's datasheet did not yet hold the pin table's markers. The final run is below the table. |
+
 ## Times
 
 Schematic, before the core was drawn:
