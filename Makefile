@@ -23,7 +23,7 @@ JOBS     ?= 2
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
-	  numpy scipy matplotlib pytest klayout
+	  numpy scipy matplotlib pytest pytest-xdist klayout
 	mkdir -p build && touch $@
 
 deps: $(STAMP)
@@ -76,8 +76,9 @@ build/model/jeldix.osdi: model/jeldix.va
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds docs/core.png
 
+# The tests, four workers side by side (pytest-xdist); each test that runs a bench runs its own
 test: $(STAMP) extracted
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 biasmap: $(STAMP)
 	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
@@ -92,8 +93,15 @@ ifnode: $(STAMP) extracted
 ifbuf: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
+# Both configurations side by side (the core's DRC, LVS and extraction are single-threaded and
+# short beside the models configuration's benches); each one's output is printed when it ends,
+# from build/signoff_NAME.log, and the target fails when either fails
 signoff: $(STAMP) extracted model
-	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build; rm -f build/signoff_*.rc build/signoff_*.log; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & \
+	done; wait; rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
+	  test "$$(cat build/signoff_$$n.rc)" = 0 || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"

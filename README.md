@@ -229,11 +229,11 @@ the LO, `make lp2` sweeps Lp2 on the whole extracted core with its leads (docs/d
 
 ## Commands
 
-Both do all their own set-up on a fresh machine (they install numpy, scipy, matplotlib, pytest and
-klayout with pip, build the core's GDS from layout/core.py with its fill and LEF, its extraction
-with the fill folded and the fingers merged and, for make check, the Verilog-A model with
-OpenVAF); they need ngspice 45, Magic and netgen (for signoff's LVS and extraction), OpenVAF, the
-klayout program (the kit's filler), the IHP SG13G2 kit under $PDK_ROOT, the EDA Python with the
+Both do all their own set-up on a fresh machine (they install numpy, scipy, matplotlib, pytest,
+pytest-xdist and klayout with pip, build the core's GDS from layout/core.py with its fill and LEF,
+its extraction with the fill folded and the fingers merged and, for make check, the Verilog-A model
+with OpenVAF); they need ngspice 45, Magic and netgen (for signoff's LVS and extraction), OpenVAF,
+the klayout program (the kit's filler), the IHP SG13G2 kit under $PDK_ROOT, the EDA Python with the
 klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
 
     make run      # the main job: conversion gain across 6.0-8.5 GHz at the typical corner, as a table

@@ -497,3 +497,10 @@ buffer as schematics, unless it says otherwise.
     under core_zif's 180 ohm and about 2 dB of conversion gain. Kept: Z_IF near 200 ohm, the
     bandwidth stated in the datasheet; the capacitance that the fill adds under Cc is the lever
     for a later layout (Metal4 fill there is what holds Metal4 above its 35 % minimum).
+81. **CI still ran close to its bound** (`bash .ci/run` on a clean clone of 535c404: green, 1457 s
+    wall; jeldix spec 877 s and faults 352 s, where the run of 04a2a06 had 736 s and 289 s: the
+    benches fill all eight cores, and the stab runs, 250 s alone, took 490-584 s there).
+    Cause: the tests (106 s) and the core's configuration (about 125 s) ran alone on a machine
+    whose cores were idle then. Fix: make test runs pytest with four workers (pytest-xdist; 37 s
+    here against 106-136 s) and make signoff runs the two configurations side by side, each one's
+    output printed when it ends. No bench, row, corner or setting changed.
