@@ -126,7 +126,18 @@ spirals' capacitance in place, on the final circuit (Lp1 2 nH, Lp2 0.5 nH, Lch 3
 | The noise estimate after integration | `make noise` (tt, merged, with the leads and the fill) | 13.9 dB +/- 1.0 dB SSB at 7 GHz (build/noise/noise.txt): the frozen phases read the RF source as 11.41 kT0R against 14.24 kT0R known (signal 5.04 + image 4.62 + direct 4.58), 0.96 dB low; 13.7 dB without the direct path. Before: 13.7 +/- 2.0 dB. |
 | Found on the way: IF bandwidth | `signoff sim signoff/jeldix.toml ifnode --corner tt` (merged); row core_zif in `signoff run signoff/jeldix_core.toml` | The IF node's -3 dB edges moved from 403-895 MHz to 442-842 MHz at tt: the fill under Cc and the spirals' ends add capacitance at ifn, and Z_IF was held at 200 ohm (201 ohm at tt, core_zif 192.4 ohm worst, ff_hot) for the gain (design notes, item 80). Stated in the datasheet; not handled in the circuit. |
 | Found on the way: the model's band | the sign-off run's model bench against its cg bench at every band point | The model's cg at 7.0 GHz stays within 0.26-0.47 dB of the transistors' (the row, limit 1 dB), now below them; over the band its error runs from -0.84 dB (ss_cold, 6.0 GHz) to +1.13 dB (ss_cold, 8.5 GHz), against at most 0.25 dB before the leads: the transistors' gain now falls 0.75-1.75 dB from 6.5 to 8.5 GHz and the model's falls less. Its RF return loss reads up to 4.8 dB better than the transistors' (ff_hot). Stated in the datasheet; the model is not refitted. |
-| CI time | `bash .ci/run` on a clean clone (below) | Before (edf7443, the CI run on record): 1816 s wall, past the 25 minute bound, and red: the models configuration's spec check 906 s, its faults check 731 s, rf_line_decimal's patch no longer applying (design notes, items 78 and 79). The model bench now runs its ngspice runs four side by side (5 min 31 s to 2 min 06 s at tt, the same figures). `bash .ci/run` on a clean clone of 04a2a06 with a read-only shared/ beside it and an empty HOME: 1252 s wall; jeldix spec 736 s, faults 289 s, SIGNOFF PASS; jeldix_core drc 27 s (density judged), lvs 17 s, pex 16 s, lef 2 s, spec 22 s, faults 26 s, SIGNOFF PASS; it then stopped in make datasheet, as that commit's datasheet did not yet hold the pin table's markers. The final run is below the table. |
+| CI time | `bash .ci/run` on a clean clone (below) | Before (edf7443, the CI run on record): 1816 s wall, past the 25 minute bound, and red: the models configuration's spec check 906 s, its faults check 731 s, rf_line_decimal's patch no longer applying (design notes, items 78 and 79). The model bench now runs its ngspice runs four side by side (5 min 31 s to 2 min 06 s at tt, the same figures). `bash .ci/run` on a clean clone of 04a2a06 with a read-only shared/ beside it and an empty HOME: 1252 s wall; jeldix spec 736 s, faults 289 s, SIGNOFF PASS; jeldix_core drc 27 s (density judged), lvs 17 s, pex 16 s, lef 2 s, spec 22 s, faults 26 s, SIGNOFF PASS; it then stopped in make datasheet, as that commit's datasheet did not yet hold the pin table's markers. The same on 535c404 (the docs in): green, 1457 s (spec 877 s, faults 352 s), 43 s inside the bound; the tests (106 s) and the core's configuration then ran alone, so make test now runs four pytest workers and make signoff both configurations side by side (design notes, item 81). Final run below the table. |
+
+CI after the integration: `bash .ci/run` in a clean clone of a1a020e with a read-only copy of
+shared/ beside it and an empty HOME, on this machine's 8 cores: green, 1365 s wall as .ci/run
+printed it (tests with four workers; signoff/jeldix.toml spec 898 s and faults 353 s, SIGNOFF
+PASS; signoff/jeldix_core.toml, run beside it, drc 49 s with the density rules, lvs 23 s, pex
+22 s, lef 3 s, spec 34 s, faults 43 s, SIGNOFF PASS; pending printed empty). The README's and the
+datasheet's tables, the pin table and the plots that it regenerated are identical to the committed
+ones. Against the bound of 25 minutes: met, by 135 s. The models configuration's spec check read
+736, 877 and 898 s in the three CI runs on the same circuit: the benches fill the eight cores,
+and one stab run, 250 s alone, takes 400-580 s among them. Every row, corner, mismatch sample and
+fault is kept; no limit was eased and no solver setting changed.
 
 ## Times
 
