@@ -53,9 +53,9 @@ XCb b vss cparasitic c={cend}
 *
 * Gate lines (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback",
 * Sensors 2022, section 2.4: RF and LO fed to the three cells along artificial
-* lines): 50 ohm constant-k T sections, Lg = Z0^2 C_tap = 2500 x 0.48 pF = 1.2 nH (C_tap all that a
-* tap holds: cap, gate, wires, fill, spiral ends, lead; about 0.45 pF at 7 GHz as drawn), about 60
-* degrees a section at 7 GHz, cut-off 1/(pi sqrt(Lg C_tap)) = 13 GHz. RF and LO travel forward together, so
+* lines): 50 ohm constant-k T sections, Lg = Z0^2 C_tap = 2500 x 0.48 pF = 1.2 nH (C_tap: all a
+* tap holds, cap, gate, wires, fill, spiral ends, lead; estimated 0.45 pF at 7 GHz as drawn), 60
+* degrees a section at 7 GHz, cut-off 1/(pi sqrt(Lg C_tap)) = 13 GHz. RF and LO travel together, so
 * the IF of the three cells adds in phase, while the LO each cell leaks back through M1's Cgd
 * returns to the RF port with phases spread by twice the section angle and partly cancels.
 * Ohmic loss: about 0.45 dB a full section at 7 GHz (theta / 2Q); at tt the three RF taps sit
