@@ -137,7 +137,10 @@ datasheet's tables, the pin table and the plots that it regenerated are identica
 ones. Against the bound of 25 minutes: met, by 135 s. The models configuration's spec check read
 736, 877 and 898 s in the three CI runs on the same circuit: the benches fill the eight cores,
 and one stab run, 250 s alone, takes 400-580 s among them. Every row, corner, mismatch sample and
-fault is kept; no limit was eased and no solver setting changed.
+fault is kept; no limit was eased and no solver setting changed. The same on 11622c1 (a comment
+in ip/lines.sp rewrapped): green, 1206 s wall (spec 804 s, faults 295 s; jeldix_core drc 38 s,
+lvs 22 s, pex 20 s, lef 3 s, spec 35 s, faults 40 s), SIGNOFF PASS on both, regenerated tables and
+plots identical to the committed ones.
 
 ## Times
 
