@@ -37,13 +37,16 @@ run: $(STAMP) extracted
 # on it into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies
 # for extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
 # layout/lef.py writes its abstract build/lef/jeldix_core.lef
-GDS := build/gds
+GDS    := build/gds
+BLOCKS := core
 layout:
-	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py $(GDS)/drawn
+	for b in $(BLOCKS); do PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn || exit 1; done
 	cp $(GDS)/drawn/jeldix_cell.gds $(GDS)/jeldix_cell.gds
-	$(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_core.gds $(GDS)/jeldix_core.gds \
-	  --floating $(GDS)/floating/jeldix_core.gds --unfilled $(GDS)/unfilled/jeldix_core.gds
-	$(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_core.gds build/lef/jeldix_core.lef
+	for b in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_$$b.gds $(GDS)/jeldix_$$b.gds \
+	    --floating $(GDS)/floating/jeldix_$$b.gds --unfilled $(GDS)/unfilled/jeldix_$$b.gds || exit 1; \
+	  $(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_$$b.gds build/lef/jeldix_$$b.lef --cell jeldix_$$b || exit 1; \
+	done
 
 # The netlists that the rows simulate. Magic's capacitance-only extraction of the filled core
 # with its metal fill drawn as floating metal (build/gds/floating/, from make layout: signoff
@@ -53,15 +56,16 @@ layout:
 # signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single fingers
 # merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/, which
 # signoff/jeldix.toml simulates. None is committed.
-EXTRACT_CFG := build/extract/jeldix_core.toml
 extracted: layout
 	mkdir -p build/extract
-	sed -e 's#^layout = .*#layout = "$(GDS)/floating/jeldix_core.gds"#' -e '/^extracted = /d' \
-	  -e '/^lef = /d' -e '/^density = /d' signoff/jeldix_core.toml > $(EXTRACT_CFG)
-	$(SIGNOFF) extract $(EXTRACT_CFG) jeldix_core
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
-	  build/extracted/jeldix_core.spice build/folded/jeldix_core.spice
-	$(PYTHON) py/mergefingers.py build/folded/jeldix_core.spice build/merged/jeldix_core.spice
+	for b in $(BLOCKS); do \
+	  sed -e "s#^layout = .*#layout = \"$(GDS)/floating/jeldix_$$b.gds\"#" -e '/^extracted = /d' \
+	    -e '/^lef = /d' -e '/^density = /d' signoff/jeldix_$$b.toml > build/extract/jeldix_$$b.toml || exit 1; \
+	  $(SIGNOFF) extract build/extract/jeldix_$$b.toml jeldix_$$b || exit 1; \
+	  OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
+	    build/extracted/jeldix_$$b.spice build/folded/jeldix_$$b.spice || exit 1; \
+	  $(PYTHON) py/mergefingers.py build/folded/jeldix_$$b.spice build/merged/jeldix_$$b.spice || exit 1; \
+	done
 
 # The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
 # signoff's bench `model` (py/modelbench.py) loads it.
