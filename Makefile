@@ -30,7 +30,7 @@ deps: $(STAMP)
 
 run: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
-	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec signoff/jeldix.toml
+	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
 
 # The drawn core: layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the
 # kit's Python caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler

@@ -1,24 +1,38 @@
 #!/usr/bin/env python3
-"""Prints the conversion-gain table of a cg run across the band (make run).
-
-Reads values.csv that `signoff sim signoff/jeldix.toml cg --corner CORNER --at frf=...` leaves in
-its spec folder (columns row, where, value, unit, netlist) and prints, for each RF frequency of
-the row cg_band, the conversion gain and the supply power, with the netlist they came from.
-Exits non-zero when the file is missing, a frequency has no gain, or a value does not parse.
-
-    python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec [signoff/jeldix.toml]
-
-With the configuration, a line under the table names the blocks that were simulated from their
-extracted layout (signoff's netlist column reads 'schematic' whenever any block of the bench has
-no layout, as the lines, bias and buffer never have).
-"""
+# ---------------------------------------------------------------------------------------------
+# cgtable.py: conversion-gain table of make run
+# ---------------------------------------------------------------------------------------------
 import csv
 import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import config_of  # noqa: E402
+SHORT = {"jeldix_core": "core", "jeldix_bias": "bias", "jeldix_ifbuf": "buffer",
+         "jeldix_leads": "leads", "jeldix_lines": "lines", "jeldix_macro": "macro"}
+
+
+def blocks(run_folder):
+    """The cells of one run as signoff composed them: (extracted, schematic) short names. signoff
+    heads each cell in cells.spice with its name, and with ', extracted by ...' where the cell's
+    netlist is its extraction."""
+    path = os.path.join(run_folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise SystemExit(f"cgtable: missing {path}")
+    kind = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^\* (\w+)(, extracted by .*)?$", line.rstrip("\n"))
+            if m and m.group(1) in SHORT:
+                name = SHORT[m.group(1)]
+                if m.group(2):
+                    kind[name] = "extracted"
+                else:
+                    kind.setdefault(name, "schematic")
+    extracted = [n for n, k in kind.items() if k == "extracted"]
+    schematic = [n for n, k in kind.items() if k == "schematic"]
+    if not extracted and not schematic:
+        raise SystemExit(f"cgtable: {path} names no block")
+    return ", ".join(extracted) or "-", ", ".join(schematic) or "-"
 
 
 def table(folder):
@@ -31,26 +45,25 @@ def table(folder):
             m = re.search(r"^(\S+) frf=([0-9.eE+]+)$", row.get("where", ""))
             if not m or row["row"] not in ("cg_band", "p_supply"):
                 continue
-            key = (m.group(1), float(m.group(2)))
+            key = (m.group(1), m.group(2))
             try:
                 val = float(row["value"])
             except ValueError:
                 raise SystemExit(f"cgtable: {path}: value {row['value']!r} of {row['row']} does not parse")
-            (gain if row["row"] == "cg_band" else power)[key] = (val, row["netlist"])
+            (gain if row["row"] == "cg_band" else power)[key] = val
     if not gain:
         raise SystemExit(f"cgtable: {path} holds no cg_band figure")
-    lines = ["| corner | RF (GHz) | LO (GHz) | conversion gain (dB) | supply power (mW) | netlist |",
-             "|---|---|---|---|---|---|"]
-    for (corner, frf), (g, net) in sorted(gain.items()):
+    lines = ["| corner | RF (GHz) | LO (GHz) | conversion gain (dB) | supply power (mW) | extracted | schematic |",
+             "|---|---|---|---|---|---|---|"]
+    for (corner, frf), g in sorted(gain.items(), key=lambda kv: (kv[0][0], float(kv[0][1]))):
         p = power.get((corner, frf))
-        p_txt = f"{p[0]:.2f}" if p else "-"
-        lines.append(f"| {corner} | {frf / 1e9:.2f} | {(frf - 650e6) / 1e9:.2f} | {g:.2f} | "
-                     f"{p_txt} | {net} |")
+        p_txt = f"{p:.2f}" if p is not None else "-"
+        drawn, rest = blocks(os.path.join(folder, "cg", f"{corner}_frf_{frf}"))
+        f_rf = float(frf)
+        lines.append(f"| {corner} | {f_rf / 1e9:.2f} | {(f_rf - 650e6) / 1e9:.2f} | {g:.2f} | "
+                     f"{p_txt} | {drawn} | {rest} |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     print(table(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/jeldix.sim.cg/spec"))
-    if len(sys.argv) > 2:
-        drawn = sorted(config_of(sys.argv[2])[1])
-        print(f"\nFrom their extracted layout: {', '.join(drawn) or 'no block'}; the rest schematic.")

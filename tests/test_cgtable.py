@@ -1,5 +1,8 @@
-"""py/cgtable.py: the band table of make run, from a sign-off values.csv."""
+# ---------------------------------------------------------------------------------------------
+# test_cgtable.py: the band table of make run
+# ---------------------------------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 import sys
 
@@ -12,12 +15,12 @@ def run(folder, *more):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def test_table_rows_in_frequency_order():
+def test_rows_in_frequency_order_with_their_blocks():
     p = run(CASES)
     assert p.returncode == 0, p.stderr
     rows = [ln for ln in p.stdout.splitlines() if ln.startswith("| tt")]
-    assert rows == ["| tt | 6.00 | 5.35 | -2.25 | - | schematic |",
-                    "| tt | 7.00 | 6.35 | -1.50 | 14.21 | schematic |"]
+    assert rows == ["| tt | 6.00 | 5.35 | -2.25 | - | core | bias, lines |",
+                    "| tt | 7.00 | 6.35 | -1.50 | 14.21 | core, bias | lines |"]
 
 
 def test_missing_and_garbled_fail(tmp_path):
@@ -26,8 +29,7 @@ def test_missing_and_garbled_fail(tmp_path):
     assert p.returncode != 0 and "does not parse" in p.stderr
 
 
-def test_names_the_extracted_blocks():
-    """tests/cases/crossings/rows.toml lists x_core with a layout and x_lines without one."""
-    p = run(CASES, os.path.join("tests", "cases", "crossings", "rows.toml"))
-    assert p.returncode == 0, p.stderr
-    assert p.stdout.rstrip().endswith("From their extracted layout: x_core; the rest schematic.")
+def test_a_run_without_its_cells_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "values.csv"), tmp_path)
+    p = run(str(tmp_path))
+    assert p.returncode != 0 and "cells.spice" in p.stderr
