@@ -32,40 +32,36 @@ run: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
 
-# The drawn core: layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the
-# kit's Python caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler
-# on it into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies
-# for extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
-# layout/lef.py writes its abstract build/lef/jeldix_core.lef
+# ---- blocks: drawn, filled, abstracted, extracted ---------------------------------------------
+# Each block runs in its own process with its own fill folder; the logs are printed after all
+# have ended, and the target fails if any failed.
 GDS    := build/gds
 BLOCKS := core
 layout:
-	for b in $(BLOCKS); do PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn || exit 1; done
+	@mkdir -p build/log $(GDS)/drawn; rc=0; pids=; \
+	for b in $(BLOCKS); do ( set -e; \
+	  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn; \
+	  $(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_$$b.gds $(GDS)/jeldix_$$b.gds --work $(GDS)/fill/$$b \
+	    --floating $(GDS)/floating/jeldix_$$b.gds --unfilled $(GDS)/unfilled/jeldix_$$b.gds; \
+	  $(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_$$b.gds build/lef/jeldix_$$b.lef --cell jeldix_$$b \
+	  ) > build/log/layout_$$b.log 2>&1 & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || rc=1; done; cat $(patsubst %,build/log/layout_%.log,$(BLOCKS)); exit $$rc
 	cp $(GDS)/drawn/jeldix_cell.gds $(GDS)/jeldix_cell.gds
-	for b in $(BLOCKS); do \
-	  $(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_$$b.gds $(GDS)/jeldix_$$b.gds \
-	    --floating $(GDS)/floating/jeldix_$$b.gds --unfilled $(GDS)/unfilled/jeldix_$$b.gds || exit 1; \
-	  $(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_$$b.gds build/lef/jeldix_$$b.lef --cell jeldix_$$b || exit 1; \
-	done
 
-# The netlists that the rows simulate. Magic's capacitance-only extraction of the filled core
-# with its metal fill drawn as floating metal (build/gds/floating/, from make layout: signoff
-# extract on a copy of signoff/jeldix_core.toml that names that GDS and no `extracted` file, so
-# it gives Magic's own netlist in build/extracted/); the fill's 8,500 floating nets folded into
-# the nets' capacitances (py/foldfloat.py, exact for capacitors) into build/folded/, which
-# signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single fingers
-# merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/, which
-# signoff/jeldix.toml simulates. None is committed.
+# Magic's netlist of each floating copy (signoff extract on a copy of the block's configuration
+# without its `extracted` key), the fill folded into the nets (build/folded/) and the fingers
+# merged as drawn (build/merged/). None is committed.
 extracted: layout
-	mkdir -p build/extract
-	for b in $(BLOCKS); do \
-	  sed -e "s#^layout = .*#layout = \"$(GDS)/floating/jeldix_$$b.gds\"#" -e '/^extracted = /d' \
-	    -e '/^lef = /d' -e '/^density = /d' signoff/jeldix_$$b.toml > build/extract/jeldix_$$b.toml || exit 1; \
-	  $(SIGNOFF) extract build/extract/jeldix_$$b.toml jeldix_$$b || exit 1; \
+	@mkdir -p build/extract build/log; rc=0; pids=; \
+	for b in $(BLOCKS); do ( set -e; \
+	  sed -e "s#^layout *= .*#layout = \"$(GDS)/floating/jeldix_$$b.gds\"#" -e '/^extracted *= /d' \
+	    -e '/^lef *= /d' -e '/^density *= /d' signoff/jeldix_$$b.toml > build/extract/jeldix_$$b.toml; \
+	  $(SIGNOFF) extract build/extract/jeldix_$$b.toml jeldix_$$b; \
 	  OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
-	    build/extracted/jeldix_$$b.spice build/folded/jeldix_$$b.spice || exit 1; \
-	  $(PYTHON) py/mergefingers.py build/folded/jeldix_$$b.spice build/merged/jeldix_$$b.spice || exit 1; \
-	done
+	    build/extracted/jeldix_$$b.spice build/folded/jeldix_$$b.spice; \
+	  $(PYTHON) py/mergefingers.py build/folded/jeldix_$$b.spice build/merged/jeldix_$$b.spice \
+	  ) > build/log/extract_$$b.log 2>&1 & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || rc=1; done; cat $(patsubst %,build/log/extract_%.log,$(BLOCKS)); exit $$rc
 
 # The Verilog-A model: build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed).
 # signoff's bench `model` (py/modelbench.py) loads it.
@@ -81,15 +77,19 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds docs/core.png
 
 # The tests, four workers side by side (pytest-xdist); each test that runs a bench runs its own
+TEST_RUN     = $(PYTHON) -m pytest -q -n 4 tests
+BIASMAP_RUN  = $(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
+FEEDBACK_RUN = $(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt && \
+  $(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
+
 test: $(STAMP) extracted
-	$(PYTHON) -m pytest -q -n 4 tests
+	$(TEST_RUN)
 
 biasmap: $(STAMP)
-	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
+	$(BIASMAP_RUN)
 
 feedback: $(STAMP) extracted
-	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
-	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
+	$(FEEDBACK_RUN)
 
 ifnode: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifnode --corner tt
@@ -100,12 +100,26 @@ ifbuf: $(STAMP) extracted
 # Both configurations side by side (the core's DRC, LVS and extraction are single-threaded and
 # short beside the models configuration's benches); each one's output is printed when it ends,
 # from build/signoff_NAME.log, and the target fails when either fails
-signoff: $(STAMP) extracted model
-	@mkdir -p build; rm -f build/signoff_*.rc build/signoff_*.log; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & \
+# Every configuration side by side, the models configuration (the longest) ahead of the others,
+# which run at a lower priority; each one's output is printed when all have ended
+SIGNOFF_RUN = rm -f build/signoff_*.rc build/signoff_*.log; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  nice=; [ $$n = jeldix ] || nice="nice -n 10"; \
+	  ( $$nice $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & \
 	done; wait; rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  echo "== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
 	  test "$$(cat build/signoff_$$n.rc)" = 0 || rc=1; done; exit $$rc
+
+signoff: $(STAMP) extracted model
+	@mkdir -p build; $(SIGNOFF_RUN)
+
+# The sign-off runs with the tests, the bias map and the feedback bench beside them at a lower
+# priority
+checks: $(STAMP) extracted model
+	@mkdir -p build/log; ( $(SIGNOFF_RUN) ) > build/log/signoff.log 2>&1 & so=$$!; \
+	( nice -n 10 sh -c '$(TEST_RUN) && $(BIASMAP_RUN) && $(FEEDBACK_RUN)' ) > build/log/checks.log 2>&1; rc=$$?; \
+	wait $$so; src=$$?; cat build/log/checks.log build/log/signoff.log; \
+	[ $$rc = 0 ] || echo "checks: the tests, the bias map or the feedback bench failed (build/log/checks.log)"; \
+	[ $$rc = 0 ] && [ $$src = 0 ]
 
 pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"
@@ -131,7 +145,7 @@ datasheet: $(STAMP)
 	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into docs/datasheet.md
 	$(PYTHON) py/pintable.py build/gds/jeldix_core.gds --into docs/datasheet.md
 
-check: extracted test biasmap feedback signoff plots pending
+check: extracted model checks plots pending
 
 # The crossings that the ranges allow, each block's shortest bench once (outside CI): (a) fast and
 # hot at low supply, the locked ff_hot corner at 1.08 V; (b) passives against transistors, the
