@@ -1,7 +1,7 @@
 # Jeldix: make run   conversion gain across 6.0-8.5 GHz at the typical corner, as a table
 #         make check tests, the drawn core's GDS, bias map, feedback bench, every sign-off
 #                    configuration, plots, pending list
-# Outside CI: make crossings (the range crossings, docs/crossings.md), make dr2 (gate lines against
+# Outside CI: make crossings (the range crossings, doc/crossings.md), make dr2 (gate lines against
 #         lumped sections), make mismatch (cell rest currents, isolation and gain over 8 samples),
 #         make noise (the noise-figure estimate from .noise, with its calibration), make feedthrough
 #         (the RF-to-IF feedthrough at the IF frequency, five corners), make ground (isolation and
@@ -75,21 +75,21 @@ build/model/jeldix.osdi: model/jeldix.va
 	mkdir -p build/model
 	openvaf model/jeldix.va -o $@
 
-# A small picture of the drawn core for the docs (layout/plot.py, the kit's layer colours), without
+# A small picture of the drawn core for the doc folder (layout/plot.py, the kit's layer colours), without
 # its fill, which would hide the floorplan
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds docs/core.png
+	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds doc/core.png
 
 # The tests, four workers side by side (pytest-xdist); each test that runs a bench runs its own
 test: $(STAMP) extracted
 	$(PYTHON) -m pytest -q -n 4 tests
 
 biasmap: $(STAMP)
-	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png docs/biasmap.png
+	$(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png doc/biasmap.png
 
 feedback: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt
-	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt docs/feedback.png
+	$(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt doc/feedback.png
 
 ifnode: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifnode --corner tt
@@ -117,19 +117,19 @@ plots: layout-png datasheet
 
 # The datasheet's plots and its row table, redrawn from the sign-off run's folder
 # build/signoff/jeldix (make signoff leaves it; this target does not start the run):
-# docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png
+# doc/cg_band.png (py/plot_cg.py), doc/sp_band.png, doc/wake.png and doc/model_band.png
 # (py/plot_datasheet.py), the table of every row at each corner in README.md and
-# docs/datasheet.md (py/rowtable.py, between its markers), and the datasheet's table of the
+# doc/datasheet.md (py/rowtable.py, between its markers), and the datasheet's table of the
 # model's figures at each corner (py/modeltable.py, between its markers), and the core's pin table
 # with each pin's lead budget (py/pintable.py, from build/gds/jeldix_core.gds and ip/leads.sp)
 DSRUN := build/signoff/jeldix
 datasheet: $(STAMP)
 	@test -d $(DSRUN)/spec || { echo "datasheet: no sign-off run in $(DSRUN) (run: signoff run signoff/jeldix.toml)"; exit 1; }
-	$(PYTHON) py/plot_cg.py $(DSRUN)/spec docs/cg_band.png signoff/jeldix.toml
-	$(PYTHON) py/plot_datasheet.py $(DSRUN) docs
-	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md docs/datasheet.md
-	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into docs/datasheet.md
-	$(PYTHON) py/pintable.py build/gds/jeldix_core.gds --into docs/datasheet.md
+	$(PYTHON) py/plot_cg.py $(DSRUN)/spec doc/cg_band.png signoff/jeldix.toml
+	$(PYTHON) py/plot_datasheet.py $(DSRUN) doc
+	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md doc/datasheet.md
+	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into doc/datasheet.md
+	$(PYTHON) py/pintable.py build/gds/jeldix_core.gds --into doc/datasheet.md
 
 check: extracted test biasmap feedback signoff plots pending
 
@@ -137,7 +137,7 @@ check: extracted test biasmap feedback signoff plots pending
 # hot at low supply, the locked ff_hot corner at 1.08 V; (b) passives against transistors, the
 # four corners of tests/crossings/crossings.toml. Every run is recorded, failures too: its folder
 # under build/crossings/ holds the command and its exit status, and py/crossings.py writes
-# docs/crossings.md from them. The target fails after writing the table if any run failed.
+# doc/crossings.md from them. The target fails after writing the table if any run failed.
 XBAND := 6.0e9,7.0e9,8.5e9
 XPV   := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 XCFG  := tests/crossings/crossings.toml
@@ -151,9 +151,9 @@ crossings: $(STAMP) extracted
 	run b_cg   $(SIGNOFF) sim $(XCFG) cg --corner $(XPV) --at frf=$(XBAND) --samples 0 -j 3; \
 	run b_rest $(SIGNOFF) sim $(XCFG) sp pd wake stab --corner $(XPV) --samples 0 -j 3
 	$(PYTHON) py/crossings.py $(addprefix build/crossings/,$(XRUNS)) > build/crossings/crossings.md
-	cp build/crossings/crossings.md docs/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 	@for r in $(XRUNS); do test "$$(cat build/crossings/$$r/status)" = 0 || \
-	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (docs/crossings.md)"; exit 1; }; done
+	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (doc/crossings.md)"; exit 1; }; done
 
 # DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside CI);
 # on the schematic core, whose tap sizes the deck varies (an extracted core has them fixed)
@@ -231,7 +231,7 @@ noise: $(STAMP) extracted
 # RF-to-IF feedthrough at the IF frequency, the five corners (outside CI, about 2 minutes): the cg
 # deck with the RF at 650 MHz, -30 dBm, and the LO on at 6.35 GHz, 4 dBm; py/feedthrough.py reads
 # the line at 650 MHz at ifout against the available RF power and writes the table
-# build/feedthrough/feedthrough.md, copied to docs/feedthrough.md (generated; committed). Every
+# build/feedthrough/feedthrough.md, copied to doc/feedthrough.md (generated; committed). Every
 # run is recorded, failures too: its folder under build/feedthrough/ holds the command and its
 # exit status. The target fails after writing the table if any run failed.
 FT         := build/feedthrough
@@ -245,7 +245,7 @@ feedthrough: $(STAMP) extracted
 	done
 	$(PYTHON) py/feedthrough.py table $(addprefix $(FT)/,$(FT_CORNERS)) --frf 6.5e8 --flo 6.35e9 \
 	  --out $(FT)/feedthrough.md
-	cp $(FT)/feedthrough.md docs/feedthrough.md
+	cp $(FT)/feedthrough.md doc/feedthrough.md
 	@for c in $(FT_CORNERS); do test "$$(cat $(FT)/$$c/status)" = 0 || \
 	  { echo "feedthrough: run $$c exited $$(cat $(FT)/$$c/status) ($(FT)/feedthrough.md)"; exit 1; }; done
 

@@ -9,7 +9,7 @@
 * M2 side of Lp2), g2 = M2 gate (behind Lp1), d2 = M2 drain (drain-line tap), vss = source and body.
 *
 * Unit finger: 2 um x 0.13 um for both devices; the replica bias copies this finger 1:N.
-* Bias: py/biasmap.py maps dgm/dVds of M1's finger at tt (docs/biasmap.png); at the budgeted
+* Bias: py/biasmap.py maps dgm/dVds of M1's finger at tt (doc/biasmap.png); at the budgeted
 * 1.5 mA a cell its ridge is Vgs1 = 0.72 V, Vds1 = 0.13 V, which jeldix_bias reproduces (vgg1
 * 0.72 V, vgg2 0.81 V, joint 0.135 V at tt, schematic). Transient sweeps with ideal gate biases
 * along the 1.5 mA contour (core alone, tt) found the conversion gain still rising as the joint

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Draws docs/core.png, a small picture of the drawn core, from build/gds/jeldix_core.gds (run
+"""Draws doc/core.png, a small picture of the drawn core, from build/gds/jeldix_core.gds (run
 `make layout` first): every layer in the kit's colours (sg13g2.lyp), the hierarchy flattened, so
 the three cells, the MIMs and the wiring show. Run by `make layout-png` with $PYTHON_EXE:
 
-    $PYTHON_EXE layout/plot.py build/gds/jeldix_core.gds docs/core.png
+    $PYTHON_EXE layout/plot.py build/gds/jeldix_core.gds doc/core.png
 """
 import os
 import sys

@@ -12,7 +12,7 @@ finger carries I_cell / fingers, the one where dgm/dVds, taken over the joint's 
 the largest conversion transconductance (see analyse()).
 
     python3 py/biasmap.py [--cell-ma 1.5] [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0]
-                          [--out build/biasmap] [--png docs/biasmap.png]
+                          [--out build/biasmap] [--png doc/biasmap.png]
 
 prints vgs1_v, vds1_v, dgm_dvds_ms_per_v and gc_cell_ms (of the whole cell), i_cell_ma; writes
 the map (CSV)
@@ -185,7 +185,7 @@ def main(argv=None):
     ap.add_argument("--swing-ratio", type=float, default=1.0,
                     help="the joint's LO swing as a share of its rest voltage")
     ap.add_argument("--out", default="build/biasmap")
-    ap.add_argument("--png", default="docs/biasmap.png")
+    ap.add_argument("--png", default="doc/biasmap.png")
     a = ap.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     i_budget = a.cell_ma * 1e-3 / a.fingers

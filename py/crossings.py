@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes docs/crossings.md, the table of the crossings runs (make crossings).
+"""Writes doc/crossings.md, the table of the crossings runs (make crossings).
 
 Each argument is the --out folder of one `signoff sim` run. It holds `command` (the command line,
 written by make), `status` (its exit code) and what signoff left: spec/values.csv (columns row,
@@ -10,7 +10,7 @@ run that left no figure is listed as such. The benches' diagnostics (DIAG) are r
 Exits non-zero, writing nothing, when a folder, its command, status or values.csv is missing, or a
 value, a row or a command does not parse.
 
-    python3 py/crossings.py build/crossings/a_cg build/crossings/b_cg ... > docs/crossings.md
+    python3 py/crossings.py build/crossings/a_cg build/crossings/b_cg ... > doc/crossings.md
 """
 import csv
 import os

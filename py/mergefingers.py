@@ -6,7 +6,7 @@ each of the cells' 20-finger RF transistors as 20 single-finger instances. The k
 model adds length to a device under three fingers and a gate-resistance offset per instance, so
 20 single fingers carry 36 % more gate capacitance and a seventh of the gate resistance of the
 drawn 20-finger device (M1 at rest, 7 GHz, tt: `signoff sim signoff/jeldix.toml fingers`), and
-the core simulates 6 to 11 times slower (cg and stab at tt, docs/review.md). This script
+the core simulates 6 to 11 times slower (cg and stab at tt, doc/review.md). This script
 writes the extraction back with each group of fingers as the device that was drawn:
 
     X.. d g s b MODEL w=<sum of w> l=<l> ng=<number of fingers> <flags as extracted>

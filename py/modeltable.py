@@ -20,7 +20,7 @@ beside the transistors' where the bench prints both. The table replaces the line
 in each file given with --into. Exits non-zero, writing nothing, when a file, a figure, a corner's
 band point or a marker is missing, or a value does not parse.
 
-    python3 py/modeltable.py build/signoff/jeldix/spec signoff/jeldix.toml --into docs/datasheet.md
+    python3 py/modeltable.py build/signoff/jeldix/spec signoff/jeldix.toml --into doc/datasheet.md
 """
 import csv
 import os

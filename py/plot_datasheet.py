@@ -17,7 +17,7 @@ netlist) and RUN/spec/BENCH/CORNER[...]/ each run's files. It writes into DOCS, 
                   Pin at 7 GHz (model_p1db.csv) with its 1 dB point (row ip1db_model, values.csv);
                   the model bench's files in spec/model/CORNER/
 
-Conversion gain against RF at every corner on the extracted core is docs/cg_band.png, drawn by
+Conversion gain against RF at every corner on the extracted core is doc/cg_band.png, drawn by
 py/plot_cg.py from the same folder (the Makefile's datasheet target runs both). Each plot's
 caption (CAPTIONS) names the run and says whether it shows the extracted core or the model; it is
 drawn under the plot and printed. Any missing, empty or garbled input stops the script with a

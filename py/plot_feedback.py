@@ -1,9 +1,9 @@
 """Plot the feedback bench: cell gain with and without Lp1 and Lp2 against frequency.
 
 Reads the sweep that benches/feedback.sp writes with wrdata (one frequency column and one column a
-case, with a header of vector names) and draws docs/feedback.png.
+case, with a header of vector names) and draws doc/feedback.png.
 
-    python3 py/plot_feedback.py [feedback_ac.txt] [docs/feedback.png]
+    python3 py/plot_feedback.py [feedback_ac.txt] [doc/feedback.png]
 """
 import sys
 
@@ -38,7 +38,7 @@ def read_sweep(path):
 
 def main(argv):
     src = argv[1] if len(argv) > 1 else "feedback_ac.txt"
-    dst = argv[2] if len(argv) > 2 else "docs/feedback.png"
+    dst = argv[2] if len(argv) > 2 else "doc/feedback.png"
     f, cols = read_sweep(src)
     fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     ax.axvspan(6.0, 8.5, color="0.92", label="RF band")

@@ -15,7 +15,7 @@ in each file given with --into. Exits non-zero, writing nothing, when values.csv
 missing, a value or a where does not parse, a row has no figure at all, or a figure belongs to no
 row of the configuration.
 
-    python3 py/rowtable.py build/signoff/jeldix/spec signoff/jeldix.toml --into README.md docs/datasheet.md
+    python3 py/rowtable.py build/signoff/jeldix/spec signoff/jeldix.toml --into README.md doc/datasheet.md
 """
 import csv
 import os

@@ -4,7 +4,7 @@
 * node ifn (the core's dl_1) shorted at the IF alone by a series L-C tuned to 650 MHz through a
 * zero-volt ammeter: the DC operating point is unchanged, and the LO and RF that the cells put
 * on ifn keep their swing there (20 nH is 800 ohm at 6.35 GHz against the node's 21 ohm; a plain
-* 1 nF short took that swing away from the cells' drains, see docs/design-notes.md). The current
+* 1 nF short took that swing away from the cells' drains, see doc/design-notes.md). The current
 * into the short is the cells' IF current (py/modelbench.py adds what the node draws of the small
 * IF voltage left on it). The same record gives the LO current that leaks into ifn, the RF and LO
 * voltages at the pins and at the cells' gates (g1_k, g2_k), the supply current with the LO on,

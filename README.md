@@ -19,7 +19,7 @@ fingers merged back into the drawn 20-finger device (py/mergefingers.py), and wi
 on every core pin (ip/leads.sp). The inductors (jeldix_lines, each with its own capacitance to the
 substrate), the bias block and the IF buffer stay schematic, as the specification has them. A Verilog-A model
 (model/jeldix.va), fitted at each corner from block benches on the extracted core, budgets the
-receiver and is held to the transistors. The datasheet is docs/datasheet.md.
+receiver and is held to the transistors. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ The table is generated (`make datasheet`, py/rowtable.py) from the values that
 `signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/spec/values.csv: each row's worst
 figure at each of the five corners of the locked limits file (tt at 1.2 V, 25 C; ss at 1.08 V and
 ff at 1.32 V, each at -40 C and 105 C), over its RF frequencies and, for the mismatch rows, the
-eight fixed-seed samples at tt. docs/datasheet.md carries the same table from the same run. Every
+eight fixed-seed samples at tt. doc/datasheet.md carries the same table from the same run. Every
 transistor row's bench simulates the **extracted core** (Magic's capacitance-only extraction of
 the filled core with its metal fill drawn as floating metal, the floating nets folded into the
 circuit's capacitances, every wiring capacitor kept, and each RF transistor's 20 single-finger
@@ -101,7 +101,7 @@ rows: the Verilog-A model's conversion gain at 7.0 GHz, a frequency outside its 
 0.26-0.47 dB below the transistors' at every corner (model_cg_err, limit 1 dB), and its input
 1 dB compression point at 7.0 GHz is -8.5 dBm at worst (ip1db_model, stretch, ss_cold; -7.8 dBm
 at tt), both **model**. Over the band the model's error grows toward the edges: -0.84 dB at
-6.0 GHz and +1.13 dB at 8.5 GHz at ss_cold (docs/datasheet.md, the model's table).
+6.0 GHz and +1.13 dB at 8.5 GHz at ss_cold (doc/datasheet.md, the model's table).
 
 **Fingers merged.** signoff's own extraction lists each 20-finger RF transistor as 20 single-finger
 instances, which the kit's model gives 36 % more gate capacitance and a seventh of the gate
@@ -112,7 +112,7 @@ keeps every other line as extracted; signoff takes such a netlist only where it 
 schematic and holds at least half of Magic's capacitance (`signoff help drawn`). On the
 finger-by-finger netlist at tt (`make dr21`, final circuit) cg reads 7.32 / 7.64 / 6.46 dB at 6.0 /
 7.0 / 8.5 GHz against 6.98 / 7.03 / 5.99 dB merged, rl_rf 26.90 against 18.69 dB and iso_lo_rf 29.72
-against 33.95 dB; no row flips (docs/datasheet.md).
+against 33.95 dB; no row flips (doc/datasheet.md).
 
 **The model.** model/jeldix.va (built by `make model` with OpenVAF; the .osdi is never committed)
 is one continuous-time module with the top level's pins: the two ports' input impedance, the gate
@@ -129,7 +129,7 @@ beyond a 0.1 dB residual; what the LO does at 7.0 GHz interpolated from them, so
 7.0 GHz enters the fit), runs the model's cg with cg's own sources, record and FFT, and the
 transistors' cg at 7.0 GHz (benches/cg.sp itself), and prints their difference. Each corner's fitted model is left in
 its run folder as a subcircuit `jeldix` (jeldix_model.sp) that takes the transistor netlist's
-place. What it leaves out is in docs/datasheet.md.
+place. What it leaves out is in doc/datasheet.md.
 
 **Planted faults.** Three, each a slip that a designer could make, each a patch that signoff
 applies to a copy (the first lines say it is a deliberate test bug):
@@ -153,14 +153,14 @@ logic fault, bench or flow applies.
 power gains by which the RF source reaches ifout: signal, image and the direct path at 650 MHz,
 each from a transient). The uncertainty is the method's misreading of the one known source (the
 RF source's own noise read 0.96 dB low). It is no row; its method and what it leaves out are in
-docs/datasheet.md.
+doc/datasheet.md.
 
 **RF-to-IF feedthrough.** An RF signal at the IF frequency (650 MHz, LO on at 6.35 GHz) reaches
 ifout with +6.6 dB of gain at tt, +4.5 to +7.8 dB over the corners, about the conversion gain
-(`make feedthrough`, extracted core, docs/feedthrough.md): an interferer at 650 MHz needs a
+(`make feedthrough`, extracted core, doc/feedthrough.md): an interferer at 650 MHz needs a
 high-pass ahead of the RF port. The model has no such path.
 
-The datasheet, docs/datasheet.md, carries the pins and their levels, operating conditions, this
+The datasheet, doc/datasheet.md, carries the pins and their levels, operating conditions, this
 table, the main curves (conversion gain against RF, S11 and isolation, the wake-up, the model
 against the transistors, the drawn core), the LO leak at the IF output, the IF bandwidth, power,
 sleep current, area, how to instantiate the netlist and the model, and what is not characterised.
@@ -174,13 +174,13 @@ impedance at 650 MHz on the extracted core, core_zif >= 180 ohm: 192.4 ohm worst
 caught by LVS. In the same CI run: SIGNOFF PASS, drc 27 s, lvs 17 s, pex 16 s, lef 2 s, spec
 22 s, faults 26 s.
 
-![Conversion gain against RF at each corner](docs/cg_band.png)
+![Conversion gain against RF at each corner](doc/cg_band.png)
 
-docs/cg_band.png is drawn by py/plot_cg.py from the same run (`make datasheet`, part of `make check`).
+doc/cg_band.png is drawn by py/plot_cg.py from the same run (`make datasheet`, part of `make check`).
 
-![The drawn core](docs/core.png)
+![The drawn core](doc/core.png)
 
-docs/core.png is drawn by layout/plot.py from build/gds/jeldix_core.gds (`make layout-png`): from
+doc/core.png is drawn by layout/plot.py from build/gds/jeldix_core.gds (`make layout-png`): from
 the west, the IF network (the four Cc units, C_IF, R_IF, R_bg) with the enable switches, Crf
 (south) under Clo (north), the three cells with their RF taps below and LO taps beside them in a
 vss ladder, the drain line's end, and the two terminations.
@@ -190,10 +190,10 @@ peak at 614 MHz, -3 dB edges at 442 and 842 MHz (`signoff sim signoff/jeldix.tom
 tt`, merged; 201.8 ohm, edges 443 and 846 MHz on Magic's finger-by-finger netlist in `signoff run
 signoff/jeldix_core.toml`, row core_zif). The edges fall inside the 499.2 MHz UWB channel (400-900
 MHz at this IF) by 42 and 58 MHz: the fill under Cc and the spirals' ends added capacitance at the
-IF node, and Z_IF was held at 200 ohm for the gain (docs/design-notes.md, items 75 and 80). IF
+IF node, and Z_IF was held at 200 ohm for the gain (doc/design-notes.md, items 75 and 80). IF
 buffer alone -2.52 dB from its gate into 50 ohm at 7.25 mA (schematic, `signoff sim
 signoff/jeldix.toml ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate with its drain at
-0.13 V, 1.5 mA a cell at rest (schematic, `make biasmap`, docs/biasmap.png).
+0.13 V, 1.5 mA a cell at rest (schematic, `make biasmap`, doc/biasmap.png).
 
 The LO at the IF output: cg prints the LO line at ifout (lo_ifout_dbm, into the 50 ohm load). Over
 the band and the five corners of the same signoff run (each cg run's post.log under
@@ -202,7 +202,7 @@ the IF is -21.6 dBm; at 7 GHz, tt, the LO line is -20.9 dBm against an IF of -23
 leak at the IF output is above the IF: a receiver that follows needs the low-pass that an IF
 stage normally has.
 
-Crossings (`make crossings`, outside CI; docs/crossings.md, generated, lists every figure with its
+Crossings (`make crossings`, outside CI; doc/crossings.md, generated, lists every figure with its
 command): fast and hot at 1.08 V, and ss with best-case passives and ff with worst-case passives at
 -40 C and 105 C. No block stops working and no row is missed there.
 
@@ -223,9 +223,9 @@ cell, without the leads):
 The lift grows with frequency, as Kim's section 2.3 predicts. At DC bias most of it is Lp1's:
 M1's triode conductance holds the joint and leaves Lp2 little to act on. With Lp1 = 3 nH and
 Lp2 = 1 nH, the values before the leads were budgeted, the lift was 0.58, 0.82 and 1.19 dB. Under
-the LO, `make lp2` sweeps Lp2 on the whole extracted core with its leads (docs/datasheet.md).
+the LO, `make lp2` sweeps Lp2 on the whole extracted core with its leads (doc/datasheet.md).
 
-![Feedback bench](docs/feedback.png)
+![Feedback bench](doc/feedback.png)
 
 ## Commands
 
@@ -242,12 +242,12 @@ klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
                   # datasheet's plots and tables, pending list
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints each sign-off
-configuration's check times and its own wall time (docs/review.md records them). Outside CI:
-`make crossings` (the range crossings, docs/crossings.md), `make dr2` (the gate lines against
+configuration's check times and its own wall time (doc/review.md records them). Outside CI:
+`make crossings` (the range crossings, doc/crossings.md), `make dr2` (the gate lines against
 lumped sections), `make dr21` (the RF fingers one by one against merged, at tt), `make mismatch`
-(the cells' rest currents, isolation and gain over 8 samples), `make layout-png` (docs/core.png),
+(the cells' rest currents, isolation and gain over 8 samples), `make layout-png` (doc/core.png),
 `make noise` (the noise-figure estimate with its calibration, about 90 s), `make feedthrough`
-(the RF-to-IF feedthrough at 650 MHz, five corners, docs/feedthrough.md, about 2 minutes),
+(the RF-to-IF feedthrough at 650 MHz, five corners, doc/feedthrough.md, about 2 minutes),
 `make ground` (isolation and return loss with every vss pin behind a ground lead, five corners,
 about 10 minutes), `make lp2` (Lp2 swept from 0.5 to 2 nH at tt and ss_hot over the band, about
 45 minutes; `JOBS=6` runs six points at once for both), `make dr19` (the fill's effect at tt),
@@ -291,6 +291,6 @@ extraction, its LEF, one row on the core, and the planted layout fault).
   are written by the make_cases.py beside them); tests/faults/, planted faults (patches applied to
   a copy by signoff); tests/crossings/, the crossings' corners.
 - signoff/: the two configurations, the locked limits, the pending list.
-- docs/: the datasheet (datasheet.md), design notes (each failure, its cause and fix), the review table, the crossings table
+- doc/: the datasheet (datasheet.md), design notes (each failure, its cause and fix), the review table, the crossings table
   (generated by py/crossings.py), plots (written by py/biasmap.py, py/plot_feedback.py,
   py/plot_cg.py and layout/plot.py).

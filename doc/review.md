@@ -14,7 +14,7 @@ schematic or the extracted core.
 
 | id | finding | run or test | result |
 |---|---|---|---|
-| DR-1 | The IF load could not carry the gain | cg at every corner (ss_cold and ss_hot included), with the diagnostic vds2_min_v; `signoff sim ... ifnode --corner tt`; tests/test_benches.py::test_ind_q10_q_and_rdc | Conversion gain 4.81 dB worst (ss_hot, 6.0 GHz), 7.28 dB at 7 GHz tt. Least M2 drain-source voltage over the record at 7 GHz: 0.148 V at ss_cold, 0.176 V at ss_hot, 0.212 V at tt. Z_IF 202.6 ohm at 650 MHz, -3 dB edges 410-916 MHz, Z_IF/(w_IF Lch) 1.10 (tt). ind_q10: Q = 10.00 at 7 GHz for 1 nH and 45 nH, R_dc 1.000 and 45.00 ohm. Handled; the 400 MHz edge is missed by 10 MHz (docs/design-notes.md, IF network). |
+| DR-1 | The IF load could not carry the gain | cg at every corner (ss_cold and ss_hot included), with the diagnostic vds2_min_v; `signoff sim ... ifnode --corner tt`; tests/test_benches.py::test_ind_q10_q_and_rdc | Conversion gain 4.81 dB worst (ss_hot, 6.0 GHz), 7.28 dB at 7 GHz tt. Least M2 drain-source voltage over the record at 7 GHz: 0.148 V at ss_cold, 0.176 V at ss_hot, 0.212 V at tt. Z_IF 202.6 ohm at 650 MHz, -3 dB edges 410-916 MHz, Z_IF/(w_IF Lch) 1.10 (tt). ind_q10: Q = 10.00 at 7 GHz for 1 nH and 45 nH, R_dc 1.000 and 45.00 ohm. Handled; the 400 MHz edge is missed by 10 MHz (doc/design-notes.md, IF network). |
 | DR-2 | LO leaks to the RF port through M1's triode Cgd | sp at every corner; benches/dr2.sp, `make dr2` (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: four copies of the mixer side by side, the deck setting the line inductance and the tap sizes; it replaces a one-off run whose deck was not kept) | Isolation 30.6 dB worst (ss_cold), 34.4 dB at tt (schematic); 31.0 dB worst (ss_cold) on the extracted core. make dr2 at tt (schematic core, without wire-load estimates): worst over 5.35-7.85 GHz 34.97 dB with the real lines, 32.19 dB lumped (Lg, Ll / 20) with the taps, 23.45 dB lumped without them, 20.85 dB real lines without taps (a 120 ohm line); at 7 GHz 43.02 against 32.53 dB lumped. The lines' phase spread cancels 10.5 dB at 7 GHz but 2.8 dB at the worst point of the band (7.85 GHz). Handled; the cancellation at the band edge is smaller than the plan expected, and the margin there comes from M1's width and the taps. |
 | DR-3 | The stability kick missed the risky state | stab at every corner (four side-by-side copies: no kick, kick at joint 1, 2, 3; DC bias and LO on); tests/test_ifpower.py case offgrid_above_if; tests/test_ringdown.py | ring_decay_db 55.4 dB worst (ss_cold), ring_late_db 91.0 dB worst (ff_cold), ring_trend_db 0 (quiet at both late windows) at every corner. ifpower refuses an off-grid tone 6 dB above the IF; ringdown's cases pass. Handled. |
 | DR-4 | The reference can't be cut by an nMOS switch | wake and pd at every corner; every bench prints iref_pin_v against iref_compliance_v and exits non-zero above it | Transmission gate plus pull-down in ip/bias.sp. Pin at 0.597 V against 0.685 V compliance at ss_cold, 0.635 V against 0.745 V at ss_hot, 0.544 V against 1.035 V at ff_hot; 49.5-51.4 uA delivered. Sleep current into iref 0.057 uA at ff_hot. Handled. |
@@ -22,7 +22,7 @@ schematic or the extracted core.
 | DR-6 | Wake-up judged against an unchecked "settled" | wake at every corner (settled = the .op with en high; the last 200 ns within 0.2 %); tests/test_benches.py::test_wake_refuses_a_starved_bias (tests/cases/wake_starved.sp); py/runlog.py on every bench's log; tests/test_runlog.py | t_wake 376 ns worst (ss_cold), 301 ns at tt. The starved-bias run prints no figure. A log showing the transient fallback voids the run. Handled. |
 | DR-7 | The device model left out RF losses | ip/cell.sp read: both devices sg13_lv_nmos with rfmode=1, 2 um fingers; cg and sp run on it; the extracted core's netlist read (build/signoff/jeldix/netlists/jeldix_core.spice, from `signoff run signoff/jeldix.toml`) | Schematic: rfmode=1 on M1 and M2. Extracted: all 120 fingers of the six RF devices (M1 and M2 of three cells, 20 fingers each, w=2u l=0.13u) carry rfmode=1; the four switch and inverter nMOS do not, as in the schematic. Handled. |
 | DR-8 | The buffer's gain fights the power row | `signoff sim signoff/jeldix.toml ifbuf --corner tt` | -2.52 dB from the buffer gate, -2.93 dB from ifn through Cc, 7.25 mA, gm 101.9 mS at tt. The other corners were run once on a scratch copy while the buffer was designed (-2.27 to -2.84 dB from the gate, 6.2-8.2 mA), not by this bench in CI. p_supply 14.5 mW worst at tt. Handled. |
-| DR-9 | CI time | one cg run: `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 -j 1`; the whole CI: `bash .ci/run` on a clean clone | One cg run: 22.1 s wall (18.3 s in an earlier run), under 25 s, with reltol 1e-3, steps up to 5 ps and only the IF, supply and diagnostic nodes saved (docs/design-notes.md, item 20). Whole CI: 373 s wall. Handled. |
+| DR-9 | CI time | one cg run: `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0 -j 1`; the whole CI: `bash .ci/run` on a clean clone | One cg run: 22.1 s wall (18.3 s in an earlier run), under 25 s, with reltol 1e-3, steps up to 5 ps and only the IF, supply and diagnostic nodes saved (doc/design-notes.md, item 20). Whole CI: 373 s wall. Handled. |
 
 ## Second review of the plan
 
@@ -38,20 +38,20 @@ schematic or the extracted core.
 | DR-11 | Cc breaks the kit's DRC, and the capacitors crowd the core | Cc as four equal 5.0 pF cap_cmim units (57.7 um square), in ip/core.sp (XCc1-4) and the layout alike; every other MIM is under 5625 um2 (Ct, 3329 um2, the largest); `signoff run signoff/jeldix_core.toml` (drc, lvs); `signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` after the change | DRC: no violation in the kit's KLayout deck (density and antenna rules not run). LVS: 34 devices and 32 ports match, the four Cc units unit for unit. core_area 56,703 um2 (443 x 128 um) against the plan's 60,000. cg at tt, 7 GHz: 7.29 dB on the schematic with the four units (7.28 dB before); 7.15 dB on the extracted core (signoff run). Two units (10 pF) gave 7.10 dB on the schematic; the 20 pF fit the area, so 20 pF stays. Handled. |
 | DR-12 | Circuit faults planted in the drawn core change nothing | The two circuit faults are slips in blocks that stay schematic: tests/faults/rf_line_decimal.patch (ip/lines.sp) and tests/faults/ifbuf_cout_decimal.patch (ip/ifbuf.sp); the slip inside the core is the layout fault (rf_tap_size, a patch to layout/core.py rebuilt by make layout). The model bench (py/modelbench.py) takes every core figure from block benches that simulate the extracted core: its `cell` lists jeldix_core, whose layout key makes signoff give the extracted netlist (the bench's header note: "Configured netlists"). `signoff run signoff/jeldix.toml` (faults check) and `signoff run signoff/jeldix_core.toml` | Each [[fault]] caught in its configuration's faults check (figures in the lines below). Handled. |
 | DR-13 | model_cg_err cannot catch a circuit fault | Row cg_model_7g of the project's own (model.cg_model_db >= -3 dB at every corner) and the fault ifbuf_cout_decimal aimed at it; the patched copy's model bench run alone at ss_hot, the corner where the buffer's transfer loses least under the fault: `signoff sim signoff/jeldix.toml model --corner ss_hot --samples 0` on a copy with the patch applied | On the patched copy: the model's cg at 7 GHz -15.36 dB against the transistors' -15.58 dB: model_cg_err stays met (0.21 dB) while cg_model_7g fails by 12 dB, as the finding predicts; the model's fit followed the fault (its buffer output capacitor fitted at 0.33 pF, against 35.0 pF on the clean design at ss_hot in the sign-off run). Caught by the faults check of the sign-off run. Handled. |
-| DR-14 | Crossings in signoff/, and CI time after extraction | The crossings' corners live in tests/crossings/crossings.toml (outside signoff/, run by make crossings only; it includes signoff/jeldix.toml, so it adds corners and no rows). Timings at tt on the extracted core, right after the first extraction: `time signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `... stab --corner tt --samples 0`. Faults: the layout fault is aimed at lvs. | One extracted cg run: 22.1 s wall with steps up to 5 ps, 25.5 s with the 2.5 ps steps now used (docs/design-notes.md, item 31); one extracted stab run: 135 s wall (two transients of four copies, each core with its 120 RF fingers). `signoff run signoff/jeldix.toml`: 301 s (all rows, 5 corners, 8 mismatch samples, on this machine's 8 cores); `signoff run signoff/jeldix_core.toml`: 19 s with its fault. CI's wall time: below. Nothing had to be brought back under 30 minutes; no row was dropped. |
+| DR-14 | Crossings in signoff/, and CI time after extraction | The crossings' corners live in tests/crossings/crossings.toml (outside signoff/, run by make crossings only; it includes signoff/jeldix.toml, so it adds corners and no rows). Timings at tt on the extracted core, right after the first extraction: `time signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `... stab --corner tt --samples 0`. Faults: the layout fault is aimed at lvs. | One extracted cg run: 22.1 s wall with steps up to 5 ps, 25.5 s with the 2.5 ps steps now used (doc/design-notes.md, item 31); one extracted stab run: 135 s wall (two transients of four copies, each core with its 120 RF fingers). `signoff run signoff/jeldix.toml`: 301 s (all rows, 5 corners, 8 mismatch samples, on this machine's 8 cores); `signoff run signoff/jeldix_core.toml`: 19 s with its fault. CI's wall time: below. Nothing had to be brought back under 30 minutes; no row was dropped. |
 
 ## Corners, mismatch and the drawn core
 
 | part | run or test | result |
 |---|---|---|
-| Crossings | `make crossings` (docs/crossings.md, generated by py/crossings.py with every figure and its command; tests/test_crossings.py): cg at 6.0, 7.0 and 8.5 GHz, sp, pd, wake and stab at (a) ff_hot at 1.08 V (`--at vdd=1.08` on the locked corner) and (b) ss with res and cap bcs, ff with res and cap wcs, at -40 C and 105 C (tests/crossings/crossings.toml) | Run first on the schematic core (before drawing), then again on the extracted core; docs/crossings.md holds the extracted runs. No block stopped working and no row was missed, so no crossing became a row or a corner. Worst, extracted: cg_band 4.78 dB (ss_bcs_hot, 6.0 GHz), rl_rf 13.4 dB and iso_lo_rf 30.4 dB (ff_wcs_cold), i_pd 0.63 uA and t_wake 355 ns (ff_wcs_hot), stab_ring 61.8 dB (ss_bcs_cold), stab_late 94.5 dB (ff_hot at 1.08 V). `crossings` is off signoff/pending. |
+| Crossings | `make crossings` (doc/crossings.md, generated by py/crossings.py with every figure and its command; tests/test_crossings.py): cg at 6.0, 7.0 and 8.5 GHz, sp, pd, wake and stab at (a) ff_hot at 1.08 V (`--at vdd=1.08` on the locked corner) and (b) ss with res and cap bcs, ff with res and cap wcs, at -40 C and 105 C (tests/crossings/crossings.toml) | Run first on the schematic core (before drawing), then again on the extracted core; doc/crossings.md holds the extracted runs. No block stopped working and no row was missed, so no crossing became a row or a corner. Worst, extracted: cg_band 4.78 dB (ss_bcs_hot, 6.0 GHz), rl_rf 13.4 dB and iso_lo_rf 30.4 dB (ff_wcs_cold), i_pd 0.63 uA and t_wake 355 ns (ff_wcs_hot), stab_ring 61.8 dB (ss_bcs_cold), stab_late 94.5 dB (ff_hot at 1.08 V). `crossings` is off signoff/pending. |
 | Mismatch where matching matters | Row iso_lo_rf_mismatch (own, signoff/jeldix.toml): LO-to-RF isolation over the 8 fixed-seed samples at tt; benches/rest.sp (the cells' rest currents), `make mismatch` | iso_lo_rf_mismatch 34.5 dB worst (sample 2), extracted core, signoff run. Replica spread, stated in ip/bias.sp's header: the sigma of the mean cell current over 8 samples is 3.96 % on the schematic core and 3.60 % on the extracted core (`signoff sim signoff/jeldix.toml rest --corner tt --samples 8`); cg at 7 GHz over the 8 samples 6.75-7.51 dB, sigma 0.31 dB (extracted; cg_7g_mismatch of the signoff run). |
-| The core drawn | layout/core.py (`make layout`: build/gds/jeldix_cell.gds and jeldix_core.gds, never committed); `signoff run signoff/jeldix_core.toml` | The cell drawn once (18.8 x 14.8 um, M1 south and M2 north, a ptap ring) and placed three times at a 46 um pitch in one orientation; each cell with the same vss strap on both sides, the same RF tap under it and LO tap beside it, the same wiring to its pins; RF pins on the south edge, LO, joint and drain-line pins on the north edge, bias pins on the west. The cells sit near the LO edge, so the joint's runs to d1_k and s2_k are about 30 um (docs/design-notes.md, item 32). DRC clean, LVS match, 661 fF of extracted wiring, core_area 56,703 um2. |
+| The core drawn | layout/core.py (`make layout`: build/gds/jeldix_cell.gds and jeldix_core.gds, never committed); `signoff run signoff/jeldix_core.toml` | The cell drawn once (18.8 x 14.8 um, M1 south and M2 north, a ptap ring) and placed three times at a 46 um pitch in one orientation; each cell with the same vss strap on both sides, the same RF tap under it and LO tap beside it, the same wiring to its pins; RF pins on the south edge, LO, joint and drain-line pins on the north edge, bias pins on the west. The cells sit near the LO edge, so the joint's runs to d1_k and s2_k are about 30 um (doc/design-notes.md, item 32). DRC clean, LVS match, 661 fF of extracted wiring, core_area 56,703 um2. |
 | rfmode=1 survives extraction | the extracted netlist read (DR-7 line) | All 120 RF fingers carry rfmode=1. |
 | Rows on the extracted core | `signoff run signoff/jeldix.toml` with jeldix_core's layout key (every row simulates the extracted core; the core lost its estimated wire loads) | cg_band 4.51 dB (ss_hot, 6.0 GHz), rl_rf 13.7 dB (ss_cold), iso_lo_rf 31.0 dB (ss_cold): met after extraction at every corner; every other row still met (README's table). signoff's own table labels them "met on the schematic" because the lines, bias and buffer, which stay schematic by design, have no layout. `layout` is off signoff/pending. |
-| The drawn core's picture | layout/plot.py (`make layout-png`) | docs/core.png, the layers in the kit's colours, the three cells visible. |
+| The drawn core's picture | layout/plot.py (`make layout-png`) | doc/core.png, the layers in the kit's colours, the three cells visible. |
 | Planted layout fault | [[fault]] rf_tap_size in signoff/jeldix_core.toml: tests/faults/rf_tap_size.patch (its first lines say it is a deliberate test bug) draws the RF taps at the LO tap's 15 um; build = "make layout"; fails = "lvs" | Caught by lvs: "XCg1 is cap_cmim area=196 in the schematic and area=225 in the layout" (and XCg2, XCg3). The two circuit faults stay pending with the model's work. |
-| DR-2 deck kept | benches/dr2.sp, `make dr2` | Figures in the DR-2 line above; docs/design-notes.md quotes the deck instead of the lost run. |
+| DR-2 deck kept | benches/dr2.sp, `make dr2` | Figures in the DR-2 line above; doc/design-notes.md quotes the deck instead of the lost run. |
 | LO at the IF output | cg prints lo_ifout_dbm (py/ifpower.py; known-tone cases if_10mv, lo_leak_half, lo_leak_above_if in tests/cases/ifpower/) | Worst over the band and the five corners of the signoff run: -15.5 dBm (ff_cold, RF 6.0 GHz), IF -22.3 dBm there; quoted in the README. No row was traded for it. |
 | README's table | README.md, Results | Each row says schematic or extracted, and names the run (`signoff run signoff/jeldix.toml`). |
 
@@ -59,12 +59,12 @@ schematic or the extracted core.
 
 | part | run or test | result |
 |---|---|---|
-| The model | model/jeldix.va (one module, the top level's pins; ddt sections and tanh only: no cross, timer, transition, idtmod or absdelay, read in the file), built by `make model` (OpenVAF) before `signoff run`; bench `model` (py/modelbench.py, cell = the core, lines, bias and buffer); `signoff run signoff/jeldix.toml` | Parameters from block benches at each corner, the core's on the extracted core (DR-12 line); never from the cg run it is compared with. model_cg_err 0.09-0.28 dB over the five corners (worst ff_hot: model 6.65 dB, transistors 6.37 dB), limit 1 dB: met; ip1db_model -9.2 dBm worst (ss_cold), stretch aim -15 dBm: met. The model bench takes 8 extracted transients a corner (docs/design-notes.md, item 48 for its first timings). `model` and model_cg_err are off signoff/pending. |
+| The model | model/jeldix.va (one module, the top level's pins; ddt sections and tanh only: no cross, timer, transition, idtmod or absdelay, read in the file), built by `make model` (OpenVAF) before `signoff run`; bench `model` (py/modelbench.py, cell = the core, lines, bias and buffer); `signoff run signoff/jeldix.toml` | Parameters from block benches at each corner, the core's on the extracted core (DR-12 line); never from the cg run it is compared with. model_cg_err 0.09-0.28 dB over the five corners (worst ff_hot: model 6.65 dB, transistors 6.37 dB), limit 1 dB: met; ip1db_model -9.2 dBm worst (ss_cold), stretch aim -15 dBm: met. The model bench takes 8 extracted transients a corner (doc/design-notes.md, item 48 for its first timings). `model` and model_cg_err are off signoff/pending. |
 | The fit is product code | tests/test_modelfit.py (27 tests; tests/cases/model/): fits on synthetic data recover the parameters that made them (a port's R and C, the second-order section from three points in either order, the conversion current's limit, the IF node, the buffer's gain and output, its swing limit, the 1 dB point of a known curve, known tones read from a waveform); a poor fit, garbage, broken .ac files, a garbled waveform, a missing column and a deck without the top level's include fail | Pass in `make test`. |
 | Fault in a circuit, on a locked row | [[fault]] rf_line_decimal (tests/faults/rf_line_decimal.patch: ip/lines.sp, lg=12n for 1.2n), fails = "spec:rl_rf"; `signoff sim signoff/jeldix.toml sp --corner C` on a patched copy at the five corners | rl_rf 0.42-0.46 dB under the fault against 13.7-15.6 dB clean (limit 8 dB). Caught in the faults check of the sign-off run. |
 | Fault in a circuit, moving a model figure | [[fault]] ifbuf_cout_decimal (tests/faults/ifbuf_cout_decimal.patch: ip/ifbuf.sp, Cout 0.3 pF for 30 pF), fails = "spec:cg_model_7g" (DR-13 line) | The model follows the fault and cg_model_7g fails (DR-13 line). Caught in the faults check of the sign-off run. With the layout fault rf_tap_size, all three planted faults are in place; the IP has no logic, so no logic fault applies. `faults` is off signoff/pending. |
 | Noise-figure estimate | tests/cases/rppd_noise.sp (tests/test_benches.py): one rppd against 4kTR; `make noise` (benches/noise.sp, py/noise.py with tests/test_noise.py) | rppd: within 1e-5 of 4kT Re(Z) at 1 MHz and 650 MHz. NF 11.6 dB single sideband at 7 GHz, tt, labelled "estimate from .noise" in the README and the datasheet (method and what it leaves out there); 16 and 32 frozen phases agree. No row. `noise` is off signoff/pending. |
-| Datasheet | docs/datasheet.md; `make datasheet` (in make check) redraws docs/cg_band.png (py/plot_cg.py), docs/sp_band.png, docs/wake.png and docs/model_band.png (py/plot_datasheet.py, tests/test_plot_datasheet.py) from the sign-off run, and writes the table of every row at each corner into the README and the datasheet (py/rowtable.py, tests/test_rowtable.py) | The README's table and the datasheet's are one generated table from one run, so they agree. Each plot's caption names its run and says extracted core or model. `datasheet` is off signoff/pending, which is now empty. |
+| Datasheet | doc/datasheet.md; `make datasheet` (in make check) redraws doc/cg_band.png (py/plot_cg.py), doc/sp_band.png, doc/wake.png and doc/model_band.png (py/plot_datasheet.py, tests/test_plot_datasheet.py) from the sign-off run, and writes the table of every row at each corner into the README and the datasheet (py/rowtable.py, tests/test_rowtable.py) | The README's table and the datasheet's are one generated table from one run, so they agree. Each plot's caption names its run and says extracted core or model. `datasheet` is off signoff/pending, which is now empty. |
 
 ## CI time, the merged extraction, the model held off its fit points, feedthrough and noise
 
@@ -75,11 +75,11 @@ hold.
 | part or finding | run or test | result |
 |---|---|---|
 | 1. The merged extraction | py/mergefingers.py with tests/test_mergefingers.py (tests/cases/merge/: a made-up extraction whose known result is worked by hand; fingers on another drain net, length, width, model or flag stay apart; the source pick the same with the fingers in reverse order; ten garbled netlists and a missing one refused; the core as built has six 20-finger RF devices and every one of Magic's 162 wiring capacitors); `make extracted` (signoff extract on signoff/jeldix_core.toml, then the merge; in make check before the tests and every signoff run, never committed); signoff/jeldix.toml names build/merged/jeldix_core.spice as jeldix_core's `extracted` | 120 fingers into 6 devices (w=40u ng=20 rfmode=1 pre_layout=0). The sign-off run accepted it and passed every row (README's table). The layout fault rf_tap_size, in signoff/jeldix_core.toml, which keeps Magic's own netlist, is still caught by lvs (`signoff run signoff/jeldix_core.toml`: faults 1 of 1). |
-| 2. CI time | the sign-off run's folders (each run's start and end) and `bash .ci/run` on a clean clone (.ci/run now prints each configuration's check times); the table below | The sign-off run: 662 s (spec 348 s, faults 314 s), against a spec check of 5532 s and a faults check of 3411 s in the CI run of 88e585d (finger by finger); every row, corner, mismatch sample and fault kept; no limit or solver setting changed. Two cuts in the model bench's own sweep (item 55 of docs/design-notes.md) have their before/after there. CI on a clean clone: 718 s wall (below), under the 25 minute bound and the 20 minute aim. The faults check still reruns the whole model bench (no shorter bench was needed). |
+| 2. CI time | the sign-off run's folders (each run's start and end) and `bash .ci/run` on a clean clone (.ci/run now prints each configuration's check times); the table below | The sign-off run: 662 s (spec 348 s, faults 314 s), against a spec check of 5532 s and a faults check of 3411 s in the CI run of 88e585d (finger by finger); every row, corner, mismatch sample and fault kept; no limit or solver setting changed. Two cuts in the model bench's own sweep (item 55 of doc/design-notes.md) have their before/after there. CI on a clean clone: 718 s wall (below), under the 25 minute bound and the 20 minute aim. The faults check still reruns the whole model bench (no shorter bench was needed). |
 | DR-15, the model held off its fit points | py/modelbench.py and py/modelfit.py (conversion fitted by least squares at 6.0, 6.5, 8.0 and 8.5 GHz, bound 0.1 dB; compression at 6.5 GHz; the LO's figures interpolated to 7.0 GHz); tests/test_modelfit.py (67 tests and one listed miss: known parameters recovered from synthetic points; a point moved by 0.5 or 1 dB fails the bound; three points, a 7.0 GHz point, NaN or garbled records refused); the sign-off run's model bench; py/modeltable.py (tests/test_modeltable.py) writes the datasheet's model table | model_cg_err 0.12-0.27 dB at the five corners with 7.0 GHz outside the fit (worst ff_hot: model 6.46 dB, transistors 6.19 dB); at 7.5 GHz, also outside it, 0.02-0.24 dB; at the fitted points at most 0.25 dB; the model always reads high. Fit residuals 0.005-0.028 dB. The datasheet states the band error at the unfitted points. Handled. |
-| DR-16, RF-to-IF feedthrough | `make feedthrough` (outside CI; the cg deck with the RF at 650 MHz, -30 dBm, LO 6.35 GHz, 4 dBm, at the five corners; py/feedthrough.py with tests/test_feedthrough.py; every run recorded with its command and exit status in docs/feedthrough.md, generated) | +8.10 dB at tt, +6.66 (ss_hot) to +8.84 dB (ss_cold): above the conversion gain. Stated in the datasheet and the README; the model lists it under what it leaves out. No RF high-pass was added (beyond the specification). Handled by statement. |
+| DR-16, RF-to-IF feedthrough | `make feedthrough` (outside CI; the cg deck with the RF at 650 MHz, -30 dBm, LO 6.35 GHz, 4 dBm, at the five corners; py/feedthrough.py with tests/test_feedthrough.py; every run recorded with its command and exit status in doc/feedthrough.md, generated) | +8.10 dB at tt, +6.66 (ss_hot) to +8.84 dB (ss_cold): above the conversion gain. Stated in the datasheet and the README; the model lists it under what it leaves out. No RF high-pass was added (beyond the specification). Handled by statement. |
 | DR-17, the noise estimate calibrated | `make noise` (outside CI): the RF source's signal, image and direct power gains from transients (the direct one from the feedthrough bench at tt), the calibration line, the left-out list; tests/test_noise.py (known calibration arithmetic to 1e-3 dB; six deliberate slips each caught; missing, garbled or mismatched runs refused) | 13.7 dB SSB +/- 2.0 dB at 7 GHz, tt, merged: the frozen phases read the RF source as 10.30 kT0R against 16.34 kT0R known (signal 5.09 + image 4.79 + direct 6.46), 2.0 dB low, quoted as the uncertainty; 13.5 dB without the direct path. On the finger-by-finger netlist the same method gives 11.9 +/- 2.2 dB (9.75 against 16.21 kT0R), the earlier 11.6 dB without the direct path. Upstream sources listed as left out. Handled. |
-| DR-21, fingers against merged | `make dr21` (cg at 6.0, 7.0, 8.5 GHz and sp at tt on both netlists, py/dr21.py with tests/test_dr21.py); the stab bench at tt on each; benches/fingers.sp (`signoff sim signoff/jeldix.toml fingers --corner tt`; its reading checked on two known series R-C, tests/cases/fingers_rc.sp) | cg 6.47 / 7.15 / 7.61 dB finger by finger against 6.73 / 7.07 / 7.36 dB merged; rl_rf 15.58 against 16.10 dB; iso_lo_rf 35.02 against 38.83 dB; ring_decay 65.4 against 61.4 dB; M1's gate at rest, 7 GHz: 86.6 fF and 6.0 ohm against 63.6 fF and 43.5 ohm. No row flips. The table is in docs/design-notes.md (item 50) and the datasheet; the rows are now signed off on the merged netlist, the drawn device. Handled. |
+| DR-21, fingers against merged | `make dr21` (cg at 6.0, 7.0, 8.5 GHz and sp at tt on both netlists, py/dr21.py with tests/test_dr21.py); the stab bench at tt on each; benches/fingers.sp (`signoff sim signoff/jeldix.toml fingers --corner tt`; its reading checked on two known series R-C, tests/cases/fingers_rc.sp) | cg 6.47 / 7.15 / 7.61 dB finger by finger against 6.73 / 7.07 / 7.36 dB merged; rl_rf 15.58 against 16.10 dB; iso_lo_rf 35.02 against 38.83 dB; ring_decay 65.4 against 61.4 dB; M1's gate at rest, 7 GHz: 86.6 fF and 6.0 ohm against 63.6 fF and 43.5 ohm. No row flips. The table is in doc/design-notes.md (item 50) and the datasheet; the rows are now signed off on the merged netlist, the drawn device. Handled. |
 | DR-24, the model table's header | py/modeltable.py writes the datasheet's model table with its header, between markers, from the sign-off run (`make datasheet`, in make check) | The table has its header row; its figures come from the same run as the row table. Handled. |
 | Own rows | signoff/pending | Empty: no figure is unmet. |
 
@@ -163,7 +163,7 @@ Extracted core (DR-14):
   SIGNOFF PASS for jeldix_core, with figures equal to the README's), against the 30 minute aim.
 
 With the model, the circuit faults and the datasheet (this machine ran four to seven times slower
-than in the runs above: docs/design-notes.md, item 49):
+than in the runs above: doc/design-notes.md, item 49):
 - One extracted cg run at tt: 171 s wall beside two other ngspice runs (25.5 s before).
 - `signoff run signoff/jeldix.toml` started on commit 58fa70f (the circuit, benches and rows of
   the final commit; later commits add patience = 3, docs and the row table's reading of the

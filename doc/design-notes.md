@@ -145,11 +145,11 @@ extracted.
   (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: the deck sets the tap sizes
   through the schematic core's parameters). Four copies of the whole mixer side by side: the
   design, lumped sections (Lg and Ll divided by 20) with the taps, lumped without the taps (the
-  kit's least MIM, about 2 fF), and real sections without the taps. Figures in docs/review.md
+  kit's least MIM, about 2 fF), and real sections without the taps. Figures in doc/review.md
   (DR-2 line). The phase spread cancels about 10 dB of the leak at 7 GHz but only about 2 dB at
   7.85 GHz, where every case is worst; there the margin to the 20 dB row comes from M1's width
   (40 um) and the tap capacitors.
-- **Crossings** (`make crossings`, docs/crossings.md): no block stopped working or missed a row at
+- **Crossings** (`make crossings`, doc/crossings.md): no block stopped working or missed a row at
   fast and hot at 1.08 V or with the passives against the transistors.
 
 ## Noise estimate and plots (benches/noise.sp, py/noise.py, py/plot_datasheet.py)
@@ -290,7 +290,7 @@ says otherwise.
     is compared with the transistors only at 7 GHz; its edges rest on the three-point section
     fit (6.0, 7.0, 8.5 GHz) and were not checked against the transistors' band here. Later, in
     the sign-off run (`signoff run signoff/jeldix.toml`, model_band.csv of each corner against
-    the cg_band figures, docs/model_band.png), the model's band lay within 0.41 dB of the
+    the cg_band figures, doc/model_band.png), the model's band lay within 0.41 dB of the
     transistors' at every point (worst ff_hot, 6.0 GHz; the model high).
 
 ## Integration
@@ -303,7 +303,7 @@ says otherwise.
     In `signoff run signoff/jeldix.toml` on all cores the spec check took 2726 s (301 s before),
     and the slowest stab run (tt) about 29 minutes against signoff's 30 minute default for a run.
     Fix: `patience = 3` in signoff/jeldix.toml (every tool's time-out times three); no limit, row
-    or bench changed. CI's wall time is in docs/review.md.
+    or bench changed. CI's wall time is in doc/review.md.
 
 ## CI time, the merged extraction, the model's fit points, feedthrough and noise
 
@@ -327,7 +327,7 @@ signoff's own (each 20-finger device as 20 single-finger instances).
     every wiring capacitor and every other device is kept as extracted. `make extracted` builds
     it from Magic's netlist of the analog configuration (which names no `extracted` file), and
     signoff/jeldix.toml names it as the core's `extracted`. The sign-off run then took 662 s
-    (spec 348 s, faults 314 s), SIGNOFF PASS; CI's time is in docs/review.md.
+    (spec 348 s, faults 314 s), SIGNOFF PASS; CI's time is in doc/review.md.
 51. **signoff took i_pd at tt for a figure without its unit prefix** ("row i_pd, not measured:
     i_pd_ua is 0.0060036 against at most 20 uA, so it seems not to be printed in uA"), the first
     time the pd bench ran in this work (`signoff sim signoff/jeldix.toml stab sp pd wake --corner
@@ -347,7 +347,7 @@ signoff's own (each 20-finger device as 20 single-finger instances).
     and 8.5 GHz and the bench fails beyond a 0.1 dB residual (worst 0.005-0.028 dB at the five
     corners; any one point moved by 1 dB leaves at least 0.2 dB); the large-signal run moved to
     6.5 GHz; no block bench runs at 7.0 GHz. In the sign-off run the model reads 0.12-0.27 dB high
-    at 7.0 GHz and 0.02-0.24 dB high at 7.5 GHz, both outside the fit (docs/datasheet.md, model
+    at 7.0 GHz and 0.02-0.24 dB high at 7.5 GHz, both outside the fit (doc/datasheet.md, model
     table). Item 48's three-point fit is the one replaced here.
 54. **One band-wide LO leak missed the transistors' LO at ifout by 2.7 dB** (-21.78 against
     -19.07 dBm at tt, `signoff sim signoff/jeldix.toml model --corner tt`). Cause: the cells'
@@ -397,7 +397,7 @@ buffer as schematics, unless it says otherwise.
     Metal2 pin and its lead, so the LO current drove the lead and the RF port saw it; the lead's
     2 ohm alone cost 7.9 dB at tt. Fix: 18 more vss pins on TopMetal2 (beside rf, lo, rft and lot,
     along both long edges) and a TopMetal1/TopMetal2 ground mesh; `make ground` after the change
-    is in docs/datasheet.md, section "Ground connection".
+    is in doc/datasheet.md, section "Ground connection".
 61. **The review's 35.0 dB at tt did not match the ground bench at 0 pH + 2 ohm.** Cause: it is
     the ideal ground on the finger-by-finger netlist (35.02 dB there); 0 pH + 2 ohm reads
     29.21 dB finger by finger and 30.98 dB merged. Fix: the ground table carries the ideal ground
@@ -467,7 +467,7 @@ buffer as schematics, unless it says otherwise.
     ff_hot. The -3 dB edges narrow to 442-842 MHz at tt (loaded Q 1.5).
 76. **Lp2's sweep no longer favours feedback at the joint.** With the leads, make lp2 finds the
     band's weakest point (ss_hot, 8.5 GHz) highest at the sweep's smallest value, 0.5 nH, and lower
-    for every larger one (docs/datasheet.md, section on Lp2). The two joint leads already put
+    for every larger one (doc/datasheet.md, section on Lp2). The two joint leads already put
     0.3 nH at the joint; no run here separated the cause further. Kept: 0.5 nH, the sweep's best;
     a smaller Lp2 lies outside the swept range and was not run.
 77. **Runs slowed with the leads.** One extracted cg run at tt, 7 GHz: 37.5 s against 27.5 s with
@@ -475,7 +475,7 @@ buffer as schematics, unless it says otherwise.
     16,364 against 13,488 time points); stab at tt 5 min against 89 s before. A shunt loss across
     each lead's inductance (Q = 10 at 7 GHz) did not speed stab (5 min 3 s against 5 min 7 s), so
     the cost is the larger circuit, not a lightly damped lead. Kept: CI's time is in
-    docs/review.md.
+    doc/review.md.
 78. **CI failed on the planted fault rf_line_decimal** (`.ci/run` on edf7443: "patch exited with
     1: 1 out of 1 hunk FAILED" on ip/lines.sp). Cause: the patch's context line still carried
     Lch = 40 nH after the choke's retune to 35 nH (item 75). Fix: the patch follows ip/lines.sp;
