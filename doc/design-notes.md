@@ -504,3 +504,207 @@ buffer as schematics, unless it says otherwise.
     whose cores were idle then. Fix: make test runs pytest with four workers (pytest-xdist; 37 s
     here against 106-136 s) and make signoff runs the two configurations side by side, each one's
     output printed when it ends. No bench, row, corner or setting changed.
+
+## Notes moved from the sources
+
+The reasoning that the sources carried beside their values, kept here when their comments were
+cut to labels. Figures keep the runs that made them.
+
+82. **The cell (ip/cell.sp).** M1 (lower, RF on its gate) runs in triode as the drain mixer; M2
+    (upper, LO on its gate) pumps M1's drain-source voltage at the LO rate and passes the IF
+    current up to the drain line (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using
+    Inductive Feedback", Sensors 2022, section 2.1: the cascode drain mixer and its bias). The
+    feedback inductors Lp1 (LO tap to g2) and Lp2 (d1 to s2) of section 2.3 sit outside, in
+    jeldix_lines. Ports: g1 = M1 gate (RF line tap), d1 = M1 drain (joint, M1 side of Lp2), s2 =
+    M2 source (joint, M2 side of Lp2), g2 = M2 gate (behind Lp1), d2 = M2 drain (drain-line tap),
+    vss = source and body. Unit finger: 2 um x 0.13 um for both devices; the replica bias copies
+    this finger 1:N.
+83. **The cell's bias point.** py/biasmap.py maps dgm/dVds of M1's finger at tt
+    (doc/biasmap.png); at the budgeted 1.5 mA a cell its ridge is Vgs1 = 0.72 V, Vds1 = 0.13 V,
+    which jeldix_bias reproduces (vgg1 0.72 V, vgg2 0.81 V, joint 0.135 V at tt, schematic).
+    Transient sweeps with ideal gate biases along the 1.5 mA contour (core alone, tt) found the
+    conversion gain still rising as the joint goes deeper into triode (Vds1 0.19 V: -1.1 dB,
+    0.13 V: -0.7 dB, 0.065 V: +0.3 dB against 0.090 V) while the current with the LO on climbs
+    from 3.7 to 5.4 mA: the map's point gives up about 0.7 dB for current and margin.
+84. **M1 and M2 at 20 x 2 um.** Conversion gain in triode scales with M1's width; 40 um keeps the
+    LO that leaks back through its triode Cgd (about 0.55 fF/um) low: the three cells give
+    34.4 dB of LO-to-RF isolation at tt, 30.6 dB at ss_cold (benches/sp.sp, whole mixer,
+    schematic). rfmode=1 keeps the gate resistance and substrate network; as=0 lets the model
+    compute junction areas from w and ng. M2 has the same 20 x 2 um as M1, so both share one
+    finger and one joint current; its gate capacitance (about 60 fF) with Lp1 makes the
+    series-resonant boost of the LO swing at g2 (2 to 5 dB over the matched LO level across the
+    band).
+85. **The core (ip/core.sp).** jeldix_core holds the three cascode cells, the DC blocks, the
+    gate-line taps and terminations, the bias feeds, the IF network and the enable pull-downs.
+    Every inductor is in jeldix_lines; the core holds only kit devices (sg13_lv_nmos/pmos,
+    cap_cmim, rppd), and its wire loads come from the extracted layout (layout/core.py). The
+    technique is Kim, Sensors 2022: section 2.1 (cascode drain-mixer bias), 2.3 (feedback
+    inductors, in jeldix_lines), 2.4 (three cells on artificial gate lines, IF summed on a drain
+    line, terminated gate lines, gate bias fed through the terminations). Capacitors are cap_cmim
+    at 1.5 fF/um2 (plus 0.04 fF/um of edge); rppd is 260 ohm/sq plus about 35 ohm um / w at its
+    two heads, all with b=0 (one straight bar).
+86. **Gate-line taps.** RF taps: cap_cmim 12 um square (0.22 pF). With M1's gate (about 60 fF,
+    more through the joint's Miller charge), the wire and the fill, the core's side of a tap
+    holds about 0.35 pF; behind the pin's 0.15 nH lead it looks larger toward the band top
+    (C / (1 - w^2 L C)), and the spirals' own ends add about 40 fF, so the line stays near
+    50 ohm: 41-54 ohm at the RF pin from 6.0 to 8.5 GHz at tt, ss_cold and ff_hot. At 14 um
+    (0.30 pF, chosen before the leads) the pin read 30 ohm at 8.5 GHz at ss_cold. LO taps:
+    cap_cmim 11 um square (0.18 pF). M2's gate behind Lp1 and the leads looks larger than its
+    60 fF near the band top, as do the taps behind their leads; this size keeps the LO pin at
+    42-60 ohm over 5.35-7.85 GHz with the same 1.2 nH sections (15 um gave 24 ohm at 7.85 GHz,
+    ss_cold, once the leads were in).
+87. **Terminations and bias feeds.** Rt: 50 ohm termination (rppd 4 x 0.5 um); Ct: 5.0 pF
+    (57.7 um square) to vss, 5 ohm at 6 GHz, so the line sees 50 ohm in band and the gate sits
+    at vgg1 with no DC current. Bias feed: 5.2 kohm (rppd 0.5 x 10 um) from vgg1 into the
+    termination's junction; far above |Z| there, and 5.2 kohm x (Ct + line) = 34 ns keeps the
+    wake-up short. The LO line's termination and feed are the same; it also absorbs the LO that
+    passed the three cells. Crf and Clo: 4.0 pF (51.6 um square), 6.6 ohm at 6 GHz in series
+    with the 50 ohm line.
+88. **The IF node.** ifn holds 3 x M2 drain (about 45 fF each), the drain-line wires, the
+    far-end termination (0.2 pF), C_IF, Cc's bottom plate with the fill under it, the choke's
+    and the drain-line spirals' own ends and their leads; Cc (20 pF) puts the buffer's 0.95 pF
+    input almost whole on ifn. With Lch = 35 nH (jeldix_lines) the extracted core peaks at
+    614 MHz and reads 201 ohm at 650 MHz, -3 dB from 442 to 842 MHz at tt (192-207 ohm over
+    tt, ss_cold and ff_hot: `signoff sim signoff/jeldix.toml ifnode`). The 400-900 MHz edges
+    and Z_IF >= 200 ohm cannot both be met with these parts: the 200 ohm that the gain budget
+    asks for is kept, and the datasheet states the edges.
+89. **C_IF.** 0.18 pF (11.0 um square), the rest of the node's capacitance; it also shunts the
+    LO and RF that reach ifn. The schematic's 0.26 pF (13.17 um) peaked at 616 MHz with
+    estimated wire loads; drawn, Cc's bottom plate adds about 117 fF to ifn (the extraction),
+    which pulled the peak to 594 MHz and Z_IF to 196 ohm at tt, so C_IF came down by that much.
+    The fill under Cc later added 145 fF and the spirals and leads about 0.23 pF more; the choke
+    came down instead.
+90. **R_IF.** 630 ohm to vdd (rppd 2 x 4.6 um) damps the resonance: with the choke's own loss
+    (Q about 4 at 650 MHz), the cells' output conductance and the drain-line end termination it
+    sets Z_IF near 200 ohm. It was 500 ohm (2 x 3.58 um) with the 45 nH choke; with 35 nH the
+    choke's own loss is lower in ohms, and 500 ohm left ff_hot at 177 ohm. It also carries a
+    share of the cells' DC, so the choke drops under 0.25 V at 6 mA.
+91. **Cc and R_bg.** Cc: 20 pF from ifn to the buffer gate: against the follower's 0.95 pF
+    input it passes 95 % of ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn,
+    where the tank absorbs its plate capacitance; top plate on ifb. Built as four equal 5.0 pF
+    units (57.7 um square, as Ct), in the netlist and in the layout alike: the kit's DRC limits
+    one MIM device to 5625 um2 (MIM.g), and one 115.47 um square (13,333 um2) breaks it; four
+    instances so that LVS matches unit for unit. R_bg: 3.6 kohm (rppd 1 x 13.66 um) from vbg to
+    the buffer gate: R_bg x (Cc + Cin) = 76 ns keeps the wake-up inside the plan's 80 ns a
+    network; 3.6 kohm is 18 times |Z_IF|, so it loads ifn by under 0.5 dB.
+92. **Drain-line end and enable.** The far end: 100 ohm (rppd 2 x 0.5 um) with 0.2 pF (11.5 um
+    square), a small R-C termination for the RF and LO that the cells put on the line, 0.07 mS
+    of loss at the IF. The inverter of en (pmos 1 um, nmos 0.5 um, L 0.13 um) drives the three
+    pull-down gates only. Pull-downs: 1 um x 0.13 um nMOS; on, each holds its node within 2 mV
+    of vss against 1.3 uA of leakage from the bias block (ff_hot); off, each leaks about 3 nA at
+    ff_hot with 0.8 V across it (a 0.26 um long one leaks 13 nA there: the short device's halo
+    raises its threshold).
+93. **ind_q10, the project's inductor model (ip/lines.sp).** The kit has no inductor model, so
+    each spiral is the metal's DC resistance in series with L, and a shunt loss Rp across L that
+    makes Q = 10.0 at 7 GHz. R_dc = 1.0 ohm per nH is the kit's own estimate for its two-turn
+    spiral PCell (221.5 pH, 1.386 ohm at 2 um wide) scaled to 8 um top-metal lines. It gives Q
+    near 4 at 650 MHz and 10 at 7 GHz, falling above, as a spiral does. Rp solves Q(w0) = 10
+    exactly for R_dc + (jX || Rp), X = w0 L:
+    Rp = (10 X^2 + sqrt(100 X^4 + 40 R_dc X^2 (X - 10 R_dc))) / (2 (X - 10 R_dc)),
+    which tends to the first-order form Rp = X^2 / (X/10 - R_dc) (about 569 ohm per nH) when
+    Rp >> X.
+94. **The spirals' end capacitance.** Each end also carries the spiral's capacitance to the
+    substrate, C_end to vss, as in the physical pi model of a planar spiral (Yue and Wong,
+    "Physical Modeling of Spiral Inductors on Silicon", IEEE Transactions on Electron Devices
+    2000, the section on the physical model: C_ox = l w eps_ox / t_ox, half at each port). The
+    substrate's own R and C behind C_ox are left out, which keeps the whole of C_ox on the node.
+    The geometry is an octagonal spiral as the kit's inductor PCells draw it, in TopMetal2 lines
+    w wide (8 um unless set) at the PCells' 2.1 um space (pitch p = w + 2.1 um), filled to
+    rho = (d_out - d_in)/(d_out + d_in) = 0.5 with d_out - d_in = 2 n p. Its turns follow from
+    the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral
+    Inductances", IEEE Journal of Solid-State Circuits 1999, the section on the modified Wheeler
+    formula, octagon: K1 = 2.25, K2 = 3.55): L = K1 mu0 n^2 d_avg / (1 + K2 rho) with
+    d_avg = n p / rho, so n = (L rho (1 + K2 rho) / (K1 mu0 p))^(1/3), and the trace is n
+    octagons of 8 tan(22.5 deg) d_avg. At 1 nH: n = 3.65, d_out = 111 um, 891 um of trace
+    (1.23 ohm at TopMetal2's 11 mohm/sq, near the R_dc above). C_ox: the kit's stack
+    (libs.tech/parasitics/itf/sg13g2_typ.itf) puts TopMetal2 on 11.6 um of dielectrics,
+    sum(t/eps_r) = 2.784 um, so 3.18 aF/um2 (Magic's extraction rules give 3.233); plus the
+    fringe of the spiral's outer and inner edges at Magic's TopMetal2-to-substrate 31.175 aF/um
+    (ihp-sg13g2-extract.tech), the edges between turns being shielded by their neighbours.
+    C_end: 13.2 fF at 0.5 nH, 18.9 fF at 1 nH, 20.9 fF at 1.2 nH, 34.6 fF at 3 nH, 171 fF at
+    45 nH (36 fF at 35 nH in 2 um lines, as the choke is drawn). The kit's cparasitic carries
+    it, so the cap corners scale it. The underpass's few fF across the spiral (about 10 fF for
+    the choke) are left out.
+95. **The gate lines.** Every element of jeldix_lines is an ind_q10; the capacitance of each
+    section is the spirals' ends, the devices' own and the tap cap_cmim in jeldix_core. The
+    lines follow Kim, Sensors 2022, section 2.4 (RF and LO fed to the three cells along
+    artificial lines): 50 ohm constant-k T sections, Lg = Z0^2 C_tap = 2500 x 0.48 pF = 1.2 nH
+    (C_tap: all a tap holds, cap, gate, wires, fill, spiral ends, lead; estimated 0.45 pF at
+    7 GHz as drawn), 60 degrees a section at 7 GHz, cut-off 1/(pi sqrt(Lg C_tap)) = 13 GHz.
+    Half sections at both ends keep the mid-series image impedance near 50 ohm in band. RF and
+    LO travel together, so the IF of the three cells adds in phase, while the LO each cell leaks
+    back through M1's Cgd returns to the RF port with phases spread by twice the section angle
+    and partly cancels. Ohmic loss: about 0.45 dB a full section at 7 GHz (theta / 2Q); at tt
+    the three RF taps sit between -0.3 dB and +1.4 dB of the matched 10 mV level from 6.0 to
+    8.5 GHz (the half sections raise the first tap), inside the -1.5 dB budget.
+96. **Lp1 and Lp2.** Feedback (Kim, Sensors 2022, section 2.3): Lp1 in series with M2's gate
+    and Lp2 between M1's drain and M2's source each add a negative real part to the cell's
+    transfer denominator, which raises the cell's gain; past their optimum the gain falls again.
+    Kim's 120 pH and 30 pH serve 60 GHz. Lp1 was 3 nH from sweeps of Lp1 (0-6 nH) on the cell's
+    gain (benches/feedback.sp) and the core's conversion gain, with its series resonance with
+    M2's gate near 12 GHz; Lp1 also raises the LO swing at g2. The spiral's own capacitance and
+    the budgeted lead at g2 bring that resonance down to about 9 GHz, where the LO at 7.85 GHz
+    swung M2's gate from -0.47 to 2.1 V and cg at 8.5 GHz stopped with a time step too small at
+    ss_cold. Lp1 = 2 nH puts it back near 11 GHz (cg at 8.5 GHz with Lp2 = 0.5 nH: 5.99 dB at
+    tt, 3.17 dB at ss_hot, make lp2). Lp2 = 0.5 nH is the value of make lp2 (Lp2 0.5-2 nH on the
+    extracted core with the budgeted leads, tt and ss_hot over the band): the band's weakest
+    point, ss_hot at 8.5 GHz, reads 3.17 dB at 0.5 nH, 2.04 dB at 1 nH and -0.14 dB at 2 nH,
+    still rising at 0.5 nH. With the two 0.15 nH joint leads the joint holds 0.8 nH in all. Lp2
+    carries the cell's DC; R_dc = 1 ohm/nH costs under 1 mV.
+97. **Drain line and choke.** Drain line: Ld = 1 nH sections. At the IF each is 4 ohm, so the
+    three IF currents meet at dl_1 (= ifn); at RF and LO the sections with the drains'
+    capacitance spread the phases with which the three cells' LO and RF reach dl_1. Ld from 0.5
+    to 3 nH moved the conversion gain by under 0.5 dB and the LO on ifn between 20 and 85 mV;
+    1 nH gave the highest gain. Drain choke, 35 nH: feeds the cells' DC from vdd and resonates
+    ifn's capacitance near 650 MHz; R_dc = 35 ohm, in parallel with R_IF's 630 ohm, drops under
+    0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance, the budgeted
+    leads and the fill under Cc put about 0.37 pF more on the drain line (ifn then peaked at
+    578 MHz at tt and read 174 ohm at 650 MHz at ff_hot with 40 nH); 35 nH brings the peak back
+    to 614 MHz at tt, with R_IF raised to 630 ohm. Drawn in 2 um lines: 16 turns, 198 um across,
+    whose 7.1 mm of trace is about the 35 ohm of R_dc (in 8 um lines it would be about 360 um
+    across with some 150 fF at each end, all of it on ifn).
+98. **The leads (ip/leads.sp).** Every lead is a TopMetal2 run 8 um wide over the substrate,
+    lumped as a pi: half its capacitance to vss at each end, its inductance and its metal's
+    resistance in series. Per mm of run: L 1.0 nH, the partial self-inductance of a straight
+    8 x 3 um bar (Grover, "Inductance Calculations", the straight conductor of rectangular
+    section): 0.69 nH for 0.1 mm, 0.82 nH/mm at 0.2 mm, 1.0 nH/mm at 0.5 mm, rounded up. C
+    100 fF, from Magic's TopMetal2-to-substrate rules (ihp-sg13g2-extract.tech): 3.233 aF/um2 of
+    area and 31.175 aF/um of each edge, 88 fF/mm, rounded up. R 1.4 ohm, TopMetal2 at
+    11 mohm/sq, 8 um wide. vss has no lead: the rows take the macro's vss as one ideal node.
+99. **The lead budget.** 0.15 nH and 15 fF on every pin (150 um of run), 0.10 nH and 10 fF on
+    the bias block's three pins (80 um). That is what the rows tolerate: with 0.20 nH and 20 fF
+    on every pin the LO path of each cell (Lp1 and the lead to M2's gate, with the spiral's own
+    capacitance there) resonates near the top of the LO band, M2's gate swings past 2 V and cg
+    at 8.5 GHz stops with a time step too small (tt); with the estimated runs below cg at
+    8.5 GHz reads -7.3 dB at tt.
+100. **Floorplan estimate of the lead runs**, for the pins as they are drawn (made on the
+    443 x 128 um core with Lp1 = 3 nH and a 45 nH choke, before the ground pins widened the core
+    to 461 um; spirals as ind_q10 sizes them, 88-118 um across for 0.5-1.2 nH and 160 um for
+    3 nH, the choke 207 um; 20 um between spirals and from the core; a spiral's two terminals
+    side by side on its face toward the core; a pin's run reaches the farthest spiral terminal on
+    its net). South: the RF line in one row, rfa 157, g1_k 84-163, rft 120 um; rf 174 um to the
+    macro edge past that row. North: Lp1 x3 nearest (g2_k 170 um), then the drain line with the
+    choke at its west end (dl_1 449, dl_2 312, dl_3 281, dle 250 um), the LO line (lo_k 473,
+    loa 443, lot 454 um), Lp2 x3 (d1_k, s2_k 560 um); every other order tried leaves one group as
+    long. West: the bias block against the core (vgg1, vgg2, vbg 80 um), the buffer beside it
+    (ifb 120 um), the macro's lo, en and vdd pins on the macro's west edge (lo 336, en and vdd
+    110 um). Only the south and west runs, ifb and g2_k come within the budget; the north side
+    holds 20 of the core's pins and 13 spirals, and no placement of them brings every run under
+    150 um. Each lead's estimated run is beside it in ip/leads.sp.
+101. **The top level (ip/jeldix.sp).** jeldix is not a listed cell. RF 6.0-8.5 GHz in, low-side
+    LO 5.35-7.85 GHz at 4 dBm in, 650 MHz IF out into 50 ohm. Blocks: jeldix_core (cells, DC
+    blocks, line taps and terminations, bias feeds, IF network, enable pull-downs; the part that
+    is drawn), jeldix_leads (the budgeted lead on each core pin), jeldix_lines (every inductor,
+    outside the drawn core), jeldix_bias (reference, replica bias, enable decode), jeldix_ifbuf
+    (IF source follower). Benches .include this file; signoff supplies the listed cells and the
+    kit's models. Net names, the same in jeldix_core and jeldix_lines: rfa, loa are the
+    gate-line inputs behind the DC blocks Crf and Clo; g1_k, lo_k the RF and LO gate-line taps of
+    cell k (k = 1..3); rft, lot the gate-line ends at the Rt + Ct terminations; g2_k cell k's M2
+    gate, Lp1 away from lo_k; d1_k, s2_k cell k's joint (M1 drain and M2 source, Lp2 between
+    them); dl_k the drain-line tap of cell k (M2 drain), dl_1 being the IF node ifn; dle the
+    drain-line far end at its R-C termination; ifb the IF buffer gate behind the coupling
+    capacitor Cc; vgg1, vgg2, vbg, vbuf the bias outputs of jeldix_bias. Every core pin but vss
+    reaches what it connects to through its lead (jeldix_leads, ip/leads.sp): the nets above are
+    the core's side; NAME_far is the far end, at the spiral, the bias block or the buffer;
+    rf_core, lo_core, en_core and vdd_core are the core's side of the leads to the macro's pins
+    rf, lo, en and vdd.
