@@ -1,20 +1,13 @@
-* cg_body: the conversion-gain run, shared by benches/cg.sp (the IP), the model's block bench
-* benches/model/gc.sp (the IP with its IF node shorted at the IF) and benches/model/cg_model.sp
-* (the Verilog-A model in the IP's place). The including deck defines the subcircuit jeldix.
-* RF -30 dBm and LO 4 dBm, each from a 50 ohm source and ramped on over 1 ns; LO on the low
-* side (f_LO = frf - 650 MHz); IF into a 50 ohm load; en high through 1 kohm; iref from the
-* bench's PMOS mirror. 10 ns settle, then a 20 ns record: frf, f_LO and the IF all sit on 50 MHz
-* bins, so the FFT in py/ifpower.py is coherent. It writes cg_wave.txt (IF voltage, pin
-* voltages and delivered pin currents, linearized at 2.5 ps) and cg_meta.txt, prints the
-* reference pin's voltage (iref_pin_v) against the mirror's compliance (iref_compliance_v) and
-* iref_ua, and exits non-zero when the pin runs out of the mirror's compliance. A deck may set
-* frf or prf_dbm again after this file (the last .param wins).
+* ---------------------------------------------------------------------------------------------
+* cg_body.inc: the conversion-gain run
+* ---------------------------------------------------------------------------------------------
+* A deck may set frf or prf_dbm again after this file (the last .param wins)
 .param frf=7e9
 .param fif=650e6
 .param flo={frf-fif}
 .param prf_dbm=-30
 .param plo_dbm=4
-* open-circuit peak voltage of a 50 ohm source with P available: 2 sqrt(2 * 50 * P)
+* open-circuit peak of a 50 ohm source, 2 sqrt(2 * 50 * P)
 .param vrf={2*sqrt(100*1e-3*10**(prf_dbm/10))}
 .param vlo={2*sqrt(100*1e-3*10**(plo_dbm/10))}
 .param t_start=10n
@@ -28,20 +21,20 @@
 
 .include benches/bench_iref.inc
 
-* supply, delivered current through a zero-volt ammeter pointing into the pin
+* supply, ammeter into the pin
 Vsup vsup 0 {vdd}
 Vam_vdd vsup pin_vdd 0
-* reference: the bench mirror on its own supply, ammeter into the pin
+* reference mirror, ammeter into the pin
 Vrsup vrsup 0 {vdd}
 Xiref irefm vrsup bench_iref
 Vam_iref irefm pin_iref 0
-* a copy of the bench mirror into a swept voltage, for its compliance
+* mirror copy for its compliance
 Xirefc irefc vrsup bench_iref
 Vcomp irefc 0 0
-* enable high through 1 kohm
+* enable high
 Ven ens 0 {vdd}
 Ren ens pin_en 1k
-* RF and LO from 50 ohm, ramped on over the first ns
+* RF and LO from 50 ohm
 Brf rfs 0 v = {vrf} * min(time / 1n, 1) * sin(2 * pi * {frf} * time)
 Rrf rfs pin_rf 50
 Blo los 0 v = {vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
@@ -52,21 +45,19 @@ Rload pin_ifout 0 50
 Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 
 .save v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref) i(vcomp)
-* reltol 1e-3 with steps up to 2.5 ps (trapezoidal: no numerical damping to hide an oscillation
-* from the off-grid guard). On the extracted core, steps up to 5 ps stopped at ss_cold, 8.5 GHz
-* with 'timestep too small' at 4.8 ns; 2.5 ps runs through, and reads 7.22 dB there against
-* 7.26 dB with gear and 7.24 dB at reltol 5e-4. The record is linearized at 2.5 ps for the FFT.
+* Trapezoidal, so no numerical damping hides an oscillation from the off-grid guard. Steps stay
+* at 2.5 ps because 5 ps stopped at ss_cold, 8.5 GHz with 'timestep too small'
 .option method=trap reltol=1e-3
 .tran 2.5p 30n 0 2.5p
 
 .control
-* compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA
+* mirror compliance, 2 % short of 50 uA
 dc vcomp 0 $&vdd 0.005
 let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
 set v_comp = $&iref_compliance_v
 run
-* IF and supply record for py/ifpower.py
+* record for py/ifpower.py
 linearize v(pin_ifout) v(pin_vdd) i(vam_vdd) v(pin_iref) i(vam_iref)
 set wr_singlescale
 set wr_vecnames

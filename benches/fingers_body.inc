@@ -1,6 +1,6 @@
-* fingers_body: the gate admittance's reading of benches/fingers.sp, shared with its known-answer
-* case (tests/cases/fingers_rc.sp). Each gate is driven by a source Vg<name> of 1 V AC, with
-* name merged and fingers; as a series R-C, cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y).
+* ---------------------------------------------------------------------------------------------
+* fingers_body.inc: gate admittance as a series R-C
+* ---------------------------------------------------------------------------------------------
 .control
 ac lin 1 7e9 7e9
 let w = 2*pi*7e9

@@ -1,15 +1,8 @@
 jeldix_ifbuf alone: 650 MHz gain into 50 ohm, supply current and follower gm
-* The IF node is a 200 ohm source (Z_IF at 650 MHz) reaching the follower gate through the core's
-* coupling network: Cc = 20 pF (cap_cmim, bottom plate on the IF node) and the gate feed
-* R_bg = 3.6 kohm (rppd) from vbg, which the bias block drives to vdd when enabled.
-* vbuf comes from the bias contract: a diode-connected sg13_lv_nmos w=10u l=0.5u ng=5 carrying
-* exactly 50 uA. The supply reaches the buffer through a zero-volt ammeter pointing into its
-* vdd pin.
-*
-* Prints: ifbuf_gain_db      v(ifout)/v(ifb) at 650 MHz
-*         ifbuf_gain_ifn_db  v(ifout)/v(ifn) at 650 MHz, through Cc and R_bg
-*         ifbuf_ma           current delivered into the buffer's vdd pin
-*         ifbuf_gm_ms        follower gm, from two 20 MHz .ac runs (see below)
+* ---------------------------------------------------------------------------------------------
+* ifbuf.sp: the IF buffer alone at 650 MHz
+* ---------------------------------------------------------------------------------------------
+* 200 ohm source through the core's Cc and R_bg, vbuf from a 50 uA diode
 
 Vdd vdd 0 dc {vdd}
 Vam vdd vddp dc 0
@@ -26,13 +19,12 @@ XRBG vdd ifb 0 rppd w=1u l=13.66u b=0
 
 Xdut ifb vbuf en ifout vddp 0 jeldix_ifbuf
 
-* 50 ohm load; Vret lets the second .ac run drive the output with the input at rest
+* 50 ohm load, Vret drives the output for the gm run
 Rl ifout ret 50
 Vret ret 0 dc 0 ac 0
 
 .control
-* The operating point must look like a working buffer (3-12 mA, source node off both rails, gate
-* at vdd through R_bg) or the deck prints no figure.
+* An implausible operating point prints no figure
 op
 let ima = i(Vam)*1e3
 let vsrc = v(xdut.src)
@@ -47,9 +39,8 @@ let g_ifn = db(v(ifout)/v(ifn))
 set s_gifb = $&g_ifb
 set s_gifn = $&g_ifn
 
-* Follower gm from its drain current: i_d = a v_g + b v_s with a = gm - jw Cgd and
-* b = -(gm + gmb + gds) - jw Cds (the drain sits on the AC-grounded supply). Two 20 MHz .ac runs,
-* one driving the input and one driving the output through the load, give a and b; gm = Re(a).
+* Follower gm: i_d = a v_g + b v_s, a = gm - jw Cgd. Two 20 MHz runs, input then output
+* driven, give a and b
 ac lin 1 20e6 20e6
 let x = real(i(Vam))
 set s_iar = $&x

@@ -1,13 +1,11 @@
 * ifnode: impedance of the IF node (ifn = cell 1's end of the drain line, xdut.dl_1) by .ac
-* The whole mixer at its operating point (en high, iref from the bench mirror, RF and LO ports
-* terminated in 50 ohm at DC, IF into 50 ohm): a 1 A AC current into ifn reads Z_IF as volts.
-* Prints zif_650m_ohm (|Z_IF| at 650 MHz), zif_peak_ohm and zif_peak_mhz, and the -3 dB edges
-* (|Z_IF| down to peak / sqrt 2) f_lo3db_mhz and f_hi3db_mhz (swept 0.1-2.0 GHz; an edge outside
-* the sweep fails its measure), and the loaded Q of the node, peak frequency / bandwidth.
+* ---------------------------------------------------------------------------------------------
+* ifnode.sp: impedance of the IF node
+* ---------------------------------------------------------------------------------------------
+* 1 A AC into ifn reads Z_IF as volts
 .csparam vdd={vdd}
 .include ip/jeldix.sp
-* the blocks that stay schematic, as plain subcircuits (the core configuration lists only the
-* drawn core; where a configuration lists them as cells, the tool supplies its own copies)
+* schematic blocks, for the core's own configuration
 .include ip/leads.sp
 .include ip/lines.sp
 .include ip/bias.sp

@@ -1,43 +1,9 @@
 * noise: output noise of Jeldix at the IF at frozen LO phases, for the noise-figure estimate
-* (estimate from .noise; make noise, reduced by py/noise.py; no row of the sign-off).
-*
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the LO is
-* frozen: at each of NPH phases over one LO period, every M2 gate is held at the voltage that the
-* LO gives it at that instant, and .noise finds the output density at ifout at 650 MHz about that
-* operating point. The DC block Clo keeps any DC at the LO pin off the cells, so the LO's value is
-* applied where it acts: the top level of ip/jeldix.sp is written out here with one DC source in
-* series between each LO-line tap behind Lp1 (g2l_k, jeldix_lines) and the far end of the lead to
-* cell k's M2 gate (g2_k_far; the lead, jeldix_leads, reaches g2_k of jeldix_core). At 0 V the
-* circuit is ip/jeldix.sp's; a series source is no AC element.
-* 1. A transient with the LO alone (4 dBm at 6.35 GHz from 50 ohm, the LO for RF 7.0 GHz; RF port
-*    terminated) gives each cell's gate waveform; over its last LO period the deck samples
-*    v(g2_k) - mean(v(g2_k)) at NPH equal steps: each cell's own amplitude and line delay.
-* 2. At each phase, the three sources take those values and .noise v(ifout) runs at 650 MHz.
-*    For white device noise modulated by the LO, the time average of the frozen-phase densities
-*    is the cyclostationary average density (py/noise.py averages and refers it to the input).
-* The deck writes noise_phases.txt (one line a phase: index, the three gate offsets in V, the
-* output density in V^2/Hz in all, and the shares of the bench's RF source resistor, LO source
-* resistor and IF load) and prints the average densities. The blocks come from the configuration
-* (the core from its extracted layout); iref is an ideal 50 uA source and en is held at vdd
-* directly, so the bench adds no noise but its three 50 ohm resistors. Default sparse solver: KLU
-* breaks .noise. It also prints temp_c, the temperature at which .noise simulates the resistors
-* (Btemp, an isolated node that reads ngspice's temper): py/noise.py refers the RF source
-* resistor's share to k T R at that temperature for its calibration against the transients.
-* What the frozen phases cannot see: the RF source and every source ahead of the cells (the gate
-* lines' losses, their terminations, M1's gate resistance) reach the IF mostly by conversion from
-* 7.0 and 5.7 GHz, where .noise here looks only at 650 MHz; noise folded from the LO's harmonics
-* through the cells' reactive paths (the frozen operating point is quasi-static); the correlation
-* between sidebands of the cyclostationary noise. py/noise.py counts the RF source from the
-* transients' gains (signal, image and the direct path at 650 MHz) and quotes how far the frozen
-* phases misread it as the estimate's uncertainty.
-* Result at tt (make noise, build/noise/noise.txt; core from its extraction with the fingers
-* merged): NF 13.72 dB single sideband +/- 2.01 dB, estimate from .noise, with cg 7.066 dB, the
-* image's 6.807 dB and the direct path's 8.104 dB; the frozen phases read the RF source as
-* 10.30 kTR at ifout against 16.34 kTR from the transients (-2.01 dB, the uncertainty quoted).
-* Finger by finger (the extraction that signoff makes itself) the same reduction gave 11.91 dB
-* +/- 2.21 dB: the merged devices' gate and substrate resistances add noise at the IF. 16 and 32
-* phases give the same on either (merged: 13.72 dB and -2.01 dB at 32; signoff sim
-* signoff/jeldix.toml noise --corner tt --at nph=32).
+* ---------------------------------------------------------------------------------------------
+* noise.sp: output noise at frozen LO phases
+* ---------------------------------------------------------------------------------------------
+* An estimate, no sign-off row. The default solver is kept because KLU breaks .noise
+* A DC source between each LO tap and M2's gate lead freezes one LO phase
 .param flo=6.35e9
 .param fif=650e6
 .param plo_dbm=4
@@ -75,7 +41,7 @@ Rrf rfs pin_rf 50
 Blo los 0 v = {vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
 Rlo los pin_lo 50
 Rload pin_ifout 0 50
-* the simulation's temperature in C on an isolated node (no noise, no load on the circuit)
+* simulation temperature, isolated node
 Btemp tsim_c 0 v = temper
 
 .option method=trap reltol=1e-3
@@ -115,8 +81,7 @@ let swing3 = vecmax(ph3) - vecmin(ph3)
 echo "lo_g2_pp_1_v = $&swing1"
 echo "lo_g2_pp_2_v = $&swing2"
 echo "lo_g2_pp_3_v = $&swing3"
-* frozen phases: the gate offsets on, .noise at the IF (the LO source reads 0 V at the operating
-* point, where time is 0)
+* frozen phases, .noise at the IF (the LO source reads 0 V at time 0)
 set tplot = $curplot
 echo "# k v_ph1 v_ph2 v_ph3 s_out s_rrf s_rlo s_rload (V; V^2/Hz at ifout, 650 MHz)" > noise_phases.txt
 set kk = 0

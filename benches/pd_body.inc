@@ -1,10 +1,7 @@
-* pd_body: the power-down measurement, shared by benches/pd.sp and its known-answer case
-* tests/cases/pd_resistor.sp (a 47 kohm resistor in place of the IP: 28.09 uA at 1.32 V).
-* en low through 1 kohm, RF and LO idle behind 50 ohm, IF into 50 ohm, iref from the bench
-* mirror. Currents delivered into vdd and into iref through zero-volt ammeters pointing into the
-* pins, averaged over the last 200 ns of a 2 us transient (a failed operating point must not
-* stand in for the sleep state). Each must be >= -0.1 uA, or the run fails: a pin that gives
-* current back means an ammeter or a sign is wrong. Prints i_pd_ua = I(vdd) + I(iref).
+* ---------------------------------------------------------------------------------------------
+* pd_body.inc: power-down current into vdd and iref
+* ---------------------------------------------------------------------------------------------
+* Averaged over a transient, so a failed operating point cannot pass as sleep
 .csparam vdd={vdd}
 .include benches/bench_iref.inc
 Vsup vsup 0 {vdd}
@@ -26,8 +23,7 @@ Xdut pin_rf pin_lo pin_ifout pin_en pin_iref pin_vdd 0 jeldix
 .option method=gear
 .tran 1n 2u
 .control
-* compliance of the bench mirror (printed only: asleep, the pin is cut and rises to the mirror's
-* supply, as it should)
+* Mirror compliance, printed only: asleep, the pin is cut and rises to the mirror's supply
 dc vcomp 0 $&vdd 0.005
 let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1

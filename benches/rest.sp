@@ -1,17 +1,8 @@
 * rest: rest currents of Jeldix's three cells, for the replica bias's spread under mismatch
-* The sources, the bench mirror and the mixer are instanced in the same order as in benches/cg.sp
-* and benches/sp.sp, so sample k draws the same mismatch in each (check: iref_ua and
-* iref_compliance_v of a sample agree between the benches). RF and LO idle behind 50 ohm, IF into
-* 50 ohm, en high through 1 kohm, iref from the bench mirror; operating point only.
-* A cell's rest current is the DC current of its Lp2 (jeldix_lines, ind_q10: at DC the inductor
-* carries all of it, its shunt loss none), from M2's source down to M1's drain.
-* Prints, for k = 1..3: icell_k_ma and icell_k_dev_pct (against the 1.5 mA that jeldix_bias sets,
-* icell), the same for the mean of the three (icell_mean_*), icell_split_pct (the three cells'
-* largest minus least current, in % of 1.5 mA: their own mismatch, apart from the replica's),
-* vgg1_v and vgg2_v.
-* Run with samples for the spread, e.g.
-*   signoff sim signoff/jeldix.toml rest --corner tt --samples 20
-* which prints each figure's range and sigma over the samples (sigma of *_dev_pct is in % of 1.5 mA).
+* ---------------------------------------------------------------------------------------------
+* rest.sp: rest currents of the three cells
+* ---------------------------------------------------------------------------------------------
+* Instanced in cg's and sp's order, so sample k draws the same mismatch in each
 .param icell_set=1.5m
 .csparam icell_set={icell_set}
 .csparam vdd={vdd}
@@ -42,7 +33,7 @@ let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
 set v_comp = $&iref_compliance_v
 op
-* Lp2's branch current runs from d1 (its first node) to s2; the cell's current runs the other way
+* Lp2's branch current runs d1 to s2, against the cell's current
 let icell_1_ma = -1e3 * i(l.xdut.xlines.xlp2_1.l1)
 let icell_2_ma = -1e3 * i(l.xdut.xlines.xlp2_2.l1)
 let icell_3_ma = -1e3 * i(l.xdut.xlines.xlp2_3.l1)

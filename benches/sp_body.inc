@@ -1,8 +1,6 @@
 * ---------------------------------------------------------------------------------------------
 * sp_body.inc: return loss and LO-to-RF isolation by .ac
 * ---------------------------------------------------------------------------------------------
-* The including deck defines jeldix and places Xdut on the pin_* nodes below. Every port,
-* the supply and the bench mirror return to the ideal ground, node 0.
 .csparam vdd={vdd}
 
 .include benches/bench_iref.inc
@@ -35,14 +33,14 @@ let iref_pin_v = v(pin_iref)
 let iref_ua = i(vam_iref) * 1e6
 set v_pin = $&iref_pin_v
 set i_ua = $&iref_ua
-* RF port driven: return loss
+* return loss, S11 = 2 v(pin_rf) - 1
 ac lin 316 5.35e9 8.5e9
 let rl = -db(2 * v(pin_rf) - 1)
 meas ac rl_rf_db min rl from=6.0e9 to=8.5e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp_s11.txt rl
-* LO port driven, RF port terminated: LO-to-RF transmission
+* LO-to-RF isolation, S(rf, lo) = 2 v(pin_rf)
 alter vrf ac = 0
 alter vlo ac = 1
 ac lin 316 5.35e9 8.5e9

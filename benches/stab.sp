@@ -1,19 +1,8 @@
 * stab: stability of the inductive positive feedback (post: py/ringdown.py)
-* Four copies of the whole mixer run side by side in one transient, so they share every time
-* step, with identical sources: copy 0 is not kicked, copy k (k = 1, 2, 3) gets a 20 ps, 1 mA
-* current pulse (20 fC) into cell k's joint (M1 drain, d1_k) at t = 3 ns: one joint a copy. The
-* difference of a kicked copy from copy 0 is then what the kick caused, free of the LO, of the
-* bias settling and of the time-step noise that separate runs would leave (about 0.3 mV with the
-* LO on, which read as a ring). Two runs: at DC bias (LO idle) and with the LO on (4 dBm at
-* 6.35 GHz from 50 ohm, ramped over 1 ns: at each LO crest M1 saturates and M2's gm peaks, where
-* the feedback's negative resistance is largest). RF idle behind 50 ohm, IF into 50 ohm, en high,
-* iref from a bench mirror per copy. Steps <= 2 ps, trapezoidal integration (no numerical damping
-* to hide a ring). Each run writes, for each copy k, the three joints' voltages linearized at
-* 2 ps to stab_<lo>_<k>.txt (lo = 0 at DC bias, 1 with the LO on); py/ringdown.py takes kicked
-* minus unkicked, band-passes it 1-40 GHz and prints, worst over kicks and runs,
-*   ring_decay_db  20 log(peak 0.2-1.2 ns / peak 4-5 ns after the kick)
-*   ring_late_db   the same against 14-15 ns
-*   ring_trend_db  20 log(peak 4-5 ns / peak 14-15 ns): negative when a ring grows
+* ---------------------------------------------------------------------------------------------
+* stab.sp: ring-down of the feedback after a kick
+* ---------------------------------------------------------------------------------------------
+* Four copies share each time step, so a kicked copy minus copy 0 is the kick alone
 .param flo=6.35e9
 .param plo_dbm=4
 .param vlo={2*sqrt(100*1e-3*10**(plo_dbm/10))}
@@ -25,11 +14,11 @@
 .include ip/jeldix.sp
 .include benches/bench_iref.inc
 
-* shared ideal sources; every copy has its own 50 ohm ports, en resistor, load and reference
+* shared sources
 Vsup vsup 0 {vdd}
 Vrsup vrsup 0 {vdd}
 Ven ens 0 {vdd}
-* a copy of the bench mirror into a swept voltage, for its compliance
+* mirror copy for its compliance
 Xirefc irefc vrsup bench_iref
 Vcomp irefc 0 0
 Blo los 0 v = {lo_on * vlo} * min(time / 1n, 1) * sin(2 * pi * {flo} * time)
@@ -70,7 +59,7 @@ Rlo3 los pin_lo3 50
 Rload3 pin_ifout3 0 50
 Xd3 pin_rf3 pin_lo3 pin_ifout3 pin_en3 pin_iref3 pin_vdd3 0 jeldix
 
-* the kicks, from vss into one joint of each copy; copy 0's pulse has zero height
+* kicks, copy 0's of zero height
 Ik0 0 xd0.d1_1 pulse(0 0 {t_kick} 1p 1p 20p 1)
 Ik1 0 xd1.d1_1 pulse(0 1m {t_kick} 1p 1p 20p 1)
 Ik2 0 xd2.d1_2 pulse(0 1m {t_kick} 1p 1p 20p 1)
@@ -85,7 +74,7 @@ Ik3 0 xd3.d1_3 pulse(0 1m {t_kick} 1p 1p 20p 1)
 set wr_singlescale
 set wr_vecnames
 echo "t_kick = $&t_kick" > stab_meta.txt
-* compliance of the bench mirror: the pin voltage where it falls 2 % short of its 50 uA
+* mirror compliance, 2 % short of 50 uA
 dc vcomp 0 $&vdd 0.005
 let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1

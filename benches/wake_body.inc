@@ -1,17 +1,7 @@
-* wake_body: the wake-up measurement, shared by benches/wake.sp and the starved-bias case
-* tests/cases/wake_starved.sp. RF and LO idle behind 50 ohm, IF into 50 ohm, iref from the
-* bench mirror (its current set by iref_set), en rising at 100 ns through 1 kohm with 100 ps
-* edges. Settled is the operating point with en high (a separate .op), never the end of the same
-* run. The figure t_wake_ns is the last time after en rises at which the delivered supply current
-* or any cell's RF gate (g1_k) or LO gate (g2_k) lies outside 2 % of settled.
-* The run gives no figure (exits non-zero) when:
-*   - the bench reference does not deliver its current into the iref pin at the settled point
-*     (within 5 % of its 50 uA), or the pin is past the mirror's
-*     compliance: the bias is then starved and "settled" means nothing;
-*   - over the last 200 ns of 3 us a signal is not within 0.2 % of settled (still moving, or
-*     settled somewhere else than the operating point).
-* Writes wake_wave.txt (time, the delivered supply current, the three RF gates and the three LO
-* gates, at the simulator's own time points) for the datasheet's plot (py/plot_datasheet.py).
+* ---------------------------------------------------------------------------------------------
+* wake_body.inc: the wake-up measurement
+* ---------------------------------------------------------------------------------------------
+* Settled is a separate .op with en high, never the end of the same run
 .param iref_set=50u
 .csparam vdd={vdd}
 .include benches/bench_iref.inc
@@ -40,7 +30,7 @@ let i_comp_lim = 0.98 * 50e-6
 meas dc iref_compliance_v when i(vcomp)=$&i_comp_lim fall=1
 set i_nom = 50e-6
 set v_comp = $&iref_compliance_v
-* settled: the operating point with en high (Ven's dc value)
+* settled point
 op
 let iref_ua = i(vam_iref) * 1e6
 let iref_pin_v = v(pin_iref)
@@ -104,7 +94,7 @@ let sig = v(xdut.g2_3)
 let s = $s7
 let tl7 = vecmax(time * (abs(sig - s) gt 0.02 * abs(s)))
 let dv7 = vecmax(abs(sig - s) * late) / abs(s)
-* largest of the seven: m = (a gt m) a + (a le m) m
+* largest of the seven
 let tg1 = tl2
 let tg1 = (tl3 gt tg1) * tl3 + (tl3 le tg1) * tg1
 let tg1 = (tl4 gt tg1) * tl4 + (tl4 le tg1) * tg1

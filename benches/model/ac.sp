@@ -1,13 +1,7 @@
 * ac: small-signal figures of the mixer at its operating point (model block bench)
-* The whole mixer biased as in operation (en high through 1 kohm, iref from the bench mirror),
-* RF and LO ports behind 50 ohm at DC (no LO signal), IF into 50 ohm. One .op, then four .ac
-* sweeps, each written to a file for py/modelbench.py (complex vectors as real, imaginary):
-*   ac_rf.txt   RF source 1 V AC behind 50 ohm: v(pin_rf), 5.35-8.5 GHz   (S11 = 2 v - 1)
-*   ac_lo.txt   LO source 1 V AC behind 50 ohm: v(pin_lo), v(pin_rf)      (S22, S(rf, lo) = 2 v(rf))
-*   ac_if.txt   1 A AC into the IF node ifn: v(ifn) = Z_IF, v(pin_ifout), 0.1-8.5 GHz
-*   ac_out.txt  1 A AC into ifout with ifn undriven: v(pin_ifout) = Z_out || 50 ohm
-* and prints the supply current awake with no LO (i_on_ma), the reference pin's voltage and
-* current (iref_pin_v, iref_ua).
+* ---------------------------------------------------------------------------------------------
+* ac.sp: small-signal figures at the operating point
+* ---------------------------------------------------------------------------------------------
 .csparam vdd={vdd}
 .include ip/jeldix.sp
 .include benches/bench_iref.inc

@@ -1,13 +1,7 @@
 * ifbuf_swing: the IF buffer's output swing against its input (model block bench; py/modelbench.py)
-* The set-up of benches/ifbuf.sp: jeldix_ifbuf alone, its gate fed from the IF node through
-* Cc = 20 pF (cap_cmim) with R_bg = 3.6 kohm (rppd) from vdd, vbuf from the bias contract's diode
-* (sg13_lv_nmos w=10u l=0.5u ng=5) carrying 50 uA, en high through 1 kohm, 50 ohm load. A 650 MHz
-* tone of peak vin at the IF node, ramped on over 1 ns as cg's sources are; 10 ns settle and a
-* 20 ns record on 50 MHz bins, as cg's. One run for each vin in the list; each writes
-* ifbuf_N.txt (v(ifn), v(ifout), linearized at 5 ps) for py/modelbench.py, which reads the
-* fundamental's compression against the first (smallest) run from the points that fall by
-* 0.05 dB or more. No run at 0.1 V: there the gain fell 0.012-0.020 dB at the five corners, so it
-* fed no figure (one run fewer for CI time).
+* ---------------------------------------------------------------------------------------------
+* ifbuf_swing.sp: IF buffer output swing against input
+* ---------------------------------------------------------------------------------------------
 .param vin=0.05
 Vdd vdd 0 dc {vdd}
 Ven enr 0 dc {vdd}

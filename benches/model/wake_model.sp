@@ -1,11 +1,8 @@
 * wake_model: wake-up and sleep current of the Verilog-A model (py/modelbench.py)
-* The bench of benches/wake_body.inc and benches/pd_body.inc in one run, for the model alone
-* (it has no gate nodes to probe): RF and LO idle behind 50 ohm, IF into 50 ohm, iref from the
-* bench mirror, en low for 2 us, then rising at 2 us through 1 kohm with 100 ps edges, to 4 us.
-* Prints i_sleep_ua (delivered into vdd and iref, mean over 1.8-2.0 us) and t_wake_ns (the last
-* time after en rises at which the delivered supply current lies outside 2 % of its mean over
-* the last 200 ns). jeldix_model.sp, written in the run folder by py/modelbench.py, defines the
-* subcircuit jeldix as the model with the parameters fitted at this corner.
+* ---------------------------------------------------------------------------------------------
+* wake_model.sp: wake-up and sleep current of the model
+* ---------------------------------------------------------------------------------------------
+* jeldix_model.sp is written in the run folder by py/modelbench.py
 .csparam vdd={vdd}
 .include jeldix_model.sp
 .include benches/bench_iref.inc

@@ -708,3 +708,273 @@ cut to labels. Figures keep the runs that made them.
     the core's side; NAME_far is the far end, at the spiral, the bias block or the buffer;
     rf_core, lo_core, en_core and vdd_core are the core's side of the leads to the macro's pins
     rf, lo, en and vdd.
+102. **benches/bench_iref.inc.** bench_iref: the bench's 50 uA reference for the iref pin. A
+     PMOS mirror on its own supply, so the pin meets a source with real compliance (the IP sinks
+     the current), not an ideal source. Wide, long devices keep its saturation voltage near 0.15
+     V: at 1.08 V it serves pins up to about 0.85 V. Benches print the pin's voltage against the
+     compliance they measure on a copy.
+103. **benches/cg.sp.** The run itself (sources, load, record, reference compliance) is
+     benches/cg_body.inc, which the model's benches share: RF -30 dBm and LO 4 dBm from 50 ohm,
+     LO on the low side, IF into 50 ohm, 10 ns settle and a 20 ns coherent record written to
+     cg_wave.txt and cg_meta.txt; ifpower.py prints cg_db and p_supply_mw. This deck adds the
+     diagnostic vds2_min_v (least drain-source voltage of any M2 over the record). The run exits
+     non-zero when the reference pin runs out of the bench mirror's compliance.
+104. **benches/cg_body.inc.** cg_body: the conversion-gain run, shared by benches/cg.sp (the
+     IP), the model's block bench benches/model/gc.sp (the IP with its IF node shorted at the
+     IF) and benches/model/cg_model.sp (the Verilog-A model in the IP's place). The including
+     deck defines the subcircuit jeldix. RF -30 dBm and LO 4 dBm, each from a 50 ohm source and
+     ramped on over 1 ns; LO on the low side (f_LO = frf - 650 MHz); IF into a 50 ohm load; en
+     high through 1 kohm; iref from the bench's PMOS mirror. 10 ns settle, then a 20 ns record:
+     frf, f_LO and the IF all sit on 50 MHz bins, so the FFT in py/ifpower.py is coherent. It
+     writes cg_wave.txt (IF voltage, pin voltages and delivered pin currents, linearized at 2.5
+     ps) and cg_meta.txt, prints the reference pin's voltage (iref_pin_v) against the mirror's
+     compliance (iref_compliance_v) and iref_ua, and exits non-zero when the pin runs out of the
+     mirror's compliance. A deck may set frf or prf_dbm again after this file (the last .param
+     wins). reltol 1e-3 with steps up to 2.5 ps (trapezoidal: no numerical damping to hide an
+     oscillation from the off-grid guard). On the extracted core, steps up to 5 ps stopped at
+     ss_cold, 8.5 GHz with 'timestep too small' at 4.8 ns; 2.5 ps runs through, and reads 7.22
+     dB there against 7.26 dB with gear and 7.24 dB at reltol 5e-4. The record is linearized at
+     2.5 ps for the FFT.
+105. **benches/dr2.sp.** The design review's DR-2 case: LO leaks to the RF port through each
+     M1's triode Cgd, and the gate lines are real artificial lines so that the three cells'
+     leaks return with spread phases and partly cancel. Four copies of the whole mixer run side
+     by side, identical but for the gate lines (jeldix_lines' lg and ll) and the line-tap
+     capacitors (jeldix_core's wtg and wtl): copy 1 real: lg = ll = 1.2 nH, taps 12 / 11 um
+     square (the design) copy 2 lumped: lg = ll = 60 pH (1.2 nH / 20: a few degrees a section),
+     taps kept copy 3 lumped_notap: lg = ll = 60 pH, taps at the kit's least MIM (1.14 um
+     square, MIM.a: about 2 fF against 0.22 / 0.18 pF), i.e. the three gates side by side copy 4
+     real_notap: lg = ll = 1.2 nH, least taps (a 120 ohm line, not the design's 50 ohm) The
+     bench is sp's (benches/sp.sp): 50 ohm ports, the LO port at DC bias with no LO signal, en
+     high through 1 kohm, iref from the bench mirror, IF into 50 ohm. Two .ac runs, 5.35-8.5
+     GHz: RF sources on (S11), then LO sources on with the RF ports terminated (S(rf, lo)).
+     Prints, for each copy NAME: iso_NAME_db (worst 5.35-7.85 GHz), iso7_NAME_db (at 7 GHz),
+     rl_NAME_db (worst 6.0-8.5 GHz); and the cancellation by the lines' phase spread, real
+     against lumped with the same taps: cancel_edge_db (worst over the band) and cancel_7g_db
+     (at 7 GHz). signoff sim signoff/jeldix.toml dr2 --corner tt --schematic (make dr2) It runs
+     on the schematic core: the deck sets the tap sizes through jeldix_core's parameters, which
+     an extracted core does not have. The leads of the top level (ip/leads.sp) are left out: a
+     0.15 nH lead on a tap outweighs a lumped copy's 60 pH section, so the comparison would no
+     longer be between lines and lumped sections.
+106. **benches/feedback.sp.** The technique's justification (Kim, "A Wideband and Low-Power
+     Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022, section 2.3). Lp1 in
+     series with M2's gate and Lp2 between M1's drain and M2's source each put a negative real
+     term into the denominator of the cell's transfer impedance, so the gain rises; too much
+     inductance makes that term grow again and the gain falls, so each has an optimum. Result
+     (signoff sim signoff/jeldix.toml feedback --corner tt; schematic cell, 1.2 V, 25 C, with
+     Lp1 = 2 nH and Lp2 = 0.5 nH): with both inductors the cell gains 0.41, 0.59 and 0.90 dB
+     more than with neither at 6.0, 7.0 and 8.5 GHz (-2.75 dB against -3.35 dB at 7.0 GHz), the
+     lift growing with frequency as section 2.3 predicts. At DC bias most of it is Lp1's (Lp1
+     alone: -2.87 dB at 7.0 GHz); Lp2 alone adds under 0.1 dB, because at DC bias M1's triode
+     conductance holds the joint and leaves Lp2's negative term little to act on. With Lp1 = 3
+     nH and Lp2 = 1 nH, the values before the leads were budgeted, the lift was 0.58, 0.82 and
+     1.19 dB. Under the LO, make lp2 sweeps Lp2 on the whole extracted core with its leads. Four
+     identical cells, each its own instance, at the core's DC bias at tt (vgg1 = 0.72 V, vgg2 =
+     0.81 V, what jeldix_bias gives): a: Lp1 and Lp2 b: Lp1 only c: Lp2 only d: neither
+     ("without" joins the two nodes directly) RF gate driven from a 50 ohm port (ac 1, so the
+     available wave is 0.5 V); LO gate AC-grounded through its own 50 ohm LO port at vgg2; M2's
+     drain into a 50 ohm load returned to vdd (the load also feeds the cell's DC, 1.5 mA, so the
+     drain sits near vdd - 76 mV). Gain = 20 log10 |2 V(d2) / V(source)|, the transducer gain
+     S21 of the cell between 50 ohm ports. Lp1 = 2 nH and Lp2 = 0.5 nH are the values in
+     jeldix_lines; every inductor is an ind_q10 (without the leads of the top level). Prints
+     fb_db_<case>_<f> at 6.0, 7.0 and 8.5 GHz and fb_lift_db_<f> (case a minus case d); writes
+     the 1-14 GHz sweep of all four to feedback_ac.txt in the working directory
+     (py/plot_feedback.py draws it).
+107. **benches/fingers.sp.** M1 of jeldix_cell (sg13_lv_nmos, 20 x 2 um x 0.13 um, rfmode=1) at
+     its rest point from the bias map (Vgs 0.72 V, Vds 0.13 V), drawn two ways: as the kit's
+     20-finger device (w=40u ng=20, as the merged extraction gives it), and as 20 single fingers
+     of 2 um (w=2u ng=1 m=20, as signoff's finger-by-finger extraction gives it; m multiplies
+     one finger's charges and currents, the same at nominal as 20 instances). Junction areas are
+     left to the kit (as=0). A 1 V AC source at each gate gives its admittance Y = i / v; as a
+     series R-C (benches/fingers_body.inc, with its known-answer case
+     tests/cases/fingers_rc.sp): cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y) Prints
+     cgg_ff_merged, rg_ohm_merged, cgg_ff_fingers, rg_ohm_fingers and their ratios (cgg_ratio =
+     fingers / merged, rg_ratio = merged / fingers).
+108. **benches/fingers_body.inc.** fingers_body: the gate admittance's reading of
+     benches/fingers.sp, shared with its known-answer case (tests/cases/fingers_rc.sp). Each
+     gate is driven by a source Vg<name> of 1 V AC, with name merged and fingers; as a series
+     R-C, cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y).
+109. **benches/ground.sp.** The run and its figures are benches/sp_body.inc. The macro's vss is
+     its own node, pin_vss, tied to the ideal ground (node 0, where the ports, the supply and
+     the bench mirror return) by n_leads identical leads of lead_ph and lead_ohm in series, one
+     per vss pin of the drawn core. The extraction is capacitance only, so the core's vss is one
+     ideal node and the leads are exactly parallel. They are written as the one lead that they
+     make, lead_ph / n_leads in series with lead_ohm / n_leads. The ground mesh's own impedance
+     and the mutual inductance between leads are not simulated. Set the leads with --at
+     lead_ph=100 --at lead_ohm=2 --at n_leads=1 (the defaults below). The deck prints them back,
+     and vss_rise_mv, the DC rise of pin_vss from the macro's current.
+110. **benches/ifbuf.sp.** The IF node is a 200 ohm source (Z_IF at 650 MHz) reaching the
+     follower gate through the core's coupling network: Cc = 20 pF (cap_cmim, bottom plate on
+     the IF node) and the gate feed R_bg = 3.6 kohm (rppd) from vbg, which the bias block drives
+     to vdd when enabled. vbuf comes from the bias contract: a diode-connected sg13_lv_nmos
+     w=10u l=0.5u ng=5 carrying exactly 50 uA. The supply reaches the buffer through a zero-volt
+     ammeter pointing into its vdd pin. Prints: ifbuf_gain_db v(ifout)/v(ifb) at 650 MHz
+     ifbuf_gain_ifn_db v(ifout)/v(ifn) at 650 MHz, through Cc and R_bg ifbuf_ma current
+     delivered into the buffer's vdd pin ifbuf_gm_ms follower gm, from two 20 MHz .ac runs (see
+     below) The operating point must look like a working buffer (3-12 mA, source node off both
+     rails, gate at vdd through R_bg) or the deck prints no figure. Follower gm from its drain
+     current: i_d = a v_g + b v_s with a = gm - jw Cgd and b = -(gm + gmb + gds) - jw Cds (the
+     drain sits on the AC-grounded supply). Two 20 MHz .ac runs, one driving the input and one
+     driving the output through the load, give a and b; gm = Re(a).
+111. **benches/ifnode.sp.** The whole mixer at its operating point (en high, iref from the bench
+     mirror, RF and LO ports terminated in 50 ohm at DC, IF into 50 ohm): a 1 A AC current into
+     ifn reads Z_IF as volts. Prints zif_650m_ohm (|Z_IF| at 650 MHz), zif_peak_ohm and
+     zif_peak_mhz, and the -3 dB edges (|Z_IF| down to peak / sqrt 2) f_lo3db_mhz and
+     f_hi3db_mhz (swept 0.1-2.0 GHz; an edge outside the sweep fails its measure), and the
+     loaded Q of the node, peak frequency / bandwidth. the blocks that stay schematic, as plain
+     subcircuits (the core configuration lists only the drawn core; where a configuration lists
+     them as cells, the tool supplies its own copies)
+112. **benches/lp2.sp.** lp2.sp: cg's run with jeldix_lines' Lp2 set from lp2_swept make lp2
+     runs it with --at lp2_swept=... --at frf=...; the post is cg's (py/ifpower.py). alterparam
+     changes jeldix_lines' default lp2 and reset rebuilds the circuit before cg's own control
+     block runs, so the mixer is ip/jeldix.sp's with only Lp2 changed. The deck prints lp2_nh,
+     which py/lp2sweep.py holds against the value that the run was asked for.
+113. **benches/model/ac.sp.** The whole mixer biased as in operation (en high through 1 kohm,
+     iref from the bench mirror), RF and LO ports behind 50 ohm at DC (no LO signal), IF into 50
+     ohm. One .op, then four .ac sweeps, each written to a file for py/modelbench.py (complex
+     vectors as real, imaginary): ac_rf.txt RF source 1 V AC behind 50 ohm: v(pin_rf), 5.35-8.5
+     GHz (S11 = 2 v - 1) ac_lo.txt LO source 1 V AC behind 50 ohm: v(pin_lo), v(pin_rf) (S22,
+     S(rf, lo) = 2 v(rf)) ac_if.txt 1 A AC into the IF node ifn: v(ifn) = Z_IF, v(pin_ifout),
+     0.1-8.5 GHz ac_out.txt 1 A AC into ifout with ifn undriven: v(pin_ifout) = Z_out || 50 ohm
+     and prints the supply current awake with no LO (i_on_ma), the reference pin's voltage and
+     current (iref_pin_v, iref_ua).
+114. **benches/model/cg_model.sp.** jeldix_model.sp, written in the run folder by
+     py/modelbench.py, defines the subcircuit jeldix as the model (model/jeldix.va through
+     build/model/jeldix.osdi) with the parameters fitted at this corner; benches/cg_body.inc is
+     the very run of benches/cg.sp (RF -30 dBm unless prf_dbm is set again, LO 4 dBm, 50 ohm IF
+     load, 20 ns coherent record read by py/ifpower.py).
+115. **benches/model/gc.sp.** The whole mixer with cg's sources and record (benches/cg_body.inc:
+     RF from 50 ohm at prf_dbm, LO 4 dBm from 50 ohm, f_LO = frf - 650 MHz, 10 ns settle, 20 ns
+     coherent record), with the IF node ifn (the core's dl_1) shorted at the IF alone by a
+     series L-C tuned to 650 MHz through a zero-volt ammeter: the DC operating point is
+     unchanged, and the LO and RF that the cells put on ifn keep their swing there (20 nH is 800
+     ohm at 6.35 GHz against the node's 21 ohm; a plain 1 nF short took that swing away from the
+     cells' drains, see doc/design-notes.md). The current into the short is the cells' IF
+     current (py/modelbench.py adds what the node draws of the small IF voltage left on it). The
+     same record gives the LO current that leaks into ifn, the RF and LO voltages at the pins
+     and at the cells' gates (g1_k, g2_k), the supply current with the LO on, and the IF node's
+     admittance under the LO (two small tones beside the IF). It writes gc_wave.txt (linearized
+     at 2.5 ps, as cg's record) for py/modelbench.py. the pumped node: two 1 mV tones at 600 and
+     700 MHz (bins 12 and 14, either side of the IF) in series with the short set ifn's voltage
+     there; the current they draw, against the node's admittance at rest (benches/model/ac.sp),
+     gives the cells' output admittance under the LO.
+116. **benches/model/ifbuf_swing.sp.** The set-up of benches/ifbuf.sp: jeldix_ifbuf alone, its
+     gate fed from the IF node through Cc = 20 pF (cap_cmim) with R_bg = 3.6 kohm (rppd) from
+     vdd, vbuf from the bias contract's diode (sg13_lv_nmos w=10u l=0.5u ng=5) carrying 50 uA,
+     en high through 1 kohm, 50 ohm load. A 650 MHz tone of peak vin at the IF node, ramped on
+     over 1 ns as cg's sources are; 10 ns settle and a 20 ns record on 50 MHz bins, as cg's. One
+     run for each vin in the list; each writes ifbuf_N.txt (v(ifn), v(ifout), linearized at 5
+     ps) for py/modelbench.py, which reads the fundamental's compression against the first
+     (smallest) run from the points that fall by 0.05 dB or more. No run at 0.1 V: there the
+     gain fell 0.012-0.020 dB at the five corners, so it fed no figure (one run fewer for CI
+     time).
+117. **benches/model/wake_model.sp.** The bench of benches/wake_body.inc and benches/pd_body.inc
+     in one run, for the model alone (it has no gate nodes to probe): RF and LO idle behind 50
+     ohm, IF into 50 ohm, iref from the bench mirror, en low for 2 us, then rising at 2 us
+     through 1 kohm with 100 ps edges, to 4 us. Prints i_sleep_ua (delivered into vdd and iref,
+     mean over 1.8-2.0 us) and t_wake_ns (the last time after en rises at which the delivered
+     supply current lies outside 2 % of its mean over the last 200 ns). jeldix_model.sp, written
+     in the run folder by py/modelbench.py, defines the subcircuit jeldix as the model with the
+     parameters fitted at this corner.
+118. **benches/noise.sp.** (estimate from .noise; make noise, reduced by py/noise.py; no row of
+     the sign-off). ngspice has no periodic noise analysis and its devices are silent in
+     transient, so the LO is frozen: at each of NPH phases over one LO period, every M2 gate is
+     held at the voltage that the LO gives it at that instant, and .noise finds the output
+     density at ifout at 650 MHz about that operating point. The DC block Clo keeps any DC at
+     the LO pin off the cells, so the LO's value is applied where it acts: the top level of
+     ip/jeldix.sp is written out here with one DC source in series between each LO-line tap
+     behind Lp1 (g2l_k, jeldix_lines) and the far end of the lead to cell k's M2 gate (g2_k_far;
+     the lead, jeldix_leads, reaches g2_k of jeldix_core). At 0 V the circuit is ip/jeldix.sp's;
+     a series source is no AC element. 1. A transient with the LO alone (4 dBm at 6.35 GHz from
+     50 ohm, the LO for RF 7.0 GHz; RF port terminated) gives each cell's gate waveform; over
+     its last LO period the deck samples v(g2_k) - mean(v(g2_k)) at NPH equal steps: each cell's
+     own amplitude and line delay. 2. At each phase, the three sources take those values and
+     .noise v(ifout) runs at 650 MHz. For white device noise modulated by the LO, the time
+     average of the frozen-phase densities is the cyclostationary average density (py/noise.py
+     averages and refers it to the input). The deck writes noise_phases.txt (one line a phase:
+     index, the three gate offsets in V, the output density in V^2/Hz in all, and the shares of
+     the bench's RF source resistor, LO source resistor and IF load) and prints the average
+     densities. The blocks come from the configuration (the core from its extracted layout);
+     iref is an ideal 50 uA source and en is held at vdd directly, so the bench adds no noise
+     but its three 50 ohm resistors. Default sparse solver: KLU breaks .noise. It also prints
+     temp_c, the temperature at which .noise simulates the resistors (Btemp, an isolated node
+     that reads ngspice's temper): py/noise.py refers the RF source resistor's share to k T R at
+     that temperature for its calibration against the transients. What the frozen phases cannot
+     see: the RF source and every source ahead of the cells (the gate lines' losses, their
+     terminations, M1's gate resistance) reach the IF mostly by conversion from 7.0 and 5.7 GHz,
+     where .noise here looks only at 650 MHz; noise folded from the LO's harmonics through the
+     cells' reactive paths (the frozen operating point is quasi-static); the correlation between
+     sidebands of the cyclostationary noise. py/noise.py counts the RF source from the
+     transients' gains (signal, image and the direct path at 650 MHz) and quotes how far the
+     frozen phases misread it as the estimate's uncertainty. Result at tt (make noise,
+     build/noise/noise.txt; core from its extraction with the fingers merged): NF 13.72 dB
+     single sideband +/- 2.01 dB, estimate from .noise, with cg 7.066 dB, the image's 6.807 dB
+     and the direct path's 8.104 dB; the frozen phases read the RF source as 10.30 kTR at ifout
+     against 16.34 kTR from the transients (-2.01 dB, the uncertainty quoted). Finger by finger
+     (the extraction that signoff makes itself) the same reduction gave 11.91 dB +/- 2.21 dB:
+     the merged devices' gate and substrate resistances add noise at the IF. 16 and 32 phases
+     give the same on either (merged: 13.72 dB and -2.01 dB at 32; signoff sim
+     signoff/jeldix.toml noise --corner tt --at nph=32). frozen phases: the gate offsets on,
+     .noise at the IF (the LO source reads 0 V at the operating point, where time is 0)
+119. **benches/pd_body.inc.** pd_body: the power-down measurement, shared by benches/pd.sp and
+     its known-answer case tests/cases/pd_resistor.sp (a 47 kohm resistor in place of the IP:
+     28.09 uA at 1.32 V). en low through 1 kohm, RF and LO idle behind 50 ohm, IF into 50 ohm,
+     iref from the bench mirror. Currents delivered into vdd and into iref through zero-volt
+     ammeters pointing into the pins, averaged over the last 200 ns of a 2 us transient (a
+     failed operating point must not stand in for the sleep state). Each must be >= -0.1 uA, or
+     the run fails: a pin that gives current back means an ammeter or a sign is wrong. Prints
+     i_pd_ua = I(vdd) + I(iref). compliance of the bench mirror (printed only: asleep, the pin
+     is cut and rises to the mirror's supply, as it should)
+120. **benches/rest.sp.** The sources, the bench mirror and the mixer are instanced in the same
+     order as in benches/cg.sp and benches/sp.sp, so sample k draws the same mismatch in each
+     (check: iref_ua and iref_compliance_v of a sample agree between the benches). RF and LO
+     idle behind 50 ohm, IF into 50 ohm, en high through 1 kohm, iref from the bench mirror;
+     operating point only. A cell's rest current is the DC current of its Lp2 (jeldix_lines,
+     ind_q10: at DC the inductor carries all of it, its shunt loss none), from M2's source down
+     to M1's drain. Prints, for k = 1..3: icell_k_ma and icell_k_dev_pct (against the 1.5 mA
+     that jeldix_bias sets, icell), the same for the mean of the three (icell_mean_*),
+     icell_split_pct (the three cells' largest minus least current, in % of 1.5 mA: their own
+     mismatch, apart from the replica's), vgg1_v and vgg2_v. Run with samples for the spread,
+     e.g. signoff sim signoff/jeldix.toml rest --corner tt --samples 20 which prints each
+     figure's range and sigma over the samples (sigma of *_dev_pct is in % of 1.5 mA).
+121. **benches/sp.sp.** The LO port is at DC bias with no LO signal (its source sits at 0 V
+     behind 50 ohm; the DC block inside keeps the LO line at vgg2). en high through 1 kohm, iref
+     from the bench mirror, IF into 50 ohm. Each 50 ohm port is driven by a source of 1 V AC
+     behind 50 ohm, whose incident wave at the pin is 0.5 V: S11 (rf) = 2 v(pin_rf) - 1 with the
+     RF source on; rl_rf_db = -20 log|S11| S(rf, lo) = 2 v(pin_rf) with the LO source on;
+     iso_lo_rf_db = -20 log|S(rf, lo)| Prints rl_rf_db (worst over 6.0-8.5 GHz), iso_lo_rf_db
+     (worst over 5.35-7.85 GHz), and the reference pin's voltage against the bench mirror's
+     compliance (exits non-zero beyond it). Writes sp_s11.txt and sp_iso.txt (frequency, then
+     the quantity in dB: rl = -20 log|S11| and iso = -20 log|S(rf, lo)| over 5.35-8.5 GHz) for
+     the datasheet's plot (py/plot_datasheet.py). The run is benches/sp_body.inc, shared with
+     benches/ground.sp; here vss is the ideal ground.
+122. **benches/sp_body.inc.** The including deck defines jeldix and places Xdut on the pin_*
+     nodes below. Every port, the supply and the bench mirror return to the ideal ground, node
+     0.
+123. **benches/stab.sp.** Four copies of the whole mixer run side by side in one transient, so
+     they share every time step, with identical sources: copy 0 is not kicked, copy k (k = 1, 2,
+     3) gets a 20 ps, 1 mA current pulse (20 fC) into cell k's joint (M1 drain, d1_k) at t = 3
+     ns: one joint a copy. The difference of a kicked copy from copy 0 is then what the kick
+     caused, free of the LO, of the bias settling and of the time-step noise that separate runs
+     would leave (about 0.3 mV with the LO on, which read as a ring). Two runs: at DC bias (LO
+     idle) and with the LO on (4 dBm at 6.35 GHz from 50 ohm, ramped over 1 ns: at each LO crest
+     M1 saturates and M2's gm peaks, where the feedback's negative resistance is largest). RF
+     idle behind 50 ohm, IF into 50 ohm, en high, iref from a bench mirror per copy. Steps <= 2
+     ps, trapezoidal integration (no numerical damping to hide a ring). Each run writes, for
+     each copy k, the three joints' voltages linearized at 2 ps to stab_<lo>_<k>.txt (lo = 0 at
+     DC bias, 1 with the LO on); py/ringdown.py takes kicked minus unkicked, band-passes it 1-40
+     GHz and prints, worst over kicks and runs, ring_decay_db 20 log(peak 0.2-1.2 ns / peak 4-5
+     ns after the kick) ring_late_db the same against 14-15 ns ring_trend_db 20 log(peak 4-5 ns
+     / peak 14-15 ns): negative when a ring grows.
+124. **benches/wake_body.inc.** wake_body: the wake-up measurement, shared by benches/wake.sp
+     and the starved-bias case tests/cases/wake_starved.sp. RF and LO idle behind 50 ohm, IF
+     into 50 ohm, iref from the bench mirror (its current set by iref_set), en rising at 100 ns
+     through 1 kohm with 100 ps edges. Settled is the operating point with en high (a separate
+     .op), never the end of the same run. The figure t_wake_ns is the last time after en rises
+     at which the delivered supply current or any cell's RF gate (g1_k) or LO gate (g2_k) lies
+     outside 2 % of settled. The run gives no figure (exits non-zero) when: - the bench
+     reference does not deliver its current into the iref pin at the settled point (within 5 %
+     of its 50 uA), or the pin is past the mirror's compliance: the bias is then starved and
+     "settled" means nothing; - over the last 200 ns of 3 us a signal is not within 0.2 % of
+     settled (still moving, or settled somewhere else than the operating point). Writes
+     wake_wave.txt (time, the delivered supply current, the three RF gates and the three LO
+     gates, at the simulator's own time points) for the datasheet's plot (py/plot_datasheet.py).
