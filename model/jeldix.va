@@ -1,40 +1,16 @@
-// jeldix: behavioural model of the Jeldix receive down-conversion mixer, for budgets.
-//
-// One module with the top level's pins. Continuous time only: every memory is a ddt section
-// (an internal node whose implicit equation is an R-L-C branch), every switch a tanh. The
-// parameters come from block benches at the same corner (py/modelbench.py fits them with
-// py/modelfit.py and writes the .model card); the defaults below are placeholders of the right
-// order and are never used for a figure.
-//
-// The budget it reads as:
-//   RF pin:  Y_rf = 1/rin_rf + j w cin_rf, plus the LO that leaks back, j w c_lorf v_lo
-//   LO pin:  Y_lo = 1/rin_lo + j w cin_lo
-//   v_rfc = H_rf(s) v_rf,          H_rf = 1 / (1 + s/(w_rf q_rf) + s^2/w_rf^2)   (RF at the cells)
-//   v_loc = k_lo H_lo(s) v_lo,     H_lo likewise with w_lo, q_lo                  (LO at the cells)
-//   i_c   = b ic_max tanh( gc v_rfc tanh(v_loc / vl) / ic_max )    conversion, with compression
-//   i_lk  = b g_lk v_loc                                           LO leaking into the IF node
-//   Z_IF  = r_if || (r_c + 1/(s c_if)) || (l_if s + r_ls)           the IF node's resonance
-//   v_bo  = a_oc / (1 + s tau_b) v_ifn                              buffer, open circuit
-//   ifout = b v_bo behind r_out + s l_out + 1/(s c_out)              into the user's load
-//   b:      tau_w db/dt + b = e(en),  e = (1 + tanh((v_en - vdd/2) / ven_w)) / 2   (bias state)
-// vl is half the LO's amplitude at the cells at 7 GHz (a_lo / 2), so the LO switches the
-// conversion nearly fully; the block benches run at the nominal 4 dBm LO only, so how the gain
-// follows the LO's level is not fitted, and ven_w (the enable threshold's width) is the
-// model's own smoothing, not a figure of the circuit.
-//   I_vdd = i_sleep + b (i_on + di_lo (v_loc / a_lo)^2 * 2)
-//   I_iref = v_iref (e / r_ref + g_ref_off)
+// --------------------------------------------------------------------------------------------
+// jeldix.va: behavioural model of the mixer, for budgets
+// --------------------------------------------------------------------------------------------
 `include "disciplines.vams"
 `include "constants.vams"
 
 module jeldix(rf, lo, ifout, en, iref, vdd, vss);
     inout rf, lo, ifout, en, iref, vdd, vss;
     electrical rf, lo, ifout, en, iref, vdd, vss;
-    // ddt sections: RF line (rfi: its current-like state, rfc: the cells' RF voltage), LO line
-    // (loi, loc), IF node (ifn) with its capacitor (ifc) and its inductor's current (ifl),
-    // buffer (bo; bxi its output current, bxc its output capacitor), bias (bst)
+    // internal ddt-section nodes
     electrical rfi, rfc, loi, loc, ifn, ifc, ifl, bo, bxi, bxc, bst;
 
-    // ports
+    // ports (defaults are placeholders, never used for a figure)
     parameter real rin_rf = 50.0 from (0:inf);      // RF input resistance, ohm
     parameter real cin_rf = 0.0 from [0:inf);       // RF input capacitance, F
     parameter real rin_lo = 50.0 from (0:inf);      // LO input resistance, ohm
