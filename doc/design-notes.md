@@ -1006,3 +1006,89 @@ cut to labels. Figures keep the runs that made them.
      conversion nearly fully; the block benches run at the nominal 4 dBm LO only, so how the gain
      follows the LO's level is not fitted, and ven_w (the enable threshold's width) is the
      model's own smoothing, not a figure of the circuit.
+126. **Makefile.** make run prints conversion gain across 6.0-8.5 GHz at the typical corner as a
+     table; make check runs the tests, the drawn core's GDS, bias map, feedback bench, every
+     sign-off configuration, plots and the pending list. Outside CI: make crossings (the range
+     crossings, doc/crossings.md), make dr2 (gate lines against lumped sections), make mismatch
+     (cell rest currents, isolation and gain over 8 samples), make noise (the noise-figure
+     estimate from .noise, with its calibration), make feedthrough (the RF-to-IF feedthrough at
+     the IF frequency, five corners), make ground (isolation and return loss with vss behind
+     ground leads, five corners), make lp2 (Lp2 swept at tt and ss_hot), make dr19 (the fill's
+     effect at tt); make datasheet redraws the datasheet's plots and tables from the signoff
+     run's folder (make check does it after the run). make run and make check install the Python
+     packages they use. The sign-off command `signoff` must be on PATH. The drawn core:
+     layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the kit's Python
+     caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler on it
+     into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies for
+     extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
+     layout/lef.py writes its abstract build/lef/jeldix_core.lef. The netlists that the rows
+     simulate. Magic's capacitance-only extraction of the filled core with its metal fill drawn
+     as floating metal (build/gds/floating/, from make layout: signoff extract on a copy of
+     signoff/jeldix_core.toml that names that GDS and no `extracted` file, so it gives Magic's
+     own netlist in build/extracted/); the fill's 8,500 floating nets folded into the nets'
+     capacitances (py/foldfloat.py, exact for capacitors) into build/folded/, which
+     signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single
+     fingers merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/,
+     which signoff/jeldix.toml simulates. None is committed. The Verilog-A model:
+     build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed). signoff's bench
+     `model` (py/modelbench.py) loads it. A small picture of the drawn core for the doc folder
+     (layout/plot.py, the kit's layer colours), without its fill, which would hide the
+     floorplan. Both configurations side by side (the core's DRC, LVS and extraction are single-
+     threaded and short beside the models configuration's benches); each one's output is printed
+     when it ends, from build/signoff_NAME.log, and the target fails when either fails. Every
+     plot and generated table of the docs (after make signoff): the drawn core's picture and the
+     datasheet's curves and row table. The datasheet's plots and its row table, redrawn from the
+     sign-off run's folder build/signoff/jeldix (make signoff leaves it; this target does not
+     start the run): doc/cg_band.png (py/plot_cg.py), doc/sp_band.png, doc/wake.png and
+     doc/model_band.png (py/plot_datasheet.py), the table of every row at each corner in
+     README.md and doc/datasheet.md (py/rowtable.py, between its markers), and the datasheet's
+     table of the model's figures at each corner (py/modeltable.py, between its markers), and
+     the core's pin table with each pin's lead budget (py/pintable.py, from
+     build/gds/jeldix_core.gds and ip/leads.sp) The crossings that the ranges allow, each
+     block's shortest bench once (outside CI): (a) fast and hot at low supply, the locked ff_hot
+     corner at 1.08 V; (b) passives against transistors, the four corners of
+     tests/crossings/crossings.toml. Every run is recorded, failures too: its folder under
+     build/crossings/ holds the command and its exit status, and py/crossings.py writes
+     doc/crossings.md from them. The target fails after writing the table if any run failed.
+     DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside
+     CI); on the schematic core, whose tap sizes the deck varies (an extracted core has them
+     fixed) DR-21: the core's RF transistors as signoff's finger-by-finger extraction gives them
+     (20 single fingers a device) against the merged extraction that the rows use, at tt
+     (outside CI): cg at 6.0, 7.0 and 8.5 GHz and sp on each; build/dr21/dr21.md (py/dr21.py).
+     The finger-by-finger runs use a copy of signoff/jeldix.toml without its `extracted` key.
+     DR-19: the fill's effect at tt (outside CI): the rows' netlist (the filled core, make
+     extracted) against the same extraction of the core unfilled (build/gds/unfilled/ from make
+     layout; folded and merged the same way): cg at 6.0, 7.0 and 8.5 GHz and sp on each, their
+     run times in the logs. The unfilled extraction passes through build/extracted/, so make
+     extracted runs again at the end. Mismatch where matching matters, 8 fixed-seed samples at
+     tt (outside CI): the cells' rest currents (the replica bias's spread), LO-to-RF isolation,
+     and conversion gain at 7 GHz. Noise figure at RF 7.0 GHz, tt: an estimate from .noise at
+     frozen LO phases (outside CI, about 90 s): the power gains by which the 50 ohm RF source
+     reaches ifout, from transients of the cg deck (the signal; the image sideband, LO above the
+     RF; the direct path, RF at the IF frequency with the same LO), the frozen-phase output
+     noise (benches/noise.sp), then py/noise.py writes build/noise/noise.txt: the estimate, its
+     calibration against the RF source (the gap quoted as its uncertainty), what it leaves out,
+     and the commands that made it. RF-to-IF feedthrough at the IF frequency, the five corners
+     (outside CI, about 2 minutes): the cg deck with the RF at 650 MHz, -30 dBm, and the LO on
+     at 6.35 GHz, 4 dBm; py/feedthrough.py reads the line at 650 MHz at ifout against the
+     available RF power and writes the table build/feedthrough/feedthrough.md, copied to
+     doc/feedthrough.md (generated; committed). Every run is recorded, failures too: its folder
+     under build/feedthrough/ holds the command and its exit status. The target fails after
+     writing the table if any run failed. LO-to-RF isolation and RF return loss with the macro's
+     vss behind ground leads, the five corners (outside CI, about 3 minutes): benches/ground.sp
+     with one series L + R lead per vss pin of the drawn core (the count read from its GDS by
+     py/gdspins.py), at each lead inductance below with 2 ohm, and benches/sp.sp on the ideal
+     ground as the reference; py/ground.py writes the table build/ground/ground.md with the
+     largest lead for which both rows hold at every corner. Every run is recorded, failures too:
+     its folder under build/ground/ holds the command and its exit status. The target fails
+     after writing the table if any run failed. ---- Lp2 sweep
+     ------------------------------------------------------------------------------ Lp2 from 0.5
+     to 2 nH on the extracted core with the budgeted leads, at tt and ss_hot over the band
+     (outside CI, about 45 minutes at the default JOBS = 2): benches/lp2.sp, cg's run with
+     jeldix_lines' Lp2 set. Every run is recorded, failures too: its folder under build/lp2/
+     holds the command and its exit status. py/lp2sweep.py writes build/lp2/lp2.md, the gain at
+     each point, the band's weakest point and the Lp2 that lifts it most over both corners; the
+     target fails after writing the table if any run failed or left a point without a figure.
+127. **.ci/run.** Tools from the system: ngspice, make and the sign-off command must be there;
+     Magic and netgen (LVS, extraction), OpenVAF (the Verilog-A model, make model) and the
+     klayout program (the kit's filler in make layout) too.
