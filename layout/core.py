@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""jeldix_core: the drawn core of the Jeldix mixer, in klayout.db with IHP SG13G2's PCells.
-
-Run by `make layout` as   $PYTHON_EXE layout/core.py [OUTDIR]   (build/gds/drawn). It writes
-OUTDIR/jeldix_cell.gds (the cascode cell alone) and OUTDIR/jeldix_core.gds (the core: the cell
-drawn once and placed three times, the passives, the feeds, the IF network and the enable
-switches, the ground mesh, every port a labelled pin on metal, its prBoundary and the fill
-keep-outs, unfilled; layout/fill.py fills it). Units are um; the database unit is 1 nm.
-"""
+# ---------------------------------------------------------------------------------------------
+# core.py: the drawn core of the mixer
+# ---------------------------------------------------------------------------------------------
 import os
 import sys
 

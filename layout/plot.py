@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Draws doc/core.png, a small picture of the drawn core, from build/gds/jeldix_core.gds (run
-`make layout` first): every layer in the kit's colours (sg13g2.lyp), the hierarchy flattened, so
-the three cells, the MIMs and the wiring show. Run by `make layout-png` with $PYTHON_EXE:
-
-    $PYTHON_EXE layout/plot.py build/gds/jeldix_core.gds doc/core.png
-"""
+# ---------------------------------------------------------------------------------------------
+# plot.py: small picture of the drawn core
+# ---------------------------------------------------------------------------------------------
+"""Usage: $PYTHON_EXE layout/plot.py build/gds/jeldix_core.gds doc/core.png"""
 import os
 import sys
 

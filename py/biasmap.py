@@ -1,23 +1,9 @@
 #!/usr/bin/env python3
-"""Bias map of the mixer cell's M1 finger: dgm/dVds over Vgs and Vds, and the chosen point.
-
-A drain-pumped cell converts through M1's dgm/dVds: the LO moves M1's drain (the joint), the RF
-moves its gate, and the IF current is the product term, so the conversion transconductance is
-half of dgm/dVds times the joint's LO swing (Kim, "A Wideband and Low-Power Distributed Cascode
-Mixer Using Inductive Feedback", Sensors 2022, section 2.1, chose the cell's bias from the same
-map). This script sweeps one finger of M1 (sg13_lv_nmos, rfmode=1, the cell's unit finger) in
-ngspice at the typical corner, maps dgm/dVds over Vgs 0.3-0.9 V and Vds 0-0.6 V, and picks the
-ridge of the map along the contour of the budgeted current: of all the (Vgs, Vds) where one
-finger carries I_cell / fingers, the one where dgm/dVds, taken over the joint's LO swing, gives
-the largest conversion transconductance (see analyse()).
-
-    python3 py/biasmap.py [--cell-ma 1.5] [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0]
-                          [--out build/biasmap] [--png doc/biasmap.png]
-
-prints vgs1_v, vds1_v, dgm_dvds_ms_per_v and gc_cell_ms (of the whole cell), i_cell_ma; writes
-the map (CSV)
-and the plot. Exits non-zero, printing no figure, when ngspice fails or its output is garbled.
-"""
+# ---------------------------------------------------------------------------------------------
+# biasmap.py: bias map of M1's finger and the chosen point
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/biasmap.py [--cell-ma 1.5] [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0]
+                          [--out build/biasmap] [--png doc/biasmap.png]"""
 import argparse
 import os
 import subprocess

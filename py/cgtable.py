@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the conversion-gain table of a cg run across the band (make run).
-
-Reads values.csv that `signoff sim signoff/jeldix.toml cg --corner CORNER --at frf=...` leaves in
-its spec folder (columns row, where, value, unit, netlist) and prints, for each RF frequency of
-the row cg_band, the conversion gain and the supply power, with the netlist they came from.
-Exits non-zero when the file is missing, a frequency has no gain, or a value does not parse.
-
-    python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec [signoff/jeldix.toml]
-
-With the configuration, a line under the table names the blocks that were simulated from their
-extracted layout (signoff's netlist column reads 'schematic' whenever any block of the bench has
-no layout, as the lines, bias and buffer never have).
-"""
+# ---------------------------------------------------------------------------------------------
+# cgtable.py: conversion-gain table of a cg run
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec [signoff/jeldix.toml]"""
 import csv
 import os
 import re

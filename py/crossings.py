@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.md, the table of the crossings runs (make crossings).
-
-Each argument is the --out folder of one `signoff sim` run. It holds `command` (the command line,
-written by make), `status` (its exit code) and what signoff left: spec/values.csv (columns row,
-where, value, unit, netlist) and a folder spec/BENCH/WHERE for each run, with the deck's run.log.
-The rows' limits come from the configuration that the command names, with its includes. For each
-run folder and each row of its bench the table gives the figure and the limit it is held to; a
-run that left no figure is listed as such. The benches' diagnostics (DIAG) are read from run.log.
-Exits non-zero, writing nothing, when a folder, its command, status or values.csv is missing, or a
-value, a row or a command does not parse.
-
-    python3 py/crossings.py build/crossings/a_cg build/crossings/b_cg ... > doc/crossings.md
-"""
+# ---------------------------------------------------------------------------------------------
+# crossings.py: table of the crossings runs
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/crossings.py RUN... > doc/crossings.md"""
 import csv
 import os
 import re

@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""The core's RF transistors finger by finger against the drawn multi-finger devices: a table.
+# ---------------------------------------------------------------------------------------------
+# dr21.py: fingers against merged devices, a table
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/dr21.py FINGERS_CG FINGERS_SP MERGED_CG MERGED_SP
 
-`make dr21` runs cg at 6.0, 7.0 and 8.5 GHz and sp at tt twice: on Magic's extraction as signoff
-simulates it without an `extracted` file (each 20-finger RF device as 20 single-finger
-instances) and on the merged extraction that signoff/jeldix.toml names (py/mergefingers.py).
-This script reads each run's spec/values.csv (signoff's own: row,where,value,unit,netlist) and
-writes a markdown table, one line a figure, with the difference merged - fingers.
-
-    python3 py/dr21.py FINGERS_CG FINGERS_SP MERGED_CG MERGED_SP   (each a run's spec folder)
-
-It fails (exit 1) on a missing or garbled values.csv or a figure missing from either run.
-"""
+Each argument is a run's spec folder."""
 import csv
 import os
 import re

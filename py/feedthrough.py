@@ -1,34 +1,9 @@
 #!/usr/bin/env python3
-"""RF-to-IF feedthrough of Jeldix: an RF signal at the IF frequency that reaches ifout directly.
-
-Two uses:
-
-    python3 py/feedthrough.py post [FOLDER]
-        post of the feedthrough bench (benches/cg.sp run with the RF at the IF frequency and the
-        LO on: --at frf=6.5e8 --at fif=-5.7e9, so LO = frf - fif = 6.35 GHz, 4 dBm). Reads the
-        run's cg_meta.txt and cg_wave.txt (the same coherent FFT as py/ifpower.py, whose readers
-        it uses) and prints
-          ft_db             = 10 log10(P_ifout(frf) / P_avail): the line at the RF's own
-                              frequency at ifout, as power into the IF load, against the
-                              available RF power
-          ft_dbm            = that line in dBm
-          lo_ifout_dbm      = the LO line at ifout (dBm), a diagnostic
-          worst_offgrid_dbc = the largest tone off the mixing grid, against the ft line
-          frf_ghz, flo_ghz  = the run's RF and LO, for the table's check
-
-    python3 py/feedthrough.py table RUN... --frf HZ --flo HZ --out FILE
-        RUN is the --out folder of one `signoff sim ... feedthrough --corner C` run; make writes
-        its command line into RUN/command and its exit status into RUN/status. Writes the table
-        of the feedthrough gain at each run's corner to FILE (Markdown): a run that left no figure
-        is listed as such. Exits 1 after writing the table when a run left no figure, ran at
-        another RF or LO than --frf and --flo, or its command or status is missing or garbled.
-
-The post refuses, with a message and exit status 1 and no figure: a missing, empty, short or
-garbled record (ifpower's readers), a record that is not coherent, an RF bin that another product
-of the mixing grid |m flo + n frf| (|n| <= 2) also lands on (the line would not be the direct
-path alone), no line at the RF, a tone off the mixing grid above the RF line (the oscillation
-guard of py/ifpower.py), a run log that shows a failed operating point.
-"""
+# ---------------------------------------------------------------------------------------------
+# feedthrough.py: RF-to-IF feedthrough at the IF frequency
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/feedthrough.py post [FOLDER]
+       python3 py/feedthrough.py table RUN... --frf HZ --flo HZ --out FILE"""
 import glob
 import math
 import os

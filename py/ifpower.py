@@ -1,37 +1,7 @@
 #!/usr/bin/env python3
-"""IF power and supply power of one conversion-gain run (benches/cg.sp).
-
-The cg bench writes, in its run folder:
-  cg_meta.txt  lines 'name = value': frf, flo (Hz), t_start, t_stop (s) of the record,
-               rload (ohm, the IF load), prf_dbm (available RF power)
-  cg_wave.txt  ngspice wrdata with one time column and named columns (wr_singlescale,
-               wr_vecnames): time, v(pin_ifout), and for each DC pin p the pair v(p), i(p)
-               (the pin voltage and the current delivered into the pin through a zero-volt
-               ammeter pointing into it), named 'v(pin_P)' and 'i(vam_P)'
-and this script prints
-  cg_db        = 10 log10(P_IF / P_avail): IF power into rload, taken by FFT over the record,
-                 against the available RF power (-30 dBm from 50 ohm: 10 mV peak at a matched
-                 input gives 0 dB for 10 mV peak across a 50 ohm load)
-  p_supply_mw  = mean over the record of the power delivered into the DC pins (positive)
-  if_dbm, worst_offgrid_dbc: diagnostics;
-  lo_ifout_dbm = the LO line at ifout (power into rload, dBm): the LO that the macro passes to
-                 the IF output, which a user's IF stage must reject.
-
-The record must be coherent: frf, flo and the IF on bins of 1/(t_stop - t_start), so a
-rectangular window leaks nothing (Comparative Study of Active and Passive Mixers at Sub 6 GHz
-for Broadcasting Applications, section 4, reads conversion gain from the IF line of the output
-spectrum in the same way).
-
-It refuses, with a message and exit status 1 and without printing any figure:
-  - a low-side LO at or above the RF (or RF and LO swapped), a non-coherent record;
-  - a missing, empty, short, non-monotonic, non-uniform, garbled or NaN waveform;
-  - a record in which any tone off the mixing grid |m flo + n frf| (|n| <= 2, any m) stands
-    above the IF: the oscillation guard, because a cell that oscillates under the LO can lift
-    the IF line while its own tone sits elsewhere;
-  - negative delivered supply power (an ammeter turned round);
-  - a run log (run.log beside the data) that shows a failed operating point replaced by a
-    transient one.
-"""
+# ---------------------------------------------------------------------------------------------
+# ifpower.py: IF and supply power of one cg run
+# ---------------------------------------------------------------------------------------------
 import math
 import os
 import sys

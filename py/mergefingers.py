@@ -1,32 +1,8 @@
 #!/usr/bin/env python3
-"""Merges the exactly parallel fingers of each extracted MOS device into one multi-finger instance.
-
-Magic's extraction of jeldix_core (`signoff extract signoff/jeldix_core.toml jeldix_core`) lists
-each of the cells' 20-finger RF transistors as 20 single-finger instances. The kit's sg13 MOS
-model adds length to a device under three fingers and a gate-resistance offset per instance, so
-20 single fingers carry 36 % more gate capacitance and a seventh of the gate resistance of the
-drawn 20-finger device (M1 at rest, 7 GHz, tt: `signoff sim signoff/jeldix.toml fingers`), and
-the core simulates 6 to 11 times slower (cg and stab at tt, doc/review.md). This script
-writes the extraction back with each group of fingers as the device that was drawn:
-
-    X.. d g s b MODEL w=<sum of w> l=<l> ng=<number of fingers> <flags as extracted>
-
-A group is every single-finger instance (no ng, or ng=1, and no m other than 1) with the same
-model, the same gate and bulk nets, the same pair of source/drain nets (either way round: an
-extracted MOS may list them in either order), and the same w, l and every other parameter but the
-junction geometry (as, ad, ps, pd). The merged instance drops as/ad/ps/pd so that the kit computes
-them from w and ng (sg13_lv_nmos does so when as is 0), and takes as its source the net that holds
-the larger summed diffusion area in Magic's figures (the kit's model gives its source terminal the
-two outer diffusions of an even-finger device); on equal areas it keeps the first finger's order.
-Every other line (wiring capacitors, resistors, capacitors, single devices, comments) is kept as
-extracted, in its place; a group is written where its first finger stood.
-
-It refuses (exit 1, nothing written) a netlist that it cannot read in full: no .subckt or .ends,
-a continuation line, an element it does not know, a device line without a model or with a
-parameter that is not name=value, a capacitor or resistor without two nets and a value.
-
-    python3 py/mergefingers.py IN.spice OUT.spice
-"""
+# ---------------------------------------------------------------------------------------------
+# mergefingers.py: parallel fingers merged into multi-finger devices
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/mergefingers.py IN.spice OUT.spice"""
 import os
 import re
 import sys

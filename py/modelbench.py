@@ -1,60 +1,7 @@
 #!/usr/bin/env python3
-"""The model bench: block benches at one corner, the model's fit, and model against transistors.
-
-signoff runs it once a corner (the bench `model` in signoff/jeldix.toml) from the project's root
-with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the kit's corner models, .temp, .param vdd,
-.option seed) and SIGNOFF_NETLIST (the listed cells: jeldix_core extracted, jeldix_lines,
-jeldix_bias and jeldix_ifbuf from their schematics). Every ngspice run has a folder of its own
-under SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit that loads the
-kit's OSDI models and build/model/jeldix.osdi (make model). Up to WORKERS (4) runs go side by
-side, each one ngspice thread: first the block benches and the transistors' cg, then the model's.
-
-Block benches (transistors; the core is the extracted one, as the locked rows see it):
-  gc_6g0, gc_6g5,         benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
-  gc_8g0, gc_8g5          at ifn, the RF and LO at the pins and the cells' gates, the LO leaking
-                          into ifn, the supply current with the LO on, the IF node's admittance
-                          under the LO (GC_FREQS: the fitted points)
-  gc_6g5_-10dbm           the same at 6.5 GHz (F_BIG, a fitted point) and RF -10 dBm: the core's
-                          compression
-  ac                      benches/model/ac.sp: ports, IF node, buffer, supply and reference at rest
-  wake, pd                benches/wake_body.inc, benches/pd_body.inc on the whole mixer
-  ifbuf_swing             benches/model/ifbuf_swing.sp: the buffer alone at rising IF amplitude
-Model runs (model/jeldix.va with the fitted parameters in the IP's place):
-  cg at 7.0 GHz (benches/model/cg_model.sp: cg's own sources, record and FFT), the band
-  6.0-8.5 GHz, an RF power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp.
-The transistors' cg at 7.0 GHz: benches/cg.sp itself, through the header and the netlist.
-
-7.0 GHz (F_CHECK, RF 7.0 GHz, LO 6.35 GHz) is held out of every fit: no block bench runs there,
-so the model's cg at 7.0 GHz against the transistors' (cg_err_db) tests an interpolation. Which
-points feed which parameter:
-  rin_rf, cin_rf          ac: the RF port, 6.0-8.5 GHz (least squares)
-  rin_lo, cin_lo, c_lorf  ac: the LO port and S(rf, lo), 5.35-7.85 GHz
-  k_lo, f_lo, q_lo        the four gc runs' LO at the cells against the pin (LO 5.35, 5.85, 7.35,
-                          7.85 GHz), least squares, bound LO_BOUND_DB
-  a_lo, vl                the LO section above, read at 6.35 GHz (vl = a_lo / 2)
-  gc, f_rf, q_rf          the four gc runs' IF current (6.0, 6.5, 8.0, 8.5 GHz), least squares in
-                          dB; the bench fails when the worst residual exceeds CV_BOUND_DB
-  ic_max                  gc_6g5_-10dbm against gc_6g5 (-30 dBm)
-  r_if, c_if              ac (the node at rest, 0.1-2 GHz) moved by the pumped admittance, which
-                          the four gc runs give and a least-squares parabola over them gives at
-                          7.0 GHz (modelfit.interpolate)
-  l_if, r_ls, r_c         ac
-  a_oc, tau_b, r_out, l_out, c_out   ac (the buffer, 0.1-8.5 GHz)
-  vbo_max                 ifbuf_swing
-  g_lk                    the four gc runs' LO current into ifn, each referred through Z_IF and
-                          the buffer at its LO, interpolated to 6.35 GHz in dB (parabola)
-  di_lo                   the four gc runs' supply current against ac's i_on, referred to a_lo,
-                          interpolated to 7.0 GHz (parabola)
-  i_on, r_ref             ac;   i_sleep, g_ref_off  pd;   tau_w  wake
-
-Prints 'name = value' lines (cg_err_db, ip1db_dbm, cg_model_db, cg_tr_db, band_err_7g0_db (the
-model's band error, model less transistors, at the band point outside the fit where this bench
-runs the transistors' cg: 7.0 GHz; at 7.5 GHz, also outside the fit, the transistors' cg is the
-cg bench's in the same sign-off run, against cg_model_7g5_db here), the fitted parameters with
-the fits' residuals (fit_cv_res_*, fit_lo_res_max, fit_g_lk_res, fit_di_lo_res) and the model's
-figures) and writes model_band.csv, model_p1db.csv and model_params.csv in
-SIGNOFF_DIR. Exits 1 with a message on stderr when a simulation, a measure or a fit fails.
-"""
+# ---------------------------------------------------------------------------------------------
+# modelbench.py: the model bench: block benches, fit, comparison
+# ---------------------------------------------------------------------------------------------
 import csv
 import math
 import os

@@ -1,32 +1,7 @@
 #!/usr/bin/env python3
-"""Fits of the Jeldix model's parameters from block-bench results (py/modelbench.py runs them).
-
-Each fit takes arrays from a block bench and returns the parameters of one part of
-model/jeldix.va, and raises Refused when its input is missing, garbled or not what the part can
-describe (a residual above its bound): a poor fit gives no figure.
-
-  tone(x, k), phasor(x, k) peak amplitude (complex: with its phase) of bin k of a coherent
-                           record, linear trend removed
-  fit_port(f, z)           R || C to a port impedance
-  fit_section(f, mag)      k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or
-                           more frequencies (the LO gate line's section)
-  check_points(f, held_out) the fit's frequencies: four or more, distinct, none at held_out
-  conversion(...)          the model's IF current at the cells' conversion for given RF and LO
-  fit_conversion(...)      gc, f_rf, q_rf of the conversion from four or more RF frequencies, none
-                           at the held-out comparison frequency, by least squares in dB, refused
-                           when its worst residual exceeds its bound
-  interpolate(f, y, f_at)  a band constant at f_at from the fitted points: a least-squares
-                           parabola in f, never extrapolated
-  tanh_fundamental(x)      first Fourier coefficient of tanh(x cos t): the LO's switching function
-  fit_tank(f, z)           r_if || (r_c + c_if) || (l_if + r_ls) to the IF node's impedance
-  fit_buffer(f, a, zout)   open-circuit gain a_oc / (1 + j w tau_b) and output r_out + j w l_out +
-                           1/(j w c_out), from the gain into a 50 ohm load and the output
-                           impedance with the load in place
-  if_current(...)          the model's IF current for given RF and LO at the cells (numerical)
-  fit_limit(...)           ic_max that gives the model the compression measured at one large RF
-  fit_swing(v_in, v_out, a) vbo_max of the buffer's tanh limit from its gain at rising amplitudes
-  p1db(prf, pout)          input 1 dB compression point of a power sweep
-"""
+# ---------------------------------------------------------------------------------------------
+# modelfit.py: fits of the model's parameters
+# ---------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

@@ -1,27 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's table of the Verilog-A model's figures at each corner.
-
-Reads, from a sign-off run's spec folder (build/signoff/jeldix/spec after `signoff run
-signoff/jeldix.toml`):
-- model/CORNER/command.log: the model bench's printed 'name = value' figures at that corner;
-- model/CORNER/model_params.csv: the fit's parameters, whose cv_res_<f> lines name the RF points
-  that the conversion section was fitted through (6g0 is 6.0 GHz);
-- values.csv: the transistors' cg_band figures at every corner and RF (signoff's own table).
-For each corner (in the order of the configuration) it gives the model's and the transistors'
-conversion gain at 7.0 GHz with their difference, the model's worst band error at the RF points
-that the fit did not use and at those it did (model minus transistors, the largest in size, and
-where), and the
-model's compression, isolation, return loss, LO at ifout, supply power, wake-up and sleep current
-beside the transistors' where the bench prints both. The table replaces the lines between
-
-    <!-- modeltable: begin -->
-    <!-- modeltable: end -->
-
-in each file given with --into. Exits non-zero, writing nothing, when a file, a figure, a corner's
-band point or a marker is missing, or a value does not parse.
-
-    python3 py/modeltable.py build/signoff/jeldix/spec signoff/jeldix.toml --into doc/datasheet.md
-"""
+# ---------------------------------------------------------------------------------------------
+# modeltable.py: the datasheet's table of the model's figures
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/modeltable.py SPEC CONFIG --into doc/datasheet.md"""
 import csv
 import os
 import re

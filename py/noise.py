@@ -1,61 +1,10 @@
 #!/usr/bin/env python3
-"""Noise-figure estimate of Jeldix from .noise at frozen LO phases (an estimate, no sign-off row).
-
-Two uses:
-
-    python3 py/noise.py image [FOLDER]
-        post of the noise_image bench (benches/cg.sp run with the LO above the RF: --at
-        frf=5.7e9 --at fif=-6.5e8): prints cg_image_db, the conversion gain of the image
-        sideband into the IF load, from the run's cg_meta.txt and cg_wave.txt (the same
-        coherent FFT as py/ifpower.py, whose readers it uses).
-
-    python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out FILE] [--command TEXT ...]
-        NOISE_RUN holds noise_phases.txt and the run.log (temp_c) of benches/noise.sp; CG_RUN,
-        IMAGE_RUN and FT_RUN the post.log of the cg run at the signal (cg_db), of the noise_image
-        run (cg_image_db) and of the feedthrough run, RF at the IF frequency with the same LO
-        (ft_db, py/feedthrough.py). Prints the figures and writes them, with the commands given
-        and what the estimate leaves out, to FILE.
-
-The reduction. noise_phases.txt has one line a frozen LO phase, equally spaced over one LO
-period: k, the three gate offsets (V), and at ifout, 650 MHz, the output noise density s_out and
-the shares of the bench's RF source resistor s_rrf, LO source resistor s_rlo and IF load s_rload
-(V^2/Hz). For white noise modulated by the LO, the time average of the frozen-phase densities is
-the cyclostationary average density, so each density is averaged arithmetically over the phases.
-The mixer's own noise at the output is s_mix = <s_out> - <s_rrf> - <s_rload> (the LO source's
-50 ohm stays in it, counted with the mixer), as power into the load N_mix = s_mix / R_load.
-
-The 50 ohm source at T0 = 290 K reaches ifout by three paths whose power gains the transients
-measure: conversion of the signal sideband (G, the cg bench's cg_db), conversion of the image
-sideband (G_img, cg_image_db) and the direct path of its own noise at the IF frequency (G_ft,
-ft_db). The single-sideband noise factor is
-
-    F = (N_mix + k T0 (G + G_img + G_ft)) / (k T0 G),    NF = 10 log10 F.
-
-A noiseless mixer with equal sidebands and no direct path gives F = 2 (3.01 dB).
-
-Calibration. The RF source is the one source whose answer is known: at ifout it must give
-k T R_load (G + G_img + G_ft) V^2/Hz, T the temperature at which .noise simulates it (temp_c,
-printed by the deck; the reading and the answer are both taken in units of k T R_load, so T
-drops out of the comparison). The frozen phases read it as <s_rrf>; the gap
-10 log10(<s_rrf> / (k T R_load (G + G_img + G_ft))) in dB is how far the method misreads a known
-source, and is quoted as the estimate's uncertainty beside NF (negative: it reads low). Beside
-it, nf_ssb_scaled_db gives F with N_mix scaled by the same ratio, as if the method read the
-mixer's own noise as far off as it reads the source.
-
-Left out by the method (listed in FILE): the sources ahead of the cells (the gate lines' losses,
-their terminations, M1's gate resistance), which reach the IF mostly by conversion from 7.0 and
-5.7 GHz while the frozen-phase .noise sees them only at 650 MHz; noise folded from the LO's
-harmonics through reactive paths (the frozen operating point is quasi-static); the correlation
-between the sidebands of cyclostationary noise. Device noise is simulated at the corner's
-temperature (tt: 25 C); the source term of F is at T0.
-
-Refuses, with a message and exit status 1 and no figure: a missing, empty or garbled phase file,
-fewer than MIN_PHASES phases, phase indices that are not 0..N-1 in order, a density that is
-negative, NaN or not a number, shares larger than the total, a missing or garbled cg_db,
-cg_image_db, ft_db or temp_c, a temperature outside TEMP_RANGE_C, an RF source share of zero (no
-calibration), a feedthrough run at another RF or LO than FIF and FLO, a run whose folder is not at
-the noise run's corner, a failed operating point in a run's log.
-"""
+# ---------------------------------------------------------------------------------------------
+# noise.py: noise-figure estimate from frozen LO phases
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/noise.py image [FOLDER]
+       python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out FILE]
+                               [--command TEXT ...]"""
 import math
 import os
 import sys

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Plots conversion gain against RF at each corner from a sign-off run's values.csv.
-
-    python3 py/plot_cg.py build/signoff/jeldix/spec doc/cg_band.png signoff/jeldix.toml
-
-Reads the cg_band row (columns row, where, value, unit, netlist) and draws one curve a corner,
-with the -6 dB row and the -3 dB typical row at 7 GHz. The title names the blocks that the run
-simulated from their extracted layout (those with a layout in the configuration); signoff's
-netlist column reads 'schematic' whenever any block of the bench has none.
-"""
+# ---------------------------------------------------------------------------------------------
+# plot_cg.py: conversion gain against RF at each corner
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/plot_cg.py build/signoff/jeldix/spec doc/cg_band.png signoff/jeldix.toml"""
 import csv
 import os
 import re

@@ -1,28 +1,8 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, drawn from a sign-off run's folder (make datasheet).
-
-    python3 py/plot_datasheet.py RUN DOCS [PLOT ...]     PLOT: sp_band wake model_band (default all)
-
-RUN is the folder that `signoff run signoff/jeldix.toml` leaves (build/signoff/jeldix): RUN/spec/
-values.csv holds every row's figure by corner and frequency (columns row, where, value, unit,
-netlist) and RUN/spec/BENCH/CORNER[...]/ each run's files. It writes into DOCS, about 700 x 450 px:
-
-  sp_band.png     S11 and LO-to-RF isolation against frequency, 5.35-8.5 GHz, every corner
-                  (sp_s11.txt and sp_iso.txt of each spec/sp/CORNER run; extracted core)
-  wake.png        the wake-up at the worst corner (largest t_wake in values.csv): supply current
-                  and the cells' gate biases against time from en rising (spec/wake/CORNER/
-                  wake_wave.txt; extracted core)
-  model_band.png  the model's conversion gain against RF at each corner (model_band.csv) as lines
-                  over the transistors' cg_band points (values.csv), and the model's Pout against
-                  Pin at 7 GHz (model_p1db.csv) with its 1 dB point (row ip1db_model, values.csv);
-                  the model bench's files in spec/model/CORNER/
-
-Conversion gain against RF at every corner on the extracted core is doc/cg_band.png, drawn by
-py/plot_cg.py from the same folder (the Makefile's datasheet target runs both). Each plot's
-caption (CAPTIONS) names the run and says whether it shows the extracted core or the model; it is
-drawn under the plot and printed. Any missing, empty or garbled input stops the script with a
-message naming the file (exit status 1); no plot is drawn from part of its inputs.
-"""
+# ---------------------------------------------------------------------------------------------
+# plot_datasheet.py: the datasheet's plots from a sign-off run
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/plot_datasheet.py RUN DOC [PLOT ...]   (PLOT: sp_band wake model_band, default all)"""
 import csv
 import math
 import os

@@ -1,10 +1,7 @@
-"""Plot the feedback bench: cell gain with and without Lp1 and Lp2 against frequency.
-
-Reads the sweep that benches/feedback.sp writes with wrdata (one frequency column and one column a
-case, with a header of vector names) and draws doc/feedback.png.
-
-    python3 py/plot_feedback.py [feedback_ac.txt] [doc/feedback.png]
-"""
+# ---------------------------------------------------------------------------------------------
+# plot_feedback.py: gain of the feedback bench against frequency
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/plot_feedback.py [feedback_ac.txt] [doc/feedback.png]"""
 import sys
 
 import matplotlib

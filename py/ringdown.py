@@ -1,25 +1,7 @@
 #!/usr/bin/env python3
-"""Ring-down of the kicked joints (post of benches/stab.sp).
-
-benches/stab.sp writes, in its run folder, stab_<lo>_<k>.txt for lo = 0 (DC bias) and 1 (LO on)
-and k = 0 (the copy with no kick), 1, 2, 3 (the copy kicked at joint k), each with the columns
-time, d1_1, d1_2, d1_3 (the three joints' voltages) on one uniform grid, and stab_meta.txt with
-t_kick.
-For each kicked run this script takes kicked minus unkicked (identical sources, so the LO, the
-bias settling and everything the kick did not cause cancel), band-passes it 1-40 GHz (4th-order
-Butterworth, run forward and backward so it adds no delay), takes the norm over the three joints,
-and finds its peak in three windows after the kick: 0.2-1.2 ns (early), 4-5 ns (late) and
-14-15 ns (later). It prints, worst over the six kicked runs:
-  ring_decay_db  = 20 log10(early / late)
-  ring_late_db   = 20 log10(early / later)
-  ring_trend_db  = 20 log10(max(late, F) / max(later, F)), F = early x 1e-4 (80 dB down, under
-                   which both windows count as quiet): negative when the ring grows between
-                   the late and the later window, as a mode in which the cells oppose each other
-                   can, while the in-phase response has long died away
-and, for each run, ring_decay_db_lo<lo>_k<k>. It refuses (exit 1, no figure) a missing, garbled,
-short or misaligned file, a kick that left no trace, and a run log showing a transient fallback
-of the operating point.
-"""
+# ---------------------------------------------------------------------------------------------
+# ringdown.py: ring-down of the kicked joints
+# ---------------------------------------------------------------------------------------------
 import math
 import os
 import sys

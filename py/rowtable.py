@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the table of every sign-off row at each corner into the README and the datasheet.
-
-Reads values.csv that `signoff run signoff/jeldix.toml` leaves in build/signoff/jeldix/spec/
-(columns row, where, value, unit, netlist; where is "CORNER", "CORNER frf=F", "CORNER sample N" or
-both, or "the bounding box of CELL" for a drawn cell's area, which has no corner) and the rows of the configuration with its includes. For each row, in the configuration's
-order: its limit, the worst figure at each corner (the lowest for a 'min' row, the highest for a
-'max' row, over the row's frequencies and mismatch samples there), the worst of all with where it
-was found, and what it was simulated on. The table replaces the lines between the markers
-
-    <!-- rowtable: begin -->
-    <!-- rowtable: end -->
-
-in each file given with --into. Exits non-zero, writing nothing, when values.csv or a marker is
-missing, a value or a where does not parse, a row has no figure at all, or a figure belongs to no
-row of the configuration.
-
-    python3 py/rowtable.py build/signoff/jeldix/spec signoff/jeldix.toml --into README.md doc/datasheet.md
-"""
+# ---------------------------------------------------------------------------------------------
+# rowtable.py: table of every sign-off row at each corner
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/rowtable.py SPEC CONFIG --into README.md doc/datasheet.md"""
 import csv
 import os
 import re

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Refuses a bench run whose ngspice log shows a failed operating point.
-
-ngspice 45 silently replaces an operating point that Newton, gmin stepping and source stepping
-could not find with the end of a short transient ('Transient op started'): the figures of such a
-run rest on a state that need not be a DC solution. Every bench's post runs this check on the
-run folder's run.log; it exits 1 (so the run gives no figure) when the fallback shows, or when
-the log is missing or empty.
-
-    python3 py/runlog.py [FOLDER]      (default: $SIGNOFF_DIR)
-"""
+# ---------------------------------------------------------------------------------------------
+# runlog.py: refuses a run with a failed operating point
+# ---------------------------------------------------------------------------------------------
+"""Usage: python3 py/runlog.py [FOLDER]      (default: $SIGNOFF_DIR)"""
 import os
 import sys
 

@@ -1092,3 +1092,316 @@ cut to labels. Figures keep the runs that made them.
 127. **.ci/run.** Tools from the system: ngspice, make and the sign-off command must be there;
      Magic and netgen (LVS, extraction), OpenVAF (the Verilog-A model, make model) and the
      klayout program (the kit's filler in make layout) too.
+128. **py/biasmap.py.** Bias map of the mixer cell's M1 finger: dgm/dVds over Vgs and Vds, and
+     the chosen point. A drain-pumped cell converts through M1's dgm/dVds: the LO moves M1's
+     drain (the joint), the RF moves its gate, and the IF current is the product term, so the
+     conversion transconductance is half of dgm/dVds times the joint's LO swing (Kim, "A
+     Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022,
+     section 2.1, chose the cell's bias from the same map). This script sweeps one finger of M1
+     (sg13_lv_nmos, rfmode=1, the cell's unit finger) in ngspice at the typical corner, maps
+     dgm/dVds over Vgs 0.3-0.9 V and Vds 0-0.6 V, and picks the ridge of the map along the
+     contour of the budgeted current: of all the (Vgs, Vds) where one finger carries I_cell /
+     fingers, the one where dgm/dVds, taken over the joint's LO swing, gives the largest
+     conversion transconductance (see analyse()). python3 py/biasmap.py [--cell-ma 1.5]
+     [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0] [--out build/biasmap] [--png
+     doc/biasmap.png] prints vgs1_v, vds1_v, dgm_dvds_ms_per_v and gc_cell_ms (of the whole
+     cell), i_cell_ma; writes the map (CSV) and the plot. Exits non-zero, printing no figure,
+     when ngspice fails or its output is garbled.
+129. **py/cgtable.py.** Prints the conversion-gain table of a cg run across the band (make run).
+     Reads values.csv that `signoff sim signoff/jeldix.toml cg --corner CORNER --at frf=...`
+     leaves in its spec folder (columns row, where, value, unit, netlist) and prints, for each
+     RF frequency of the row cg_band, the conversion gain and the supply power, with the netlist
+     they came from. Exits non-zero when the file is missing, a frequency has no gain, or a
+     value does not parse. python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec
+     [signoff/jeldix.toml] With the configuration, a line under the table names the blocks that
+     were simulated from their extracted layout (signoff's netlist column reads 'schematic'
+     whenever any block of the bench has no layout, as the lines, bias and buffer never have).
+130. **py/crossings.py.** Writes doc/crossings.md, the table of the crossings runs (make
+     crossings). Each argument is the --out folder of one `signoff sim` run. It holds `command`
+     (the command line, written by make), `status` (its exit code) and what signoff left:
+     spec/values.csv (columns row, where, value, unit, netlist) and a folder spec/BENCH/WHERE
+     for each run, with the deck's run.log. The rows' limits come from the configuration that
+     the command names, with its includes. For each run folder and each row of its bench the
+     table gives the figure and the limit it is held to; a run that left no figure is listed as
+     such. The benches' diagnostics (DIAG) are read from run.log. Exits non-zero, writing
+     nothing, when a folder, its command, status or values.csv is missing, or a value, a row or
+     a command does not parse. python3 py/crossings.py build/crossings/a_cg build/crossings/b_cg
+     ... > doc/crossings.md
+131. **py/dr21.py.** The core's RF transistors finger by finger against the drawn multi-finger
+     devices: a table. `make dr21` runs cg at 6.0, 7.0 and 8.5 GHz and sp at tt twice: on
+     Magic's extraction as signoff simulates it without an `extracted` file (each 20-finger RF
+     device as 20 single-finger instances) and on the merged extraction that signoff/jeldix.toml
+     names (py/mergefingers.py). This script reads each run's spec/values.csv (signoff's own:
+     row,where,value,unit,netlist) and writes a markdown table, one line a figure, with the
+     difference merged - fingers. python3 py/dr21.py FINGERS_CG FINGERS_SP MERGED_CG MERGED_SP
+     (each a run's spec folder) It fails (exit 1) on a missing or garbled values.csv or a figure
+     missing from either run.
+132. **py/feedthrough.py.** RF-to-IF feedthrough of Jeldix: an RF signal at the IF frequency
+     that reaches ifout directly. Two uses: python3 py/feedthrough.py post [FOLDER] post of the
+     feedthrough bench (benches/cg.sp run with the RF at the IF frequency and the LO on: --at
+     frf=6.5e8 --at fif=-5.7e9, so LO = frf - fif = 6.35 GHz, 4 dBm). Reads the run's
+     cg_meta.txt and cg_wave.txt (the same coherent FFT as py/ifpower.py, whose readers it uses)
+     and prints ft_db = 10 log10(P_ifout(frf) / P_avail): the line at the RF's own frequency at
+     ifout, as power into the IF load, against the available RF power ft_dbm = that line in dBm
+     lo_ifout_dbm = the LO line at ifout (dBm), a diagnostic worst_offgrid_dbc = the largest
+     tone off the mixing grid, against the ft line frf_ghz, flo_ghz = the run's RF and LO, for
+     the table's check python3 py/feedthrough.py table RUN... --frf HZ --flo HZ --out FILE RUN
+     is the --out folder of one `signoff sim ... feedthrough --corner C` run; make writes its
+     command line into RUN/command and its exit status into RUN/status. Writes the table of the
+     feedthrough gain at each run's corner to FILE (Markdown): a run that left no figure is
+     listed as such. Exits 1 after writing the table when a run left no figure, ran at another
+     RF or LO than --frf and --flo, or its command or status is missing or garbled. The post
+     refuses, with a message and exit status 1 and no figure: a missing, empty, short or garbled
+     record (ifpower's readers), a record that is not coherent, an RF bin that another product
+     of the mixing grid |m flo + n frf| (|n| <= 2) also lands on (the line would not be the
+     direct path alone), no line at the RF, a tone off the mixing grid above the RF line (the
+     oscillation guard of py/ifpower.py), a run log that shows a failed operating point.
+133. **py/ifpower.py.** IF power and supply power of one conversion-gain run (benches/cg.sp).
+     The cg bench writes, in its run folder: cg_meta.txt lines 'name = value': frf, flo (Hz),
+     t_start, t_stop (s) of the record, rload (ohm, the IF load), prf_dbm (available RF power)
+     cg_wave.txt ngspice wrdata with one time column and named columns (wr_singlescale,
+     wr_vecnames): time, v(pin_ifout), and for each DC pin p the pair v(p), i(p) (the pin
+     voltage and the current delivered into the pin through a zero-volt ammeter pointing into
+     it), named 'v(pin_P)' and 'i(vam_P)' and this script prints cg_db = 10 log10(P_IF /
+     P_avail): IF power into rload, taken by FFT over the record, against the available RF power
+     (-30 dBm from 50 ohm: 10 mV peak at a matched input gives 0 dB for 10 mV peak across a 50
+     ohm load) p_supply_mw = mean over the record of the power delivered into the DC pins
+     (positive) if_dbm, worst_offgrid_dbc: diagnostics; lo_ifout_dbm = the LO line at ifout
+     (power into rload, dBm): the LO that the macro passes to the IF output, which a user's IF
+     stage must reject. The record must be coherent: frf, flo and the IF on bins of 1/(t_stop -
+     t_start), so a rectangular window leaks nothing (Comparative Study of Active and Passive
+     Mixers at Sub 6 GHz for Broadcasting Applications, section 4, reads conversion gain from
+     the IF line of the output spectrum in the same way). It refuses, with a message and exit
+     status 1 and without printing any figure: - a low-side LO at or above the RF (or RF and LO
+     swapped), a non-coherent record; - a missing, empty, short, non-monotonic, non-uniform,
+     garbled or NaN waveform; - a record in which any tone off the mixing grid |m flo + n frf|
+     (|n| <= 2, any m) stands above the IF: the oscillation guard, because a cell that
+     oscillates under the LO can lift the IF line while its own tone sits elsewhere; - negative
+     delivered supply power (an ammeter turned round); - a run log (run.log beside the data)
+     that shows a failed operating point replaced by a transient one.
+134. **py/mergefingers.py.** Merges the exactly parallel fingers of each extracted MOS device
+     into one multi-finger instance. Magic's extraction of jeldix_core (`signoff extract
+     signoff/jeldix_core.toml jeldix_core`) lists each of the cells' 20-finger RF transistors as
+     20 single-finger instances. The kit's sg13 MOS model adds length to a device under three
+     fingers and a gate-resistance offset per instance, so 20 single fingers carry 36 % more
+     gate capacitance and a seventh of the gate resistance of the drawn 20-finger device (M1 at
+     rest, 7 GHz, tt: `signoff sim signoff/jeldix.toml fingers`), and the core simulates 6 to 11
+     times slower (cg and stab at tt, doc/review.md). This script writes the extraction back
+     with each group of fingers as the device that was drawn: X.. d g s b MODEL w=<sum of w>
+     l=<l> ng=<number of fingers> <flags as extracted> A group is every single-finger instance
+     (no ng, or ng=1, and no m other than 1) with the same model, the same gate and bulk nets,
+     the same pair of source/drain nets (either way round: an extracted MOS may list them in
+     either order), and the same w, l and every other parameter but the junction geometry (as,
+     ad, ps, pd). The merged instance drops as/ad/ps/pd so that the kit computes them from w and
+     ng (sg13_lv_nmos does so when as is 0), and takes as its source the net that holds the
+     larger summed diffusion area in Magic's figures (the kit's model gives its source terminal
+     the two outer diffusions of an even-finger device); on equal areas it keeps the first
+     finger's order. Every other line (wiring capacitors, resistors, capacitors, single devices,
+     comments) is kept as extracted, in its place; a group is written where its first finger
+     stood. It refuses (exit 1, nothing written) a netlist that it cannot read in full: no
+     .subckt or .ends, a continuation line, an element it does not know, a device line without a
+     model or with a parameter that is not name=value, a capacitor or resistor without two nets
+     and a value. python3 py/mergefingers.py IN.spice OUT.spice
+135. **py/modelbench.py.** The model bench: block benches at one corner, the model's fit, and
+     model against transistors. signoff runs it once a corner (the bench `model` in
+     signoff/jeldix.toml) from the project's root with SIGNOFF_DIR (the run folder),
+     SIGNOFF_HEADER (the kit's corner models, .temp, .param vdd, .option seed) and
+     SIGNOFF_NETLIST (the listed cells: jeldix_core extracted, jeldix_lines, jeldix_bias and
+     jeldix_ifbuf from their schematics). Every ngspice run has a folder of its own under
+     SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit that loads the
+     kit's OSDI models and build/model/jeldix.osdi (make model). Up to WORKERS (4) runs go side
+     by side, each one ngspice thread: first the block benches and the transistors' cg, then the
+     model's. Block benches (transistors; the core is the extracted one, as the locked rows see
+     it): gc_6g0, gc_6g5, benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
+     gc_8g0, gc_8g5 at ifn, the RF and LO at the pins and the cells' gates, the LO leaking into
+     ifn, the supply current with the LO on, the IF node's admittance under the LO (GC_FREQS:
+     the fitted points) gc_6g5_-10dbm the same at 6.5 GHz (F_BIG, a fitted point) and RF -10
+     dBm: the core's compression ac benches/model/ac.sp: ports, IF node, buffer, supply and
+     reference at rest wake, pd benches/wake_body.inc, benches/pd_body.inc on the whole mixer
+     ifbuf_swing benches/model/ifbuf_swing.sp: the buffer alone at rising IF amplitude Model
+     runs (model/jeldix.va with the fitted parameters in the IP's place): cg at 7.0 GHz
+     (benches/model/cg_model.sp: cg's own sources, record and FFT), the band 6.0-8.5 GHz, an RF
+     power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp. The transistors' cg at
+     7.0 GHz: benches/cg.sp itself, through the header and the netlist. 7.0 GHz (F_CHECK, RF 7.0
+     GHz, LO 6.35 GHz) is held out of every fit: no block bench runs there, so the model's cg at
+     7.0 GHz against the transistors' (cg_err_db) tests an interpolation. Which points feed
+     which parameter: rin_rf, cin_rf ac: the RF port, 6.0-8.5 GHz (least squares) rin_lo,
+     cin_lo, c_lorf ac: the LO port and S(rf, lo), 5.35-7.85 GHz k_lo, f_lo, q_lo the four gc
+     runs' LO at the cells against the pin (LO 5.35, 5.85, 7.35, 7.85 GHz), least squares, bound
+     LO_BOUND_DB a_lo, vl the LO section above, read at 6.35 GHz (vl = a_lo / 2) gc, f_rf, q_rf
+     the four gc runs' IF current (6.0, 6.5, 8.0, 8.5 GHz), least squares in dB; the bench fails
+     when the worst residual exceeds CV_BOUND_DB ic_max gc_6g5_-10dbm against gc_6g5 (-30 dBm)
+     r_if, c_if ac (the node at rest, 0.1-2 GHz) moved by the pumped admittance, which the four
+     gc runs give and a least-squares parabola over them gives at 7.0 GHz (modelfit.interpolate)
+     l_if, r_ls, r_c ac a_oc, tau_b, r_out, l_out, c_out ac (the buffer, 0.1-8.5 GHz) vbo_max
+     ifbuf_swing g_lk the four gc runs' LO current into ifn, each referred through Z_IF and the
+     buffer at its LO, interpolated to 6.35 GHz in dB (parabola) di_lo the four gc runs' supply
+     current against ac's i_on, referred to a_lo, interpolated to 7.0 GHz (parabola) i_on, r_ref
+     ac; i_sleep, g_ref_off pd; tau_w wake Prints 'name = value' lines (cg_err_db, ip1db_dbm,
+     cg_model_db, cg_tr_db, band_err_7g0_db (the model's band error, model less transistors, at
+     the band point outside the fit where this bench runs the transistors' cg: 7.0 GHz; at 7.5
+     GHz, also outside the fit, the transistors' cg is the cg bench's in the same sign-off run,
+     against cg_model_7g5_db here), the fitted parameters with the fits' residuals
+     (fit_cv_res_*, fit_lo_res_max, fit_g_lk_res, fit_di_lo_res) and the model's figures) and
+     writes model_band.csv, model_p1db.csv and model_params.csv in SIGNOFF_DIR. Exits 1 with a
+     message on stderr when a simulation, a measure or a fit fails.
+136. **py/modelfit.py.** Fits of the Jeldix model's parameters from block-bench results
+     (py/modelbench.py runs them). Each fit takes arrays from a block bench and returns the
+     parameters of one part of model/jeldix.va, and raises Refused when its input is missing,
+     garbled or not what the part can describe (a residual above its bound): a poor fit gives no
+     figure. tone(x, k), phasor(x, k) peak amplitude (complex: with its phase) of bin k of a
+     coherent record, linear trend removed fit_port(f, z) R || C to a port impedance
+     fit_section(f, mag) k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or
+     more frequencies (the LO gate line's section) check_points(f, held_out) the fit's
+     frequencies: four or more, distinct, none at held_out conversion(...) the model's IF
+     current at the cells' conversion for given RF and LO fit_conversion(...) gc, f_rf, q_rf of
+     the conversion from four or more RF frequencies, none at the held-out comparison frequency,
+     by least squares in dB, refused when its worst residual exceeds its bound interpolate(f, y,
+     f_at) a band constant at f_at from the fitted points: a least-squares parabola in f, never
+     extrapolated tanh_fundamental(x) first Fourier coefficient of tanh(x cos t): the LO's
+     switching function fit_tank(f, z) r_if || (r_c + c_if) || (l_if + r_ls) to the IF node's
+     impedance fit_buffer(f, a, zout) open-circuit gain a_oc / (1 + j w tau_b) and output r_out
+     + j w l_out + 1/(j w c_out), from the gain into a 50 ohm load and the output impedance with
+     the load in place if_current(...) the model's IF current for given RF and LO at the cells
+     (numerical) fit_limit(...) ic_max that gives the model the compression measured at one
+     large RF fit_swing(v_in, v_out, a) vbo_max of the buffer's tanh limit from its gain at
+     rising amplitudes p1db(prf, pout) input 1 dB compression point of a power sweep
+137. **py/modeltable.py.** Writes the datasheet's table of the Verilog-A model's figures at each
+     corner. Reads, from a sign-off run's spec folder (build/signoff/jeldix/spec after `signoff
+     run signoff/jeldix.toml`): - model/CORNER/command.log: the model bench's printed 'name =
+     value' figures at that corner; - model/CORNER/model_params.csv: the fit's parameters, whose
+     cv_res_<f> lines name the RF points that the conversion section was fitted through (6g0 is
+     6.0 GHz); - values.csv: the transistors' cg_band figures at every corner and RF (signoff's
+     own table). For each corner (in the order of the configuration) it gives the model's and
+     the transistors' conversion gain at 7.0 GHz with their difference, the model's worst band
+     error at the RF points that the fit did not use and at those it did (model minus
+     transistors, the largest in size, and where), and the model's compression, isolation,
+     return loss, LO at ifout, supply power, wake-up and sleep current beside the transistors'
+     where the bench prints both. The table replaces the lines between <!-- modeltable: begin
+     --> <!-- modeltable: end --> in each file given with --into. Exits non-zero, writing
+     nothing, when a file, a figure, a corner's band point or a marker is missing, or a value
+     does not parse. python3 py/modeltable.py build/signoff/jeldix/spec signoff/jeldix.toml
+     --into doc/datasheet.md
+138. **py/noise.py.** Noise-figure estimate of Jeldix from .noise at frozen LO phases (an
+     estimate, no sign-off row). Two uses: python3 py/noise.py image [FOLDER] post of the
+     noise_image bench (benches/cg.sp run with the LO above the RF: --at frf=5.7e9 --at
+     fif=-6.5e8): prints cg_image_db, the conversion gain of the image sideband into the IF
+     load, from the run's cg_meta.txt and cg_wave.txt (the same coherent FFT as py/ifpower.py,
+     whose readers it uses). python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out
+     FILE] [--command TEXT ...] NOISE_RUN holds noise_phases.txt and the run.log (temp_c) of
+     benches/noise.sp; CG_RUN, IMAGE_RUN and FT_RUN the post.log of the cg run at the signal
+     (cg_db), of the noise_image run (cg_image_db) and of the feedthrough run, RF at the IF
+     frequency with the same LO (ft_db, py/feedthrough.py). Prints the figures and writes them,
+     with the commands given and what the estimate leaves out, to FILE. The reduction.
+     noise_phases.txt has one line a frozen LO phase, equally spaced over one LO period: k, the
+     three gate offsets (V), and at ifout, 650 MHz, the output noise density s_out and the
+     shares of the bench's RF source resistor s_rrf, LO source resistor s_rlo and IF load
+     s_rload (V^2/Hz). For white noise modulated by the LO, the time average of the frozen-phase
+     densities is the cyclostationary average density, so each density is averaged
+     arithmetically over the phases. The mixer's own noise at the output is s_mix = <s_out> -
+     <s_rrf> - <s_rload> (the LO source's 50 ohm stays in it, counted with the mixer), as power
+     into the load N_mix = s_mix / R_load. The 50 ohm source at T0 = 290 K reaches ifout by
+     three paths whose power gains the transients measure: conversion of the signal sideband (G,
+     the cg bench's cg_db), conversion of the image sideband (G_img, cg_image_db) and the direct
+     path of its own noise at the IF frequency (G_ft, ft_db). The single-sideband noise factor
+     is F = (N_mix + k T0 (G + G_img + G_ft)) / (k T0 G), NF = 10 log10 F. A noiseless mixer
+     with equal sidebands and no direct path gives F = 2 (3.01 dB). Calibration. The RF source
+     is the one source whose answer is known: at ifout it must give k T R_load (G + G_img +
+     G_ft) V^2/Hz, T the temperature at which .noise simulates it (temp_c, printed by the deck;
+     the reading and the answer are both taken in units of k T R_load, so T drops out of the
+     comparison). The frozen phases read it as <s_rrf>; the gap 10 log10(<s_rrf> / (k T R_load
+     (G + G_img + G_ft))) in dB is how far the method misreads a known source, and is quoted as
+     the estimate's uncertainty beside NF (negative: it reads low). Beside it, nf_ssb_scaled_db
+     gives F with N_mix scaled by the same ratio, as if the method read the mixer's own noise as
+     far off as it reads the source. Left out by the method (listed in FILE): the sources ahead
+     of the cells (the gate lines' losses, their terminations, M1's gate resistance), which
+     reach the IF mostly by conversion from 7.0 and 5.7 GHz while the frozen-phase .noise sees
+     them only at 650 MHz; noise folded from the LO's harmonics through reactive paths (the
+     frozen operating point is quasi-static); the correlation between the sidebands of
+     cyclostationary noise. Device noise is simulated at the corner's temperature (tt: 25 C);
+     the source term of F is at T0. Refuses, with a message and exit status 1 and no figure: a
+     missing, empty or garbled phase file, fewer than MIN_PHASES phases, phase indices that are
+     not 0..N-1 in order, a density that is negative, NaN or not a number, shares larger than
+     the total, a missing or garbled cg_db, cg_image_db, ft_db or temp_c, a temperature outside
+     TEMP_RANGE_C, an RF source share of zero (no calibration), a feedthrough run at another RF
+     or LO than FIF and FLO, a run whose folder is not at the noise run's corner, a failed
+     operating point in a run's log.
+139. **py/plot_cg.py.** Plots conversion gain against RF at each corner from a sign-off run's
+     values.csv. python3 py/plot_cg.py build/signoff/jeldix/spec doc/cg_band.png
+     signoff/jeldix.toml Reads the cg_band row (columns row, where, value, unit, netlist) and
+     draws one curve a corner, with the -6 dB row and the -3 dB typical row at 7 GHz. The title
+     names the blocks that the run simulated from their extracted layout (those with a layout in
+     the configuration); signoff's netlist column reads 'schematic' whenever any block of the
+     bench has none.
+140. **py/plot_datasheet.py.** The datasheet's plots, drawn from a sign-off run's folder (make
+     datasheet). python3 py/plot_datasheet.py RUN DOCS [PLOT ...] PLOT: sp_band wake model_band
+     (default all) RUN is the folder that `signoff run signoff/jeldix.toml` leaves
+     (build/signoff/jeldix): RUN/spec/ values.csv holds every row's figure by corner and
+     frequency (columns row, where, value, unit, netlist) and RUN/spec/BENCH/CORNER[...]/ each
+     run's files. It writes into DOCS, about 700 x 450 px: sp_band.png S11 and LO-to-RF
+     isolation against frequency, 5.35-8.5 GHz, every corner (sp_s11.txt and sp_iso.txt of each
+     spec/sp/CORNER run; extracted core) wake.png the wake-up at the worst corner (largest
+     t_wake in values.csv): supply current and the cells' gate biases against time from en
+     rising (spec/wake/CORNER/ wake_wave.txt; extracted core) model_band.png the model's
+     conversion gain against RF at each corner (model_band.csv) as lines over the transistors'
+     cg_band points (values.csv), and the model's Pout against Pin at 7 GHz (model_p1db.csv)
+     with its 1 dB point (row ip1db_model, values.csv); the model bench's files in
+     spec/model/CORNER/ Conversion gain against RF at every corner on the extracted core is
+     doc/cg_band.png, drawn by py/plot_cg.py from the same folder (the Makefile's datasheet
+     target runs both). Each plot's caption (CAPTIONS) names the run and says whether it shows
+     the extracted core or the model; it is drawn under the plot and printed. Any missing, empty
+     or garbled input stops the script with a message naming the file (exit status 1); no plot
+     is drawn from part of its inputs.
+141. **py/plot_feedback.py.** Plot the feedback bench: cell gain with and without Lp1 and Lp2
+     against frequency. Reads the sweep that benches/feedback.sp writes with wrdata (one
+     frequency column and one column a case, with a header of vector names) and draws
+     doc/feedback.png. python3 py/plot_feedback.py [feedback_ac.txt] [doc/feedback.png]
+142. **py/ringdown.py.** Ring-down of the kicked joints (post of benches/stab.sp).
+     benches/stab.sp writes, in its run folder, stab_<lo>_<k>.txt for lo = 0 (DC bias) and 1 (LO
+     on) and k = 0 (the copy with no kick), 1, 2, 3 (the copy kicked at joint k), each with the
+     columns time, d1_1, d1_2, d1_3 (the three joints' voltages) on one uniform grid, and
+     stab_meta.txt with t_kick. For each kicked run this script takes kicked minus unkicked
+     (identical sources, so the LO, the bias settling and everything the kick did not cause
+     cancel), band-passes it 1-40 GHz (4th-order Butterworth, run forward and backward so it
+     adds no delay), takes the norm over the three joints, and finds its peak in three windows
+     after the kick: 0.2-1.2 ns (early), 4-5 ns (late) and 14-15 ns (later). It prints, worst
+     over the six kicked runs: ring_decay_db = 20 log10(early / late) ring_late_db = 20
+     log10(early / later) ring_trend_db = 20 log10(max(late, F) / max(later, F)), F = early x
+     1e-4 (80 dB down, under which both windows count as quiet): negative when the ring grows
+     between the late and the later window, as a mode in which the cells oppose each other can,
+     while the in-phase response has long died away and, for each run,
+     ring_decay_db_lo<lo>_k<k>. It refuses (exit 1, no figure) a missing, garbled, short or
+     misaligned file, a kick that left no trace, and a run log showing a transient fallback of
+     the operating point.
+143. **py/rowtable.py.** Writes the table of every sign-off row at each corner into the README
+     and the datasheet. Reads values.csv that `signoff run signoff/jeldix.toml` leaves in
+     build/signoff/jeldix/spec/ (columns row, where, value, unit, netlist; where is "CORNER",
+     "CORNER frf=F", "CORNER sample N" or both, or "the bounding box of CELL" for a drawn cell's
+     area, which has no corner) and the rows of the configuration with its includes. For each
+     row, in the configuration's order: its limit, the worst figure at each corner (the lowest
+     for a 'min' row, the highest for a 'max' row, over the row's frequencies and mismatch
+     samples there), the worst of all with where it was found, and what it was simulated on. The
+     table replaces the lines between the markers <!-- rowtable: begin --> <!-- rowtable: end
+     --> in each file given with --into. Exits non-zero, writing nothing, when values.csv or a
+     marker is missing, a value or a where does not parse, a row has no figure at all, or a
+     figure belongs to no row of the configuration. python3 py/rowtable.py
+     build/signoff/jeldix/spec signoff/jeldix.toml --into README.md doc/datasheet.md
+144. **py/runlog.py.** Refuses a bench run whose ngspice log shows a failed operating point.
+     ngspice 45 silently replaces an operating point that Newton, gmin stepping and source
+     stepping could not find with the end of a short transient ('Transient op started'): the
+     figures of such a run rest on a state that need not be a DC solution. Every bench's post
+     runs this check on the run folder's run.log; it exits 1 (so the run gives no figure) when
+     the fallback shows, or when the log is missing or empty. python3 py/runlog.py [FOLDER]
+     (default: $SIGNOFF_DIR)
+145. **layout/core.py.** jeldix_core: the drawn core of the Jeldix mixer, in klayout.db with IHP
+     SG13G2's PCells. Run by `make layout` as $PYTHON_EXE layout/core.py [OUTDIR]
+     (build/gds/drawn). It writes OUTDIR/jeldix_cell.gds (the cascode cell alone) and
+     OUTDIR/jeldix_core.gds (the core: the cell drawn once and placed three times, the passives,
+     the feeds, the IF network and the enable switches, the ground mesh, every port a labelled
+     pin on metal, its prBoundary and the fill keep-outs, unfilled; layout/fill.py fills it).
+     Units are um; the database unit is 1 nm.
+146. **layout/plot.py.** Draws doc/core.png, a small picture of the drawn core, from
+     build/gds/jeldix_core.gds (run `make layout` first): every layer in the kit's colours
+     (sg13g2.lyp), the hierarchy flattened, so the three cells, the MIMs and the wiring show.
+     Run by `make layout-png` with $PYTHON_EXE: $PYTHON_EXE layout/plot.py
+     build/gds/jeldix_core.gds doc/core.png
