@@ -9,30 +9,8 @@ from kit import (METALS, M5_ENC, RING_GAP, RING_W, box, cuts, db,
                  extent, keep_out, ly, mim, pcell, pin, place, ptap_ring, rppd, strap, to_origin,
                  um, via, write)
 
-# ---------------------------------------------------------------------------------------------
-# The cell: M1 (RF gate) under M2 (LO gate), drawn once; ports g1 d1 s2 g2 d2 vss as ip/cell.sp.
-# ---------------------------------------------------------------------------------------------
-# Floorplan in cell coordinates (um), origin at the guard ring's outer south-west corner. The
-# core places this cell three times along x (the gate lines' direction) in this orientation.
-#   y  0.0- 1.0   ptap ring (south); g1 leaves south on Metal3 across it
-#   y  2.0- 2.74  M1's gate bus (GatPoly bar, contacts, Metal1), fed at its middle from g1
-#   y  3.0- 5.0   M1: 20 fingers of 2 um side by side along x. Sources (11 strips): Via1/Via2 in
-#                 the strips' south half up to the Metal3 vss bar over M1, which ties to the ring
-#                 at both ends. Drains (10 strips): Via1 in the north half, Metal2 north.
-#   y  5.4- 6.9   d1 bar (Metal2)   } the joint: both leave east and run north side by side,
-#   y  7.3- 8.8   s2 bar (Metal2)   } 0.4 um apart, to their pins
-#   y  9.2-11.2   M2: sources (10 strips) south into the s2 bar; drains (11 strips) north on
-#                 Metal2 over M2's gate bus into the d2 bar
-#   y 11.46-12.2  M2's gate bus (Metal1), fed at its west end from g2
-#   y 12.4-13.4   d2 bar (Metal2); y 13.8-14.8 ptap ring (north); g2, d2, s2, d1 leave north
-#                 on Metal3 across it
-# RF (g1) is south and all that carries LO (g2, the joint, d2) north, with the Metal3 vss bar over
-# M1 between them. Each net's vias sit in its own half of a finger, so no two nets' Metal2 run
-# side by side over a device: that keeps the joint's and the drain-to-source wiring capacitance
-# low. Current (EM limits of the kit, 11 years at 105 C: Metal2/3 2 mA/um, Via1/2 0.4 mA a cut,
-# Metal1 0.36 mA a strip under 0.36 um): the joint bars and runs are 1.5 um wide (3 mA), the vss
-# bar 2 um (4 mA), at least 20 Via1 on each of M1's and M2's terminals, against about 1.5 mA a
-# cell at rest and 5 mA peaks with the LO.
+# ---- cell -----------------------------------------------------------------------------------
+# M1 south, M2 north, RF leaves south and all that carries LO north
 CELL_W, CELL_H = 18.8, 14.8
 RING = 1.0                              # ptap ring width
 FINGERS, PITCH, FW = 20, 0.51, 2.0      # ip/cell.sp: w=40u ng=20 l=0.13u, 2 um fingers
@@ -92,9 +70,8 @@ def draw_cell():
     place(cell, nmos, XD, Y2)                                  # M2 (LO gate)
     evens, odds = range(0, FINGERS + 1, 2), range(1, FINGERS + 1, 2)
 
-    # Guard ring: ptap1 bars south and north across the width, west and east between them
-    # (abutting, never overlapping, so their contact arrays keep their spacing), and Metal1 all
-    # round so that the ring is one strap.
+    # Guard ring: the ptap1 bars abut and never overlap, so their contact arrays keep their
+    # spacing
     we = pcell("ptap1", w=f"{RING}u", l=f"{CELL_H - 2 * RING}u")
     sn = pcell("ptap1", w=f"{CELL_W}u", l=f"{RING}u")
     place(cell, sn, 0, 0)
@@ -140,16 +117,8 @@ def draw_cell():
     return cell
 
 
-# ---------------------------------------------------------------------------------------------
-# Passive groups: the DC blocks, the gate-line taps, the line terminations with their bias feeds,
-# the IF network, the drain line's far end and the enable switches, each one subcell. Every
-# function returns (cell, terminals), terminals = {net: (metal, (x1, y1, x2, y2))} in the
-# subcell's um, its lower left corner at (0, 0). Top plates are on TopMetal1, bottom plates on
-# Metal5, bias, enable and supply nets on Metal2. No labels here: the core's top cell has them.
-# A group used more than once is drawn once and placed again (each call makes a new cell); its
-# terminals are named by role: DC block 'top' (rf, lo) and 'bot' (rfa, loa); tap 'tap' (g1_k,
-# lo_k) and 'vss'; termination 'end' (rft, lot), 'feed' (vgg1, vgg2) and 'vss'.
-# ---------------------------------------------------------------------------------------------
+# ---- passive groups -------------------------------------------------------------------------
+# Each returns (cell, terminals), terminals = {net: (metal, box)} in the subcell's um
 TAB = 2.0        # a plate's tab beyond its Metal5, the terminal that the core's wiring reaches
 INTO = 1.0       # how far a wire to a top plate reaches into the plate
 
@@ -427,45 +396,8 @@ def draw_enable():
     return to_origin(cell, terms)
 
 
-# ---------------------------------------------------------------------------------------------
-# The core's floorplan (um, origin at the south-west corner; x runs along the gate lines):
-#
-#   N edge: ifb | G lo G  loa | per cell k: G lo_k g2_k dl_k s2_k d1_k | G dle | G lot G | G  (TopMetal2)
-#   +--------------+------+---------------------------------------------+-----------+
-#   | IF network   | Clo  | G  LO tap k (west of cell k)                | LO term   |
-#   | (C_IF, R_IF, |      | G  ====== LO rung: vss band (TopMetal1) ====| (mirrored)|
-#   |  Cc 4 units, |      | G         cell 1     cell 2     cell 3  dlend|           G
-#   |  R_bg)      ifn --->| ifn (Metal4) under the G column of cell 1   |           G
-#   |              |      | G  ====== RF rung: vss band (TopMetal1) ====|           |
-#   | enable       | Crf  | G  RF tap k (under cell k)                  | RF term   |
-#   +--------------+------+---------------------------------------------+-----------+
-#   S edge: G rf G  rfa | per cell k: G g1_k | G | G rft G | G                        (TopMetal2)
-#   W edge: vgg1 vgg2 vbg en vdd (Metal4) and vss (Metal2, on the ring), toward the bias block
-#           and the buffer.  G: a vss pin on TopMetal2.
-#
-# Every pin of cell k lies in its own 46 um window (x_k - 23 to x_k + 23) in the same order: on the
-# N edge vss, lo_k, g2_k (Lp1's ends side by side), dl_k, s2_k, d1_k (Lp2's ends side by side); on
-# the S edge vss and g1_k. The cells are one cell placed three times at one pitch in one
-# orientation; each has the same RF tap under it, LO tap west of it, strap post west of it and
-# the same wiring.
-#
-# Ground: the ptap ring and the strap posts and rungs (Metal1, Metal2) are tied to a thick-metal
-# mesh: four TopMetal1 bands along x (over the S and N ring sides and over the RF and LO rungs),
-# a 4 um TopMetal2 column from the S to the N edge in every cell window (west of the LO tap) and
-# one past cell 3, and one on the E edge over the terminations' ground tabs. Each column ends in a
-# vss pin at both long edges; rf, lo, rft and lot have a vss pin on each side. The RF taps' ground
-# tabs rise into the RF band, the LO taps' fall into the LO band.
-#
-# ifn (dl_1) leaves the IF network on Metal4 between Crf and Clo, rises under the TopMetal2 ground
-# column west of cell 1 and runs east under the LO band (TopMetal1, vss) into dl_1's via stack,
-# so no gate column of cell 1 sees it. Cells 2 and 3 carry the same Metal4 stub from dl_k, so the
-# three cells' drain taps see the same wiring.
-#
-# The cells sit near the N edge: the joint's runs to their pins are about 30 um of TopMetal2 (the
-# extraction is capacitance only, so their inductance, tens of pH against Lp2's 1 nH, is not
-# simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on Metal4
-# (along x) and Metal3 (along y).
-# ---------------------------------------------------------------------------------------------
+# ---- core -----------------------------------------------------------------------------------
+# One cell placed three times at one pitch, each pin in its own 46 um window
 RING_CORE = 3.0          # the core's ptap ring, Metal1 and Metal2
 H_CORE = 128.0           # the IF network's 119.8 um, the rings and clearances
 W_SIG = 3.0              # TopMetal2 signal wires (TM2.a needs 2.0 um)
@@ -654,9 +586,7 @@ def draw_core(cell):
     box(core, "Metal4", t[2] + 0.5, ym - 1.0, xf + 2.0, ym + 1.0)
     box(core, "Metal4", xf, ym - 1.0, xf + 2.0, IFN_RUN[1])
 
-    # ---- the vss ladder: a strap west of each cell and one past cell 3 (each cell sees the
-    # same), from ring to ring, and the two rungs across the row ----
-    # (pieces abut and never overlap, so that their contact and via arrays keep their spacing)
+    # vss ladder, pieces abutting so their via arrays keep their spacing
     posts = [x - 4.0 for x in cx + [x4]]
     for x in posts:
         strap(core, x, R, x + STRAP, H - R)
@@ -664,9 +594,7 @@ def draw_core(cell):
         strap(core, xa + STRAP, Y_VSS_RF, xb, Y_VSS_RF + STRAP)
         strap(core, xa + STRAP, Y_VSS_LO, xb, Y_VSS_LO + STRAP)
 
-    # ---- the ground mesh ----
-    # TopMetal1 bands: along the S and N ring sides the whole width, over the rungs across the
-    # cell row
+    # ground mesh, TopMetal1 bands
     xw = cx[0] + COL_VSS[0] - 0.7
     box(core, "TopMetal1", R + 0.5, BAND_S[0], W - 0.5, BAND_S[1])
     box(core, "TopMetal1", R + 0.5, BAND_N[0], W - 0.5, BAND_N[1])

@@ -1405,3 +1405,85 @@ cut to labels. Figures keep the runs that made them.
      (sg13g2.lyp), the hierarchy flattened, so the three cells, the MIMs and the wiring show.
      Run by `make layout-png` with $PYTHON_EXE: $PYTHON_EXE layout/plot.py
      build/gds/jeldix_core.gds doc/core.png
+147. **The cell's floorplan (layout/core.py).** As the drawing script described it:
+
+         The cell: M1 (RF gate) under M2 (LO gate), drawn once; ports g1 d1 s2 g2 d2 vss as ip/cell.sp.
+         Floorplan in cell coordinates (um), origin at the guard ring's outer south-west corner. The
+         core places this cell three times along x (the gate lines' direction) in this orientation.
+           y  0.0- 1.0   ptap ring (south); g1 leaves south on Metal3 across it
+           y  2.0- 2.74  M1's gate bus (GatPoly bar, contacts, Metal1), fed at its middle from g1
+           y  3.0- 5.0   M1: 20 fingers of 2 um side by side along x. Sources (11 strips): Via1/Via2 in
+                         the strips' south half up to the Metal3 vss bar over M1, which ties to the ring
+                         at both ends. Drains (10 strips): Via1 in the north half, Metal2 north.
+           y  5.4- 6.9   d1 bar (Metal2)   } the joint: both leave east and run north side by side,
+           y  7.3- 8.8   s2 bar (Metal2)   } 0.4 um apart, to their pins
+           y  9.2-11.2   M2: sources (10 strips) south into the s2 bar; drains (11 strips) north on
+                         Metal2 over M2's gate bus into the d2 bar
+           y 11.46-12.2  M2's gate bus (Metal1), fed at its west end from g2
+           y 12.4-13.4   d2 bar (Metal2); y 13.8-14.8 ptap ring (north); g2, d2, s2, d1 leave north
+                         on Metal3 across it
+         RF (g1) is south and all that carries LO (g2, the joint, d2) north, with the Metal3 vss bar over
+         M1 between them. Each net's vias sit in its own half of a finger, so no two nets' Metal2 run
+         side by side over a device: that keeps the joint's and the drain-to-source wiring capacitance
+         low. Current (EM limits of the kit, 11 years at 105 C: Metal2/3 2 mA/um, Via1/2 0.4 mA a cut,
+         Metal1 0.36 mA a strip under 0.36 um): the joint bars and runs are 1.5 um wide (3 mA), the vss
+         bar 2 um (4 mA), at least 20 Via1 on each of M1's and M2's terminals, against about 1.5 mA a
+         cell at rest and 5 mA peaks with the LO.
+
+148. **The core's floorplan (layout/core.py).** As the drawing script described it:
+
+         The core's floorplan (um, origin at the south-west corner; x runs along the gate lines):
+
+           N edge: ifb | G lo G  loa | per cell k: G lo_k g2_k dl_k s2_k d1_k | G dle | G lot G | G  (TopMetal2)
+           +--------------+------+---------------------------------------------+-----------+
+           | IF network   | Clo  | G  LO tap k (west of cell k)                | LO term   |
+           | (C_IF, R_IF, |      | G  ====== LO rung: vss band (TopMetal1) ====| (mirrored)|
+           |  Cc 4 units, |      | G         cell 1     cell 2     cell 3  dlend|           G
+           |  R_bg)      ifn --->| ifn (Metal4) under the G column of cell 1   |           G
+           |              |      | G  ====== RF rung: vss band (TopMetal1) ====|           |
+           | enable       | Crf  | G  RF tap k (under cell k)                  | RF term   |
+           +--------------+------+---------------------------------------------+-----------+
+           S edge: G rf G  rfa | per cell k: G g1_k | G | G rft G | G                        (TopMetal2)
+           W edge: vgg1 vgg2 vbg en vdd (Metal4) and vss (Metal2, on the ring), toward the bias block
+                   and the buffer.  G: a vss pin on TopMetal2.
+
+         Every pin of cell k lies in its own 46 um window (x_k - 23 to x_k + 23) in the same order: on the
+         N edge vss, lo_k, g2_k (Lp1's ends side by side), dl_k, s2_k, d1_k (Lp2's ends side by side); on
+         the S edge vss and g1_k. The cells are one cell placed three times at one pitch in one
+         orientation; each has the same RF tap under it, LO tap west of it, strap post west of it and
+         the same wiring.
+
+         Ground: the ptap ring and the strap posts and rungs (Metal1, Metal2) are tied to a thick-metal
+         mesh: four TopMetal1 bands along x (over the S and N ring sides and over the RF and LO rungs),
+         a 4 um TopMetal2 column from the S to the N edge in every cell window (west of the LO tap) and
+         one past cell 3, and one on the E edge over the terminations' ground tabs. Each column ends in a
+         vss pin at both long edges; rf, lo, rft and lot have a vss pin on each side. The RF taps' ground
+         tabs rise into the RF band, the LO taps' fall into the LO band.
+
+         ifn (dl_1) leaves the IF network on Metal4 between Crf and Clo, rises under the TopMetal2 ground
+         column west of cell 1 and runs east under the LO band (TopMetal1, vss) into dl_1's via stack,
+         so no gate column of cell 1 sees it. Cells 2 and 3 carry the same Metal4 stub from dl_k, so the
+         three cells' drain taps see the same wiring.
+
+         The cells sit near the N edge: the joint's runs to their pins are about 30 um of TopMetal2 (the
+         extraction is capacitance only, so their inductance, tens of pH against Lp2's 1 nH, is not
+         simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on Metal4
+         (along x) and Metal3 (along y).
+
+149. **The passive groups (layout/core.py).** As the drawing script described them:
+
+         Passive groups: the DC blocks, the gate-line taps, the line terminations with their bias feeds,
+         the IF network, the drain line's far end and the enable switches, each one subcell. Every
+         function returns (cell, terminals), terminals = {net: (metal, (x1, y1, x2, y2))} in the
+         subcell's um, its lower left corner at (0, 0). Top plates are on TopMetal1, bottom plates on
+         Metal5, bias, enable and supply nets on Metal2. No labels here: the core's top cell has them.
+         A group used more than once is drawn once and placed again (each call makes a new cell); its
+         terminals are named by role: DC block 'top' (rf, lo) and 'bot' (rfa, loa); tap 'tap' (g1_k,
+         lo_k) and 'vss'; termination 'end' (rft, lot), 'feed' (vgg1, vgg2) and 'vss'.
+
+
+     The guard ring's ptap1 bars run south and north across the width, west and east between them,
+     with Metal1 all round so that the ring is one strap. The vss ladder is a strap west of each
+     cell and one past cell 3 (each cell sees the same), from ring to ring, and the two rungs
+     across the row. The ground mesh's TopMetal1 bands run along the S and N ring sides the whole
+     width and over the rungs across the cell row.
