@@ -21,13 +21,8 @@ NO_METAL_FILL = (160, 0)           # the kit's NoMetFiller
 METALS = (8, 10, 30, 50, 67, 126, 134)
 FEOL = (1, 5)                      # Activ, GatPoly
 
-# The per-layer keep-outs (datatype 23) are the filler's instructions and are not kept: Magic
-# reads them as obstructions that shield the wiring under them from its capacitance (and over a
-# device it loses the gates). The filled core carries NoMetFiller over its boundary instead, so
-# that no fill is added over it later. In the floating copy (for extraction) the metal fill is
-# drawn metal, each square a floating conductor, since Magic reads fill (datatype 22) as types
-# that carry no capacitance and yet shield the wiring under them; Activ and GatPoly fill is left
-# out of it.
+# Keep-outs (datatype 23) are dropped because Magic reads them as shields over the wiring.
+# The floating copy draws metal fill as drawn metal, since Magic's fill types shield too.
 
 
 class FillError(Exception):

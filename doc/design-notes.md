@@ -1487,3 +1487,11 @@ cut to labels. Figures keep the runs that made them.
      cell and one past cell 3 (each cell sees the same), from ring to ring, and the two rungs
      across the row. The ground mesh's TopMetal1 bands run along the S and N ring sides the whole
      width and over the rungs across the cell row.
+150. **Keep-outs and fill in the extraction (layout/fill.py).** The per-layer keep-outs
+     (datatype 23) are the filler's instructions and are not kept: Magic reads them as
+     obstructions that shield the wiring under them from its capacitance (and over a device it
+     loses the gates). The filled core carries NoMetFiller over its boundary instead, so that no
+     fill is added over it later. In the floating copy (for extraction) the metal fill is drawn
+     metal, each square a floating conductor, since Magic reads fill (datatype 22) as types that
+     carry no capacitance and yet shield the wiring under them; Activ and GatPoly fill is left out
+     of it.
