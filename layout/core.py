@@ -418,6 +418,7 @@ PIN_LEN = 2.5
 IFN_RUN = (100.25, 101.25)
 IFN_DROP = (4.0, 5.0)
 IFN_WEST = -22.0
+IFB_Y = 121.8             # south edge of ifb's run to the W edge, over Cc's top plates
 
 
 def at(terms, name, x, y, mirror=False):
@@ -490,10 +491,13 @@ def draw_core(cell):
     place(core, ifnet, xi, yi)
     xe, ye = xi + 1.0, 40.0
     place(core, enable, xe, ye)
-    t = at(t_if, "ifb", xi, yi)                   # ifb: up to the N edge, toward the buffer
+    # ifb: west over the Cc top plates to the W edge, toward the buffer
+    t = at(t_if, "ifb", xi, yi)
     via(core, *t, "TopMetal1", "TopMetal2")
-    box(core, "TopMetal2", t[0], t[1], t[2], H)
-    pin(core, "TopMetal2", "ifb", t[0], H - PIN_LEN, t[2], H)
+    run = (IFB_Y, IFB_Y + W_SIG)
+    box(core, "TopMetal2", t[0], t[1], t[2], run[1])
+    box(core, "TopMetal2", 0.0, run[0], t[2], run[1])
+    pin(core, "TopMetal2", "ifb", 0.0, run[0], PIN_LEN, run[1])
 
     # ---- Crf, Clo ----
     place(core, dcb, bx, yi)
