@@ -36,9 +36,10 @@ run: $(STAMP) extracted
 # kit's Python caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler
 # on it into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies
 # for extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
-# layout/lef.py writes its abstract build/lef/jeldix_core.lef
+# layout/lef.py writes its abstract build/lef/jeldix_core.lef. layout/ifbuf.py draws the buffer,
+# which goes the same way (build/gds/jeldix_ifbuf.gds, build/lef/jeldix_ifbuf.lef).
 GDS    := build/gds
-BLOCKS := core
+BLOCKS := core ifbuf
 layout:
 	for b in $(BLOCKS); do PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn || exit 1; done
 	cp $(GDS)/drawn/jeldix_cell.gds $(GDS)/jeldix_cell.gds
@@ -55,7 +56,9 @@ layout:
 # the nets' capacitances (py/foldfloat.py, exact for capacitors) into build/folded/, which
 # signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single fingers
 # merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/, which
-# signoff/jeldix.toml simulates. None is committed.
+# signoff/jeldix.toml simulates. The buffer's goes the same way (its follower's 600 RF fingers,
+# its sink's 700 and its switch's 100 each back to one device); signoff/jeldix_ifbuf.toml simulates
+# build/merged/jeldix_ifbuf.spice. None is committed.
 extracted: layout
 	mkdir -p build/extract
 	for b in $(BLOCKS); do \

@@ -90,11 +90,11 @@ def pin(cell, metal, name, x1, y1, x2, y2):
 M5_ENC = 0.6     # cmim: Metal5 (bottom plate) beyond the MIM (MIM.c)
 
 
-def mim(cell, side, x, y):
-    """A cap_cmim side x side um with its MIM's lower left corner at (x, y); returns its top plate's
-    box (TopMetal1, inside the MIM by 0.07 to 0.9 um, as the PCell's TopVia1 grid falls). The
-    bottom plate is the MIM plus 0.6 um on Metal5."""
-    c = pcell("cmim", w=f"{side}u", l=f"{side}u")
+def mim(cell, side, x, y, length=None):
+    """A cap_cmim side x side um (side along x, length along y where given) with its MIM's lower
+    left corner at (x, y); returns its top plate's box (TopMetal1, inside the MIM by 0.07 to 0.9
+    um, as the PCell's TopVia1 grid falls). The bottom plate is the MIM plus 0.6 um on Metal5."""
+    c = pcell("cmim", w=f"{side}u", l=f"{side if length is None else length}u")
     place(cell, c, x, y)
     b = c.dbbox_per_layer(L("TopMetal1"))
     return (x + b.left, y + b.bottom, x + b.right, y + b.top)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------------------------
-# lef.py: the core's LEF abstract from its GDS
+# lef.py: a block's LEF abstract from its GDS
 # ---------------------------------------------------------------------------------------------
-"""Usage: $PYTHON_EXE layout/lef.py CORE.gds OUT.lef [--cell jeldix_core]"""
+"""Usage: $PYTHON_EXE layout/lef.py BLOCK.gds OUT.lef [--cell jeldix_core]"""
 import argparse
 import os
 import sys
@@ -17,9 +17,9 @@ LAYERS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
 METAL_DATATYPES = (0, 2, 22)       # drawing, pin, fill
 BOUNDARY = (189, 4)
 
-# pin kinds (ip/core.sp)
-INPUTS = {"rf", "lo", "en"}
-OUTPUTS = {"ifb"}
+# pin kinds (ip/core.sp, ip/ifbuf.sp): inputs, outputs
+DIRECTIONS = {"jeldix_core": ({"rf", "lo", "en"}, {"ifb"}),
+              "jeldix_ifbuf": ({"ifb", "vbuf", "en"}, {"ifout"})}
 USES = {"vss": "GROUND", "vdd": "POWER", "en": "SIGNAL"}
 
 
@@ -64,8 +64,11 @@ def abstract(path, cell_name):
 
     # pins: every shape of a net a PORT of its one PIN
     nets = sorted({p.net for p in pins}, key=lambda n: (n in USES and USES[n] != "SIGNAL", n))
+    if cell_name not in DIRECTIONS:
+        raise SystemExit(f"lef: no pin directions for {cell_name}")
+    inputs, outputs = DIRECTIONS[cell_name]
     for net in nets:
-        direction = "INPUT" if net in INPUTS else "OUTPUT" if net in OUTPUTS else "INOUT"
+        direction = "INPUT" if net in inputs else "OUTPUT" if net in outputs else "INOUT"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;",
                   f"    USE {USES.get(net, 'ANALOG')} ;"]
         if USES.get(net) in ("POWER", "GROUND"):
