@@ -8,9 +8,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND       := 6.0e9,6.5e9,7.0e9,7.5e9,8.0e9,8.5e9
 STAMP      := build/.deps
+SHELL      := /bin/bash
 JOBS       ?= 2
 
-.PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
+.PHONY: run check checks deps test layout extracted macro layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
         crossings dr2 dr19 dr21 mismatch noise feedthrough ground datasheet lp2
 
 $(STAMP):
@@ -85,25 +86,52 @@ ifnode: $(STAMP) extracted
 ifbuf: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml ifbuf --corner tt
 
+# ---- macro ----------------------------------------------------------------------------------
+# the blocks' filled GDS placed and wired, then filled, abstracted and extracted as a block is
+MACRO_RUN = set -e; mkdir -p build/extract; \
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/macro.py $(GDS) $(GDS)/drawn; \
+	$(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_macro.gds $(GDS)/jeldix_macro.gds --work $(GDS)/fill/macro \
+	  --floating $(GDS)/floating/jeldix_macro.gds --unfilled $(GDS)/unfilled/jeldix_macro.gds; \
+	$(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_macro.gds build/lef/jeldix_macro.lef --cell jeldix_macro; \
+	sed -e "s\#^layout *= .*\#layout = \"$(GDS)/floating/jeldix_macro.gds\"\#" -e '/^extracted *= /d' \
+	  -e '/^lef *= /d' -e '/^density *= /d' signoff/jeldix_macro.toml > build/extract/jeldix_macro.toml; \
+	$(SIGNOFF) extract build/extract/jeldix_macro.toml jeldix_macro; \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) py/foldfloat.py \
+	  build/extracted/jeldix_macro.spice build/folded/jeldix_macro.spice; \
+	$(PYTHON) py/mergefingers.py build/folded/jeldix_macro.spice build/merged/jeldix_macro.spice
+
+macro: extracted
+	@$(MACRO_RUN)
+
 # ---- sign-off -------------------------------------------------------------------------------
-# every configuration side by side, the models configuration ahead of the others
-SIGNOFF_RUN = rm -f build/signoff_*.rc build/signoff_*.log; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+# configurations side by side, each log printed when all have ended; the models configuration,
+# the longest, runs ahead of the others
+MODELS_CFG := signoff/jeldix.toml
+OTHER_CFGS := $(filter-out $(MODELS_CFG),$(CONFIGS))
+SIGNOFF_RUN = for c in $(1); do n=$$(basename $$c .toml); rm -f build/signoff_$$n.rc build/signoff_$$n.log; \
 	  nice=; [ $$n = jeldix ] || nice="nice -n 10"; \
 	  ( $$nice $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & \
-	done; wait; rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	done; wait; rc=0; for c in $(1); do n=$$(basename $$c .toml); \
 	  echo "== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
 	  test "$$(cat build/signoff_$$n.rc)" = 0 || rc=1; done; exit $$rc
 
-signoff: $(STAMP) extracted model
-	@mkdir -p build; $(SIGNOFF_RUN)
+signoff: $(STAMP) macro model
+	@mkdir -p build; $(call SIGNOFF_RUN,$(CONFIGS))
 
-# sign-off with the tests, bias map and feedback bench beside it, niced
+# The models configuration starts as soon as the blocks are extracted; the macro, the other
+# configurations, the tests, the bias map and the feedback bench run beside it at a lower priority.
 checks: $(STAMP) extracted model
-	@mkdir -p build/log; ( $(SIGNOFF_RUN) ) > build/log/signoff.log 2>&1 & so=$$!; \
-	( nice -n 10 sh -c '$(TEST_RUN) && $(BIASMAP_RUN) && $(FEEDBACK_RUN)' ) > build/log/checks.log 2>&1; rc=$$?; \
-	wait $$so; src=$$?; cat build/log/checks.log build/log/signoff.log; \
+	@mkdir -p build/log; \
+	( $(call SIGNOFF_RUN,$(MODELS_CFG)) ) > build/log/signoff_models.log 2>&1 & models=$$!; \
+	( renice -n 10 -p $$BASHPID > /dev/null; ( $(MACRO_RUN) ) && ( $(call SIGNOFF_RUN,$(OTHER_CFGS)) ) ) \
+	  > build/log/signoff_blocks.log 2>&1 & blocks=$$!; \
+	( renice -n 10 -p $$BASHPID > /dev/null; set -e; $(TEST_RUN); $(BIASMAP_RUN); $(FEEDBACK_RUN) ) \
+	  > build/log/checks.log 2>&1; rc=$$?; \
+	wait $$blocks; brc=$$?; wait $$models; mrc=$$?; \
+	cat build/log/checks.log build/log/signoff_blocks.log build/log/signoff_models.log; \
 	[ $$rc = 0 ] || echo "checks: the tests, the bias map or the feedback bench failed (build/log/checks.log)"; \
-	[ $$rc = 0 ] && [ $$src = 0 ]
+	[ $$brc = 0 ] || echo "checks: the macro or a block's sign-off failed (build/log/signoff_blocks.log)"; \
+	[ $$rc = 0 ] && [ $$brc = 0 ] && [ $$mrc = 0 ]
 
 pending:
 	@echo "== signoff/pending (rows, cells and faults not yet met or built)"
