@@ -32,13 +32,13 @@ run: $(STAMP) extracted
 	$(SIGNOFF) sim signoff/jeldix.toml cg --corner tt --at frf=$(BAND) --samples 0
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec signoff/jeldix.toml
 
-# The drawn core: layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the
+# The drawn blocks: layout/BLOCK.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the
 # kit's Python caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler
-# on it into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies
-# for extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
-# layout/lef.py writes its abstract build/lef/jeldix_core.lef
+# on it into build/gds/jeldix_BLOCK.gds, the GDS that every check reads, and writes two copies
+# for extraction and comparison (the metal fill as drawn floating metal; the block unfilled);
+# layout/lef.py writes its abstract build/lef/jeldix_BLOCK.lef
 GDS    := build/gds
-BLOCKS := core
+BLOCKS := core bias
 layout:
 	for b in $(BLOCKS); do PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn || exit 1; done
 	cp $(GDS)/drawn/jeldix_cell.gds $(GDS)/jeldix_cell.gds

@@ -36,6 +36,11 @@ def um(x):
     return int(round(x * 1000))
 
 
+def grid(x):
+    """x on the kit's 5 nm drawing grid."""
+    return round(x / 0.005) * 0.005
+
+
 def pcell(name, **params):
     """One kit PCell, parameters as strings ('2u'), as the kit's PCells want them."""
     cell = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
@@ -58,8 +63,8 @@ def cuts(cell, layer, x1, y1, x2, y2, size, space):
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) // pitch) + 1)
     ny = max(1, int((y2 - y1 - size) // pitch) + 1)
-    x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    x0 = grid((x1 + x2 - (nx - 1) * pitch - size) / 2)
+    y0 = grid((y1 + y2 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
         for j in range(ny):
             box(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
