@@ -28,7 +28,7 @@ run: $(STAMP) extracted
 # ---- layout ---------------------------------------------------------------------------------
 # one process and fill folder a block; logs printed when all have ended
 GDS    := build/gds
-BLOCKS := core ifbuf
+BLOCKS := core bias ifbuf
 layout:
 	@mkdir -p build/log $(GDS)/drawn; rc=0; pids=; \
 	for b in $(BLOCKS); do ( set -e; \
