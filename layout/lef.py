@@ -17,9 +17,11 @@ LAYERS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
 METAL_DATATYPES = (0, 2, 22)       # drawing, pin, fill
 BOUNDARY = (189, 4)
 
-# pin kinds (ip/core.sp, ip/ifbuf.sp): inputs, outputs
-DIRECTIONS = {"jeldix_core": ({"rf", "lo", "en"}, {"ifb"}),
-              "jeldix_ifbuf": ({"ifb", "vbuf", "en"}, {"ifout"})}
+# pin kinds: inputs, outputs; the rest INOUT
+DIRECTIONS = {"jeldix_core":  ({"rf", "lo", "en"}, {"ifb"}),
+              "jeldix_bias":  ({"iref", "en"}, {"vgg1", "vgg2", "vbuf", "vbg"}),
+              "jeldix_ifbuf": ({"ifb", "vbuf", "en"}, {"ifout"}),
+              "jeldix_macro": ({"rf", "lo", "en", "iref"}, {"ifout"})}
 USES = {"vss": "GROUND", "vdd": "POWER", "en": "SIGNAL"}
 
 
