@@ -242,7 +242,7 @@ klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
                   # datasheet's plots and tables, pending list
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints each sign-off
-configuration's check times and its own wall time (doc/review.md records them). Outside CI:
+configuration's check times and its own wall time (doc/runs.md records them). Outside CI:
 `make crossings` (the range crossings, doc/crossings.md), `make dr2` (the gate lines against
 lumped sections), `make dr21` (the RF fingers one by one against merged, at tt), `make mismatch`
 (the cells' rest currents, isolation and gain over 8 samples), `make layout-png` (doc/core.png),

@@ -21,7 +21,7 @@ single fingers 36 % more gate capacitance and a seventh of the gate resistance o
 device (the comparison is below). The runs are named by their commands; "the sign-off run" is
 `signoff run signoff/jeldix.toml` on the merged extraction (the committed plots and tables come
 from such a run on this circuit, within `bash .ci/run`: SIGNOFF PASS, spec check 736 s; `make check`
-redraws them; doc/review.md
+redraws them; doc/runs.md
 names the run).
 
 ## Pins

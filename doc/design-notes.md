@@ -145,7 +145,7 @@ extracted.
   (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: the deck sets the tap sizes
   through the schematic core's parameters). Four copies of the whole mixer side by side: the
   design, lumped sections (Lg and Ll divided by 20) with the taps, lumped without the taps (the
-  kit's least MIM, about 2 fF), and real sections without the taps. Figures in doc/review.md
+  kit's least MIM, about 2 fF), and real sections without the taps. Figures in doc/runs.md
   (DR-2 line). The phase spread cancels about 10 dB of the leak at 7 GHz but only about 2 dB at
   7.85 GHz, where every case is worst; there the margin to the 20 dB row comes from M1's width
   (40 um) and the tap capacitors.
@@ -303,7 +303,7 @@ says otherwise.
     In `signoff run signoff/jeldix.toml` on all cores the spec check took 2726 s (301 s before),
     and the slowest stab run (tt) about 29 minutes against signoff's 30 minute default for a run.
     Fix: `patience = 3` in signoff/jeldix.toml (every tool's time-out times three); no limit, row
-    or bench changed. CI's wall time is in doc/review.md.
+    or bench changed. CI's wall time is in doc/runs.md.
 
 ## CI time, the merged extraction, the model's fit points, feedthrough and noise
 
@@ -327,7 +327,7 @@ signoff's own (each 20-finger device as 20 single-finger instances).
     every wiring capacitor and every other device is kept as extracted. `make extracted` builds
     it from Magic's netlist of the analog configuration (which names no `extracted` file), and
     signoff/jeldix.toml names it as the core's `extracted`. The sign-off run then took 662 s
-    (spec 348 s, faults 314 s), SIGNOFF PASS; CI's time is in doc/review.md.
+    (spec 348 s, faults 314 s), SIGNOFF PASS; CI's time is in doc/runs.md.
 51. **signoff took i_pd at tt for a figure without its unit prefix** ("row i_pd, not measured:
     i_pd_ua is 0.0060036 against at most 20 uA, so it seems not to be printed in uA"), the first
     time the pd bench ran in this work (`signoff sim signoff/jeldix.toml stab sp pd wake --corner
@@ -475,7 +475,7 @@ buffer as schematics, unless it says otherwise.
     16,364 against 13,488 time points); stab at tt 5 min against 89 s before. A shunt loss across
     each lead's inductance (Q = 10 at 7 GHz) did not speed stab (5 min 3 s against 5 min 7 s), so
     the cost is the larger circuit, not a lightly damped lead. Kept: CI's time is in
-    doc/review.md.
+    doc/runs.md.
 78. **CI failed on the planted fault rf_line_decimal** (`.ci/run` on edf7443: "patch exited with
     1: 1 out of 1 hunk FAILED" on ip/lines.sp). Cause: the patch's context line still carried
     Lch = 40 nH after the choke's retune to 35 nH (item 75). Fix: the patch follows ip/lines.sp;
@@ -1186,7 +1186,7 @@ cut to labels. Figures keep the runs that made them.
      fingers and a gate-resistance offset per instance, so 20 single fingers carry 36 % more
      gate capacitance and a seventh of the gate resistance of the drawn 20-finger device (M1 at
      rest, 7 GHz, tt: `signoff sim signoff/jeldix.toml fingers`), and the core simulates 6 to 11
-     times slower (cg and stab at tt, doc/review.md). This script writes the extraction back
+     times slower (cg and stab at tt, doc/runs.md). This script writes the extraction back
      with each group of fingers as the device that was drawn: X.. d g s b MODEL w=<sum of w>
      l=<l> ng=<number of fingers> <flags as extracted> A group is every single-finger instance
      (no ng, or ng=1, and no m other than 1) with the same model, the same gate and bulk nets,
