@@ -145,7 +145,7 @@ extracted.
   (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`: the deck sets the tap sizes
   through the schematic core's parameters). Four copies of the whole mixer side by side: the
   design, lumped sections (Lg and Ll divided by 20) with the taps, lumped without the taps (the
-  kit's least MIM, about 2 fF), and real sections without the taps. Figures in doc/runs.md
+  kit's least MIM, about 2 fF), and real sections without the taps. Figures in doc/design_review.rst
   (DR-2 line). The phase spread cancels about 10 dB of the leak at 7 GHz but only about 2 dB at
   7.85 GHz, where every case is worst; there the margin to the 20 dB row comes from M1's width
   (40 um) and the tap capacitors.
