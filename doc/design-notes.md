@@ -507,487 +507,486 @@ buffer as schematics, unless it says otherwise.
 
 ## Notes moved from the sources
 
-The reasoning that the sources carried beside their values, kept here when their comments were
-cut to labels. Figures keep the runs that made them.
+The reasoning that the sources carried beside their values is kept here, since their comments
+were cut to labels. Figures keep the runs that made them.
 
-82. **The cell (ip/cell.sp).** M1 (lower, RF on its gate) runs in triode as the drain mixer; M2
-    (upper, LO on its gate) pumps M1's drain-source voltage at the LO rate and passes the IF
-    current up to the drain line (Kim, "A Wideband and Low-Power Distributed Cascode Mixer Using
-    Inductive Feedback", Sensors 2022, section 2.1: the cascode drain mixer and its bias). The
-    feedback inductors Lp1 (LO tap to g2) and Lp2 (d1 to s2) of section 2.3 sit outside, in
-    jeldix_lines. Ports: g1 = M1 gate (RF line tap), d1 = M1 drain (joint, M1 side of Lp2), s2 =
-    M2 source (joint, M2 side of Lp2), g2 = M2 gate (behind Lp1), d2 = M2 drain (drain-line tap),
-    vss = source and body. Unit finger: 2 um x 0.13 um for both devices; the replica bias copies
-    this finger 1:N.
-83. **The cell's bias point.** py/biasmap.py maps dgm/dVds of M1's finger at tt
-    (doc/biasmap.png); at the budgeted 1.5 mA a cell its ridge is Vgs1 = 0.72 V, Vds1 = 0.13 V,
-    which jeldix_bias reproduces (vgg1 0.72 V, vgg2 0.81 V, joint 0.135 V at tt, schematic).
-    Transient sweeps with ideal gate biases along the 1.5 mA contour (core alone, tt) found the
-    conversion gain still rising as the joint goes deeper into triode (Vds1 0.19 V: -1.1 dB,
-    0.13 V: -0.7 dB, 0.065 V: +0.3 dB against 0.090 V) while the current with the LO on climbs
-    from 3.7 to 5.4 mA: the map's point gives up about 0.7 dB for current and margin.
-84. **M1 and M2 at 20 x 2 um.** Conversion gain in triode scales with M1's width; 40 um keeps the
-    LO that leaks back through its triode Cgd (about 0.55 fF/um) low: the three cells give
-    34.4 dB of LO-to-RF isolation at tt, 30.6 dB at ss_cold (benches/sp.sp, whole mixer,
-    schematic). rfmode=1 keeps the gate resistance and substrate network; as=0 lets the model
-    compute junction areas from w and ng. M2 has the same 20 x 2 um as M1, so both share one
-    finger and one joint current; its gate capacitance (about 60 fF) with Lp1 makes the
-    series-resonant boost of the LO swing at g2 (2 to 5 dB over the matched LO level across the
-    band).
+82. **The cell (ip/cell.sp).** M1, the lower device with the RF on its gate, runs in triode as the
+    drain mixer. M2, the upper device with the LO on its gate, pumps M1's drain-source voltage at
+    the LO rate and passes the IF current up to the drain line (Kim, "A Wideband and Low-Power
+    Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022, section 2.1). The feedback
+    inductors of section 2.3, Lp1 from the LO tap to M2's gate and Lp2 across the joint between
+    M1's drain (d1) and M2's source (s2), sit outside the cell in jeldix_lines. Both devices use a
+    2 um x 0.13 um unit finger, which the replica bias copies 1:N.
+83. **The cell's bias point.** py/biasmap.py maps dgm/dVds of M1's finger at tt (doc/biasmap.png).
+    At the budgeted 1.5 mA a cell its ridge is at Vgs1 = 0.72 V and Vds1 = 0.13 V, which
+    jeldix_bias reproduces (vgg1 0.72 V, vgg2 0.81 V, joint 0.135 V at tt, schematic). Transient
+    sweeps with ideal gate biases along the 1.5 mA contour (core alone, tt) found the conversion
+    gain still rising as the joint goes deeper into triode, by -1.1 dB at Vds1 0.19 V, -0.7 dB at
+    0.13 V and +0.3 dB at 0.065 V against 0.090 V, while the current with the LO on climbs from 3.7
+    to 5.4 mA. The map's point gives up about 0.7 dB for current and margin.
+84. **M1 and M2 at 20 x 2 um.** Conversion gain in triode scales with M1's width, and 40 um keeps
+    the LO that leaks back through its triode Cgd (about 0.55 fF/um) low. The three cells give
+    34.4 dB of LO-to-RF isolation at tt and 30.6 dB at ss_cold (benches/sp.sp, whole mixer,
+    schematic). rfmode=1 keeps the gate resistance and substrate network, and as=0 lets the model
+    compute the junction areas from w and ng. M2 has the same 20 x 2 um as M1, so both share one
+    finger and one joint current. Its gate capacitance (about 60 fF) with Lp1 makes the
+    series-resonant boost of the LO swing at g2, 2 to 5 dB over the matched LO level across the
+    band.
 85. **The core (ip/core.sp).** jeldix_core holds the three cascode cells, the DC blocks, the
     gate-line taps and terminations, the bias feeds, the IF network and the enable pull-downs.
-    Every inductor is in jeldix_lines; the core holds only kit devices (sg13_lv_nmos/pmos,
+    Every inductor is in jeldix_lines, so the core holds only kit devices (sg13_lv_nmos and pmos,
     cap_cmim, rppd), and its wire loads come from the extracted layout (layout/core.py). The
-    technique is Kim, Sensors 2022: section 2.1 (cascode drain-mixer bias), 2.3 (feedback
-    inductors, in jeldix_lines), 2.4 (three cells on artificial gate lines, IF summed on a drain
-    line, terminated gate lines, gate bias fed through the terminations). Capacitors are cap_cmim
-    at 1.5 fF/um2 (plus 0.04 fF/um of edge); rppd is 260 ohm/sq plus about 35 ohm um / w at its
-    two heads, all with b=0 (one straight bar).
-86. **Gate-line taps.** RF taps: cap_cmim 12 um square (0.22 pF). With M1's gate (about 60 fF,
-    more through the joint's Miller charge), the wire and the fill, the core's side of a tap
-    holds about 0.35 pF; behind the pin's 0.15 nH lead it looks larger toward the band top
-    (C / (1 - w^2 L C)), and the spirals' own ends add about 40 fF, so the line stays near
-    50 ohm: 41-54 ohm at the RF pin from 6.0 to 8.5 GHz at tt, ss_cold and ff_hot. At 14 um
-    (0.30 pF, chosen before the leads) the pin read 30 ohm at 8.5 GHz at ss_cold. LO taps:
-    cap_cmim 11 um square (0.18 pF). M2's gate behind Lp1 and the leads looks larger than its
-    60 fF near the band top, as do the taps behind their leads; this size keeps the LO pin at
-    42-60 ohm over 5.35-7.85 GHz with the same 1.2 nH sections (15 um gave 24 ohm at 7.85 GHz,
-    ss_cold, once the leads were in).
-87. **Terminations and bias feeds.** Rt: 50 ohm termination (rppd 4 x 0.5 um); Ct: 5.0 pF
-    (57.7 um square) to vss, 5 ohm at 6 GHz, so the line sees 50 ohm in band and the gate sits
-    at vgg1 with no DC current. Bias feed: 5.2 kohm (rppd 0.5 x 10 um) from vgg1 into the
-    termination's junction; far above |Z| there, and 5.2 kohm x (Ct + line) = 34 ns keeps the
-    wake-up short. The LO line's termination and feed are the same; it also absorbs the LO that
-    passed the three cells. Crf and Clo: 4.0 pF (51.6 um square), 6.6 ohm at 6 GHz in series
-    with the 50 ohm line.
-88. **The IF node.** ifn holds 3 x M2 drain (about 45 fF each), the drain-line wires, the
-    far-end termination (0.2 pF), C_IF, Cc's bottom plate with the fill under it, the choke's
-    and the drain-line spirals' own ends and their leads; Cc (20 pF) puts the buffer's 0.95 pF
-    input almost whole on ifn. With Lch = 35 nH (jeldix_lines) the extracted core peaks at
-    614 MHz and reads 201 ohm at 650 MHz, -3 dB from 442 to 842 MHz at tt (192-207 ohm over
-    tt, ss_cold and ff_hot: `signoff sim signoff/jeldix.toml ifnode`). The 400-900 MHz edges
-    and Z_IF >= 200 ohm cannot both be met with these parts: the 200 ohm that the gain budget
-    asks for is kept, and the datasheet states the edges.
-89. **C_IF.** 0.18 pF (11.0 um square), the rest of the node's capacitance; it also shunts the
-    LO and RF that reach ifn. The schematic's 0.26 pF (13.17 um) peaked at 616 MHz with
-    estimated wire loads; drawn, Cc's bottom plate adds about 117 fF to ifn (the extraction),
+    technique follows Kim, Sensors 2022, in the cascode drain-mixer bias (section 2.1), the
+    feedback inductors (2.3) and the three cells on terminated artificial gate lines with the IF
+    summed on a drain line and the gate bias fed through the terminations (2.4). Capacitors are
+    cap_cmim at 1.5 fF/um2 plus 0.04 fF/um of edge. rppd is 260 ohm/sq plus about 35 ohm um / w
+    at its two heads, always with b=0 (one straight bar).
+86. **Gate-line taps.** The RF taps are cap_cmim 12 um square (0.22 pF). With M1's gate (about
+    60 fF, more through the joint's Miller charge), the wire and the fill, the core's side of a
+    tap holds about 0.35 pF. Behind the pin's 0.15 nH lead it looks larger toward the band top
+    (C / (1 - w^2 L C)), and the spirals' own ends add about 40 fF, so the line stays near 50 ohm,
+    41-54 ohm at the RF pin from 6.0 to 8.5 GHz at tt, ss_cold and ff_hot. At 14 um (0.30 pF,
+    chosen before the leads) the pin read 30 ohm at 8.5 GHz at ss_cold. The LO taps are cap_cmim
+    11 um square (0.18 pF). M2's gate behind Lp1 and the leads looks larger than its 60 fF near
+    the band top, as do the taps behind their leads. This size keeps the LO pin at 42-60 ohm over
+    5.35-7.85 GHz with the same 1.2 nH sections, where 15 um gave 24 ohm at 7.85 GHz at ss_cold
+    once the leads were in.
+87. **Terminations and bias feeds.** Rt is the 50 ohm termination (rppd 4 x 0.5 um), and Ct,
+    5.0 pF (57.7 um square) to vss, is 5 ohm at 6 GHz, so the line sees 50 ohm in band and the gate
+    sits at vgg1 with no DC current. The bias feed is 5.2 kohm (rppd 0.5 x 10 um) from vgg1 into
+    the termination's junction. It is far above |Z| there, and 5.2 kohm x (Ct + line) = 34 ns
+    keeps the wake-up short. The LO line's termination and feed are the same, and it also absorbs
+    the LO that passed the three cells. Crf and Clo are 4.0 pF (51.6 um square), 6.6 ohm at 6 GHz
+    in series with the 50 ohm line.
+88. **The IF node.** ifn holds the three M2 drains (about 45 fF each), the drain-line wires, the
+    far-end termination (0.2 pF), C_IF, Cc's bottom plate with the fill under it, the choke's and
+    the drain-line spirals' own ends and their leads. Cc (20 pF) puts the buffer's 0.95 pF input
+    almost whole on ifn. With Lch = 35 nH the extracted core peaks at 614 MHz and reads 201 ohm at
+    650 MHz, -3 dB from 442 to 842 MHz at tt, and 192-207 ohm over tt, ss_cold and ff_hot (`signoff
+    sim signoff/jeldix.toml ifnode`). The 400-900 MHz edges and Z_IF >= 200 ohm cannot both be met
+    with these parts. The 200 ohm that the gain budget asks for is kept, and the datasheet states
+    the edges.
+89. **C_IF.** C_IF is 0.18 pF (11.0 um square), the rest of the node's capacitance, and it also
+    shunts the LO and RF that reach ifn. The schematic's 0.26 pF (13.17 um) peaked at 616 MHz with
+    estimated wire loads. Drawn, Cc's bottom plate adds about 117 fF to ifn (the extraction),
     which pulled the peak to 594 MHz and Z_IF to 196 ohm at tt, so C_IF came down by that much.
-    The fill under Cc later added 145 fF and the spirals and leads about 0.23 pF more; the choke
-    came down instead.
-90. **R_IF.** 630 ohm to vdd (rppd 2 x 4.6 um) damps the resonance: with the choke's own loss
-    (Q about 4 at 650 MHz), the cells' output conductance and the drain-line end termination it
-    sets Z_IF near 200 ohm. It was 500 ohm (2 x 3.58 um) with the 45 nH choke; with 35 nH the
-    choke's own loss is lower in ohms, and 500 ohm left ff_hot at 177 ohm. It also carries a
+    The fill under Cc later added 145 fF and the spirals and leads about 0.23 pF more, and the
+    choke came down instead.
+90. **R_IF.** 630 ohm to vdd (rppd 2 x 4.6 um) damps the resonance. With the choke's own loss (Q
+    about 4 at 650 MHz), the cells' output conductance and the drain line's end termination it
+    sets Z_IF near 200 ohm. It was 500 ohm (2 x 3.58 um) with the 45 nH choke. With 35 nH the
+    choke's own loss is lower in ohms, and 500 ohm left ff_hot at 177 ohm. R_IF also carries a
     share of the cells' DC, so the choke drops under 0.25 V at 6 mA.
-91. **Cc and R_bg.** Cc: 20 pF from ifn to the buffer gate: against the follower's 0.95 pF
-    input it passes 95 % of ifn's IF voltage (2 pF passed 68 %, -3.4 dB). Bottom plate on ifn,
-    where the tank absorbs its plate capacitance; top plate on ifb. Built as four equal 5.0 pF
-    units (57.7 um square, as Ct), in the netlist and in the layout alike: the kit's DRC limits
-    one MIM device to 5625 um2 (MIM.g), and one 115.47 um square (13,333 um2) breaks it; four
-    instances so that LVS matches unit for unit. R_bg: 3.6 kohm (rppd 1 x 13.66 um) from vbg to
-    the buffer gate: R_bg x (Cc + Cin) = 76 ns keeps the wake-up inside the plan's 80 ns a
-    network; 3.6 kohm is 18 times |Z_IF|, so it loads ifn by under 0.5 dB.
-92. **Drain-line end and enable.** The far end: 100 ohm (rppd 2 x 0.5 um) with 0.2 pF (11.5 um
-    square), a small R-C termination for the RF and LO that the cells put on the line, 0.07 mS
-    of loss at the IF. The inverter of en (pmos 1 um, nmos 0.5 um, L 0.13 um) drives the three
-    pull-down gates only. Pull-downs: 1 um x 0.13 um nMOS; on, each holds its node within 2 mV
-    of vss against 1.3 uA of leakage from the bias block (ff_hot); off, each leaks about 3 nA at
-    ff_hot with 0.8 V across it (a 0.26 um long one leaks 13 nA there: the short device's halo
-    raises its threshold).
+91. **Cc and R_bg.** Cc, 20 pF from ifn to the buffer gate, passes 95 % of ifn's IF voltage
+    against the follower's 0.95 pF input, where 2 pF passed 68 % (-3.4 dB). Its bottom plate is on
+    ifn, where the tank absorbs the plate capacitance, and its top plate on ifb. It is built as
+    four equal 5.0 pF units (57.7 um square, as Ct) in the netlist and the layout alike, because
+    the kit's DRC limits one MIM device to 5625 um2 (MIM.g) and one 115.47 um square (13,333 um2)
+    breaks it. Four instances let LVS match unit for unit. R_bg, 3.6 kohm (rppd 1 x 13.66 um) from
+    vbg to the buffer gate, gives R_bg x (Cc + Cin) = 76 ns, inside the 80 ns allowed to a network
+    in the wake-up. It is 18 times |Z_IF|, so it loads ifn by under 0.5 dB.
+92. **Drain-line end and enable.** The far end is 100 ohm (rppd 2 x 0.5 um) with 0.2 pF (11.5 um
+    square), a small R-C termination for the RF and LO that the cells put on the line, with
+    0.07 mS of loss at the IF. The inverter of en (pmos 1 um, nmos 0.5 um, L 0.13 um) drives only
+    the three pull-down gates. The pull-downs are 1 um x 0.13 um nMOS. On, each holds its node
+    within 2 mV of vss against 1.3 uA of leakage from the bias block (ff_hot). Off, each leaks
+    about 3 nA at ff_hot with 0.8 V across it, where a 0.26 um long one leaks 13 nA because the
+    short device's halo raises its threshold.
 93. **ind_q10, the project's inductor model (ip/lines.sp).** The kit has no inductor model, so
-    each spiral is the metal's DC resistance in series with L, and a shunt loss Rp across L that
+    each spiral is the metal's DC resistance in series with L, with a shunt loss Rp across L that
     makes Q = 10.0 at 7 GHz. R_dc = 1.0 ohm per nH is the kit's own estimate for its two-turn
-    spiral PCell (221.5 pH, 1.386 ohm at 2 um wide) scaled to 8 um top-metal lines. It gives Q
-    near 4 at 650 MHz and 10 at 7 GHz, falling above, as a spiral does. Rp solves Q(w0) = 10
-    exactly for R_dc + (jX || Rp), X = w0 L:
+    spiral PCell (221.5 pH, 1.386 ohm at 2 um wide) scaled to 8 um top-metal lines. It gives Q near
+    4 at 650 MHz and 10 at 7 GHz, falling above, as a spiral does. Rp solves Q(w0) = 10 exactly
+    for R_dc + (jX || Rp) with X = w0 L,
     Rp = (10 X^2 + sqrt(100 X^4 + 40 R_dc X^2 (X - 10 R_dc))) / (2 (X - 10 R_dc)),
-    which tends to the first-order form Rp = X^2 / (X/10 - R_dc) (about 569 ohm per nH) when
+    which tends to the first-order form Rp = X^2 / (X/10 - R_dc), about 569 ohm per nH, when
     Rp >> X.
 94. **The spirals' end capacitance.** Each end also carries the spiral's capacitance to the
     substrate, C_end to vss, as in the physical pi model of a planar spiral (Yue and Wong,
     "Physical Modeling of Spiral Inductors on Silicon", IEEE Transactions on Electron Devices
-    2000, the section on the physical model: C_ox = l w eps_ox / t_ox, half at each port). The
-    substrate's own R and C behind C_ox are left out, which keeps the whole of C_ox on the node.
-    The geometry is an octagonal spiral as the kit's inductor PCells draw it, in TopMetal2 lines
-    w wide (8 um unless set) at the PCells' 2.1 um space (pitch p = w + 2.1 um), filled to
-    rho = (d_out - d_in)/(d_out + d_in) = 0.5 with d_out - d_in = 2 n p. Its turns follow from
-    the modified Wheeler formula (Mohan et al., "Simple Accurate Expressions for Planar Spiral
-    Inductances", IEEE Journal of Solid-State Circuits 1999, the section on the modified Wheeler
-    formula, octagon: K1 = 2.25, K2 = 3.55): L = K1 mu0 n^2 d_avg / (1 + K2 rho) with
-    d_avg = n p / rho, so n = (L rho (1 + K2 rho) / (K1 mu0 p))^(1/3), and the trace is n
-    octagons of 8 tan(22.5 deg) d_avg. At 1 nH: n = 3.65, d_out = 111 um, 891 um of trace
-    (1.23 ohm at TopMetal2's 11 mohm/sq, near the R_dc above). C_ox: the kit's stack
-    (libs.tech/parasitics/itf/sg13g2_typ.itf) puts TopMetal2 on 11.6 um of dielectrics,
-    sum(t/eps_r) = 2.784 um, so 3.18 aF/um2 (Magic's extraction rules give 3.233); plus the
-    fringe of the spiral's outer and inner edges at Magic's TopMetal2-to-substrate 31.175 aF/um
-    (ihp-sg13g2-extract.tech), the edges between turns being shielded by their neighbours.
-    C_end: 13.2 fF at 0.5 nH, 18.9 fF at 1 nH, 20.9 fF at 1.2 nH, 34.6 fF at 3 nH, 171 fF at
-    45 nH (36 fF at 35 nH in 2 um lines, as the choke is drawn). The kit's cparasitic carries
-    it, so the cap corners scale it. The underpass's few fF across the spiral (about 10 fF for
-    the choke) are left out.
-95. **The gate lines.** Every element of jeldix_lines is an ind_q10; the capacitance of each
-    section is the spirals' ends, the devices' own and the tap cap_cmim in jeldix_core. The
-    lines follow Kim, Sensors 2022, section 2.4 (RF and LO fed to the three cells along
-    artificial lines): 50 ohm constant-k T sections, Lg = Z0^2 C_tap = 2500 x 0.48 pF = 1.2 nH
-    (C_tap: all a tap holds, cap, gate, wires, fill, spiral ends, lead; estimated 0.45 pF at
-    7 GHz as drawn), 60 degrees a section at 7 GHz, cut-off 1/(pi sqrt(Lg C_tap)) = 13 GHz.
-    Half sections at both ends keep the mid-series image impedance near 50 ohm in band. RF and
-    LO travel together, so the IF of the three cells adds in phase, while the LO each cell leaks
-    back through M1's Cgd returns to the RF port with phases spread by twice the section angle
-    and partly cancels. Ohmic loss: about 0.45 dB a full section at 7 GHz (theta / 2Q); at tt
-    the three RF taps sit between -0.3 dB and +1.4 dB of the matched 10 mV level from 6.0 to
-    8.5 GHz (the half sections raise the first tap), inside the -1.5 dB budget.
-96. **Lp1 and Lp2.** Feedback (Kim, Sensors 2022, section 2.3): Lp1 in series with M2's gate
-    and Lp2 between M1's drain and M2's source each add a negative real part to the cell's
-    transfer denominator, which raises the cell's gain; past their optimum the gain falls again.
-    Kim's 120 pH and 30 pH serve 60 GHz. Lp1 was 3 nH from sweeps of Lp1 (0-6 nH) on the cell's
-    gain (benches/feedback.sp) and the core's conversion gain, with its series resonance with
-    M2's gate near 12 GHz; Lp1 also raises the LO swing at g2. The spiral's own capacitance and
-    the budgeted lead at g2 bring that resonance down to about 9 GHz, where the LO at 7.85 GHz
-    swung M2's gate from -0.47 to 2.1 V and cg at 8.5 GHz stopped with a time step too small at
-    ss_cold. Lp1 = 2 nH puts it back near 11 GHz (cg at 8.5 GHz with Lp2 = 0.5 nH: 5.99 dB at
-    tt, 3.17 dB at ss_hot, make lp2). Lp2 = 0.5 nH is the value of make lp2 (Lp2 0.5-2 nH on the
-    extracted core with the budgeted leads, tt and ss_hot over the band): the band's weakest
-    point, ss_hot at 8.5 GHz, reads 3.17 dB at 0.5 nH, 2.04 dB at 1 nH and -0.14 dB at 2 nH,
-    still rising at 0.5 nH. With the two 0.15 nH joint leads the joint holds 0.8 nH in all. Lp2
-    carries the cell's DC; R_dc = 1 ohm/nH costs under 1 mV.
-97. **Drain line and choke.** Drain line: Ld = 1 nH sections. At the IF each is 4 ohm, so the
-    three IF currents meet at dl_1 (= ifn); at RF and LO the sections with the drains'
-    capacitance spread the phases with which the three cells' LO and RF reach dl_1. Ld from 0.5
-    to 3 nH moved the conversion gain by under 0.5 dB and the LO on ifn between 20 and 85 mV;
-    1 nH gave the highest gain. Drain choke, 35 nH: feeds the cells' DC from vdd and resonates
-    ifn's capacitance near 650 MHz; R_dc = 35 ohm, in parallel with R_IF's 630 ohm, drops under
-    0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance, the budgeted
-    leads and the fill under Cc put about 0.37 pF more on the drain line (ifn then peaked at
-    578 MHz at tt and read 174 ohm at 650 MHz at ff_hot with 40 nH); 35 nH brings the peak back
-    to 614 MHz at tt, with R_IF raised to 630 ohm. Drawn in 2 um lines: 16 turns, 198 um across,
-    whose 7.1 mm of trace is about the 35 ohm of R_dc (in 8 um lines it would be about 360 um
-    across with some 150 fF at each end, all of it on ifn).
+    2000, the section on the physical model, where C_ox = l w eps_ox / t_ox, half at each port).
+    The substrate's own R and C behind C_ox are left out, which keeps the whole of C_ox on the
+    node. The geometry is an octagonal spiral as the kit's inductor PCells draw it, in TopMetal2
+    lines w wide (8 um unless set) at the PCells' 2.1 um space (pitch p = w + 2.1 um), filled to
+    rho = (d_out - d_in)/(d_out + d_in) = 0.5 with d_out - d_in = 2 n p. Its turns follow from the
+    modified Wheeler formula for an octagon (Mohan et al., "Simple Accurate Expressions for Planar
+    Spiral Inductances", IEEE Journal of Solid-State Circuits 1999, K1 = 2.25, K2 = 3.55),
+    L = K1 mu0 n^2 d_avg / (1 + K2 rho) with d_avg = n p / rho, so that
+    n = (L rho (1 + K2 rho) / (K1 mu0 p))^(1/3), and the trace is n octagons of 8 tan(22.5 deg)
+    d_avg. At 1 nH that gives n = 3.65, d_out = 111 um and 891 um of trace (1.23 ohm at
+    TopMetal2's 11 mohm/sq, near the R_dc above). The kit's stack
+    (libs.tech/parasitics/itf/sg13g2_typ.itf) puts TopMetal2 on 11.6 um of dielectrics with
+    sum(t/eps_r) = 2.784 um, so C_ox is 3.18 aF/um2 (Magic's extraction rules give 3.233). The
+    fringe of the spiral's outer and inner edges is added at Magic's TopMetal2-to-substrate
+    31.175 aF/um (ihp-sg13g2-extract.tech), since the edges between turns are shielded by their
+    neighbours. C_end is 13.2 fF at 0.5 nH, 18.9 fF at 1 nH, 20.9 fF at 1.2 nH, 34.6 fF at 3 nH and
+    171 fF at 45 nH, and 36 fF at 35 nH in 2 um lines, as the choke is drawn. The kit's cparasitic
+    carries it, so the cap corners scale it. The underpass's few fF across the spiral (about
+    10 fF for the choke) are left out.
+95. **The gate lines.** Every element of jeldix_lines is an ind_q10. The capacitance of each
+    section is the spirals' ends, the devices' own and the tap cap_cmim in jeldix_core. The lines
+    follow Kim, Sensors 2022, section 2.4, in feeding RF and LO to the three cells along artificial
+    lines. They are 50 ohm constant-k T sections with Lg = Z0^2 C_tap = 2500 x 0.48 pF = 1.2 nH,
+    60 degrees a section at 7 GHz and a cut-off of 1/(pi sqrt(Lg C_tap)) = 13 GHz. C_tap is all
+    that a tap holds (cap, gate, wires, fill, spiral ends and lead), estimated at 0.45 pF at 7 GHz
+    as drawn. Half sections at both ends keep the mid-series image impedance near 50 ohm in band.
+    RF and LO travel together, so the IF of the three cells adds in phase, while the LO that each
+    cell leaks back through M1's Cgd returns to the RF port with phases spread by twice the
+    section angle and partly cancels. The ohmic loss is about 0.45 dB a full section at 7 GHz
+    (theta / 2Q). At tt the three RF taps sit between -0.3 dB and +1.4 dB of the matched 10 mV
+    level from 6.0 to 8.5 GHz, inside the -1.5 dB budget, as the half sections raise the first
+    tap.
+96. **Lp1 and Lp2.** Lp1 in series with M2's gate and Lp2 between M1's drain and M2's source each
+    add a negative real part to the cell's transfer denominator, which raises the cell's gain
+    (Kim, Sensors 2022, section 2.3). Past their optimum the gain falls again. Kim's 120 pH and
+    30 pH serve 60 GHz. Lp1 was first 3 nH, from sweeps of Lp1 (0-6 nH) on the cell's gain
+    (benches/feedback.sp) and the core's conversion gain, with its series resonance with M2's gate
+    near 12 GHz, and it also raises the LO swing at g2. The spiral's own capacitance and the
+    budgeted lead at g2 brought that resonance down to about 9 GHz, where the LO at 7.85 GHz swung
+    M2's gate from -0.47 to 2.1 V and cg at 8.5 GHz stopped with a time step too small at ss_cold.
+    Lp1 = 2 nH puts it back near 11 GHz, with cg at 8.5 GHz of 5.99 dB at tt and 3.17 dB at ss_hot
+    with Lp2 = 0.5 nH (`make lp2`). Lp2 = 0.5 nH is the value that `make lp2` found (Lp2 0.5-2 nH
+    on the extracted core with the budgeted leads, tt and ss_hot over the band). The band's
+    weakest point, ss_hot at 8.5 GHz, reads 3.17 dB at 0.5 nH, 2.04 dB at 1 nH and -0.14 dB at
+    2 nH, and is still rising at 0.5 nH. With the two 0.15 nH joint leads the joint holds 0.8 nH
+    in all. Lp2 carries the cell's DC, and its R_dc of 1 ohm/nH costs under 1 mV.
+97. **Drain line and choke.** The drain line has Ld = 1 nH sections. Each is 4 ohm at the IF, so
+    the three IF currents meet at dl_1 (ifn), while at RF and LO the sections with the drains'
+    capacitance spread the phases with which the three cells' LO and RF reach dl_1. Ld from 0.5 to
+    3 nH moved the conversion gain by under 0.5 dB and the LO on ifn between 20 and 85 mV, and
+    1 nH gave the highest gain. The 35 nH drain choke feeds the cells' DC from vdd and resonates
+    ifn's capacitance near 650 MHz. Its R_dc of 35 ohm, in parallel with R_IF's 630 ohm, drops
+    under 0.25 V at the 6 mA budget. It was 45 nH until the spirals' own capacitance, the budgeted
+    leads and the fill under Cc put about 0.37 pF more on the drain line, after which ifn peaked
+    at 578 MHz at tt and read 174 ohm at 650 MHz at ff_hot with 40 nH. 35 nH brings the peak back
+    to 614 MHz at tt, with R_IF raised to 630 ohm. It is drawn in 2 um lines, 16 turns and 198 um
+    across, whose 7.1 mm of trace is about the 35 ohm of R_dc. In 8 um lines it would be about
+    360 um across with some 150 fF at each end, all of it on ifn.
 98. **The leads (ip/leads.sp).** Every lead is a TopMetal2 run 8 um wide over the substrate,
-    lumped as a pi: half its capacitance to vss at each end, its inductance and its metal's
-    resistance in series. Per mm of run: L 1.0 nH, the partial self-inductance of a straight
+    lumped as a pi with half its capacitance to vss at each end and its inductance and its metal's
+    resistance in series. Per mm of run, L is 1.0 nH, the partial self-inductance of a straight
     8 x 3 um bar (Grover, "Inductance Calculations", the straight conductor of rectangular
-    section): 0.69 nH for 0.1 mm, 0.82 nH/mm at 0.2 mm, 1.0 nH/mm at 0.5 mm, rounded up. C
-    100 fF, from Magic's TopMetal2-to-substrate rules (ihp-sg13g2-extract.tech): 3.233 aF/um2 of
-    area and 31.175 aF/um of each edge, 88 fF/mm, rounded up. R 1.4 ohm, TopMetal2 at
-    11 mohm/sq, 8 um wide. vss has no lead: the rows take the macro's vss as one ideal node.
-99. **The lead budget.** 0.15 nH and 15 fF on every pin (150 um of run), 0.10 nH and 10 fF on
-    the bias block's three pins (80 um). That is what the rows tolerate: with 0.20 nH and 20 fF
-    on every pin the LO path of each cell (Lp1 and the lead to M2's gate, with the spiral's own
-    capacitance there) resonates near the top of the LO band, M2's gate swings past 2 V and cg
-    at 8.5 GHz stops with a time step too small (tt); with the estimated runs below cg at
-    8.5 GHz reads -7.3 dB at tt.
-100. **Floorplan estimate of the lead runs**, for the pins as they are drawn (made on the
-    443 x 128 um core with Lp1 = 3 nH and a 45 nH choke, before the ground pins widened the core
-    to 461 um; spirals as ind_q10 sizes them, 88-118 um across for 0.5-1.2 nH and 160 um for
-    3 nH, the choke 207 um; 20 um between spirals and from the core; a spiral's two terminals
-    side by side on its face toward the core; a pin's run reaches the farthest spiral terminal on
-    its net). South: the RF line in one row, rfa 157, g1_k 84-163, rft 120 um; rf 174 um to the
-    macro edge past that row. North: Lp1 x3 nearest (g2_k 170 um), then the drain line with the
-    choke at its west end (dl_1 449, dl_2 312, dl_3 281, dle 250 um), the LO line (lo_k 473,
-    loa 443, lot 454 um), Lp2 x3 (d1_k, s2_k 560 um); every other order tried leaves one group as
-    long. West: the bias block against the core (vgg1, vgg2, vbg 80 um), the buffer beside it
-    (ifb 120 um), the macro's lo, en and vdd pins on the macro's west edge (lo 336, en and vdd
-    110 um). Only the south and west runs, ifb and g2_k come within the budget; the north side
-    holds 20 of the core's pins and 13 spirals, and no placement of them brings every run under
-    150 um. Each lead's estimated run is beside it in ip/leads.sp.
-101. **The top level (ip/jeldix.sp).** jeldix is not a listed cell. RF 6.0-8.5 GHz in, low-side
-    LO 5.35-7.85 GHz at 4 dBm in, 650 MHz IF out into 50 ohm. Blocks: jeldix_core (cells, DC
-    blocks, line taps and terminations, bias feeds, IF network, enable pull-downs; the part that
-    is drawn), jeldix_leads (the budgeted lead on each core pin), jeldix_lines (every inductor,
-    outside the drawn core), jeldix_bias (reference, replica bias, enable decode), jeldix_ifbuf
-    (IF source follower). Benches .include this file; signoff supplies the listed cells and the
-    kit's models. Net names, the same in jeldix_core and jeldix_lines: rfa, loa are the
-    gate-line inputs behind the DC blocks Crf and Clo; g1_k, lo_k the RF and LO gate-line taps of
-    cell k (k = 1..3); rft, lot the gate-line ends at the Rt + Ct terminations; g2_k cell k's M2
-    gate, Lp1 away from lo_k; d1_k, s2_k cell k's joint (M1 drain and M2 source, Lp2 between
-    them); dl_k the drain-line tap of cell k (M2 drain), dl_1 being the IF node ifn; dle the
-    drain-line far end at its R-C termination; ifb the IF buffer gate behind the coupling
-    capacitor Cc; vgg1, vgg2, vbg, vbuf the bias outputs of jeldix_bias. Every core pin but vss
-    reaches what it connects to through its lead (jeldix_leads, ip/leads.sp): the nets above are
-    the core's side; NAME_far is the far end, at the spiral, the bias block or the buffer;
-    rf_core, lo_core, en_core and vdd_core are the core's side of the leads to the macro's pins
-    rf, lo, en and vdd.
-102. **benches/bench_iref.inc.** bench_iref: the bench's 50 uA reference for the iref pin. A
-     PMOS mirror on its own supply, so the pin meets a source with real compliance (the IP sinks
-     the current), not an ideal source. Wide, long devices keep its saturation voltage near 0.15
-     V: at 1.08 V it serves pins up to about 0.85 V. Benches print the pin's voltage against the
-     compliance they measure on a copy.
-103. **benches/cg.sp.** The run itself (sources, load, record, reference compliance) is
-     benches/cg_body.inc, which the model's benches share: RF -30 dBm and LO 4 dBm from 50 ohm,
-     LO on the low side, IF into 50 ohm, 10 ns settle and a 20 ns coherent record written to
-     cg_wave.txt and cg_meta.txt; ifpower.py prints cg_db and p_supply_mw. This deck adds the
-     diagnostic vds2_min_v (least drain-source voltage of any M2 over the record). The run exits
-     non-zero when the reference pin runs out of the bench mirror's compliance.
-104. **benches/cg_body.inc.** cg_body: the conversion-gain run, shared by benches/cg.sp (the
-     IP), the model's block bench benches/model/gc.sp (the IP with its IF node shorted at the
-     IF) and benches/model/cg_model.sp (the Verilog-A model in the IP's place). The including
-     deck defines the subcircuit jeldix. RF -30 dBm and LO 4 dBm, each from a 50 ohm source and
-     ramped on over 1 ns; LO on the low side (f_LO = frf - 650 MHz); IF into a 50 ohm load; en
-     high through 1 kohm; iref from the bench's PMOS mirror. 10 ns settle, then a 20 ns record:
-     frf, f_LO and the IF all sit on 50 MHz bins, so the FFT in py/ifpower.py is coherent. It
-     writes cg_wave.txt (IF voltage, pin voltages and delivered pin currents, linearized at 2.5
-     ps) and cg_meta.txt, prints the reference pin's voltage (iref_pin_v) against the mirror's
-     compliance (iref_compliance_v) and iref_ua, and exits non-zero when the pin runs out of the
-     mirror's compliance. A deck may set frf or prf_dbm again after this file (the last .param
-     wins). reltol 1e-3 with steps up to 2.5 ps (trapezoidal: no numerical damping to hide an
-     oscillation from the off-grid guard). On the extracted core, steps up to 5 ps stopped at
-     ss_cold, 8.5 GHz with 'timestep too small' at 4.8 ns; 2.5 ps runs through, and reads 7.22
-     dB there against 7.26 dB with gear and 7.24 dB at reltol 5e-4. The record is linearized at
-     2.5 ps for the FFT.
-105. **benches/dr2.sp.** The design review's DR-2 case: LO leaks to the RF port through each
-     M1's triode Cgd, and the gate lines are real artificial lines so that the three cells'
-     leaks return with spread phases and partly cancel. Four copies of the whole mixer run side
-     by side, identical but for the gate lines (jeldix_lines' lg and ll) and the line-tap
-     capacitors (jeldix_core's wtg and wtl): copy 1 real: lg = ll = 1.2 nH, taps 12 / 11 um
-     square (the design) copy 2 lumped: lg = ll = 60 pH (1.2 nH / 20: a few degrees a section),
-     taps kept copy 3 lumped_notap: lg = ll = 60 pH, taps at the kit's least MIM (1.14 um
-     square, MIM.a: about 2 fF against 0.22 / 0.18 pF), i.e. the three gates side by side copy 4
-     real_notap: lg = ll = 1.2 nH, least taps (a 120 ohm line, not the design's 50 ohm) The
-     bench is sp's (benches/sp.sp): 50 ohm ports, the LO port at DC bias with no LO signal, en
-     high through 1 kohm, iref from the bench mirror, IF into 50 ohm. Two .ac runs, 5.35-8.5
-     GHz: RF sources on (S11), then LO sources on with the RF ports terminated (S(rf, lo)).
-     Prints, for each copy NAME: iso_NAME_db (worst 5.35-7.85 GHz), iso7_NAME_db (at 7 GHz),
-     rl_NAME_db (worst 6.0-8.5 GHz); and the cancellation by the lines' phase spread, real
-     against lumped with the same taps: cancel_edge_db (worst over the band) and cancel_7g_db
-     (at 7 GHz). signoff sim signoff/jeldix.toml dr2 --corner tt --schematic (make dr2) It runs
-     on the schematic core: the deck sets the tap sizes through jeldix_core's parameters, which
-     an extracted core does not have. The leads of the top level (ip/leads.sp) are left out: a
-     0.15 nH lead on a tap outweighs a lumped copy's 60 pH section, so the comparison would no
-     longer be between lines and lumped sections.
-106. **benches/feedback.sp.** The technique's justification (Kim, "A Wideband and Low-Power
-     Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022, section 2.3). Lp1 in
-     series with M2's gate and Lp2 between M1's drain and M2's source each put a negative real
-     term into the denominator of the cell's transfer impedance, so the gain rises; too much
-     inductance makes that term grow again and the gain falls, so each has an optimum. Result
-     (signoff sim signoff/jeldix.toml feedback --corner tt; schematic cell, 1.2 V, 25 C, with
-     Lp1 = 2 nH and Lp2 = 0.5 nH): with both inductors the cell gains 0.41, 0.59 and 0.90 dB
-     more than with neither at 6.0, 7.0 and 8.5 GHz (-2.75 dB against -3.35 dB at 7.0 GHz), the
-     lift growing with frequency as section 2.3 predicts. At DC bias most of it is Lp1's (Lp1
-     alone: -2.87 dB at 7.0 GHz); Lp2 alone adds under 0.1 dB, because at DC bias M1's triode
-     conductance holds the joint and leaves Lp2's negative term little to act on. With Lp1 = 3
-     nH and Lp2 = 1 nH, the values before the leads were budgeted, the lift was 0.58, 0.82 and
-     1.19 dB. Under the LO, make lp2 sweeps Lp2 on the whole extracted core with its leads. Four
-     identical cells, each its own instance, at the core's DC bias at tt (vgg1 = 0.72 V, vgg2 =
-     0.81 V, what jeldix_bias gives): a: Lp1 and Lp2 b: Lp1 only c: Lp2 only d: neither
-     ("without" joins the two nodes directly) RF gate driven from a 50 ohm port (ac 1, so the
-     available wave is 0.5 V); LO gate AC-grounded through its own 50 ohm LO port at vgg2; M2's
-     drain into a 50 ohm load returned to vdd (the load also feeds the cell's DC, 1.5 mA, so the
-     drain sits near vdd - 76 mV). Gain = 20 log10 |2 V(d2) / V(source)|, the transducer gain
-     S21 of the cell between 50 ohm ports. Lp1 = 2 nH and Lp2 = 0.5 nH are the values in
-     jeldix_lines; every inductor is an ind_q10 (without the leads of the top level). Prints
-     fb_db_<case>_<f> at 6.0, 7.0 and 8.5 GHz and fb_lift_db_<f> (case a minus case d); writes
-     the 1-14 GHz sweep of all four to feedback_ac.txt in the working directory
-     (py/plot_feedback.py draws it).
-107. **benches/fingers.sp.** M1 of jeldix_cell (sg13_lv_nmos, 20 x 2 um x 0.13 um, rfmode=1) at
-     its rest point from the bias map (Vgs 0.72 V, Vds 0.13 V), drawn two ways: as the kit's
-     20-finger device (w=40u ng=20, as the merged extraction gives it), and as 20 single fingers
-     of 2 um (w=2u ng=1 m=20, as signoff's finger-by-finger extraction gives it; m multiplies
-     one finger's charges and currents, the same at nominal as 20 instances). Junction areas are
-     left to the kit (as=0). A 1 V AC source at each gate gives its admittance Y = i / v; as a
-     series R-C (benches/fingers_body.inc, with its known-answer case
-     tests/cases/fingers_rc.sp): cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y) Prints
-     cgg_ff_merged, rg_ohm_merged, cgg_ff_fingers, rg_ohm_fingers and their ratios (cgg_ratio =
-     fingers / merged, rg_ratio = merged / fingers).
-108. **benches/fingers_body.inc.** fingers_body: the gate admittance's reading of
-     benches/fingers.sp, shared with its known-answer case (tests/cases/fingers_rc.sp). Each
-     gate is driven by a source Vg<name> of 1 V AC, with name merged and fingers; as a series
-     R-C, cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y).
-109. **benches/ground.sp.** The run and its figures are benches/sp_body.inc. The macro's vss is
-     its own node, pin_vss, tied to the ideal ground (node 0, where the ports, the supply and
-     the bench mirror return) by n_leads identical leads of lead_ph and lead_ohm in series, one
-     per vss pin of the drawn core. The extraction is capacitance only, so the core's vss is one
-     ideal node and the leads are exactly parallel. They are written as the one lead that they
-     make, lead_ph / n_leads in series with lead_ohm / n_leads. The ground mesh's own impedance
-     and the mutual inductance between leads are not simulated. Set the leads with --at
-     lead_ph=100 --at lead_ohm=2 --at n_leads=1 (the defaults below). The deck prints them back,
-     and vss_rise_mv, the DC rise of pin_vss from the macro's current.
-110. **benches/ifbuf.sp.** The IF node is a 200 ohm source (Z_IF at 650 MHz) reaching the
-     follower gate through the core's coupling network: Cc = 20 pF (cap_cmim, bottom plate on
-     the IF node) and the gate feed R_bg = 3.6 kohm (rppd) from vbg, which the bias block drives
-     to vdd when enabled. vbuf comes from the bias contract: a diode-connected sg13_lv_nmos
-     w=10u l=0.5u ng=5 carrying exactly 50 uA. The supply reaches the buffer through a zero-volt
-     ammeter pointing into its vdd pin. Prints: ifbuf_gain_db v(ifout)/v(ifb) at 650 MHz
-     ifbuf_gain_ifn_db v(ifout)/v(ifn) at 650 MHz, through Cc and R_bg ifbuf_ma current
-     delivered into the buffer's vdd pin ifbuf_gm_ms follower gm, from two 20 MHz .ac runs (see
-     below) The operating point must look like a working buffer (3-12 mA, source node off both
-     rails, gate at vdd through R_bg) or the deck prints no figure. Follower gm from its drain
-     current: i_d = a v_g + b v_s with a = gm - jw Cgd and b = -(gm + gmb + gds) - jw Cds (the
-     drain sits on the AC-grounded supply). Two 20 MHz .ac runs, one driving the input and one
-     driving the output through the load, give a and b; gm = Re(a).
-111. **benches/ifnode.sp.** The whole mixer at its operating point (en high, iref from the bench
-     mirror, RF and LO ports terminated in 50 ohm at DC, IF into 50 ohm): a 1 A AC current into
-     ifn reads Z_IF as volts. Prints zif_650m_ohm (|Z_IF| at 650 MHz), zif_peak_ohm and
-     zif_peak_mhz, and the -3 dB edges (|Z_IF| down to peak / sqrt 2) f_lo3db_mhz and
-     f_hi3db_mhz (swept 0.1-2.0 GHz; an edge outside the sweep fails its measure), and the
-     loaded Q of the node, peak frequency / bandwidth. the blocks that stay schematic, as plain
-     subcircuits (the core configuration lists only the drawn core; where a configuration lists
-     them as cells, the tool supplies its own copies)
-112. **benches/lp2.sp.** lp2.sp: cg's run with jeldix_lines' Lp2 set from lp2_swept make lp2
-     runs it with --at lp2_swept=... --at frf=...; the post is cg's (py/ifpower.py). alterparam
-     changes jeldix_lines' default lp2 and reset rebuilds the circuit before cg's own control
-     block runs, so the mixer is ip/jeldix.sp's with only Lp2 changed. The deck prints lp2_nh,
-     which py/lp2sweep.py holds against the value that the run was asked for.
-113. **benches/model/ac.sp.** The whole mixer biased as in operation (en high through 1 kohm,
-     iref from the bench mirror), RF and LO ports behind 50 ohm at DC (no LO signal), IF into 50
-     ohm. One .op, then four .ac sweeps, each written to a file for py/modelbench.py (complex
-     vectors as real, imaginary): ac_rf.txt RF source 1 V AC behind 50 ohm: v(pin_rf), 5.35-8.5
-     GHz (S11 = 2 v - 1) ac_lo.txt LO source 1 V AC behind 50 ohm: v(pin_lo), v(pin_rf) (S22,
-     S(rf, lo) = 2 v(rf)) ac_if.txt 1 A AC into the IF node ifn: v(ifn) = Z_IF, v(pin_ifout),
-     0.1-8.5 GHz ac_out.txt 1 A AC into ifout with ifn undriven: v(pin_ifout) = Z_out || 50 ohm
-     and prints the supply current awake with no LO (i_on_ma), the reference pin's voltage and
-     current (iref_pin_v, iref_ua).
-114. **benches/model/cg_model.sp.** jeldix_model.sp, written in the run folder by
-     py/modelbench.py, defines the subcircuit jeldix as the model (model/jeldix.va through
-     build/model/jeldix.osdi) with the parameters fitted at this corner; benches/cg_body.inc is
-     the very run of benches/cg.sp (RF -30 dBm unless prf_dbm is set again, LO 4 dBm, 50 ohm IF
-     load, 20 ns coherent record read by py/ifpower.py).
-115. **benches/model/gc.sp.** The whole mixer with cg's sources and record (benches/cg_body.inc:
-     RF from 50 ohm at prf_dbm, LO 4 dBm from 50 ohm, f_LO = frf - 650 MHz, 10 ns settle, 20 ns
-     coherent record), with the IF node ifn (the core's dl_1) shorted at the IF alone by a
-     series L-C tuned to 650 MHz through a zero-volt ammeter: the DC operating point is
-     unchanged, and the LO and RF that the cells put on ifn keep their swing there (20 nH is 800
-     ohm at 6.35 GHz against the node's 21 ohm; a plain 1 nF short took that swing away from the
-     cells' drains, see doc/design-notes.md). The current into the short is the cells' IF
-     current (py/modelbench.py adds what the node draws of the small IF voltage left on it). The
-     same record gives the LO current that leaks into ifn, the RF and LO voltages at the pins
-     and at the cells' gates (g1_k, g2_k), the supply current with the LO on, and the IF node's
-     admittance under the LO (two small tones beside the IF). It writes gc_wave.txt (linearized
-     at 2.5 ps, as cg's record) for py/modelbench.py. the pumped node: two 1 mV tones at 600 and
-     700 MHz (bins 12 and 14, either side of the IF) in series with the short set ifn's voltage
-     there; the current they draw, against the node's admittance at rest (benches/model/ac.sp),
-     gives the cells' output admittance under the LO.
-116. **benches/model/ifbuf_swing.sp.** The set-up of benches/ifbuf.sp: jeldix_ifbuf alone, its
-     gate fed from the IF node through Cc = 20 pF (cap_cmim) with R_bg = 3.6 kohm (rppd) from
-     vdd, vbuf from the bias contract's diode (sg13_lv_nmos w=10u l=0.5u ng=5) carrying 50 uA,
-     en high through 1 kohm, 50 ohm load. A 650 MHz tone of peak vin at the IF node, ramped on
-     over 1 ns as cg's sources are; 10 ns settle and a 20 ns record on 50 MHz bins, as cg's. One
-     run for each vin in the list; each writes ifbuf_N.txt (v(ifn), v(ifout), linearized at 5
-     ps) for py/modelbench.py, which reads the fundamental's compression against the first
-     (smallest) run from the points that fall by 0.05 dB or more. No run at 0.1 V: there the
-     gain fell 0.012-0.020 dB at the five corners, so it fed no figure (one run fewer for CI
-     time).
-117. **benches/model/wake_model.sp.** The bench of benches/wake_body.inc and benches/pd_body.inc
-     in one run, for the model alone (it has no gate nodes to probe): RF and LO idle behind 50
-     ohm, IF into 50 ohm, iref from the bench mirror, en low for 2 us, then rising at 2 us
-     through 1 kohm with 100 ps edges, to 4 us. Prints i_sleep_ua (delivered into vdd and iref,
-     mean over 1.8-2.0 us) and t_wake_ns (the last time after en rises at which the delivered
-     supply current lies outside 2 % of its mean over the last 200 ns). jeldix_model.sp, written
-     in the run folder by py/modelbench.py, defines the subcircuit jeldix as the model with the
-     parameters fitted at this corner.
-118. **benches/noise.sp.** (estimate from .noise; make noise, reduced by py/noise.py; no row of
-     the sign-off). ngspice has no periodic noise analysis and its devices are silent in
-     transient, so the LO is frozen: at each of NPH phases over one LO period, every M2 gate is
-     held at the voltage that the LO gives it at that instant, and .noise finds the output
-     density at ifout at 650 MHz about that operating point. The DC block Clo keeps any DC at
-     the LO pin off the cells, so the LO's value is applied where it acts: the top level of
-     ip/jeldix.sp is written out here with one DC source in series between each LO-line tap
-     behind Lp1 (g2l_k, jeldix_lines) and the far end of the lead to cell k's M2 gate (g2_k_far;
-     the lead, jeldix_leads, reaches g2_k of jeldix_core). At 0 V the circuit is ip/jeldix.sp's;
-     a series source is no AC element. 1. A transient with the LO alone (4 dBm at 6.35 GHz from
-     50 ohm, the LO for RF 7.0 GHz; RF port terminated) gives each cell's gate waveform; over
-     its last LO period the deck samples v(g2_k) - mean(v(g2_k)) at NPH equal steps: each cell's
-     own amplitude and line delay. 2. At each phase, the three sources take those values and
-     .noise v(ifout) runs at 650 MHz. For white device noise modulated by the LO, the time
-     average of the frozen-phase densities is the cyclostationary average density (py/noise.py
-     averages and refers it to the input). The deck writes noise_phases.txt (one line a phase:
-     index, the three gate offsets in V, the output density in V^2/Hz in all, and the shares of
-     the bench's RF source resistor, LO source resistor and IF load) and prints the average
-     densities. The blocks come from the configuration (the core from its extracted layout);
-     iref is an ideal 50 uA source and en is held at vdd directly, so the bench adds no noise
-     but its three 50 ohm resistors. Default sparse solver: KLU breaks .noise. It also prints
-     temp_c, the temperature at which .noise simulates the resistors (Btemp, an isolated node
-     that reads ngspice's temper): py/noise.py refers the RF source resistor's share to k T R at
-     that temperature for its calibration against the transients. What the frozen phases cannot
-     see: the RF source and every source ahead of the cells (the gate lines' losses, their
-     terminations, M1's gate resistance) reach the IF mostly by conversion from 7.0 and 5.7 GHz,
-     where .noise here looks only at 650 MHz; noise folded from the LO's harmonics through the
-     cells' reactive paths (the frozen operating point is quasi-static); the correlation between
-     sidebands of the cyclostationary noise. py/noise.py counts the RF source from the
-     transients' gains (signal, image and the direct path at 650 MHz) and quotes how far the
-     frozen phases misread it as the estimate's uncertainty. Result at tt (make noise,
-     build/noise/noise.txt; core from its extraction with the fingers merged): NF 13.72 dB
-     single sideband +/- 2.01 dB, estimate from .noise, with cg 7.066 dB, the image's 6.807 dB
-     and the direct path's 8.104 dB; the frozen phases read the RF source as 10.30 kTR at ifout
-     against 16.34 kTR from the transients (-2.01 dB, the uncertainty quoted). Finger by finger
-     (the extraction that signoff makes itself) the same reduction gave 11.91 dB +/- 2.21 dB:
-     the merged devices' gate and substrate resistances add noise at the IF. 16 and 32 phases
-     give the same on either (merged: 13.72 dB and -2.01 dB at 32; signoff sim
-     signoff/jeldix.toml noise --corner tt --at nph=32). frozen phases: the gate offsets on,
-     .noise at the IF (the LO source reads 0 V at the operating point, where time is 0)
-119. **benches/pd_body.inc.** pd_body: the power-down measurement, shared by benches/pd.sp and
-     its known-answer case tests/cases/pd_resistor.sp (a 47 kohm resistor in place of the IP:
-     28.09 uA at 1.32 V). en low through 1 kohm, RF and LO idle behind 50 ohm, IF into 50 ohm,
-     iref from the bench mirror. Currents delivered into vdd and into iref through zero-volt
-     ammeters pointing into the pins, averaged over the last 200 ns of a 2 us transient (a
-     failed operating point must not stand in for the sleep state). Each must be >= -0.1 uA, or
-     the run fails: a pin that gives current back means an ammeter or a sign is wrong. Prints
-     i_pd_ua = I(vdd) + I(iref). compliance of the bench mirror (printed only: asleep, the pin
-     is cut and rises to the mirror's supply, as it should)
-120. **benches/rest.sp.** The sources, the bench mirror and the mixer are instanced in the same
-     order as in benches/cg.sp and benches/sp.sp, so sample k draws the same mismatch in each
-     (check: iref_ua and iref_compliance_v of a sample agree between the benches). RF and LO
-     idle behind 50 ohm, IF into 50 ohm, en high through 1 kohm, iref from the bench mirror;
-     operating point only. A cell's rest current is the DC current of its Lp2 (jeldix_lines,
-     ind_q10: at DC the inductor carries all of it, its shunt loss none), from M2's source down
-     to M1's drain. Prints, for k = 1..3: icell_k_ma and icell_k_dev_pct (against the 1.5 mA
-     that jeldix_bias sets, icell), the same for the mean of the three (icell_mean_*),
-     icell_split_pct (the three cells' largest minus least current, in % of 1.5 mA: their own
-     mismatch, apart from the replica's), vgg1_v and vgg2_v. Run with samples for the spread,
-     e.g. signoff sim signoff/jeldix.toml rest --corner tt --samples 20 which prints each
-     figure's range and sigma over the samples (sigma of *_dev_pct is in % of 1.5 mA).
-121. **benches/sp.sp.** The LO port is at DC bias with no LO signal (its source sits at 0 V
-     behind 50 ohm; the DC block inside keeps the LO line at vgg2). en high through 1 kohm, iref
-     from the bench mirror, IF into 50 ohm. Each 50 ohm port is driven by a source of 1 V AC
-     behind 50 ohm, whose incident wave at the pin is 0.5 V: S11 (rf) = 2 v(pin_rf) - 1 with the
-     RF source on; rl_rf_db = -20 log|S11| S(rf, lo) = 2 v(pin_rf) with the LO source on;
-     iso_lo_rf_db = -20 log|S(rf, lo)| Prints rl_rf_db (worst over 6.0-8.5 GHz), iso_lo_rf_db
-     (worst over 5.35-7.85 GHz), and the reference pin's voltage against the bench mirror's
-     compliance (exits non-zero beyond it). Writes sp_s11.txt and sp_iso.txt (frequency, then
-     the quantity in dB: rl = -20 log|S11| and iso = -20 log|S(rf, lo)| over 5.35-8.5 GHz) for
-     the datasheet's plot (py/plot_datasheet.py). The run is benches/sp_body.inc, shared with
-     benches/ground.sp; here vss is the ideal ground.
-122. **benches/sp_body.inc.** The including deck defines jeldix and places Xdut on the pin_*
-     nodes below. Every port, the supply and the bench mirror return to the ideal ground, node
-     0.
-123. **benches/stab.sp.** Four copies of the whole mixer run side by side in one transient, so
-     they share every time step, with identical sources: copy 0 is not kicked, copy k (k = 1, 2,
-     3) gets a 20 ps, 1 mA current pulse (20 fC) into cell k's joint (M1 drain, d1_k) at t = 3
-     ns: one joint a copy. The difference of a kicked copy from copy 0 is then what the kick
+    section), which is 0.69 nH for 0.1 mm, 0.82 nH/mm at 0.2 mm and 1.0 nH/mm at 0.5 mm, rounded
+    up. C is 100 fF, from Magic's TopMetal2-to-substrate rules (ihp-sg13g2-extract.tech,
+    3.233 aF/um2 of area and 31.175 aF/um of each edge, 88 fF/mm), rounded up. R is 1.4 ohm,
+    TopMetal2 at 11 mohm/sq and 8 um wide. vss has no lead, since the rows take the macro's vss as
+    one ideal node.
+99. **The lead budget.** The budget is 0.15 nH and 15 fF on every pin (150 um of run), and
+    0.10 nH and 10 fF on the bias block's three pins (80 um). That is what the rows tolerate. With
+    0.20 nH and 20 fF on every pin the LO path of each cell (Lp1 and the lead to M2's gate, with
+    the spiral's own capacitance there) resonates near the top of the LO band, M2's gate swings
+    past 2 V and cg at 8.5 GHz stops with a time step too small (tt). With the estimated runs of
+    note 100, cg at 8.5 GHz reads -7.3 dB at tt.
+100. **Floorplan estimate of the lead runs.** The estimate is for the pins as they are drawn. It
+     was made on the 443 x 128 um core with Lp1 = 3 nH and a 45 nH choke, before the ground pins
+     widened the core to 461 um. The spirals are as ind_q10 sizes them, 88-118 um across for
+     0.5-1.2 nH, 160 um for 3 nH and 207 um for the choke, 20 um apart and 20 um from the core,
+     with a spiral's two terminals side by side on its face toward the core. A pin's run reaches
+     the farthest spiral terminal on its net. On the south edge the RF line lies in one row (rfa
+     157 um, g1_k 84-163 um, rft 120 um), and rf runs 174 um to the macro edge past that row. On
+     the north edge Lp1 x3 lie nearest (g2_k 170 um), then the drain line with the choke at its
+     west end (dl_1 449, dl_2 312, dl_3 281 and dle 250 um), the LO line (lo_k 473, loa 443 and lot
+     454 um) and Lp2 x3 (d1_k and s2_k 560 um). Every other order tried leaves one group as long.
+     On the west edge the bias block sits against the core (vgg1, vgg2 and vbg 80 um), the buffer
+     beside it (ifb 120 um), and the macro's lo, en and vdd pins on the macro's west edge (lo 336,
+     en and vdd 110 um). Only the south and west runs, ifb and g2_k come within the budget. The
+     north side holds 20 of the core's pins and 13 spirals, and no placement of them brings every
+     run under 150 um. Each lead's estimated run is beside it in ip/leads.sp.
+101. **The top level (ip/jeldix.sp).** jeldix takes RF at 6.0-8.5 GHz and a low-side LO at
+     5.35-7.85 GHz and 4 dBm, and gives a 650 MHz IF into 50 ohm. It is not a listed cell.
+     Benches include it, and signoff supplies the listed cells and the kit's models. Its blocks
+     are jeldix_core (the drawn part), jeldix_leads, jeldix_lines, jeldix_bias and jeldix_ifbuf.
+     The nets have the same names in jeldix_core and jeldix_lines. rfa and loa are the gate-line
+     inputs behind the DC blocks Crf and Clo, g1_k and lo_k the RF and LO gate-line taps of cell k,
+     and rft and lot the gate-line ends at the Rt + Ct terminations. g2_k is cell k's M2 gate, Lp1
+     away from lo_k, and d1_k and s2_k are cell k's joint with Lp2 between them. dl_k is the
+     drain-line tap of cell k, dl_1 being the IF node ifn, and dle the drain line's far end at its
+     R-C termination. ifb is the IF buffer gate behind Cc, and vgg1, vgg2, vbg and vbuf are the
+     outputs of jeldix_bias. Every core pin but vss reaches what it connects to through its lead in
+     jeldix_leads. The nets above are the core's side, and NAME_far is the far end at the spiral,
+     the bias block or the buffer. rf_core, lo_core, en_core and vdd_core are the core's side of
+     the leads to the macro's pins rf, lo, en and vdd.
+102. **The bench reference (benches/bench_iref.inc).** bench_iref is a pMOS mirror on its own
+     supply that feeds 50 uA into the iref pin, so the pin meets a source with real compliance
+     rather than an ideal source, as the IP sinks the current. Wide, long devices keep its
+     saturation voltage near 0.15 V, so at 1.08 V it serves pins up to about 0.85 V. Benches print
+     the pin's voltage against the compliance that they measure on a copy.
+103. **The cg bench (benches/cg.sp).** The run itself is benches/cg_body.inc, which the model's
+     benches share (note 104). This deck adds the diagnostic vds2_min_v, the least drain-source
+     voltage of any M2 over the record. py/ifpower.py prints cg_db and p_supply_mw, and the run
+     exits non-zero when the reference pin runs out of the bench mirror's compliance.
+104. **The cg run (benches/cg_body.inc).** cg_body is shared by benches/cg.sp, by the model's block
+     bench benches/model/gc.sp (the IP with its IF node shorted at the IF) and by
+     benches/model/cg_model.sp (the Verilog-A model in the IP's place). The including deck defines
+     the subcircuit jeldix. RF at -30 dBm and LO at 4 dBm each come from a 50 ohm source, ramped on
+     over 1 ns, with the LO on the low side (f_LO = frf - 650 MHz). The IF goes into a 50 ohm load,
+     en is high through 1 kohm and iref comes from the bench's pMOS mirror. After 10 ns to settle
+     a 20 ns record follows, and frf, f_LO and the IF all sit on 50 MHz bins, so the FFT in
+     py/ifpower.py is coherent. The deck writes cg_wave.txt (IF voltage, pin voltages and delivered
+     pin currents, linearized at 2.5 ps) and cg_meta.txt. It prints iref_pin_v against
+     iref_compliance_v, and iref_ua, and exits non-zero when the pin runs out of compliance. A deck
+     may set frf or prf_dbm again after this file, as the last .param wins. The run uses reltol
+     1e-3 with trapezoidal steps of up to 2.5 ps, which add no numerical damping that could hide an
+     oscillation from the off-grid guard. On the extracted core, steps up to 5 ps stopped at
+     ss_cold, 8.5 GHz with 'timestep too small' at 4.8 ns. 2.5 ps runs through and reads 7.22 dB
+     there, against 7.26 dB with gear and 7.24 dB at reltol 5e-4.
+105. **The DR-2 bench (benches/dr2.sp, `make dr2`).** It tests whether the gate lines, as real
+     artificial lines, make the three cells' LO leaks through M1's triode Cgd return with spread
+     phases and partly cancel. Four copies of the whole mixer run side by side, identical but for
+     the gate lines (jeldix_lines' lg and ll) and the line-tap capacitors (jeldix_core's wtg and
+     wtl). They are listed below.
+
+     | copy | lg = ll | taps |
+     |---|---|---|
+     | real | 1.2 nH | 12 and 11 um square, the design |
+     | lumped | 60 pH (1.2 nH / 20, a few degrees a section) | as the design |
+     | lumped_notap | 60 pH | the kit's least MIM (1.14 um square, MIM.a, about 2 fF), the three gates side by side |
+     | real_notap | 1.2 nH | the least MIM, a 120 ohm line instead of 50 ohm |
+
+     The set-up is sp's, with 50 ohm ports, the LO port at DC bias with no LO signal, en high
+     through 1 kohm, iref from the bench mirror and the IF into 50 ohm. Two .ac runs cover
+     5.35-8.5 GHz, one with the RF sources on (S11) and one with the LO sources on and the RF ports
+     terminated (S(rf, lo)). For each copy the deck prints iso_NAME_db (worst over 5.35-7.85 GHz),
+     iso7_NAME_db (at 7 GHz) and rl_NAME_db (worst over 6.0-8.5 GHz). It also prints the
+     cancellation by the lines' phase spread, real against lumped with the same taps, as
+     cancel_edge_db (worst over the band) and cancel_7g_db (at 7 GHz). It runs on the schematic
+     core (`signoff sim signoff/jeldix.toml dr2 --corner tt --schematic`), since it sets the tap
+     sizes through parameters that an extracted core does not have. The leads of the top level are
+     left out, because a 0.15 nH lead on a tap outweighs a lumped copy's 60 pH section and the
+     comparison would no longer be between lines and lumped sections.
+106. **The feedback bench (benches/feedback.sp).** It justifies the technique (Kim, Sensors 2022,
+     section 2.3). Lp1 in series with M2's gate and Lp2 between M1's drain and M2's source each put
+     a negative real term into the denominator of the cell's transfer impedance, so the gain rises.
+     Too much inductance makes that term grow again and the gain falls, so each has an optimum.
+     Four identical cells, each its own instance, sit at the core's DC bias at tt (vgg1 = 0.72 V and
+     vgg2 = 0.81 V, as jeldix_bias gives them), with Lp1 and Lp2, with Lp1 only, with Lp2 only and
+     with neither (the two nodes joined directly). The RF gate is driven from a 50 ohm port (ac 1,
+     so the available wave is 0.5 V), the LO gate is AC-grounded through its own 50 ohm port at
+     vgg2, and M2's drain goes into a 50 ohm load returned to vdd. The load also feeds the cell's DC
+     of 1.5 mA, so the drain sits near vdd - 76 mV. The gain is 20 log10 |2 V(d2) / V(source)|, the
+     transducer gain S21 of the cell between 50 ohm ports. Every inductor is an ind_q10, without
+     the leads of the top level. The deck prints fb_db_CASE_F at 6.0, 7.0 and 8.5 GHz and
+     fb_lift_db_F (both against neither), and writes the 1-14 GHz sweep of all four to
+     feedback_ac.txt for py/plot_feedback.py. With Lp1 = 2 nH and Lp2 = 0.5 nH (`signoff sim
+     signoff/jeldix.toml feedback --corner tt`, schematic cell, 1.2 V, 25 C) both inductors give
+     0.41, 0.59 and 0.90 dB more than neither at 6.0, 7.0 and 8.5 GHz (-2.75 against -3.35 dB at
+     7.0 GHz). The lift grows with frequency, as section 2.3 predicts. At DC bias most of it is
+     Lp1's (Lp1 alone reads -2.87 dB at 7.0 GHz), and Lp2 alone adds under 0.1 dB, because M1's
+     triode conductance holds the joint and leaves Lp2's negative term little to act on. With
+     Lp1 = 3 nH and Lp2 = 1 nH, the values before the leads were budgeted, the lift was 0.58, 0.82
+     and 1.19 dB. Under the LO, `make lp2` sweeps Lp2 on the whole extracted core with its leads.
+107. **The fingers bench (benches/fingers.sp).** M1 of jeldix_cell (sg13_lv_nmos, 20 x 2 um x
+     0.13 um, rfmode=1) sits at its rest point from the bias map (Vgs 0.72 V, Vds 0.13 V), drawn two
+     ways. One is the kit's 20-finger device (w=40u ng=20), as the merged extraction gives it. The
+     other is 20 single 2 um fingers (w=2u ng=1 m=20), as signoff's finger-by-finger extraction
+     gives it, since m multiplies one finger's charges and currents as 20 instances do at nominal.
+     Junction areas are left to the kit (as=0). A 1 V AC source at each gate gives its admittance
+     Y = i / v, read as a series R-C with cgg_ff = 1 / (w Im(1/Y)) and rg_ohm = Re(1/Y)
+     (benches/fingers_body.inc, shared with the known-answer case tests/cases/fingers_rc.sp). The
+     deck prints both readings and their ratios (cgg_ratio = fingers / merged, rg_ratio = merged /
+     fingers).
+108. **The gate admittance's reading (benches/fingers_body.inc).** Each gate is driven by a source
+     of 1 V AC named after its case (merged or fingers), and the reading is the series R-C of
+     note 107.
+109. **The ground bench (benches/ground.sp).** The run and its figures are those of
+     benches/sp_body.inc. The macro's vss is its own node, pin_vss, tied to the ideal ground (node
+     0, where the ports, the supply and the bench mirror return) by n_leads identical leads of
+     lead_ph and lead_ohm in series, one a vss pin of the drawn core. The extraction is capacitance
+     only, so the core's vss is one ideal node and the leads are exactly parallel. They are written
+     as the one lead that they make, lead_ph / n_leads in series with lead_ohm / n_leads. The ground
+     mesh's own impedance and the mutual inductance between leads are not simulated. The leads are
+     set with `--at lead_ph=100 --at lead_ohm=2 --at n_leads=1` (the defaults). The deck prints
+     them back with vss_rise_mv, the DC rise of pin_vss from the macro's current.
+110. **The buffer bench (benches/ifbuf.sp).** The IF node is a 200 ohm source (Z_IF at 650 MHz)
+     that reaches the follower gate through the core's coupling network, Cc = 20 pF (cap_cmim,
+     bottom plate on the IF node) with the gate feed R_bg = 3.6 kohm (rppd) from vbg, which the
+     bias block drives to vdd when enabled. vbuf comes from the bias contract, a diode-connected
+     sg13_lv_nmos w=10u l=0.5u ng=5 carrying exactly 50 uA. The supply reaches the buffer through a
+     zero-volt ammeter pointing into its vdd pin. The deck prints ifbuf_gain_db (v(ifout)/v(ifb) at
+     650 MHz), ifbuf_gain_ifn_db (v(ifout)/v(ifn) through Cc and R_bg), ifbuf_ma (the current
+     delivered into the buffer's vdd pin) and ifbuf_gm_ms. The operating point must look like a
+     working buffer (3-12 mA, the source node off both rails, the gate at vdd through R_bg), or no
+     figure is printed. The follower's gm comes from its drain current, i_d = a v_g + b v_s with
+     a = gm - jw Cgd and b = -(gm + gmb + gds) - jw Cds, as the drain sits on the AC-grounded
+     supply. Two 20 MHz .ac runs, one driving the input and one driving the output through the
+     load, give a and b, and gm = Re(a).
+111. **The IF node bench (benches/ifnode.sp).** The whole mixer is at its operating point, with en
+     high, iref from the bench mirror, the RF and LO ports terminated in 50 ohm at DC and the IF
+     into 50 ohm. A 1 A AC current into ifn reads Z_IF as volts over 0.1-2.0 GHz. The deck prints
+     zif_650m_ohm (|Z_IF| at 650 MHz), zif_peak_ohm and zif_peak_mhz, the -3 dB edges f_lo3db_mhz
+     and f_hi3db_mhz (|Z_IF| down to peak / sqrt 2; an edge outside the sweep fails its measure),
+     and the node's loaded Q, peak frequency over bandwidth. The blocks that stay schematic are
+     included as plain subcircuits, since the core configuration lists only the drawn core, and
+     where a configuration lists them as cells the tool supplies its own copies.
+112. **The Lp2 bench (benches/lp2.sp).** It is cg's run with jeldix_lines' Lp2 set from lp2_swept.
+     `make lp2` runs it with `--at lp2_swept=... --at frf=...`, and the post is cg's
+     (py/ifpower.py). alterparam changes jeldix_lines' default lp2 and reset rebuilds the circuit
+     before cg's own control block runs, so the mixer is ip/jeldix.sp's with only Lp2 changed. The
+     deck prints lp2_nh, which py/lp2sweep.py holds against the value that the run asked for.
+113. **The model's .ac bench (benches/model/ac.sp).** The whole mixer is biased as in operation
+     (en high through 1 kohm, iref from the bench mirror), with the RF and LO ports behind 50 ohm
+     at DC (no LO signal) and the IF into 50 ohm. One .op is followed by four .ac sweeps, each
+     written to a file for py/modelbench.py with complex vectors as real and imaginary parts. The
+     sweeps are listed below.
+
+     | file | drive | read |
+     |---|---|---|
+     | ac_rf.txt | RF source, 1 V AC behind 50 ohm, 5.35-8.5 GHz | v(pin_rf), so S11 = 2 v - 1 |
+     | ac_lo.txt | LO source, 1 V AC behind 50 ohm | v(pin_lo) and v(pin_rf), so S22 and S(rf, lo) = 2 v(rf) |
+     | ac_if.txt | 1 A AC into ifn, 0.1-8.5 GHz | v(ifn) = Z_IF and v(pin_ifout) |
+     | ac_out.txt | 1 A AC into ifout, ifn undriven | v(pin_ifout) = Z_out \|\| 50 ohm |
+
+     The deck also prints the supply current awake with no LO (i_on_ma) and the reference pin's
+     voltage and current (iref_pin_v, iref_ua).
+114. **The model's cg bench (benches/model/cg_model.sp).** jeldix_model.sp, written in the run
+     folder by py/modelbench.py, defines the subcircuit jeldix as the model (model/jeldix.va
+     through build/model/jeldix.osdi) with the parameters fitted at the corner.
+     benches/cg_body.inc is the very run of benches/cg.sp (RF -30 dBm unless prf_dbm is set again,
+     LO 4 dBm, a 50 ohm IF load and a 20 ns coherent record read by py/ifpower.py).
+115. **The cells' conversion bench (benches/model/gc.sp).** The whole mixer runs with cg's sources
+     and record (benches/cg_body.inc), with the IF node ifn (the core's dl_1) shorted at the IF
+     alone by a series L-C tuned to 650 MHz through a zero-volt ammeter. The DC operating point is
+     unchanged, and the LO and RF that the cells put on ifn keep their swing there, since 20 nH is
+     800 ohm at 6.35 GHz against the node's 21 ohm. A plain 1 nF short took that swing away from
+     the cells' drains (note 43). The current into the short is the cells' IF current, and
+     py/modelbench.py adds what the node draws of the small IF voltage left on it. The same record
+     gives the LO current that leaks into ifn, the RF and LO voltages at the pins and at the cells'
+     gates (g1_k, g2_k) and the supply current with the LO on. Two 1 mV tones at 600 and 700 MHz
+     (bins 12 and 14, either side of the IF) in series with the short set ifn's voltage there, and
+     the current they draw, against the node's admittance at rest (benches/model/ac.sp), gives the
+     cells' output admittance under the LO. The deck writes gc_wave.txt, linearized at 2.5 ps as
+     cg's record is.
+116. **The buffer's swing bench (benches/model/ifbuf_swing.sp).** It uses the set-up of
+     benches/ifbuf.sp, jeldix_ifbuf alone with its gate fed from the IF node through Cc = 20 pF
+     (cap_cmim) and R_bg = 3.6 kohm (rppd) from vdd, vbuf from the bias contract's diode carrying
+     50 uA, en high through 1 kohm and a 50 ohm load. A 650 MHz tone of peak vin at the IF node is
+     ramped on over 1 ns as cg's sources are, with 10 ns to settle and a 20 ns record on 50 MHz
+     bins. Each vin in the list has its own run, which writes ifbuf_N.txt (v(ifn) and v(ifout),
+     linearized at 5 ps). py/modelbench.py reads the fundamental's compression against the first,
+     smallest run from the points that fall by 0.05 dB or more. There is no run at 0.1 V, because
+     there the gain fell by only 0.012-0.020 dB at the five corners and fed no figure, and one run
+     fewer saves CI time.
+117. **The model's wake bench (benches/model/wake_model.sp).** It holds the benches of
+     benches/wake_body.inc and benches/pd_body.inc in one run for the model alone, which has no
+     gate nodes to probe. RF and LO are idle behind 50 ohm, the IF goes into 50 ohm and iref comes
+     from the bench mirror. en is low for 2 us and rises at 2 us through 1 kohm with 100 ps edges,
+     and the run lasts to 4 us. The deck prints i_sleep_ua, the current delivered into vdd and iref
+     averaged over 1.8-2.0 us, and t_wake_ns, the last time after en rises at which the delivered
+     supply current lies outside 2 % of its mean over the last 200 ns. jeldix_model.sp defines
+     jeldix as the model fitted at the corner.
+118. **The noise bench (benches/noise.sp).** The figure is an estimate from .noise (`make noise`,
+     reduced by py/noise.py) and no sign-off row. ngspice has no periodic noise analysis and its
+     devices are silent in transient, so the LO is frozen. At each of NPH phases over one LO period
+     every M2 gate is held at the voltage that the LO gives it at that instant, and .noise finds
+     the output density at ifout at 650 MHz about that operating point. The DC block Clo keeps any
+     DC at the LO pin off the cells, so the LO's value is applied where it acts. The deck writes
+     out the top level of ip/jeldix.sp with one DC source in series between each LO-line tap
+     behind Lp1 (g2l_k in jeldix_lines) and the far end of the lead to cell k's M2 gate (g2_k_far).
+     At 0 V the circuit is ip/jeldix.sp's, and a series source adds no AC element.
+
+     A transient with the LO alone (4 dBm at 6.35 GHz from 50 ohm, the LO for RF 7.0 GHz, with
+     the RF port terminated) first gives each cell's gate waveform. Over its last LO period the
+     deck samples v(g2_k) - mean(v(g2_k)) at NPH equal steps, which carries each cell's own
+     amplitude and line delay. At each phase the three sources then take those values and .noise
+     v(ifout) runs at 650 MHz, with the LO source at 0 V at the operating point, where time is 0.
+     For white device noise modulated by the LO, the time average of the frozen-phase densities is
+     the cyclostationary average density. The deck writes noise_phases.txt, one line a phase with
+     its index, the three gate offsets in V, the output density in V^2/Hz in all, and the shares of
+     the bench's RF source resistor, LO source resistor and IF load, and prints the average
+     densities. The blocks come from the configuration, with the core from its extracted layout.
+     iref is an ideal 50 uA source and en is held at vdd directly, so the bench adds no noise but
+     its three 50 ohm resistors. The default sparse solver is kept, because KLU breaks .noise. The
+     deck also prints temp_c, the temperature at which .noise simulates the resistors, read by a
+     B source on an isolated node from ngspice's temper, against which py/noise.py refers the RF
+     source resistor's share to k T R for its calibration.
+
+     The frozen phases cannot see three things. The RF source and every source ahead of the cells
+     (the gate lines' losses, their terminations, M1's gate resistance) reach the IF mostly by
+     conversion from 7.0 and 5.7 GHz, while .noise here looks only at 650 MHz. Noise folded from
+     the LO's harmonics through the cells' reactive paths is missed, since the frozen operating
+     point is quasi-static, and so is the correlation between the sidebands. py/noise.py counts
+     the RF source from the transients' gains (signal, image and the direct path at 650 MHz) and
+     quotes how far the frozen phases misread it as the estimate's uncertainty. The results are
+     below, at tt with the core from its extraction (`make noise`, build/noise/noise.txt; 32 phases
+     by `signoff sim signoff/jeldix.toml noise --corner tt --at nph=32`).
+
+     | netlist | NF (SSB) | calibration gap | gains used (signal, image, direct) |
+     |---|---|---|---|
+     | merged, 16 phases | 13.72 dB +/- 2.01 dB | 10.30 against 16.34 kTR at ifout | 7.066, 6.807 and 8.104 dB |
+     | merged, 32 phases | 13.72 dB | -2.01 dB | as above |
+     | finger by finger (signoff's own extraction) | 11.91 dB +/- 2.21 dB | | |
+
+     16 and 32 phases give the same on either netlist. The merged devices' gate and substrate
+     resistances add noise at the IF. These figures predate the leads and the fill, and the final
+     ones are in the datasheet.
+119. **The power-down run (benches/pd_body.inc).** pd_body is shared by benches/pd.sp and its
+     known-answer case tests/cases/pd_resistor.sp, in which a 47 kohm resistor in place of the IP
+     reads 28.09 uA at 1.32 V. en is low through 1 kohm, RF and LO idle behind 50 ohm, the IF into
+     50 ohm and iref from the bench mirror. The currents delivered into vdd and iref through
+     zero-volt ammeters pointing into the pins are averaged over the last 200 ns of a 2 us
+     transient, so that a failed operating point cannot stand in for the sleep state. Each must be
+     at least -0.1 uA or the run fails, since a pin that gives current back means an ammeter or a
+     sign is wrong. The deck prints i_pd_ua = I(vdd) + I(iref). The bench mirror's compliance is
+     printed only, since asleep the pin is cut and rises to the mirror's supply, as it should.
+120. **The rest-current bench (benches/rest.sp).** The sources, the bench mirror and the mixer are
+     instanced in the same order as in benches/cg.sp and benches/sp.sp, so sample k draws the same
+     mismatch in each, which iref_ua and iref_compliance_v of a sample confirm between the benches.
+     RF and LO are idle behind 50 ohm, the IF goes into 50 ohm, en is high through 1 kohm and iref
+     comes from the bench mirror, and only the operating point is run. A cell's rest current is the
+     DC current of its Lp2 from M2's source down to M1's drain, since at DC the ind_q10 carries all
+     of it and its shunt loss none. For each cell the deck prints icell_k_ma and icell_k_dev_pct
+     against the 1.5 mA that jeldix_bias sets, the same for the mean of the three, icell_split_pct
+     (the three cells' largest less least current in % of 1.5 mA, their own mismatch apart from the
+     replica's), vgg1_v and vgg2_v. Run with samples (`signoff sim signoff/jeldix.toml rest
+     --corner tt --samples 20`), it prints each figure's range and sigma over the samples.
+121. **The sp bench (benches/sp.sp).** The LO port is at DC bias with no LO signal, its source at
+     0 V behind 50 ohm, and the DC block inside keeps the LO line at vgg2. en is high through
+     1 kohm, iref comes from the bench mirror and the IF goes into 50 ohm. Each 50 ohm port is
+     driven by a source of 1 V AC behind 50 ohm, whose incident wave at the pin is 0.5 V. With the
+     RF source on, S11 = 2 v(pin_rf) - 1 and rl_rf_db = -20 log|S11|. With the LO source on,
+     S(rf, lo) = 2 v(pin_rf) and iso_lo_rf_db = -20 log|S(rf, lo)|. The deck prints rl_rf_db (worst
+     over 6.0-8.5 GHz), iso_lo_rf_db (worst over 5.35-7.85 GHz) and the reference pin's voltage
+     against the bench mirror's compliance, and exits non-zero beyond it. It writes sp_s11.txt and
+     sp_iso.txt over 5.35-8.5 GHz for py/plot_datasheet.py. The run is benches/sp_body.inc, shared
+     with benches/ground.sp, and here vss is the ideal ground.
+122. **The sp run (benches/sp_body.inc).** The including deck defines jeldix and places Xdut on
+     the pin_* nodes. Every port, the supply and the bench mirror return to the ideal ground,
+     node 0.
+123. **The stability bench (benches/stab.sp).** Four copies of the whole mixer run side by side in
+     one transient, so they share every time step, with identical sources. Copy 0 is not kicked,
+     and copy k (1 to 3) gets a 20 ps, 1 mA current pulse (20 fC) into cell k's joint (d1_k) at
+     3 ns, one joint a copy. The difference of a kicked copy from copy 0 is then what the kick
      caused, free of the LO, of the bias settling and of the time-step noise that separate runs
-     would leave (about 0.3 mV with the LO on, which read as a ring). Two runs: at DC bias (LO
-     idle) and with the LO on (4 dBm at 6.35 GHz from 50 ohm, ramped over 1 ns: at each LO crest
-     M1 saturates and M2's gm peaks, where the feedback's negative resistance is largest). RF
-     idle behind 50 ohm, IF into 50 ohm, en high, iref from a bench mirror per copy. Steps <= 2
-     ps, trapezoidal integration (no numerical damping to hide a ring). Each run writes, for
-     each copy k, the three joints' voltages linearized at 2 ps to stab_<lo>_<k>.txt (lo = 0 at
-     DC bias, 1 with the LO on); py/ringdown.py takes kicked minus unkicked, band-passes it 1-40
-     GHz and prints, worst over kicks and runs, ring_decay_db 20 log(peak 0.2-1.2 ns / peak 4-5
-     ns after the kick) ring_late_db the same against 14-15 ns ring_trend_db 20 log(peak 4-5 ns
-     / peak 14-15 ns): negative when a ring grows.
-124. **benches/wake_body.inc.** wake_body: the wake-up measurement, shared by benches/wake.sp
-     and the starved-bias case tests/cases/wake_starved.sp. RF and LO idle behind 50 ohm, IF
-     into 50 ohm, iref from the bench mirror (its current set by iref_set), en rising at 100 ns
-     through 1 kohm with 100 ps edges. Settled is the operating point with en high (a separate
-     .op), never the end of the same run. The figure t_wake_ns is the last time after en rises
-     at which the delivered supply current or any cell's RF gate (g1_k) or LO gate (g2_k) lies
-     outside 2 % of settled. The run gives no figure (exits non-zero) when: - the bench
-     reference does not deliver its current into the iref pin at the settled point (within 5 %
-     of its 50 uA), or the pin is past the mirror's compliance: the bias is then starved and
-     "settled" means nothing; - over the last 200 ns of 3 us a signal is not within 0.2 % of
-     settled (still moving, or settled somewhere else than the operating point). Writes
-     wake_wave.txt (time, the delivered supply current, the three RF gates and the three LO
-     gates, at the simulator's own time points) for the datasheet's plot (py/plot_datasheet.py).
-125. **The Verilog-A model (model/jeldix.va).** A behavioural model of the mixer for budgets: one
-     module with the top level's pins. Continuous time only: every memory is a ddt section (an
-     internal node whose implicit equation is an R-L-C branch), every switch a tanh. The
-     parameters come from block benches at the same corner (py/modelbench.py fits them with
-     py/modelfit.py and writes the .model card); the defaults in the file are placeholders of the
-     right order and are never used for a figure. The internal nodes are the RF line (rfi, its
-     current-like state, and rfc, the cells' RF voltage), the LO line (loi, loc), the IF node
-     (ifn) with its capacitor (ifc) and its inductor's current (ifl), the buffer (bo, with bxi its
-     output current and bxc its output capacitor) and the bias state (bst). The budget it reads
-     as:
+     would leave (about 0.3 mV with the LO on, which read as a ring). There are two runs, one at DC
+     bias with the LO idle and one with the LO on (4 dBm at 6.35 GHz from 50 ohm, ramped over
+     1 ns), because at each LO crest M1 saturates and M2's gm peaks, where the feedback's negative
+     resistance is largest. RF is idle behind 50 ohm, the IF goes into 50 ohm, en is high and each
+     copy has its own bench mirror. Steps are at most 2 ps with trapezoidal integration, which adds
+     no numerical damping to hide a ring. Each run writes the three joints' voltages of each copy,
+     linearized at 2 ps, to stab_LO_K.txt, and py/ringdown.py reduces them (note 142).
+124. **The wake run (benches/wake_body.inc).** wake_body is shared by benches/wake.sp and the
+     starved-bias case tests/cases/wake_starved.sp. RF and LO are idle behind 50 ohm, the IF goes
+     into 50 ohm, iref comes from the bench mirror (its current set by iref_set), and en rises at
+     100 ns through 1 kohm with 100 ps edges. Settled is the operating point with en high, from a
+     separate .op, never the end of the same run. t_wake_ns is the last time after en rises at
+     which the delivered supply current or any cell's RF gate (g1_k) or LO gate (g2_k) lies
+     outside 2 % of settled. The run gives no figure when the bench reference does not deliver its
+     current into the pin at the settled point (within 5 % of 50 uA) or the pin is past the
+     mirror's compliance, since the bias is then starved and settled means nothing. Nor does it
+     when a signal over the last 200 ns of 3 us is not within 0.2 % of settled, still moving or
+     settled somewhere else. It writes wake_wave.txt (time, the delivered supply current, the
+     three RF gates and the three LO gates at the simulator's own time points) for
+     py/plot_datasheet.py.
+125. **The Verilog-A model (model/jeldix.va).** The model is a behavioural model of the mixer for
+     budgets, one module with the top level's pins. It runs in continuous time only, so every
+     memory is a ddt section (an internal node whose implicit equation is an R-L-C branch) and
+     every switch a tanh. The parameters come from block benches at the same corner, where
+     py/modelbench.py fits them with py/modelfit.py and writes the .model card. The defaults in the
+     file are placeholders of the right order and never feed a figure. The internal nodes are the
+     RF line (rfi, its current-like state, and rfc, the cells' RF voltage), the LO line (loi, loc),
+     the IF node (ifn) with its capacitor (ifc) and its inductor's current (ifl), the buffer (bo,
+     with bxi its output current and bxc its output capacitor) and the bias state (bst). The budget
+     reads as follows.
 
          RF pin:  Y_rf = 1/rin_rf + j w cin_rf, plus the LO that leaks back, j w c_lorf v_lo
          LO pin:  Y_lo = 1/rin_lo + j w cin_lo
@@ -1003,436 +1002,334 @@ cut to labels. Figures keep the runs that made them.
          I_iref = v_iref (e / r_ref + g_ref_off)
 
      vl is half the LO's amplitude at the cells at 7 GHz (a_lo / 2), so the LO switches the
-     conversion nearly fully; the block benches run at the nominal 4 dBm LO only, so how the gain
-     follows the LO's level is not fitted, and ven_w (the enable threshold's width) is the
-     model's own smoothing, not a figure of the circuit.
-126. **Makefile.** make run prints conversion gain across 6.0-8.5 GHz at the typical corner as a
-     table; make check runs the tests, the drawn core's GDS, bias map, feedback bench, every
-     sign-off configuration, plots and the pending list. Outside CI: make crossings (the range
-     crossings, doc/crossings.md), make dr2 (gate lines against lumped sections), make mismatch
-     (cell rest currents, isolation and gain over 8 samples), make noise (the noise-figure
-     estimate from .noise, with its calibration), make feedthrough (the RF-to-IF feedthrough at
-     the IF frequency, five corners), make ground (isolation and return loss with vss behind
-     ground leads, five corners), make lp2 (Lp2 swept at tt and ss_hot), make dr19 (the fill's
-     effect at tt); make datasheet redraws the datasheet's plots and tables from the signoff
-     run's folder (make check does it after the run). make run and make check install the Python
-     packages they use. The sign-off command `signoff` must be on PATH. The drawn core:
-     layout/core.py draws build/gds/drawn/ (klayout.db with the kit's PCells; the kit's Python
-     caches go under build/, not the kit's tree); layout/fill.py runs the kit's filler on it
-     into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two copies for
-     extraction and comparison (the metal fill as drawn floating metal; the core unfilled);
-     layout/lef.py writes its abstract build/lef/jeldix_core.lef. The netlists that the rows
-     simulate. Magic's capacitance-only extraction of the filled core with its metal fill drawn
-     as floating metal (build/gds/floating/, from make layout: signoff extract on a copy of
-     signoff/jeldix_core.toml that names that GDS and no `extracted` file, so it gives Magic's
-     own netlist in build/extracted/); the fill's 8,500 floating nets folded into the nets'
-     capacitances (py/foldfloat.py, exact for capacitors) into build/folded/, which
-     signoff/jeldix_core.toml simulates; and with each RF transistor's 20 parallel single
-     fingers merged into the drawn 20-finger device (py/mergefingers.py) into build/merged/,
-     which signoff/jeldix.toml simulates. None is committed. The Verilog-A model:
-     build/model/jeldix.osdi from model/jeldix.va (OpenVAF; never committed). signoff's bench
-     `model` (py/modelbench.py) loads it. A small picture of the drawn core for the doc folder
-     (layout/plot.py, the kit's layer colours), without its fill, which would hide the
-     floorplan. Both configurations side by side (the core's DRC, LVS and extraction are single-
-     threaded and short beside the models configuration's benches); each one's output is printed
-     when it ends, from build/signoff_NAME.log, and the target fails when either fails. Every
-     plot and generated table of the docs (after make signoff): the drawn core's picture and the
-     datasheet's curves and row table. The datasheet's plots and its row table, redrawn from the
-     sign-off run's folder build/signoff/jeldix (make signoff leaves it; this target does not
-     start the run): doc/cg_band.png (py/plot_cg.py), doc/sp_band.png, doc/wake.png and
-     doc/model_band.png (py/plot_datasheet.py), the table of every row at each corner in
-     README.md and doc/datasheet.md (py/rowtable.py, between its markers), and the datasheet's
-     table of the model's figures at each corner (py/modeltable.py, between its markers), and
-     the core's pin table with each pin's lead budget (py/pintable.py, from
-     build/gds/jeldix_core.gds and ip/leads.sp) The crossings that the ranges allow, each
-     block's shortest bench once (outside CI): (a) fast and hot at low supply, the locked ff_hot
-     corner at 1.08 V; (b) passives against transistors, the four corners of
-     tests/crossings/crossings.toml. Every run is recorded, failures too: its folder under
-     build/crossings/ holds the command and its exit status, and py/crossings.py writes
-     doc/crossings.md from them. The target fails after writing the table if any run failed.
-     DR-2: LO-to-RF isolation with the real gate lines against lumped sections, at tt (outside
-     CI); on the schematic core, whose tap sizes the deck varies (an extracted core has them
-     fixed) DR-21: the core's RF transistors as signoff's finger-by-finger extraction gives them
-     (20 single fingers a device) against the merged extraction that the rows use, at tt
-     (outside CI): cg at 6.0, 7.0 and 8.5 GHz and sp on each; build/dr21/dr21.md (py/dr21.py).
-     The finger-by-finger runs use a copy of signoff/jeldix.toml without its `extracted` key.
-     DR-19: the fill's effect at tt (outside CI): the rows' netlist (the filled core, make
-     extracted) against the same extraction of the core unfilled (build/gds/unfilled/ from make
-     layout; folded and merged the same way): cg at 6.0, 7.0 and 8.5 GHz and sp on each, their
-     run times in the logs. The unfilled extraction passes through build/extracted/, so make
-     extracted runs again at the end. Mismatch where matching matters, 8 fixed-seed samples at
-     tt (outside CI): the cells' rest currents (the replica bias's spread), LO-to-RF isolation,
-     and conversion gain at 7 GHz. Noise figure at RF 7.0 GHz, tt: an estimate from .noise at
-     frozen LO phases (outside CI, about 90 s): the power gains by which the 50 ohm RF source
-     reaches ifout, from transients of the cg deck (the signal; the image sideband, LO above the
-     RF; the direct path, RF at the IF frequency with the same LO), the frozen-phase output
-     noise (benches/noise.sp), then py/noise.py writes build/noise/noise.txt: the estimate, its
-     calibration against the RF source (the gap quoted as its uncertainty), what it leaves out,
-     and the commands that made it. RF-to-IF feedthrough at the IF frequency, the five corners
-     (outside CI, about 2 minutes): the cg deck with the RF at 650 MHz, -30 dBm, and the LO on
-     at 6.35 GHz, 4 dBm; py/feedthrough.py reads the line at 650 MHz at ifout against the
-     available RF power and writes the table build/feedthrough/feedthrough.md, copied to
-     doc/feedthrough.md (generated; committed). Every run is recorded, failures too: its folder
-     under build/feedthrough/ holds the command and its exit status. The target fails after
-     writing the table if any run failed. LO-to-RF isolation and RF return loss with the macro's
-     vss behind ground leads, the five corners (outside CI, about 3 minutes): benches/ground.sp
-     with one series L + R lead per vss pin of the drawn core (the count read from its GDS by
-     py/gdspins.py), at each lead inductance below with 2 ohm, and benches/sp.sp on the ideal
-     ground as the reference; py/ground.py writes the table build/ground/ground.md with the
-     largest lead for which both rows hold at every corner. Every run is recorded, failures too:
-     its folder under build/ground/ holds the command and its exit status. The target fails
-     after writing the table if any run failed. ---- Lp2 sweep
-     ------------------------------------------------------------------------------ Lp2 from 0.5
-     to 2 nH on the extracted core with the budgeted leads, at tt and ss_hot over the band
-     (outside CI, about 45 minutes at the default JOBS = 2): benches/lp2.sp, cg's run with
-     jeldix_lines' Lp2 set. Every run is recorded, failures too: its folder under build/lp2/
-     holds the command and its exit status. py/lp2sweep.py writes build/lp2/lp2.md, the gain at
-     each point, the band's weakest point and the Lp2 that lifts it most over both corners; the
-     target fails after writing the table if any run failed or left a point without a figure.
-127. **.ci/run.** Tools from the system: ngspice, make and the sign-off command must be there;
-     Magic and netgen (LVS, extraction), OpenVAF (the Verilog-A model, make model) and the
-     klayout program (the kit's filler in make layout) too.
-128. **py/biasmap.py.** Bias map of the mixer cell's M1 finger: dgm/dVds over Vgs and Vds, and
-     the chosen point. A drain-pumped cell converts through M1's dgm/dVds: the LO moves M1's
-     drain (the joint), the RF moves its gate, and the IF current is the product term, so the
-     conversion transconductance is half of dgm/dVds times the joint's LO swing (Kim, "A
-     Wideband and Low-Power Distributed Cascode Mixer Using Inductive Feedback", Sensors 2022,
-     section 2.1, chose the cell's bias from the same map). This script sweeps one finger of M1
-     (sg13_lv_nmos, rfmode=1, the cell's unit finger) in ngspice at the typical corner, maps
-     dgm/dVds over Vgs 0.3-0.9 V and Vds 0-0.6 V, and picks the ridge of the map along the
-     contour of the budgeted current: of all the (Vgs, Vds) where one finger carries I_cell /
-     fingers, the one where dgm/dVds, taken over the joint's LO swing, gives the largest
-     conversion transconductance (see analyse()). python3 py/biasmap.py [--cell-ma 1.5]
-     [--fingers 20] [--finger-um 2.0] [--swing-ratio 1.0] [--out build/biasmap] [--png
-     doc/biasmap.png] prints vgs1_v, vds1_v, dgm_dvds_ms_per_v and gc_cell_ms (of the whole
-     cell), i_cell_ma; writes the map (CSV) and the plot. Exits non-zero, printing no figure,
-     when ngspice fails or its output is garbled.
-129. **py/cgtable.py.** Prints the conversion-gain table of a cg run across the band (make run).
-     Reads values.csv that `signoff sim signoff/jeldix.toml cg --corner CORNER --at frf=...`
-     leaves in its spec folder (columns row, where, value, unit, netlist) and prints, for each
-     RF frequency of the row cg_band, the conversion gain and the supply power, with the netlist
-     they came from. Exits non-zero when the file is missing, a frequency has no gain, or a
-     value does not parse. python3 py/cgtable.py build/signoff/jeldix.sim.cg/spec
-     [signoff/jeldix.toml] With the configuration, a line under the table names the blocks that
-     were simulated from their extracted layout (signoff's netlist column reads 'schematic'
-     whenever any block of the bench has no layout, as the lines, bias and buffer never have).
-130. **py/crossings.py.** Writes doc/crossings.md, the table of the crossings runs (make
-     crossings). Each argument is the --out folder of one `signoff sim` run. It holds `command`
-     (the command line, written by make), `status` (its exit code) and what signoff left:
-     spec/values.csv (columns row, where, value, unit, netlist) and a folder spec/BENCH/WHERE
-     for each run, with the deck's run.log. The rows' limits come from the configuration that
-     the command names, with its includes. For each run folder and each row of its bench the
-     table gives the figure and the limit it is held to; a run that left no figure is listed as
-     such. The benches' diagnostics (DIAG) are read from run.log. Exits non-zero, writing
-     nothing, when a folder, its command, status or values.csv is missing, or a value, a row or
-     a command does not parse. python3 py/crossings.py build/crossings/a_cg build/crossings/b_cg
-     ... > doc/crossings.md
-131. **py/dr21.py.** The core's RF transistors finger by finger against the drawn multi-finger
-     devices: a table. `make dr21` runs cg at 6.0, 7.0 and 8.5 GHz and sp at tt twice: on
-     Magic's extraction as signoff simulates it without an `extracted` file (each 20-finger RF
-     device as 20 single-finger instances) and on the merged extraction that signoff/jeldix.toml
-     names (py/mergefingers.py). This script reads each run's spec/values.csv (signoff's own:
-     row,where,value,unit,netlist) and writes a markdown table, one line a figure, with the
-     difference merged - fingers. python3 py/dr21.py FINGERS_CG FINGERS_SP MERGED_CG MERGED_SP
-     (each a run's spec folder) It fails (exit 1) on a missing or garbled values.csv or a figure
-     missing from either run.
-132. **py/feedthrough.py.** RF-to-IF feedthrough of Jeldix: an RF signal at the IF frequency
-     that reaches ifout directly. Two uses: python3 py/feedthrough.py post [FOLDER] post of the
-     feedthrough bench (benches/cg.sp run with the RF at the IF frequency and the LO on: --at
-     frf=6.5e8 --at fif=-5.7e9, so LO = frf - fif = 6.35 GHz, 4 dBm). Reads the run's
-     cg_meta.txt and cg_wave.txt (the same coherent FFT as py/ifpower.py, whose readers it uses)
-     and prints ft_db = 10 log10(P_ifout(frf) / P_avail): the line at the RF's own frequency at
-     ifout, as power into the IF load, against the available RF power ft_dbm = that line in dBm
-     lo_ifout_dbm = the LO line at ifout (dBm), a diagnostic worst_offgrid_dbc = the largest
-     tone off the mixing grid, against the ft line frf_ghz, flo_ghz = the run's RF and LO, for
-     the table's check python3 py/feedthrough.py table RUN... --frf HZ --flo HZ --out FILE RUN
-     is the --out folder of one `signoff sim ... feedthrough --corner C` run; make writes its
-     command line into RUN/command and its exit status into RUN/status. Writes the table of the
-     feedthrough gain at each run's corner to FILE (Markdown): a run that left no figure is
-     listed as such. Exits 1 after writing the table when a run left no figure, ran at another
-     RF or LO than --frf and --flo, or its command or status is missing or garbled. The post
-     refuses, with a message and exit status 1 and no figure: a missing, empty, short or garbled
-     record (ifpower's readers), a record that is not coherent, an RF bin that another product
-     of the mixing grid |m flo + n frf| (|n| <= 2) also lands on (the line would not be the
-     direct path alone), no line at the RF, a tone off the mixing grid above the RF line (the
-     oscillation guard of py/ifpower.py), a run log that shows a failed operating point.
-133. **py/ifpower.py.** IF power and supply power of one conversion-gain run (benches/cg.sp).
-     The cg bench writes, in its run folder: cg_meta.txt lines 'name = value': frf, flo (Hz),
-     t_start, t_stop (s) of the record, rload (ohm, the IF load), prf_dbm (available RF power)
-     cg_wave.txt ngspice wrdata with one time column and named columns (wr_singlescale,
-     wr_vecnames): time, v(pin_ifout), and for each DC pin p the pair v(p), i(p) (the pin
-     voltage and the current delivered into the pin through a zero-volt ammeter pointing into
-     it), named 'v(pin_P)' and 'i(vam_P)' and this script prints cg_db = 10 log10(P_IF /
-     P_avail): IF power into rload, taken by FFT over the record, against the available RF power
-     (-30 dBm from 50 ohm: 10 mV peak at a matched input gives 0 dB for 10 mV peak across a 50
-     ohm load) p_supply_mw = mean over the record of the power delivered into the DC pins
-     (positive) if_dbm, worst_offgrid_dbc: diagnostics; lo_ifout_dbm = the LO line at ifout
-     (power into rload, dBm): the LO that the macro passes to the IF output, which a user's IF
-     stage must reject. The record must be coherent: frf, flo and the IF on bins of 1/(t_stop -
-     t_start), so a rectangular window leaks nothing (Comparative Study of Active and Passive
-     Mixers at Sub 6 GHz for Broadcasting Applications, section 4, reads conversion gain from
-     the IF line of the output spectrum in the same way). It refuses, with a message and exit
-     status 1 and without printing any figure: - a low-side LO at or above the RF (or RF and LO
-     swapped), a non-coherent record; - a missing, empty, short, non-monotonic, non-uniform,
-     garbled or NaN waveform; - a record in which any tone off the mixing grid |m flo + n frf|
-     (|n| <= 2, any m) stands above the IF: the oscillation guard, because a cell that
-     oscillates under the LO can lift the IF line while its own tone sits elsewhere; - negative
-     delivered supply power (an ammeter turned round); - a run log (run.log beside the data)
-     that shows a failed operating point replaced by a transient one.
-134. **py/mergefingers.py.** Merges the exactly parallel fingers of each extracted MOS device
-     into one multi-finger instance. Magic's extraction of jeldix_core (`signoff extract
-     signoff/jeldix_core.toml jeldix_core`) lists each of the cells' 20-finger RF transistors as
-     20 single-finger instances. The kit's sg13 MOS model adds length to a device under three
-     fingers and a gate-resistance offset per instance, so 20 single fingers carry 36 % more
-     gate capacitance and a seventh of the gate resistance of the drawn 20-finger device (M1 at
-     rest, 7 GHz, tt: `signoff sim signoff/jeldix.toml fingers`), and the core simulates 6 to 11
-     times slower (cg and stab at tt, doc/runs.md). This script writes the extraction back
-     with each group of fingers as the device that was drawn: X.. d g s b MODEL w=<sum of w>
-     l=<l> ng=<number of fingers> <flags as extracted> A group is every single-finger instance
-     (no ng, or ng=1, and no m other than 1) with the same model, the same gate and bulk nets,
-     the same pair of source/drain nets (either way round: an extracted MOS may list them in
-     either order), and the same w, l and every other parameter but the junction geometry (as,
-     ad, ps, pd). The merged instance drops as/ad/ps/pd so that the kit computes them from w and
-     ng (sg13_lv_nmos does so when as is 0), and takes as its source the net that holds the
-     larger summed diffusion area in Magic's figures (the kit's model gives its source terminal
-     the two outer diffusions of an even-finger device); on equal areas it keeps the first
-     finger's order. Every other line (wiring capacitors, resistors, capacitors, single devices,
-     comments) is kept as extracted, in its place; a group is written where its first finger
-     stood. It refuses (exit 1, nothing written) a netlist that it cannot read in full: no
-     .subckt or .ends, a continuation line, an element it does not know, a device line without a
-     model or with a parameter that is not name=value, a capacitor or resistor without two nets
-     and a value. python3 py/mergefingers.py IN.spice OUT.spice
-135. **py/modelbench.py.** The model bench: block benches at one corner, the model's fit, and
-     model against transistors. signoff runs it once a corner (the bench `model` in
-     signoff/jeldix.toml) from the project's root with SIGNOFF_DIR (the run folder),
-     SIGNOFF_HEADER (the kit's corner models, .temp, .param vdd, .option seed) and
-     SIGNOFF_NETLIST (the listed cells: jeldix_core extracted, jeldix_lines, jeldix_bias and
-     jeldix_ifbuf from their schematics). Every ngspice run has a folder of its own under
-     SIGNOFF_DIR, with its deck (run.sp), its log (run.log) and a .spiceinit that loads the
-     kit's OSDI models and build/model/jeldix.osdi (make model). Up to WORKERS (4) runs go side
-     by side, each one ngspice thread: first the block benches and the transistors' cg, then the
-     model's. Block benches (transistors; the core is the extracted one, as the locked rows see
-     it): gc_6g0, gc_6g5, benches/model/gc.sp at RF -30 dBm: the cells' IF current into a short
-     gc_8g0, gc_8g5 at ifn, the RF and LO at the pins and the cells' gates, the LO leaking into
-     ifn, the supply current with the LO on, the IF node's admittance under the LO (GC_FREQS:
-     the fitted points) gc_6g5_-10dbm the same at 6.5 GHz (F_BIG, a fitted point) and RF -10
-     dBm: the core's compression ac benches/model/ac.sp: ports, IF node, buffer, supply and
-     reference at rest wake, pd benches/wake_body.inc, benches/pd_body.inc on the whole mixer
-     ifbuf_swing benches/model/ifbuf_swing.sp: the buffer alone at rising IF amplitude Model
-     runs (model/jeldix.va with the fitted parameters in the IP's place): cg at 7.0 GHz
-     (benches/model/cg_model.sp: cg's own sources, record and FFT), the band 6.0-8.5 GHz, an RF
-     power sweep at 7.0 GHz, benches/sp.sp, benches/model/wake_model.sp. The transistors' cg at
-     7.0 GHz: benches/cg.sp itself, through the header and the netlist. 7.0 GHz (F_CHECK, RF 7.0
-     GHz, LO 6.35 GHz) is held out of every fit: no block bench runs there, so the model's cg at
-     7.0 GHz against the transistors' (cg_err_db) tests an interpolation. Which points feed
-     which parameter: rin_rf, cin_rf ac: the RF port, 6.0-8.5 GHz (least squares) rin_lo,
-     cin_lo, c_lorf ac: the LO port and S(rf, lo), 5.35-7.85 GHz k_lo, f_lo, q_lo the four gc
-     runs' LO at the cells against the pin (LO 5.35, 5.85, 7.35, 7.85 GHz), least squares, bound
-     LO_BOUND_DB a_lo, vl the LO section above, read at 6.35 GHz (vl = a_lo / 2) gc, f_rf, q_rf
-     the four gc runs' IF current (6.0, 6.5, 8.0, 8.5 GHz), least squares in dB; the bench fails
-     when the worst residual exceeds CV_BOUND_DB ic_max gc_6g5_-10dbm against gc_6g5 (-30 dBm)
-     r_if, c_if ac (the node at rest, 0.1-2 GHz) moved by the pumped admittance, which the four
-     gc runs give and a least-squares parabola over them gives at 7.0 GHz (modelfit.interpolate)
-     l_if, r_ls, r_c ac a_oc, tau_b, r_out, l_out, c_out ac (the buffer, 0.1-8.5 GHz) vbo_max
-     ifbuf_swing g_lk the four gc runs' LO current into ifn, each referred through Z_IF and the
-     buffer at its LO, interpolated to 6.35 GHz in dB (parabola) di_lo the four gc runs' supply
-     current against ac's i_on, referred to a_lo, interpolated to 7.0 GHz (parabola) i_on, r_ref
-     ac; i_sleep, g_ref_off pd; tau_w wake Prints 'name = value' lines (cg_err_db, ip1db_dbm,
-     cg_model_db, cg_tr_db, band_err_7g0_db (the model's band error, model less transistors, at
-     the band point outside the fit where this bench runs the transistors' cg: 7.0 GHz; at 7.5
-     GHz, also outside the fit, the transistors' cg is the cg bench's in the same sign-off run,
-     against cg_model_7g5_db here), the fitted parameters with the fits' residuals
-     (fit_cv_res_*, fit_lo_res_max, fit_g_lk_res, fit_di_lo_res) and the model's figures) and
-     writes model_band.csv, model_p1db.csv and model_params.csv in SIGNOFF_DIR. Exits 1 with a
-     message on stderr when a simulation, a measure or a fit fails.
-136. **py/modelfit.py.** Fits of the Jeldix model's parameters from block-bench results
-     (py/modelbench.py runs them). Each fit takes arrays from a block bench and returns the
-     parameters of one part of model/jeldix.va, and raises Refused when its input is missing,
-     garbled or not what the part can describe (a residual above its bound): a poor fit gives no
-     figure. tone(x, k), phasor(x, k) peak amplitude (complex: with its phase) of bin k of a
-     coherent record, linear trend removed fit_port(f, z) R || C to a port impedance
-     fit_section(f, mag) k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or
-     more frequencies (the LO gate line's section) check_points(f, held_out) the fit's
-     frequencies: four or more, distinct, none at held_out conversion(...) the model's IF
-     current at the cells' conversion for given RF and LO fit_conversion(...) gc, f_rf, q_rf of
-     the conversion from four or more RF frequencies, none at the held-out comparison frequency,
-     by least squares in dB, refused when its worst residual exceeds its bound interpolate(f, y,
-     f_at) a band constant at f_at from the fitted points: a least-squares parabola in f, never
-     extrapolated tanh_fundamental(x) first Fourier coefficient of tanh(x cos t): the LO's
-     switching function fit_tank(f, z) r_if || (r_c + c_if) || (l_if + r_ls) to the IF node's
-     impedance fit_buffer(f, a, zout) open-circuit gain a_oc / (1 + j w tau_b) and output r_out
-     + j w l_out + 1/(j w c_out), from the gain into a 50 ohm load and the output impedance with
-     the load in place if_current(...) the model's IF current for given RF and LO at the cells
-     (numerical) fit_limit(...) ic_max that gives the model the compression measured at one
-     large RF fit_swing(v_in, v_out, a) vbo_max of the buffer's tanh limit from its gain at
-     rising amplitudes p1db(prf, pout) input 1 dB compression point of a power sweep
-137. **py/modeltable.py.** Writes the datasheet's table of the Verilog-A model's figures at each
-     corner. Reads, from a sign-off run's spec folder (build/signoff/jeldix/spec after `signoff
-     run signoff/jeldix.toml`): - model/CORNER/command.log: the model bench's printed 'name =
-     value' figures at that corner; - model/CORNER/model_params.csv: the fit's parameters, whose
-     cv_res_<f> lines name the RF points that the conversion section was fitted through (6g0 is
-     6.0 GHz); - values.csv: the transistors' cg_band figures at every corner and RF (signoff's
-     own table). For each corner (in the order of the configuration) it gives the model's and
-     the transistors' conversion gain at 7.0 GHz with their difference, the model's worst band
-     error at the RF points that the fit did not use and at those it did (model minus
-     transistors, the largest in size, and where), and the model's compression, isolation,
-     return loss, LO at ifout, supply power, wake-up and sleep current beside the transistors'
-     where the bench prints both. The table replaces the lines between <!-- modeltable: begin
-     --> <!-- modeltable: end --> in each file given with --into. Exits non-zero, writing
-     nothing, when a file, a figure, a corner's band point or a marker is missing, or a value
-     does not parse. python3 py/modeltable.py build/signoff/jeldix/spec signoff/jeldix.toml
-     --into doc/datasheet.md
-138. **py/noise.py.** Noise-figure estimate of Jeldix from .noise at frozen LO phases (an
-     estimate, no sign-off row). Two uses: python3 py/noise.py image [FOLDER] post of the
-     noise_image bench (benches/cg.sp run with the LO above the RF: --at frf=5.7e9 --at
-     fif=-6.5e8): prints cg_image_db, the conversion gain of the image sideband into the IF
-     load, from the run's cg_meta.txt and cg_wave.txt (the same coherent FFT as py/ifpower.py,
-     whose readers it uses). python3 py/noise.py reduce NOISE_RUN CG_RUN IMAGE_RUN FT_RUN [--out
-     FILE] [--command TEXT ...] NOISE_RUN holds noise_phases.txt and the run.log (temp_c) of
-     benches/noise.sp; CG_RUN, IMAGE_RUN and FT_RUN the post.log of the cg run at the signal
-     (cg_db), of the noise_image run (cg_image_db) and of the feedthrough run, RF at the IF
-     frequency with the same LO (ft_db, py/feedthrough.py). Prints the figures and writes them,
-     with the commands given and what the estimate leaves out, to FILE. The reduction.
-     noise_phases.txt has one line a frozen LO phase, equally spaced over one LO period: k, the
-     three gate offsets (V), and at ifout, 650 MHz, the output noise density s_out and the
-     shares of the bench's RF source resistor s_rrf, LO source resistor s_rlo and IF load
-     s_rload (V^2/Hz). For white noise modulated by the LO, the time average of the frozen-phase
-     densities is the cyclostationary average density, so each density is averaged
-     arithmetically over the phases. The mixer's own noise at the output is s_mix = <s_out> -
-     <s_rrf> - <s_rload> (the LO source's 50 ohm stays in it, counted with the mixer), as power
-     into the load N_mix = s_mix / R_load. The 50 ohm source at T0 = 290 K reaches ifout by
-     three paths whose power gains the transients measure: conversion of the signal sideband (G,
-     the cg bench's cg_db), conversion of the image sideband (G_img, cg_image_db) and the direct
-     path of its own noise at the IF frequency (G_ft, ft_db). The single-sideband noise factor
-     is F = (N_mix + k T0 (G + G_img + G_ft)) / (k T0 G), NF = 10 log10 F. A noiseless mixer
-     with equal sidebands and no direct path gives F = 2 (3.01 dB). Calibration. The RF source
-     is the one source whose answer is known: at ifout it must give k T R_load (G + G_img +
-     G_ft) V^2/Hz, T the temperature at which .noise simulates it (temp_c, printed by the deck;
-     the reading and the answer are both taken in units of k T R_load, so T drops out of the
-     comparison). The frozen phases read it as <s_rrf>; the gap 10 log10(<s_rrf> / (k T R_load
-     (G + G_img + G_ft))) in dB is how far the method misreads a known source, and is quoted as
-     the estimate's uncertainty beside NF (negative: it reads low). Beside it, nf_ssb_scaled_db
-     gives F with N_mix scaled by the same ratio, as if the method read the mixer's own noise as
-     far off as it reads the source. Left out by the method (listed in FILE): the sources ahead
-     of the cells (the gate lines' losses, their terminations, M1's gate resistance), which
-     reach the IF mostly by conversion from 7.0 and 5.7 GHz while the frozen-phase .noise sees
-     them only at 650 MHz; noise folded from the LO's harmonics through reactive paths (the
-     frozen operating point is quasi-static); the correlation between the sidebands of
-     cyclostationary noise. Device noise is simulated at the corner's temperature (tt: 25 C);
-     the source term of F is at T0. Refuses, with a message and exit status 1 and no figure: a
-     missing, empty or garbled phase file, fewer than MIN_PHASES phases, phase indices that are
-     not 0..N-1 in order, a density that is negative, NaN or not a number, shares larger than
-     the total, a missing or garbled cg_db, cg_image_db, ft_db or temp_c, a temperature outside
-     TEMP_RANGE_C, an RF source share of zero (no calibration), a feedthrough run at another RF
-     or LO than FIF and FLO, a run whose folder is not at the noise run's corner, a failed
-     operating point in a run's log.
-139. **py/plot_cg.py.** Plots conversion gain against RF at each corner from a sign-off run's
-     values.csv. python3 py/plot_cg.py build/signoff/jeldix/spec doc/cg_band.png
-     signoff/jeldix.toml Reads the cg_band row (columns row, where, value, unit, netlist) and
-     draws one curve a corner, with the -6 dB row and the -3 dB typical row at 7 GHz. The title
-     names the blocks that the run simulated from their extracted layout (those with a layout in
-     the configuration); signoff's netlist column reads 'schematic' whenever any block of the
-     bench has none.
-140. **py/plot_datasheet.py.** The datasheet's plots, drawn from a sign-off run's folder (make
-     datasheet). python3 py/plot_datasheet.py RUN DOCS [PLOT ...] PLOT: sp_band wake model_band
-     (default all) RUN is the folder that `signoff run signoff/jeldix.toml` leaves
-     (build/signoff/jeldix): RUN/spec/ values.csv holds every row's figure by corner and
-     frequency (columns row, where, value, unit, netlist) and RUN/spec/BENCH/CORNER[...]/ each
-     run's files. It writes into DOCS, about 700 x 450 px: sp_band.png S11 and LO-to-RF
-     isolation against frequency, 5.35-8.5 GHz, every corner (sp_s11.txt and sp_iso.txt of each
-     spec/sp/CORNER run; extracted core) wake.png the wake-up at the worst corner (largest
-     t_wake in values.csv): supply current and the cells' gate biases against time from en
-     rising (spec/wake/CORNER/ wake_wave.txt; extracted core) model_band.png the model's
-     conversion gain against RF at each corner (model_band.csv) as lines over the transistors'
-     cg_band points (values.csv), and the model's Pout against Pin at 7 GHz (model_p1db.csv)
-     with its 1 dB point (row ip1db_model, values.csv); the model bench's files in
-     spec/model/CORNER/ Conversion gain against RF at every corner on the extracted core is
-     doc/cg_band.png, drawn by py/plot_cg.py from the same folder (the Makefile's datasheet
-     target runs both). Each plot's caption (CAPTIONS) names the run and says whether it shows
-     the extracted core or the model; it is drawn under the plot and printed. Any missing, empty
-     or garbled input stops the script with a message naming the file (exit status 1); no plot
-     is drawn from part of its inputs.
-141. **py/plot_feedback.py.** Plot the feedback bench: cell gain with and without Lp1 and Lp2
-     against frequency. Reads the sweep that benches/feedback.sp writes with wrdata (one
-     frequency column and one column a case, with a header of vector names) and draws
-     doc/feedback.png. python3 py/plot_feedback.py [feedback_ac.txt] [doc/feedback.png]
-142. **py/ringdown.py.** Ring-down of the kicked joints (post of benches/stab.sp).
-     benches/stab.sp writes, in its run folder, stab_<lo>_<k>.txt for lo = 0 (DC bias) and 1 (LO
-     on) and k = 0 (the copy with no kick), 1, 2, 3 (the copy kicked at joint k), each with the
-     columns time, d1_1, d1_2, d1_3 (the three joints' voltages) on one uniform grid, and
-     stab_meta.txt with t_kick. For each kicked run this script takes kicked minus unkicked
-     (identical sources, so the LO, the bias settling and everything the kick did not cause
-     cancel), band-passes it 1-40 GHz (4th-order Butterworth, run forward and backward so it
-     adds no delay), takes the norm over the three joints, and finds its peak in three windows
-     after the kick: 0.2-1.2 ns (early), 4-5 ns (late) and 14-15 ns (later). It prints, worst
-     over the six kicked runs: ring_decay_db = 20 log10(early / late) ring_late_db = 20
-     log10(early / later) ring_trend_db = 20 log10(max(late, F) / max(later, F)), F = early x
-     1e-4 (80 dB down, under which both windows count as quiet): negative when the ring grows
-     between the late and the later window, as a mode in which the cells oppose each other can,
-     while the in-phase response has long died away and, for each run,
-     ring_decay_db_lo<lo>_k<k>. It refuses (exit 1, no figure) a missing, garbled, short or
-     misaligned file, a kick that left no trace, and a run log showing a transient fallback of
-     the operating point.
-143. **py/rowtable.py.** Writes the table of every sign-off row at each corner into the README
-     and the datasheet. Reads values.csv that `signoff run signoff/jeldix.toml` leaves in
-     build/signoff/jeldix/spec/ (columns row, where, value, unit, netlist; where is "CORNER",
-     "CORNER frf=F", "CORNER sample N" or both, or "the bounding box of CELL" for a drawn cell's
-     area, which has no corner) and the rows of the configuration with its includes. For each
-     row, in the configuration's order: its limit, the worst figure at each corner (the lowest
-     for a 'min' row, the highest for a 'max' row, over the row's frequencies and mismatch
-     samples there), the worst of all with where it was found, and what it was simulated on. The
-     table replaces the lines between the markers <!-- rowtable: begin --> <!-- rowtable: end
-     --> in each file given with --into. Exits non-zero, writing nothing, when values.csv or a
-     marker is missing, a value or a where does not parse, a row has no figure at all, or a
-     figure belongs to no row of the configuration. python3 py/rowtable.py
-     build/signoff/jeldix/spec signoff/jeldix.toml --into README.md doc/datasheet.md
-144. **py/runlog.py.** Refuses a bench run whose ngspice log shows a failed operating point.
-     ngspice 45 silently replaces an operating point that Newton, gmin stepping and source
-     stepping could not find with the end of a short transient ('Transient op started'): the
-     figures of such a run rest on a state that need not be a DC solution. Every bench's post
-     runs this check on the run folder's run.log; it exits 1 (so the run gives no figure) when
-     the fallback shows, or when the log is missing or empty. python3 py/runlog.py [FOLDER]
-     (default: $SIGNOFF_DIR)
-145. **layout/core.py.** jeldix_core: the drawn core of the Jeldix mixer, in klayout.db with IHP
-     SG13G2's PCells. Run by `make layout` as $PYTHON_EXE layout/core.py [OUTDIR]
-     (build/gds/drawn). It writes OUTDIR/jeldix_cell.gds (the cascode cell alone) and
-     OUTDIR/jeldix_core.gds (the core: the cell drawn once and placed three times, the passives,
-     the feeds, the IF network and the enable switches, the ground mesh, every port a labelled
-     pin on metal, its prBoundary and the fill keep-outs, unfilled; layout/fill.py fills it).
-     Units are um; the database unit is 1 nm.
-146. **layout/plot.py.** Draws doc/core.png, a small picture of the drawn core, from
-     build/gds/jeldix_core.gds (run `make layout` first): every layer in the kit's colours
-     (sg13g2.lyp), the hierarchy flattened, so the three cells, the MIMs and the wiring show.
-     Run by `make layout-png` with $PYTHON_EXE: $PYTHON_EXE layout/plot.py
-     build/gds/jeldix_core.gds doc/core.png
-147. **The cell's floorplan (layout/core.py).** As the drawing script described it:
+     conversion nearly fully. The block benches run at the nominal 4 dBm LO only, so how the gain
+     follows the LO's level is not fitted. ven_w, the enable threshold's width, is the model's own
+     smoothing and not a figure of the circuit.
+126. **The Makefile.** `make run` prints conversion gain across 6.0-8.5 GHz at tt as a table.
+     `make check` runs the drawn core's GDS and its extraction, the tests, the bias map, the
+     feedback bench, every sign-off configuration, the plots and the pending list. Both install
+     the Python packages that they use, and the sign-off command `signoff` must be on PATH.
 
-         The cell: M1 (RF gate) under M2 (LO gate), drawn once; ports g1 d1 s2 g2 d2 vss as ip/cell.sp.
-         Floorplan in cell coordinates (um), origin at the guard ring's outer south-west corner. The
-         core places this cell three times along x (the gate lines' direction) in this orientation.
-           y  0.0- 1.0   ptap ring (south); g1 leaves south on Metal3 across it
-           y  2.0- 2.74  M1's gate bus (GatPoly bar, contacts, Metal1), fed at its middle from g1
-           y  3.0- 5.0   M1: 20 fingers of 2 um side by side along x. Sources (11 strips): Via1/Via2 in
-                         the strips' south half up to the Metal3 vss bar over M1, which ties to the ring
-                         at both ends. Drains (10 strips): Via1 in the north half, Metal2 north.
-           y  5.4- 6.9   d1 bar (Metal2)   } the joint: both leave east and run north side by side,
-           y  7.3- 8.8   s2 bar (Metal2)   } 0.4 um apart, to their pins
-           y  9.2-11.2   M2: sources (10 strips) south into the s2 bar; drains (11 strips) north on
-                         Metal2 over M2's gate bus into the d2 bar
-           y 11.46-12.2  M2's gate bus (Metal1), fed at its west end from g2
-           y 12.4-13.4   d2 bar (Metal2); y 13.8-14.8 ptap ring (north); g2, d2, s2, d1 leave north
-                         on Metal3 across it
-         RF (g1) is south and all that carries LO (g2, the joint, d2) north, with the Metal3 vss bar over
-         M1 between them. Each net's vias sit in its own half of a finger, so no two nets' Metal2 run
-         side by side over a device: that keeps the joint's and the drain-to-source wiring capacitance
-         low. Current (EM limits of the kit, 11 years at 105 C: Metal2/3 2 mA/um, Via1/2 0.4 mA a cut,
-         Metal1 0.36 mA a strip under 0.36 um): the joint bars and runs are 1.5 um wide (3 mA), the vss
-         bar 2 um (4 mA), at least 20 Via1 on each of M1's and M2's terminals, against about 1.5 mA a
-         cell at rest and 5 mA peaks with the LO.
+     `make layout` runs layout/core.py into build/gds/drawn/ (klayout.db with the kit's PCells,
+     the kit's Python caches under build/ rather than the kit's tree). layout/fill.py then runs the
+     kit's filler into build/gds/jeldix_core.gds, the GDS that every check reads, and writes two
+     copies, one with the metal fill drawn as floating metal for extraction and one unfilled for
+     comparison. layout/lef.py writes the abstract build/lef/jeldix_core.lef.
 
-148. **The core's floorplan (layout/core.py).** As the drawing script described it:
+     `make extracted` builds the netlists that the rows simulate, none of them committed. Magic's
+     capacitance-only extraction of the floating-fill copy comes from `signoff extract` on a copy
+     of signoff/jeldix_core.toml that names that GDS and no `extracted` file, so it gives Magic's
+     own netlist in build/extracted/. py/foldfloat.py folds the fill's 8,500 floating nets into
+     the nets' capacitances, exactly for capacitors, into build/folded/, which
+     signoff/jeldix_core.toml simulates. py/mergefingers.py merges each RF transistor's 20 parallel
+     single fingers into the drawn 20-finger device, into build/merged/, which signoff/jeldix.toml
+     simulates. `make model` builds build/model/jeldix.osdi from model/jeldix.va with OpenVAF,
+     never committed, which the bench `model` (py/modelbench.py) loads. `make layout-png` draws the
+     small picture of the drawn core for doc/ (layout/plot.py, the kit's layer colours) without its
+     fill, which would hide the floorplan.
 
-         The core's floorplan (um, origin at the south-west corner; x runs along the gate lines):
+     `make signoff` runs both configurations side by side, since the core's DRC, LVS and
+     extraction are single-threaded and short beside the models configuration's benches. Each
+     one's output is printed from build/signoff_NAME.log when it ends, and the target fails when
+     either fails. `make plots` draws every plot and generated table of the docs after `make
+     signoff`. `make datasheet` redraws them from the sign-off run's folder build/signoff/jeldix,
+     which `make signoff` leaves and which this target does not start. It draws doc/cg_band.png
+     (py/plot_cg.py) and doc/sp_band.png, doc/wake.png and doc/model_band.png
+     (py/plot_datasheet.py). It writes, each between its markers, the table of every row at each
+     corner into README.md and doc/datasheet.md (py/rowtable.py), the datasheet's table of the
+     model's figures at each corner (py/modeltable.py) and the core's pin table with each pin's
+     lead budget (py/pintable.py, from build/gds/jeldix_core.gds and ip/leads.sp).
+
+     The other targets run outside CI. Each of crossings, feedthrough, ground and lp2 records every
+     run, failures too, in a folder of its own holding the command and its exit status, and fails
+     after writing its table if any run failed.
+
+     | target | what it runs |
+     |---|---|
+     | crossings | each block's shortest bench once at the crossings that the ranges allow, the locked ff_hot corner at 1.08 V and the four corners of tests/crossings/crossings.toml (passives against transistors); py/crossings.py writes doc/crossings.md from build/crossings/ |
+     | dr2 | LO-to-RF isolation with the real gate lines against lumped sections at tt, on the schematic core, whose tap sizes the deck varies |
+     | dr21 | cg at 6.0, 7.0 and 8.5 GHz and sp at tt on the core's RF transistors as signoff's finger-by-finger extraction gives them and on the merged extraction; build/dr21/dr21.md (py/dr21.py); the finger-by-finger runs use a copy of signoff/jeldix.toml without its `extracted` key |
+     | dr19 | cg at 6.0, 7.0 and 8.5 GHz and sp at tt on the filled core's netlist against the same extraction of the unfilled core (build/gds/unfilled/, folded and merged the same way), with their run times in the logs; the unfilled extraction passes through build/extracted/, so `make extracted` runs again at the end |
+     | mismatch | the cells' rest currents (the replica bias's spread), LO-to-RF isolation and cg at 7 GHz over 8 fixed-seed samples at tt |
+     | noise | the noise-figure estimate at RF 7.0 GHz, tt, in about 90 s: the power gains of the signal, the image sideband (LO above the RF) and the direct path (RF at the IF frequency with the same LO) from transients of the cg deck, the frozen-phase output noise (benches/noise.sp), then py/noise.py writes build/noise/noise.txt with the estimate, its calibration, what it leaves out and the commands that made it |
+     | feedthrough | the cg deck with the RF at 650 MHz, -30 dBm, and the LO on at 6.35 GHz, 4 dBm, at the five corners in about 2 minutes; py/feedthrough.py writes build/feedthrough/feedthrough.md, copied to doc/feedthrough.md (generated, committed) |
+     | ground | LO-to-RF isolation and RF return loss at the five corners in about 3 minutes, benches/ground.sp with one series L + R lead a vss pin (the count read from the GDS by py/gdspins.py) at each lead inductance with 2 ohm, and benches/sp.sp on the ideal ground as the reference; py/ground.py writes build/ground/ground.md with the largest lead for which both rows hold at every corner |
+     | lp2 | Lp2 from 0.5 to 2 nH on the extracted core with the budgeted leads at tt and ss_hot over the band, about 45 minutes at the default JOBS = 2 (benches/lp2.sp); py/lp2sweep.py writes build/lp2/lp2.md with the gain at each point, the band's weakest point and the Lp2 that lifts it most over both corners, and the target also fails if a point has no figure |
+127. **The CI script (.ci/run).** ngspice, make and the sign-off command must be on the system, as
+     must Magic and netgen (LVS, extraction), OpenVAF (`make model`) and the klayout program (the
+     kit's filler in `make layout`).
+128. **The bias map (py/biasmap.py).** A drain-pumped cell converts through M1's dgm/dVds. The LO
+     moves M1's drain (the joint), the RF moves its gate, and the IF current is the product term,
+     so the conversion transconductance is half of dgm/dVds times the joint's LO swing (Kim,
+     Sensors 2022, section 2.1, chose the cell's bias from the same map). The script sweeps one
+     finger of M1 (sg13_lv_nmos, rfmode=1) in ngspice at tt over Vgs 0.3-0.9 V and Vds 0-0.6 V. Of
+     all the points where one finger carries I_cell / fingers, it picks the one where dgm/dVds,
+     taken over the joint's LO swing, gives the largest conversion transconductance, the ridge of
+     the map along the contour of the budgeted current. It prints vgs1_v, vds1_v,
+     dgm_dvds_ms_per_v, gc_cell_ms (of the whole cell) and i_cell_ma, writes the map as CSV with
+     its plot, and exits non-zero with no figure when ngspice fails or its output is garbled.
+129. **The band table (py/cgtable.py).** `make run` prints the conversion gain and the supply
+     power at each RF frequency of the row cg_band, with the netlist they came from, from the
+     values.csv that `signoff sim signoff/jeldix.toml cg --corner CORNER --at frf=...` leaves. With
+     the configuration given, a line under the table names the blocks simulated from their
+     extracted layout, because signoff's netlist column reads 'schematic' whenever any block of the
+     bench has no layout, as the lines, bias and buffer never have. The script exits non-zero when
+     the file is missing, a frequency has no gain or a value does not parse.
+130. **The crossings table (py/crossings.py).** Each argument is the --out folder of one `signoff
+     sim` run, holding the command line and exit status that make writes and what signoff left
+     (spec/values.csv and a folder spec/BENCH/WHERE with the deck's run.log for each run). The
+     rows' limits come from the configuration that the command names, with its includes. For each
+     run folder and each row of its bench the table gives the figure and its limit, and a run that
+     left no figure is listed as such. The benches' diagnostics are read from run.log. The script
+     exits non-zero, writing nothing, when a folder, its command, status or values.csv is missing,
+     or a value, a row or a command does not parse.
+131. **The fingers table (py/dr21.py).** `make dr21` runs cg at 6.0, 7.0 and 8.5 GHz and sp at tt
+     twice, on Magic's extraction as signoff simulates it without an `extracted` file and on the
+     merged extraction that signoff/jeldix.toml names. The script reads each run's
+     spec/values.csv and writes a table, one line a figure, with the difference merged - fingers.
+     It fails on a missing or garbled values.csv or a figure missing from either run.
+132. **The feedthrough post (py/feedthrough.py).** An RF signal at the IF frequency can reach ifout
+     directly. As the post of the feedthrough bench (benches/cg.sp with `--at frf=6.5e8 --at
+     fif=-5.7e9`, so LO = frf - fif = 6.35 GHz at 4 dBm), the script reads the run's record with
+     py/ifpower.py's coherent FFT and readers. It prints ft_db = 10 log10(P_ifout(frf) / P_avail),
+     the line at the RF's own frequency at ifout as power into the IF load against the available
+     RF power, and ft_dbm, that line in dBm. It also prints lo_ifout_dbm and worst_offgrid_dbc as
+     diagnostics, and frf_ghz and flo_ghz for the table's check. As the table writer it takes the
+     --out folders of `signoff sim ... feedthrough --corner C` runs, with their command and exit
+     status, and writes the feedthrough gain at each run's corner, listing a run that left no
+     figure as such. It exits 1 after writing the table when a run left no figure, ran at another
+     RF or LO than asked, or has a missing or garbled command or status. The post gives no figure
+     for a missing, short or garbled record, a record that is not coherent, an RF bin on which
+     another product of the mixing grid |m flo + n frf| (|n| <= 2) also lands, no line at the RF,
+     a tone off the grid above the RF line (the oscillation guard) or a failed operating point.
+133. **IF power and supply power (py/ifpower.py).** The cg bench writes cg_meta.txt (frf and flo,
+     the record's t_start and t_stop, rload and prf_dbm) and cg_wave.txt (time, v(pin_ifout), and
+     for each DC pin its voltage and the current delivered into it through a zero-volt ammeter).
+     The script prints cg_db = 10 log10(P_IF / P_avail), the IF power into rload by FFT over the
+     record against the available RF power. At -30 dBm from 50 ohm, 10 mV peak at a matched input
+     gives 0 dB for 10 mV peak across a 50 ohm load. It also prints p_supply_mw, the mean power
+     delivered into the DC pins, the diagnostics if_dbm and worst_offgrid_dbc, and lo_ifout_dbm,
+     the LO that the macro passes to the IF output, which a user's IF stage must reject. The record
+     must be coherent, with frf, flo and the IF on bins of 1/(t_stop - t_start), so that a
+     rectangular window leaks nothing. Conversion gain is read from the IF line of the output
+     spectrum in the same way in "Comparative Study of Active and Passive Mixers at Sub 6 GHz for
+     Broadcasting Applications", section 4. No figure is given for a low-side LO at or above the
+     RF, a record that is not coherent, a waveform that is missing, short, non-monotonic,
+     non-uniform, garbled or NaN, negative delivered supply power (an ammeter turned round) or a
+     failed operating point in the run's log. Nor is one given when a tone off the mixing grid
+     |m flo + n frf| (|n| <= 2, any m) stands above the IF, because a cell that oscillates under
+     the LO can lift the IF line while its own tone sits elsewhere.
+134. **Merging the fingers (py/mergefingers.py).** Magic's extraction of jeldix_core lists each of
+     the cells' 20-finger RF transistors as 20 single-finger instances. The kit's sg13 MOS model
+     adds length to a device under three fingers and a gate-resistance offset per instance, so 20
+     single fingers carry 36 % more gate capacitance and a seventh of the gate resistance of the
+     drawn device (M1 at rest, 7 GHz, tt, `signoff sim signoff/jeldix.toml fingers`), and the core
+     simulates 6 to 11 times slower (cg and stab at tt, doc/runs.md). The script writes the
+     extraction back with each group of fingers as the drawn device, w the sum of the fingers' w,
+     ng their number and the flags as extracted. A group is every single-finger instance (no ng or
+     ng=1, and no m other than 1) with the same model, gate and bulk nets, the same pair of
+     source/drain nets either way round (an extracted MOS may list them in either order), and the
+     same w, l and every other parameter but the junction geometry. The merged instance drops
+     as/ad/ps/pd so that the kit computes them from w and ng (sg13_lv_nmos does so when as is 0).
+     Its source is the net that holds the larger summed diffusion area in Magic's figures, since
+     the kit's model gives its source terminal the two outer diffusions of an even-finger device,
+     and on equal areas the first finger's order is kept. Every other line is kept as extracted in
+     its place, and a group is written where its first finger stood. A netlist that it cannot read
+     in full is refused with nothing written.
+135. **The model bench (py/modelbench.py).** signoff runs it once a corner as the bench `model`,
+     from the project's root with SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the kit's corner
+     models, .temp, .param vdd, .option seed) and SIGNOFF_NETLIST (jeldix_core extracted, and
+     jeldix_lines, jeldix_bias and jeldix_ifbuf from their schematics). Every ngspice run has a
+     folder of its own under SIGNOFF_DIR with its deck, its log and a .spiceinit that loads the
+     kit's OSDI models and build/model/jeldix.osdi. Up to four runs go side by side, each on one
+     ngspice thread, first the block benches and the transistors' cg, then the model's runs.
+
+     The block benches run on transistors, with the core extracted as the locked rows see it.
+     gc.sp at -30 dBm at each fitted point (6.0, 6.5, 8.0 and 8.5 GHz) gives the cells' IF current
+     into a short at ifn, the RF and LO at the pins and the cells' gates, the LO leaking into ifn,
+     the supply current with the LO on and the IF node's admittance under the LO. gc.sp at 6.5 GHz
+     and -10 dBm gives the core's compression. ac.sp gives the ports, IF node, buffer, supply and
+     reference at rest, wake_body.inc and pd_body.inc the wake-up and sleep of the whole mixer, and
+     ifbuf_swing.sp the buffer alone at rising IF amplitude. The transistors' cg at 7.0 GHz is
+     benches/cg.sp itself. The model runs, with the fitted parameters in the IP's place, are cg at
+     7.0 GHz with cg's own sources, record and FFT, the band 6.0-8.5 GHz, an RF power sweep at
+     7.0 GHz, benches/sp.sp and benches/model/wake_model.sp. 7.0 GHz (RF 7.0 GHz, LO 6.35 GHz) is
+     held out of every fit, as no block bench runs there, so the model's cg at 7.0 GHz against the
+     transistors' (cg_err_db) tests an interpolation. The points that feed each parameter are
+     listed below.
+
+     | parameters | from |
+     |---|---|
+     | rin_rf, cin_rf | ac, the RF port over 6.0-8.5 GHz (least squares) |
+     | rin_lo, cin_lo, c_lorf | ac, the LO port and S(rf, lo) over 5.35-7.85 GHz |
+     | k_lo, f_lo, q_lo | the four gc runs' LO at the cells against the pin (LO 5.35, 5.85, 7.35 and 7.85 GHz), least squares within LO_BOUND_DB |
+     | a_lo, vl | the LO section above, read at 6.35 GHz (vl = a_lo / 2) |
+     | gc, f_rf, q_rf | the four gc runs' IF current, least squares in dB; the bench fails when the worst residual exceeds CV_BOUND_DB |
+     | ic_max | gc at 6.5 GHz and -10 dBm against -30 dBm |
+     | r_if, c_if | ac, the node at rest over 0.1-2 GHz, moved by the pumped admittance of the four gc runs, interpolated to 7.0 GHz by a least-squares parabola |
+     | l_if, r_ls, r_c | ac |
+     | a_oc, tau_b, r_out, l_out, c_out | ac, the buffer over 0.1-8.5 GHz |
+     | vbo_max | ifbuf_swing |
+     | g_lk | the four gc runs' LO current into ifn, each referred through Z_IF and the buffer at its LO, interpolated to 6.35 GHz in dB (parabola) |
+     | di_lo | the four gc runs' supply current against ac's i_on, referred to a_lo, interpolated to 7.0 GHz (parabola) |
+     | i_on, r_ref | ac |
+     | i_sleep, g_ref_off | pd |
+     | tau_w | wake |
+
+     The bench prints cg_err_db, ip1db_dbm, cg_model_db and cg_tr_db, the fitted parameters with
+     the fits' residuals (fit_cv_res_*, fit_lo_res_max, fit_g_lk_res, fit_di_lo_res) and the
+     model's figures. band_err_7g0_db is the model's band error, model less transistors, at
+     7.0 GHz, the one band point outside the fit where this bench runs the transistors' cg. At
+     7.5 GHz, also outside the fit, the transistors' cg is the cg bench's in the same sign-off
+     run, against cg_model_7g5_db here. The bench writes model_band.csv, model_p1db.csv and
+     model_params.csv, and exits 1 with a message when a simulation, a measure or a fit fails.
+136. **The model's fits (py/modelfit.py).** Each fit takes arrays from a block bench and returns
+     the parameters of one part of model/jeldix.va. It raises Refused when its input is missing,
+     garbled or beyond what the part can describe (a residual above its bound), so a poor fit
+     gives no figure. The functions are listed below.
+
+     | function | fits or gives |
+     |---|---|
+     | tone, phasor | the peak amplitude (with its phase for phasor) of one bin of a coherent record, linear trend removed |
+     | fit_port | R \|\| C to a port impedance |
+     | fit_section | k, f0, q of k / (1 - (f/f0)^2 + j f/(f0 q)) to magnitudes at three or more frequencies (the LO gate line's section) |
+     | check_points | the fit's frequencies, four or more, distinct, none at the held-out one |
+     | conversion | the model's IF current at the cells for given RF and LO |
+     | fit_conversion | gc, f_rf, q_rf from four or more RF frequencies, none at the held-out comparison frequency, by least squares in dB, refused beyond its residual bound |
+     | interpolate | a band constant at one frequency from the fitted points, a least-squares parabola in f, never extrapolated |
+     | tanh_fundamental | the first Fourier coefficient of tanh(x cos t), the LO's switching function |
+     | fit_tank | r_if \|\| (r_c + c_if) \|\| (l_if + r_ls) to the IF node's impedance |
+     | fit_buffer | the open-circuit gain a_oc / (1 + j w tau_b) and the output r_out + j w l_out + 1/(j w c_out), from the gain into 50 ohm and the output impedance with the load in place |
+     | if_current | the model's IF current for given RF and LO at the cells (numerical) |
+     | fit_limit | ic_max, which gives the model the compression measured at one large RF |
+     | fit_swing | vbo_max of the buffer's tanh limit from its gain at rising amplitudes |
+     | p1db | the input 1 dB compression point of a power sweep |
+137. **The model table (py/modeltable.py).** The script reads, from a sign-off run's spec folder,
+     each corner's model bench figures (model/CORNER/command.log), the fit's parameters
+     (model/CORNER/model_params.csv, whose cv_res_F lines name the RF points of the conversion fit,
+     6g0 being 6.0 GHz) and the transistors' cg_band figures (values.csv). For each corner in the
+     configuration's order it gives the model's and the transistors' cg at 7.0 GHz with their
+     difference, and the model's worst band error, model less transistors, at the RF points that
+     the fit did not use and at those it did. It adds the model's compression, isolation, return
+     loss, LO at ifout, supply power, wake-up and sleep current beside the transistors' where the
+     bench prints both. The table replaces the lines between its markers in each file given with
+     --into. The script exits non-zero, writing nothing, when a file, a figure, a corner's band
+     point or a marker is missing, or a value does not parse.
+138. **The noise reduction (py/noise.py).** The figure is an estimate and no sign-off row. As the
+     post of the noise_image bench (benches/cg.sp with the LO above the RF, `--at frf=5.7e9 --at
+     fif=-6.5e8`) the script prints cg_image_db, the image sideband's conversion gain into the IF
+     load, with py/ifpower.py's FFT and readers. As the reduction it takes the noise run's
+     noise_phases.txt and run.log (temp_c) and the post.log of the cg run at the signal (cg_db), of
+     the noise_image run (cg_image_db) and of the feedthrough run with the same LO (ft_db), and
+     writes the figures, the commands and what the estimate leaves out to a file.
+
+     Each density in noise_phases.txt is averaged arithmetically over the phases, since for white
+     noise modulated by the LO the time average of the frozen-phase densities is the
+     cyclostationary average. The mixer's own noise at the output is s_mix = <s_out> - <s_rrf> -
+     <s_rload>, with the LO source's 50 ohm counted in it, and as power into the load N_mix = s_mix
+     / R_load. The 50 ohm source at T0 = 290 K reaches ifout by three paths whose power gains the
+     transients measure, the signal sideband (G, cg_db), the image sideband (G_img, cg_image_db)
+     and the direct path of its own noise at the IF (G_ft, ft_db). The single-sideband noise factor
+     is F = (N_mix + k T0 (G + G_img + G_ft)) / (k T0 G), and NF = 10 log10 F. A noiseless mixer
+     with equal sidebands and no direct path gives F = 2 (3.01 dB).
+
+     The RF source is the one source whose answer is known. At ifout it must give k T R_load (G +
+     G_img + G_ft) V^2/Hz, with T the temperature at which .noise simulates it, and the reading and
+     the answer are both taken in units of k T R_load, so T drops out. The frozen phases read it as
+     <s_rrf>, and the gap 10 log10(<s_rrf> / (k T R_load (G + G_img + G_ft))), negative when the
+     method reads low, is quoted as the estimate's uncertainty beside NF. nf_ssb_scaled_db gives F
+     with N_mix scaled by the same ratio, as if the method misread the mixer's own noise as far as
+     the source's. Device noise is simulated at the corner's temperature (25 C at tt), while the
+     source term of F is at T0. What the method leaves out is listed in note 118. The reduction
+     gives no figure for a missing, empty or garbled phase file, fewer than MIN_PHASES phases,
+     phase indices that are not 0..N-1 in order, a density that is negative, NaN or not a number,
+     shares larger than the total, a missing or garbled cg_db, cg_image_db, ft_db or temp_c, a
+     temperature outside TEMP_RANGE_C, an RF source share of zero, a feedthrough run at another RF
+     or LO than FIF and FLO, a run at another corner than the noise run, or a failed operating
+     point in a run's log.
+139. **The band plot (py/plot_cg.py).** The script draws one curve a corner from the cg_band row of
+     a sign-off run's values.csv, with the -6 dB row and the -3 dB typical row at 7 GHz. The title
+     names the blocks that the run simulated from their extracted layout, those with a layout in
+     the configuration, because signoff's netlist column reads 'schematic' whenever any block of
+     the bench has none.
+140. **The datasheet's plots (py/plot_datasheet.py).** The script reads the folder that `signoff
+     run signoff/jeldix.toml` leaves (values.csv and each run's files under spec/BENCH/CORNER) and
+     writes plots of about 700 x 450 px. sp_band.png shows S11 and LO-to-RF isolation over
+     5.35-8.5 GHz at every corner (sp_s11.txt and sp_iso.txt, extracted core). wake.png shows the
+     supply current and the cells' gate biases from en rising at the corner with the largest
+     t_wake (wake_wave.txt, extracted core). model_band.png shows the model's conversion gain at
+     each corner (model_band.csv) as lines over the transistors' cg_band points, and the model's
+     Pout against Pin at 7 GHz (model_p1db.csv) with its 1 dB point. Each plot's caption names the
+     run and says whether it shows the extracted core or the model. Any missing, empty or garbled
+     input stops the script with a message naming the file, so no plot is drawn from part of its
+     inputs.
+141. **The feedback plot (py/plot_feedback.py).** It draws doc/feedback.png, the cell's gain with
+     and without Lp1 and Lp2 against frequency, from the sweep that benches/feedback.sp writes.
+142. **The ring-down (py/ringdown.py).** benches/stab.sp writes, for the DC-bias and LO-on runs
+     and for each copy (0 unkicked, 1-3 kicked at joint k), the three joints' voltages on one
+     uniform grid, and stab_meta.txt with t_kick. For each kicked run the script takes kicked
+     minus unkicked, so that the LO, the bias settling and everything the kick did not cause
+     cancel. It band-passes the difference 1-40 GHz (4th-order Butterworth, run forward and
+     backward so that it adds no delay), takes the norm over the three joints and finds its peak
+     in three windows after the kick, 0.2-1.2 ns (early), 4-5 ns (late) and 14-15 ns (later). Worst
+     over the six kicked runs it prints ring_decay_db = 20 log10(early / late), ring_late_db =
+     20 log10(early / later) and ring_trend_db = 20 log10(max(late, F) / max(later, F)) with
+     F = early x 1e-4, 80 dB down, under which both windows count as quiet. ring_trend_db turns
+     negative when the ring grows between the late and the later window, as a mode in which the
+     cells oppose each other can while the in-phase response has long died away. It also prints
+     ring_decay_db for each run. It gives no figure for a missing, garbled, short or misaligned
+     file, a kick that left no trace or a log that shows a transient fallback of the operating
+     point.
+143. **The row table (py/rowtable.py).** The script reads the sign-off run's values.csv, whose
+     where column is "CORNER", "CORNER frf=F", "CORNER sample N" or both, or "the bounding box of
+     CELL" for a drawn cell's area, which has no corner. It reads the rows of the configuration
+     with its includes. For each row, in the configuration's order, it gives the limit, the worst
+     figure at each corner (the lowest for a 'min' row and the highest for a 'max' row, over the
+     row's frequencies and mismatch samples there), the worst of all with where it was found, and
+     what the row was simulated on. The table replaces the lines between its markers in each file
+     given with --into. The script exits non-zero, writing nothing, when values.csv or a marker is
+     missing, a value or a where does not parse, a row has no figure at all, or a figure belongs to
+     no row of the configuration.
+144. **The run log check (py/runlog.py).** ngspice 45 silently replaces an operating point that
+     Newton, gmin stepping and source stepping could not find with the end of a short transient
+     ('Transient op started'), so the figures of such a run rest on a state that need not be a DC
+     solution. Every bench's post runs this check on the run folder's run.log, and it exits 1, so
+     that the run gives no figure, when the fallback shows or the log is missing or empty.
+145. **The core's drawing script (layout/core.py).** `make layout` runs it with klayout.db and
+     IHP SG13G2's PCells into build/gds/drawn. It writes jeldix_cell.gds, the cascode cell alone,
+     and jeldix_core.gds, the cell drawn once and placed three times with the passives, the feeds,
+     the IF network, the enable switches, the ground mesh, every port a labelled pin on metal, its
+     prBoundary and the fill keep-outs, unfilled, since layout/fill.py fills it. Units are um and
+     the database unit is 1 nm.
+146. **The core's picture (layout/plot.py).** `make layout-png` draws doc/core.png from the
+     core's GDS with every layer in the kit's colours (sg13g2.lyp) and the hierarchy flattened, so
+     that the three cells, the MIMs and the wiring show.
+147. **The cell's floorplan (layout/core.py).** The cell holds M1 (RF gate) under M2 (LO gate), is
+     drawn once, and has the ports of ip/cell.sp. The core places it three times along x, the gate
+     lines' direction, in one orientation. Its bands from the guard ring's outer south-west corner
+     are given below in um.
+
+     | y (um) | contents |
+     |---|---|
+     | 0.0-1.0 | ptap ring (south); g1 leaves south on Metal3 across it |
+     | 2.0-2.74 | M1's gate bus (GatPoly bar, contacts, Metal1), fed at its middle from g1 |
+     | 3.0-5.0 | M1, 20 fingers of 2 um side by side along x; 11 source strips with Via1/Via2 in their south half up to the Metal3 vss bar over M1, which ties to the ring at both ends; 10 drain strips with Via1 in their north half, Metal2 north |
+     | 5.4-6.9 | d1 bar (Metal2) |
+     | 7.3-8.8 | s2 bar (Metal2); the joint's two bars leave east and run north side by side, 0.4 um apart, to their pins |
+     | 9.2-11.2 | M2; 10 source strips south into the s2 bar, 11 drain strips north on Metal2 over M2's gate bus into the d2 bar |
+     | 11.46-12.2 | M2's gate bus (Metal1), fed at its west end from g2 |
+     | 12.4-13.4 | d2 bar (Metal2) |
+     | 13.8-14.8 | ptap ring (north); g2, d2, s2 and d1 leave north on Metal3 across it |
+
+     RF (g1) is south and everything that carries LO (g2, the joint, d2) north, with the Metal3 vss
+     bar over M1 between them. Each net's vias sit in its own half of a finger, so that no two
+     nets' Metal2 runs side by side over a device, which keeps the joint's and the drain-to-source
+     wiring capacitance low. The kit's current limits (11 years at 105 C) are 2 mA/um for
+     Metal2/3, 0.4 mA a Via1/2 cut and 0.36 mA a Metal1 strip under 0.36 um. The joint bars and
+     runs are 1.5 um wide (3 mA), the vss bar 2 um (4 mA), and each of M1's and M2's terminals has
+     at least 20 Via1, against about 1.5 mA a cell at rest and 5 mA peaks with the LO.
+148. **The core's floorplan (layout/core.py).** The floorplan is drawn below (um, origin at the
+     south-west corner, x along the gate lines; G is a vss pin on TopMetal2).
 
            N edge: ifb | G lo G  loa | per cell k: G lo_k g2_k dl_k s2_k d1_k | G dle | G lot G | G  (TopMetal2)
            +--------------+------+---------------------------------------------+-----------+
@@ -1447,51 +1344,58 @@ cut to labels. Figures keep the runs that made them.
            W edge: vgg1 vgg2 vbg en vdd (Metal4) and vss (Metal2, on the ring), toward the bias block
                    and the buffer.  G: a vss pin on TopMetal2.
 
-         Every pin of cell k lies in its own 46 um window (x_k - 23 to x_k + 23) in the same order: on the
-         N edge vss, lo_k, g2_k (Lp1's ends side by side), dl_k, s2_k, d1_k (Lp2's ends side by side); on
-         the S edge vss and g1_k. The cells are one cell placed three times at one pitch in one
-         orientation; each has the same RF tap under it, LO tap west of it, strap post west of it and
-         the same wiring.
+     Every pin of cell k lies in its own 46 um window (x_k - 23 to x_k + 23) in the same order,
+     vss, lo_k, g2_k, dl_k, s2_k and d1_k on the north edge and vss and g1_k on the south edge, so
+     that Lp1's and Lp2's ends are side by side. The cells are one cell placed three times at one
+     pitch in one orientation, and each has the same RF tap under it, LO tap west of it, strap
+     post west of it and the same wiring.
 
-         Ground: the ptap ring and the strap posts and rungs (Metal1, Metal2) are tied to a thick-metal
-         mesh: four TopMetal1 bands along x (over the S and N ring sides and over the RF and LO rungs),
-         a 4 um TopMetal2 column from the S to the N edge in every cell window (west of the LO tap) and
-         one past cell 3, and one on the E edge over the terminations' ground tabs. Each column ends in a
-         vss pin at both long edges; rf, lo, rft and lot have a vss pin on each side. The RF taps' ground
-         tabs rise into the RF band, the LO taps' fall into the LO band.
+     The ptap ring and the strap posts and rungs (Metal1, Metal2) are tied to a thick-metal mesh.
+     Four TopMetal1 bands run along x, over the south and north ring sides and over the RF and LO
+     rungs. A 4 um TopMetal2 column runs from the south to the north edge in every cell window,
+     west of the LO tap, and one past cell 3, and one runs on the east edge over the terminations'
+     ground tabs. Each column ends in a vss pin at both long edges, and rf, lo, rft and lot have a
+     vss pin on each side. The RF taps' ground tabs rise into the RF band and the LO taps' fall
+     into the LO band.
 
-         ifn (dl_1) leaves the IF network on Metal4 between Crf and Clo, rises under the TopMetal2 ground
-         column west of cell 1 and runs east under the LO band (TopMetal1, vss) into dl_1's via stack,
-         so no gate column of cell 1 sees it. Cells 2 and 3 carry the same Metal4 stub from dl_k, so the
-         three cells' drain taps see the same wiring.
-
-         The cells sit near the N edge: the joint's runs to their pins are about 30 um of TopMetal2 (the
-         extraction is capacitance only, so their inductance, tens of pH against Lp2's 1 nH, is not
-         simulated); g1's runs from the RF taps are about 60 um. Bias and enable nets run on Metal4
-         (along x) and Metal3 (along y).
-
-149. **The passive groups (layout/core.py).** As the drawing script described them:
-
-         Passive groups: the DC blocks, the gate-line taps, the line terminations with their bias feeds,
-         the IF network, the drain line's far end and the enable switches, each one subcell. Every
-         function returns (cell, terminals), terminals = {net: (metal, (x1, y1, x2, y2))} in the
-         subcell's um, its lower left corner at (0, 0). Top plates are on TopMetal1, bottom plates on
-         Metal5, bias, enable and supply nets on Metal2. No labels here: the core's top cell has them.
-         A group used more than once is drawn once and placed again (each call makes a new cell); its
-         terminals are named by role: DC block 'top' (rf, lo) and 'bot' (rfa, loa); tap 'tap' (g1_k,
-         lo_k) and 'vss'; termination 'end' (rft, lot), 'feed' (vgg1, vgg2) and 'vss'.
-
-
-     The guard ring's ptap1 bars run south and north across the width, west and east between them,
-     with Metal1 all round so that the ring is one strap. The vss ladder is a strap west of each
-     cell and one past cell 3 (each cell sees the same), from ring to ring, and the two rungs
-     across the row. The ground mesh's TopMetal1 bands run along the S and N ring sides the whole
-     width and over the rungs across the cell row.
-150. **Keep-outs and fill in the extraction (layout/fill.py).** The per-layer keep-outs
-     (datatype 23) are the filler's instructions and are not kept: Magic reads them as
-     obstructions that shield the wiring under them from its capacitance (and over a device it
-     loses the gates). The filled core carries NoMetFiller over its boundary instead, so that no
-     fill is added over it later. In the floating copy (for extraction) the metal fill is drawn
-     metal, each square a floating conductor, since Magic reads fill (datatype 22) as types that
-     carry no capacitance and yet shield the wiring under them; Activ and GatPoly fill is left out
-     of it.
+     ifn (dl_1) leaves the IF network on Metal4 between Crf and Clo, rises under the TopMetal2
+     ground column west of cell 1 and runs east under the LO band (TopMetal1, vss) into dl_1's via
+     stack, so that no gate column of cell 1 sees it. Cells 2 and 3 carry the same Metal4 stub from
+     dl_k, so the three cells' drain taps see the same wiring. The cells sit near the north edge,
+     so the joint's runs to their pins are about 30 um of TopMetal2. The extraction is capacitance
+     only, so their inductance, tens of pH against Lp2's 1 nH, is not simulated. g1's runs from the
+     RF taps are about 60 um. Bias and enable nets run on Metal4 along x and Metal3 along y.
+149. **The passive groups (layout/core.py).** The DC blocks, the gate-line taps, the line
+     terminations with their bias feeds, the IF network, the drain line's far end and the enable
+     switches are each one subcell. Each drawing function returns the cell and its terminals, each
+     a metal and a box in the subcell's um with its lower left corner at the origin. Top plates are
+     on TopMetal1, bottom plates on Metal5, and bias, enable and supply nets on Metal2. The groups
+     carry no labels, since the core's top cell has them. A group used more than once is drawn once
+     and placed again, and its terminals are named by role (the DC block's top and bot, the tap's
+     tap and vss, the termination's end, feed and vss). The guard ring's ptap1 bars run south and
+     north across the width and west and east between them, with Metal1 all round, so that the
+     ring is one strap. The vss ladder is a strap west of each cell and one past cell 3 (each cell
+     sees the same), from ring to ring, with the two rungs across the row. The ground mesh's
+     TopMetal1 bands run along the south and north ring sides the whole width and over the rungs
+     across the cell row.
+150. **Keep-outs and fill in the extraction (layout/fill.py).** The per-layer keep-outs (datatype
+     23) are the filler's instructions and are not kept, because Magic reads them as obstructions
+     that shield the wiring under them from its capacitance, and over a device it loses the gates.
+     The filled core carries NoMetFiller over its boundary instead, so that no fill is added over
+     it later. In the floating copy for extraction the metal fill is drawn metal, each square a
+     floating conductor, since Magic reads fill (datatype 22) as types that carry no capacitance
+     and yet shield the wiring under them. Activ and GatPoly fill are left out of that copy.
+151. **The model bench's constants (py/modelbench.py).** The fitted points are four, two either
+     side of 7.0 GHz, so that the band's 7.0 and 7.5 GHz lie outside the fit, and 8.0 GHz rather
+     than 7.5 GHz keeps the test at 7.0 GHz 1.5 GHz wide. The large-signal run is at 6.5 GHz, the
+     fitted point nearest below 7.0 GHz. The conversion fit's bound on its worst residual is
+     0.1 dB. The five corners' worst residuals were 0.005 (ff_hot) to 0.028 dB (ss_cold), and one
+     point moved by 1 dB leaves at least 0.2 dB (at 8.5 GHz, up to 0.56 dB at 6.5 and 8.0 GHz), so
+     0.1 dB is 3.5 times the worst corner and half of what a 1 dB slip at any one point leaves
+     (tests/test_modelfit.py). The LO section's bound is 0.05 dB against worst residuals of
+     0.003-0.012 dB at the corners. The model's RF power sweep at 7.0 GHz has nothing between -30
+     and -17 dBm, where the gain falls by less than 0.08 dB at every corner, which saves two runs
+     of CI time and two points on the plot's straight part. -30 dBm is the reference, and p1db
+     reads it with the two points about the 1 dB drop. The block benches start longest first (at
+     tt, gc at 8.5 and 8.0 GHz about 65 s, wake 40 s, the -10 dBm gc and cg 35 s, gc at 6.5 and
+     6.0 GHz 25-30 s, the rest 15 s together).
