@@ -77,30 +77,17 @@ def read_sweep(path):
 
 
 def conversion_gm(gm_at, vgs, vds1, swing, n=128):
-    """Conversion transconductance of M1 for a joint swinging vds1 + swing cos(theta).
-
-    gc = (1/2 pi) integral gm(vgs, vds(theta)) cos(theta) dtheta: half the first harmonic of gm
-    as the LO moves the joint, i.e. the IF current per volt of RF at the gate. The joint cannot
-    fall below ground (M1 pulls it there when M2 is off), so vds is clipped at 0. For a small
-    swing it is (swing / 2) dgm/dVds.
-    """
+    """Half the first harmonic of gm as the LO swings the joint. vds is clipped at 0, since M1
+    pulls the joint to ground when M2 is off."""
     th = (np.arange(n) + 0.5) * (2 * np.pi / n)
     vds = np.maximum(vds1 + swing * np.cos(th), 0.0)
     return float(np.mean(gm_at(vgs, vds) * np.cos(th)))
 
 
 def analyse(vgs, vds, i_d, i_budget, swing_ratio=1.0):
-    """dgm/dVds map and the chosen point on the budgeted-current contour.
-
-    vgs, vds: 1-D grids (either order); i_d[vds_index, vgs_index] in A; i_budget in A.
-    The LO pumps the joint through M2: at the LO's trough M2 turns off and M1 pulls the joint to
-    ground, at its crest M2 pushes about twice the rest current into M1's channel. So the joint
-    swings about its rest voltage Vds1 by swing_ratio x Vds1 (1: from ground to twice Vds1).
-    Along the contour where M1 carries i_budget at rest, the chosen point is the one of largest
-    conversion transconductance for that swing: the ridge of the dgm/dVds map as the pumped joint
-    sees it (a swing fixed in volts would drive the choice to the lowest Vds the sweep allows,
-    where M1's channel is too low an impedance for M2 to swing it).
-    """
+    """dgm/dVds map and the chosen point on the current contour. The joint swings in proportion
+    to Vds1, since a swing fixed in volts would drive the choice to the lowest Vds of the
+    sweep."""
     from scipy.interpolate import RegularGridInterpolator
     vgs, vds, i_d = np.asarray(vgs, float), np.asarray(vds, float), np.asarray(i_d, float)
     if i_d.shape != (len(vds), len(vgs)):

@@ -12,9 +12,7 @@ SHORT = {"jeldix_core": "core", "jeldix_bias": "bias", "jeldix_ifbuf": "buffer",
 
 
 def blocks(run_folder):
-    """The cells of one run as signoff composed them: (extracted, schematic) short names. signoff
-    heads each cell in cells.spice with its name, and with ', extracted by ...' where the cell's
-    netlist is its extraction."""
+    """Extracted and schematic cells of a run, from cells.spice"""
     path = os.path.join(run_folder, "cells.spice")
     if not os.path.isfile(path):
         raise SystemExit(f"cgtable: missing {path}")

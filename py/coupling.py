@@ -37,8 +37,7 @@ def value(text, where):
 
 
 def read_couplings(path, cell=None):
-    """{(net_a, net_b): farads} of every capacitor in the subcircuit, nets sorted in each key and
-    parallel capacitors summed."""
+    """Capacitance between each pair of nets"""
     try:
         with open(path) as f:
             raw = f.read().splitlines()
@@ -131,8 +130,7 @@ def gate_table(pairs):
 
 
 def spread(values, floor, tolerance):
-    """(text, agrees): the largest difference across the cells, relative to the largest value;
-    below the floor a difference is judged in absolute terms."""
+    """Largest difference across the cells. Below the floor it is judged in absolute terms."""
     high, low = max(values), min(values)
     diff = high - low
     agrees = diff <= max(tolerance * high, floor)

@@ -24,8 +24,7 @@ def read(path):
 
 
 def config_of(config):
-    """(rows by name, the cells that have a layout) from a configuration and its includes (paths
-    from the project's root)."""
+    """Rows and drawn cells of a configuration"""
     try:
         data = tomllib.loads(read(config))
     except tomllib.TOMLDecodeError as e:

@@ -32,8 +32,7 @@ def value(text, where):
 
 
 def read(path):
-    """(lines, ports, capacitors, held): the file's lines, the subcircuit's ports, every two-net
-    capacitor as (line index, a, b, farads), and the nets that some other element holds."""
+    """Lines, ports, capacitors and held nets"""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -79,9 +78,8 @@ def read(path):
 
 
 def fold(caps, kept):
-    """{(a, b): farads} between kept nets once every other net, reached by capacitors alone, is
-    eliminated (Kron reduction of the capacitance matrix: exact for a network of capacitors, at
-    every frequency). A floating group that reaches no kept net is dropped with its capacitors."""
+    """Kron reduction onto the kept nets, exact for capacitors. A floating group that reaches no
+    kept net is dropped."""
     names = sorted({n for _, a, b, _ in caps for n in (a, b)})
     index = {n: i for i, n in enumerate(names)}
     n = len(names)

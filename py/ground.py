@@ -180,8 +180,7 @@ def lead_name(lead):
 
 
 def judge(runs, corners, mins, pins):
-    """Sorted lines [(lead, run index, {corner: figs or why}, worst iso, worst rl, holds)] and the
-    verdict's text."""
+    """Table lines and the verdict"""
     leads = {}
     for i, run in enumerate(runs, 1):
         if run["lead"] in leads:

@@ -173,8 +173,7 @@ def analyse(meta, names, cols):
 
 
 def read_run(folder):
-    """A run of the cg deck: its log checked (py/runlog.py), then (meta, names, columns).
-    Raises runlog.Refused or Refused. The cg, image and feedthrough posts all read it so."""
+    """A cg run's record, its log checked"""
     runlog.check(folder)
     meta = read_meta(os.path.join(folder, "cg_meta.txt"))
     names, cols = read_wave(os.path.join(folder, "cg_wave.txt"))

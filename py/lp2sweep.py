@@ -2,12 +2,7 @@
 # ---------------------------------------------------------------------------------------------
 # lp2sweep.py: the Lp2 sweep's conversion gain reduced to a table
 # ---------------------------------------------------------------------------------------------
-"""Usage: python3 py/lp2sweep.py RUN... --out FILE
-
-RUN is the --out folder of one `signoff sim signoff/jeldix.toml lp2 --corner C1,C2
---at lp2_swept=L --at frf=F1,...` run, holding the command in RUN/command and its exit status in
-RUN/status (make lp2 writes both). Exits 1 after writing the table when a run failed or left a
-point without a figure; exits 2 on a garbled or missing input."""
+"""Usage: python3 py/lp2sweep.py RUN... --out FILE"""
 import argparse
 import glob
 import math
@@ -115,8 +110,7 @@ def weakest(gains, corner, band):
 
 
 def reduce(runs):
-    """Rows by Lp2 and corner, and the kept Lp2 (the highest weakest point over the corners;
-    only Lp2 values with every point at every corner compete)."""
+    """Rows and the kept Lp2. Only values with a figure at every point and corner compete."""
     corners = sorted({c for _, _, _, gains, _ in runs for c, _ in gains})
     band = sorted({f for _, _, _, gains, _ in runs for _, f in gains})
     rows, worst = [], {}

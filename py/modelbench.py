@@ -25,25 +25,18 @@ IP_INCLUDE = ".include ip/jeldix.sp"
 FIF = 650e6
 FBIN = 50e6                    # 1 / (20 ns record)
 BAND = [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9, 8.5e9]
-F_CHECK = 7.0e9                # the model against the transistors (cg.sp): held out of every fit
-# the fitted points (gc.sp at -30 dBm): four, two either side of F_CHECK, so that the band's 7.0
-# and 7.5 GHz lie outside the fit; 8.0 GHz rather than 7.5 keeps the test at 7.0 GHz 1.5 GHz wide
+F_CHECK = 7.0e9                # model against cg.sp, outside every fit
+# fitted points, two each side of F_CHECK
 GC_FREQS = [6.0e9, 6.5e9, 8.0e9, 8.5e9]
-F_BIG = 6.5e9                  # the large-signal run: a fitted point, the nearest below F_CHECK
-# The conversion fit's bound on its worst residual: the five corners' worst residuals were 0.005
-# (ff_hot) to 0.028 dB (ss_cold), and one point moved by 1 dB leaves at least 0.2 dB (8.5 GHz; up
-# to 0.56 dB at 6.5 and 8.0 GHz), so 0.1 dB is 3.5 times the worst corner and half of what a 1 dB
-# slip at any one point leaves (tests/test_modelfit.py)
-CV_BOUND_DB = 0.1
-LO_BOUND_DB = 0.05             # the LO section's worst residual (0.003-0.012 dB at the corners)
+F_BIG = 6.5e9                  # large-signal point
+CV_BOUND_DB = 0.1              # half what a 1 dB slip leaves
+LO_BOUND_DB = 0.05             # LO section's worst residual
 BUF_RUNS = 6                   # amplitudes in benches/model/ifbuf_swing.sp
 TONE_BINS = (12, 14)           # gc.sp's tones at 600 and 700 MHz
 PLO = 4.0                      # dBm: cg's LO
 P_SMALL = -30.0                # dBm: the block bench's small-signal RF (cg's)
 P_BIG = -10.0                  # dBm: the block bench's large-signal RF
-# the model's RF power sweep at F_CHECK (dBm): -30 is the reference; p1db reads it and the two
-# points about the 1 dB drop. Nothing between -30 and -17 dBm (the gain falls there by less than
-# 0.08 dB at every corner): two runs fewer for CI time, two points fewer on the plot's straight part
+# model's RF sweep at F_CHECK (dBm), flat from -30 to -17
 SWEEP = [-30, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
 MINUTES = 30                   # a run's time-out
 WORKERS = 4                    # ngspice runs side by side, each single-threaded in its own folder
@@ -85,8 +78,7 @@ def spiceinit(folder):
 
 
 def compose(src, header, netlist=None, swap=None, params=None):
-    """A deck from the bench file src: its title, then the corner's header and the netlist, its
-    body (with the IP's include line replaced by swap, when given), and params set last."""
+    """Deck from a bench file, the IP swapped when asked"""
     with open(os.path.join(ROOT, src)) as f:
         lines = f.read().rstrip().split("\n")
     body = lines[1:]
@@ -107,8 +99,7 @@ def compose(src, header, netlist=None, swap=None, params=None):
 
 
 def ngspice(folder, deck):
-    """Runs a deck in its own folder; returns the log's text. Raises Failed on any error, failed
-    measure, a non-zero exit or an operating point that fell back to a transient one."""
+    """Run a deck in its own folder"""
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as f:
@@ -189,8 +180,7 @@ def read_ac(path, count):
 
 
 def side_by_side(calls):
-    """{key: function(*args)} for calls {key: (function, *args)}, WORKERS at a time. Every call
-    ends before the first Failed (in the calls' order) is raised."""
+    """Calls run WORKERS at a time. Every call ends before the first Failed is raised."""
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(call[0], *call[1:]) for key, call in calls.items()}
     return {key: future.result() for key, future in futures.items()}
@@ -231,14 +221,13 @@ def read_gc(folder, text, frf, prf):
         "v_g1": float(np.mean([modelfit.tone(rec[f"v(xdut.g1_{k})"], k_rf) for k in (1, 2, 3)])),
         "v_g2": float(np.mean([modelfit.tone(rec[f"v(xdut.g2_{k})"], k_lo) for k in (1, 2, 3)])),
         "i_vdd": float(np.mean(rec["i(vam_vdd)"])),
-        # the node's admittance under the LO at the two tones: i(vam_if) flows out of ifn
+        # pumped admittance; i(vam_if) flows out of ifn
         "f_tone": [k * FBIN for k in TONE_BINS],
         "y_pump": [-modelfit.phasor(rec["i(vam_if)"], k) / modelfit.phasor(rec["v(xdut.dl_1)"], k)
                    for k in TONE_BINS],
         "iref_ua": need(values(text), "iref_ua", folder),
     }
-    # the cells' IF current: what reaches the short plus what the node draws of the IF voltage
-    # left on it (its admittance under the LO, interpolated between the tones)
+    # IF current: the short's plus the node's
     y_if = 0.5 * (r["y_pump"][0] + r["y_pump"][1])
     r["i_if"] = float(abs(r["i_am"] + y_if * r["v_if"]))
     r["i_am"], r["v_if"] = float(abs(r["i_am"])), float(abs(r["v_if"]))
@@ -308,8 +297,7 @@ def run_body(base, header, netlist, name, body, keys):
 def fit(gc, big, ac, wake, pd, buf):
     """Model parameters from the block results; returns (params, rows for model_params.csv)."""
     p, rows = {}, []
-    # the fit's points first: four or more RF frequencies, none at F_CHECK, and the large-signal
-    # run at one of them; a 7.0 GHz figure never enters a parameter
+    # fit points, none at F_CHECK
     try:
         frf = modelfit.check_points(np.array([g["frf"] for g in gc], float), F_CHECK)
     except modelfit.Refused as e:
@@ -329,7 +317,7 @@ def fit(gc, big, ac, wake, pd, buf):
         rows.append((name, value / scale, unit, source))
 
     try:
-        # ports (.ac at rest): R || C over the band
+        # ports, R || C
         band = (ac["f_port"] >= 6.0e9) & (ac["f_port"] <= 8.5e9)
         r, c = modelfit.fit_port(ac["f_port"][band], ac["z_rf"][band])
         put("rin_rf", r, "ohm", "ac"); put("cin_rf", c, "fF", "ac", 1e-15)
@@ -337,9 +325,8 @@ def fit(gc, big, ac, wake, pd, buf):
         r, c = modelfit.fit_port(ac["f_port"][lob], ac["z_lo"][lob])
         put("rin_lo", r, "ohm", "ac"); put("cin_lo", c, "fF", "ac", 1e-15)
 
-        # the model's own pin voltages from 50 ohm sources (cg's: RF at the run's power, LO at
-        # 4 dBm): the sections below are referred to them, so that the model's conversion from
-        # a 50 ohm source is the transistors' at the fit's frequencies whatever its port misses
+        # The sections below are referred to the model's own pin voltages, so that its
+        # conversion from 50 ohm matches at the fitted points whatever its port misses.
         def pin_rf(f, prf):
             zm = 1.0 / (1.0 / p["rin_rf"] + 2j * np.pi * f * p["cin_rf"])
             return 2 * math.sqrt(100e-3 * 10 ** (prf / 10)) * float(modelfit.pin_ratio(zm))
@@ -348,8 +335,7 @@ def fit(gc, big, ac, wake, pd, buf):
             zm = 1.0 / (1.0 / p["rin_lo"] + 2j * np.pi * f * p["cin_lo"])
             return 2 * math.sqrt(100e-3 * 10 ** (PLO / 10)) * float(modelfit.pin_ratio(zm))
 
-        # LO to RF: a coupling whose current into the RF port, 2 pi f c_lorf v_lo, gives the
-        # transistors' |S(rf, lo)| at their worst frequency in 5.35-7.85 GHz
+        # LO-to-RF coupling at the worst frequency
         f = ac["f_port"][lob]
         s = np.abs(ac["s_rf_lo"][lob])
         i = int(np.argmax(s))
@@ -359,8 +345,7 @@ def fit(gc, big, ac, wake, pd, buf):
         v_lo = abs(zlo / (zlo + 50.0))
         z_p = abs(zrf * 50.0 / (zrf + 50.0))
         put("c_lorf", s[i] / (2.0 * v_lo * z_p * 2 * np.pi * f[i]), "fF", "ac", 1e-15)
-        # LO line: the cells' LO against the pin's at the fitted points' LO frequencies (least
-        # squares); the LO at the cells at F_CHECK's LO is read off the fitted section
+        # LO line section
         flo = np.array([g["flo"] for g in gc])
         lo_gain = np.array([g["v_g2"] / pin_lo(g["flo"]) for g in gc])
         k, f0, q = modelfit.fit_section(flo, lo_gain, max_err_db=LO_BOUND_DB)
@@ -376,8 +361,7 @@ def fit(gc, big, ac, wake, pd, buf):
         vl = 0.5 * a_lo
         put("vl", vl, "V", "gc (LO section)")
         put("a_lo", a_lo, "V", "gc (LO section)")
-        # RF line and conversion: i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2, least squares in dB
-        # over the fitted points; its worst residual is held to CV_BOUND_DB
+        # conversion, i_IF = gc |H_rf| v_rf c1(a_loc / vl) / 2
         gcv, f0, q, res = modelfit.fit_conversion(
             frf, np.array([g["i_if"] for g in gc]), np.array([pin_rf(g["frf"], g["prf"]) for g in gc]),
             np.array([a_loc[g["frf"]] for g in gc]), vl, held_out=F_CHECK, max_err_db=CV_BOUND_DB)
@@ -385,7 +369,7 @@ def fit(gc, big, ac, wake, pd, buf):
         for fr, e in zip(frf, res):
             put(f"cv_res_{ghz(fr)}", float(e), "dB", "gc", card=False)
         put("cv_res_max", float(np.max(np.abs(res))), "dB", "gc", card=False)
-        # compression: the RF at the cells of the small and the large run at F_BIG
+        # compression at F_BIG
         fb = big["frf"]
         hb = abs(modelfit.section(fb, 1.0, f0, q))
         nb = (int(round(fb / FBIN)), int(round((fb - FIF) / FBIN)))
@@ -393,14 +377,11 @@ def fit(gc, big, ac, wake, pd, buf):
                                 pin_rf(fb, big["prf"]) * hb, big["i_if"], a_loc[fb], p["gc"], vl, *nb)
         put("ic_max", min(ic, 1.0), "mA", f"gc_{ghz(fb)} at {big['prf']:g} and {small[fb]['prf']:g} dBm",
             1e-3)
-        # IF node (.ac at rest, 0.1-2 GHz)
+        # IF node at rest
         fi = ac["f_if"]
         sel = fi <= 2.0e9
         tk = list(modelfit.fit_tank(fi[sel], ac["z_if"][sel]))
-        # under the LO the cells load ifn otherwise than at rest: the admittance that gc.sp's two
-        # tones beside the IF find, less the node's at rest (.ac, interpolated there), moves the
-        # shunt conductance and capacitance. The model has one pumped node for the band: its
-        # value at F_CHECK, interpolated from the fitted points (modelfit.interpolate)
+        # The model has one pumped IF node for the whole band, taken at F_CHECK.
         def z_at(ft):
             return np.interp(ft, fi, ac["z_if"].real) + 1j * np.interp(ft, fi, ac["z_if"].imag)
 
@@ -420,20 +401,16 @@ def fit(gc, big, ac, wake, pd, buf):
                                           ("ohm", "pF", "nH", "ohm", "ohm"), (1, 1e-12, 1e-9, 1, 1),
                                           ("ac, gc", "ac, gc", "ac", "ac", "ac")):
             put(name, v, unit, src, sc)
-        # buffer: gain into 50 ohm and output impedance (0.1-8.5 GHz; exact at the IF)
+        # buffer, exact at the IF
         bf = modelfit.fit_buffer(fi, ac["a_load"], ac["z_out_load"], f_if=FIF)
         for name, v, unit, sc in zip(("a_oc", "tau_b", "r_out", "l_out", "c_out"), bf,
                                      ("", "ps", "ohm", "nH", "pF"), (1, 1e-12, 1, 1e-9, 1e-12)):
             put(name, v, unit, "ac", sc)
-        # the buffer's swing: a tanh limit on its open-circuit voltage, from the buffer alone
+        # buffer swing limit
         vbo = modelfit.fit_swing(buf[0], buf[1], bf[0])
         put("vbo_max", min(vbo, 10.0), "V", "ifbuf_swing")
-        # LO into the IF node: at each fitted point the cells' LO current is what the node draws
-        # of its LO voltage (Z_IF at f_LO, .ac) plus what reaches the IF short's branch; g_lk
-        # scales it so that the model's IF node and buffer pass it to ifout as the transistors'
-        # Z_IF and buffer gain at f_LO do. It falls about 10 dB from the lowest fitted point to the
-        # highest, and the model has one g_lk: its value at F_CHECK's LO, interpolated from the
-        # fitted points in dB (modelfit.interpolate)
+        # LO into the IF node. It falls about 10 dB across the fitted points, and the model's
+        # one g_lk is interpolated to F_CHECK's LO in dB.
         def g_lk_at(g):
             fl = g["flo"]
             z_lo = z_at(fl)
@@ -445,9 +422,7 @@ def fit(gc, big, ac, wake, pd, buf):
         g_lk, e_lk = modelfit.interpolate(frf, np.array([g_lk_at(g) for g in gc]), F_CHECK, log=True)
         put("g_lk", g_lk, "mS", "gc, ac", 1e-3)
         put("g_lk_res", e_lk, "dB", "gc, ac", card=False)
-        # supply and reference; the supply's change with the LO on goes as the LO's square at the
-        # cells in the model, di_lo (a_loc / a_lo)^2: di_lo is its value at F_CHECK, interpolated
-        # from the fitted points' changes referred to a_lo
+        # supply and reference
         put("i_on", ac["i_on_ma"] * 1e-3, "mA", "ac", 1e-3)
         di, e_di = modelfit.interpolate(frf, np.array([(g["i_vdd"] - ac["i_on_ma"] * 1e-3) /
                                                        (a_loc[g["frf"]] / a_lo) ** 2 for g in gc]), F_CHECK)
@@ -456,7 +431,7 @@ def fit(gc, big, ac, wake, pd, buf):
         put("i_sleep", max(pd["i_vdd_ua"], 0.0) * 1e-6, "uA", "pd", 1e-6)
         put("r_ref", ac["iref_pin_v"] / (ac["iref_ua"] * 1e-6), "kohm", "ac", 1e3)
         put("g_ref_off", max(pd["i_iref_ua"], 1e-6) * 1e-6 / pd["iref_pin_v"], "nS", "pd", 1e-9)
-        # wake: first order, 2 % of the supply current's step
+        # wake, first order
         share = p["i_on"] / (p["i_on"] + p["i_sleep"])
         put("tau_w", wake["t_wake_ns"] * 1e-9 / math.log(50.0 * share), "ns", "wake", 1e-9)
     except modelfit.Refused as e:
@@ -520,9 +495,7 @@ def main():
         if not os.path.isfile(OSDI):
             raise Failed(f"{OSDI} is missing: run make model (openvaf model/jeldix.va)")
         out = {}
-        # block benches and the transistors' cg at 7 GHz (benches/cg.sp itself), side by side,
-        # the longest first (at tt: gc at 8.5 and 8.0 GHz about 65 s, wake 40 s, the -10 dBm gc
-        # and cg 35 s, gc at 6.5 and 6.0 GHz 25-30 s, the rest 15 s together)
+        # block benches and cg at 7 GHz, longest first
         down = sorted(GC_FREQS, reverse=True)
         runs = {f"gc_{f:g}": (run_gc, base, header, netlist, f, P_SMALL) for f in down[:2]}
         runs |= {
@@ -548,7 +521,7 @@ def main():
             w.writerow(["name", "value", "unit", "source"])
             for r in rows:
                 w.writerow([r[0], f"{r[1]:.6g}", r[2], r[3]])
-        # the model: the band, the RF power sweep at 7 GHz, the sp bench and the wake bench
+        # model runs
         runs = {("band", f): (model_cg, base, header, card, f) for f in BAND}
         runs |= {("sweep", p): (model_cg, base, header, card, F_CHECK, p) for p in SWEEP if p != -30}
         runs |= {"sp": (model_deck, base, header, card, "m_sp", "benches/sp.sp", ".include jeldix_model.sp"),
@@ -574,9 +547,7 @@ def main():
             raise Failed(f"p1db: {e}")
         spm, wkm = got["sp"], got["wake"]
         out["cg_err_db"] = abs(m7["cg_db"] - tr["cg_db"])
-        # the model's band error, model less transistors, at each band point outside the fit
-        # where this bench has the transistors' cg (F_CHECK alone: the band's other points are
-        # the cg bench's, in the same sign-off run)
+        # band error at F_CHECK
         out[f"band_err_{ghz(F_CHECK)}_db"] = m7["cg_db"] - tr["cg_db"]
         out["ip1db_dbm"] = ip1db
         out["cg_model_db"] = m7["cg_db"]

@@ -29,8 +29,7 @@ def _arrays(*xs):
 
 
 def phasor(x, k):
-    """Complex amplitude (peak, cosine phase) of bin k of a record that holds whole periods,
-    with a straight line removed first (see tone)."""
+    """Complex amplitude of bin k, line removed"""
     (x,) = _arrays(x)
     n = len(x)
     if not 0 < k < n // 2:
@@ -42,10 +41,8 @@ def phasor(x, k):
 
 
 def tone(x, k):
-    """Peak amplitude of bin k of a record that holds whole periods (rectangular window).
-
-    A straight line is removed first: a slow settling of the DC (the IF short's 1 nF charging)
-    would otherwise leak into the low bins."""
+    """Peak amplitude of bin k. A straight line is removed first, since a slow settling of the
+    DC would leak into the low bins."""
     return float(abs(phasor(x, k)))
 
 
@@ -55,9 +52,7 @@ def pin_ratio(z, rsrc=RLOAD):
 
 
 def fit_port(f, z, max_err_db=1.0):
-    """R and C in parallel, by least squares on the admittance. Returns (r, c). Judged by what
-    it does to the pin's voltage from a 50 ohm source: refused when that misses by more than
-    max_err_db anywhere in the sweep."""
+    """R || C, judged by the pin's voltage from 50 ohm"""
     f, z = _arrays(f, z)
     if len(f) < 3:
         raise Refused("too few points for a port's fit")
@@ -81,8 +76,7 @@ def section(f, k, f0, q):
 
 
 def _section_lsq(f, mag):
-    """Least squares in dB of a second-order section's magnitude to mag at f (several starts).
-    Returns ((k, f0, q), residuals in dB, model minus data)."""
+    """Second-order section, least squares in dB"""
     if np.any(mag <= 0):
         raise Refused("a magnitude is not positive")
     target = 20 * np.log10(mag)
@@ -122,9 +116,8 @@ def fit_section(f, mag, max_err_db=0.05):
 
 
 def check_points(f, held_out, min_points=4, tol=25e6):
-    """Refuses a fit's frequencies unless there are min_points or more, all distinct (by more
-    than tol) and none within tol of held_out, the frequency at which the fitted model is
-    compared with the transistors (a point there would make the comparison a check of the fit)."""
+    """Fit frequencies, none at held_out. A point there would make the comparison a check of the
+    fit."""
     (f,) = _arrays(f)
     if len(f) < min_points:
         raise Refused(f"{len(f)} points offered where the fit needs {min_points} or more "
@@ -140,9 +133,7 @@ def check_points(f, held_out, min_points=4, tol=25e6):
 
 
 def conversion(f, v_pin, a_loc, gc, f_rf, q_rf, vl):
-    """Peak IF current of the model's conversion, small signal: gc |H_rf(f)| v_pin c1(a_loc/vl) / 2,
-    with v_pin the RF's peak at the model's pin, a_loc the LO's peak at the cells and c1 the
-    fundamental of tanh(x cos t) (model/jeldix.va: i_c = gc v_rfc tanh(v_loc / vl))."""
+    """Small-signal IF current, gc |H_rf(f)| v_pin c1(a_loc/vl) / 2"""
     f = np.atleast_1d(np.asarray(f, float))
     v_pin = np.broadcast_to(np.asarray(v_pin, float), f.shape)
     a_loc = np.broadcast_to(np.asarray(a_loc, float), f.shape)
@@ -151,10 +142,7 @@ def conversion(f, v_pin, a_loc, gc, f_rf, q_rf, vl):
 
 
 def fit_conversion(f, i_if, v_pin, a_loc, vl, held_out=7.0e9, max_err_db=0.1):
-    """gc, f_rf, q_rf of the model's conversion (see conversion) from the cells' IF current i_if at
-    RF frequencies f, with the model's RF pin voltage v_pin and the LO at the cells a_loc there:
-    least squares in dB over four or more points, none at held_out. Refused when the worst
-    residual exceeds max_err_db. Returns (gc, f_rf, q_rf, residuals in dB, model minus data)."""
+    """gc, f_rf, q_rf by least squares in dB, within max_err_db"""
     f, i_if, v_pin, a_loc = _arrays(f, i_if, v_pin, a_loc)
     check_points(f, held_out)
     for name, x in (("i_if", i_if), ("v_pin", v_pin), ("a_loc", a_loc)):
@@ -174,10 +162,8 @@ def fit_conversion(f, i_if, v_pin, a_loc, vl, held_out=7.0e9, max_err_db=0.1):
 
 
 def interpolate(f, y, f_at, deg=2, log=False):
-    """y at f_at from its values at the points f: a least-squares polynomial of degree deg in f
-    (of log y when log), over deg + 2 or more points, so that it is a fit and not a curve
-    through every point. Refused when f_at lies outside the points' span. Returns (value, worst
-    residual at the points: in dB of y when log, else in y's unit)."""
+    """Least-squares polynomial at f_at, never extrapolated. It needs deg + 2 points or more, so
+    that it is a fit and not a curve through every point."""
     f, y = _arrays(f, y)
     if len(f) < deg + 2:
         raise Refused(f"{len(f)} points for a degree-{deg} least-squares fit (it needs {deg + 2} or more)")
@@ -208,9 +194,7 @@ def tank(f, r, c, l, rs, rc):
 
 
 def fit_tank(f, z, max_err=0.05):
-    """r_if, c_if, l_if, r_ls, r_c of the IF node, by least squares on the relative complex
-    error: the damping r_if, the node's capacitance with its series loss r_c (the drain line and
-    the cells behind it), the choke with its series loss r_ls."""
+    """IF node, r_if || (r_c + c_if) || (l_if + r_ls)"""
     f, z = _arrays(f, z)
     if len(f) < 8:
         raise Refused("too few points for the IF node's fit")
@@ -247,14 +231,8 @@ def buffer_gain(f, a_oc, tau_b, r_out, l_out, c_out, rload=RLOAD):
 
 def fit_buffer(f, a_load, z_meas, f_if=650e6, band=(0.1e9, 2.0e9), if_band=(0.3e9, 1.0e9),
                max_err_db=0.3, max_err_z=0.15, rload=RLOAD):
-    """Buffer from its gain into rload (a_load = v(ifout)/v(ifn)) and the impedance seen at
-    ifout with the load in place (z_meas = Z_out || rload), over a sweep f.
-
-    Z_out = r_out + j w l_out + 1/(j w c_out) by least squares over `band` (the follower's 1/gm,
-    the inductive rise that its gate's source impedance gives it, and the output coupling
-    capacitor); tau_b from the open-circuit gain's magnitude over the whole sweep (one pole);
-    a_oc so that the gain into rload at f_if is the measured one. Refused when the gain misses by
-    more than max_err_db inside if_band. Returns (a_oc, tau_b, r_out, l_out, c_out)."""
+    """Buffer gain and output impedance. a_oc is set by the gain at f_if, so the model is exact
+    at the IF."""
     f, a_load, z_meas = _arrays(f, a_load, z_meas)
     y_out = 1.0 / z_meas - 1.0 / rload
     if np.any(np.abs(y_out) == 0):
@@ -302,9 +280,7 @@ def fit_buffer(f, a_load, z_meas, f_if=650e6, band=(0.1e9, 2.0e9), if_band=(0.3e
 
 
 def if_current(v_rfc, a_loc, gc, vl, ic_max, n_rf=140, n_lo=127, n=8000):
-    """Peak IF current of i = ic_max tanh(gc v_rf(t) tanh(v_lo(t)/vl) / ic_max) over a coherent
-    record: RF of peak v_rfc on bin n_rf, LO of peak a_loc on bin n_lo (default: 7.0 and 6.35 GHz
-    on 50 MHz bins)."""
+    """Peak IF current with the limit, over a coherent record"""
     t = np.arange(n) / n
     v = v_rfc * np.cos(2 * np.pi * n_rf * t)
     s = np.tanh(a_loc * np.cos(2 * np.pi * n_lo * t) / vl)
@@ -313,11 +289,7 @@ def if_current(v_rfc, a_loc, gc, vl, ic_max, n_rf=140, n_lo=127, n=8000):
 
 
 def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl, n_rf=140, n_lo=127):
-    """ic_max such that the model's IF current from v_small to v_large (RF at the cells) grows
-    short of proportion by the same ratio as the block bench's (i_large / i_small against
-    v_large / v_small).
-    n_rf, n_lo: the RF's and LO's bins on 50 MHz (default 7.0 and 6.35 GHz).
-    Returns inf where the block bench shows no compression."""
+    """ic_max for the block bench's compression. It is inf where the bench shows none."""
     for name, v in (("v_small", v_small), ("i_small", i_small), ("v_large", v_large),
                     ("i_large", i_large), ("a_loc", a_loc), ("gc", gc), ("vl", vl)):
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
@@ -340,10 +312,8 @@ def fit_limit(v_small, i_small, v_large, i_large, a_loc, gc, vl, n_rf=140, n_lo=
 
 
 def fit_swing(v_in, v_out, a_oc, max_err_db=0.3):
-    """vbo_max of the buffer's limit vbo_max tanh(a_oc v / vbo_max) from the fundamental's gain
-    at rising input amplitudes v_in (the first one small): the gain's fall against the first
-    point is matched by least squares over the points that fall by 0.05 dB or more. Returns inf
-    where none does."""
+    """vbo_max from the gain's fall at rising amplitude. It is inf where no point falls by
+    0.05 dB."""
     v_in, v_out = _arrays(v_in, v_out)
     if len(v_in) < 3 or np.any(np.diff(v_in) <= 0) or np.any(v_in <= 0) or np.any(v_out <= 0):
         raise Refused("the swing sweep needs three or more rising, positive amplitudes")
@@ -371,9 +341,7 @@ def fit_swing(v_in, v_out, a_oc, max_err_db=0.3):
 
 
 def p1db(prf, pout):
-    """Input power at which the gain (pout - prf) falls 1 dB below its value at the lowest input
-    power, by linear interpolation between the sweep's points. The sweep must be increasing and
-    reach the point."""
+    """Input 1 dB compression point, interpolated"""
     prf, pout = _arrays(prf, pout)
     if len(prf) < 3 or np.any(np.diff(prf) <= 0):
         raise Refused("the power sweep must hold three or more increasing input powers")

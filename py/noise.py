@@ -44,8 +44,7 @@ def corner_of(folder):
 
 
 def check_runs(noise_run, others):
-    """Every run at the noise run's corner: signoff names a run's folder CORNER, or CORNER_ and
-    its --at values."""
+    """Every run at the noise run's corner"""
     corner = corner_of(noise_run)
     for folder in others:
         name = corner_of(folder)
@@ -117,8 +116,7 @@ def db_to_lin(db):
 
 
 def noise_factor(s_mix, cg_db, cg_image_db, ft_db, r_load=R_LOAD, t0=T0):
-    """SSB noise factor from the mixer's output density s_mix (V^2/Hz across r_load), with the
-    source's noise by the signal, image and direct paths (power gains in dB)."""
+    """SSB noise factor"""
     if s_mix < 0:
         raise Refused("the mixer's own output density is negative")
     g = db_to_lin(cg_db)
@@ -128,8 +126,7 @@ def noise_factor(s_mix, cg_db, cg_image_db, ft_db, r_load=R_LOAD, t0=T0):
 
 
 def calibration(s_rrf, cg_db, cg_image_db, ft_db, temp_c, r_load=R_LOAD):
-    """The frozen phases' reading of the RF source at ifout against the transients' answer, both
-    in units of k T R_load (T = temp_c, the temperature of the .noise run)."""
+    """RF source, frozen phases against the transients"""
     if not TEMP_RANGE_C[0] <= temp_c <= TEMP_RANGE_C[1]:
         raise Refused(f"temperature {temp_c} C is outside {TEMP_RANGE_C[0]:g} to "
                       f"{TEMP_RANGE_C[1]:g} C")

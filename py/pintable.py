@@ -2,14 +2,7 @@
 # ---------------------------------------------------------------------------------------------
 # pintable.py: the core's pin table with each pin's lead budget
 # ---------------------------------------------------------------------------------------------
-"""Usage: python3 py/pintable.py GDS [--ip DIR] [--into FILE ...]
-
-The pins come from the GDS (py/gdspins.py), the core's ports from the jeldix_core subcircuit,
-each pin's lead budget from the lead on it in jeldix_leads as the top level (jeldix.sp) wires it,
-which is what every bench simulates, and what the lead's far end reaches from jeldix.sp and
-jeldix_lines. Without --into the table is printed; with it, the table replaces the lines between
-the markers below in each file. Exits 1, writing nothing, on a port with no pin, a pin of no port,
-a pin other than vss with no lead, or a netlist it cannot read."""
+"""Usage: python3 py/pintable.py GDS [--ip DIR] [--into FILE ...]"""
 import argparse
 import os
 import re
@@ -115,8 +108,7 @@ def find(cells, name, path):
 
 
 def wiring(ip):
-    """{core port: (lead L, lead C, what the far end reaches)} for every core port with a lead,
-    and the core's ports, from jeldix.sp, leads.sp, core.sp and lines.sp under ip."""
+    """Each core port's lead and far end"""
     top_path, lead_path = os.path.join(ip, "jeldix.sp"), os.path.join(ip, "leads.sp")
     core_path, lines_path = os.path.join(ip, "core.sp"), os.path.join(ip, "lines.sp")
     top_ports, top_inst = find(subckts(top_path), "jeldix", top_path)

@@ -15,8 +15,7 @@ from crossings import config_of  # noqa: E402
 BEGIN, END = "<!-- rowtable: begin -->", "<!-- rowtable: end -->"
 LAYOUT = "the bounding box of "
 WHERE = re.compile(r"^(\w+)(?: frf=([0-9.eE+]+))?(?: sample (\d+))?$")
-# What each bench simulates: the model bench fits and runs the Verilog-A model, and compares it
-# with the transistors; every other row's bench runs the transistors.
+# source of each bench's figures
 SOURCE = {"model": "model, fitted at the corner from block benches on the extracted core"}
 
 
