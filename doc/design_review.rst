@@ -16,7 +16,7 @@ Records of the runs and the CI times are in doc/runs.md.
 1 Design review findings
 ------------------------
 
-The findings DR-1 to DR-29 of the design review are listed below.
+The findings DR-1 to DR-29 are listed below.
 
 .. list-table::
    :header-rows: 1
