@@ -12,6 +12,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gdspins  # noqa: E402
 
 BEGIN, END = "<!-- pintable: begin -->", "<!-- pintable: end -->"
+MACRO_BEGIN, MACRO_END = "<!-- macropins: begin -->", "<!-- macropins: end -->"
+# macro pins that no budgeted lead of the core reaches: the block port they are
+MACRO_ONLY = {"ifout": "jeldix_ifbuf ifout", "iref": "jeldix_bias iref"}
 GROUND = "vss"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -232,25 +235,75 @@ def table(gds, ip):
     return "\n".join(lines)
 
 
-def fill(path, text):
+def macro_table(gds, ip):
+    """The macro's pins: the core's pins that became macro pins keep their lead budget and what
+    the lead reaches; ifout and iref are the buffer's and the bias block's own."""
+    try:
+        pins = gdspins.read_pins(gds, "jeldix_macro")
+    except gdspins.PinError as err:
+        raise TableError(str(err))
+    macro_path = os.path.join(ip, "macro.sp")
+    ports, _ = find(subckts(macro_path), "jeldix_macro", macro_path)
+    _, leads = wiring(ip)
+
+    drawn = {p.net for p in pins}
+    missing = [p for p in ports if p not in drawn]
+    if missing:
+        raise TableError(f"macro ports with no pin in {gds}: {', '.join(missing)}")
+    strays = sorted(drawn - set(ports))
+    if strays:
+        raise TableError(f"pins of no macro port in {gds}: {', '.join(strays)}")
+    bare = sorted(n for n in drawn - {GROUND} if n not in leads and n not in MACRO_ONLY)
+    if bare:
+        raise TableError(f"macro pins with no lead budget in ip/leads.sp: {', '.join(bare)}")
+
+    lines = ["| pin | layer | edge | position (um) | connects to | lead L (nH) | lead C (fF) |",
+             "|---|---|---|---|---|---|---|"]
+    for p in pins:
+        if p.net == GROUND:
+            continue
+        if p.net in leads:
+            l, c, far, _ = leads[p.net]
+            lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {far} | "
+                         f"{l * 1e9:.2f} | {c * 1e15:.0f} |")
+        else:
+            lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {MACRO_ONLY[p.net]} | "
+                         "none | none |")
+    grounds = [p for p in pins if p.net == GROUND]
+    if grounds:
+        for edge in sorted({p.edge for p in grounds}):
+            on = [p for p in grounds if p.edge == edge]
+            layers = ", ".join(sorted({p.layer for p in on}))
+            where = ", ".join(f"{p.pos:.1f}" for p in on)
+            lines.append(f"| {GROUND} ({len(on)} on {edge}) | {layers} | {edge} | {where} | "
+                         "ground | none (ideal) | none |")
+    return "\n".join(lines)
+
+
+def fill(path, text, begin=BEGIN, end=END):
     with open(path) as f:
         doc = f.read()
-    if doc.count(BEGIN) != 1 or doc.count(END) != 1 or doc.index(BEGIN) > doc.index(END):
-        raise TableError(f"{path}: needs one '{BEGIN}' line before one '{END}' line")
-    head, rest = doc.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + text + "\n" + END + tail
+    if doc.count(begin) != 1 or doc.count(end) != 1 or doc.index(begin) > doc.index(end):
+        raise TableError(f"{path}: needs one '{begin}' line before one '{end}' line")
+    head, rest = doc.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + text + "\n" + end + tail
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Write the core's pin table with the lead budgets.")
+    ap = argparse.ArgumentParser(description="Write the core's or the macro's pin table with the lead budgets.")
     ap.add_argument("gds")
     ap.add_argument("--ip", default="ip")
     ap.add_argument("--into", nargs="+", default=[])
+    ap.add_argument("--macro", action="store_true", help="the GDS is the macro's")
     args = ap.parse_args(argv)
     try:
-        text = table(args.gds, args.ip)
-        new = {p: fill(p, text) for p in args.into}
+        if args.macro:
+            text = macro_table(args.gds, args.ip)
+            new = {p: fill(p, text, MACRO_BEGIN, MACRO_END) for p in args.into}
+        else:
+            text = table(args.gds, args.ip)
+            new = {p: fill(p, text) for p in args.into}
     except TableError as err:
         print(f"pintable: {err}", file=sys.stderr)
         return 1

@@ -105,3 +105,45 @@ def test_the_drawn_core_has_a_budget_on_every_pin():
                        text=True)
     assert p.returncode == 0, p.stderr
     assert "| dl_1 |" in p.stdout and "vss (" in p.stdout
+
+
+# ---- the macro's table ------------------------------------------------------------------------
+MACRO_PINS = [("rf", 134, (10, 48, 14, 50)), ("g1", 134, (30, 0, 34, 2)),
+              ("vdd", 10, (60, 48, 61, 50)), ("ifout", 134, (0, 20, 2, 24)),
+              ("vss", 134, (40, 0, 43, 2)), ("vss", 134, (50, 0, 53, 2)), ("vss", 134, (70, 48, 73, 50))]
+
+
+def write_macro(path, pins):
+    write_gds(path, pins)
+    ly = db.Layout()
+    ly.read(str(path))
+    ly.rename_cell(ly.top_cell().cell_index(), "jeldix_macro")
+    ly.write(str(path))
+
+
+def test_macro_keeps_the_core_budgets_and_groups_ground_by_edge(tmp_path):
+    write_macro(tmp_path / "macro.gds", MACRO_PINS)
+    got = rows(pintable.macro_table(str(tmp_path / "macro.gds"), CASE))
+    assert got["g1"] == ["TopMetal2", "S", "32.0", "Lg0 0.6 nH", "0.35", "7"]
+    assert got["rf"] == ["TopMetal2", "N", "12.0", "macro pin rf", "0.20", "20"]
+    assert got["ifout"] == ["TopMetal2", "W", "22.0", "jeldix_ifbuf ifout", "none", "none"]
+    assert got["vss (2 on S)"][1:4] == ["S", "41.5, 51.5", "ground"]
+    assert got["vss (1 on N)"][2] == "71.5"
+
+
+def test_macro_port_without_pin_and_stray_pin_fail(tmp_path):
+    write_macro(tmp_path / "macro.gds", [p for p in MACRO_PINS if p[0] != "ifout"])
+    with pytest.raises(pintable.TableError, match="no pin.*ifout"):
+        pintable.macro_table(str(tmp_path / "macro.gds"), CASE)
+    write_macro(tmp_path / "macro.gds", MACRO_PINS + [("ifb", 134, (80, 48, 84, 50))])
+    with pytest.raises(pintable.TableError, match="no macro port.*ifb"):
+        pintable.macro_table(str(tmp_path / "macro.gds"), CASE)
+
+
+def test_macro_table_goes_between_its_own_markers(tmp_path):
+    write_macro(tmp_path / "macro.gds", MACRO_PINS)
+    doc = tmp_path / "sheet.md"
+    doc.write_text(f"{pintable.BEGIN}\ncore\n{pintable.END}\n{pintable.MACRO_BEGIN}\nold\n{pintable.MACRO_END}\n")
+    assert pintable.main([str(tmp_path / "macro.gds"), "--ip", CASE, "--macro", "--into", str(doc)]) == 0
+    text = doc.read_text()
+    assert "core" in text and "old" not in text and "| ifout | TopMetal2 | W |" in text
