@@ -64,6 +64,8 @@ build/model/jeldix.osdi: model/jeldix.va
 # picture of the core, without the fill, which would hide the floorplan
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_core.gds doc/core.png
+	@test -f $(GDS)/unfilled/jeldix_macro.gds || { echo "layout-png: no macro GDS (make macro)"; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(GDS)/unfilled/jeldix_macro.gds doc/macro.png
 
 # each test that runs a bench runs its own
 TEST_RUN     = $(PYTHON) -m pytest -q -n 4 tests
@@ -149,6 +151,7 @@ datasheet: $(STAMP)
 	$(PYTHON) py/rowtable.py $(DSRUN)/spec signoff/jeldix.toml --into README.md doc/datasheet.md
 	$(PYTHON) py/modeltable.py $(DSRUN)/spec signoff/jeldix.toml --into doc/datasheet.md
 	$(PYTHON) py/pintable.py build/gds/jeldix_core.gds --into doc/datasheet.md
+	$(PYTHON) py/pintable.py build/gds/jeldix_macro.gds --macro --into doc/datasheet.md
 
 check: extracted model checks plots pending
 
