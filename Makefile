@@ -11,7 +11,7 @@ STAMP      := build/.deps
 JOBS       ?= 2
 
 .PHONY: run check deps test layout extracted layout-png model biasmap feedback ifnode ifbuf signoff plots pending clean \
-        crossings dr2 dr19 dr21 mismatch noise feedthrough ground datasheet lp2
+        crossings dr2 dr19 dr21 mismatch noise feedthrough ground datasheet lp2 xcg
 
 $(STAMP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
@@ -25,13 +25,16 @@ run: $(STAMP) extracted
 	$(PYTHON) py/cgtable.py build/signoff/jeldix.sim.cg/spec
 
 # ---- layout ---------------------------------------------------------------------------------
-# one process and fill folder a block; logs printed when all have ended
+# one process, temporary folder and fill folder a block; logs printed when all have ended.
+# The kit's PCell library writes and deletes one fixed file in the temporary folder on import,
+# so two imports that share /tmp can fail.
 GDS    := build/gds
 BLOCKS := core ifbuf
 layout:
 	@mkdir -p build/log $(GDS)/drawn; rc=0; pids=; \
-	for b in $(BLOCKS); do ( set -e; \
-	  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn; \
+	for b in $(BLOCKS); do ( set -e; mkdir -p build/tmp/$$b; \
+	  TMPDIR=$(CURDIR)/build/tmp/$$b PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache \
+	    $(PYTHON_EXE) layout/$$b.py $(GDS)/drawn; \
 	  $(PYTHON_EXE) layout/fill.py $(GDS)/drawn/jeldix_$$b.gds $(GDS)/jeldix_$$b.gds --work $(GDS)/fill/$$b \
 	    --floating $(GDS)/floating/jeldix_$$b.gds --unfilled $(GDS)/unfilled/jeldix_$$b.gds; \
 	  $(PYTHON_EXE) layout/lef.py $(GDS)/jeldix_$$b.gds build/lef/jeldix_$$b.lef --cell jeldix_$$b \
@@ -142,6 +145,15 @@ crossings: $(STAMP) extracted
 	cp build/crossings/crossings.md doc/crossings.md
 	@for r in $(XRUNS); do test "$$(cat build/crossings/$$r/status)" = 0 || \
 	  { echo "crossings: run $$r exited $$(cat build/crossings/$$r/status) (doc/crossings.md)"; exit 1; }; done
+
+# XCG's gate capacitance at each MOS section, 27 C
+XCG := build/xcg
+xcg:
+	rm -rf $(XCG) && mkdir -p $(XCG)
+	cp $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(XCG)/
+	for c in tt ss ff; do sed "s/mos_tt/mos_$$c/" benches/xcg.sp > $(XCG)/xcg_$$c.sp; \
+	  ( cd $(XCG) && PDK=ihp-sg13g2 ngspice -b xcg_$$c.sp > xcg_$$c.log 2>&1 ) || exit 1; \
+	  printf '%s ' $$c; grep '^xcg_pf = ' $(XCG)/xcg_$$c.log || { echo "xcg: no figure at $$c"; exit 1; }; done
 
 # gate lines against lumped sections, on the schematic core, whose tap sizes the deck varies
 dr2: extracted

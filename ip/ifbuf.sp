@@ -43,9 +43,10 @@ XMIN  enb   en    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP2 enbb  enb   vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 XMIN2 enbb  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 2 pF holds the switch's gate still at 650 MHz against its Cgs (a bare inverter cost 0.2 dB).
-* Drawn 11 x 120.89 um for the strip between Cout and the transistors, with the capacitance of
-* the 36.51 um square.
-XCG   enbb  vss   cap_cmim w=11u l=120.89u
+* An nMOS in inversion while awake, so it takes no Metal5 from Cout: 80 fingers of 2 x 1 um give
+* 2.02 pF at tt, 1.2 V, 27 C (1.95 pF ss, 2.10 pF ff), from an .ac run at 650 MHz on the device
+* alone (make xcg). In sleep enbb sits at vss and the capacitor is depleted, which is harmless.
+XCG   vss   enbb  vss   vss  sg13_lv_nmos w=160u l=1u ng=80
 * Empties vbuf's 3.8 pF to 10 % in 7 ns in sleep
 XMPD  vbuf  enb   vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1
 .ends jeldix_ifbuf

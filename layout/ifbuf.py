@@ -12,18 +12,22 @@ from kit import (M5_ENC, box, cuts, db, keep_out, ly, mim, pcell, pin, place, pt
 # ---------------------------------------------------------------------------------------------
 # Floorplan (um, origin at the south-west corner)
 #
-#   N edge:                                                                  ifb (TopMetal2)
-#   +-------------------------------+--------+-----+------------------------------+
-#   | Cout: four 7.5 pF units,      |        | XCG | ring  ifb feed               |
-#   | two a row                     | spread |     |       vdd bar ============== vdd
-#   |                               |        |     |       follower, 12 rows      |
-#   | top plates: src (TopMetal1) ======== src (TopMetal2) == src bar            |
-# ifout bottom plate: ifout (Metal5)|        |     | enbb  switch, 2 rows         |
-#   |                               |        |     |       snk bar                |
-#   |                               |        |     |       sink, 20 rows  ======= vbuf
-#   |                               |        |     |       vss bar ============== vss
-#   |                               |        |     |       inverters, XMPD ====== en
-#   +-------------------------------+--------+-----+------------------------------+
+#   +-------------------------------+---------+-------------------------------------+
+#   | Cout: four 7.5 pF units,      |         | ring  ifb feed ===================== ifb (TopMetal2)
+#   | two a row                     |         |       vdd bar ===================== vdd
+#   |                               |         |             follower, 12 rows       |
+#   | top plates: src (TopMetal1) ====== src (TopMetal2) == src bar                 |
+# ifout bottom plate: ifout (Metal5)|  fill   |       enbb  switch, 2 rows          |
+#   |                               |         |  XCG        snk bar                 |
+#   |                               |         |  8 rows     sink, 20 rows ========= vbuf
+#   |                               |         |             vss bar =============== vss
+#   |                               |         |             inverters, XMPD ======= en
+#   +-------------------------------+---------+-------------------------------------+
+#
+# The width is set by Metal5: Cout's bottom plate is 20,500 um2, and the kit allows 60 % of the
+# block (M5.k), so the block cannot be narrower than 268 um at 128 um. At 275 um it is 58.36 %
+# (the kit's density deck in signoff run signoff/jeldix_ifbuf.toml). The strip between Cout and
+# the ring carries only src on TopMetal2 and the filler's metal.
 #
 # The transistors sit in one ptap ring east of the capacitors. Each array is rows of one kit
 # PCell with 2 um fingers; its source/drain strips line up from row to row, and every strip has
@@ -31,31 +35,29 @@ from kit import (M5_ENC, box, cuts, db, keep_out, ly, mim, pcell, pin, place, pt
 # a bar, and each bar between two arrays serves both (follower source = switch drain = src,
 # switch source = sink drain = snk). Rows come in pairs: the gate bus (poly and Metal1) lies in
 # the gap inside a pair, the dummies' gate contacts in the gap between pairs. The gate buses
-# meet Metal1 spines at both row ends.
+# meet Metal1 spines at both row ends. XCG, an nMOS capacitor, is one more such array west of
+# the sink, with both its bars on vss.
 #
 # Current (the kit's EM limits at 105 C, as in layout/core.py: Metal2/3 2 mA/um, Via1/2 0.4 mA a
 # cut): each bar is 2.2 um of Metal2 under 2.2 um of Metal3 (8.8 mA) against 7.2 mA; a strip's
 # line carries at most 7.2 mA / 18 = 0.4 mA (the sink's drain lines) on 0.26 um (0.52 mA).
 # ---------------------------------------------------------------------------------------------
 H = 128.0
-EDGE = 1.0               # Cout's bottom plate from the N, S edges
+W = 275.0                # Metal5 58.36 % of the block (M5.k: at most 60 %)
+EDGE = 1.0               # Cout's bottom plate from the S edge
 PIN_LEN = 2.5
+IFB_PIN = (121.8, 124.8)  # on the E edge, level with the core's ifb pin
 
 # Cout: 4 x cap_cmim 80.84 x 61.8 um (4996 um2 each, 30.02 pF in all, ip/ifbuf.sp XCO1-4)
 CO_W, CO_L = 80.84, 61.8
 CO_X = 4.2               # first MIM's west edge: room for ifout's stack west of it
-GAP_MIM = 2 * M5_ENC     # between MIMs on one bottom plate
-# Spread: the MIMs' bottom plates alone would put 77 % of the compact block (225 um wide) on
-# Metal5 against the kit's global limit of 60 % (M5.k), so the block is widened to 57.5 % by
-# this gap between Cout and XCG, which the filler fills on the lower metals.
-SPREAD = 77.0
-# XCG: cap_cmim 11 x 120.89 um (2.0 pF, ip/ifbuf.sp XCG)
-CG_W, CG_L = 11.0, 120.89
+GAP_MIM = 0.6            # between MIMs on one bottom plate (MIM.b)
 
 # arrays: (l, finger pitch of the kit's PCell, device fingers a row, rows, dummies)
 FOLLOWER = (0.2, 0.58, 50, 12, True)       # XMF  1200 um, 600 fingers
 SWITCH = (0.13, 0.51, 50, 2, False)        # XMSW  200 um, 100 fingers
 SINK = (0.5, 0.88, 35, 20, True)           # XMS  1400 um, 700 fingers
+CAP = (1.0, 1.38, 10, 8, False)            # XCG   160 um, 80 fingers
 FW = 2.0                 # finger width
 GAP = 0.7                # between rows
 ROW = FW + GAP           # row pitch
@@ -64,6 +66,7 @@ SPINE = 0.8              # gate spines (Metal1)
 SPINE_GAP = 0.6          # spine to Activ
 RING = 0.6
 RING_GAP = 1.0
+COLUMN_GAP = 2.0         # XCG's E spine to the arrays' W spines
 LINE = 0.13              # half width of a strip's Metal2 line
 
 
@@ -217,7 +220,7 @@ def draw():
     plates = [mim(top, CO_W, CO_X + i * (CO_W + GAP_MIM), EDGE + M5_ENC + j * (CO_L + GAP_MIM), CO_L)
               for j in range(2) for i in range(2)]
     co_east = CO_X + 2 * CO_W + GAP_MIM                    # the MIMs' east edge
-    box(top, "Metal5", CO_X - M5_ENC, EDGE, co_east + M5_ENC, H - EDGE)
+    box(top, "Metal5", CO_X - M5_ENC, EDGE, co_east + M5_ENC, EDGE + 2 * (M5_ENC + CO_L) + GAP_MIM)
     px1, py1 = min(p[0] for p in plates), min(p[1] for p in plates)
     px2, py2 = max(p[2] for p in plates), max(p[3] for p in plates)
     box(top, "TopMetal1", px1, py1, px2, py2)
@@ -228,19 +231,14 @@ def draw():
     box(top, "TopMetal2", 0.0, yo[0], 2.2, yo[1])
     pin(top, "TopMetal2", "ifout", 0.0, yo[0], 2.2, yo[1])
 
-    # ---- XCG east of Cout (enbb top plate, vss bottom plate) ----
-    cg_x = co_east + 3.6 + SPREAD
-    cg_y = (H - CG_L) / 2
-    cg = mim(top, CG_W, cg_x, cg_y, CG_L)
-    cg_m5 = (cg_x - M5_ENC, cg_y - M5_ENC, cg_x + CG_W + M5_ENC, cg_y + CG_L + M5_ENC)
-
-    # ---- the transistors' ring; between it and XCG the feeds' via stacks ----
-    sx = (cg_m5[2] + 1.0, cg_m5[2] + 3.0)                  # TopMetal1 1.64 um from XCG's plate
-    xr = sx[1] + 0.3                                       # ring's W outer edge
-    x0 = xr + RING + RING_GAP + SPINE + SPINE_GAP          # every array's first Activ edge
+    # ---- the transistors' ring at the E edge; west of it src's via stack ----
+    xre = W - 0.5                                          # ring's E outer edge
     sink_len = (SINK[2] + 2) * SINK[1] + 0.3
-    xre = x0 + sink_len + SPINE_GAP + SPINE + RING_GAP + RING
-    W = xre + 0.5
+    cap_len = CAP[2] * CAP[1] + 0.3
+    x0 = xre - RING - RING_GAP - SPINE - SPINE_GAP - sink_len      # the arrays' first Activ edge
+    xc = x0 - SPINE_GAP - SPINE - COLUMN_GAP - SPINE - SPINE_GAP - cap_len   # XCG's
+    xr = xc - SPINE_GAP - SPINE - RING_GAP - RING          # ring's W outer edge
+    sx = (xr - 2.3, xr - 0.3)
     top.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, um(W), um(H)))
     ring = ptap_ring(top, xr, 0.5, xre, H - 0.5)
 
@@ -252,26 +250,32 @@ def draw():
     sw = array(top, SWITCH, x0, y_sw)
     y_s = sw["bottom"] - GAP - BAR - GAP - SINK[3] * ROW + GAP
     s = array(top, SINK, x0, y_s)
+    # XCG level with the sink's upper half, its bars on vss at the ring's W side
+    y_c = sw["bottom"] - 2 * (GAP + BAR + GAP) - CAP[3] * ROW + GAP
+    c = array(top, CAP, xc, y_c)
 
     vdd_bar = bar(top, [(f, "b")], x2=W)
     src_bar = bar(top, [(f, "a"), (sw, "b")], x1=sx[0])
     bar(top, [(sw, "a"), (s, "b")])
-    vss_bar = bar(top, [(s, "a")], x1=sx[0], x2=W)
+    vss_bar = bar(top, [(s, "a")], x1=xr, x2=W)
     for side in (ring[1], ring[3]):                        # the ring onto the vss bar
         via(top, side[0], vss_bar[1], side[2], vss_bar[3], "Metal1", "Metal2")
+    for net in ("a", "b"):
+        b = bar(top, [(c, net)], x1=xr)
+        via(top, ring[3][0], b[1], ring[3][2], b[3], "Metal1", "Metal2")
 
-    # ---- ifb: the follower's spines up to a Metal4 strap, TopMetal2 to the N edge ----
-    yi = (H - 0.5 - RING - RING_GAP - 2.0, H - 0.5 - RING - RING_GAP)
+    # ---- ifb: the follower's spines up to a Metal4 strap, TopMetal2 to the E edge ----
+    yi = (IFB_PIN[0] + 0.5, IFB_PIN[1] - 0.5)
     for sp in (f["west"], f["east"]):
         box(top, "Metal1", sp[0], sp[1], sp[2], yi[1])
     fw, fe = f["west"], f["east"]
     via(top, fw[0], yi[0], fw[0] + 2.0, yi[1], "Metal1", "Metal4")
     via(top, fe[2] - 2.0, yi[0], fe[2], yi[1], "Metal1", "TopMetal2")
     box(top, "Metal4", fw[0], yi[0], fe[2], yi[1])
-    box(top, "TopMetal2", fe[2] - 3.0, yi[0], fe[2], H)
-    pin(top, "TopMetal2", "ifb", fe[2] - 3.0, H - PIN_LEN, fe[2], H)
+    box(top, "TopMetal2", fe[2] - 2.0, IFB_PIN[0], W, IFB_PIN[1])
+    pin(top, "TopMetal2", "ifb", W - PIN_LEN, IFB_PIN[0], W, IFB_PIN[1])
 
-    # ---- src: the bar west, up to TopMetal2, over XCG onto Cout's top plates ----
+    # ---- src: the bar west, up to TopMetal2, over the strip onto Cout's top plates ----
     ys = (src_bar[1], src_bar[3])
     via(top, sx[0], ys[0] - 0.4, sx[1], ys[1] + 0.4, "Metal2", "TopMetal2")
     tab = (px2 - 1.0, ys[0] - 0.4, co_east + 2.2, ys[1] + 0.4)
@@ -279,17 +283,13 @@ def draw():
     via(top, co_east + 0.2, tab[1], tab[2], tab[3], "TopMetal1", "TopMetal2")
     box(top, "TopMetal2", co_east + 0.2, tab[1], sx[1], tab[3])
 
-    # ---- enbb: XCG's top plate to the switch's W spine (Metal3) ----
+    # ---- enbb: XCG's E spine up to the switch's W spine (Metal3) ----
     ye = (sw["ys"][0] + FW + 0.05, sw["ys"][0] + FW + 0.65)
-    ym = (ye[0] - 0.6, ye[1] + 0.6)
-    box(top, "TopMetal1", cg[2] - 1.0, ym[0], sx[1], ym[1])
-    via(top, sx[0], ym[0], sx[1], ym[1], "Metal3", "TopMetal1")
-    box(top, "Metal3", sx[0], ye[0], sw["west"][2], ye[1])
+    ce = c["east"]
+    via(top, ce[0], ce[3] - 0.6, ce[2], ce[3], "Metal1", "Metal3")
+    box(top, "Metal3", ce[0], ce[3] - 0.6, ce[2], ye[1])
+    box(top, "Metal3", ce[0], ye[0], sw["west"][2], ye[1])
     via(top, sw["west"][0], ye[0], sw["west"][2], ye[1], "Metal1", "Metal3")
-
-    # ---- XCG's bottom plate onto the vss bar ----
-    box(top, "Metal5", cg_m5[2] - 0.1, vss_bar[1], sx[1], vss_bar[3])
-    via(top, sx[0], vss_bar[1], sx[1], vss_bar[3], "Metal2", "Metal5")
 
     # ---- enable decode under the sink ----
     lg = logic(top, x0 + 20.0, 5.0)
@@ -333,8 +333,14 @@ def draw():
     pin(top, "Metal3", "vss", W - PIN_LEN, vss_bar[3] - 6.0, W, vss_bar[3])
 
     # ---- fill: none over the transistors; Metal5 and TopMetal1 are the plates (M5.k, TM1.d) ----
-    keep_out(top, xr, 0.0, W, H, ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"])
+    # The ring's W part is filled outside XCG: kept out whole, it left Metal4 at 34.98 % of the
+    # filled block, under the kit's 35 % (M4.j).
+    front_end = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"]
+    keep_out(top, x0 - SPINE_GAP - SPINE - 1.0, 0.0, W, H, front_end)
+    keep_out(top, xr, c["bottom"] - GAP - BAR - 1.0, x0, c["top"] + GAP + BAR + 1.0, front_end)
     keep_out(top, 0.0, 0.0, W, H, ["Metal5", "TopMetal1"])
+    # no floating TopMetal2 beside ifb, where the macro's run arrives
+    keep_out(top, fe[2] - 12.0, IFB_PIN[0] - 6.0, W, H, ["TopMetal2"])
     return top, W
 
 
