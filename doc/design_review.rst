@@ -4,7 +4,8 @@ Jeldix design review
 Jeldix is a 6.0-8.5 GHz receive down-conversion mixer on IHP SG13G2. Three cascode drain-mixer
 cells with inductive feedback sit on two 50 ohm artificial gate lines and sum their IF currents on
 a drain line, fed by a replica bias and followed by an IF network and a source-follower buffer.
-The core is drawn and signed off on its merged extraction, and every locked row is met.
+The core, the bias block and the buffer are drawn, each signed off on its merged extraction, and
+assembled into one macro signed off on its own extraction; every locked row is met.
 
 Every failure case found in the design is listed below with its severity, its fix or the reason
 for none, and the test or run that covers it with its result. Severity is high where a locked row
@@ -335,7 +336,12 @@ The findings DR-1 to DR-29 are listed below.
      - high
      - The fault that must move a model figure moves into ip/lines.sp, which stays schematic. A
        slip in a drawn block becomes a layout fault, caught by that block's own LVS.
-     - The faults check of CI.
+     - The faults check of CI. rf_line_decimal (lg = 12n in ip/lines.sp) is aimed at cg_model_7g:
+       on a copy ``signoff sim signoff/jeldix.toml model --corner tt`` read -8.67 dB with
+       model_cg_err 0.08 dB, so the model follows the slip. In ``signoff run`` on each block's
+       configuration, bias_grid_unit (a mirror unit drawn as another's) and ifbuf_cout_decimal
+       (Cout's units at a tenth of their sides in ip/ifbuf.sp) were caught by lvs, and
+       rf_tap_size by the core's.
    * - DR-26
      - Two cores joined at the IF node double its conductance, so Z_IF halves (205 to 102 ohm by
        an R-L-C fit), and each LO line gets -0.5 dBm (4 dBm split, less 1.5 dB of balun loss). A
@@ -366,7 +372,9 @@ The findings DR-1 to DR-29 are listed below.
      - The assembly's configuration (signoff/jeldix_macro.toml) carries one binding row on the
        extracted macro, cg at 7 GHz at tt, ss_hot and ff_cold, with the lines as plain
        subcircuits.
-     - The macro's row, macro_cg_7g.
+     - The macro's row, macro_cg_7g. ``signoff run signoff/jeldix_macro.toml`` on the extracted
+       macro read 7.96, 5.42 and 9.59 dB at tt, ss_hot and ff_cold (at least -3 dB), with DRC,
+       density, LVS, extraction and LEF passed, SIGNOFF PASS in 89 s.
    * - DR-29
      - The buffer's follower (rfmode=1, ng=600) would be simulated as 600 single-finger RF
        instances, five times the core's 120, and 2,400 in stab's four copies. Scaled from the
@@ -375,7 +383,9 @@ The findings DR-1 to DR-29 are listed below.
      - medium
      - Every drawn block is signed off on a merged extraction, as the core is, and one extracted
        cg run and one stab run are timed at tt after each block is drawn.
-     - The recorded timings (doc/runs.md).
+     - The recorded timings (doc/runs.md, section 7). The buffer's 1,544 extracted fingers merge
+       into 7 devices and the bias block's 156 into 17. One cg run at 7 GHz, tt, took 48.6 s in
+       ngspice before the blocks were drawn and 50.9 s after, the two decks side by side.
 
 Two requests were not taken up. M2 need not stay saturated at every LO crest, since a
 drain-pumped cell works with M2 as a switch there, and the headroom is budgeted instead. The
@@ -658,3 +668,72 @@ below.
        configurations side by side (design note 81).
      - ``bash .ci/run`` on clean clones, green in 1365 s on a1a020e and 1206 s on 11622c1, with
        SIGNOFF PASS on both configurations (doc/runs.md).
+
+2.6 The whole macro drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The findings of drawing the bias block and the buffer and assembling the macro are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run, and its result
+   * - W-1
+     - The buffer drawn compact, 225 um wide, put Metal5 at 77 % and TopMetal1 at 81 % under Cout's
+       plates, against the kit's maxima of 60 % and 70 %.
+     - high
+     - The block is 275 um wide and the 2 pF on the switch's gate is an nMOS capacitor, so Metal5
+       reads 58.4 % (design note 156).
+     - The density check of ``signoff run signoff/jeldix_ifbuf.toml``, passed.
+   * - W-2
+     - The macro's bounding box is 809.5 x 128 um, 0.1036 mm2, against the plan's goal of 0.1 mm2.
+       The buffer's density floor (about 268 um) leaves 3 um for gaps that hold 25 um of tracks.
+     - medium
+     - Not met: the goal would need a taller macro, a smaller Cout or the bias block folded into
+       the gaps' height. The datasheet states the area (design note 162).
+     - layout/macro.py's output in ``make macro``, and signoff's figure jeldix_macro.area_um2 =
+       1.0362e5.
+   * - W-3
+     - ifb left the core on its north edge, so the macro could reach it only through a channel
+       north of the core, which would raise the macro's height.
+     - medium
+     - ifb runs on TopMetal2 over Cc's top plates to the core's west edge and over the bias block
+       into the buffer's east pin (design note 160).
+     - LVS of ``signoff run signoff/jeldix_core.toml`` and of the macro's configuration, passed;
+       the core's row core_zif at tt read 202.3 ohm against 201.8 ohm before.
+   * - W-4
+     - With the buffer extracted, cg at 7 GHz at tt rose by 0.87 dB (7.06 to 7.93 dB) and the IF
+       node's peak moved from 618 to 642 MHz, because the kit's post-layout flag takes about
+       0.14 pF off the follower's input. With pre_layout=1 on the follower alone cg read 6.90 dB.
+     - medium
+     - None in the circuit: the rows hold either way, and the extraction with the kit's
+       post-layout model is what is signed off. The datasheet states the sensitivity (design note
+       161).
+     - ``signoff sim`` of cg at 7 GHz, tt, with the buffer schematic, extracted, and extracted with
+       pre_layout=1 on the follower (copies of the configuration).
+   * - W-5
+     - Most slips in ip/lines.sp that should move the model (Lch, the LO line, Lp1, Lp2, R_dc)
+       made the model bench's fits refuse or a run stop, which the faults check counts as no
+       catch.
+     - high
+     - rf_line_decimal (lg = 12n), which the model follows, is aimed at cg_model_7g, and a node
+       slip in the RF line (rf_line_short) is aimed at rl_rf (design note 159).
+     - The faults check of CI.
+   * - W-6
+     - The blocks' layout scripts, run side by side, failed at random in the kit's PCell library,
+       which writes and deletes one fixed file in the temporary folder on import.
+     - medium
+     - Each block's script gets its own TMPDIR under build/tmp/ (design note 158).
+     - ``make layout``, three runs in a row, and the CI run.
+   * - W-7
+     - Each ``signoff sim`` runs Magic and netgen on every drawn block before it simulates, about
+       25 s with three blocks against 5 s with the core alone.
+     - low
+     - None: it is the sign-off command's own check. Timings quote ngspice alone beside the wall
+       time (design note 163).
+     - The timings in doc/runs.md, section 7.

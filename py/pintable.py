@@ -191,6 +191,14 @@ def block_pin_names(ip):
 
 # ---- the table ----------------------------------------------------------------------------
 
+def readable(text, names):
+    """Block ports by name rather than by position"""
+    for sub, ports_of in names.items():
+        text = re.sub(rf"{sub} (\d+)", lambda m: f"{sub} {ports_of[int(m.group(1)) - 1]}"
+                      if int(m.group(1)) <= len(ports_of) else m.group(0), text)
+    return text
+
+
 def table(gds, ip):
     try:
         pins = gdspins.read_pins(gds)
@@ -210,12 +218,6 @@ def table(gds, ip):
     if bare:
         raise TableError(f"pins with no lead budget in ip/leads.sp: {', '.join(bare)}")
 
-    def readable(text):
-        for sub, ports_of in names.items():
-            text = re.sub(rf"{sub} (\d+)", lambda m: f"{sub} {ports_of[int(m.group(1)) - 1]}"
-                          if int(m.group(1)) <= len(ports_of) else m.group(0), text)
-        return text
-
     lines = ["| pin | layer | edge | position (um) | connects to | lead L (nH) | lead C (fF) |",
              "|---|---|---|---|---|---|---|"]
     grounds = [p for p in pins if p.net == GROUND]
@@ -223,7 +225,7 @@ def table(gds, ip):
         if p.net == GROUND:
             continue
         l, c, far, _ = leads[p.net]
-        lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {readable(far)} | "
+        lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {readable(far, names)} | "
                      f"{l * 1e9:.2f} | {c * 1e15:.0f} |")
     if grounds:
         edges = ", ".join(sorted({p.edge for p in grounds}))
@@ -245,6 +247,7 @@ def macro_table(gds, ip):
     macro_path = os.path.join(ip, "macro.sp")
     ports, _ = find(subckts(macro_path), "jeldix_macro", macro_path)
     _, leads = wiring(ip)
+    names = block_pin_names(ip)
 
     drawn = {p.net for p in pins}
     missing = [p for p in ports if p not in drawn]
@@ -264,7 +267,7 @@ def macro_table(gds, ip):
             continue
         if p.net in leads:
             l, c, far, _ = leads[p.net]
-            lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {far} | "
+            lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {readable(far, names)} | "
                          f"{l * 1e9:.2f} | {c * 1e15:.0f} |")
         else:
             lines.append(f"| {p.net} | {p.layer} | {p.edge} | {p.pos:.1f} | {MACRO_ONLY[p.net]} | "

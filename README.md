@@ -10,16 +10,18 @@ Sensors 2022, sections 2.1-2.4), fed by a replica gate bias, with an IF network 
 follower IF buffer.
 
 Every block is hand-written transistor-level SPICE on the kit's devices. The core (the three cells,
-DC blocks, line taps and terminations, bias feeds, IF network and enable switches) is drawn by a
-klayout.db script (layout/core.py), with 19 vss pins on a thick-metal ground mesh, its own fill
-(the kit's filler, layout/fill.py) and a LEF abstract (layout/lef.py); it is clean in the kit's
-DRC with the density rules and in LVS. Every locked row is simulated on its extracted netlist,
-with the fill's capacitance folded in (py/foldfloat.py) and each RF transistor's 20 extracted
-fingers merged back into the drawn 20-finger device (py/mergefingers.py), and with a budgeted lead
-on every core pin (ip/leads.sp). The inductors (jeldix_lines, each with its own capacitance to the
-substrate), the bias block and the IF buffer stay schematic, as the specification has them. A Verilog-A model
-(model/jeldix.va), fitted at each corner from block benches on the extracted core, budgets the
-receiver and is held to the transistors. The datasheet is doc/datasheet.md.
+DC blocks, line taps and terminations, bias feeds, IF network and enable switches), the bias block
+and the IF buffer are each drawn by a klayout.db script (layout/core.py, layout/bias.py,
+layout/ifbuf.py), with their own fill (the kit's filler, layout/fill.py) and LEF abstract
+(layout/lef.py); each is clean in the kit's DRC with the density rules and in LVS, and signed off
+alone. layout/macro.py places the three into one macro, jeldix_macro (809.5 x 128 um), signed off
+on its own extraction. Every locked row is simulated on the three blocks' extracted netlists, with
+the fill's capacitance folded in (py/foldfloat.py) and each transistor's extracted fingers merged
+back into the drawn device (py/mergefingers.py), and with a budgeted lead on every core pin
+(ip/leads.sp). The inductors (jeldix_lines, each with its own capacitance to the substrate) stay
+off the macro, as the specification has them. A Verilog-A model (model/jeldix.va), fitted at each
+corner from block benches on the extracted blocks, budgets the receiver and is held to the
+transistors. The datasheet is doc/datasheet.md; the xschem symbol of jeldix is ip/jeldix.sym.
 
 ## Block diagram
 
@@ -47,9 +49,10 @@ substrate), outside the drawn core, and reaches its core pins through budgeted l
 | jeldix_core | ip/core.sp, layout/core.py | three cells, DC blocks, line taps and terminations, bias feeds, IF network (Cc as four 5 pF units), enable pull-downs; drawn, 461 x 128 um, 19 vss pins, filled, LEF |
 | jeldix_leads | ip/leads.sp | the lead on each core pin but vss, at its budget (0.15 nH, 15 fF; 0.10 nH, 10 fF on the bias pins) |
 | jeldix_lines | ip/lines.sp | 50 ohm, 60-degree artificial gate lines (1.2 nH), Lp1 = 2 nH, Lp2 = 0.5 nH, drain line, choke (35 nH); ind_q10 |
-| jeldix_bias | ip/bias.sp | reference input through a transmission gate, 1:10 replica cell for vgg1 and vgg2, vbuf, vbg, enable decode |
-| jeldix_ifbuf | ip/ifbuf.sp | source follower (gm 102 mS at 7.25 mA), cascoded sink, 30 pF output capacitor |
-| jeldix (top) | ip/jeldix.sp | `.subckt jeldix rf lo ifout en iref vdd vss`; benches include it |
+| jeldix_bias | ip/bias.sp, layout/bias.py | reference input through a transmission gate, 1:10 replica cell for vgg1 and vgg2, vbuf, vbg, enable decode; drawn, 48.4 x 96.1 um |
+| jeldix_ifbuf | ip/ifbuf.sp, layout/ifbuf.py | source follower (gm 102 mS at 7.25 mA), cascoded sink, 30 pF output capacitor as four MIM units; drawn, 275 x 128 um |
+| jeldix_macro | ip/macro.sp, layout/macro.py | buffer, bias block and core placed and wired; 809.5 x 128 um, LEF |
+| jeldix (top) | ip/jeldix.sp, ip/jeldix.sym | `.subckt jeldix rf lo ifout en iref vdd vss`; benches include it; the xschem symbol has its pin order |
 
 ## Results
 
@@ -237,21 +240,23 @@ the klayout program (the kit's filler), the IHP SG13G2 kit under $PDK_ROOT, the 
 klayout module ($PYTHON_EXE, default /opt/eda/bin/python3), and `signoff`.
 
     make run      # the main job: conversion gain across 6.0-8.5 GHz at the typical corner, as a table
-    make check    # the drawn core's GDS and its merged extraction, tests, bias map, feedback
-                  # bench, the model's build, signoff run on each configuration, the
+    make check    # the blocks' and the macro's GDS and merged extractions, tests, bias map,
+                  # feedback bench, the model's build, signoff run on each configuration, the
                   # datasheet's plots and tables, pending list
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints each sign-off
 configuration's check times and its own wall time (doc/runs.md records them). Outside CI:
 `make crossings` (the range crossings, doc/crossings.md), `make dr2` (the gate lines against
 lumped sections), `make dr21` (the RF fingers one by one against merged, at tt), `make mismatch`
-(the cells' rest currents, isolation and gain over 8 samples), `make layout-png` (doc/core.png),
+(the cells' rest currents, isolation and gain over 8 samples), `make layout-png` (doc/core.png
+and doc/macro.png), `make macro` (the macro's GDS, LEF and extraction), `make xcg` (the buffer's
+MOS capacitor's value),
 `make noise` (the noise-figure estimate with its calibration, about 90 s), `make feedthrough`
 (the RF-to-IF feedthrough at 650 MHz, five corners, doc/feedthrough.md, about 2 minutes),
 `make ground` (isolation and return loss with every vss pin behind a ground lead, five corners,
 about 10 minutes), `make lp2` (Lp2 swept from 0.5 to 2 nH at tt and ss_hot over the band, about
 45 minutes; `JOBS=6` runs six points at once for both), `make dr19` (the fill's effect at tt),
-`make datasheet` (the datasheet's plots and tables, with the core's pin table, from the last
+`make datasheet` (the datasheet's plots and tables, with the core's and the macro's pin tables, from the last
 sign-off run).
 
 ## Sign-off
@@ -260,10 +265,14 @@ The project needs the sign-off command `signoff` (see `signoff help`). It runs t
 every corner and mismatch sample, holds each figure to the locked limits in
 signoff/jeldix.limits.toml (an equal copy of the locked file, never edited), and prints a verdict
 as its last line. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
-failed is on signoff/pending, which lists every row, part and fault not yet met or built. Two
-configurations: signoff/jeldix.toml (kind models: every locked row, simulated with the extracted
-core) and signoff/jeldix_core.toml (kind analog: the drawn core's DRC with the density rules, LVS,
-extraction, its LEF, one row on the core, and the planted layout fault).
+failed is on signoff/pending, which lists every row, part and fault not yet met or built. Five
+configurations: signoff/jeldix.toml (kind models: every locked row, simulated with the three
+extracted blocks, and the planted faults in the lines), and four of kind analog, each listing one
+drawn cell with its DRC and density rules, LVS, extraction, LEF and one row of its own:
+signoff/jeldix_core.toml (the IF node's impedance), signoff/jeldix_bias.toml (the rest current
+that the bias sets in a copy of the cell), signoff/jeldix_ifbuf.toml (the buffer's gain into
+50 ohm) and signoff/jeldix_macro.toml (cg at 7 GHz of the extracted macro with its spirals), the
+first three with a planted fault that their LVS catches.
 
 ## Layout of the repository
 
@@ -279,18 +288,19 @@ extraction, its LEF, one row on the core, and the planted layout fault).
   reduction and calibration; feedthrough.py: the line at the RF's own frequency at ifout),
   mergefingers.py (the extraction with each RF transistor's fingers merged), foldfloat.py (the
   fill's floating nets folded into the nets' capacitances), coupling.py (each cell's gate
-  couplings), gdspins.py (a GDS's pins), pintable.py (the core's pin table with its leads),
+  couplings), gdspins.py (a GDS's pins), pintable.py (the core's and the macro's pin tables with their leads),
   ground.py (the ground study's table), lp2sweep.py (the Lp2 sweep's table), the band table, the
   row table (rowtable.py), the model table (modeltable.py), the fingers comparison (dr21.py) and
   the plots.
 - model/: jeldix.va, the receiver's Verilog-A model (make model builds build/model/jeldix.osdi).
-- layout/: core.py, the drawn core (klayout.db with the kit's PCells); fill.py, the kit's filler
-  run on it; lef.py, its LEF abstract (make layout writes build/gds/jeldix_core.gds, its copies
-  and build/lef/jeldix_core.lef, never committed); plot.py, its picture.
+- layout/: core.py, bias.py and ifbuf.py, the drawn blocks (klayout.db with the kit's PCells, the
+  helpers in kit.py); macro.py, the assembly; fill.py, the kit's filler run on each; lef.py, the
+  LEF abstracts (make layout and make macro write build/gds/ and build/lef/, never committed);
+  plot.py, the pictures.
 - tests/: pytest on known answers; test inputs written here are in tests/cases/ (the .json cases
   are written by the make_cases.py beside them); tests/faults/, planted faults (patches applied to
   a copy by signoff); tests/crossings/, the crossings' corners.
-- signoff/: the two configurations, the locked limits, the pending list.
+- signoff/: the five configurations, the locked limits, the pending list.
 - doc/: the datasheet (datasheet.md), design notes (each failure, its cause and fix), the review table
   (design_review.rst), the records of runs and CI times (runs.md), the crossings table
   (generated by py/crossings.py), plots (written by py/biasmap.py, py/plot_feedback.py,

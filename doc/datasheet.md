@@ -22,21 +22,25 @@ The macro is built from the blocks below.
 | jeldix_core | ip/core.sp, ip/cell.sp, layout/core.py | the three cells, DC blocks, line taps and terminations, bias feeds, IF network and enable pull-downs (drawn) |
 | jeldix_lines | ip/lines.sp | every inductor (gate lines, Lp1, Lp2, drain line, choke) as the project's model ind_q10 |
 | jeldix_leads | ip/leads.sp | the budgeted lead on each core pin but vss |
-| jeldix_bias | ip/bias.sp | reference input, 1:10 replica bias, enable decode |
-| jeldix_ifbuf | ip/ifbuf.sp | source follower with a cascoded sink and a 30 pF output capacitor |
-| jeldix | ip/jeldix.sp | the top level |
+| jeldix_bias | ip/bias.sp, layout/bias.py | reference input, 1:10 replica bias, enable decode (drawn) |
+| jeldix_ifbuf | ip/ifbuf.sp, layout/ifbuf.py | source follower with a cascoded sink and a 30 pF output capacitor (drawn) |
+| jeldix_macro | ip/macro.sp, layout/macro.py | the three drawn blocks placed and wired into one GDS |
+| jeldix | ip/jeldix.sp | the top level of the sign-off rows |
 
 ### 1.1 Sources of the figures
 
-Each figure says beside it where it comes from. **Extracted core** means the drawn core simulated
-from its capacitance-only extraction, with the inductors, the bias block and the IF buffer as
-schematics, which is how every sign-off row sees it. **Schematic** means the hand-written netlist
+Each figure says beside it where it comes from. **Extracted** means the three drawn blocks (core,
+bias block, IF buffer) simulated from their capacitance-only extractions, with the inductors and
+the budgeted leads as schematics, which is how every sign-off row sees them. **Extracted core**
+marks a figure made before the bias block and the buffer were drawn, with those two as
+schematics; such figures name their run. **Extracted macro** means the assembled macro's own
+extraction, which holds the wiring between the blocks (section 7.6). **Schematic** means the hand-written netlist
 alone. **Model** means the Verilog-A model, fitted at each corner from block benches on the
 extracted core.
 
-The extracted core is Magic's extraction with each RF transistor's 20 single-finger instances
-merged back into the drawn 20-finger device, and with every wiring capacitor kept (`make
-extracted`, py/mergefingers.py). The kit's model gives 20 single fingers 36 % more gate
+Each extraction is Magic's, with the fill folded into the nets and each transistor's exactly
+parallel single fingers merged back into the drawn device, every wiring capacitor kept (`make
+extracted`, py/foldfloat.py and py/mergefingers.py). The kit's model gives 20 single fingers 36 % more gate
 capacitance and a seventh of the gate resistance of the drawn device (section 6.4).
 
 Every run is named by its command. "The sign-off run" is `signoff run signoff/jeldix.toml` on the
@@ -56,7 +60,7 @@ The macro's pins are listed below with their levels.
 | en | in | static CMOS, vdd for on and vss for sleep | It drives a few fF of inverter gates. The benches drive it through 1 kohm with 100 ps edges. |
 | iref | in (sunk) | 50 uA into the pin from a source with compliance | The pin sits at one nMOS gate-source voltage and takes no current in sleep (see below). |
 | vdd | supply | 1.08-1.32 V | One supply serves the whole macro. |
-| vss | ground | 0 V | Substrate and ground of the macro. Every one of the core's 19 vss pins must be connected (section 7.2). |
+| vss | ground | 0 V | Substrate and ground of the macro. Every one of its 20 vss pins must be connected (sections 7.2 and 7.6). |
 
 With 50 uA the iref pin sits at 0.51 V (ff_cold) to 0.64 V (ss_hot) (the sign-off run's sp
 benches, extracted core). The reference source must comply above that. The benches' pMOS mirror
@@ -374,8 +378,8 @@ the three bias pins. Longer leads break rows. With 0.20 nH and 20 fF on every pi
 stopped with M2's gate resonating with Lp1 and its lead near the LO band, and with 0.65 nH on the
 LO taps it read -7.3 dB (design notes 72 and 73). A first floorplan estimate puts the 13 spirals
 that the north edge feeds (Lp1, Lp2, the LO line, the drain line and the choke, 88-198 um across)
-in rows beyond that edge, which gives runs of 250-560 um there. The assembly of the whole macro
-must therefore place them closer than such rows would. Each spiral's own capacitance to the
+in rows beyond that edge, which gives runs of 250-560 um there. The spirals stay off the macro
+(section 7.6), so the chip that places them must hold these budgets, closer than such rows would. Each spiral's own capacitance to the
 substrate is part of ind_q10, 13 fF an end at 0.5 nH, 21 fF at 1.2 nH, 28 fF at 2 nH and 36 fF for
 the 35 nH choke, which is drawn in 2 um lines (ip/lines.sp gives the geometry and sources).
 
@@ -476,6 +480,113 @@ Every compared column agrees within 0.7 %. On the earlier layout, with one vss p
 beside cell 1's gate columns, g2_1 saw 4.57 fF of the drain line against 3.30 fF for cells 2 and 3
 (27.8 %), and g1_1 0.52 fF of ifn against 0.002 fF (the same command on its unfilled extraction).
 ifn now reaches dl_1 on Metal4 under the LO ground band, and cells 2 and 3 carry the same stub.
+
+### 7.5 Bias block and IF buffer
+
+Both blocks are drawn by short klayout.db scripts with the kit's PCells (layout/bias.py,
+layout/ifbuf.py), filled by the kit's filler and signed off alone, each on its own merged
+extraction with one row of its own at tt, ss_cold and ff_hot (signoff/jeldix_bias.toml,
+signoff/jeldix_ifbuf.toml). The table below gives their size and their rows' figures from
+`signoff run` on each configuration (extracted) and from `signoff sim CONFIG BENCH --corner
+tt,ss_cold,ff_hot --schematic` (schematic).
+
+| block | size (um) | row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| jeldix_bias | 48.4 x 96.1 | bias_icell, rest current set in a copy of the cell (mA) | 1.275-1.725 | 1.540 | 1.425 | 1.659 | extracted |
+| | | | | 1.540 | 1.425 | 1.659 | schematic |
+| jeldix_ifbuf | 275.0 x 128.0 | ifbuf_gain, ifb to 50 ohm at 650 MHz (dB) | at least -3.07 | -2.539 | -2.350 | -2.795 | extracted |
+| | | | | -2.519 | -2.335 | -2.771 | schematic |
+
+In the bias block the replica M1r and M2r are drawn as the cell's devices are (2 um fingers,
+0.13 um, the same orientation) with a dummy finger at each end. Mref and Mn1 are common centroid
+(ABBA) under their cascodes (2 x 2), and the pMOS mirror is 16 units of five fingers in a 4 x 4
+grid, every device's units point-symmetric about its centre. Its pins are on Metal3 on the east
+and west edges, iref on Metal4 on the south edge.
+
+In the buffer the follower (600 fingers) and the sink (700) are rows of one PCell each with a dummy
+at both ends, the switch two rows of 50. Cout is four equal cap_cmim units of 80.84 x 61.8 um
+(4,996 um2 each, 30.0 pF in all), bottom plates on ifout. The 2 pF on the switch's gate is an nMOS
+capacitor (w = 160 um, l = 1 um), read at 2.02 pF at tt from `make xcg`. The block's width is set
+by the kit's Metal5 density maximum (60 %): Cout's bottom plates cover about 20,500 um2, so the
+block can be no narrower than about 268 um at 128 um. At 275 um Metal5 is at 58.4 %.
+
+When the buffer went from its schematic to its extraction, cg at 7 GHz at tt rose from 7.06 to
+7.93 dB (`signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9`, the core extracted, the
+bias block schematic). The kit's model leaves out part of the gate's fringe and overlap charge on
+an extracted device (pre_layout=0), which takes about 0.14 pF off the follower's input as the IF
+node sees it, so the node's peak moves from 618 to 642 MHz and its impedance at 650 MHz from 202
+to 222 ohm (`signoff sim ... ifnode --corner tt`). With pre_layout=1 on the follower alone the same
+run reads 6.90 dB. The IF tuning therefore depends on the follower's input capacitance by about
+1 dB at tt (design notes).
+
+### 7.6 Macro
+
+![The macro](macro.png)
+
+The macro, 809.5 x 128 um, shown without its fill (layout/plot.py from the unfilled copy of
+build/gds/jeldix_macro.gds, `make layout-png`). West to east: the IF buffer, the bias block, the
+core.
+
+layout/macro.py places the three filled blocks from y = 0, west to east the buffer, the bias block
+and the core, with a routing gap between each pair (13.6 and 11.4 um). Each gap holds one vertical
+Metal2 track a net, reached from each block's pin on that pin's own metal. ifb runs on TopMetal2
+straight from the core's west pin over the bias block into the buffer's east pin. The macro is
+filled again, so that the gaps meet the density rules, and its LEF is written from it (never
+committed). signoff/jeldix_macro.toml lists the macro alone and checks DRC, density, LVS against
+ip/macro.sp, the extraction, the LEF, and one row on the extracted macro with the spirals and the
+budgeted leads as subcircuits (benches/macro_cg.sp).
+
+| figure | value | run |
+|---|---|---|
+| bounding box | 809.5 x 128.0 um = 0.1036 mm2 | layout/macro.py, `make macro` |
+| macro_cg_7g at tt / ss_hot / ff_cold (limit at least -3 dB) | 7.96 / 5.42 / 9.59 dB | `signoff run signoff/jeldix_macro.toml`, extracted macro |
+
+The plan's goal for the bounding box, 0.1 mm2, is missed by 3.6 %. The buffer's floor of about
+268 um (section 7.5) with the core's 461.1 um and the bias block's 48.4 um leaves about 3 um for
+both gaps, where the tracks need 25 um. The plan's budget of about 0.03 mm2 for the buffer did not
+count the density maximum.
+
+The macro's pins are listed below with what each connects to and the lead that every figure of
+this datasheet includes beyond it. It is generated by py/pintable.py --macro from
+build/gds/jeldix_macro.gds and ip/ (`make datasheet`). ifout and iref are the buffer's and the bias
+block's own pins, whose leads are the chip's. The vss pins are the core's nineteen and one at the
+foot of the gap tracks.
+
+<!-- macropins: begin -->
+| pin | layer | edge | position (um) | connects to | lead L (nH) | lead C (fF) |
+|---|---|---|---|---|---|---|
+| vdd | Metal2 | N | 285.6 | macro pin vdd; Lch 35 nH; jeldix_bias vdd; jeldix_ifbuf vdd | 0.15 | 15 |
+| lo | TopMetal2 | N | 494.8 | macro pin lo | 0.15 | 15 |
+| loa | TopMetal2 | N | 553.1 | Ll0 0.6 nH | 0.15 | 15 |
+| lo_1 | TopMetal2 | N | 578.6 | Ll0 0.6 nH, Ll1 1.2 nH, Lp1_1 2 nH | 0.15 | 15 |
+| g2_1 | TopMetal2 | N | 583.8 | Lp1_1 2 nH | 0.15 | 15 |
+| dl_1 | TopMetal2 | N | 591.4 | Ld1 1 nH, Lch 35 nH | 0.15 | 15 |
+| s2_1 | TopMetal2 | N | 597.0 | Lp2_1 0.5 nH | 0.15 | 15 |
+| d1_1 | TopMetal2 | N | 602.2 | Lp2_1 0.5 nH | 0.15 | 15 |
+| lo_2 | TopMetal2 | N | 624.6 | Ll1 1.2 nH, Ll2 1.2 nH, Lp1_2 2 nH | 0.15 | 15 |
+| g2_2 | TopMetal2 | N | 629.8 | Lp1_2 2 nH | 0.15 | 15 |
+| dl_2 | TopMetal2 | N | 637.4 | Ld1 1 nH, Ld2 1 nH | 0.15 | 15 |
+| s2_2 | TopMetal2 | N | 643.0 | Lp2_2 0.5 nH | 0.15 | 15 |
+| d1_2 | TopMetal2 | N | 648.2 | Lp2_2 0.5 nH | 0.15 | 15 |
+| lo_3 | TopMetal2 | N | 670.6 | Ll2 1.2 nH, Ll3 0.6 nH, Lp1_3 2 nH | 0.15 | 15 |
+| g2_3 | TopMetal2 | N | 675.8 | Lp1_3 2 nH | 0.15 | 15 |
+| dl_3 | TopMetal2 | N | 683.4 | Ld2 1 nH, Ld3 0.5 nH | 0.15 | 15 |
+| s2_3 | TopMetal2 | N | 689.0 | Lp2_3 0.5 nH | 0.15 | 15 |
+| d1_3 | TopMetal2 | N | 694.2 | Lp2_3 0.5 nH | 0.15 | 15 |
+| dle | TopMetal2 | N | 707.1 | Ld3 0.5 nH | 0.15 | 15 |
+| lot | TopMetal2 | N | 733.6 | Ll3 0.6 nH | 0.15 | 15 |
+| en | Metal2 | S | 277.7 | macro pin en; jeldix_bias en; jeldix_ifbuf en | 0.15 | 15 |
+| iref | Metal4 | S | 329.1 | jeldix_bias iref | none | none |
+| rf | TopMetal2 | S | 494.8 | macro pin rf | 0.15 | 15 |
+| rfa | TopMetal2 | S | 553.1 | Lg0 0.6 nH | 0.15 | 15 |
+| g1_1 | TopMetal2 | S | 583.4 | Lg0 0.6 nH, Lg1 1.2 nH | 0.15 | 15 |
+| g1_2 | TopMetal2 | S | 629.4 | Lg1 1.2 nH, Lg2 1.2 nH | 0.15 | 15 |
+| g1_3 | TopMetal2 | S | 675.4 | Lg2 1.2 nH, Lg3 0.6 nH | 0.15 | 15 |
+| rft | TopMetal2 | S | 733.6 | Lg3 0.6 nH | 0.15 | 15 |
+| ifout | TopMetal2 | W | 64.0 | jeldix_ifbuf ifout | none | none |
+| vss (9 on N) | TopMetal2 | N | 489.8, 499.8, 562.8, 608.8, 654.8, 700.8, 728.6, 738.6, 807.5 | ground | none (ideal) | none |
+| vss (10 on S) | Metal2, TopMetal2 | S | 280.8, 489.8, 499.8, 562.8, 608.8, 654.8, 700.8, 728.6, 738.6, 807.5 | ground | none (ideal) | none |
+<!-- macropins: end -->
 
 ## 8 Using the macro
 

@@ -1399,3 +1399,68 @@ were cut to labels. Figures keep the runs that made them.
      reads it with the two points about the 1 dB drop. The block benches start longest first (at
      tt, gc at 8.5 and 8.0 GHz about 65 s, wake 40 s, the -10 dBm gc and cg 35 s, gc at 6.5 and
      6.0 GHz 25-30 s, the rest 15 s together).
+
+## The whole macro drawn (layout/bias.py, layout/ifbuf.py, layout/macro.py)
+
+152. **The bias block's LVS refused its schematic.** signoff's LVS reads plain arithmetic on
+     parameters only and stopped at `{nint(iin/ipu)}`. The finger counts of the pMOS mirror are
+     now written as numbers (30, 30, 10) and lrl lost its max(), at its value of 0.7575 um.
+153. **The bias block's first DRC runs.** kit.cuts centred its arrays on a 2.5 nm half-grid, which
+     gave 1952 off-grid contacts and Cnt.b errors along the ntap ring, so its origin now snaps to
+     the 5 nm grid (the core's GDS unchanged, compared by LayoutDiff). pMOS segments 0.6 um apart
+     left pSD notches (one pSD box a row fixed it), risers to different tracks ran 0.12 um apart
+     on Metal2 (each band now holds one row's tracks, then the other's), Metal4 columns sat
+     0.21 um from the supply columns (0.3 um now), and the middle of the pMOS grid was more than
+     20 um from a well tie (LU.a, an ntap strip between grid rows 2 and 3).
+154. **The bias block's density.** The filler found little room between the 0.5 um track pitches
+     (Activ 33 %, Metal1-3 23-25 %). Substrate and well straps under the column field and vdd
+     Metal3 over the pMOS rows bring them to 50, 43, 37 and 41 %.
+155. **The bias block's common centroids.** Mref and Mn1 with three fingers each have no exact
+     common centroid, so they are six fingers of 1 um (same W and L), drawn ABBA. The 1.5 mA
+     row's bound is 1.5 mA +/- 15 %: at +/- 10 % the schematic itself missed at ff_hot (1.659 mA).
+156. **The buffer's density.** Drawn compact (225 um wide), Cout's bottom plates put Metal5 at
+     77 % and the top plates TopMetal1 at 81 %, against 60 % and 70 %. The block was widened, and
+     the 2 pF on the switch's gate became an nMOS capacitor (w = 160 um, l = 1 um, 2.02 pF at tt
+     from `make xcg`) to free its MIM's Metal5. At 275 um Metal5 reads 58.4 %; Cout's 20,500 um2
+     of bottom plate allow no less than about 268 um at 128 um height.
+157. **The buffer's first DRC and LEF.** A bar's via array overlapped a via stack's (V2.a, V2.b;
+     bars now carry vias over their strip lines only), the ifout stack sat under 1.64 um from the
+     top plates (TM1.b; the stack narrowed), kit.mim drew squares only (it now takes a length), and
+     lef.py held the core's pin directions only (a table a block now).
+158. **make layout failed at random** with a missing /tmp/via_stack_code_pre.py inside the kit's
+     PCell library, once for the core and once for the buffer. On import the library writes and
+     deletes one fixed file in the temporary folder, so the blocks' scripts raced when they ran
+     side by side. Each now gets its own TMPDIR under build/tmp/.
+159. **The model-moving fault.** Once the buffer is drawn the models configuration simulates its
+     extraction, so the Cout slip in ip/ifbuf.sp moved nothing there (DR-25); the buffer's LVS
+     catches it now. In ip/lines.sp, the slips that the model bench was tried with on a copy at tt
+     (`signoff sim signoff/jeldix.toml model --corner tt`) were: Lch at a tenth (the IF node's fit
+     refuses, 15.9 % off its impedance), ll = 12n (the LO section's fit refuses), lp1 = 20n and
+     lp2 = 5n (the conversion fit refuses), R_dc ten times (a gc run stops), Lch = 3.5u (no peak
+     in the sweep), Lch ten times (cg_model_7g -0.34 dB, still met). A run that stops is no catch.
+     lg = 12n moves the model with the circuit (cg_model_7g -8.67 dB, model_cg_err 0.08 dB), so
+     rf_line_decimal is aimed at cg_model_7g, and a node slip in the RF line (rf_line_short,
+     rl_rf 0.47 dB at tt) took its place on the sp row.
+160. **ifb left the core on its north edge**, where the only way to the buffer was a channel
+     north of the core, taller than the core itself. ifb now runs west on TopMetal2 over Cc's top
+     plates (its own net) to the west edge, beside the bias pins, and the macro takes it over the
+     bias block, which is 96 um tall. At tt the core's IF node read 202.3 ohm against 201.8 ohm
+     before (`signoff sim signoff/jeldix_core.toml ifnode --corner tt`).
+161. **The buffer's extraction raised the gain at 7 GHz by 0.9 dB.** With the buffer extracted
+     cg at 7 GHz at tt read 7.93 dB against 7.06 dB with its schematic (`signoff sim ... cg
+     --corner tt --at frf=7e9`, the buffer's layout key removed in a copy), and the IF node
+     222.5 ohm at 650 MHz, peaking at 642 MHz against 618 MHz. The extracted follower carries the
+     kit's pre_layout=0, which shortens its gate's charge length by 20 nm and its overlap by 9 nm
+     and drops a fringe term, about 0.14 pF less at ifb as the IF node sees it. With pre_layout=1
+     on the follower alone the same run read 6.90 dB. The swapped source and drain of the merged
+     follower change nothing (7.93 dB). The IF tuning is thus about 1 dB sensitive to the
+     follower's input capacitance at tt. It is stated in the datasheet and was not retuned.
+162. **The macro's area.** The bounding box is 809.5 x 128 um (0.1036 mm2) against the plan's
+     goal of 0.1 mm2. The buffer's floor of 268 um (note 156), the core's 461.1 um and the bias
+     block's 48.4 um leave 3 um for the two routing gaps, which hold 25 um of tracks. Meeting the
+     goal would take a taller macro, a smaller Cout or the bias block folded into the gaps' height.
+163. **signoff sim checks every drawn block before it simulates.** Each `signoff sim` runs Magic
+     and netgen on every listed cell with a layout before the first simulation, about 25 s with
+     the three blocks, against about 5 s with the core alone. One cg run at 7 GHz at tt took 86 s
+     by `signoff sim` on an idle machine, and its deck 50.9 s in ngspice alone (48.6 s for the deck
+     with the bias block and the buffer as schematics, the two decks run side by side).
