@@ -199,6 +199,18 @@ def readable(text, names):
     return text
 
 
+def check_pins(pins, ports, gds, kind):
+    """Every port has a pin and every pin a port."""
+    drawn = {p.net for p in pins}
+    missing = [p for p in ports if p not in drawn]
+    if missing:
+        raise TableError(f"{kind} ports with no pin in {gds}: {', '.join(missing)}")
+    strays = sorted(drawn - set(ports))
+    if strays:
+        raise TableError(f"pins of no {kind} port in {gds}: {', '.join(strays)}")
+    return drawn
+
+
 def table(gds, ip):
     try:
         pins = gdspins.read_pins(gds)
@@ -207,13 +219,7 @@ def table(gds, ip):
     ports, leads = wiring(ip)
     names = block_pin_names(ip)
 
-    drawn = {p.net for p in pins}
-    missing = [p for p in ports if p not in drawn]
-    if missing:
-        raise TableError(f"core ports with no pin in {gds}: {', '.join(missing)}")
-    strays = sorted(drawn - set(ports))
-    if strays:
-        raise TableError(f"pins of no core port in {gds}: {', '.join(strays)}")
+    check_pins(pins, ports, gds, "core")
     bare = sorted({p.net for p in pins if p.net != GROUND and p.net not in leads})
     if bare:
         raise TableError(f"pins with no lead budget in ip/leads.sp: {', '.join(bare)}")
@@ -249,13 +255,7 @@ def macro_table(gds, ip):
     _, leads = wiring(ip)
     names = block_pin_names(ip)
 
-    drawn = {p.net for p in pins}
-    missing = [p for p in ports if p not in drawn]
-    if missing:
-        raise TableError(f"macro ports with no pin in {gds}: {', '.join(missing)}")
-    strays = sorted(drawn - set(ports))
-    if strays:
-        raise TableError(f"pins of no macro port in {gds}: {', '.join(strays)}")
+    drawn = check_pins(pins, ports, gds, "macro")
     bare = sorted(n for n in drawn - {GROUND} if n not in leads and n not in MACRO_ONLY)
     if bare:
         raise TableError(f"macro pins with no lead budget in ip/leads.sp: {', '.join(bare)}")

@@ -115,3 +115,31 @@ The same on 11622c1 (a comment in ip/lines.sp rewrapped) was green in 1206 s wal
 faults 295 s, jeldix_core drc 38 s, lvs 22 s, pex 20 s, lef 3 s, spec 35 s, faults 40 s), with
 SIGNOFF PASS on both configurations and regenerated tables and plots identical to the committed
 ones.
+
+## 7 The whole macro drawn
+
+One extracted cg run (RF 7.0 GHz) and one stab run were timed at tt before the bias block and the
+buffer were drawn, after the buffer was drawn and after the bias block was drawn too, each with
+`signoff sim signoff/jeldix.toml cg --corner tt --at frf=7e9 --samples 0` and `signoff sim
+signoff/jeldix.toml stab --corner tt --samples 0`. The wall times below include signoff's own
+check of every drawn block before it simulates (Magic and netgen, about 25 s with three blocks and
+5 s with the core alone), and the machine's load, which other runs set, is given beside them.
+
+| state | cg wall (s) | stab wall (s) | load | cg at 7 GHz, tt (dB) | stab_ring, tt (dB) |
+|---|---|---|---|---|---|
+| core drawn, bias block and buffer schematic | 53.5 | 280.4 | 1-2 | 7.03 | 49.0 |
+| buffer drawn too (301.9 um version) | 74.4 | 357.3 | 2-5 | 7.93 | 45.7 |
+| bias block drawn too | 75.8 | 350.5 | 1.5-4 | 7.93 | 45.7 |
+| all three drawn, final buffer (275 um) | 86.4 | 412.3 | 1-3 | 7.93 | 45.7 |
+
+To separate the simulator from the load, the first and the last state's decks (each run folder's
+run.sp with its .spiceinit) were run in ngspice alone, the two side by side on an otherwise idle
+machine: cg 48.6 s before and 50.9 s after (+5 %), stab 329.6 s before and 373.6 s after (+13 %).
+The merged extractions keep the blocks small: the buffer's 1,544 extracted fingers become 7
+devices and the bias block's 156 become 17, so the follower's 600 RF fingers are one instance in
+every run (DR-29).
+
+The blocks' and the macro's own configurations, each run alone with `signoff run`: jeldix_bias
+37 s and jeldix_ifbuf 28 s (with their LVS faults), jeldix_core 64 s, jeldix_macro 89 s (DRC 57 s,
+LVS 31 s, extraction 30 s, its row at three corners 88 s, checks side by side), all SIGNOFF PASS.
+`make macro` (the blocks drawn, filled and extracted side by side, then the macro) took 100 s.
