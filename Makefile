@@ -73,7 +73,7 @@ layout-png: layout
 # each test that runs a bench runs its own
 TEST_RUN     = $(PYTHON) -m pytest -q -n 4 tests
 BIASMAP_RUN  = $(PYTHON) py/biasmap.py --cell-ma 1.5 --out build/biasmap --png doc/biasmap.png
-FEEDBACK_RUN = $(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt && \
+FEEDBACK_RUN = $(SIGNOFF) sim signoff/jeldix.toml feedback --corner tt --schematic && \
   $(PYTHON) py/plot_feedback.py build/signoff/jeldix.sim.feedback/spec/feedback/tt/feedback_ac.txt doc/feedback.png
 
 test: $(STAMP) extracted

@@ -722,7 +722,10 @@ The findings of drawing the bias block and the buffer and assembling the macro a
        catch.
      - high
      - rf_line_decimal (lg = 12n), which the model follows, is aimed at cg_model_7g, and a node
-       slip in the RF line (rf_line_short) is aimed at rl_rf (design note 159).
+       slip in the RF line (rf_line_short) is aimed at rl_rf (design note 159). In the first CI run
+       the model fitted to the faulted circuit did not compress by 1 dB within its sweep at ss_hot
+       and ss_cold, so the bench refused there; it now extends the model's sweep to +9 dBm while
+       the model has not compressed (design note 164).
      - The faults check of CI.
    * - W-6
      - The blocks' layout scripts, run side by side, failed at random in the kit's PCell library,

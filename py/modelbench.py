@@ -38,6 +38,7 @@ P_SMALL = -30.0                # dBm: the block bench's small-signal RF (cg's)
 P_BIG = -10.0                  # dBm: the block bench's large-signal RF
 # model's RF sweep at F_CHECK (dBm), flat from -30 to -17
 SWEEP = [-30, -17, -15, -13, -11, -9, -7, -5, -3, -1, 1]
+SWEEP_EXTRA = [3, 5, 7, 9]     # dBm, only while the model has not compressed by 1 dB
 MINUTES = 30                   # a run's time-out
 WORKERS = 4                    # ngspice runs side by side, each single-threaded in its own folder
 
@@ -535,16 +536,25 @@ def main():
             for fr, r in band:
                 w.writerow([f"{fr:.4g}", f"{r['cg_db']:.4f}"])
         sweep = [(prf, m7 if prf == -30 else got["sweep", prf]) for prf in SWEEP]
+        # a model that compresses beyond the sweep gets the sweep extended, one point at a time
+        extra = iter(SWEEP_EXTRA)
+        while True:
+            try:
+                ip1db = modelfit.p1db(np.array([s[0] for s in sweep], float),
+                                      np.array([s[1]["if_dbm"] for s in sweep]))
+                break
+            except modelfit.Uncompressed as e:
+                prf = next(extra, None)
+                if prf is None:
+                    raise Failed(f"p1db: {e} (swept to {SWEEP_EXTRA[-1]} dBm)")
+                sweep.append((prf, model_cg(base, header, card, F_CHECK, prf)))
+            except modelfit.Refused as e:
+                raise Failed(f"p1db: {e}")
         with open(os.path.join(base, "model_p1db.csv"), "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["prf_dbm", "pout_dbm"])
             for prf, r in sweep:
                 w.writerow([prf, f"{r['if_dbm']:.4f}"])
-        try:
-            ip1db = modelfit.p1db(np.array([s[0] for s in sweep], float),
-                                  np.array([s[1]["if_dbm"] for s in sweep]))
-        except modelfit.Refused as e:
-            raise Failed(f"p1db: {e}")
         spm, wkm = got["sp"], got["wake"]
         out["cg_err_db"] = abs(m7["cg_db"] - tr["cg_db"])
         # band error at F_CHECK

@@ -14,6 +14,10 @@ class Refused(Exception):
     """The fit gives no figure."""
 
 
+class Uncompressed(Refused):
+    """The power sweep ends before the gain has fallen by 1 dB."""
+
+
 def _arrays(*xs):
     out = []
     for x in xs:
@@ -349,7 +353,7 @@ def p1db(prf, pout):
     drop = g[0] - g
     over = np.flatnonzero(drop >= 1.0)
     if len(over) == 0:
-        raise Refused(f"the gain falls only {np.max(drop):.2f} dB over the sweep: no 1 dB point")
+        raise Uncompressed(f"the gain falls only {np.max(drop):.2f} dB over the sweep: no 1 dB point")
     j = int(over[0])
     if j == 0:
         raise Refused("the first point of the sweep is already compressed")

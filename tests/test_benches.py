@@ -18,7 +18,9 @@ CONFIG = "signoff/jeldix.toml"
 
 
 def sim(bench, corner):
-    p = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    """One known-answer bench. None of them depends on a drawn block, so the blocks' schematics
+    serve, which spares signoff's check of every layout before each run."""
+    p = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic"],
                        cwd=ROOT, capture_output=True, text=True, timeout=900)
     out = p.stdout + p.stderr
     line = next((ln for ln in out.splitlines() if ln.startswith(f"{bench} {corner}")), "")

@@ -176,6 +176,8 @@ def test_p1db_refuses():
     prf = np.array([-30.0, -20.0, -10.0])
     with pytest.raises(modelfit.Refused):
         modelfit.p1db(prf, prf + 7.0)                   # never compresses
+    with pytest.raises(modelfit.Uncompressed):
+        modelfit.p1db(prf, prf + 7.0)
     with pytest.raises(modelfit.Refused):
         modelfit.p1db(prf[::-1], prf[::-1] + 7.0)       # sweep not increasing
     with pytest.raises(modelfit.Refused):

@@ -212,7 +212,7 @@ command): fast and hot at 1.08 V, and ss with best-case passives and ff with wor
 ### The technique's justification
 
 benches/feedback.sp drives one cell at its DC bias from 50 ohm into 50 ohm in four cases, with
-Lp1 = 2 nH and Lp2 = 0.5 nH (`signoff sim signoff/jeldix.toml feedback --corner tt`, schematic
+Lp1 = 2 nH and Lp2 = 0.5 nH (`signoff sim signoff/jeldix.toml feedback --corner tt --schematic`, schematic
 cell, without the leads):
 
 | cell gain (dB) | 6.0 GHz | 7.0 GHz | 8.5 GHz |

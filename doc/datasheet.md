@@ -181,7 +181,7 @@ the sign-off run's model and cg benches.
 ## 5 Feedback inductors
 
 Lp1 is 2 nH and Lp2 0.5 nH. benches/feedback.sp drives one cell at its DC bias from 50 ohm into
-50 ohm in four cases (`signoff sim signoff/jeldix.toml feedback --corner tt`, schematic cell,
+50 ohm in four cases (`signoff sim signoff/jeldix.toml feedback --corner tt --schematic`, schematic cell,
 without the leads). The cell's gain in each case is given below.
 
 | cell gain (dB) | 6.0 GHz | 7.0 GHz | 8.5 GHz |

@@ -1440,7 +1440,9 @@ were cut to labels. Figures keep the runs that made them.
      in the sweep), Lch ten times (cg_model_7g -0.34 dB, still met). A run that stops is no catch.
      lg = 12n moves the model with the circuit (cg_model_7g -8.67 dB, model_cg_err 0.08 dB), so
      rf_line_decimal is aimed at cg_model_7g, and a node slip in the RF line (rf_line_short,
-     rl_rf 0.47 dB at tt) took its place on the sp row.
+     rl_rf 0.47 dB at tt) took its place on the sp row. A node slip in the drain line (Ld1 from
+     dl_1 to dl_1) was tried too: at tt it left cg_model_7g at -0.05 dB, and at ss_hot and
+     ss_cold the output's fit refused and a gc run stopped.
 160. **ifb left the core on its north edge**, where the only way to the buffer was a channel
      north of the core, taller than the core itself. ifb now runs west on TopMetal2 over Cc's top
      plates (its own net) to the west edge, beside the bias pins, and the macro takes it over the
@@ -1464,3 +1466,12 @@ were cut to labels. Figures keep the runs that made them.
      the three blocks, against about 5 s with the core alone. One cg run at 7 GHz at tt took 86 s
      by `signoff sim` on an idle machine, and its deck 50.9 s in ngspice alone (48.6 s for the deck
      with the bias block and the buffer as schematics, the two decks run side by side).
+164. **The model's compression point beyond its sweep.** In the CI run on dd30cf0 the faults check
+     found no catch for rf_line_decimal: at ss_hot and ss_cold the model fitted to the faulted
+     circuit had compressed by only 0.82 and 0.98 dB at the sweep's last point (+1 dBm), so the
+     model bench refused, and a run that gives no value is no catch. The model bench now adds
+     model runs at +3, +5, +7 and +9 dBm, one at a time, while the model has not compressed by
+     1 dB (modelfit.Uncompressed), and refuses after +9 dBm. A model that compresses inside the
+     sweep, as the clean design's does at every corner, runs exactly as before. On the faulted copy
+     `signoff sim signoff/jeldix.toml model --corner ss_hot,ss_cold` then gave cg_model_7g -11.00
+     and -8.70 dB, with the 1 dB point at +1.8 and +1.1 dBm.
