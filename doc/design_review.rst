@@ -740,3 +740,14 @@ The findings of drawing the bias block and the buffer and assembling the macro a
      - None: it is the sign-off command's own check. Timings quote ngspice alone beside the wall
        time (design note 163).
      - The timings in doc/runs.md, section 7.
+   * - W-8
+     - ``bash .ci/run`` on a clean clone of 0d2fd1e took 1763 s wall, past the 25 minute bound of
+       this work (aim 15 minutes), against 1206 s before the two blocks were drawn.
+     - medium
+     - Not met. The run is CPU-bound: the model bench at five corners twice (the spec check and the
+       fault that must move a model figure), 38 cg runs, five stab runs, and about 1,400 s of CPU
+       from the four analog configurations, the macro and the tests. Cutting it needs fewer model
+       runs, a lighter stab bench or a coarser time step, each a change of figures (design note
+       165).
+     - The CI runs in doc/runs.md, section 7: green, SIGNOFF PASS on all five configurations.
+

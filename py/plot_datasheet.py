@@ -21,14 +21,14 @@ RUN_CMD = "signoff run signoff/jeldix.toml"
 
 CAPTIONS = {
     "sp_band": "RF return loss (S11) and LO-to-RF isolation of Jeldix by .ac, LO port at DC bias, "
-               "every corner; extracted core, the lines, bias and IF buffer schematic. "
+               "every corner; core, bias block and buffer extracted, the lines schematic. "
                "Run: {cmd} (folder {run}, bench sp).",
     "wake": "Wake-up of Jeldix at the worst corner ({corner}, t_wake {t_wake:.0f} ns): delivered "
-            "supply current and the cells' RF and LO gate biases from en rising; extracted core, "
-            "the lines, bias and IF buffer schematic. Run: {cmd} (folder {run}, bench wake).",
+            "supply current and the cells' RF and LO gate biases from en rising; core, bias block "
+            "and buffer extracted, the lines schematic. Run: {cmd} (folder {run}, bench wake).",
     "model_band": "Verilog-A model of Jeldix against the transistors: the model's conversion "
                   "gain (lines; model) over the cg_band points of the transistor benches "
-                  "(markers; extracted core), and the model's Pout against Pin at RF 7.0 GHz "
+                  "(markers; extracted blocks), and the model's Pout against Pin at RF 7.0 GHz "
                   "with its 1 dB point (model). Run: {cmd} (folder {run}, benches model and cg).",
 }
 
@@ -177,7 +177,7 @@ def plot_sp_band(run, docs):
     for a in (a1, a2):
         a.grid(alpha=0.3)
         a.legend(fontsize=7)
-    fig.suptitle("Jeldix S11 and LO-to-RF isolation (extracted core)", fontsize=9)
+    fig.suptitle("Jeldix S11 and LO-to-RF isolation (extracted blocks)", fontsize=9)
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     text = caption(fig, "sp_band", run=run)
     return save(fig, docs, "sp_band.png", text)
@@ -214,7 +214,7 @@ def plot_wake(run, docs):
         a.grid(alpha=0.3)
     a1.text(t_wake[corner] + 10, a1.get_ylim()[0] * 0.9 + a1.get_ylim()[1] * 0.1,
             f"t_wake {t_wake[corner]:.0f} ns (2 % of settled)", fontsize=7, color="r")
-    fig.suptitle(f"Jeldix wake-up at {corner}, the worst corner (extracted core)", fontsize=9)
+    fig.suptitle(f"Jeldix wake-up at {corner}, the worst corner (extracted blocks)", fontsize=9)
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     text = caption(fig, "wake", run=run, corner=corner, t_wake=t_wake[corner])
     return save(fig, docs, "wake.png", text)

@@ -16,7 +16,8 @@ BEGIN, END = "<!-- rowtable: begin -->", "<!-- rowtable: end -->"
 LAYOUT = "the bounding box of "
 WHERE = re.compile(r"^(\w+)(?: frf=([0-9.eE+]+))?(?: sample (\d+))?$")
 # source of each bench's figures
-SOURCE = {"model": "model, fitted at the corner from block benches on the extracted core"}
+SOURCE = {"model": "model, fitted at the corner from block benches on the extracted blocks"}
+SHORT = {"jeldix_core": "core", "jeldix_bias": "bias", "jeldix_ifbuf": "buffer"}
 
 
 def fail(msg):
@@ -84,7 +85,8 @@ def table(folder, config):
             fail(f"figure of {name!r}, which is no row of {config}")
         if corner is not None and corner not in corners:
             fail(f"figure of {name} at {corner!r}, which is no corner of {config}")
-    made = "extracted core" if "jeldix_core" in drawn else "schematic"
+    named = [SHORT.get(c, c) for c in sorted(drawn, key=lambda c: list(SHORT).index(c) if c in SHORT else 9)]
+    made = "extracted " + ", ".join(named) if named else "schematic"
     head = ["row", "limit"] + corners + ["worst", "where", "from"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for name, row in rows.items():

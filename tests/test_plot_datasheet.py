@@ -63,7 +63,7 @@ def test_draws_every_plot(tmp_path):
     # each caption names the run and what it shows
     assert "ss_cold" in p.stdout and f"folder {CASE}" in p.stdout
     assert "signoff sim, not a sign-off run" in p.stdout  # no report.json in the case
-    assert p.stdout.count("extracted core") == 3 and "(model)" in p.stdout
+    assert p.stdout.count("extracted") == 3 and "(model)" in p.stdout
 
 
 def test_en_rise_matches_the_wake_bench():

@@ -61,50 +61,51 @@ The table is generated (`make datasheet`, py/rowtable.py) from the values that
 figure at each of the five corners of the locked limits file (tt at 1.2 V, 25 C; ss at 1.08 V and
 ff at 1.32 V, each at -40 C and 105 C), over its RF frequencies and, for the mismatch rows, the
 eight fixed-seed samples at tt. doc/datasheet.md carries the same table from the same run. Every
-transistor row's bench simulates the **extracted core** (Magic's capacitance-only extraction of
-the filled core with its metal fill drawn as floating metal, the floating nets folded into the
-circuit's capacitances, every wiring capacitor kept, and each RF transistor's 20 single-finger
-instances merged into the drawn 20-finger device, rfmode=1: `make extracted`, named as the core's
-`extracted` netlist in signoff/jeldix.toml) with the leads, the lines, the bias block and the
-buffer as schematics; the model rows come from the Verilog-A model
-fitted at the corner from block benches on the same extracted core. signoff's own table labels
-every row "met on the schematic", since it gives that label to any row whose bench holds a block
-without a layout, and the lines, bias and buffer have none by design; the rows that the
-specification holds on the extracted core (cg_band, rl_rf, iso_lo_rf) are met after extraction.
+transistor row's bench simulates the **extracted blocks**: the core, the bias block and the buffer,
+each from Magic's capacitance-only extraction of its filled layout with the metal fill drawn as
+floating metal, the floating nets folded into the circuit's capacitances, every wiring capacitor
+kept, and each device's extracted fingers merged into the drawn device (rfmode=1 where the
+schematic has it): `make extracted`, named as each block's `extracted` netlist in
+signoff/jeldix.toml. The leads and the lines are schematics; the model rows come from the
+Verilog-A model fitted at the corner from block benches on the same extracted blocks. signoff's
+own table labels every row "met on the schematic", since it gives that label to any row whose
+bench holds a block without a layout, and the lines and leads have none by design; the rows that
+the specification holds on the extracted core (cg_band, rl_rf, iso_lo_rf) are met after
+extraction.
 Rows not in the locked file are the project's own: iso_lo_rf_mismatch, stab_late, stab_trend and
-cg_model_7g (the model's own gain at 7 GHz, the row that a fault in the blocks moves).
+cg_model_7g (the model's own gain at 7 GHz, the row that a fault in the lines moves).
 
 <!-- rowtable: begin -->
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst | where | from |
 |---|---|---|---|---|---|---|---|---|---|
-| cg_band | >= -6 dB | 5.992 | 3.166 | 5.297 | 5.684 | 7.927 | 3.166 dB | ss_hot, 8.5 GHz | extracted core |
-| cg_7g_typ | >= -3 dB | 7.025 | - | - | - | - | 7.025 dB | tt, 7 GHz | extracted core |
-| cg_7g_mismatch | >= -3 dB | 6.671 | - | - | - | - | 6.671 dB | tt, 7 GHz, sample 8 | extracted core |
-| rl_rf | >= 8 dB | 18.69 | 19.21 | 18.03 | 14.84 | 15.77 | 14.84 dB | ff_hot | extracted core |
-| iso_lo_rf | >= 20 dB | 33.95 | 31.58 | 29.59 | 34.32 | 33.71 | 29.59 dB | ss_cold | extracted core |
-| p_supply | <= 20 mW | 15.61 | - | - | - | - | 15.61 mW | tt, 8.5 GHz | extracted core |
-| p_supply_mismatch | <= 20 mW | 15.36 | - | - | - | - | 15.36 mW | tt, 7 GHz, sample 6 | extracted core |
-| i_pd | <= 20 uA | 0.006004 | 0.03309 | 0.0001865 | 0.6263 | 0.006657 | 0.6263 uA | ff_hot | extracted core |
-| t_wake | <= 500 ns | 301.3 | 370.4 | 376.2 | 250.5 | 242.1 | 376.2 ns | ss_cold | extracted core |
-| stab_ring | >= 20 dB | 49 | 46.91 | 46.04 | 53.97 | 53.04 | 46.04 dB | ss_cold | extracted core |
-| model_cg_err | <= 1 dB | 0.3807 | 0.2598 | 0.4424 | 0.2563 | 0.4743 | 0.4743 dB | ff_cold | model, fitted at the corner from block benches on the extracted core |
-| ip1db_model | >= -15 dBm (stretch) | -7.838 | -6.754 | -8.511 | -7.04 | -8.494 | -8.511 dBm | ss_cold | model, fitted at the corner from block benches on the extracted core |
-| cg_6g5_typ | >= 0 dB (stretch) | 7.155 | - | - | - | - | 7.155 dB | tt, 6.5 GHz | extracted core |
+| cg_band | >= -6 dB | 6.809 | 3.963 | 6.053 | 6.538 | 8.743 | 3.963 dB | ss_hot, 8.5 GHz | extracted core, bias, buffer |
+| cg_7g_typ | >= -3 dB | 7.928 | - | - | - | - | 7.928 dB | tt, 7 GHz | extracted core, bias, buffer |
+| cg_7g_mismatch | >= -3 dB | 7.852 | - | - | - | - | 7.852 dB | tt, 7 GHz, sample 1 | extracted core, bias, buffer |
+| rl_rf | >= 8 dB | 18.67 | 19.22 | 18.05 | 14.83 | 15.75 | 14.83 dB | ff_hot | extracted core, bias, buffer |
+| iso_lo_rf | >= 20 dB | 33.98 | 31.61 | 29.63 | 34.18 | 33.55 | 29.63 dB | ss_cold | extracted core, bias, buffer |
+| p_supply | <= 20 mW | 15.6 | - | - | - | - | 15.6 mW | tt, 8.5 GHz | extracted core, bias, buffer |
+| p_supply_mismatch | <= 20 mW | 15.16 | - | - | - | - | 15.16 mW | tt, 7 GHz, sample 2 | extracted core, bias, buffer |
+| i_pd | <= 20 uA | 0.005326 | 0.03185 | 0.0001388 | 0.6137 | 0.005215 | 0.6137 uA | ff_hot | extracted core, bias, buffer |
+| t_wake | <= 500 ns | 303.7 | 373.1 | 379 | 252.4 | 244.1 | 379 ns | ss_cold | extracted core, bias, buffer |
+| stab_ring | >= 20 dB | 45.68 | 43.65 | 42.8 | 50.56 | 49.69 | 42.8 dB | ss_cold | extracted core, bias, buffer |
+| model_cg_err | <= 1 dB | 0.4401 | 0.3932 | 0.5512 | 0.367 | 0.5418 | 0.5512 dB | ss_cold | model, fitted at the corner from block benches on the extracted blocks |
+| ip1db_model | >= -15 dBm (stretch) | -8.27 | -7.088 | -8.99 | -7.427 | -8.84 | -8.99 dBm | ss_cold | model, fitted at the corner from block benches on the extracted blocks |
+| cg_6g5_typ | >= 0 dB (stretch) | 8.09 | - | - | - | - | 8.09 dB | tt, 6.5 GHz | extracted core, bias, buffer |
 | core_area | no limit (stretch) | - | - | - | - | - | 59021 um2 | the bounding box of jeldix_core | layout |
-| iso_lo_rf_mismatch | >= 20 dB | 33.2 | - | - | - | - | 33.2 dB | tt, sample 2 | extracted core |
-| stab_late | >= 40 dB | 94.97 | 97.72 | 95.73 | 95.44 | 92.61 | 92.61 dB | ff_cold | extracted core |
-| stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core |
-| cg_model_7g | >= -3 dB | 6.645 | 4.209 | 6.35 | 6.179 | 8.207 | 4.209 dB | ss_hot | model, fitted at the corner from block benches on the extracted core |
+| iso_lo_rf_mismatch | >= 20 dB | 33.16 | - | - | - | - | 33.16 dB | tt, sample 2 | extracted core, bias, buffer |
+| stab_late | >= 40 dB | 96.04 | 98.67 | 96.54 | 96.57 | 94.01 | 94.01 dB | ff_cold | extracted core, bias, buffer |
+| stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core, bias, buffer |
+| cg_model_7g | >= -3 dB | 7.488 | 5.003 | 7.157 | 6.968 | 9.015 | 5.003 dB | ss_hot | model, fitted at the corner from block benches on the extracted blocks |
 <!-- rowtable: end -->
 
 In that run (all figures from it: `signoff run signoff/jeldix.toml` within `bash .ci/run` on a
-clean clone of 04a2a06, SIGNOFF PASS, spec check 736 s): conversion gain at 7.0 GHz 7.03 dB at tt
-on the extracted core; worst over the band and corners 3.17 dB (ss_hot, 8.5 GHz). The model
-rows: the Verilog-A model's conversion gain at 7.0 GHz, a frequency outside its fit, lies
-0.26-0.47 dB below the transistors' at every corner (model_cg_err, limit 1 dB), and its input
-1 dB compression point at 7.0 GHz is -8.5 dBm at worst (ip1db_model, stretch, ss_cold; -7.8 dBm
-at tt), both **model**. Over the band the model's error grows toward the edges: -0.84 dB at
-6.0 GHz and +1.13 dB at 8.5 GHz at ss_cold (doc/datasheet.md, the model's table).
+clean clone of 0d2fd1e, SIGNOFF PASS, spec check 1238 s): conversion gain at 7.0 GHz 7.93 dB at tt
+with the core, the bias block and the buffer extracted; worst over the band and corners 3.96 dB
+(ss_hot, 8.5 GHz). The model rows: the Verilog-A model's conversion gain at 7.0 GHz, a frequency
+outside its fit, lies 0.37-0.55 dB below the transistors' at every corner (model_cg_err, limit
+1 dB), and its input 1 dB compression point at 7.0 GHz is -9.0 dBm at worst (ip1db_model,
+stretch, ss_cold; -8.3 dBm at tt), both **model**. Over the band the model's error grows toward
+the edges, up to +1.23 dB at 8.5 GHz at ss_cold (doc/datasheet.md, the model's table).
 
 **Fingers merged.** signoff's own extraction lists each 20-finger RF transistor as 20 single-finger
 instances, which the kit's model gives 36 % more gate capacitance and a seventh of the gate
@@ -113,7 +114,7 @@ tt`) and which simulate 6 to 11 times slower. py/mergefingers.py (with its tests
 device's exactly parallel fingers (same model, nets, length, width and flags) into one instance and
 keeps every other line as extracted; signoff takes such a netlist only where it matches the
 schematic and holds at least half of Magic's capacitance (`signoff help drawn`). On the
-finger-by-finger netlist at tt (`make dr21`, final circuit) cg reads 7.32 / 7.64 / 6.46 dB at 6.0 /
+finger-by-finger netlist at tt (`make dr21`, before the bias block and the buffer were drawn) cg reads 7.32 / 7.64 / 6.46 dB at 6.0 /
 7.0 / 8.5 GHz against 6.98 / 7.03 / 5.99 dB merged, rl_rf 26.90 against 18.69 dB and iso_lo_rf 29.72
 against 33.95 dB; no row flips (doc/datasheet.md).
 
@@ -124,7 +125,7 @@ times a tanh of the LO there, with a tanh limit on the conversion current and on
 swing, the IF node's resonance, the buffer's gain and output network, LO leakage to the RF port
 and into the IF node, and a first-order wake-up state that drives the supply, sleep and reference
 currents. The bench `model` (py/modelbench.py, fits in py/modelfit.py, tests in
-tests/test_modelfit.py) runs at each corner: block benches on the extracted core (the cells'
+tests/test_modelfit.py) runs at each corner: block benches on the extracted blocks (the cells'
 conversion current into a short at the IF node at 6.0, 6.5, 8.0 and 8.5 GHz, and at -10 dBm at
 6.5 GHz, the ports, IF node and buffer by .ac, the buffer alone at rising amplitude, wake and
 sleep), fits the parameters (the conversion by least squares through the four points, failing
@@ -134,25 +135,24 @@ transistors' cg at 7.0 GHz (benches/cg.sp itself), and prints their difference. 
 its run folder as a subcircuit `jeldix` (jeldix_model.sp) that takes the transistor netlist's
 place. What it leaves out is in doc/datasheet.md.
 
-**Planted faults.** Three, each a slip that a designer could make, each a patch that signoff
+**Planted faults.** Five, each a slip that a designer could make, each a patch that signoff
 applies to a copy (the first lines say it is a deliberate test bug):
-- rf_line_decimal (tests/faults/rf_line_decimal.patch, ip/lines.sp): the RF gate line's section
-  written 12 nH for 1.2 nH; caught by rl_rf on the sp bench (0.39-0.42 dB at the five corners
-  against at least 8 dB; the faults check of the sign-off run).
-- ifbuf_cout_decimal (tests/faults/ifbuf_cout_decimal.patch, ip/ifbuf.sp): the buffer's 30 pF
-  output capacitor drawn 100 times too small. A faithful model follows such a fault, so
-  model_cg_err stays met; the fault is aimed at the project's row cg_model_7g (the model's own
-  gain at 7 GHz, at least -3 dB): -16.9 to -14.9 dB at the five corners in the faults check of
-  the sign-off run. On a patched copy at ss_hot, before the leads were budgeted, the model read
-  -15.62 dB against the transistors' -15.86 dB (`signoff sim ... model --corner ss_hot`).
-- rf_tap_size (signoff/jeldix_core.toml, a patch to layout/core.py): the RF taps drawn at the LO
-  taps' size; caught by LVS.
-Circuit faults go into the blocks that stay schematic, since the core is simulated from its
-layout (design review DR-12). The IP has no logic (en is decoded by transistor inverters), so no
-logic fault, bench or flow applies.
+- rf_line_decimal (ip/lines.sp): the RF gate line's section written 12 nH for 1.2 nH. A faithful
+  model follows such a fault, so model_cg_err stays met; the fault is aimed at the project's row
+  cg_model_7g (the model's own gain at 7 GHz, at least -3 dB), in signoff/jeldix.toml.
+- rf_line_short (ip/lines.sp): the RF line's first full section written from g1_1 to g1_1; caught
+  by rl_rf on the sp bench (0.47 dB at tt on a copy), in signoff/jeldix.toml.
+- rf_tap_size (layout/core.py): the RF taps drawn at the LO taps' size; caught by the core's LVS.
+- bias_grid_unit (layout/bias.py): one unit of the pMOS mirror's grid drawn as another device's;
+  caught by the bias block's LVS.
+- ifbuf_cout_decimal (ip/ifbuf.sp): Cout's four units written a tenth of their sides; caught by the
+  buffer's LVS, since the rows simulate the buffer's extraction.
+Circuit faults that must move a row go into the lines, which stay schematic, since the drawn
+blocks are simulated from their layouts (design review DR-12 and DR-25). The IP has no logic (en
+is decoded by transistor inverters), so no logic fault, bench or flow applies.
 
 **Noise figure, estimate from .noise.** 13.9 dB +/- 1.0 dB single sideband at RF 7.0 GHz, tt
-(`make noise`, extracted core; the LO frozen at 16 phases, .noise at the IF, referred through the
+(`make noise`, extracted core, before the bias block and the buffer were drawn; the LO frozen at 16 phases, .noise at the IF, referred through the
 power gains by which the RF source reaches ifout: signal, image and the direct path at 650 MHz,
 each from a transient). The uncertainty is the method's misreading of the one known source (the
 RF source's own noise read 0.96 dB low). It is no row; its method and what it leaves out are in
@@ -168,20 +168,25 @@ table, the main curves (conversion gain against RF, S11 and isolation, the wake-
 against the transistors, the drawn core), the LO leak at the IF output, the IF bandwidth, power,
 sleep current, area, how to instantiate the netlist and the model, and what is not characterised.
 
-The drawn core has a configuration of its own, `signoff run signoff/jeldix_core.toml` (kind
-analog): DRC in the kit's KLayout deck with its density rules, no violation and no density rule
-missed (antenna rules not run); LVS: 34 devices and 32 ports match; the LEF abstract judged (32
-pins, 461.1 by 128 um, no metal outside a PIN or OBS); one row on the core, the IF node's
-impedance at 650 MHz on the extracted core, core_zif >= 180 ohm: 192.4 ohm worst (ff_hot),
-201.8 ohm at tt, 208.2 ohm at ss_cold; and the planted layout fault (tests/faults/rf_tap_size.patch)
-caught by LVS. In the same CI run: SIGNOFF PASS, drc 27 s, lvs 17 s, pex 16 s, lef 2 s, spec
-22 s, faults 26 s.
+Each drawn block and the macro have a configuration of their own (kind analog): DRC in the kit's
+KLayout deck with its density rules, no violation and no density rule missed (antenna rules not
+run), LVS, the extraction, the LEF abstract judged, and one row. In the same CI run, each with
+SIGNOFF PASS: signoff/jeldix_core.toml, the IF node's impedance at 650 MHz on the extracted core
+(core_zif >= 180 ohm: 192.7 ohm worst, ff_hot; 202.4 ohm at tt), with rf_tap_size caught by LVS;
+signoff/jeldix_bias.toml, the rest current that the bias sets in a copy of the cell (bias_icell,
+1.275-1.725 mA: 1.425 mA at ss_cold to 1.659 mA at ff_hot), with bias_grid_unit caught by LVS;
+signoff/jeldix_ifbuf.toml, the buffer's gain from ifb into 50 ohm at 650 MHz (ifbuf_gain >=
+-3.07 dB: -2.80 dB worst, ff_hot), with ifbuf_cout_decimal caught by LVS; signoff/jeldix_macro.toml,
+cg at 7 GHz on the extracted macro with its spirals (macro_cg_7g >= -3 dB: 5.42 dB worst, ss_hot;
+7.96 dB at tt).
 
 ![Conversion gain against RF at each corner](doc/cg_band.png)
 
 doc/cg_band.png is drawn by py/plot_cg.py from the same run (`make datasheet`, part of `make check`).
 
 ![The drawn core](doc/core.png)
+
+![The macro](doc/macro.png)
 
 doc/core.png is drawn by layout/plot.py from build/gds/jeldix_core.gds (`make layout-png`): from
 the west, the IF network (the four Cc units, C_IF, R_IF, R_bg) with the enable switches, Crf
@@ -200,14 +205,15 @@ signoff/jeldix.toml ifbuf --corner tt`). Bias from the map: 0.72 V on M1's gate 
 
 The LO at the IF output: cg prints the LO line at ifout (lo_ifout_dbm, into the 50 ohm load). Over
 the band and the five corners of the same signoff run (each cg run's post.log under
-build/signoff/jeldix/spec/cg/), the worst is -14.3 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
-the IF is -21.6 dBm; at 7 GHz, tt, the LO line is -20.9 dBm against an IF of -23.0 dBm. The LO
+build/signoff/jeldix/spec/cg/), the worst is -13.2 dBm (ff_cold, RF 6.0 GHz, LO 5.35 GHz), where
+the IF is -20.7 dBm; at 7 GHz, tt, the LO line is -20.3 dBm against an IF of -22.1 dBm. The LO
 leak at the IF output is above the IF: a receiver that follows needs the low-pass that an IF
 stage normally has.
 
 Crossings (`make crossings`, outside CI; doc/crossings.md, generated, lists every figure with its
 command): fast and hot at 1.08 V, and ss with best-case passives and ff with worst-case passives at
--40 C and 105 C. No block stops working and no row is missed there.
+-40 C and 105 C. No block stops working and no row is missed there (run before the bias block and
+the buffer were drawn).
 
 ### The technique's justification
 

@@ -1475,3 +1475,16 @@ were cut to labels. Figures keep the runs that made them.
      sweep, as the clean design's does at every corner, runs exactly as before. On the faulted copy
      `signoff sim signoff/jeldix.toml model --corner ss_hot,ss_cold` then gave cg_model_7g -11.00
      and -8.70 dB, with the 1 dB point at +1.8 and +1.1 dBm.
+165. **CI time with the whole macro.** `bash .ci/run` took 1763 s on a clean clone of 0d2fd1e,
+     against 1206 s before the bias block and the buffer were drawn. The models configuration's spec
+     check took 1238 s (804 s before) and its faults check 454 s (295 s). Per run, the extracted
+     blocks cost 5 % on a cg deck and 13 % on a stab deck in ngspice alone (doc/runs.md,
+     section 7). signoff checks the three layouts once a run (about 25 s). The four analog
+     configurations, the macro's build and the tests add about 1,400 s of CPU, run beside the
+     models configuration at a lower priority. The eight cores lose speed as runs crowd them: eight
+     copies of the cg deck side by side took 60.9 s each against 50.9 s alone, and sixteen took
+     147.2 s, 21 % more than twice the eight. The fault that must move a model figure reruns the
+     model bench at all five corners with four ngspice runs each, the longest single item after the
+     spec check. Not done: fewer points in the model's sweep, a lighter stab bench or a coarser
+     time step would cut the CPU, but each changes figures and is left for a change of its own.
+

@@ -143,3 +143,24 @@ The blocks' and the macro's own configurations, each run alone with `signoff run
 37 s and jeldix_ifbuf 28 s (with their LVS faults), jeldix_core 64 s, jeldix_macro 89 s (DRC 57 s,
 LVS 31 s, extraction 30 s, its row at three corners 88 s, checks side by side), all SIGNOFF PASS.
 `make macro` (the blocks drawn, filled and extracted side by side, then the macro) took 100 s.
+
+The first `bash .ci/run` of the whole macro, on a clean clone of dd30cf0 with a read-only shared/
+beside it and an empty HOME, took 1640 s wall and was red: signoff/jeldix.toml passed its spec
+check (15 of 15, 1146 s) but its faults check (427 s) found no catch for rf_line_decimal, whose
+model bench refused at ss_hot and ss_cold (design note 164). The four analog configurations
+passed. After the fix, `bash .ci/run` on a clean clone of 0d2fd1e, run the same way, was green in
+1763 s wall: SIGNOFF PASS on all five configurations (jeldix spec 1238 s and faults 454 s;
+jeldix_core, jeldix_bias, jeldix_ifbuf and jeldix_macro run beside it at a lower priority, their
+checks' wall times 6-12 minutes under that load), every planted fault caught, and the pending
+list empty. The README's and the datasheet's tables, plots and pin tables come from that run.
+
+The run is 4.4 minutes past the 25 minute bound set for this work (aim 15 minutes). The work is
+CPU-bound: in the models configuration the model bench takes about 480 s of CPU a corner, once
+in the spec check and once more in the fault that must move a model figure, the 38 cg runs about
+55 s each and the five stab runs about 375 s each, and the four analog configurations, the macro's
+build and the tests add about 1,400 s of CPU beside them. Eight cg decks run side by side took
+60.9 s against 50.9 s alone, and sixteen side by side 147.2 s, 21 % more than twice the eight
+(design note 165). Listing the longest benches first in signoff/jeldix.toml, the known-answer
+benches on the schematics and each block's fault redrawing its own block alone did not bring the
+run under the bound. Every row, corner, mismatch sample and fault is kept, no limit was eased and
+no solver setting changed.
