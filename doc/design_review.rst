@@ -741,8 +741,9 @@ The findings of drawing the bias block and the buffer and assembling the macro a
        time (design note 163).
      - The timings in doc/runs.md, section 7.
    * - W-8
-     - ``bash .ci/run`` on a clean clone of 0d2fd1e took 1763 s wall, past the 25 minute bound of
-       this work (aim 15 minutes), against 1206 s before the two blocks were drawn.
+     - ``bash .ci/run`` on clean clones of 0d2fd1e and fe778b3 took 1763 s and 1689 s wall, past
+       the 25 minute bound of this work (aim 15 minutes), against 1206 s before the two blocks
+       were drawn.
      - medium
      - Not met. The run is CPU-bound: the model bench at five corners twice (the spec check and the
        fault that must move a model figure), 38 cg runs, five stab runs, and about 1,400 s of CPU

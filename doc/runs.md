@@ -152,9 +152,12 @@ passed. After the fix, `bash .ci/run` on a clean clone of 0d2fd1e, run the same 
 1763 s wall: SIGNOFF PASS on all five configurations (jeldix spec 1238 s and faults 454 s;
 jeldix_core, jeldix_bias, jeldix_ifbuf and jeldix_macro run beside it at a lower priority, their
 checks' wall times 6-12 minutes under that load), every planted fault caught, and the pending
-list empty. The README's and the datasheet's tables, plots and pin tables come from that run.
+list empty. The README's and the datasheet's tables, plots and pin tables come from that run. The
+same on a clean clone of fe778b3, which carries them, was green in 1689 s wall (jeldix spec 1184 s,
+faults 429 s), SIGNOFF PASS on all five configurations, pending empty, and the tables, plots and pin
+tables that it regenerated identical to the committed ones.
 
-The run is 4.4 minutes past the 25 minute bound set for this work (aim 15 minutes). The work is
+The runs are 3.2 and 4.4 minutes past the 25 minute bound set for this work (aim 15 minutes). The work is
 CPU-bound: in the models configuration the model bench takes about 480 s of CPU a corner, once
 in the spec check and once more in the fault that must move a model figure, the 38 cg runs about
 55 s each and the five stab runs about 375 s each, and the four analog configurations, the macro's
