@@ -195,6 +195,17 @@ def draw_bias():
     xs, x_cols_end = column_x(x_rows + field_w + 1.0)
     W = round(x_cols_end + GAP + RING + 0.1, 1)
 
+    def through(cell, net, y, y_tie=None):
+        """A Metal3 strap across the block with a pin at both edges, stitched down to the ring
+        or tap row at y_tie"""
+        box(cell, "Metal3", 0.0, y[0], W, y[1])
+        if y_tie is not None:
+            for xv in range(2, int(W) - 2, 4):
+                via(cell, xv, y_tie, xv + 1.5, y_tie + RING, "Metal1", "Metal3")
+        STUBS.append((net, *y))
+        pin(cell, "Metal3", net, 0.0, y[0], 1.0, y[1])
+        pin(cell, "Metal3", net, W - 1.0, y[0], W, y[1])
+
     # ---- nMOS, from the south ----
     y = 0.1 + RING + GAP
     B0 = Band([], ["en", "enb", "ena"], y)
@@ -273,19 +284,11 @@ def draw_bias():
     box(top, "Metal1", x_field, 0.1, W - 0.1, y_ring + RING)
     box(top, "pSD", x_field - 0.1, 0.0, W - 0.0, y_ring + RING + 0.1)
     y_vss = (y_ring - 0.7, y_ring + 1.3)
-    box(top, "Metal3", 0.0, y_vss[0], W, y_vss[1])
-    for xv in range(2, int(W) - 2, 4):
-        via(top, xv, y_ring, xv + 1.5, y_ring + RING, "Metal1", "Metal3")
-    STUBS.append(("vss", *y_vss))
-    pin(top, "Metal3", "vss", 0.0, y_vss[0], 1.0, y_vss[1])
-    pin(top, "Metal3", "vss", W - 1.0, y_vss[0], W, y_vss[1])
+    through(top, "vss", y_vss, y_ring)
 
     # en strap
     y_en = (y_vss[1] + 0.5, y_vss[1] + 1.0)
-    box(top, "Metal3", 0.0, y_en[0], W, y_en[1])
-    STUBS.append(("en", *y_en))
-    pin(top, "Metal3", "en", 0.0, y_en[0], 1.0, y_en[1])
-    pin(top, "Metal3", "en", W - 1.0, y_en[0], W, y_en[1])
+    through(top, "en", y_en)
 
     # ---- pMOS, from the channel north ----
     y_nw = y_en[1] + 0.5
@@ -350,12 +353,7 @@ def draw_bias():
         a, b = below.top + 0.3, above.bottom - 0.3
         box(top, "Metal3", 0.5, a, xs["vdd"] + COL_W["vdd"], b)
         STUBS.append(("vdd", a, b))
-    box(top, "Metal3", 0.0, y_vdd[0], W, y_vdd[1])
-    for xv in range(2, int(W) - 2, 4):
-        via(top, xv, y_ntap, xv + 1.5, y_ntap + RING, "Metal1", "Metal3")
-    STUBS.append(("vdd", *y_vdd))
-    pin(top, "Metal3", "vdd", 0.0, y_vdd[0], 1.0, y_vdd[1])
-    pin(top, "Metal3", "vdd", W - 1.0, y_vdd[0], W, y_vdd[1])
+    through(top, "vdd", y_vdd, y_ntap)
 
     # ---- columns and pins ----
     def east(net, y1):
