@@ -6,7 +6,8 @@
 * follower
 * About 100 mS at 7.2 mA (gm/Id 14) needs a wide device in moderate inversion: 1200 um gives
 * 0.1 dB over 960 um. L = 0.2 um cuts the loss to its own gds (+0.15 dB over 0.13 um). Input
-* 0.95 pF, which Cc passes almost whole. 2 um fingers keep the gate resistance low.
+* 0.95 pF in the schematic (about 0.14 pF less extracted, design note 161), which Cc passes
+* almost whole. 2 um fingers keep the gate resistance low.
 XMF   vdd   ifb   src   vss  sg13_lv_nmos w=1200u l=0.2u ng=600 rfmode=1
 * Dummies at both ends of its 12 rows, gate and both sides on src: off, and every edge finger
 * of XMF sees the same poly and diffusion as an inner one
