@@ -578,6 +578,12 @@ below.
        writes the row table into both from the sign-off run (py/rowtable.py).
      - tests/test_rowtable.py and tests/test_plot_datasheet.py. CI regenerates tables and plots
        identical to the committed ones, and signoff/pending is empty.
+   * - M-7
+     - The datasheet omitted M2's gate past the kit's 1.6 V rating at the band top, and gave the
+       model's compression point as the macro's.
+     - low
+     - Sections 4.2, 5 and 9 state both.
+     - None: a change of the datasheet alone.
 
 2.4 Merged extraction and CI time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

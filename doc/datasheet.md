@@ -142,7 +142,7 @@ The figures below come from the sign-off run unless they name another run.
 | IF node impedance at 650 MHz | 202.4 ohm at tt; 192.7 ohm (ff_hot) to 209.2 ohm (ss_cold), with the buffer's schematic; 222.5 ohm at tt with all three blocks extracted | `signoff run signoff/jeldix_core.toml`, row core_zif, on Magic's extraction with the RF fingers one by one; `signoff sim signoff/jeldix.toml ifnode --corner tt`, extracted (section 7.5) |
 | IF bandwidth (the IF node's -3 dB edges) | 470-867 MHz at tt, peak at 642 MHz. The edges fall inside the 499.2 MHz channel's 400-900 MHz by 70 and 33 MHz. | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted |
 | stability of the feedback | The ring after a kick falls 42.8 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold) and at least 94.0 dB by 14-15 ns. No ring grows. | stab bench, extracted |
-| input 1 dB compression at 7.0 GHz | -8.3 dBm at tt; -9.0 dBm worst (ss_cold) | model bench, **model** |
+| input 1 dB compression at 7.0 GHz | -8.3 dBm at tt; -9.0 dBm worst (ss_cold). The model's figure only: at 7.0 GHz, tt, the transistors compress by 1 dB at a lower RF level than the model (cg bench, extracted), so it is no bound on the macro's compression. | model bench, **model** |
 | model against transistors, conversion gain | 0.37-0.55 dB low at 7.0 GHz at every corner (the row; 7.0 GHz is outside the fit); at the fitted points from -0.70 dB (ff_cold, 6.5 GHz) to +1.23 dB (ss_cold, 8.5 GHz) (section 8.3) | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted blocks |
 | single-sideband noise figure at 7.0 GHz, tt | 13.9 dB +/- 1.0 dB, **estimate from .noise** (section 6.3) | `make noise`, extracted core, before the bias block and the buffer were drawn |
 | core area | 461.1 x 128 um = 59,021 um2 (bounding box) | layout/core.py, `signoff run signoff/jeldix_core.toml` |
@@ -232,7 +232,8 @@ and a smaller Lp2 was not run. Before the leads and the spirals' capacitance wer
 at tt on the finger-by-finger netlist had 1.5 nH lift the band's weakest point, which was then at
 6.0 GHz (6.85 dB against 6.47 dB at 1 nH). Lp1 came down from 3 to 2 nH because the spiral's own
 capacitance and its lead pulled its resonance with M2's gate to about 9 GHz, where the LO drove
-M2's gate past 2 V at ss_cold.
+M2's gate past 2 V at ss_cold. At 2 nH the resonance lies near 11 GHz and still leaves M2's gate
+past the kit's 1.6 V rating at the top of the band (section 9).
 
 ## 6 Special cases
 
@@ -694,5 +695,11 @@ The following are not characterised.
   antenna rules. The Activ and GatPoly fill are not in the extraction, while its metal fill is.
 - Electrostatic discharge, latch-up, ageing, substrate coupling from neighbouring blocks, package
   and bond wires.
+- The cells' lifetime under M2's gate stress. At 4 dBm LO, Lp1 and its lead resonate with M2's
+  gate near 11 GHz and lift the LO swing there, so M2's gate exceeds the 1.6 V that the kit's
+  sg13_lv model card gives for every terminal pair (VGS_MAX to VSB_MAX) at the top of the band at
+  every corner (at 8.5 GHz 1.87 V gate to bulk at ss_cold and -1.66 V gate to drain at ff_hot; at
+  7.0 GHz still 1.63 V gate to bulk at ss_cold; the cg bench with M2's gate and drain saved at
+  the core's pins, extracted).
 - Mismatch beyond eight fixed-seed samples at tt (cg, supply power, isolation and the cells' rest
   currents).

@@ -1487,4 +1487,13 @@ were cut to labels. Figures keep the runs that made them.
      model bench at all five corners with four ngspice runs each, the longest single item after the
      spec check. Not done: fewer points in the model's sweep, a lighter stab bench or a coarser
      time step would cut the CPU, but each changes figures and is left for a change of its own.
-
+166. **The datasheet was silent on M2's stress, and its compression row read as the macro's.**
+     Section 5 read as if Lp1's move to 2 nH had cleared M2's gate, and section 4.2 gave the
+     model's 1 dB compression point with nothing to say how the transistors compress at 7.0 GHz.
+     With the three blocks extracted, a copy of the cg bench that saves M2's gate and drain at the
+     core's pins read 1.74 V gate to bulk at 8.5 GHz, tt (`signoff sim signoff/jeldix.toml cg
+     --corner tt --at frf=8.5e9`), against the kit's 1.6 V on every terminal pair. The cg bench at
+     7.0 GHz, tt, read 7.93 dB at -30 dBm, 6.96 dB at -10 dBm and 6.50 dB at -8.3 dBm (`--at
+     prf_dbm=...`), so the transistors are 1.4 dB down at the model's 1 dB point. Cause: the
+     datasheet's figures came from what the benches print, and no bench prints M2's gate or sweeps
+     the RF level on transistors. Fix: sections 4.2, 5 and 9 state both; the circuit is unchanged.
