@@ -577,7 +577,7 @@ below.
      - make datasheet, in make check, redraws the plots (py/plot_cg.py, py/plot_datasheet.py) and
        writes the row table into both from the sign-off run (py/rowtable.py).
      - tests/test_rowtable.py and tests/test_plot_datasheet.py. CI regenerates tables and plots
-       identical to the committed ones, and signoff/pending is empty.
+       identical to the committed ones.
    * - M-7
      - The datasheet omitted M2's gate past the kit's 1.6 V rating at the band top, and gave the
        model's compression point as the macro's.

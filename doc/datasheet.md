@@ -142,7 +142,7 @@ The figures below come from the sign-off run unless they name another run.
 | IF node impedance at 650 MHz | 202.4 ohm at tt; 192.7 ohm (ff_hot) to 209.2 ohm (ss_cold), with the buffer's schematic; 222.5 ohm at tt with all three blocks extracted | `signoff run signoff/jeldix_core.toml`, row core_zif, on Magic's extraction with the RF fingers one by one; `signoff sim signoff/jeldix.toml ifnode --corner tt`, extracted (section 7.5) |
 | IF bandwidth (the IF node's -3 dB edges) | 470-867 MHz at tt, peak at 642 MHz. The edges fall inside the 499.2 MHz channel's 400-900 MHz by 70 and 33 MHz. | benches/ifnode.sp (`signoff sim signoff/jeldix.toml ifnode --corner tt`), extracted |
 | stability of the feedback | The ring after a kick falls 42.8 dB from 0.2-1.2 ns to 4-5 ns (worst, ss_cold) and at least 94.0 dB by 14-15 ns. No ring grows. | stab bench, extracted |
-| input 1 dB compression at 7.0 GHz | -8.3 dBm at tt; -9.0 dBm worst (ss_cold). The model's figure only: at 7.0 GHz, tt, the transistors compress by 1 dB at a lower RF level than the model (cg bench, extracted), so it is no bound on the macro's compression. | model bench, **model** |
+| input 1 dB compression at 7.0 GHz | -8.3 dBm at tt; -9.0 dBm worst (ss_cold). The model's figure only: at 7.0 GHz, tt, the transistors compress by 1 dB at a lower RF level than the model (cg bench swept in RF power, extracted), so it is no bound on the macro's compression. | model bench, **model** |
 | model against transistors, conversion gain | 0.37-0.55 dB low at 7.0 GHz at every corner (the row; 7.0 GHz is outside the fit); at the fitted points from -0.70 dB (ff_cold, 6.5 GHz) to +1.23 dB (ss_cold, 8.5 GHz) (section 8.3) | model bench (model_band.csv of each corner) against the cg benches, **model** against the extracted blocks |
 | single-sideband noise figure at 7.0 GHz, tt | 13.9 dB +/- 1.0 dB, **estimate from .noise** (section 6.3) | `make noise`, extracted core, before the bias block and the buffer were drawn |
 | core area | 461.1 x 128 um = 59,021 um2 (bounding box) | layout/core.py, `signoff run signoff/jeldix_core.toml` |
@@ -699,7 +699,9 @@ The following are not characterised.
   gate near 11 GHz and lift the LO swing there, so M2's gate exceeds the 1.6 V that the kit's
   sg13_lv model card gives for every terminal pair (VGS_MAX to VSB_MAX) at the top of the band at
   every corner (at 8.5 GHz 1.87 V gate to bulk at ss_cold and -1.66 V gate to drain at ff_hot; at
-  7.0 GHz still 1.63 V gate to bulk at ss_cold; the cg bench with M2's gate and drain saved at
-  the core's pins, extracted).
+  7.0 GHz still 1.63 V gate to bulk at ss_cold), from runs of a copy of the cg bench that saves
+  M2's gate and drain at the core's pins, extracted; at tt on this circuit the gate peaks at
+  1.74 V at 8.5 GHz (`signoff sim signoff/jeldix.toml cg --corner tt --at frf=8.5e9` on such a
+  copy).
 - Mismatch beyond eight fixed-seed samples at tt (cg, supply power, isolation and the cells' rest
   currents).
