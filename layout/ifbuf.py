@@ -13,30 +13,36 @@ from kit import (M5_ENC, box, cuts, db, keep_out, ly, mim, pcell, pin, place, pt
 # Floorplan (um, origin at the south-west corner)
 #
 #   +-------------------------------+---------+-------------------------------------+
-#   | Cout: four 7.5 pF units,      |         | ring  ifb feed ===================== ifb (TopMetal2)
-#   | two a row                     |         |       vdd bar ===================== vdd
-#   |                               |         |             follower, 12 rows       |
-#   | top plates: src (TopMetal1) ====== src (TopMetal2) == src bar                 |
-# ifout bottom plate: ifout (Metal5)|  fill   |       enbb  switch, 2 rows          |
-#   |                               |         |  XCG        snk bar                 |
-#   |                               |         |  8 rows     sink, 20 rows ========= vbuf
-#   |                               |         |             vss bar =============== vss
-#   |                               |         |             inverters, XMPD ======= en
+#   | Cout: four 7.5 pF units,      |         | ring      : ifb feed ================ ifb (TopMetal2)
+#   | two a row                     |         |           : vdd bar ================= vdd
+#   |                               |         |           : follower, 12 rows       |
+#   | top plates: src (TopMetal1) ====== src (TopMetal2) == : src bar               |
+# ifout bottom plate: ifout (Metal5)|  fill   |     enbb  : switch, 2 rows          |
+#   |                               |         |  XCG      : snk bar                 |
+#   |                               |         |  8 rows   : sink, 20 rows ========= vbuf
+#   |                               |         |           : vss bar =============== vss
+#   |                               |         |           : inverters, XMPD ===== en
 #   +-------------------------------+---------+-------------------------------------+
+#                                                            : the tie column
 #
 # The width is set by Metal5: Cout's bottom plate is 20,500 um2, and the kit allows 60 % of the
 # block (M5.k), so the block cannot be narrower than 268 um at 128 um. At 275 um it is 58.36 %
 # (the kit's density deck in signoff run signoff/jeldix_ifbuf.toml). The strip between Cout and
 # the ring carries only src on TopMetal2 and the filler's metal.
 #
-# The transistors sit in one ptap ring east of the capacitors. Each array is rows of one kit
-# PCell with 2 um fingers; its source/drain strips line up from row to row, and every strip has
-# its own Metal2 line: the strips of one net run south into a bar, those of the other north into
-# a bar, and each bar between two arrays serves both (follower source = switch drain = src,
-# switch source = sink drain = snk). Rows come in pairs: the gate bus (poly and Metal1) lies in
-# the gap inside a pair, the dummies' gate contacts in the gap between pairs. The gate buses
-# meet Metal1 spines at both row ends. XCG, an nMOS capacitor, is one more such array west of
-# the sink, with both its bars on vss.
+# The transistors sit in one ptap ring east of the capacitors, split by a tie column between XCG
+# and the arrays: the kit's LU.b allows at most 20 um from any part of N+Activ outside NWell to a
+# substrate tie, and the ring's W side lies 21.3 um from the arrays' W end. The column's E edge is
+# 2.1 um from the arrays' W end and the ring's E side 2.4 um from the sink's E end, so no part of
+# the 32.9 um sink or the 30.5 um follower is more than 18.7 um from a tie.
+#
+# Each array is rows of one kit PCell with 2 um fingers; its source/drain strips line up from row
+# to row, and every strip has its own Metal2 line: the strips of one net run south into a bar,
+# those of the other north into a bar, and each bar between two arrays serves both (follower
+# source = switch drain = src, switch source = sink drain = snk). Rows come in pairs: the gate bus
+# (poly and Metal1) lies in the gap inside a pair, the dummies' gate contacts in the gap between
+# pairs. The gate buses meet Metal1 spines at both row ends. XCG, an nMOS capacitor, is one more
+# such array west of the sink, with both its bars on vss.
 #
 # Current (the kit's EM limits at 105 C, as in layout/core.py: Metal2/3 2 mA/um, Via1/2 0.4 mA a
 # cut): each bar is 2.2 um of Metal2 under 2.2 um of Metal3 (8.8 mA) against 7.2 mA; a strip's
@@ -157,6 +163,17 @@ def bar(cell, ends, x1=None, x2=None):
     return b
 
 
+def tie_column(cell, x, y1, y2):
+    """A substrate tie RING wide from y1 to y2 (P+ Activ, contacts, Metal1), drawn as the ring's
+    sides are, whose ends abut the ring; returns its box."""
+    b = (x, y1, x + RING, y2)
+    box(cell, "Activ", *b)
+    box(cell, "Metal1", *b)
+    box(cell, "pSD", x - 0.1, y1 - 0.1, x + RING + 0.1, y2 + 0.1)
+    cuts(cell, "Cont", x + 0.07, y1 + 0.07, x + RING - 0.07, y2 - 0.07, 0.16, 0.18)
+    return b
+
+
 def gate_contact(cell, x, y, pad_left=True):
     """A poly pad with one contact at the gate finger x..x+0.13 (l = 0.13), the pad at height y,
     reaching west (or east); returns the contact's Metal1 box."""
@@ -258,7 +275,11 @@ def draw():
     src_bar = bar(top, [(f, "a"), (sw, "b")], x1=sx[0])
     bar(top, [(sw, "a"), (s, "b")])
     vss_bar = bar(top, [(s, "a")], x1=xr, x2=W)
-    for side in (ring[1], ring[3]):                        # the ring onto the vss bar
+    # the tie column, centred in the gap between XCG's E spine and the arrays' W spines, from the
+    # ring's S side to its N side (LU.b: no part of the arrays beyond 20 um of a tie)
+    xt = x0 - SPINE_GAP - SPINE - COLUMN_GAP / 2 - RING / 2
+    column = tie_column(top, xt, 0.5 + RING, H - 0.5 - RING)
+    for side in (ring[1], ring[3], column):                # the ring and column onto the vss bar
         via(top, side[0], vss_bar[1], side[2], vss_bar[3], "Metal1", "Metal2")
     for net in ("a", "b"):
         b = bar(top, [(c, net)], x1=xr)

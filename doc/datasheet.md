@@ -508,7 +508,10 @@ grid, every device's units point-symmetric about its centre. Its pins are on Met
 and west edges, iref on Metal4 on the south edge.
 
 In the buffer the follower (600 fingers) and the sink (700) are rows of one PCell each with a dummy
-at both ends, the switch two rows of 50. Cout is four equal cap_cmim units of 80.84 x 61.8 um
+at both ends, the switch two rows of 50. The transistors sit in one substrate tie ring, split by a
+tie column between XCG and the arrays, so that no part of the arrays' N+Activ is more than 18.7 um
+from a tie (the kit's LU.b: at most 20 um from any part of N+Activ outside NWell; the geometry of
+layout/ifbuf.py). Cout is four equal cap_cmim units of 80.84 x 61.8 um
 (4,996 um2 each, 30.0 pF in all), bottom plates on ifout. The 2 pF on the switch's gate is an nMOS
 capacitor (w = 160 um, l = 1 um), read at 2.02 pF at tt from `make xcg`. The block's width is set
 by the kit's Metal5 density maximum (60 %): Cout's bottom plates cover about 20,500 um2, so the
@@ -693,8 +696,8 @@ The following are not characterised.
   bias block, IF buffer and inductors have no layout, and their wiring loads are estimates.
 - Antenna rules. The drawn core's DRC was run with the kit's density rules and without its
   antenna rules. The Activ and GatPoly fill are not in the extraction, while its metal fill is.
-- Electrostatic discharge, latch-up, ageing, substrate coupling from neighbouring blocks, package
-  and bond wires.
+- Electrostatic discharge, latch-up beyond the kit's tie-spacing rules, ageing, substrate coupling
+  from neighbouring blocks, package and bond wires.
 - The cells' lifetime under M2's gate stress. At 4 dBm LO, Lp1 and its lead resonate with M2's
   gate near 11 GHz and lift the LO swing there, so M2's gate exceeds the 1.6 V that the kit's
   sg13_lv model card gives for every terminal pair (VGS_MAX to VSB_MAX) at the top of the band at
