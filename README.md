@@ -78,34 +78,34 @@ cg_model_7g (the model's own gain at 7 GHz, the row that a fault in the lines mo
 <!-- rowtable: begin -->
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | worst | where | from |
 |---|---|---|---|---|---|---|---|---|---|
-| cg_band | >= -6 dB | 6.809 | 3.963 | 6.053 | 6.538 | 8.743 | 3.963 dB | ss_hot, 8.5 GHz | extracted core, bias, buffer |
+| cg_band | >= -6 dB | 6.807 | 3.965 | 6.049 | 6.537 | 8.739 | 3.965 dB | ss_hot, 8.5 GHz | extracted core, bias, buffer |
 | cg_7g_typ | >= -3 dB | 7.928 | - | - | - | - | 7.928 dB | tt, 7 GHz | extracted core, bias, buffer |
 | cg_7g_mismatch | >= -3 dB | 7.852 | - | - | - | - | 7.852 dB | tt, 7 GHz, sample 1 | extracted core, bias, buffer |
 | rl_rf | >= 8 dB | 18.67 | 19.22 | 18.05 | 14.83 | 15.75 | 14.83 dB | ff_hot | extracted core, bias, buffer |
-| iso_lo_rf | >= 20 dB | 33.98 | 31.61 | 29.63 | 34.18 | 33.55 | 29.63 dB | ss_cold | extracted core, bias, buffer |
+| iso_lo_rf | >= 20 dB | 33.98 | 31.61 | 29.63 | 34.17 | 33.55 | 29.63 dB | ss_cold | extracted core, bias, buffer |
 | p_supply | <= 20 mW | 15.6 | - | - | - | - | 15.6 mW | tt, 8.5 GHz | extracted core, bias, buffer |
 | p_supply_mismatch | <= 20 mW | 15.16 | - | - | - | - | 15.16 mW | tt, 7 GHz, sample 2 | extracted core, bias, buffer |
 | i_pd | <= 20 uA | 0.005326 | 0.03185 | 0.0001388 | 0.6137 | 0.005215 | 0.6137 uA | ff_hot | extracted core, bias, buffer |
-| t_wake | <= 500 ns | 303.7 | 373.1 | 379 | 252.4 | 244.1 | 379 ns | ss_cold | extracted core, bias, buffer |
-| stab_ring | >= 20 dB | 45.68 | 43.65 | 42.8 | 50.56 | 49.69 | 42.8 dB | ss_cold | extracted core, bias, buffer |
-| model_cg_err | <= 1 dB | 0.4401 | 0.3932 | 0.5512 | 0.367 | 0.5418 | 0.5512 dB | ss_cold | model, fitted at the corner from block benches on the extracted blocks |
-| ip1db_model | >= -15 dBm (stretch) | -8.27 | -7.088 | -8.99 | -7.427 | -8.84 | -8.99 dBm | ss_cold | model, fitted at the corner from block benches on the extracted blocks |
-| cg_6g5_typ | >= 0 dB (stretch) | 8.09 | - | - | - | - | 8.09 dB | tt, 6.5 GHz | extracted core, bias, buffer |
+| t_wake | <= 500 ns | 303.7 | 373.1 | 379.1 | 252.4 | 244.1 | 379.1 ns | ss_cold | extracted core, bias, buffer |
+| stab_ring | >= 20 dB | 45.67 | 43.64 | 42.81 | 50.55 | 49.68 | 42.81 dB | ss_cold | extracted core, bias, buffer |
+| model_cg_err | <= 1 dB | 0.4299 | 0.3695 | 0.5124 | 0.3745 | 0.5445 | 0.5445 dB | ff_cold | model, fitted at the corner from block benches on the extracted blocks |
+| ip1db_model | >= -15 dBm (stretch) | -8.277 | -7.094 | -9.014 | -7.421 | -8.837 | -9.014 dBm | ss_cold | model, fitted at the corner from block benches on the extracted blocks |
+| cg_6g5_typ | >= 0 dB (stretch) | 8.089 | - | - | - | - | 8.089 dB | tt, 6.5 GHz | extracted core, bias, buffer |
 | core_area | no limit (stretch) | - | - | - | - | - | 59021 um2 | the bounding box of jeldix_core | layout |
 | iso_lo_rf_mismatch | >= 20 dB | 33.16 | - | - | - | - | 33.16 dB | tt, sample 2 | extracted core, bias, buffer |
-| stab_late | >= 40 dB | 96.04 | 98.67 | 96.54 | 96.57 | 94.01 | 94.01 dB | ff_cold | extracted core, bias, buffer |
+| stab_late | >= 40 dB | 96.04 | 98.65 | 96.53 | 96.52 | 94.01 | 94.01 dB | ff_cold | extracted core, bias, buffer |
 | stab_trend | >= 0 dB | 0 | 0 | 0 | 0 | 0 | 0 dB | tt | extracted core, bias, buffer |
-| cg_model_7g | >= -3 dB | 7.488 | 5.003 | 7.157 | 6.968 | 9.015 | 5.003 dB | ss_hot | model, fitted at the corner from block benches on the extracted blocks |
+| cg_model_7g | >= -3 dB | 7.498 | 5.025 | 7.194 | 6.959 | 9.011 | 5.025 dB | ss_hot | model, fitted at the corner from block benches on the extracted blocks |
 <!-- rowtable: end -->
 
 In that run (all figures from it: `signoff run signoff/jeldix.toml` within `bash .ci/run` on a
-clean clone of 0d2fd1e, SIGNOFF PASS, spec check 1238 s): conversion gain at 7.0 GHz 7.93 dB at tt
-with the core, the bias block and the buffer extracted; worst over the band and corners 3.96 dB
+clean clone of ee12a22, SIGNOFF PASS, spec check 987 s): conversion gain at 7.0 GHz 7.93 dB at tt
+with the core, the bias block and the buffer extracted; worst over the band and corners 3.97 dB
 (ss_hot, 8.5 GHz). The model rows: the Verilog-A model's conversion gain at 7.0 GHz, a frequency
-outside its fit, lies 0.37-0.55 dB below the transistors' at every corner (model_cg_err, limit
+outside its fit, lies 0.37-0.54 dB below the transistors' at every corner (model_cg_err, limit
 1 dB), and its input 1 dB compression point at 7.0 GHz is -9.0 dBm at worst (ip1db_model,
 stretch, ss_cold; -8.3 dBm at tt), both **model**. Over the band the model's error grows toward
-the edges, up to +1.23 dB at 8.5 GHz at ss_cold (doc/datasheet.md, the model's table).
+the edges, up to +1.26 dB at 8.5 GHz at ss_cold (doc/datasheet.md, the model's table).
 
 **Fingers merged.** signoff's own extraction lists each 20-finger RF transistor as 20 single-finger
 instances, which the kit's model gives 36 % more gate capacitance and a seventh of the gate

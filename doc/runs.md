@@ -167,3 +167,11 @@ build and the tests add about 1,400 s of CPU beside them. Eight cg decks run sid
 benches on the schematics and each block's fault redrawing its own block alone did not bring the
 run under the bound. Every row, corner, mismatch sample and fault is kept, no limit was eased and
 no solver setting changed.
+
+With the buffer's tie column (design note 167), `bash .ci/run` on a clean clone of ee12a22, with
+a copy of shared/ beside it and an empty HOME, was green in 1391 s wall: SIGNOFF PASS on all five
+configurations (jeldix spec 987 s and faults 354 s; the four analog configurations beside it at a
+lower priority, their checks' wall times 5-10 minutes under that load), every planted fault
+caught, and the pending list three rows (soa, placed, rerun). The README's and the datasheet's
+tables and plots come from that run; against the run on 0d2fd1e the rows moved by at most
+0.04 dB in the model rows and 0.004 dB in cg_band.
