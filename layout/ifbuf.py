@@ -6,8 +6,8 @@
 import os
 import sys
 
-from kit import (M5_ENC, box, cuts, db, keep_out, ly, mim, pcell, pin, place, ptap_ring, um,
-                 via, write)
+from kit import (M5_ENC, box, cuts, db, keep_out, ly, mim, pcell, pin, place, ptap_bar,
+                 ptap_ring, um, via, write)
 
 # ---------------------------------------------------------------------------------------------
 # Floorplan (um, origin at the south-west corner)
@@ -163,17 +163,6 @@ def bar(cell, ends, x1=None, x2=None):
     return b
 
 
-def tie_column(cell, x, y1, y2):
-    """A substrate tie RING wide from y1 to y2 (P+ Activ, contacts, Metal1), drawn as the ring's
-    sides are, whose ends abut the ring; returns its box."""
-    b = (x, y1, x + RING, y2)
-    box(cell, "Activ", *b)
-    box(cell, "Metal1", *b)
-    box(cell, "pSD", x - 0.1, y1 - 0.1, x + RING + 0.1, y2 + 0.1)
-    cuts(cell, "Cont", x + 0.07, y1 + 0.07, x + RING - 0.07, y2 - 0.07, 0.16, 0.18)
-    return b
-
-
 def gate_contact(cell, x, y, pad_left=True):
     """A poly pad with one contact at the gate finger x..x+0.13 (l = 0.13), the pad at height y,
     reaching west (or east); returns the contact's Metal1 box."""
@@ -278,7 +267,7 @@ def draw():
     # the tie column, centred in the gap between XCG's E spine and the arrays' W spines, from the
     # ring's S side to its N side (LU.b: no part of the arrays beyond 20 um of a tie)
     xt = x0 - SPINE_GAP - SPINE - COLUMN_GAP / 2 - RING / 2
-    column = tie_column(top, xt, 0.5 + RING, H - 0.5 - RING)
+    column = ptap_bar(top, xt, 0.5 + RING, xt + RING, H - 0.5 - RING)   # abuts the ring
     for side in (ring[1], ring[3], column):                # the ring and column onto the vss bar
         via(top, side[0], vss_bar[1], side[2], vss_bar[3], "Metal1", "Metal2")
     for net in ("a", "b"):

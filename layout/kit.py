@@ -123,22 +123,23 @@ RING_W = 0.6     # a substrate tie ring: P+ Activ with one row of contacts, unde
 RING_GAP = 1.0   # from a ring's inner edge to the devices (EXTBlock, pSD, metal) inside it
 
 
+def ptap_bar(cell, x1, y1, x2, y2):
+    """A substrate tie bar (P+ Activ, one row of contacts, Metal1) on the box, pSD 0.1 um round it;
+    returns the box."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    box(cell, "Metal1", x1, y1, x2, y2)
+    box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    e = 0.07
+    cuts(cell, "Cont", x1 + e, y1 + e, x2 - e, y2 - e, 0.16, 0.18)
+    return (x1, y1, x2, y2)
+
+
 def ptap_ring(cell, x1, y1, x2, y2, w=RING_W):
-    """A substrate tie ring (P+ Activ, contacts, Metal1) whose outer edge is the box; returns its
-    sides (bottom, right, top, left)."""
+    """A substrate tie ring of four ptap bars whose outer edge is the box; returns its sides
+    (bottom, right, top, left)."""
     sides = [(x1, y1, x2, y1 + w), (x2 - w, y1 + w, x2, y2 - w),
              (x1, y2 - w, x2, y2), (x1, y1 + w, x1 + w, y2 - w)]
-    for b in sides:
-        box(cell, "Activ", *b)
-        box(cell, "Metal1", *b)
-    m = 0.1
-    for b in [(x1 - m, y1 - m, x2 + m, y1 + w + m), (x2 - w - m, y1 - m, x2 + m, y2 + m),
-              (x1 - m, y2 - w - m, x2 + m, y2 + m), (x1 - m, y1 - m, x1 + w + m, y2 + m)]:
-        box(cell, "pSD", *b)
-    e = 0.07
-    for a, b, c, d in sides:
-        cuts(cell, "Cont", a + e, b + e, c - e, d - e, 0.16, 0.18)
-    return sides
+    return [ptap_bar(cell, *b) for b in sides]
 
 
 def rppd(cell, w, l, x, y):

@@ -1498,14 +1498,16 @@ were cut to labels. Figures keep the runs that made them.
      datasheet's figures came from what the benches print, and no bench prints M2's gate or sweeps
      the RF level on transistors. Fix: sections 4.2, 5 and 9 state both; the circuit is unchanged.
 167. **The buffer's arrays were beyond the kit's latch-up tie spacing.** Read part by part (the
-     N+Activ outside NWell less the ties grown by 20 um), LU.b failed on 30 parts of jeldix_ifbuf,
-     and so of jeldix_macro: every follower, switch and sink row from x = 238.6 to 253.9 um that lay
-     more than 20 um from the ring's S and N sides. The arrays' W ends were 21.3 um from the ring's
-     W side, with XCG between, and their E ends 2.4 um from its E side. The kit's deck, as signoff
-     runs it, passes a polygon of N+Activ when any part of it is within 20 um of a tie, so it found
-     nothing. Cause: the ring was drawn round XCG and the arrays together, and the spacing was read
-     only through the kit's deck. Fix: a tie column (layout/ifbuf.py tie_column) in the 2 um gap
-     between XCG's E spine and the arrays' W spines, from the ring's S side to its N side and onto
-     the vss bar; no part of the arrays is now more than 18.7 um from a tie. `signoff run
-     signoff/jeldix_ifbuf.toml` gives SIGNOFF PASS with ifbuf_gain unchanged at -2.539 / -2.350 /
-     -2.795 dB (tt, ss_cold, ff_hot, extracted).
+     N+Activ outside NWell less the ties grown by 20 um, by a klayout.db script run on
+     build/gds/jeldix_ifbuf.gds and build/gds/jeldix_macro.gds, not committed), LU.b failed on 30
+     parts of jeldix_ifbuf, and so of jeldix_macro: every follower, switch and sink row from x =
+     238.6 to 253.9 um that lay more than 20 um from the ring's S and N sides. The arrays' W ends
+     were 21.3 um from the ring's W side, with XCG between, and their E ends 2.4 um from its E side.
+     The kit's deck, as signoff runs it, passes a polygon of N+Activ when any part of it is within
+     20 um of a tie, so it found nothing. Cause: the ring was drawn round XCG and the arrays
+     together, and the spacing was read only through the kit's deck. Fix: a tie column (a
+     kit.ptap_bar, as each side of the ring is) in the 2 um gap between XCG's E spine and the
+     arrays' W spines, from the ring's S side to its N side and onto the vss bar; no part of the
+     arrays is now more than 18.7 um from a tie. `signoff run signoff/jeldix_ifbuf.toml` gives
+     SIGNOFF PASS with ifbuf_gain unchanged at -2.539 / -2.350 / -2.795 dB (tt, ss_cold, ff_hot,
+     extracted).

@@ -174,4 +174,6 @@ configurations (jeldix spec 987 s and faults 354 s; the four analog configuratio
 lower priority, their checks' wall times 5-10 minutes under that load), every planted fault
 caught, and the pending list three rows (soa, placed, rerun). The README's and the datasheet's
 tables and plots come from that run; against the run on 0d2fd1e the rows moved by at most
-0.04 dB in the model rows and 0.004 dB in cg_band.
+0.04 dB in the model rows and 0.004 dB in cg_band. The same on a clean clone of a5bc032, which
+carries them, was green in 1376 s wall (jeldix spec 991 s, faults 325 s), SIGNOFF PASS on all five
+configurations, and the tables and plots that it regenerated identical to the committed ones.
